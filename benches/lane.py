@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through the transistor lane, the pads, the trace and the modulator."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ustro import measure, plots, prbs, spice, waveform  # noqa: E402
+
+UI = 40e-12
+WORD = 16
+WORD_PERIOD = WORD * UI
+STARTUP_BITS = 80
+PRBS_PERIOD = 127
+RESET_RELEASE = 150e-12
+STEP = 2e-12
+
+# Boost code held until training exists
+BOOST_CODE = 3
+
+
+def corner():
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "0.7")),
+        "header": os.environ.get("SIGNOFF_HEADER"),
+        "netlist": os.environ.get("SIGNOFF_NETLIST"),
+        "folder": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane")),
+    }
+
+
+def phases():
+    lines = ["* bench phases, 20 ps edges through 100 ohm"]
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {40 * k}p 20p 20p 60p 160p)")
+        lines.append(f"Rsrc_{name} src_{name} {name} {{100*rscale}}")
+    return lines
+
+
+def reset():
+    # release mid-way between ck0 rising edges
+    t = RESET_RELEASE
+    return ["* module reset",
+            f"Vsrc_rstb src_rstb 0 PWL(0 0 {t * 1e12:.1f}p 0 {t * 1e12 + 20:.1f}p {{vdd}})",
+            "Rsrc_rstb src_rstb rstb {100*rscale}"]
+
+
+def static_controls(boost_code):
+    lines = ["* boost fixed, trim at code 0, mission mode"]
+    for k in range(7):
+        level = "{vdd}" if k < boost_code else "0"
+        lines.append(f"Vb{k} b{k} 0 {level}")
+        lines.append(f"Vm{k} m{k} 0 0")
+    lines += ["Vtrim_sign trim_sign 0 0", "Vbal bal 0 0"]
+    return lines
+
+
+def data_flops(bits, first_edge, vdd):
+    """Kit flops on clk1g56 launch d[15:0]. Each D changes half a word period away from the flop's edge."""
+    words = prbs.words(bits, WORD)
+    lines = ["* logic output register, kit flops on their own supply"]
+    for k in range(WORD):
+        # DFFHQNx1 gives QN, so the D pattern is inverted
+        levels = [0.0 if word >> k & 1 else vdd for word in words]
+        points = [f"0 {levels[0]}"]
+        for w in range(1, len(words)):
+            if levels[w] != levels[w - 1]:
+                change = (first_edge + (w - 0.5) * WORD_PERIOD) * 1e12
+                points += [f"{change:.1f}p {levels[w - 1]}", f"{change + 15:.1f}p {levels[w]}"]
+        lines.append(f"Vdin{k} din{k} 0 PWL({' '.join(points)})")
+        lines.append(f"Xflop{k} clk1g56 din{k} d{k} vdl 0 DFFHQNx1_ASAP7_75t_L")
+    return lines
+
+
+def lane_deck(c, bits, edges, stop):
+    ports_d = " ".join(f"d{k}" for k in range(WORD))
+    ports_b = " ".join(f"b{k}" for k in range(7))
+    ports_m = " ".join(f"m{k}" for k in range(7))
+    lines = [
+        "* USTRO lane, PRBS7 through pads, trace and modulator",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        f".include {ROOT}/lane/tree16to4.sp",
+        f".include {ROOT}/lane/tx_lane.sp",
+        f".include {ROOT}/channel/trace.sp",
+        ".include kitflops.sp",
+        "",
+        "* supplies",
+        "Vvdd vdd 0 {vdd}",
+        "Vvdl vdl 0 {vdd}",
+        "Iref vdd iref 50u",
+        *phases(),
+        *reset(),
+        *static_controls(BOOST_CODE),
+        *data_flops(bits, edges[0], c["vdd"]),
+        "",
+        "* lane",
+        f"Xlane vdd 0 iref ck0 ck90 ck180 ck270 rstb {ports_d} clk1g56 clkword {ports_b} trim_sign {ports_m} bal padp padn tx_lane",
+        "",
+        "* trace and modulator, 50 ohm to vdd with 100 fF a side",
+        "Xtrace_p padp modp 0 trace",
+        "Xtrace_n padn modn 0 trace",
+        "Rmod_p vdd modp 50",
+        "Cmod_p vdd modp 100f",
+        "Rmod_n vdd modn 50",
+        "Cmod_n vdd modn 100f",
+        "",
+        # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
+        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
+        ".options maxstep=1p klu",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt v(modp) v(modn) i(vvdd) v(clk1g56)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_deck(c, stop):
+    """The divider chain alone, to find when clk1g56 rises before the data are laid out."""
+    lines = [
+        "* USTRO lane divider timing",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        "Vvdd vdd 0 {vdd}",
+        *phases(),
+        *reset(),
+        "Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vdd 0 div2",
+        "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vdd 0 div2",
+        "Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vdd 0 div2",
+        "Cl1 clk1g56 0 8f",
+        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
+        ".options maxstep=1p klu",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata divider.txt v(clk1g56)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rising_edges(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + 3, help="simulated unit intervals")
+    args = parser.parse_args()
+
+    c = corner()
+    if not c["header"] or not c["netlist"]:
+        sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    folder = c["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.init_file(folder)
+    (folder / "kitflops.sp").write_text(spice.kit_cell("DFFHQNx1_ASAP7_75t_L"))
+    started = time.time()
+    cpu = 0.0
+
+    # clk1g56 edges
+    log, seconds = spice.run(divider_deck(c, 2.5e-9), folder, "divider")
+    cpu += seconds
+    divider = waveform.read_wrdata(folder / "divider.txt")
+    edges = rising_edges(divider["time"], divider["v(clk1g56)"], c["vdd"] / 2)
+    if len(edges) < 2:
+        raise SystemExit("lane: clk1g56 never toggled in the divider run")
+    period = np.diff(edges).mean()
+    if abs(period - WORD_PERIOD) > 5e-12:
+        raise SystemExit(f"lane: clk1g56 period is {period * 1e12:.1f} ps, not {WORD_PERIOD * 1e12:.0f} ps")
+
+    # whole lane
+    stop = args.bits * UI
+    words_needed = int(np.ceil(stop / WORD_PERIOD)) + 2
+    bits = prbs.prbs7(words_needed * WORD)
+    log, seconds = spice.run(lane_deck(c, bits, edges, stop), folder, "lane")
+    cpu += seconds
+    wave = waveform.read_wrdata(folder / "wave.txt")
+    t = wave["time"]
+    diff = wave["v(modp)"] - wave["v(modn)"]
+
+    # compare and eye
+    alignment = measure.align(t, diff, bits, UI, 0.0, STARTUP_BITS, 110)
+    opening = measure.eye(t, diff, bits, UI, 0.0, alignment)
+    supply = -wave["i(vvdd)"]
+    settled = STARTUP_BITS * UI
+    energy = measure.energy_per_bit(t, supply, c["vdd"], settled, t[-1], UI)
+
+    plots.eye_diagram(t, diff, UI, 0.0, opening.phase_s, folder / "eye.png",
+                      f"Transistor lane at {c['name']}, boost code {BOOST_CODE}, {alignment.compared} settled bits "
+                      f"(schematic, lane bench)", settled_from=settled)
+
+    print(f"prbs_errors_schematic = {alignment.errors}")
+    print(f"prbs_bits_schematic = {alignment.compared}")
+    print(f"eye_height_schematic_mv = {opening.height_v * 1e3:.2f}")
+    print(f"eye_width_schematic_ui = {opening.width_ui:.3f}")
+    print(f"energy_schematic_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"latency_schematic_ui = {alignment.latency_ui}")
+    print(f"boost_code_fixed = {BOOST_CODE}")
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

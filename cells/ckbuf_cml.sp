@@ -1,0 +1,39 @@
+* ckbuf_cml: select buffer for one lane of the 4:1 mux
+.subckt ckbuf_cml ina inb sel selb vbn vdd vss dv_ina=0 dv_inb=0 dv_ref=0
+
+* loads
+* 420 ohm: 0.45 V at 1.1 mA, which holds the unselected mux branches off
+Rsel vdd sel {420*rscale}
+Rselb vdd selb {420*rscale}
+
+* phase inputs against the reference
+* 60 fins each: 17 uA a fin at full gate drive leaves the tail near 0.17 V
+Nina sel ina tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ina}
+Ninb sel inb tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_inb}
+Nref selb ref tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ref}
+
+* tail
+* 111 fins: 1.0 mA at 9 uA a unit
+Ntail tail vbn vss vss nmos_lvt l=20n nfin=111
+* The tail node falls to a few mV while both phases are low. A tail
+* capacitor cut the offset-driven handover error by about a tenth, so we keep it.
+Ctail tail vss {40f*cscale}
+
+* reference at vdd/3
+* A handover is a rising phase in one buffer against the falling complement in
+* the next, so any trip point shared by the four buffers leaves it centred.
+* At vdd/2 the reference device offset moved the handover three times as much,
+* so we set it low. It then steers only part of the tail current to selb.
+Rtop vdd ref {20k*rscale}
+Rbottom ref vss {10k*rscale}
+Cref ref vss {50f*cscale}
+
+* wire
+Cw_ina ina vss {1f*wire}
+Cw_inb inb vss {1f*wire}
+Cw_sel sel vss {0.15f*wire}
+Cw_selb selb vss {0.15f*wire}
+Cw_tail tail vss {0.15f*wire}
+Cw_ref ref vss {0.15f*wire}
+Cw_vbn vbn vss {0.15f*wire}
+.ends ckbuf_cml

@@ -1,0 +1,57 @@
+* mux4_cml: 4:1 CML mux with one shared tail
+.subckt mux4_cml l0 l0b l1 l1b l2 l2b l3 l3b s0 s1 s2 s3 outp outn vbn vdd vss
++ dv_s0=0 dv_s1=0 dv_s2=0 dv_s3=0
++ dv_l0=0 dv_l0b=0 dv_l1=0 dv_l1b=0 dv_l2=0 dv_l2b=0 dv_l3=0 dv_l3b=0
+
+* loads
+* 125 ohm: 0.25 V each side at 2 mA
+Routp vdd outp {125*rscale}
+Routn vdd outn {125*rscale}
+
+* data switches
+* 240 fins: with select and data gates at vdd the stack leaves the tail node
+* near 0.16 V at ss and ss_cold, where a unit still carries 8.5 of its 9 uA.
+* Each data gate is about 15 fF, and its driver must hold it near vdd while
+* the branch turns on. A gate that sags lowers the tail node with it.
+Nl0 outn l0 mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0}
+Nl0b outp l0b mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0b}
+Nl1 outn l1 mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1}
+Nl1b outp l1b mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1b}
+Nl2 outn l2 mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2}
+Nl2b outp l2b mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2b}
+Nl3 outn l3 mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3}
+Nl3b outp l3b mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3b}
+
+* select switches
+* 300 fins: same stack, and the off gates sit 0.45 V below vdd
+Ns0 mid0 s0 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s0}
+Ns1 mid1 s1 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s1}
+Ns2 mid2 s2 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s2}
+Ns3 mid3 s3 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s3}
+
+* tail
+* 222 fins: 2.0 mA at 9 uA a unit
+Ntail tail vbn vss vss nmos_lvt l=20n nfin=222
+
+* wire
+Cw_l0 l0 vss {0.15f*wire}
+Cw_l0b l0b vss {0.15f*wire}
+Cw_l1 l1 vss {0.15f*wire}
+Cw_l1b l1b vss {0.15f*wire}
+Cw_l2 l2 vss {0.15f*wire}
+Cw_l2b l2b vss {0.15f*wire}
+Cw_l3 l3 vss {0.15f*wire}
+Cw_l3b l3b vss {0.15f*wire}
+Cw_s0 s0 vss {0.15f*wire}
+Cw_s1 s1 vss {0.15f*wire}
+Cw_s2 s2 vss {0.15f*wire}
+Cw_s3 s3 vss {0.15f*wire}
+Cw_mid0 mid0 vss {0.15f*wire}
+Cw_mid1 mid1 vss {0.15f*wire}
+Cw_mid2 mid2 vss {0.15f*wire}
+Cw_mid3 mid3 vss {0.15f*wire}
+Cw_tail tail vss {0.15f*wire}
+Cw_outp outp vss {0.15f*wire}
+Cw_outn outn vss {0.15f*wire}
+Cw_vbn vbn vss {0.15f*wire}
+.ends mux4_cml

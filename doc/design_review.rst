@@ -1,0 +1,96 @@
+Design review
+=============
+
+The lane plan was reviewed before design work by reviewers who took no part in it. They worked
+concrete cases through the plan and reported only faults they could show. A second reading of the
+plan added cases R1 to R3. Each row below gives the failing case, its severity, the fix, and the test
+or run that covers it. Where that part is not built yet, the row says so and names the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With 10 mA of main current the boosted low pad at ss falls to about 0.20 V, so the tail and
+       the on switch leave saturation exactly at the 1010 bit centres.
+     - serious
+     - The driver is sized at its boosted peak (main current near 6.5 mA), so the lowest pad stays at
+       0.33 V or more at code 7 at ss, trim current included.
+     - ``driver`` bench at ss and ss_cold: lowest pad and tail margin at every code, and at code 7
+       with the trim DAC at full scale.
+   * - DR2
+     - With bal high and the tail on, the trim nulls the driver pair's balanced offset, which mission
+       mode never sees, and leaves about 77 mV at the modulator.
+     - serious
+     - bal turns the driver's tail off, and the row is judged on the mission offset.
+     - Not covered yet. It waits for the offset bench and the comparator.
+   * - DR3
+     - The DAC range left out the comparator's own offset, so one chopped search clamps at ff.
+     - serious
+     - Seven magnitude bits of 50 µA (6.35 mA, about ±146 mV at ff). A clamped search sets trim_fail
+       and is never averaged.
+     - Not covered yet. The DAC is built; the offset bench and the trim loop are not.
+   * - DR4
+     - Code 0 was counted as 0 dB. At ss the pad pole and drain capacitance put it near -0.3 to
+       -0.85 dB, which leaves the slice gain a window of about ±7%.
+     - serious
+     - Slices weighted from the measured code-0 level, drain capacitance kept off the pad node.
+     - ``driver`` bench at ss and ss_cold: boost at all eight codes and the pad-node capacitance.
+   * - DR5
+     - An offset trim run as the logic runs it costs about 24 CPU minutes a draw.
+     - serious
+     - Votes and the cmp_clk divider are registers. The transistor bench runs one vote at the word
+       clock, and the before-trim figure comes from an operating point.
+     - Not covered yet. It waits for the offset bench.
+   * - DR6
+     - Forty bits of start-up is shorter than the lane's latency, so start-up bits would be counted.
+     - moderate
+     - 80 bits of start-up, latency found by correlation with PRBS7, only settled bits counted. Kit
+       flops from the CDL netlist.
+     - ``lane`` bench prints latency, bits compared and CPU time. ``tests/test_measure.py`` cuts a run
+       20 bits short and expects fewer than 127 bits.
+   * - DR7
+     - A 2 mA pre-driver last stage into the driver gates and the coupling capacitors passes only a
+       third of the swing to a 1010 bit centre at ss.
+     - moderate
+     - The pre-driver's last stage runs about 4 mA into about 75 Ω, and the driver is a third
+       smaller.
+     - ``driver`` bench at ss and ss_cold: 1010 amplitude at the driver gates at codes 0 and 7.
+   * - DR8
+     - The logic supervises the clock it runs on, so a synchronous reset never acts and a dead clock
+       hangs the firmware.
+     - moderate
+     - Asynchronous reset with synchronised release in each domain, a free-running clkword counter,
+       and firmware waits bounded in polls.
+     - Not covered yet. It waits for the logic and its benches.
+   * - DR9
+     - A 40 ± 1.5 ps select-width figure rejects a working clock buffer, because adjacent selects
+       overlap by a few ps while the handovers stay on time.
+     - moderate
+     - The clock blocks are judged on the four handover crossings of adjacent selects.
+     - ``make clock`` prints the four handover instants and the overlap.
+   * - R1
+     - Only the offset bench applies the stated ±20 mV per pair device. At worst signs a handover can
+       move by about 2.3 ps, against a 1.5 ps budget, and the lane and the model never see it.
+     - serious
+     - The clock buffers and the mux selects are characterised with worst-sign and seeded offsets.
+     - ``make clock-mismatch`` (worst signs at tt).
+   * - R2
+     - The port table did not say which pad trim_sign = 1 pulls down, so the circuit and the logic
+       could take opposite signs and every trim would end at the range limit.
+     - serious
+     - Both polarities are defined in the port table of the lane (README). The offset bench must feed
+       the transistor comparator's decisions to the trim loop RTL.
+     - Not covered yet. It waits for the comparator, the trim loop and the offset bench.
+   * - R3
+     - Nothing ties the 32:16 half-word order to the phase of clkword, so a word could leave as bits
+       16 to 31 and then 0 to 15.
+     - moderate
+     - The half select comes from a toggle launched in the clkword domain and sampled on clk1g56,
+       not from reset. The logic bench runs with both clock start parities.
+     - Not covered yet. It waits for ser32to16 and the logic bench.

@@ -1,0 +1,74 @@
+* tree16to4: 16:4 serialiser tree with lane retiming
+* The 16:8 stage samples d on the falling edge of clk1g56 and the 8:4 stage on the falling
+* edge of clk3g125. Rank one then takes all four lanes on ck0, away from the 8:4 edges, and
+* each lane is handed to the phase that centres it on its own 4:1 window.
+.subckt tree16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ clk1g56 clk3g125 ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b vdd vss
+
+* 16:8 on clk1g56, bit k then bit k+8
+Xfirst0 d0 d8 clk1g56 first0 vdd vss ser2
+Xsecond0 d4 d12 clk1g56 second0 vdd vss ser2
+Xfirst1 d1 d9 clk1g56 first1 vdd vss ser2
+Xsecond1 d5 d13 clk1g56 second1 vdd vss ser2
+Xfirst2 d2 d10 clk1g56 first2 vdd vss ser2
+Xsecond2 d6 d14 clk1g56 second2 vdd vss ser2
+Xfirst3 d3 d11 clk1g56 first3 vdd vss ser2
+Xsecond3 d7 d15 clk1g56 second3 vdd vss ser2
+
+* 8:4 on clk3g125, lane k carries bits k, k+4, k+8, k+12
+Xlane0 first0 second0 clk3g125 lane0 vdd vss ser2
+Xlane1 first1 second1 clk3g125 lane1 vdd vss ser2
+Xlane2 first2 second2 clk3g125 lane2 vdd vss ser2
+Xlane3 first3 second3 clk3g125 lane3 vdd vss ser2
+
+* rank one on ck0
+Xalign0 lane0 ck0 align0 alignb0 vdd vss retime
+Xalign1 lane1 ck0 align1 alignb1 vdd vss retime
+Xalign2 lane2 ck0 align2 alignb2 vdd vss retime
+Xalign3 lane3 ck0 align3 alignb3 vdd vss retime
+
+* lane outputs
+* Lane k leaves on the rising edge of ck(k+2), half a period ahead of its window. Lanes 2 and 3
+* pass through an extra flop on ck180 first, because their edges come 160 and 200 ps after
+* rank one and would otherwise take the next group of four bits.
+Xout0 align0 ck180 l0 l0b vdd vss retime
+Xout1 align1 ck270 l1 l1b vdd vss retime
+Xhold2 align2 ck180 hold2 holdb2 vdd vss retime
+Xhold3 align3 ck180 hold3 holdb3 vdd vss retime
+Xout2 hold2 ck0 l2 l2b vdd vss retime
+Xout3 hold3 ck90 l3 l3b vdd vss retime
+
+* wire load
+Cw_first0 first0 vss {0.15f*wire}
+Cw_second0 second0 vss {0.15f*wire}
+Cw_first1 first1 vss {0.15f*wire}
+Cw_second1 second1 vss {0.15f*wire}
+Cw_first2 first2 vss {0.15f*wire}
+Cw_second2 second2 vss {0.15f*wire}
+Cw_first3 first3 vss {0.15f*wire}
+Cw_second3 second3 vss {0.15f*wire}
+Cw_lane0 lane0 vss {0.15f*wire}
+Cw_lane1 lane1 vss {0.15f*wire}
+Cw_lane2 lane2 vss {0.15f*wire}
+Cw_lane3 lane3 vss {0.15f*wire}
+Cw_align0 align0 vss {0.15f*wire}
+Cw_alignb0 alignb0 vss {0.15f*wire}
+Cw_align1 align1 vss {0.15f*wire}
+Cw_alignb1 alignb1 vss {0.15f*wire}
+Cw_align2 align2 vss {0.15f*wire}
+Cw_alignb2 alignb2 vss {0.15f*wire}
+Cw_align3 align3 vss {0.15f*wire}
+Cw_alignb3 alignb3 vss {0.15f*wire}
+Cw_hold2 hold2 vss {0.15f*wire}
+Cw_holdb2 holdb2 vss {0.15f*wire}
+Cw_hold3 hold3 vss {0.15f*wire}
+Cw_holdb3 holdb3 vss {0.15f*wire}
+Cw_l0 l0 vss {0.15f*wire}
+Cw_l0b l0b vss {0.15f*wire}
+Cw_l1 l1 vss {0.15f*wire}
+Cw_l1b l1b vss {0.15f*wire}
+Cw_l2 l2 vss {0.15f*wire}
+Cw_l2b l2b vss {0.15f*wire}
+Cw_l3 l3 vss {0.15f*wire}
+Cw_l3b l3b vss {0.15f*wire}
+.ends tree16to4

@@ -1,0 +1,298 @@
+import numpy as np
+import pytest
+
+from ustro.measure import Alignment, align, energy_per_bit, eye, sample
+from ustro.prbs import prbs7
+
+UI = 40e-12
+LEVEL = 0.1
+SKIP = 80
+LATENCY = 57
+OFFSET = 13e-12
+SENT = prbs7(SKIP + 127)
+
+# 1 ps plus rounding
+PICOSECOND = 1.001e-12
+
+
+# synthetic lane waveforms
+
+def stream(latency=LATENCY, sent=SENT):
+    """Bits on the line: start-up junk, then sent[k] in slot k + latency."""
+    junk = np.random.default_rng(7).integers(0, 2, latency)
+    return np.concatenate((junk, sent))
+
+
+def trapezoid(levels, first_edge, slots, edge=10e-12, step=0.5e-12):
+    """Linear-edge NRZ, level m held between edges centred at first_edge + m*UI."""
+    centres = first_edge + np.arange(len(levels) + 1) * UI
+    knots = np.empty(2 * len(levels))
+    knots[0::2] = centres[:-1] + edge / 2
+    knots[1::2] = centres[1:] - edge / 2
+    stop = slots * UI
+    time = np.linspace(0.0, stop, round(stop / step) + 1)
+    return time, np.interp(time, knots, np.repeat(levels, 2))
+
+
+def first_order(levels, first_edge, slots, tau, causal, step=0.25e-12):
+    """NRZ through a one-pole filter, run forwards (causal) or backwards in time."""
+    stop = slots * UI
+    time = np.linspace(0.0, stop, round(stop / step) + 1)
+    value = np.full_like(time, levels[0])
+    for index in range(1, len(levels)):
+        change = levels[index] - levels[index - 1]
+        if change == 0:
+            continue
+        delay = time - (first_edge + index * UI)
+        if causal:
+            value += change * np.where(delay >= 0, -np.expm1(-np.maximum(delay, 0) / tau), 0.0)
+        else:
+            value += change * np.where(delay >= 0, 1.0, np.exp(np.minimum(delay, 0) / tau))
+    return time, value
+
+
+def lane(cut=0, latency=LATENCY, offset=OFFSET, edge=10e-12):
+    levels = LEVEL * (2.0 * stream(latency) - 1)
+    return trapezoid(levels, offset, SKIP + 127 - cut, edge=edge)
+
+
+def centre_of_eye(latency, offset):
+    return latency * UI + offset + UI / 2
+
+
+def total_delay(alignment):
+    return alignment.latency_ui * UI + alignment.phase_s
+
+
+# sample
+
+def test_sample_interpolates_linearly():
+    time = np.array([0.0, 1e-12, 3e-12])
+    value = np.array([0.0, 0.2, -0.2])
+    got = sample(time, value, [0.0, 0.5e-12, 2e-12, 3e-12])
+    assert np.allclose(got, [0.0, 0.1, 0.0, -0.2], rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("instant", [-1e-15, 3e-12 + 1e-15, np.nan])
+def test_sample_outside_the_waveform_raises(instant):
+    time = np.array([0.0, 1e-12, 3e-12])
+    with pytest.raises(ValueError):
+        sample(time, time, [1e-12, instant])
+
+
+# align
+
+def test_align_finds_latency_and_eye_centre():
+    time, diff = lane()
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    assert found.latency_ui == LATENCY
+    assert abs(found.phase_s - (OFFSET + UI / 2)) <= PICOSECOND
+    assert found.errors == 0
+    assert found.compared == 127
+    assert found.first_slot == SKIP
+    assert np.array_equal(found.bits, SENT[SKIP - LATENCY:SKIP - LATENCY + 127])
+
+
+@pytest.mark.parametrize("latency, offset", [(5, 3e-12), (57, 13e-12), (70, 31e-12)])
+def test_align_over_the_latency_range(latency, offset):
+    time, diff = lane(latency=latency, offset=offset)
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    assert abs(total_delay(found) - centre_of_eye(latency, offset)) <= PICOSECOND
+    assert found.errors == 0
+
+
+def test_negated_waveform_gives_all_errors():
+    time, diff = lane()
+    found = align(time, -diff, SENT, UI, 0.0, SKIP, 79)
+    assert found.latency_ui == LATENCY
+    assert found.compared == 127
+    assert found.errors == found.compared
+
+
+def test_clock_pattern_prefers_the_upright_sense():
+    # every other latency correlates fully but inverted
+    sent = np.arange(len(SENT), dtype=np.uint8) % 2
+    levels = LEVEL * (2.0 * stream(sent=sent) - 1)
+    time, diff = trapezoid(levels, OFFSET, SKIP + 127)
+    found = align(time, diff, sent, UI, 0.0, SKIP, 79)
+    assert found.errors == 0
+    assert (found.latency_ui - LATENCY) % 2 == 0
+    assert abs(found.phase_s - (OFFSET + UI / 2)) <= PICOSECOND
+
+
+def test_latency_outside_the_search_shows_errors():
+    time, diff = lane()
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 40)
+    assert found.latency_ui <= 40
+    assert found.errors > found.compared // 4
+
+
+def test_run_cut_short_compares_fewer_bits():
+    time, diff = lane(cut=0)
+    assert align(time, diff, SENT, UI, 0.0, SKIP, 79).compared >= 127
+    time, diff = lane(cut=20)
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    assert found.compared == 107
+    assert found.errors == 0
+
+
+def test_only_sent_bits_are_compared():
+    time, diff = lane()
+    found = align(time, diff, SENT[:100], UI, 0.0, SKIP, 79)
+    assert found.latency_ui == LATENCY
+    assert found.compared == LATENCY + 100 - SKIP
+    assert found.errors == 0
+
+
+def test_latency_beyond_skip_keeps_the_eye_centre():
+    time, diff = lane()
+    found = align(time, diff, SENT, UI, 0.0, 30, 79)
+    assert abs(total_delay(found) - centre_of_eye(LATENCY, OFFSET)) <= PICOSECOND
+    assert found.first_slot == LATENCY
+    assert found.compared == SKIP + 127 - LATENCY
+
+
+def test_slots_start_inside_the_waveform():
+    time, diff = lane()
+    found = align(time, diff, SENT, UI, 0.5 * UI, SKIP, 79)
+    assert found.compared == 126
+    assert abs(total_delay(found) + 0.5 * UI - centre_of_eye(LATENCY, OFFSET)) <= PICOSECOND
+
+
+@pytest.mark.parametrize("causal", [True, False])
+def test_best_phase_at_either_end_of_the_clean_window(causal):
+    # A forward pole settles best just before the next edge, a backward one just after its own.
+    levels = LEVEL * (2.0 * stream() - 1)
+    time, diff = first_order(levels, OFFSET, SKIP + 127, tau=8e-12, causal=causal)
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    expected = LATENCY * UI + OFFSET + (UI if causal else 0.0)
+    assert abs(total_delay(found) - expected) <= PICOSECOND
+    assert found.errors == 0
+
+
+def test_align_without_settled_slots_raises():
+    time, diff = lane()
+    with pytest.raises(ValueError):
+        align(time, diff, SENT, UI, 0.0, SKIP + 127, 79)
+
+
+# eye
+
+ALIGNED = Alignment(latency_ui=LATENCY, phase_s=OFFSET + UI / 2, bits=np.empty(0, np.uint8),
+                    errors=0, compared=127, first_slot=SKIP)
+
+
+def isolated(pattern, late):
+    """Index of the first (or last) compared sent bit surrounded by the given pattern."""
+    first = SKIP - LATENCY
+    hits = [index for index in range(first + 1, first + 126)
+            if SENT[index - 1:index + 2].tolist() == pattern]
+    return hits[-1] if late else hits[0]
+
+
+def lane_with_steps(steps, edge=10e-12):
+    levels = LEVEL * (2.0 * stream() - 1)
+    for index, shift in steps.items():
+        levels[index + LATENCY] += shift
+    return trapezoid(levels, OFFSET, SKIP + 127, edge=edge)
+
+
+def crossing_width(edge, short):
+    # the weak one's falling edge meets the highest rising zero
+    half = UI / 2 - edge / 2 + edge * (2 * LEVEL - short) / (4 * LEVEL - short)
+    return 2 * half
+
+
+def test_clean_eye():
+    time, diff = lane()
+    opened = eye(time, diff, SENT, UI, 0.0, ALIGNED)
+    assert opened.height_v == pytest.approx(0.2, abs=1e-12)
+    assert abs(opened.width_ui * UI - UI) <= PICOSECOND
+    assert abs(opened.phase_s - ALIGNED.phase_s) <= PICOSECOND
+    assert len(opened.openings) == 40
+
+
+@pytest.mark.parametrize("edge", [10e-12, 20e-12])
+@pytest.mark.parametrize("shifts", [(-0.05, -0.02), (-0.02, -0.05)])
+def test_eye_with_a_short_one(edge, shifts):
+    steps = {isolated([0, 1, 0], late=False): shifts[0], isolated([0, 1, 0], late=True): shifts[1]}
+    time, diff = lane_with_steps(steps, edge=edge)
+    opened = eye(time, diff, SENT, UI, 0.0, ALIGNED)
+    assert opened.height_v == pytest.approx(0.15, abs=1e-12)
+    assert abs(opened.width_ui * UI - crossing_width(edge, 0.05)) <= PICOSECOND
+    assert opened.width_ui < 1.0
+
+
+@pytest.mark.parametrize("shifts", [(0.05, 0.02), (0.02, 0.05)])
+def test_eye_with_a_high_zero(shifts):
+    steps = {isolated([1, 0, 1], late=False): shifts[0], isolated([1, 0, 1], late=True): shifts[1]}
+    time, diff = lane_with_steps(steps, edge=20e-12)
+    opened = eye(time, diff, SENT, UI, 0.0, ALIGNED)
+    assert opened.height_v == pytest.approx(0.15, abs=1e-12)
+    assert abs(opened.width_ui * UI - crossing_width(20e-12, 0.05)) <= PICOSECOND
+
+
+def test_eye_on_swapped_bits_is_closed():
+    time, diff = lane()
+    opened = eye(time, diff, 1 - SENT, UI, 0.0, ALIGNED)
+    assert opened.height_v == pytest.approx(-0.2, abs=1e-12)
+    assert opened.width_ui == 0.0
+
+
+@pytest.mark.parametrize("short, height", [(0.25, -0.05), (0.2, 0.0)])
+def test_closed_eye_reports_no_positive_height(short, height):
+    time, diff = lane_with_steps({isolated([0, 1, 0], late=False): -short})
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    assert found.errors == 1
+    opened = eye(time, diff, SENT, UI, 0.0, found)
+    assert opened.height_v == pytest.approx(height, abs=1e-12)
+    assert opened.width_ui == 0.0
+
+
+def test_short_overlap_cannot_outscore_the_real_latency():
+    # the real alignment carries one error, a latency at the end of the run two bits
+    time, diff = lane_with_steps({isolated([0, 1, 0], late=False): -0.25})
+    found = align(time, diff, SENT, UI, 0.0, SKIP, SKIP + 125)
+    assert found.latency_ui == LATENCY
+    assert found.errors == 1
+
+
+def test_eye_after_align_on_a_run_cut_short():
+    time, diff = lane(cut=20)
+    found = align(time, diff, SENT, UI, 0.0, SKIP, 79)
+    opened = eye(time, diff, SENT, UI, 0.0, found)
+    assert opened.height_v == pytest.approx(0.2, abs=1e-12)
+    assert abs(opened.phase_s - (OFFSET + UI / 2)) <= PICOSECOND
+
+
+# energy
+
+def test_energy_of_a_constant_current():
+    time = np.linspace(0.0, 1e-9, 101)
+    current = np.full_like(time, 10e-3)
+    energy = energy_per_bit(time, current, 0.7, 100e-12, 900e-12, UI)
+    assert energy == pytest.approx(0.28e-12, rel=1e-9, abs=0)
+
+
+def test_energy_window_between_samples():
+    # 0 to 20 mA ramp on a coarse grid, window centred on 10 mA
+    time = np.linspace(0.0, 1e-9, 11)
+    current = 20e-3 * time / 1e-9
+    energy = energy_per_bit(time, current, 0.7, 253.7e-12, 746.3e-12, UI)
+    assert energy == pytest.approx(0.28e-12, rel=1e-9, abs=0)
+    early = energy_per_bit(time, current, 0.7, 0.0, 500e-12, UI)
+    assert early == pytest.approx(0.14e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("window", [(-1e-12, 500e-12), (500e-12, 1.001e-9),
+                                    (500e-12, 500e-12), (600e-12, 500e-12)])
+def test_energy_window_must_lie_inside(window):
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        energy_per_bit(time, np.full_like(time, 10e-3), 0.7, *window, UI)
+
+
+def test_energy_refuses_a_negated_current():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        energy_per_bit(time, np.full_like(time, -10e-3), 0.7, 0.0, 1e-9, UI)

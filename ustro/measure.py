@@ -1,0 +1,250 @@
+"""Bit alignment, eye and energy figures from simulated lane waveforms."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+PHASE_STEP = 1e-12
+
+# Slot edges computed as start + j*ui land a few ulps off the waveform's own end
+# points, so a slot may poke out of the waveform by this share of a UI.
+SLACK_UI = 1e-6
+
+
+@dataclass
+class Alignment:
+    latency_ui: int
+    phase_s: float
+    bits: np.ndarray
+    errors: int
+    compared: int
+    first_slot: int
+
+
+@dataclass
+class Eye:
+    height_v: float
+    width_ui: float
+    phase_s: float
+    openings: np.ndarray
+    phases: np.ndarray | None = None
+
+
+def sample(time, value, instants):
+    """Linear interpolation of value at instants, all inside the waveform."""
+    time, value = _waveform(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if np.any(np.isnan(instants)):
+        raise ValueError("sampling instant is NaN")
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise ValueError(
+            f"sampling instants {instants.min():.6g}..{instants.max():.6g} s leave "
+            f"the waveform {time[0]:.6g}..{time[-1]:.6g} s")
+    return np.interp(instants, time, value)
+
+
+def align(time, diff, sent, ui, start, skip, max_latency):
+    """Find the latency and phase that best match the received bits to sent.
+
+    Slot j spans [start + j*ui, start + (j+1)*ui) and is taken to carry
+    sent[j - latency]. Only settled slots (j >= skip) fully inside the
+    waveform are compared.
+    """
+    time, diff = _waveform(time, diff)
+    sent = _bits(sent)
+    if ui <= 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    if skip < 0 or max_latency < 0:
+        raise ValueError("skip and max_latency must not be negative")
+
+    # settled slots inside the waveform
+    slack = SLACK_UI * ui
+    lowest, count = _slot_range(time, start, ui)
+    first = max(skip, lowest)
+    if first >= count:
+        raise ValueError(
+            f"no settled slot to compare: slots {lowest}..{count - 1}, skip {skip}")
+    phases = _phase_grid(ui, PHASE_STEP)
+    slots = np.arange(first, count)
+    values = _sample_near(time, diff, start + slots[:, None] * ui + phases, slack)
+    decisions = values > 0
+
+    # score every latency and phase
+    latencies = max_latency + 1
+    overlap = np.zeros(latencies, dtype=int)
+    magnitude = np.full((latencies, len(phases)), -1.0)
+    positive = np.zeros((latencies, len(phases)), dtype=bool)
+    opening = np.full((latencies, len(phases)), -np.inf)
+    for latency in range(latencies):
+        low, high = _compared_range(first, count, latency, len(sent))
+        if low >= high:
+            continue
+        rows = slice(low - first, high - first)
+        expected = sent[low - latency:high - latency].astype(bool)
+        agree = np.count_nonzero(decisions[rows] == expected[:, None], axis=0)
+        score = 2 * agree - (high - low)
+        overlap[latency] = high - low
+        magnitude[latency] = np.abs(score) / (high - low)
+        positive[latency] = score >= 0
+        upright = _openings(values[rows], expected)
+        inverted = _openings(-values[rows], expected)
+        opening[latency] = np.where(score >= 0, upright, inverted)
+    if overlap.max() == 0:
+        raise ValueError(f"no latency up to {max_latency} overlaps the sent bits")
+
+    # Correlation is taken per bit compared, so a latency that loses bits at the
+    # end of the run is not penalised. One that keeps only a few bits could match
+    # by chance, so latencies under half the largest overlap are left out.
+    magnitude[overlap < overlap.max() / 2] = -1.0
+
+    # best agreement, then the upright sense, then the widest vertical opening
+    # A swapped sign correlates as strongly as the right one, so it keeps its
+    # latency and shows up as errors instead of moving the alignment.
+    best = magnitude == magnitude.max()
+    best &= positive == positive[best].max()
+    best &= opening == opening[best].max()
+    latency, phase_index = divmod(_centre_of_longest_run(np.flatnonzero(best)), len(phases))
+
+    # errors at the chosen point
+    low, high = _compared_range(first, count, latency, len(sent))
+    bits = decisions[low - first:high - first, phase_index].astype(np.uint8)
+    errors = int(np.count_nonzero(bits != sent[low - latency:high - latency]))
+    return Alignment(
+        latency_ui=int(latency),
+        phase_s=float(phases[phase_index]),
+        bits=bits,
+        errors=errors,
+        compared=int(high - low),
+        first_slot=int(low),
+    )
+
+
+def eye(time, diff, sent, ui, start, alignment, step=PHASE_STEP):
+    """Eye opening of the compared bits over one UI around alignment.phase_s.
+
+    Sent bit k is sampled at start + (k + latency)*ui + psi. The opening at psi
+    is the lowest one minus the highest zero, so a closed eye is negative.
+    """
+    time, diff = _waveform(time, diff)
+    sent = _bits(sent)
+    if ui <= 0 or step <= 0:
+        raise ValueError("unit interval and step must be positive")
+    if alignment.compared < 1:
+        raise ValueError("alignment compared no bits")
+
+    # phases centred on the aligned phase
+    count = len(_phase_grid(ui, step))
+    psi = alignment.phase_s + (np.arange(count) - count // 2) * step
+    latency = alignment.latency_ui
+    indices = alignment.first_slot - latency + np.arange(alignment.compared)
+    if indices[0] < 0 or indices[-1] >= len(sent):
+        raise ValueError("alignment does not fit the sent bits")
+
+    # The window reaches half a UI past the last compared slot, which can run off
+    # the end of the waveform. Such bits are dropped, not sampled short.
+    slack = SLACK_UI * ui
+    instants = start + (indices[:, None] + latency) * ui + psi
+    inside = (instants.min(axis=1) >= time[0] - slack) & (instants.max(axis=1) <= time[-1] + slack)
+    values = _sample_near(time, diff, instants[inside], slack)
+    expected = sent[indices[inside]].astype(bool)
+    if expected.all() or not expected.any():
+        raise ValueError("eye needs both ones and zeros among the compared bits")
+
+    openings = _openings(values, expected)
+    height = openings.max()
+    best = _centre_of_longest_run(np.flatnonzero(openings == height))
+    return Eye(
+        height_v=float(height),
+        width_ui=float(np.count_nonzero(openings > 0) / count),
+        phase_s=float(psi[best]),
+        openings=openings,
+        phases=psi,
+    )
+
+
+def energy_per_bit(time, current, vdd, t_start, t_stop, ui):
+    """Supply energy per bit in J from the current drawn (positive) from vdd."""
+    time, current = _waveform(time, current)
+    if not t_start < t_stop:
+        raise ValueError(f"empty energy window {t_start}..{t_stop} s")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(
+            f"energy window {t_start:.6g}..{t_stop:.6g} s leaves the waveform "
+            f"{time[0]:.6g}..{time[-1]:.6g} s")
+    if vdd <= 0 or ui <= 0:
+        raise ValueError("vdd and unit interval must be positive")
+
+    # trapezoid over the window with interpolated end points
+    inner = (time > t_start) & (time < t_stop)
+    window_time = np.concatenate(([t_start], time[inner], [t_stop]))
+    window_current = np.concatenate(
+        ([np.interp(t_start, time, current)], current[inner], [np.interp(t_stop, time, current)]))
+    charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
+    mean_current = charge / (t_stop - t_start)
+
+    # ngspice gives a voltage source's current as flowing into its positive terminal, which is
+    # negative for a supply. The caller must flip it, so a negative mean is refused.
+    if mean_current < 0:
+        raise ValueError(
+            f"mean supply current {mean_current:.6g} A is negative; pass the current drawn")
+    return float(vdd * mean_current * ui)
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if len(time) < 2:
+        raise ValueError("waveform needs at least 2 points")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time must be strictly increasing")
+    return time, value
+
+
+def _bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise ValueError("sent bits must be a non-empty 1-D sequence")
+    if np.any((bits != 0) & (bits != 1)):
+        raise ValueError("sent bits must be 0 or 1")
+    return bits.astype(np.uint8)
+
+
+def _slot_range(time, start, ui):
+    slack = SLACK_UI * ui
+    lowest = max(0, math.ceil((time[0] - start - slack) / ui))
+    count = math.floor((time[-1] - start + slack) / ui)
+    return lowest, count
+
+
+def _compared_range(first, count, latency, length):
+    return max(first, latency), min(count, latency + length)
+
+
+def _phase_grid(ui, step):
+    count = math.floor(ui / step + SLACK_UI)
+    if count < 1:
+        raise ValueError(f"phase step {step} s exceeds the unit interval {ui} s")
+    return np.arange(count) * step
+
+
+def _sample_near(time, value, instants, slack):
+    instants = np.where(
+        (instants < time[0]) & (instants >= time[0] - slack), time[0], instants)
+    instants = np.where(
+        (instants > time[-1]) & (instants <= time[-1] + slack), time[-1], instants)
+    return sample(time, value, instants)
+
+
+def _openings(values, ones):
+    if ones.all() or not ones.any():
+        return np.full(values.shape[1], -np.inf)
+    return values[ones].min(axis=0) - values[~ones].max(axis=0)
+
+
+def _centre_of_longest_run(indices):
+    runs = np.split(indices, np.flatnonzero(np.diff(indices) != 1) + 1)
+    longest = max(runs, key=len)
+    return int(longest[(len(longest) - 1) // 2])

@@ -1,0 +1,29 @@
+"""Small PNG plots for the datasheet and the README."""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def eye_diagram(time, diff, ui, start, phase, path, title, settled_from=0.0):
+    """Overlay two-UI traces of the differential waveform, centred on the sampling phase."""
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    span = 2 * ui
+    first = start + phase - ui
+    keep = time >= max(settled_from, first)
+    t, v = time[keep], diff[keep]
+    grid = np.arange(0.0, span, 0.25e-12)
+    trace_start = first + np.ceil((t[0] - first) / ui) * ui
+    while trace_start + span <= t[-1]:
+        axes.plot(grid * 1e12, np.interp(trace_start + grid, t, v) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.7)
+        trace_start += ui
+    axes.axvline(ui * 1e12, color="gray", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time in the eye window (ps)")
+    axes.set_ylabel("differential voltage at the modulator (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -1,0 +1,60 @@
+"""ngspice runs for the project's own benches."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfatal\b.*|.*aborted.*|.*timestep too small.*|.*no such vector.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode and return the log text and the CPU seconds it took."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # ASAP7 runs can abort with exit code 0, so the log decides
+    errors = [line for line in ERROR.findall(log) if "warning" not in line.lower()]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {done.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log_path)}")
+    return log, cpu
+
+
+def pdk_root():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set, so the ASAP7 models can't be found")
+    return pdk
+
+
+def init_file(folder):
+    """A .spiceinit for runs outside the sign-off tool, which supplies its own."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def kit_cell(name, flavour="L"):
+    """One kit cell from the PDK's CDL, with device names that ngspice gives to the OSDI model."""
+    path = Path(pdk_root(), "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.cdl")
+    text = path.read_text()
+    found = re.search(rf"(?ims)^\.SUBCKT {re.escape(name)}\b.*?^\.ENDS", text)
+    if not found:
+        raise SimulationError(f"{name} is not in {path}")
+    body = re.sub(r"(?im)^M(\S+)", r"N\1", found.group(0))
+    return re.sub(r"\s+w=\S+", "", body) + "\n"
