@@ -4,34 +4,32 @@ CONFIG := signoff/ustro.toml
 CORNER ?= tt
 export MPLBACKEND := Agg
 
-.PHONY: all build deps test lane driver clock tree channel plots signoff clean
+.PHONY: all build deps test lane driver clock channel plots signoff clean
 
 all: build test
 
-deps:
+deps: build/.deps
+
+build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # generated sources
 build: channel
 
-channel:
+channel: deps
 	$(PYTHON) -m ustro.channel
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q
 
 # benches at one corner while designing
-lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+lane driver clock: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-driver:
-	signoff sim $(CONFIG) driver --corner $(CORNER)
-
-clock tree:
-	$(PYTHON) benches/deck.py benches/$@.sp --corner $(CORNER)
-
-plots:
-	$(PYTHON) -m ustro.plots
+# the eye comes from the last lane run at tt
+plots: deps channel
+	cp build/signoff/ustro.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
 
 signoff:
 	signoff run $(CONFIG)

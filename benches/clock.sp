@@ -1,6 +1,4 @@
 * clock: four select buffers driving the 4:1 mux select gates
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
 .param vdd=0.7 rscale=1 cscale=1 wire=1
 
 * threshold offsets, set for each case below
@@ -90,6 +88,7 @@ compose case9 values (-0.0109) 0.0185 (-0.0149) 0.0082 (-0.0166) (-0.0101) 0.02 
 
 let seed_worst = 0
 let seed_mux_worst = 0
+let mismatch_mux_worst = 0
 let case = 0
 while case < 10
 
@@ -195,6 +194,9 @@ while case < 10
   let ckbuf_ma = -ick*1e3/4
   let mux_ma = -imux*1e3
   let out_swing = (outhi - outlo)/2
+  if case > 0
+    let mismatch_mux_worst = max(mismatch_mux_worst, mux_spacing_error)
+  end
   if case > 1
     let seed_worst = max(seed_worst, spacing_error)
     let seed_mux_worst = max(seed_mux_worst, mux_spacing_error)
@@ -223,5 +225,6 @@ while case < 10
 end
 echo "seed_handover_spacing_error_max_ps = $&seed_worst"
 echo "seed_mux_handover_spacing_error_max_ps = $&seed_mux_worst"
+echo "mismatch_mux_handover_spacing_error_max_ps = $&mismatch_mux_worst"
 .endc
 .end

@@ -2,11 +2,16 @@
 """Output stage bench: boost per code, pad levels and tail margin at the bit centres."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ustro import boost, spice, waveform  # noqa: E402
+from ustro.boost import MeasureError  # noqa: E402
 
 UI = 40e-12
 EDGE = 12e-12
@@ -19,66 +24,7 @@ PATTERN = [1] * LONG_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2)
 TOGGLE_START = 2 * LONG_RUN
 CODES = range(8)
 CAP_FREQ = 1e9
-
-# every message of ngspice that voids a run
-LOG_ERRORS = ("error", "fatal", "aborted", "timestep too small")
-
-
-class MeasureError(Exception):
-    pass
-
-
-# measurement
-
-def crossings(t, v, level=0.0):
-    """Times where v crosses level, linearly interpolated, in either direction."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float) - level
-    index = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
-    index = index[v[index] != v[index + 1]]
-    fraction = v[index] / (v[index] - v[index + 1])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
-def edge_delay(t, v, edges, ui=UI):
-    """Mean delay from the source edges to the nearest following crossings of v."""
-    found = crossings(t, v)
-    delays = []
-    for edge in edges:
-        later = found[(found > edge) & (found < edge + ui)]
-        if later.size == 0:
-            raise MeasureError(f"no crossing within one UI of the edge at {edge * 1e12:.1f} ps")
-        delays.append(later[0] - edge)
-    return float(np.mean(delays))
-
-
-def sample(t, v, instants):
-    """v at the given instants, which must lie inside the record."""
-    t = np.asarray(t, float)
-    instants = np.asarray(instants, float)
-    if instants.size == 0 or instants.min() < t[0] or instants.max() > t[-1]:
-        raise MeasureError("sampling instant outside the simulated time")
-    return np.interp(instants, t, np.asarray(v, float))
-
-
-def amplitude(values, bits):
-    """Peak-to-peak amplitude: mean of the ones less mean of the zeros."""
-    values = np.asarray(values, float)
-    bits = np.asarray(bits)
-    if not (bits == 1).any() or not (bits == 0).any():
-        raise MeasureError("amplitude needs both ones and zeros")
-    return float(values[bits == 1].mean() - values[bits == 0].mean())
-
-
-def boost_db(toggle_amplitude, long_amplitude):
-    if toggle_amplitude <= 0 or long_amplitude <= 0:
-        raise MeasureError("boost needs two positive amplitudes")
-    return float(20 * np.log10(toggle_amplitude / long_amplitude))
-
-
-def steps(boosts):
-    """Differences between adjacent codes, in code order."""
-    return np.diff(np.asarray(boosts, float))
+SAVED = ["v(padp)", "v(padn)", "v(gatep)", "v(gaten)", "v(xdrv.tail)", "@n.xdrv.ntail[vdssat]"]
 
 
 # pattern and instants
@@ -121,7 +67,7 @@ def deck(header, netlist, vdd, code, trim, data_file, start, stop, with_ac):
     boost_bits = " ".join("vdd" if k < code else "0" for k in range(7))
     sign, magnitude = trim
     trim_bits = " ".join("vdd" if magnitude >> k & 1 else "0" for k in range(7))
-    saved = "v(padp) v(padn) v(gatep) v(gaten) v(xdrv.tail) @n.xdrv.ntail[vdssat]"
+    saved = " ".join(SAVED)
     lines = [
         f"* driver bench, boost code {code}, trim sign {sign} magnitude {magnitude}",
         f".include {header}",
@@ -169,29 +115,14 @@ def deck(header, netlist, vdd, code, trim, data_file, start, stop, with_ac):
     return "\n".join(lines)
 
 
-def log_errors(text):
-    return [line for line in text.splitlines() if any(word in line.lower() for word in LOG_ERRORS)]
-
-
-def run(name, text, folder):
-    deck_file = folder / f"{name}.sp"
-    log_file = folder / f"{name}.log"
-    deck_file.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    log_file.write_text(log)
-    errors = log_errors(log)
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
-    return log
-
-
 def load(data_file, stop):
-    table = np.loadtxt(data_file, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 7 or table[-1, 0] < stop * 0.999:
-        raise MeasureError(f"{data_file.name}: incomplete transient")
-    time, padp, padn, gatep, gaten, tail, vdssat = table.T
-    return dict(time=time, padp=padp, padn=padn, gatep=gatep, gaten=gaten, tail=tail, vdssat=vdssat)
+    wave = waveform.read_wrdata(data_file)
+    missing = [name for name in SAVED if name not in wave]
+    if missing:
+        raise MeasureError(f"{data_file.name}: no column {', '.join(missing)}")
+    if wave["time"][-1] < stop * 0.999:
+        raise MeasureError(f"{data_file.name}: transient stopped at {wave['time'][-1] * 1e12:.1f} ps")
+    return wave
 
 
 def read_cap(log):
@@ -205,22 +136,26 @@ def read_cap(log):
 
 def measure(wave, start):
     time = wave["time"]
-    pads = wave["padp"] - wave["padn"]
-    gates = wave["gatep"] - wave["gaten"]
-    delay = edge_delay(time, pads, toggle_edges(start))
+    padp = wave["v(padp)"]
+    padn = wave["v(padn)"]
+    pads = padp - padn
+    gates = wave["v(gatep)"] - wave["v(gaten)"]
+    edges = toggle_edges(start)
+
+    delay = boost.edge_delay(time, pads, edges, UI)
     centres, bits = toggle_centres(start, delay)
     long_centres, long_bits = long_run_centres(start, delay)
+    toggle_amplitude = boost.amplitude_at(time, pads, centres, bits)
+    long_amplitude = boost.amplitude_at(time, pads, long_centres, long_bits)
 
-    toggle_amplitude = amplitude(sample(time, pads, centres), bits)
-    long_amplitude = amplitude(sample(time, pads, long_centres), long_bits)
-    pad_low = min(sample(time, wave["padp"], centres).min(), sample(time, wave["padn"], centres).min())
-    margin = sample(time, wave["tail"] - wave["vdssat"], centres).min()
-
-    gate_delay = edge_delay(time, gates, toggle_edges(start))
-    gate_centres, gate_bits = toggle_centres(start, gate_delay)
-    gate_amplitude = amplitude(sample(time, gates, gate_centres), gate_bits)
-    return dict(boost=boost_db(toggle_amplitude, long_amplitude), pad_low=pad_low,
-                margin=margin, gate=gate_amplitude, long=long_amplitude)
+    gate_centres, gate_bits = toggle_centres(start, boost.edge_delay(time, gates, edges, UI))
+    return dict(
+        boost=boost.boost_db(toggle_amplitude, long_amplitude),
+        pad_low=boost.pad_low(time, padp, padn, centres),
+        margin=boost.tail_margin(time, wave["v(xdrv.tail)"], wave["@n.xdrv.ntail[vdssat]"], centres),
+        gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
+        long=long_amplitude,
+    )
 
 
 def main():
@@ -237,22 +172,23 @@ def main():
 
     for code in CODES:
         data_file = folder / f"code{code}.txt"
-        log = run(f"code{code}", deck(header, netlist, vdd, code, (1, 0), data_file.name, start, stop, code == 0), folder)
+        text = deck(header, netlist, vdd, code, (1, 0), data_file.name, start, stop, code == 0)
+        log, _ = spice.run(text, folder, f"code{code}")
         results[code] = measure(load(data_file, stop), start)
         if code == 0:
             figures["pad_node_cap_schematic_ff"] = read_cap(log) * 1e15
 
     # worst trim: full scale, sinking from padp
     data_file = folder / "trim.txt"
-    run("trim", deck(header, netlist, vdd, 7, (1, 127), data_file.name, start, stop, False), folder)
+    spice.run(deck(header, netlist, vdd, 7, (1, 127), data_file.name, start, stop, False), folder, "trim")
     trimmed = measure(load(data_file, stop), start)
 
     boosts = [results[code]["boost"] for code in CODES]
-    code_steps = steps(boosts)
+    step_min, step_max = boost.step_range(boosts)
     figures["boost_low_schematic_db"] = boosts[0]
     figures["boost_high_schematic_db"] = boosts[-1]
-    figures["boost_step_max_schematic_db"] = code_steps.max()
-    figures["boost_step_min_schematic_db"] = code_steps.min()
+    figures["boost_step_max_schematic_db"] = step_max
+    figures["boost_step_min_schematic_db"] = step_min
     for code in CODES:
         figures[f"boost_code{code}_schematic_db"] = results[code]["boost"]
         figures[f"pad_low_code{code}_schematic_v"] = results[code]["pad_low"]
@@ -272,6 +208,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, ValueError, KeyError) as error:
+    except (MeasureError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"driver bench failed: {error}", file=sys.stderr)
         sys.exit(1)

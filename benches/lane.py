@@ -19,7 +19,8 @@ WORD = 16
 WORD_PERIOD = WORD * UI
 STARTUP_BITS = 80
 PRBS_PERIOD = 127
-RESET_RELEASE = 150e-12
+RESET_RELEASE = 410e-12
+SUPPLY_RAMP = 100e-12
 STEP = 2e-12
 
 # Boost code held until training exists
@@ -44,8 +45,16 @@ def phases():
     return lines
 
 
+def supplies(*names):
+    """Supplies ramp up from zero, because the latch loops of the tree give no DC operating point at ss_cold and ff."""
+    ramp = SUPPLY_RAMP * 1e12
+    lines = ["* supplies"]
+    lines += [f"V{name} {name} 0 PWL(0 0 {ramp:.0f}p {{vdd}})" for name in names]
+    return lines
+
+
 def reset():
-    # release mid-way between ck0 rising edges
+    # release 70 ps ahead of a ck0 rising edge, after the supplies are up
     t = RESET_RELEASE
     return ["* module reset",
             f"Vsrc_rstb src_rstb 0 PWL(0 0 {t * 1e12:.1f}p 0 {t * 1e12 + 20:.1f}p {{vdd}})",
@@ -79,7 +88,7 @@ def data_flops(bits, first_edge, vdd):
     return lines
 
 
-def lane_deck(c, bits, edges, stop):
+def lane_deck(c, bits, edges, stop, boost_code):
     ports_d = " ".join(f"d{k}" for k in range(WORD))
     ports_b = " ".join(f"b{k}" for k in range(7))
     ports_m = " ".join(f"m{k}" for k in range(7))
@@ -92,13 +101,13 @@ def lane_deck(c, bits, edges, stop):
         f".include {ROOT}/channel/trace.sp",
         ".include kitflops.sp",
         "",
-        "* supplies",
-        "Vvdd vdd 0 {vdd}",
-        "Vvdl vdl 0 {vdd}",
+        *supplies("vdd", "vdl"),
         "Iref vdd iref 50u",
+        "* bias starts near its DC level, so the CML blocks are up well before the settled bits",
+        ".ic v(iref)=0.4 v(xlane.vbn)=0.4",
         *phases(),
         *reset(),
-        *static_controls(BOOST_CODE),
+        *static_controls(boost_code),
         *data_flops(bits, edges[0], c["vdd"]),
         "",
         "* lane",
@@ -113,8 +122,8 @@ def lane_deck(c, bits, edges, stop):
         "Cmod_n vdd modn 100f",
         "",
         # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
-        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
-        ".options maxstep=1p klu",
+        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
+        ".options maxstep=1p klu rshunt=1e12",
         ".control",
         "run",
         "set wr_singlescale",
@@ -132,15 +141,15 @@ def divider_deck(c, stop):
         "* USTRO lane divider timing",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        "Vvdd vdd 0 {vdd}",
+        *supplies("vdd"),
         *phases(),
         *reset(),
         "Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vdd 0 div2",
         "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vdd 0 div2",
         "Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vdd 0 div2",
         "Cl1 clk1g56 0 8f",
-        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
-        ".options maxstep=1p klu",
+        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
+        ".options maxstep=1p klu rshunt=1e12",
         ".control",
         "run",
         "set wr_singlescale",
@@ -161,6 +170,7 @@ def rising_edges(t, v, level):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + 3, help="simulated unit intervals")
+    parser.add_argument("--boost", type=int, default=BOOST_CODE, choices=range(8), help="boost code for design runs")
     args = parser.parse_args()
 
     c = corner()
@@ -174,7 +184,7 @@ def main():
     cpu = 0.0
 
     # clk1g56 edges
-    log, seconds = spice.run(divider_deck(c, 2.5e-9), folder, "divider")
+    log, seconds = spice.run(divider_deck(c, 3e-9), folder, "divider")
     cpu += seconds
     divider = waveform.read_wrdata(folder / "divider.txt")
     edges = rising_edges(divider["time"], divider["v(clk1g56)"], c["vdd"] / 2)
@@ -188,10 +198,12 @@ def main():
     stop = args.bits * UI
     words_needed = int(np.ceil(stop / WORD_PERIOD)) + 2
     bits = prbs.prbs7(words_needed * WORD)
-    log, seconds = spice.run(lane_deck(c, bits, edges, stop), folder, "lane")
+    log, seconds = spice.run(lane_deck(c, bits, edges, stop, args.boost), folder, "lane")
     cpu += seconds
     wave = waveform.read_wrdata(folder / "wave.txt")
     t = wave["time"]
+    if t[-1] < stop - STEP:
+        raise SystemExit(f"lane: the transient stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     diff = wave["v(modp)"] - wave["v(modn)"]
 
     # compare and eye
@@ -202,7 +214,7 @@ def main():
     energy = measure.energy_per_bit(t, supply, c["vdd"], settled, t[-1], UI)
 
     plots.eye_diagram(t, diff, UI, 0.0, opening.phase_s, folder / "eye.png",
-                      f"Transistor lane at {c['name']}, boost code {BOOST_CODE}, {alignment.compared} settled bits "
+                      f"Transistor lane at {c['name']}, boost code {args.boost}, {alignment.compared} settled bits "
                       f"(schematic, lane bench)", settled_from=settled)
 
     print(f"prbs_errors_schematic = {alignment.errors}")
@@ -211,7 +223,7 @@ def main():
     print(f"eye_width_schematic_ui = {opening.width_ui:.3f}")
     print(f"energy_schematic_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_schematic_ui = {alignment.latency_ui}")
-    print(f"boost_code_fixed = {BOOST_CODE}")
+    print(f"boost_code_fixed = {args.boost}")
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
 

@@ -67,6 +67,7 @@ Nmo_n1 master masterb vss vss nmos_lvt l=20n nfin=1
 Nmo_n2 master clr vss vss nmos_lvt l=20n nfin=1
 
 * divider slave, open while ck high
+* 2 fins and 1-fin keeper, as in the master
 Ns_p1 s_pu master vdd vdd pmos_lvt l=20n nfin=2
 Ns_p2 slaveb ckb s_pu vdd pmos_lvt l=20n nfin=2
 Ns_n2 slaveb ck s_pd vss nmos_lvt l=20n nfin=2

@@ -45,7 +45,7 @@ Nkc_n2 slaveb ckb kc_pd vss nmos_lvt l=20n nfin=1
 Nkc_n1 kc_pd slave vss vss nmos_lvt l=20n nfin=1
 
 * outputs
-* 4 fins: 4 fF of mux switch gate plus wire in about 15 ps
+* 4 fins: about 5 fF of mux switch gate and wire on each output
 Nq_p q slaveb vdd vdd pmos_lvt l=20n nfin=4
 Nq_n q slaveb vss vss nmos_lvt l=20n nfin=4
 Nqb_p qb slave vdd vdd pmos_lvt l=20n nfin=4

@@ -1,14 +1,15 @@
 * trim_dac: sign-magnitude current DAC into the pads
 .subckt trim_dac sign m0 m1 m2 m3 m4 m5 m6 padp padn vbn vdd vss
++ dv_signp=0 dv_signn=0 dv_src0=0 dv_src1=0 dv_src2=0 dv_src3=0 dv_src4=0 dv_src5=0 dv_src6=0
 
 * binary sources, 5 fins per LSB: 50 uA at 10 uA a fin
-Nsrc0 x0 vbn vss vss nmos_lvt l=20n nfin=5
-Nsrc1 x1 vbn vss vss nmos_lvt l=20n nfin=10
-Nsrc2 x2 vbn vss vss nmos_lvt l=20n nfin=20
-Nsrc3 x3 vbn vss vss nmos_lvt l=20n nfin=40
-Nsrc4 x4 vbn vss vss nmos_lvt l=20n nfin=80
-Nsrc5 x5 vbn vss vss nmos_lvt l=20n nfin=160
-Nsrc6 x6 vbn vss vss nmos_lvt l=20n nfin=320
+Nsrc0 x0 vbn vss vss nmos_lvt l=20n nfin=5 delvtrand={dv_src0}
+Nsrc1 x1 vbn vss vss nmos_lvt l=20n nfin=10 delvtrand={dv_src1}
+Nsrc2 x2 vbn vss vss nmos_lvt l=20n nfin=20 delvtrand={dv_src2}
+Nsrc3 x3 vbn vss vss nmos_lvt l=20n nfin=40 delvtrand={dv_src3}
+Nsrc4 x4 vbn vss vss nmos_lvt l=20n nfin=80 delvtrand={dv_src4}
+Nsrc5 x5 vbn vss vss nmos_lvt l=20n nfin=160 delvtrand={dv_src5}
+Nsrc6 x6 vbn vss vss nmos_lvt l=20n nfin=320 delvtrand={dv_src6}
 
 * magnitude switches, as wide as their sources
 Nmag0 common m0 x0 vss nmos_lvt l=20n nfin=5
@@ -21,8 +22,8 @@ Nmag6 common m6 x6 vss nmos_lvt l=20n nfin=320
 
 * sign steering
 * 480 fins: full scale with about 0.15 V across, still only 5 fF of drain on each pad
-Nsignp padp sign common vss nmos_lvt l=20n nfin=480
-Nsignn padn signb common vss nmos_lvt l=20n nfin=480
+Nsignp padp sign common vss nmos_lvt l=20n nfin=480 delvtrand={dv_signp}
+Nsignn padn signb common vss nmos_lvt l=20n nfin=480 delvtrand={dv_signn}
 
 * sign inverter
 Nsinvp signb sign vdd vdd pmos_lvt l=20n nfin=4

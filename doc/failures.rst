@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while building the first lane, with its cause and the fix. The runs named are
+schematic runs at the corner given.
+
+Output stage
+------------
+
+Driver tail near saturation
+   With 480-fin switches the switch Vgs was 0.48 V, the tail sat at its saturation voltage, and the
+   long-run amplitude at ss was only 324 mVppd. The switches went to 720 fins, which gives 349 mVppd
+   and 29 to 44 mV of tail margin at ss.
+
+Boost enable switch starved its tail
+   Enable devices half as wide as the slice tails dropped 0.18 V and left the tails with 0.12 V.
+   The enable devices are now twice the tail width.
+
+Boost gain followed temperature
+   The pre-driver swing was 12% smaller at 80 °C than at -20 °C because its second-stage tail went
+   near triode, and the half-switched boost pairs tracked that swing. The second stage now runs
+   6 mA into 50 Ω through a wider pair, and the slices are fully switched (coupling capacitor five
+   times the pair's gate capacitance).
+
+Boost steps shrank at the top codes
+   The top slices compress as the pads go low. The slice weights were refitted from the measured gain
+   per fin at ss and ss_cold, which gives steps of 0.64 to 0.77 dB.
+
+Driver bench stalled on its load lines
+   Lossless T lines at default settings doubled their breakpoints during the long runs, and each
+   run took over ten minutes. ``rel=10`` on the T lines brought a run to about 4 s.
+
+Pad low with the trim DAC at full scale
+   At code 7 with 6 mA of trim current on one pad, the lowest pad falls to 0.29 V at ss, below the
+   0.33 V that the plan asks of the driver. Without trim current it stays at 0.37 V. This is open.
+   The offset bench will show how much of the range a real part uses.
+
+Clocking and 4:1
+----------------
+
+Mux tail out of saturation at ss_cold
+   With 200-fin select and 160-fin data switches the shared tail sat at 0.11 V and the mux drew
+   1.74 mA. The switches went to 300 and 240 fins, which keeps the tail node at 0.16 V.
+
+Unselected branches leaking
+   With a 0.3 V select swing the off branches still conducted, and the mux swing fell to 0.23 V.
+   The buffer loads went to 420 Ω for a 0.45 V select swing.
+
+Handover timing with pair offsets
+   With worst-sign offsets of the stated 20 mV on the buffer inputs and the mux selects, adjacent
+   handovers at the 4:1 output are 2.66 ps from 40 ps at tt, against a 1.5 ps budget. The select
+   edge is only 25 to 30 mV/ps at the crossing because the single-level buffer's tail is in triode
+   near the trip point. Twelve variants of loads, reference, tail capacitance and switch sizes were
+   run, and the best is the one in the cells. The row stays open in the pending list.
+
+Offset table read wrongly (bench)
+   ngspice's ``compose`` read ``0 -0.02`` as one subtraction, so each negative offset shifted the
+   later ones. Negative values are now in parentheses, and the deck checks the count of each case.
+
+CMOS tree
+---------
+
+Eight retime flops could not keep 15 ps margins
+   The lane launch edges (ck180 to ck90) span 120 ps and left the first rank a 10 ps slot. Lanes 2
+   and 3 now pass through an extra flop on ck180, so the tree has ten retime flops.
+
+Slow retime outputs
+   With 2-fin output inverters into 4.65 fF, clock to output was 40 ps at tt. The outputs went to
+   4 fins (20 to 35 ps over corners), and the PMOS stacks of the slave to 4 fins, which brings the
+   q/qb skew from about 6 ps to 2 ps or less.
+
+Channel
+-------
+
+Skin-effect form
+   A series resistance of R_dc + k(1+j)√f gives a large internal inductance at low frequency. The
+   line came out near 54 Ω at Nyquist, and the ladder was 0.12 dB off. The conductor term is now
+   sqrt(R_dc² + 2j·k²·f), with Z0 taken at Nyquist.
+
+Loss squeezed into a short ladder
+   With all the loss in 15 ps of ladder behind the delay line, the pulse response taps were off by
+   2.5% of the peak. The branch values are refined against the line's own S21 and S11, which brings
+   them under 0.7%.
+
+Lane
+----
+
+Lane run too slow
+   The first lane run at tt took 18 CPU minutes with Gear integration and a 0.5 ps step. Trapezoidal
+   integration with a 2 ps print step, a 1 ps ceiling and KLU gives the same waveform at the
+   modulator within 2 mV at about a third of the CPU time.

@@ -1,0 +1,88 @@
+# USTRO
+
+USTRO is a 25 Gb/s NRZ transmitter for the electrical side of an optical module. It serialises a
+32-bit word at 781.25 MHz onto differential pads that drive an electro-absorption modulator through
+the package trace. It is a pre-layout design in hand-written SPICE on the ASAP7 LVT FinFET models,
+at 0.7 V (±5%) over -20 to 80 °C, simulated in ngspice.
+
+The output stage is a 50 Ω back-terminated CML driver with a capacitive-coupled current amplifier
+in parallel (A GaAs PHEMT Laser/Modulator Driver for 24 Gb/s Optical Transmitters, section 3.3).
+On each transition its coupling capacitors inject extra current into the pads, which sharpens the
+edge, and its boost is set in eight thermometer codes.
+
+```
+ d[15:0] 1.5625 Gb/s ─► tree16to4 ─ lane[3:0] 6.25 Gb/s ─► mux4_cml ─► predrv_cml ─► driver_cml ─┬─► padp/padn ─► trace ─► modulator
+ (kit flops on clk1g56)  16:8, 8:4, retime ▲                ▲ sel[3:0]      ▲ bal     boost_cc ───┤   150 fF each   5 dB    50 Ω ‖ 100 fF
+                                           │                │                         trim_dac ───┘                 at 12.5 GHz
+   clkword, clk1g56 ◄── div2 ×3 ◄── ck0/90/180/270 (rail to rail, 6.25 GHz) ──► ckbuf_cml ×4
+```
+
+## Results
+
+Every figure below comes from a transistor-level schematic run (no layout is drawn) or from the
+model, as the source column says, and names the run that made it. The lane runs with the boost code
+fixed at 3 until boost training exists.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machine, which judges
+every row of the specification from the project's own benches. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows and parts listed
+in [signoff/pending](signoff/pending) are not met or not built yet. CI prints that list on every run.
+
+## Running it
+
+On a fresh machine with ngspice 45, ASAP7 under `$PDK_ROOT` and `signoff` on the path:
+
+```
+make lane     # the whole transistor lane at tt, PRBS7 through pads, trace and modulator
+make test     # the unit tests of the measurement code, the channel and the netlist generator
+```
+
+`make lane` prints the figures of the lane bench at tt (errors, bits compared, eye, energy,
+latency and CPU time). Other benches run the same way at any corner, for example
+`make driver CORNER=ss` or `make clock CORNER=ff`. `make signoff` is the whole sign-off run that CI
+makes, and `make plots` copies the eye of the last lane run at tt and redraws the channel plot.
+
+Python 3.11 with NumPy, SciPy, scikit-rf and Matplotlib is needed (requirements.txt); `make deps`
+installs them.
+
+## Lane ports (tx_lane)
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 0.7 V | one supply for every analog and CMOS block |
+| iref | input | 50 µA into the IP | bias reference |
+| ck0, ck90, ck180, ck270 | input | rail to rail, 6.25 GHz | quadrature phases |
+| rstb | input | CMOS | module reset, releases the dividers stage by stage |
+| d[15:0] | input | CMOS, 1.5625 Gb/s | launched on the rising edge of clk1g56, bit 0 is sent first |
+| clk1g56, clkword | output | CMOS | 1.5625 GHz and 781.25 MHz to the logic |
+| b0 to b6 | input | CMOS, thermometer | boost code |
+| trim_sign, m0 to m6 | input | CMOS | trim code, 50 µA a step |
+| bal | input | CMOS | holds the driver's inputs equal and turns its tail off during trim |
+| padp, padn | output | CML | to the package trace, bit 1 makes padp higher than padn |
+
+Trim polarity is fixed here for the circuit, the logic and every bench. trim_sign = 1 sinks the DAC
+current from padp, so it pulls padp down, and trim_sign = 0 sinks it from padn. When the comparator
+is added, cmp_out = 1 with swap low will mean padp is above padn, so the trim loop must answer
+cmp_out = 1 by moving the code toward trim_sign = 1. The comparator ports (swap, cmp_clk, cmp_out)
+join tx_lane with the comparator.
+
+The 32:16 stage in the logic must take its half-word select from a toggle launched in the clkword
+domain and sampled on clk1g56, not from reset, so that bits 0 to 15 always leave first whatever the
+parity of the first clkword edge.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one leaf subcircuit a file, first-cut transistors with the reason for each size |
+| lane/ | the levels above the cells, tree16to4 and tx_lane |
+| channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
+| benches/ | the lane, driver and clock benches |
+| ustro/ | the channel model, the measurement code and small ngspice helpers |
+| tests/ | unit tests |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures and plots |
