@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ustro.toml
 CORNER ?= tt
 export MPLBACKEND := Agg
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all build deps test lane driver clock channel plots signoff clean
 

@@ -23,8 +23,9 @@ RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
 
-# Boost code held until training exists
-BOOST_CODE = 3
+# Boost code held until training exists. Code 7 gave the widest eye at ss and ss_cold in design
+# runs at codes 3, 5 and 7.
+BOOST_CODE = 7
 
 
 def corner():

@@ -1,6 +1,12 @@
 """Small PNG plots for the datasheet and the README."""
 
-import matplotlib
+import os
+import tempfile
+
+# matplotlib wants a writable config folder, which an empty HOME may not give
+os.environ.setdefault("MPLCONFIGDIR", os.path.join(tempfile.gettempdir(), "ustro-matplotlib"))
+
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
