@@ -89,6 +89,15 @@ def data_flops(bits, first_edge, vdd):
     return lines
 
 
+def transient(stop, data_file, vectors):
+    # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
+    return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
+            ".options maxstep=1p klu rshunt=1e12",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data_file} {vectors}",
+            ".endc", ".end"]
+
+
 def lane_deck(c, bits, edges, stop, boost_code):
     ports_d = " ".join(f"d{k}" for k in range(WORD))
     ports_b = " ".join(f"b{k}" for k in range(7))
@@ -122,16 +131,7 @@ def lane_deck(c, bits, edges, stop, boost_code):
         "Rmod_n vdd modn 50",
         "Cmod_n vdd modn 100f",
         "",
-        # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
-        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
-        ".options maxstep=1p klu rshunt=1e12",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata wave.txt v(modp) v(modn) i(vvdd) v(clk1g56)",
-        ".endc",
-        ".end",
+        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) v(clk1g56)"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -149,15 +149,7 @@ def divider_deck(c, stop):
         "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vdd 0 div2",
         "Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vdd 0 div2",
         "Cl1 clk1g56 0 8f",
-        f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
-        ".options maxstep=1p klu rshunt=1e12",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata divider.txt v(clk1g56)",
-        ".endc",
-        ".end",
+        *transient(stop, "divider.txt", "v(clk1g56)"),
     ]
     return "\n".join(lines) + "\n"
 

@@ -73,13 +73,15 @@ or run that covers it. Where that part is not built yet, the row says so and nam
        overlap by a few ps while the handovers stay on time.
      - moderate
      - The clock blocks are judged on the four handover crossings of adjacent selects.
-     - ``make clock`` prints the four handover instants and the overlap.
+     - ``clock`` bench (``make clock``), row handover_spacing: four handover instants and the
+       overlap at every corner.
    * - R1
      - Only the offset bench applies the stated ±20 mV per pair device. At worst signs a handover can
        move by about 2.3 ps, against a 1.5 ps budget, and the lane and the model never see it.
      - serious
      - The clock buffers and the mux selects are characterised with worst-sign and seeded offsets.
-     - ``make clock-mismatch`` (worst signs at tt).
+     - ``clock`` bench, row handover_spacing_mismatch, at every corner. It is missed today
+       (2.66 ps at tt) and stands in the pending list.
    * - R2
      - The port table did not say which pad trim_sign = 1 pulls down, so the circuit and the logic
        could take opposite signs and every trim would end at the range limit.

@@ -85,6 +85,16 @@ Loss squeezed into a short ladder
 Lane
 ----
 
+Eye closed at the slow corners at boost code 3
+   The first lane runs used code 3 (about 1.6 dB). The 5.5 dB of the loaded trace left 118 mV of eye
+   at ss and 127 mV at ss_cold. Code 5 gave 145 and 157 mV, and code 7 gave 175 and 195 mV, so the
+   lane runs at code 7 until training picks the code.
+
+No operating point at ss_cold and ff
+   The latch loops of the CMOS tree and dividers give gmin and source stepping nothing to converge
+   on. The lane bench now ramps the supplies from zero over 100 ps under ``uic``, starts the bias
+   near its DC level, and holds rstb low until 410 ps.
+
 Lane run too slow
    The first lane run at tt took 18 CPU minutes with Gear integration and a 0.5 ps step. Trapezoidal
    integration with a 2 ps print step, a 1 ps ceiling and KLU gives the same waveform at the
