@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ustro import boost, spice, waveform  # noqa: E402
+from ustro import boost, plots, spice, waveform  # noqa: E402
 from ustro.boost import MeasureError  # noqa: E402
 
 UI = 40e-12
@@ -185,6 +185,9 @@ def main():
 
     boosts = [results[code]["boost"] for code in CODES]
     step_min, step_max = boost.step_range(boosts)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    plots.boost_curve(list(CODES), boosts, folder / "boost.png",
+                      f"Boost at {corner}, driver bench (schematic)")
     figures["boost_low_schematic_db"] = boosts[0]
     figures["boost_high_schematic_db"] = boosts[-1]
     figures["boost_step_max_schematic_db"] = step_max

@@ -1,5 +1,6 @@
 """Small PNG plots for the datasheet and the README."""
 
+import io
 import os
 import tempfile
 
@@ -11,11 +12,12 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 
 def eye_diagram(time, diff, ui, start, phase, path, title, settled_from=0.0):
     """Overlay two-UI traces of the differential waveform, centred on the sampling phase."""
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     span = 2 * ui
     first = start + phase - ui
     keep = time >= max(settled_from, first)
@@ -31,5 +33,28 @@ def eye_diagram(time, diff, ui, start, phase, path, title, settled_from=0.0):
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    save_small(figure, path)
+
+
+def save_small(figure, path):
+    """Save with a 32-colour palette, which keeps an eye of many traces near 30 kB."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+
+
+def boost_curve(codes, boosts, path, title):
+    """Boost against code, with the limits of the specification drawn in."""
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=80)
+    axes.plot(codes, boosts, "o-", color="tab:blue")
+    axes.axhline(0.0, color="gray", linestyle=":", linewidth=0.8)
+    axes.axhline(4.0, color="tab:red", linestyle="--", linewidth=0.8, label="4 dB at the top code")
+    axes.set_xlabel("boost code")
+    axes.set_ylabel("1010 over long-run amplitude (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save_small(figure, path)
