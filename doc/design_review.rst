@@ -22,7 +22,9 @@ or run that covers it. Where that part is not built yet, the row says so and nam
      - The driver is sized at its boosted peak (main current near 6.5 mA), so the lowest pad stays at
        0.33 V or more at code 7 at ss, trim current included.
      - ``driver`` bench at ss and ss_cold: lowest pad and tail margin at every code, and at code 7
-       with the trim DAC at full scale.
+       with the trim DAC at full scale. The first cut keeps the pad at 0.37 V at code 7 at ss but
+       leaves the tail only 29 mV above saturation, and full-scale trim takes the pad to 0.29 V.
+       Both stay open as design figures.
    * - DR2
      - With bal high and the tail on, the trim nulls the driver pair's balanced offset, which mission
        mode never sees, and leaves about 77 mV at the modulator.
@@ -60,7 +62,8 @@ or run that covers it. Where that part is not built yet, the row says so and nam
      - moderate
      - The pre-driver's last stage runs about 4 mA into about 75 Ω, and the driver is a third
        smaller.
-     - ``driver`` bench at ss and ss_cold: 1010 amplitude at the driver gates at codes 0 and 7.
+     - ``driver`` bench at ss and ss_cold: 1010 amplitude at the driver gates at codes 0 and 7
+       (563 and 562 mVppd at ss). The pre-driver needed 8.3 mA rather than 5 mA to get there.
    * - DR8
      - The logic supervises the clock it runs on, so a synchronous reset never acts and a dead clock
        hangs the firmware.

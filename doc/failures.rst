@@ -30,6 +30,11 @@ Driver bench stalled on its load lines
    Lossless T lines at default settings doubled their breakpoints during the long runs, and each
    run took over ten minutes. ``rel=10`` on the T lines brought a run to about 4 s.
 
+Driver tail margin below plan
+   At code 7 at ss the driver's tail sits only 29 mV above its saturation voltage (the model's
+   vdssat at vbn is 0.176 V), against the 80 mV the plan asks. The boost rows still hold. Reaching
+   80 mV needs switches of about 1300 fins or a low-vdssat local mirror for the tail. This is open.
+
 Pad low with the trim DAC at full scale
    At code 7 with 6 mA of trim current on one pad, the lowest pad falls to 0.29 V at ss, below the
    0.33 V that the plan asks of the driver. Without trim current it stays at 0.37 V. This is open.
@@ -68,6 +73,22 @@ Slow retime outputs
    With 2-fin output inverters into 4.65 fF, clock to output was 40 ps at tt. The outputs went to
    4 fins (20 to 35 ps over corners), and the PMOS stacks of the slave to 4 fins, which brings the
    q/qb skew from about 6 ps to 2 ps or less.
+
+Lane run cost in the CMOS cells
+   The tree and dividers held about 1000 of the lane's 1490 devices, and every BSIM-CMG device
+   costs the same in a transient whatever its fin count. Compact clocked-CMOS and
+   transmission-gate cells (div2 28 devices, ser2 20, retime 16) halved the tree bench's CPU with
+   every tree row still met at all four corners.
+
+Retime outputs too weak for the mux gates
+   Each 4:1 data-switch gate is about 15 fF, and with 4-fin output inverters the gate sagged by
+   158 mV at ss_cold when its branch turned on. The outputs went to 10 fins (PMOS) and 12 fins
+   (NMOS), which leaves 71 mV of sag.
+
+Retime q/qb skew into 15 fF
+   With symmetric 11-fin outputs the skew was 6.3 ps at ss_cold, because each slave gate's PMOS
+   opens on the later inverted clock. A 3-fin master inverter on the true side and the asymmetric
+   outputs bring it to 1.55 ps.
 
 Channel
 -------
