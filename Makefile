@@ -28,10 +28,10 @@ test: deps
 lane driver clock: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the eye and the boost come from the last lane run at tt and driver run at ss
+# the eye and the boost come from the last whole sign-off run
 plots: deps channel
-	cp build/signoff/ustro.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
-	cp build/signoff/ustro.sim.driver/spec/driver/ss/boost.png doc/plots/boost_ss.png
+	cp build/signoff/ustro/spec/lane/tt/eye.png doc/plots/eye_tt.png
+	cp build/signoff/ustro/spec/driver/ss/boost.png doc/plots/boost_ss.png
 
 signoff:
 	signoff run $(CONFIG)

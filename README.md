@@ -19,11 +19,62 @@ edge, and its boost is set in eight thermometer codes.
 
 ## Results
 
-Every figure below comes from a transistor-level schematic run (no layout is drawn) or from the
-model, as the source column says, and names the run that made it. The lane runs with the boost code
-fixed at 3 until boost training exists.
+The figures below are from one whole sign-off run (`signoff run signoff/ustro.toml`, the
+configuration at this commit), read from its benches' logs. They come from transistor-level
+schematics with estimated wire loads. Nothing is drawn on ASAP7, so no figure is from an extracted
+layout. The channel figures come from the model (`python3 -m ustro.channel`). The lane runs with the
+boost code fixed at 7 until boost training exists. Code 7 gave the widest eye at ss and ss_cold in
+design runs at codes 3, 5 and 7 (118, 145 and 175 mV at ss).
 
-RESULTS_TABLE
+### Lane bench (schematic, PRBS7, 80 start-up bits, then every settled bit compared)
+
+| Corner | Errors | Bits compared | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Latency (UI) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 130 | 252.7 | 0.875 | 0.669 | 47 | 261 |
+| ss (80 °C) | 0 | 130 | 181.9 | 0.900 | 0.542 | 47 | 256 |
+| ss_cold (-20 °C) | 0 | 130 | 197.1 | 0.875 | 0.546 | 47 | 261 |
+| ff (-20 °C) | 0 | 130 | 293.7 | 0.875 | 0.778 | 47 | 269 |
+| ss, wire loads doubled | 0 | 130 | 180.9 | 0.900 | 0.543 | 47 | 246 |
+| ss_cold, wire loads doubled | 0 | 130 | 196.0 | 0.875 | 0.547 | 47 | 258 |
+
+A 130-bit run proves no low error rate, and ngspice adds no device noise in a transient, so the
+error count says only that these bits arrived. The eye of the tt run is in
+[doc/plots/eye_tt.png](doc/plots/eye_tt.png).
+
+### Driver bench (schematic, 150 fF pads into 50 Ω lines to vdd)
+
+| Figure | ss | ss_cold | Limit |
+|---|---|---|---|
+| Boost at code 0 (dB) | -0.30 | -0.24 | at most 0 |
+| Boost at code 7 (dB) | 4.25 | 4.57 | at least 4 |
+| Largest and smallest step (dB) | 0.66 and 0.64 | 0.77 and 0.65 | at most 0.8, at least 0.05 |
+| Boost at code 7, wire loads doubled (dB) | 4.24 | 4.56 | at least 4 (printed) |
+| Long-run swing at the pads (mVppd) | 349 | 356 | |
+| Lowest pad at code 7 (V) | 0.372 | 0.358 | plan 0.33 |
+| Lowest pad at code 7, trim at full scale (V) | 0.292 | 0.270 | plan 0.33, open |
+| Driver tail above saturation at code 7 (mV) | 29 | 52 | plan 80, open |
+| 1010 swing at the driver gates, code 0 and 7 (mVppd) | 563, 562 | 606, 604 | |
+| Pad-node capacitance (fF) | 195 | 194 | |
+
+The boost curve at ss is in [doc/plots/boost_ss.png](doc/plots/boost_ss.png).
+
+### Clock, tree and channel
+
+| Figure | Value | Source |
+|---|---|---|
+| 4:1 handovers at tt (ps within the 160 ps period) | 59.6, 99.6, 139.6, 19.6 | clock bench, schematic |
+| Worst handover spacing error, matched | 0.002 ps (every corner) | clock bench, schematic |
+| Worst handover spacing error, worst-sign and seeded 20 mV pair offsets | 2.98 ps at ss (limit 1.5 ps, open) | clock bench, schematic |
+| Adjacent select overlap at tt | 7.5 ps | clock bench, schematic |
+| Tree lane bits checked and errors | 80 and 0 at every corner | tree bench, schematic |
+| Tree lane margin to its 4:1 window | 37.6 ps or more (limit 15 ps) | tree bench, schematic |
+| Trace loss at 12.5 GHz, line alone | 5.00 dB | model |
+| Trace loss at 12.5 GHz with pads and modulator | 5.55 dB | model |
+
+The specification puts the loss with pads and modulator at about 7 dB. The project's trace with the
+stated 150 fF pads and the 50 Ω and 100 fF modulator gives 5.55 dB from a 50 Ω source, so the lane
+sees less loss than the specification's round figure. The channel plot is
+[doc/plots/channel_loss.png](doc/plots/channel_loss.png).
 
 ## Sign-off
 
@@ -44,7 +95,8 @@ make test     # the unit tests of the measurement code, the channel and the netl
 `make lane` prints the figures of the lane bench at tt (errors, bits compared, eye, energy,
 latency and CPU time). Other benches run the same way at any corner, for example
 `make driver CORNER=ss` or `make clock CORNER=ff`. `make signoff` is the whole sign-off run that CI
-makes, and `make plots` copies the eye of the last lane run at tt and redraws the channel plot.
+makes, and `make plots` then copies its eye at tt and boost at ss to doc/plots and redraws the
+channel plot.
 
 Python 3.11 with NumPy, SciPy, scikit-rf and Matplotlib is needed (requirements.txt); `make deps`
 installs them.
