@@ -30,7 +30,9 @@ Xtrim trim_sign m0 m1 m2 m3 m4 m5 m6 padp padn vbn vdd vss trim_dac
 Xpadp padp vss pad
 Xpadn padn vss pad
 
-* wire loads
+* route between blocks
+* Every cell already carries a wire load on each of its own ports. These add the run between
+* blocks, so a net that joins two cells carries more than one estimate.
 Cw_ck0 ck0 vss {1f*wire}
 Cw_ck90 ck90 vss {1f*wire}
 Cw_ck180 ck180 vss {1f*wire}

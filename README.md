@@ -37,6 +37,10 @@ design runs at codes 3, 5 and 7 (118, 145 and 175 mV at ss).
 | ss, wire loads doubled | 0 | 130 | 180.9 | 0.900 | 0.543 | 47 | 246 |
 | ss_cold, wire loads doubled | 0 | 130 | 196.0 | 0.875 | 0.547 | 47 | 258 |
 
+Energy counts every current that the lane draws from vdd over the settled bits, the modulator's
+termination and the bias reference included. The bench's phase sources and the kit flops that stand
+in for the logic's output register are fed separately and are not counted.
+
 A 130-bit run proves no low error rate, and ngspice adds no device noise in a transient, so the
 error count says only that these bits arrived. The eye of the tt run is in
 [doc/plots/eye_tt.png](doc/plots/eye_tt.png).
