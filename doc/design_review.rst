@@ -1,10 +1,10 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by reviewers who took no part in it. They worked
-concrete cases through the plan and reported only faults they could show. A second reading of the
-plan added cases R1 to R3. Each row below gives the failing case, its severity, the fix, and the test
-or run that covers it. Where that part is not built yet, the row says so and names the part.
+This table keeps the faults found in the lane plan before design work, each worked through as a
+concrete failing case (DR1 to DR9), and the cases of a second reading of the plan (R1 to R3). Each
+row gives the failing case, its severity, the fix, and the test or run that covers it. Where that
+part is not built yet, the row says so and names the part.
 
 .. list-table::
    :header-rows: 1
