@@ -1,12 +1,10 @@
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 import skrf
 
-from ustro import channel
+from ustro import channel, spice, waveform
 
 UNIT_INTERVAL = 40e-12
 RISE = 5e-12
@@ -43,17 +41,11 @@ wrdata pulse.txt v(b)
 
 
 def run_pulse(folder, loads=""):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "pulse.sp").write_text(deck(loads))
-    run = subprocess.run([ngspice, "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
-    time, columns = channel.read_wrdata(folder / "pulse.txt", ["v(b)"])
-    assert time[-1] >= STOP * 0.999, "ngspice stopped early"
-    return time, columns["v(b)"]
+    spice.init_file(folder)
+    spice.run(deck(loads), folder, "pulse")
+    wave = waveform.read_wrdata(folder / "pulse.txt")
+    assert wave["time"][-1] >= STOP * 0.999, "ngspice stopped early"
+    return wave["time"], wave["v(b)"]
 
 
 @pytest.fixture(scope="module")
@@ -137,22 +129,3 @@ def test_tolerances_catch_loss_and_delay(frequency, spice_pulse):
     late = channel.line(frequency).s[:, 1, 0] * np.exp(-2j * np.pi * frequency.f * 3e-12)
     assert mismatches(spice_pulse, fft_pulse(frequency, doubled))
     assert mismatches(spice_pulse, fft_pulse(frequency, late))
-
-
-def test_reader_rejects_bad_output(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        channel.read_wrdata(tmp_path / "missing.txt", ["v(b)"])
-
-    cases = {
-        "empty": "",
-        "no header": "0 0\n1e-12 0.1\n",
-        "text in data": " time v(b)\n0 0\n1e-12 abc\n",
-        "short row": " time v(b)\n0 0\n1e-12\n",
-        "time backwards": " time v(b)\n0 0\n2e-12 0.1\n1e-12 0.2\n",
-        "header only": " time v(b)\n",
-    }
-    for name, text in cases.items():
-        path = tmp_path / f"{name.replace(' ', '_')}.txt"
-        path.write_text(text)
-        with pytest.raises(ValueError):
-            channel.read_wrdata(path, ["v(b)"])

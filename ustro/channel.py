@@ -377,30 +377,6 @@ def write_netlist(path=NETLIST):
     return path
 
 
-# ngspice output
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no ngspice output at {path}")
-    rows = path.read_text().splitlines()
-    if not rows:
-        raise ValueError(f"{path} is empty")
-    header = rows[0].split()
-    if header != ["time", *names]:
-        raise ValueError(f"{path} has columns {header}, expected time and {names}")
-    table = [row.split() for row in rows[1:] if row.strip()]
-    if len(table) < 2 or any(len(row) != len(header) for row in table):
-        raise ValueError(f"{path} has ragged or missing rows")
-    try:
-        data = np.array(table, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path} has a value that is not a number: {error}") from None
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path} has a time column that does not increase")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
-
-
 # plot
 def plot_loss(path=PLOT):
     import matplotlib
