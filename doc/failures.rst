@@ -120,3 +120,19 @@ Lane run too slow
    The first lane run at tt took 18 CPU minutes with Gear integration and a 0.5 ps step. Trapezoidal
    integration with a 2 ps print step, a 1 ps ceiling and KLU gives the same waveform at the
    modulator within 2 mV at about a third of the CPU time.
+
+Tree bench stalled at ff
+   The ff run of the tree bench crawled at about a second a step. Floating stack nodes in the off
+   latches are the likely cause. ``rshunt=1e12`` on the tree and lane benches lets ff finish in
+   minutes.
+
+Gmin warnings read as failures (bench)
+   A singular-matrix warning printed during gmin stepping at ss_cold voided a driver run. The log
+   check now looks only for errors, fatal messages, aborts and a time step too small, and every
+   bench also checks that its transient reached its stop time.
+
+Comparisons inside ngspice scripts (bench)
+   In an ngspice control block ``>`` inside ``let`` redirects output, and ``min(a, b)`` gives a
+   complex number, so an early tree bench could print zero errors from a failed run. The bench uses
+   ``gt`` and ``lt`` with explicit tests, and a missing sample now counts as an error.
+
