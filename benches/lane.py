@@ -19,6 +19,7 @@ WORD = 16
 WORD_PERIOD = WORD * UI
 STARTUP_BITS = 80
 PRBS_PERIOD = 127
+SETTLED_DRIFT = 0.01
 RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
@@ -46,12 +47,15 @@ def phases():
     return lines
 
 
-def supplies(*names):
-    """Supplies ramp up from zero, because the latch loops of the tree give no DC operating point at ss_cold and ff."""
+def supplies():
+    """The CML supply is steady from the start, so the bias begins at its operating point. The CMOS
+    supplies ramp up from zero, because the latch loops of the tree have no DC operating point at
+    ss_cold and ff."""
     ramp = SUPPLY_RAMP * 1e12
-    lines = ["* supplies"]
-    lines += [f"V{name} {name} 0 PWL(0 0 {ramp:.0f}p {{vdd}})" for name in names]
-    return lines
+    return ["* supplies: CML and bias, CMOS tree and dividers, logic's output flops",
+            "Vvdd vdd 0 {vdd}",
+            f"Vvddd vddd 0 PWL(0 0 {ramp:.0f}p {{vdd}})",
+            f"Vvdl vdl 0 PWL(0 0 {ramp:.0f}p {{vdd}})"]
 
 
 def reset():
@@ -91,7 +95,7 @@ def data_flops(bits, first_edge, vdd):
 
 def transient(stop, data_file, vectors):
     # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
-    return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p uic",
+    return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
             ".options maxstep=1p klu rshunt=1e12",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} {vectors}",
@@ -111,17 +115,15 @@ def lane_deck(c, bits, edges, stop, boost_code):
         f".include {ROOT}/channel/trace.sp",
         ".include kitflops.sp",
         "",
-        *supplies("vdd", "vdl"),
+        *supplies(),
         "Iref vdd iref 50u",
-        "* bias starts near its DC level, so the CML blocks are up well before the settled bits",
-        ".ic v(iref)=0.4 v(xlane.vbn)=0.4",
         *phases(),
         *reset(),
         *static_controls(boost_code),
         *data_flops(bits, edges[0], c["vdd"]),
         "",
         "* lane",
-        f"Xlane vdd 0 iref ck0 ck90 ck180 ck270 rstb {ports_d} clk1g56 clkword {ports_b} trim_sign {ports_m} bal padp padn tx_lane",
+        f"Xlane vdd vddd 0 iref ck0 ck90 ck180 ck270 rstb {ports_d} clk1g56 clkword {ports_b} trim_sign {ports_m} bal padp padn tx_lane",
         "",
         "* trace and modulator, 50 ohm to vdd with 100 fF a side",
         "Xtrace_p padp modp 0 trace",
@@ -131,7 +133,7 @@ def lane_deck(c, bits, edges, stop, boost_code):
         "Rmod_n vdd modn 50",
         "Cmod_n vdd modn 100f",
         "",
-        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) v(clk1g56)"),
+        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.vbn) v(clk1g56)"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -142,12 +144,12 @@ def divider_deck(c, stop):
         "* USTRO lane divider timing",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        *supplies("vdd"),
+        f"Vvddd vddd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {{vdd}})",
         *phases(),
         *reset(),
-        "Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vdd 0 div2",
-        "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vdd 0 div2",
-        "Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vdd 0 div2",
+        "Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vddd 0 div2",
+        "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vddd 0 div2",
+        "Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vddd 0 div2",
         "Cl1 clk1g56 0 8f",
         *transient(stop, "divider.txt", "v(clk1g56)"),
     ]
@@ -162,7 +164,8 @@ def rising_edges(t, v, level):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + 3, help="simulated unit intervals")
+    # one word past the PRBS7 period, so the first and the last compared words carry the same bits
+    parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + WORD + 3, help="simulated unit intervals")
     parser.add_argument("--boost", type=int, default=BOOST_CODE, choices=range(8), help="boost code for design runs")
     args = parser.parse_args()
 
@@ -202,14 +205,33 @@ def main():
     # compare and eye
     alignment = measure.align(t, diff, bits, UI, 0.0, STARTUP_BITS, 110)
     opening = measure.eye(t, diff, bits, UI, 0.0, alignment)
-    supply = -wave["i(vvdd)"]
-    settled = STARTUP_BITS * UI
-    energy = measure.energy_per_bit(t, supply, c["vdd"], settled, t[-1], UI)
+    settled = (alignment.first_slot * UI, (alignment.first_slot + alignment.compared) * UI)
+    supply = -(wave["i(vvdd)"] + wave["i(vvddd)"])
+    energy = measure.energy_per_bit(t, supply, c["vdd"], *settled, UI)
+
+    # steady state: the first compared word against the word one PRBS7 period later
+    first_word = (settled[0], settled[0] + WORD * UI)
+    last_word = (first_word[0] + PRBS_PERIOD * UI, first_word[1] + PRBS_PERIOD * UI)
+    if last_word[1] > settled[1] + 1e-15:
+        raise SystemExit(f"lane: {alignment.compared} compared bits hold no word one PRBS7 period after the first")
+    vbn = [measure.mean_over(t, wave["v(xlane.vbn)"], *window) for window in (first_word, last_word)]
+    current = [measure.mean_over(t, supply, *window) for window in (first_word, last_word)]
+    cml = [measure.mean_over(t, -wave["i(vvdd)"], *window) for window in (first_word, last_word)]
+    vbn_drift = measure.drift(*vbn)
+    current_drift = measure.drift(*current)
 
     plots.eye_diagram(t, diff, UI, 0.0, opening.phase_s, folder / "eye.png",
                       f"Transistor lane at {c['name']}, boost code {args.boost}, {alignment.compared} settled bits "
-                      f"(schematic, lane bench)", settled_from=settled)
+                      f"(schematic, lane bench)", settled_from=settled[0])
 
+    print(f"vbn_first_word_schematic_v = {vbn[0]:.5f}")
+    print(f"vbn_last_word_schematic_v = {vbn[1]:.5f}")
+    print(f"supply_first_word_schematic_ma = {current[0] * 1e3:.4f}")
+    print(f"supply_last_word_schematic_ma = {current[1] * 1e3:.4f}")
+    print(f"cml_supply_first_word_schematic_ma = {cml[0] * 1e3:.4f}")
+    print(f"cml_supply_last_word_schematic_ma = {cml[1] * 1e3:.4f}")
+    print(f"vbn_drift_schematic_pct = {vbn_drift * 100:.3f}")
+    print(f"supply_drift_schematic_pct = {current_drift * 100:.3f}")
     print(f"prbs_errors_schematic = {alignment.errors}")
     print(f"prbs_bits_schematic = {alignment.compared}")
     print(f"eye_height_schematic_mv = {opening.height_v * 1e3:.2f}")
@@ -219,6 +241,9 @@ def main():
     print(f"boost_code_fixed = {args.boost}")
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
+    if max(abs(vbn_drift), abs(current_drift)) > SETTLED_DRIFT:
+        raise SystemExit(f"lane: not in steady state, vbn moved {vbn_drift:+.2%} and the supply current "
+                         f"{current_drift:+.2%} between the first and the last compared words")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 * tx_lane: one USTRO transmit lane
-.subckt tx_lane vdd vss iref ck0 ck90 ck180 ck270 rstb
+* The CMOS tree and dividers run on vddd, away from the CML blocks' vdd, so their switching
+* current stays off the analog supply and each can be booked on its own.
+.subckt tx_lane vdd vddd vss iref ck0 ck90 ck180 ck270 rstb
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g56 clkword
 + b0 b1 b2 b3 b4 b5 b6 trim_sign m0 m1 m2 m3 m4 m5 m6 bal padp padn
 
@@ -7,13 +9,13 @@
 Xbias iref vbn vdd vss bias
 
 * dividers, released stage by stage
-Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vdd vss div2
-Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vdd vss div2
-Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vdd vss div2
+Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vddd vss div2
+Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vddd vss div2
+Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vddd vss div2
 
 * 16:4 tree
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g56 clk3g125 ck0 ck90 ck180 ck270
-+ l0 l0b l1 l1b l2 l2b l3 l3b vdd vss tree16to4
++ l0 l0b l1 l1b l2 l2b l3 l3b vddd vss tree16to4
 
 * select k is high while ck_k is high and ck_k+90 is low
 Xsel0 ck180 ck90 s0 s0b vbn vdd vss ckbuf_cml

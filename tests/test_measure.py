@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ustro.measure import Alignment, align, energy_per_bit, eye, sample
+from ustro.measure import Alignment, align, drift, energy_per_bit, eye, mean_over, sample
 from ustro.prbs import prbs7
 
 UI = 40e-12
@@ -296,3 +296,32 @@ def test_energy_refuses_a_negated_current():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(ValueError):
         energy_per_bit(time, np.full_like(time, -10e-3), 0.7, 0.0, 1e-9, UI)
+
+
+# settling
+
+def test_mean_over_a_ramp_is_its_midpoint():
+    time = np.linspace(0.0, 1e-9, 101)
+    ramp = 0.3 + 0.1 * time / 1e-9
+    assert mean_over(time, ramp, 0.2e-9, 0.6e-9) == pytest.approx(0.34, rel=1e-9)
+    assert mean_over(time, ramp, 0.4e-9, 0.8e-9) == pytest.approx(0.36, rel=1e-9)
+
+
+def test_mean_over_an_empty_or_outside_window_raises():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        mean_over(time, time, 0.6e-9, 0.2e-9)
+    with pytest.raises(ValueError):
+        mean_over(time, time, 0.5e-9, 1.2e-9)
+
+
+def test_drift_keeps_its_sign_in_both_orders():
+    assert drift(20e-3, 20.4e-3) == pytest.approx(0.02)
+    assert drift(20.4e-3, 20e-3) == pytest.approx(-0.4 / 20.4)
+    assert drift(-0.5, -0.49) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("first, last", [(0.0, 1.0), (np.nan, 1.0), (1.0, np.inf)])
+def test_drift_of_a_bad_mean_raises(first, last):
+    with pytest.raises(ValueError):
+        drift(first, last)

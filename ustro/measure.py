@@ -163,25 +163,28 @@ def eye(time, diff, sent, ui, start, alignment, step=PHASE_STEP):
     )
 
 
-def energy_per_bit(time, current, vdd, t_start, t_stop, ui):
-    """Supply energy per bit in J from the current drawn (positive) from vdd."""
-    time, current = _waveform(time, current)
+def mean_over(time, value, t_start, t_stop):
+    """Time average of value over [t_start, t_stop], trapezoid with interpolated end points."""
+    time, value = _waveform(time, value)
     if not t_start < t_stop:
-        raise ValueError(f"empty energy window {t_start}..{t_stop} s")
+        raise ValueError(f"empty window {t_start}..{t_stop} s")
     if t_start < time[0] or t_stop > time[-1]:
         raise ValueError(
-            f"energy window {t_start:.6g}..{t_stop:.6g} s leaves the waveform "
+            f"window {t_start:.6g}..{t_stop:.6g} s leaves the waveform "
             f"{time[0]:.6g}..{time[-1]:.6g} s")
-    if vdd <= 0 or ui <= 0:
-        raise ValueError("vdd and unit interval must be positive")
-
-    # trapezoid over the window with interpolated end points
     inner = (time > t_start) & (time < t_stop)
     window_time = np.concatenate(([t_start], time[inner], [t_stop]))
-    window_current = np.concatenate(
-        ([np.interp(t_start, time, current)], current[inner], [np.interp(t_stop, time, current)]))
-    charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
-    mean_current = charge / (t_stop - t_start)
+    window_value = np.concatenate(
+        ([np.interp(t_start, time, value)], value[inner], [np.interp(t_stop, time, value)]))
+    area = np.sum(0.5 * (window_value[1:] + window_value[:-1]) * np.diff(window_time))
+    return float(area / (t_stop - t_start))
+
+
+def energy_per_bit(time, current, vdd, t_start, t_stop, ui):
+    """Supply energy per bit in J from the current drawn (positive) from vdd."""
+    if vdd <= 0 or ui <= 0:
+        raise ValueError("vdd and unit interval must be positive")
+    mean_current = mean_over(time, current, t_start, t_stop)
 
     # ngspice gives a voltage source's current as flowing into its positive terminal, which is
     # negative for a supply. The caller must flip it, so a negative mean is refused.
@@ -189,6 +192,15 @@ def energy_per_bit(time, current, vdd, t_start, t_stop, ui):
         raise ValueError(
             f"mean supply current {mean_current:.6g} A is negative; pass the current drawn")
     return float(vdd * mean_current * ui)
+
+
+def drift(first, last):
+    """Change from the first to the last window as a share of the first, signed."""
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise ValueError("drift of a non-finite mean")
+    if first == 0:
+        raise ValueError("drift from a zero mean")
+    return float((last - first) / abs(first))
 
 
 def _waveform(time, value):
