@@ -1,5 +1,4 @@
 * clock: four select buffers driving the 4:1 mux select gates
-.param vdd=0.7 rscale=1 cscale=1 wire=1
 
 * threshold offsets, set for each case below
 .param dv_ck0_ina=0 dv_ck0_inb=0 dv_ck0_ref=0 dv_ck1_ina=0 dv_ck1_inb=0 dv_ck1_ref=0
@@ -86,6 +85,7 @@ compose case7 values 0.0117 0.0129 (-0.0006) (-0.0095) (-0.02) 0.0065 (-0.0012) 
 compose case8 values (-0.007) (-0.014) 0.006 (-0.0171) 0.0014 (-0.0054) (-0.0177) 0.0003 (-0.0185) (-0.0027) (-0.0172) (-0.0164) (-0.003) 0.0131 (-0.015) (-0.0111) 0.0051 0.0179 0.0031 (-0.0041) 0.0191 (-0.0181) 0.0143 (-0.0084)
 compose case9 values (-0.0109) 0.0185 (-0.0149) 0.0082 (-0.0166) (-0.0101) 0.02 (-0.0116) 0.0057 (-0.0016) (-0.0019) (-0.0002) (-0.0123) 0.0132 (-0.0164) (-0.0106) (-0.0192) (-0.0093) (-0.0037) 0.0161 (-0.0048) (-0.0155) (-0.0097) 0.0197
 
+set measures = ( hi0 lo0 hi1 lo1 hi2 lo2 hi3 lo3 x0 x1 x2 x3 y0 y1 y2 y3 f0 f1 f2 f3 r0 r1 r2 r3 ick imux outhi outlo )
 let seed_worst = 0
 let seed_mux_worst = 0
 let mismatch_mux_worst = 0
@@ -117,6 +117,12 @@ while case < 10
   end
   reset
   tran 0.5p 2100p
+
+  * A failed meas leaves its vector as it was, so every one is set to 1e30 first
+  * and the run stops with an error where one still holds it.
+  foreach name $measures
+    let $name = 1e30
+  end
 
   * select levels over the last full period
   let d0 = v(sel0) - v(sel1)
@@ -164,8 +170,16 @@ while case < 10
   meas tran imux avg i(Vddmux) from=1760p to=1920p
   meas tran outhi max dout from=1760p to=1920p
   meas tran outlo min dout from=1760p to=1920p
+  foreach name $measures
+    if $name ge 1e30
+      echo "Error: $name found nothing in case $&case"
+      quit
+    end
+  end
 
   * handovers in ps within the period, spacing error against 40 ps
+  * Spacing errors are rounded to 0.001 ps. The matched case is symmetric, and
+  * unrounded it prints rounding noise near 1e-13 ps.
   let h0 = (x0 - 1760p)*1e12
   let h1 = (x1 - 1760p)*1e12
   let h2 = (x2 - 1760p)*1e12
@@ -178,12 +192,12 @@ while case < 10
   let e1 = abs(h2 - h1 - 40)
   let e2 = abs(h3 + 160 - h2 - 40)
   let e3 = abs(h0 - h3 - 40)
-  let spacing_error = max(max(e0, e1), max(e2, e3))
+  let spacing_error = floor(1000*max(max(e0, e1), max(e2, e3)) + 0.5)/1000
   let m0 = abs(g1 - g0 - 40)
   let m1 = abs(g2 - g1 - 40)
   let m2 = abs(g3 + 160 - g2 - 40)
   let m3 = abs(g0 - g3 - 40)
-  let mux_spacing_error = max(max(m0, m1), max(m2, m3))
+  let mux_spacing_error = floor(1000*max(max(m0, m1), max(m2, m3)) + 0.5)/1000
   let o0 = (f0 - r1)*1e12
   let o1 = (f1 - r2)*1e12
   let o2 = (f2 - r3)*1e12

@@ -1,6 +1,5 @@
 tree16to4 and the div2 chain with PRBS7 words, lanes checked against the 4:1 windows
-* The sign-off tool supplies models, temperature and corner parameters (make tree CORNER=ss_cold).
-.param vdd=0.7 rscale=1 cscale=1 wire=1
+* signoff supplies the models, temperature and corner parameters.
 
 .include cells/div2.sp
 .include cells/ser2.sp
@@ -145,6 +144,12 @@ Cw_l3b l3b 0 {0.5f*wire}
 
 .control
 run
+
+* A failed meas leaves its vector as it was, so every measure below is set to 1e30 first
+* and the run stops with an error where one still holds it.
+foreach name supply clk3g125_rise clk1g56_rise clkword_rise
+  let $name = 1e30
+end
 meas tran supply find v(vddt) at=100p
 let half = supply/2
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0
@@ -158,6 +163,12 @@ let dl3 = v(l3) - v(l3b)
 meas tran clk3g125_rise when v(clk3g125)=half rise=1
 meas tran clk1g56_rise when v(clk1g56)=half rise=1
 meas tran clkword_rise when v(clkword)=half rise=1
+foreach name supply clk3g125_rise clk1g56_rise clkword_rise
+  if $name ge 1e30
+    echo "Error: $name found nothing"
+    quit
+  end
+end
 let div1_delay_ps = (clk3g125_rise - 490e-12 - 160e-12)*1e12
 let div2_delay_ps = (clk1g56_rise - 970e-12)*1e12 - div1_delay_ps
 let clkword_after_rstb_ps = (clkword_rise - 410e-12)*1e12
@@ -177,7 +188,8 @@ foreach k 0 1 2 3
   while m lt nbits/4
     let i = 4*m + $k
     let centre = 1804e-12 + 40e-12*i
-    let sample = 0
+    let sample = 1e30
+    let low = 1e30
     meas tran sample find dl$k at=$&centre
     let seen = sample gt 0
     if seen ne bits[i]
@@ -194,6 +206,12 @@ foreach k 0 1 2 3
       let inverse = -dl$k
       meas tran low min inverse from=$&from to=$&to
     end
+    foreach name sample low
+      if $name ge 1e30
+        echo "Error: $name found nothing for lane $k bit $&i"
+        quit
+      end
+    end
     let candidate = low
     if candidate lt level
       let level = candidate
@@ -201,9 +219,18 @@ foreach k 0 1 2 3
     if m gt 0
       if bits[i] ne bits[i-4]
         let start = centre - 160e-12
+        let edge = 1e30
+        let edge_true = 1e30
+        let edge_comp = 1e30
         meas tran edge when dl$k=0 from=$&start to=$&centre
         meas tran edge_true when v(l$k)=half from=$&start to=$&centre
         meas tran edge_comp when v(l{$k}b)=half from=$&start to=$&centre
+        foreach name edge edge_true edge_comp
+          if $name ge 1e30
+            echo "Error: $name found no crossing before lane $k bit $&i"
+            quit
+          end
+        end
         let candidate = 1778e-12 + 40e-12*i - edge
         if candidate lt lane_before
           let lane_before = candidate
@@ -248,7 +275,12 @@ foreach k 0 1 2 3
     if bits[i] ne bits[i-4]
       let previous = 1450e-12 + 160e-12*m
       let next = 1610e-12 + 160e-12*m
+      let edge = 1e30
       meas tran edge when v(xtree.lane$k)=half from=$&previous to=$&next
+      if edge ge 1e30
+        echo "Error: rank 1 of lane $k has no crossing before bit $&i"
+        quit
+      end
       let candidate = next - edge
       if candidate lt r1_setup
         let r1_setup = candidate
@@ -259,7 +291,12 @@ foreach k 0 1 2 3
       end
       let previous = second_edge[$k] + 160e-12*(m-1)
       let next = second_edge[$k] + 160e-12*m
+      let edge = 1e30
       meas tran edge when v(xtree.align$k)=half from=$&previous to=$&next
+      if edge ge 1e30
+        echo "Error: rank 2 of lane $k has no crossing before bit $&i"
+        quit
+      end
       let candidate = next - edge
       if candidate lt r2_setup
         let r2_setup = candidate
@@ -279,7 +316,12 @@ foreach k 2 3
     if bits[i] ne bits[i-4]
       let previous = third_edge[$k] + 160e-12*(m-1)
       let next = third_edge[$k] + 160e-12*m
+      let edge = 1e30
       meas tran edge when v(xtree.hold$k)=half from=$&previous to=$&next
+      if edge ge 1e30
+        echo "Error: rank 3 of lane $k has no crossing before bit $&i"
+        quit
+      end
       let candidate = next - edge
       if candidate lt r2_setup
         let r2_setup = candidate
@@ -305,12 +347,25 @@ foreach k 0 1 2 3
     let previous_word = floor((v-1)/2)
     let first = 16*word + $k + 8*odd
     let first_before = 16*previous_word + $k + 8*previous_odd
+    let sample_fall = 1e30
+    let previous_fall = 1e30
     let fall = v + 3
     meas tran sample_fall when v(clk3g125)=half fall=$&fall
     let fall = v + 2
     meas tran previous_fall when v(clk3g125)=half fall=$&fall
+    foreach name sample_fall previous_fall
+      if $name ge 1e30
+        echo "Error: $name of clk3g125 found nothing for lane $k"
+        quit
+      end
+    end
     if bits[first] ne bits[first_before]
+      let edge = 1e30
       meas tran edge when v(xtree.first$k)=half from=$&previous_fall to=$&sample_fall
+      if edge ge 1e30
+        echo "Error: first$k has no crossing before bit $&first"
+        quit
+      end
       let candidate = sample_fall - edge
       if candidate lt s84_setup
         let s84_setup = candidate
@@ -321,7 +376,12 @@ foreach k 0 1 2 3
       end
     end
     if bits[first+4] ne bits[first_before+4]
+      let edge = 1e30
       meas tran edge when v(xtree.second$k)=half from=$&previous_fall to=$&sample_fall
+      if edge ge 1e30
+        echo "Error: second$k has no crossing before bit $&first"
+        quit
+      end
       let candidate = sample_fall - edge
       if candidate lt s84_setup
         let s84_setup = candidate
@@ -343,11 +403,20 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while word lt 5
     let i = 16*word + $j
     if bits[i] ne bits[i-16]
+      let sample_fall = 1e30
+      let previous_fall = 1e30
+      let edge = 1e30
       let fall = word + 1
       meas tran sample_fall when v(clk1g56)=half fall=$&fall
       let fall = word
       meas tran previous_fall when v(clk1g56)=half fall=$&fall
       meas tran edge when v(d$j)=half from=$&previous_fall to=$&sample_fall
+      foreach name sample_fall previous_fall edge
+        if $name ge 1e30
+          echo "Error: $name found nothing for d$j bit $&i"
+          quit
+        end
+      end
       let candidate = sample_fall - edge
       if candidate lt s168_setup
         let s168_setup = candidate
@@ -362,8 +431,16 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * power over the last four words
+let tree_current = 1e30
+let div_current = 1e30
 meas tran tree_current avg i(vtree) from=2000p to=4560p
 meas tran div_current avg i(vdiv) from=2000p to=4560p
+foreach name tree_current div_current
+  if $name ge 1e30
+    echo "Error: $name found nothing"
+    quit
+  end
+end
 let tree_power_mw = -tree_current*supply*1e3
 let div_power_mw = -div_current*supply*1e3
 
