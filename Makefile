@@ -58,8 +58,8 @@ logic: harness
 plots: deps channel
 	cp build/signoff/ustro/spec/lane/tt/eye.png doc/plots/eye_tt.png
 	cp build/signoff/ustro/spec/driver/ss/boost.png doc/plots/boost_ss.png
-	cp build/signoff/ustro/spec/model/ss/training.png doc/plots/training_ss.png
-	cp build/signoff/ustro/spec/model/ss/bathtub.png doc/plots/bathtub_ss.png
+	cp build/signoff/ustro/spec/model/ss/model/model_training.png doc/plots/training_ss.png
+	cp build/signoff/ustro/spec/model/ss/model/model_bathtub.png doc/plots/bathtub_ss.png
 
 signoff: build
 	signoff run $(CONFIG)

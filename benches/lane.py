@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through the transistor lane, the pads, the trace and the modulator."""
+"""Model and lane benches: train on the lane model, then PRBS7 through the transistor lane at the trained codes."""
 
 import argparse
 import os
@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ustro import measure, plots, prbs, spice, waveform  # noqa: E402
+from ustro import harness, measure, plots, prbs, spice, training, waveform  # noqa: E402
 
 UI = 40e-12
 WORD = 16
@@ -23,10 +23,6 @@ SETTLED_DRIFT = 0.01
 RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
-
-# Boost code held until training exists. Code 7 gave the widest eye at ss and ss_cold in design
-# runs at codes 3, 5 and 7.
-BOOST_CODE = 7
 
 
 def corner():
@@ -66,13 +62,13 @@ def reset():
             "Rsrc_rstb src_rstb rstb {100*rscale}"]
 
 
-def static_controls(boost_code):
-    lines = ["* boost fixed, trim at code 0, mission mode"]
+def static_controls(boost_code, trim_code):
+    sign, magnitude = int(trim_code > 0), abs(trim_code)
+    lines = [f"* trained boost code {boost_code} and trim code {trim_code:+d}, mission mode"]
     for k in range(7):
-        level = "{vdd}" if k < boost_code else "0"
-        lines.append(f"Vb{k} b{k} 0 {level}")
-        lines.append(f"Vm{k} m{k} 0 0")
-    lines += ["Vtrim_sign trim_sign 0 0", "Vbal bal 0 0"]
+        lines.append(f"Vb{k} b{k} 0 {'{vdd}' if k < boost_code else '0'}")
+        lines.append(f"Vm{k} m{k} 0 {'{vdd}' if magnitude >> k & 1 else '0'}")
+    lines += [f"Vtrim_sign trim_sign 0 {'{vdd}' if sign else '0'}", "Vbal bal 0 0"]
     return lines
 
 
@@ -102,7 +98,7 @@ def transient(stop, data_file, vectors):
             ".endc", ".end"]
 
 
-def lane_deck(c, bits, edges, stop, boost_code):
+def lane_deck(c, bits, edges, stop, boost_code, trim_code):
     ports_d = " ".join(f"d{k}" for k in range(WORD))
     ports_b = " ".join(f"b{k}" for k in range(7))
     ports_m = " ".join(f"m{k}" for k in range(7))
@@ -119,7 +115,7 @@ def lane_deck(c, bits, edges, stop, boost_code):
         "Iref vdd iref 50u",
         *phases(),
         *reset(),
-        *static_controls(boost_code),
+        *static_controls(boost_code, trim_code),
         *data_flops(bits, edges[0], c["vdd"]),
         "",
         "* lane",
@@ -162,21 +158,21 @@ def rising_edges(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    # one word past the PRBS7 period, so the first and the last compared words carry the same bits
-    parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + WORD + 3, help="simulated unit intervals")
-    parser.add_argument("--boost", type=int, default=BOOST_CODE, choices=range(8), help="boost code for design runs")
-    args = parser.parse_args()
+def model_stage(c):
+    stage = training.model_stage(c["folder"] / "model", c["header"], c["netlist"], c["name"], c["vdd"])
+    for note in stage.notes:
+        print(f"note: {note}")
+    for name, value in stage.figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.5g}")
+    return stage
 
-    c = corner()
-    if not c["header"] or not c["netlist"]:
-        sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+
+def transistor_lane(c, stage, simulated_bits):
+    """The whole lane at the trained codes, compared with the bits sent and with the model."""
     folder = c["folder"]
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.init_file(folder)
+    boost_code = stage.figures["boost_code_trained"]
+    trim_code = stage.figures["trim_code_trained"]
     (folder / "kitflops.sp").write_text(spice.kit_cell("DFFHQNx1_ASAP7_75t_L"))
-    started = time.time()
     cpu = 0.0
 
     # clk1g56 edges
@@ -191,10 +187,10 @@ def main():
         raise SystemExit(f"lane: clk1g56 period is {period * 1e12:.1f} ps, not {WORD_PERIOD * 1e12:.0f} ps")
 
     # whole lane
-    stop = args.bits * UI
+    stop = simulated_bits * UI
     words_needed = int(np.ceil(stop / WORD_PERIOD)) + 2
     bits = prbs.prbs7(words_needed * WORD)
-    log, seconds = spice.run(lane_deck(c, bits, edges, stop, args.boost), folder, "lane")
+    log, seconds = spice.run(lane_deck(c, bits, edges, stop, boost_code, trim_code), folder, "lane")
     cpu += seconds
     wave = waveform.read_wrdata(folder / "wave.txt")
     t = wave["time"]
@@ -220,8 +216,13 @@ def main():
     vbn_drift = measure.drift(*vbn)
     current_drift = measure.drift(*current)
 
+    # the model over the same sent bits, codes and matched handovers
+    first_bit = alignment.first_slot - alignment.latency_ui
+    model_eye, model_alignment = stage.eye_over(bits, boost_code, first_bit, alignment.compared)
+    model_error = abs(model_eye.height_v - opening.height_v) / opening.height_v
+
     plots.eye_diagram(t, diff, UI, 0.0, opening.phase_s, folder / "eye.png",
-                      f"Transistor lane at {c['name']}, boost code {args.boost}, {alignment.compared} settled bits "
+                      f"Transistor lane at {c['name']}, boost code {boost_code}, {alignment.compared} settled bits "
                       f"(schematic, lane bench)", settled_from=settled[0])
 
     print(f"vbn_first_word_schematic_v = {vbn[0]:.5f}")
@@ -238,13 +239,40 @@ def main():
     print(f"eye_width_schematic_ui = {opening.width_ui:.3f}")
     print(f"energy_schematic_pj_per_bit = {energy * 1e12:.4f}")
     print(f"latency_schematic_ui = {alignment.latency_ui}")
-    print(f"boost_code_fixed = {args.boost}")
-    print(f"cpu_seconds = {cpu:.1f}")
-    print(f"wall_seconds = {time.time() - started:.1f}")
+    print(f"lane_boost_code = {boost_code}")
+    print(f"lane_trim_code = {trim_code}")
+    print(f"eye_height_model_matched_mv = {model_eye.height_v * 1e3:.2f}")
+    print(f"model_prbs_errors = {model_alignment.errors}")
+    print(f"model_eye_error_pct = {model_error * 100:.2f}")
+    print(f"lane_cpu_seconds = {cpu:.1f}")
     if max(abs(vbn_drift), abs(current_drift)) > SETTLED_DRIFT:
         raise SystemExit(f"lane: not in steady state, vbn moved {vbn_drift:+.2%} and the supply current "
                          f"{current_drift:+.2%} between the first and the last compared words")
 
 
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true", help="stop after training on the model (the model bench)")
+    # one word past the PRBS7 period, so the first and the last compared words carry the same bits
+    parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + WORD + 3, help="simulated unit intervals")
+    args = parser.parse_args()
+
+    c = corner()
+    if not c["header"] or not c["netlist"]:
+        sys.exit("lane: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    c["folder"].mkdir(parents=True, exist_ok=True)
+    spice.init_file(c["folder"])
+    started = time.time()
+
+    stage = model_stage(c)
+    if not args.model:
+        transistor_lane(c, stage, args.bits)
+    print(f"wall_seconds = {time.time() - started:.1f}")
+
+
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (training.TrainingError, harness.HarnessError, spice.SimulationError, ValueError, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,9 +2,10 @@ Design review
 =============
 
 This table keeps the faults found in the lane plan before design work, each worked through as a
-concrete failing case (DR1 to DR9), and the cases of a second reading of the plan (R1 to R3). Each
-row gives the failing case, its severity, the fix, and the test or run that covers it. Where that
-part is not built yet, the row says so and names the part.
+concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), and the
+faults found when the plan was revised after the first lane (DR10 to DR13). Each row gives the
+failing case, its severity, the fix, and the test or run that covers it. Where that part is not
+built yet, the row says so and names the part.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,10 @@ part is not built yet, the row says so and names the part.
      - serious
      - Seven magnitude bits of 50 µA (6.35 mA, about ±146 mV at ff). A clamped search sets trim_fail
        and is never averaged.
-     - Not covered yet. The DAC is built; the offset bench and the trim loop are not.
+     - ``logic`` bench (``make logic``), cases worst_sign_low and worst_sign_high (pad and comparator
+       offsets adding in either search must reach MISSION within one LSB) and pad_out_of_range (FAIL
+       with cause 2 and trim_fail set, row logic_calibration_failure). The transistor draws wait
+       for the comparator and the offset bench.
    * - DR4
      - Code 0 was counted as 0 dB. At ss the pad pole and drain capacitance put it near -0.3 to
        -0.85 dB, which leaves the slice gain a window of about ±7%.
@@ -48,7 +52,8 @@ part is not built yet, the row says so and names the part.
      - serious
      - Votes and the cmp_clk divider are registers. The transistor bench runs one vote at the word
        clock, and the before-trim figure comes from an operating point.
-     - Not covered yet. It waits for the offset bench.
+     - Votes and divider are registers (TRIM_CONFIG). ``logic`` bench case offset_bench_setting runs
+       one vote at a divider of two. The offset bench's CPU per draw waits for the offset bench.
    * - DR6
      - Forty bits of start-up is shorter than the lane's latency, so start-up bits would be counted.
      - moderate
@@ -70,7 +75,9 @@ part is not built yet, the row says so and names the part.
      - moderate
      - Asynchronous reset with synchronised release in each domain, a free-running clkword counter,
        and firmware waits bounded in polls.
-     - Not covered yet. It waits for the logic and its benches.
+     - ``logic`` bench: the Icarus reset test with both clocks stopped during reset
+       (row logic_reset_unknowns), and cases clock_stops_in_trim and clock_stops_in_training, where
+       the firmware reports a dead clkword within its poll bound.
    * - DR9
      - A 40 ± 1.5 ps select-width figure rejects a working clock buffer, because adjacent selects
        overlap by a few ps while the handovers stay on time.
@@ -84,7 +91,9 @@ part is not built yet, the row says so and names the part.
      - serious
      - The clock buffers and the mux selects are characterised with worst-sign and seeded offsets.
      - ``clock`` bench, row handover_spacing_mismatch, at every corner. It is missed today
-       (2.66 ps at tt) and stands in the pending list.
+       (2.66 ps at tt) and stands in the pending list. The ``model`` and ``lane`` benches run the
+       same clock cases at their corner, and the model's own eye rows and training scores use the
+       case with the largest handover spacing error.
    * - R2
      - The port table did not say which pad trim_sign = 1 pulls down, so the circuit and the logic
        could take opposite signs and every trim would end at the range limit.
@@ -98,4 +107,40 @@ part is not built yet, the row says so and names the part.
      - moderate
      - The half select comes from a toggle launched in the clkword domain and sampled on clk1g56,
        not from reset. The logic bench runs with both clock start parities.
-     - Not covered yet. It waits for ser32to16 and the logic bench.
+     - ``logic`` bench, cases word_order_parity0 and word_order_parity1 (Verilator) and the Icarus
+       reset testbench's word-order checks at both parities.
+   * - DR10
+     - At ff with a 20 mV pad offset and a 60 mV comparator offset, the two chopped trip codes lie
+       near +82 and -34. With the MSB source 20% low the mean code leaves 7.6 mV.
+     - serious
+     - The chopper gets a third position with both comparator inputs on one pad, and the comparator
+       is nulled by its own trim (sign and five bits) before the two pad searches.
+     - ``logic`` bench case dac_msb_low (MSB 20% low, residual within one LSB). The transistor
+       draws with each DAC source at its own worst sign wait for the comparator and the offset
+       bench.
+   * - DR11
+     - With cmp_clk equal to the word clock, every vote judges the code before the one just applied,
+       so a trip at 40 ends at 64.
+     - serious
+     - The cmp_clk divider is two at least. A trial code is applied on one cmp_clk edge and voted a
+       whole period later.
+     - ``logic`` bench: the plant answers only for the code applied during the whole preceding
+       cmp_clk period, so every case checks it, and offset_bench_setting runs one vote at a divider
+       of two. The Icarus trim testbench checks that each decision takes votes + 1 periods.
+   * - DR12
+     - The plant's pad offset did not depend on the boost code and its comparator was noiseless, so
+       a skipped RETRIM or a vote that keeps only the last answer would pass.
+     - serious
+     - The plant's pad offset moves with the boost code (ten LSB or more from code 0 to 7), and one
+       case gives the comparator seeded noise of about one LSB rms.
+     - ``logic`` bench case noisy_votes8 (final code must follow the trained code after RETRIM) and
+       the noise sweep over 16 seeds at eight votes, which prints the one-vote figure beside it.
+   * - DR13
+     - With the driver pair at +20 and -20 mV, the tail node sits 40 mV lower in one state, and the
+       tail current difference moves the mission mean. The trim can't see it, because the tail is
+       off during trim.
+     - serious
+     - Keep the driver's term small by design (the tail well above saturation), measure it at ss with
+       the pair at its worst sign, and carry it in the offset budget.
+     - Not covered yet. It waits for the offset bench (two operating points at ss with the driver
+       pair at ±20 mV).

@@ -58,3 +58,32 @@ def boost_curve(codes, boosts, path, title):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     save_small(figure, path)
+
+
+def training_scores(codes, scores_mv, chosen, path, title):
+    """Score per boost code with the trained code marked."""
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
+    axes.plot(codes, scores_mv, "o-", color="tab:blue", label="score")
+    axes.plot([chosen], [scores_mv[chosen]], "s", color="tab:red", markersize=9, label=f"trained code {chosen}")
+    axes.set_xlabel("boost code")
+    axes.set_ylabel("eye height at 1e-12 (mVppd)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save_small(figure, path)
+
+
+def bathtub(offsets, ratio, target, path, title):
+    """Bit error ratio against sampling phase, offsets in seconds from the best phase."""
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
+    axes.semilogy(np.asarray(offsets) * 1e12, np.clip(ratio, 1e-40, 1.0), color="tab:blue")
+    axes.axhline(target, color="tab:red", linestyle="--", linewidth=0.8, label=f"{target:g}")
+    axes.set_ylim(1e-40, 1.0)
+    axes.set_xlabel("sampling phase from the best (ps)")
+    axes.set_ylabel("bit error ratio")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="upper center")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    save_small(figure, path)

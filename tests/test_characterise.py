@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+from ustro import characterise as ch
+from ustro.waveform import WaveformError
+
+MATCHED = [60.0, 100.0, 140.0, 20.0]
+
+
+def clock_log(cases, drop=None, garble=None):
+    lines = []
+    for tag, values in cases.items():
+        for index, value in enumerate(values):
+            line = f"{tag}mux_handover{index}_ps = {value}"
+            if line == drop:
+                continue
+            lines.append(line.replace(str(value), "nan(x)") if line == garble else line)
+        lines.append(f"{tag}mux_handover_spacing_error_ps = 0")
+    return "\n".join(lines) + "\n"
+
+
+def all_cases(worst=MATCHED, seed3=MATCHED):
+    cases = {"": MATCHED, "worst_": worst}
+    for seed in range(1, 9):
+        cases[f"seed{seed}_"] = seed3 if seed == 3 else MATCHED
+    return cases
+
+
+# handovers
+
+def test_handover_errors_unwrap_the_last_handover():
+    errors = ch.handover_errors([61.0, 100.0, 140.0, 19.0])
+    assert errors * 1e12 == pytest.approx([1.0, 0.0, 0.0, -1.0])
+
+
+def test_spacing_error_known_answer():
+    assert ch.spacing_error([60.0, 101.5, 140.0, 20.0]) == pytest.approx(1.5)
+    assert ch.spacing_error(MATCHED) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_handovers_out_of_order_fail():
+    with pytest.raises(ch.CharacteriseError):
+        ch.handover_errors([60.0, 140.0, 100.0, 20.0])
+
+
+@pytest.mark.parametrize("larger", ["worst_", "seed3_"])
+def test_worst_case_is_the_largest_spacing_error_in_either_order(larger):
+    big, small = [60.0, 103.0, 140.0, 20.0], [60.0, 101.0, 140.0, 20.0]
+    cases = all_cases(worst=big, seed3=small) if larger == "worst_" else all_cases(worst=small, seed3=big)
+    tag, values = ch.read_handovers(clock_log(cases)).worst()
+    assert tag == larger
+    assert values == big
+
+
+def test_matched_case_is_never_the_worst():
+    cases = all_cases()
+    cases[""] = [60.0, 110.0, 140.0, 20.0]
+    tag, _ = ch.read_handovers(clock_log(cases)).worst()
+    assert tag != ""
+
+
+def test_missing_handover_line_fails():
+    with pytest.raises(ch.CharacteriseError, match="seed3_"):
+        ch.read_handovers(clock_log(all_cases(), drop="seed3_mux_handover2_ps = 140.0"))
+
+
+def test_garbled_handover_line_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_handovers(clock_log(all_cases(), garble="worst_mux_handover1_ps = 100.0"))
+
+
+def test_clock_deck_takes_the_corner_from_the_header():
+    template = ("* clock deck\n.param vdd=0.7 rscale=1 cscale=1 wire=1\n.param dv_s0=0 dv_s1=0\n"
+                ".include ../cells/bias.sp\nVdd vdd 0 {vdd}\n.end\n")
+    deck = ch.clock_deck(template, "/h.sp", "/n.sp").splitlines()
+    assert deck[:3] == ["* clock deck", ".include /h.sp", ".include /n.sp"]
+    assert ".param dv_s0=0 dv_s1=0" in deck
+    assert not any("vdd=" in line or "cells/bias" in line for line in deck)
+    assert "Vdd vdd 0 {vdd}" in deck
+
+
+# operating points
+
+def op_log(offsets, down, up):
+    lines = [f"offset_code = {code} {value}" for code, value in enumerate(offsets)]
+    lines += [f"trim_sign_mid = 1 64 {down}", f"trim_sign_mid = 0 64 {up}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_lsb_from_both_signs():
+    offsets = [0.5, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2]
+    _, lsb, down, up = ch.read_operating_points(op_log(offsets, 0.5 - 64 * 1.2, 0.5 + 64 * 1.3))
+    assert (down, up) == pytest.approx((1.2, 1.3))
+    assert lsb == pytest.approx(1.25)
+
+
+def test_dac_that_moves_the_wrong_way_fails():
+    with pytest.raises(ch.CharacteriseError, match="wrong way"):
+        ch.read_operating_points(op_log([0.0] * 8, 64 * 1.2, -64 * 1.2))
+
+
+def test_missing_operating_point_fails():
+    text = op_log([0.0] * 8, -70.0, 70.0).replace("offset_code = 5 0.0\n", "")
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_operating_points(text)
+
+
+# steps
+
+def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)")):
+    time = np.arange(0.0, ch.STOP + 1e-12, 1e-12)
+    diff = -swing / 2 + swing * ((time >= ch.RISE + 15e-12) & (time < ch.FALL + 15e-12))
+    for code in ch.CODES:
+        data = {"v(padp)": 0.5 + diff / 2, "v(padn)": 0.5 - diff / 2}
+        names = ["time", *columns]
+        rows = np.column_stack([time] + [data[name] for name in columns])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows)
+        (folder / f"step{code}.txt").write_text(text + "\n")
+
+
+def step_log(drift=0.0, skip=None):
+    lines = []
+    for code in ch.CODES:
+        lines += [f"step_code = {code}", "pad_conductance_s = 0.021", "pad_capacitance_f = 1.8e-13",
+                  f"supply_before_step_ma = 20.0 {20.0 * (1 + drift)}"]
+    return "\n".join(line for line in lines if line != skip) + "\n"
+
+
+def test_steps_known_levels(tmp_path):
+    write_steps(tmp_path)
+    steps = ch.read_steps(step_log(), tmp_path)
+    assert steps.low == pytest.approx(np.full(8, -0.15))
+    assert steps.high == pytest.approx(np.full(8, 0.15))
+    late = steps.tau > 20e-12
+    assert steps.rising[3][late] == pytest.approx(0.3)
+    assert steps.falling[3][late] == pytest.approx(-0.3)
+    assert np.all(np.abs(steps.rising[3][steps.tau < 10e-12]) < 1e-12)
+
+
+def test_unsettled_supply_fails(tmp_path):
+    write_steps(tmp_path)
+    with pytest.raises(ch.CharacteriseError, match="settled"):
+        ch.read_steps(step_log(drift=0.02), tmp_path)
+
+
+def test_log_without_a_figure_fails(tmp_path):
+    write_steps(tmp_path)
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_steps(step_log().replace("pad_capacitance_f = 1.8e-13\n", "", 1), tmp_path)
+
+
+def test_waveform_without_a_column_fails(tmp_path):
+    write_steps(tmp_path, columns=("v(padp)",))
+    with pytest.raises(WaveformError, match="v\\(padn\\)"):
+        ch.read_steps(step_log(), tmp_path)
+
+
+def test_inverted_step_fails(tmp_path):
+    write_steps(tmp_path, swing=-0.3)
+    with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.read_steps(step_log(), tmp_path)

@@ -1,0 +1,441 @@
+"""ngspice characterisation of the output path and the clock handovers for the lane model."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ustro import spice, waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
+
+UI = 40e-12
+PERIOD = 4 * UI
+CODES = range(8)
+LANES = 4
+
+# A data step enters the mux on the handover into lane 0 (handover 3, from lane 3). The
+# reference instant of an edge is that handover on the phases' ideal grid, where ck0 is
+# half way up (40 ps times k plus half of the 20 ps edge).
+EDGE_HANDOVER = 3
+PHASE_HALF_RISE = 10e-12
+RISE_PERIOD = 3
+RUN_PERIODS = 5
+RISE = RISE_PERIOD * PERIOD + PHASE_HALF_RISE
+FALL = RISE + RUN_PERIODS * PERIOD
+STOP = FALL + RUN_PERIODS * PERIOD
+RECORD = RUN_PERIODS * PERIOD - 3 * UI
+LEAD = 10e-12
+
+# supply averages over two whole clock periods ahead of the first lane change
+SUPPLY_WINDOWS = (UI / 2 + PERIOD * (RISE_PERIOD - 3), UI / 2 + PERIOD * (RISE_PERIOD - 2),
+                  UI / 2 + PERIOD * (RISE_PERIOD - 1))
+SUPPLY_SETTLED = 0.01
+
+# lanes change 80 ps ahead of the middle of their own select window, well clear of it
+LANE_CHANGE = -50e-12
+LANE_EDGE = 15e-12
+
+ADMITTANCE_FREQ = 5e9
+BENCH_LINE_OHMS = 50.0
+TRIM_MID = 64
+
+CORNER_PARAMS = ("vdd", "rscale", "cscale", "wire")
+HANDOVER_LINE = re.compile(r"^\s*((?:worst_|seed\d+_)?)mux_handover([0-3])_ps\s*=\s*(\S+)\s*$", re.M)
+
+
+class CharacteriseError(ValueError):
+    pass
+
+
+@dataclass
+class Steps:
+    """Differential pad transitions into the bench's 50 ohm lines, one row per boost code."""
+    tau: np.ndarray
+    rising: np.ndarray
+    falling: np.ndarray
+    low: np.ndarray
+    high: np.ndarray
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    supply_ma: np.ndarray
+
+
+@dataclass
+class Handovers:
+    """mux_handover0..3 in ps within the period, per clock case (tag '' is matched)."""
+    cases: dict = field(default_factory=dict)
+
+    def matched(self):
+        return self.cases[""]
+
+    def worst(self):
+        mismatch = {tag: values for tag, values in self.cases.items() if tag}
+        if not mismatch:
+            raise CharacteriseError("clock deck gave no mismatch case")
+        tag = max(mismatch, key=lambda name: spacing_error(mismatch[name]))
+        return tag, mismatch[tag]
+
+
+def handover_errors(handovers):
+    """Each handover's offset from an even 40 ps grid, in seconds, with the mean taken out.
+
+    The clock deck gives each handover within its own 160 ps period, so the third can read
+    20 ps where 180 ps is meant. Each is therefore taken modulo the period nearest its slot.
+    """
+    values = np.asarray(handovers, dtype=float) * 1e-12
+    if values.shape != (LANES,) or not np.all(np.isfinite(values)):
+        raise CharacteriseError(f"need four finite handovers, got {handovers}")
+    error = values - values[0] - np.arange(LANES) * UI
+    error = (error + PERIOD / 2) % PERIOD - PERIOD / 2
+    if np.abs(error).max() > UI / 2:
+        raise CharacteriseError(f"handovers {handovers} ps are not in lane order")
+    return error - error.mean()
+
+
+def spacing_error(handovers):
+    """Largest departure of the four handover spacings from one UI, in ps."""
+    error = handover_errors(handovers)
+    spacing = np.diff(np.append(error, error[0]))
+    return float(np.abs(spacing).max() * 1e12)
+
+
+# output path
+
+def _phases():
+    lines = ["* bench phases, 20 ps edges through 100 ohm"]
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {40 * k}p 20p 20p 60p 160p)")
+        lines.append(f"Rsrc_{name} src_{name} {name} {{100*rscale}}")
+    return lines
+
+
+def _lane_drive():
+    lines = ["* lanes from CMOS inverters sized like the retime output stage"]
+    for k in range(LANES):
+        rise = RISE_PERIOD * PERIOD + k * UI + LANE_CHANGE
+        fall = rise + RUN_PERIODS * PERIOD
+        for name, start, end in ((f"d{k}", "{vdd}", "0"), (f"db{k}", "0", "{vdd}")):
+            points = [f"0 {start}", f"{rise * 1e12:.1f}p {start}", f"{(rise + LANE_EDGE) * 1e12:.1f}p {end}",
+                      f"{fall * 1e12:.1f}p {end}", f"{(fall + LANE_EDGE) * 1e12:.1f}p {start}"]
+            lines.append(f"V{name} {name} 0 PWL({' '.join(points)})")
+        lines.append(f"Xinv{k} d{k} l{k} vdd 0 lane_inverter")
+        lines.append(f"Xinvb{k} db{k} l{k}b vdd 0 lane_inverter")
+    return lines
+
+
+def output_path(title, header, netlist):
+    """Bias, select buffers, mux, pre-driver, driver, boost, DAC and pads into 50 ohm lines to vdd."""
+    boost_bits = " ".join(f"b{k}" for k in range(7))
+    trim_bits = " ".join(f"m{k}" for k in range(7))
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        ".param boost_code=0 balance=0 trim_sign=0",
+        ".param " + " ".join(f"trim_bit{k}=0" for k in range(7)),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 50u",
+        "Xbias iref vbn vdd 0 bias",
+        "",
+        *_phases(),
+        "",
+        "* select k is high while ck_k is high and ck_k+90 is low",
+        "Xsel0 ck180 ck90 s0 s0b vbn vdd 0 ckbuf_cml",
+        "Xsel1 ck270 ck180 s1 s1b vbn vdd 0 ckbuf_cml",
+        "Xsel2 ck0 ck270 s2 s2b vbn vdd 0 ckbuf_cml",
+        "Xsel3 ck90 ck0 s3 s3b vbn vdd 0 ckbuf_cml",
+        "",
+        ".subckt lane_inverter a y vdd vss",
+        "Np y a vdd vdd pmos_lvt l=20n nfin=10",
+        "Nn y a vss vss nmos_lvt l=20n nfin=12",
+        "Cw_y y vss {0.15f*wire}",
+        ".ends lane_inverter",
+        *_lane_drive(),
+        "",
+        "* controls",
+        *[f"Vb{k} b{k} 0 {{boost_code > {k} ? vdd : 0}}" for k in range(7)],
+        *[f"Vm{k} m{k} 0 {{trim_bit{k} * vdd}}" for k in range(7)],
+        "Vtrim_sign trim_sign 0 {trim_sign * vdd}",
+        "Vbal bal 0 {balance * vdd}",
+        "",
+        "* 4:1 and output stage",
+        "Xmux l0 l0b l1 l1b l2 l2b l3 l3b s0 s1 s2 s3 muxp muxn vbn vdd 0 mux4_cml",
+        "Xpre muxp muxn bal prep pren vbn vdd 0 predrv_cml",
+        "Xdrv prep pren bal padp padn vbn vdd 0 driver_cml",
+        f"Xboost prep pren {boost_bits} padp padn vbn vdd 0 boost_cc",
+        f"Xtrim trim_sign {trim_bits} padp padn vbn vdd 0 trim_dac",
+        "Xpadp padp 0 pad",
+        "Xpadn padn 0 pad",
+        "",
+        "* route between blocks, as in the lane",
+        *[f"Cw_{name} {name} 0 {{1f*wire}}" for name in ("ck0", "ck90", "ck180", "ck270", "padp", "padn")],
+        *[f"Cw_{name} {name} 0 {{0.15f*wire}}" for name in ("vbn", "s0", "s1", "s2", "s3", "muxp", "muxn",
+                                                             "prep", "pren")],
+        "",
+        "* bench load: 50 ohm lines terminated to vdd",
+        "Tp padp 0 farp 0 Z0=50 TD=50p rel=10",
+        "Tn padn 0 farn 0 Z0=50 TD=50p rel=10",
+        "Rfarp farp vdd 50",
+        "Rfarn farn vdd 50",
+        "",
+        "* differential probe for the pad admittance",
+        "Iprobep 0 padp DC 0 AC 1",
+        "Iproben padn 0 DC 0 AC 1",
+    ]
+    return lines
+
+
+def step_deck(header, netlist):
+    """Every boost code in turn: pad admittance, then a rising and a falling data step after long runs."""
+    early, middle, late = (f"{t * 1e12:.0f}p" for t in SUPPLY_WINDOWS)
+    lines = [
+        *output_path("* lane model: output path steps into 50 ohm lines, boost codes 0 to 7", header, netlist),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save v(padp) v(padn) i(vdd)",
+        "let code = 0",
+        f"while code < {len(CODES)}",
+        "  alterparam boost_code = $&code",
+        "  reset",
+        "",
+        "  * pad admittance per side, differential",
+        f"  ac lin 1 {ADMITTANCE_FREQ:g} {ADMITTANCE_FREQ:g}",
+        "  let yside = 2/(v(padp) - v(padn))",
+        "  * the bench line's own 50 ohm is taken out, leaving the pad node",
+        f"  let gside = real(yside) - {1 / BENCH_LINE_OHMS:g}",
+        "  let cside = imag(yside)/(2*pi*frequency)",
+        "  echo \"step_code = $&code\"",
+        "  echo \"pad_conductance_s = $&gside\"",
+        "  echo \"pad_capacitance_f = $&cside\"",
+        "",
+        "  * steps from the operating point",
+        "  * A 2 ps ceiling moves the pad edges by 0.25 ps and the rest by under 0.4 mV against 1 ps,",
+        "  * at 60% of the CPU.",
+        f"  tran 1p {STOP * 1e12:.0f}p 0 2p",
+        "  let supply_early = 0",
+        "  let supply_late = 0",
+        f"  meas tran supply_early avg i(vdd) from={early} to={middle}",
+        f"  meas tran supply_late avg i(vdd) from={middle} to={late}",
+        "  let early_ma = -supply_early*1e3",
+        "  let late_ma = -supply_late*1e3",
+        "  echo \"supply_before_step_ma = $&early_ma $&late_ma\"",
+        "  set file = step{$&code}.txt",
+        "  wrdata $file v(padp) v(padn)",
+        "  let code = code + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point_deck(header, netlist):
+    """Pad offsets with bal high at every boost code, and the DAC at plus and minus a mid code."""
+    lines = [
+        *output_path("* lane model: pad operating points with bal high", header, netlist),
+        "",
+        ".control",
+        "alterparam balance = 1",
+        "let code = 0",
+        f"while code < {len(CODES)}",
+        "  alterparam boost_code = $&code",
+        "  reset",
+        "  op",
+        "  let offset_mv = (v(padp) - v(padn))*1e3",
+        "  echo \"offset_code = $&code $&offset_mv\"",
+        "  let code = code + 1",
+        "end",
+        "alterparam boost_code = 0",
+        f"alterparam trim_bit{TRIM_MID.bit_length() - 1} = 1",
+        "foreach sign 1 0",
+        "  alterparam trim_sign = $sign",
+        "  reset",
+        "  op",
+        "  let offset_mv = (v(padp) - v(padn))*1e3",
+        f"  echo \"trim_sign_mid = $sign {TRIM_MID} $&offset_mv\"",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# readers
+
+def _numbers(log, key, count):
+    pattern = re.compile(rf"^\s*{re.escape(key)}\s*=\s*(.*)$", re.M)
+    rows = []
+    for found in pattern.finditer(log):
+        fields = found.group(1).split()
+        try:
+            values = [float(text) for text in fields]
+        except ValueError:
+            raise CharacteriseError(f"garbled line for {key}: {found.group(0).strip()}") from None
+        if len(values) != count or not all(np.isfinite(values)):
+            raise CharacteriseError(f"garbled line for {key}: {found.group(0).strip()}")
+        rows.append(values)
+    return rows
+
+
+def read_operating_points(log):
+    """Pad offsets in mV per boost code (bal high) and the DAC's LSB at the pads in mV."""
+    rows = _numbers(log, "offset_code", 2)
+    codes = [int(row[0]) for row in rows]
+    if codes != list(CODES):
+        raise CharacteriseError(f"operating points for codes {codes}, need 0 to 7")
+    offsets = np.array([row[1] for row in rows])
+    trims = {int(row[0]): row for row in _numbers(log, "trim_sign_mid", 3)}
+    if sorted(trims) != [0, 1]:
+        raise CharacteriseError("DAC operating points missing from the log")
+    for sign, row in trims.items():
+        if int(row[1]) != TRIM_MID:
+            raise CharacteriseError(f"DAC operating point at code {row[1]:g}, expected {TRIM_MID}")
+
+    # trim_sign = 1 sinks from padp, so the pad difference must fall with it and rise without it
+    down = (offsets[0] - trims[1][2]) / TRIM_MID
+    up = (trims[0][2] - offsets[0]) / TRIM_MID
+    if down <= 0 or up <= 0:
+        raise CharacteriseError(f"DAC moves the pads the wrong way ({down:.3f} and {up:.3f} mV per LSB)")
+    return offsets, float((down + up) / 2), float(down), float(up)
+
+
+def read_steps(log, folder):
+    """Rising and falling transitions per boost code from the step deck's log and wrdata files."""
+    folder = Path(folder)
+    codes = [int(row[0]) for row in _numbers(log, "step_code", 1)]
+    if codes != list(CODES):
+        raise CharacteriseError(f"step runs for codes {codes}, need 0 to 7")
+    conductance = np.array([row[0] for row in _numbers(log, "pad_conductance_s", 1)])
+    capacitance = np.array([row[0] for row in _numbers(log, "pad_capacitance_f", 1)])
+    supply = np.array(_numbers(log, "supply_before_step_ma", 2))
+    for name, values in (("pad conductance", conductance), ("pad capacitance", capacitance),
+                         ("supply", supply)):
+        if len(values) != len(CODES):
+            raise CharacteriseError(f"{name} printed for {len(values)} codes, need {len(CODES)}")
+    if np.any(supply <= 0):
+        raise CharacteriseError("supply current before the step was not measured")
+    drift = np.abs(supply[:, 1] - supply[:, 0]) / supply[:, 1]
+    if np.any(drift > SUPPLY_SETTLED):
+        raise CharacteriseError(f"supply current not settled before the step (drift {drift.max():.2%})")
+    if np.any(capacitance <= 0) or np.any(conductance <= 0):
+        raise CharacteriseError("pad admittance is not a positive conductance and capacitance")
+
+    tau = np.arange(-LEAD, RECORD, 0.25e-12)
+    rising, falling, low, high = [], [], [], []
+    for code in CODES:
+        wave = waveform.read_wrdata(folder / f"step{code}.txt")
+        for name in ("v(padp)", "v(padn)"):
+            if name not in wave:
+                raise waveform.WaveformError(f"step{code}.txt: no column {name}")
+        if wave["time"][-1] < STOP * 0.999:
+            raise CharacteriseError(f"step{code}.txt stops at {wave['time'][-1] * 1e12:.1f} ps")
+        r, f, v0, v1 = transitions(wave["time"], wave["v(padp)"] - wave["v(padn)"], tau)
+        rising.append(r)
+        falling.append(f)
+        low.append(v0)
+        high.append(v1)
+    return Steps(tau, np.array(rising), np.array(falling), np.array(low), np.array(high),
+                 conductance, capacitance, supply)
+
+
+def transitions(time, diff, tau):
+    """Rising and falling transitions, each from its own settled level, on the grid tau after the edge."""
+    before = 2 * UI
+    low = _level(time, diff, RISE - before, RISE - LEAD)
+    high = _level(time, diff, FALL - before, FALL - LEAD)
+    if not high > low:
+        raise CharacteriseError(f"the step does not rise ({low * 1e3:.1f} to {high * 1e3:.1f} mV)")
+    rising = np.interp(RISE + tau, time, diff) - low
+    falling = np.interp(FALL + tau, time, diff) - high
+    return rising, falling, low, high
+
+
+def _level(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise CharacteriseError(f"no samples between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+# clock handovers
+
+def clock_deck(template, header, netlist):
+    """The clock bench's deck with the corner's header and netlist in place of its own includes."""
+    lines = template.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CharacteriseError("clock deck has no title line")
+    kept = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".include"):
+            continue
+        if line.strip().lower().startswith(".param"):
+            # the header sets the corner, and a later .param would win over it
+            words = [word for word in line.split()[1:]
+                     if word.split("=")[0].strip().lower() not in CORNER_PARAMS]
+            if not words:
+                continue
+            line = ".param " + " ".join(words)
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def read_handovers(log, seeds=8):
+    """mux_handover0..3 per case: matched (no tag), worst_ and seed1_ to seedN_."""
+    cases = {}
+    for found in HANDOVER_LINE.finditer(log):
+        tag, index, text = found.group(1), int(found.group(2)), found.group(3)
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharacteriseError(f"garbled handover line: {found.group(0).strip()}") from None
+        if not np.isfinite(value):
+            raise CharacteriseError(f"handover is not finite: {found.group(0).strip()}")
+        cases.setdefault(tag, {})[index] = value
+    expected = ["", "worst_"] + [f"seed{n}_" for n in range(1, seeds + 1)]
+    for tag in expected:
+        if sorted(cases.get(tag, {})) != list(range(LANES)):
+            raise CharacteriseError(f"clock deck is missing {tag or 'matched '}mux_handover lines")
+    return Handovers({tag: [cases[tag][k] for k in range(LANES)] for tag in expected})
+
+
+# whole characterisation
+
+@dataclass
+class Characterisation:
+    steps: Steps
+    offsets_mv: np.ndarray
+    lsb_mv: float
+    lsb_down_mv: float
+    lsb_up_mv: float
+    handovers: Handovers
+    cpu_seconds: float
+
+
+def characterise(folder, header, netlist, clock_template=CLOCK_TEMPLATE):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.init_file(folder)
+    cpu = 0.0
+
+    log, seconds = spice.run(operating_point_deck(header, netlist), folder, "model_op")
+    cpu += seconds
+    offsets, lsb, down, up = read_operating_points(log)
+
+    log, seconds = spice.run(step_deck(header, netlist), folder, "model_steps")
+    cpu += seconds
+    steps = read_steps(log, folder)
+
+    template = Path(clock_template).read_text()
+    log, seconds = spice.run(clock_deck(template, header, netlist), folder, "model_clock")
+    cpu += seconds
+    handovers = read_handovers(log)
+
+    return Characterisation(steps, offsets, lsb, down, up, handovers, cpu)
