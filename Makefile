@@ -24,6 +24,7 @@ channel: deps
 	$(PYTHON) -m ustro.channel
 
 test: deps harness
+	@echo "unit tests: about 10 CPU seconds"
 	$(PYTHON) -m pytest -q
 
 # logic: lint, synthesis with every flop on an asynchronous reset, Icarus benches
@@ -43,12 +44,12 @@ logic-icarus: synth
 	done
 
 # benches at one corner while designing
-lane:
-	@echo "make lane: model stage (about 2 CPU minutes) then the transistor lane (about 4 CPU minutes) at $(CORNER)"
-	$(MAKE) --no-print-directory deps harness
+lane: deps harness
+	@echo "lane bench at $(CORNER): one signoff sim of about 6 CPU minutes starts now (model stage about 1.5, transistor lane about 3.5); its figures print when it ends"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree: deps harness
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 1.5 CPU minutes, driver 1, clock 1, tree 2)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness

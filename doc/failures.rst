@@ -113,8 +113,32 @@ Eye closed at the slow corners at boost code 3
 
 No operating point at ss_cold and ff
    The latch loops of the CMOS tree and dividers give gmin and source stepping nothing to converge
-   on. The lane bench now ramps the supplies from zero over 100 ps under ``uic``, starts the bias
-   near its DC level, and holds rstb low until 410 ps.
+   on (the whole lane deck at a steady supply fails its operating point at ss_cold and ff). The
+   tree and the dividers now sit on their own supply, vddd, which ramps up from zero over 100 ps,
+   and rstb stays low until 410 ps. The CML supply is steady from the start.
+
+Lane figures taken from an unsettled bias
+   The first lane bench ramped one supply under ``uic`` with vbn started at 0.4 V. The ramp dragged
+   vbn to 0.31 V at ss, and about 1.3 pF of tail gates on the 50 µA diode brought it back with a
+   time constant near 2.6 ns. At the first compared bit (3.2 ns) vbn was still 0.375 V and the
+   supply current was still rising from 16.5 to 22.8 mA, so the published 181.9 mVppd at ss came
+   from the earliest bits and the energy read about 15% low. The bench now takes the CML blocks and
+   the bias from their operating point (the CML supply is steady while vddd ramps), prints vbn and
+   the supply current over the first compared word and the word one PRBS7 period later (the same
+   bits), fails beyond 1%, and takes energy over the compared bits only. At ss vbn moves 0.08% and
+   the supply current 0.16% between those words, and the eye at code 7 reads 305 mVppd (design run).
+
+Faster bias line tried and dropped
+   A 1:8 mirror through a PMOS pair into a 40-fin diode would cut the bias time constant to about
+   0.3 ns. Its FinFET output conductance left the tail currents -12% to +8% off across the corners
+   (operating points with a 3500-fin tail load), so the single 50 µA diode stays. On the settled
+   lane at ss vbn moves by about ±1.2 mV within a word with the data and its word means stay within
+   0.4 mV, which changes the tail currents by under 1%.
+
+Boost code picked on unsettled runs
+   Code 7 was chosen from the early, unsettled lane runs. On the settled lane at ss codes 3, 5 and 7
+   give 230, 276 and 305 mVppd (design runs), so 7 is still the best. The lane now runs at the code
+   that training on the model picks.
 
 Lane run too slow
    The first lane run at tt took 18 CPU minutes with Gear integration and a 0.5 ps step. Trapezoidal
@@ -136,3 +160,23 @@ Comparisons inside ngspice scripts (bench)
    complex number, so an early tree bench could print zero errors from a failed run. The bench uses
    ``gt`` and ``lt`` with explicit tests, and a missing sample now counts as an error.
 
+Corner parameters set in the clock and tree decks (bench)
+   Both decks set ``.param vdd=0.7 rscale=1 cscale=1 wire=1`` after the corner header, and ngspice
+   takes the later of two definitions. signoff writes the corner's parameters once more after the
+   deck, so the recorded figures did use each corner's supply and spread (the ss handover sits at
+   56.813 ps either way), but a deck run on its own would not. The lines are gone, and no deck sets
+   a corner parameter.
+
+Stale measurements in loops (bench)
+   A failed ``meas`` in ngspice keeps its old value. With one lane edge window cut to 2 ps in a copy
+   of the tree deck, the run reused the previous bit's edge and printed a plausible margin. Every measurement in the
+   clock and tree loops is now set to 1e30 before it is taken and checked after, and a missing one
+   stops the run with an ngspice error.
+
+Logic
+-----
+
+Reset test blind to some flops
+   The Icarus reset test sees a flop only when its value reaches an output. In mutation runs on
+   copies of the RTL, removing the asynchronous reset from the PRBS7 register, the half-word toggle
+   or the word register passed it. Synthesis now fails when any flop lacks an asynchronous reset or set (``make synth``).

@@ -14,6 +14,7 @@ $(HARNESS_DIR)/ustro_fw.o: fw/ustro_fw.c fw/ustro_fw.h fw/ustro_regs.h
 	gcc $(FW_CFLAGS) -c $< -o $@
 
 $(HARNESS_DIR)/ustro_harness: $(HARNESS_RTL) $(HARNESS_SOURCES) $(HARNESS_HEADERS) $(HARNESS_DIR)/ustro_fw.o benches/harness/harness.mk
+	@echo "logic harness: Verilator build of about 20 CPU seconds starts now"
 	$(VERILATOR) --cc --exe --build -j 2 --no-skip-identical -Wno-fatal --top-module ustro_logic \
 		--Mdir $(HARNESS_DIR)/obj -o ../ustro_harness \
 		-CFLAGS "-O2 -I$(abspath benches/harness) -I$(abspath fw)" \

@@ -3,82 +3,26 @@
 USTRO is a 25 Gb/s NRZ transmitter for the electrical side of an optical module. It serialises a
 32-bit word at 781.25 MHz onto differential pads that drive an electro-absorption modulator through
 the package trace. It is a pre-layout design in hand-written SPICE on the ASAP7 LVT FinFET models,
-at 0.7 V (±5%) over -20 to 80 °C, simulated in ngspice.
+at 0.7 V (±5%) over -20 to 80 °C, simulated in ngspice. The logic is SystemVerilog, the training
+firmware is C, and the lane model is NumPy.
 
 The output stage is a 50 Ω back-terminated CML driver with a capacitive-coupled current amplifier
 in parallel (A GaAs PHEMT Laser/Modulator Driver for 24 Gb/s Optical Transmitters, section 3.3).
 On each transition its coupling capacitors inject extra current into the pads, which sharpens the
-edge, and its boost is set in eight thermometer codes.
+edge, and its boost is set in eight thermometer codes. After reset the logic trims the output
+offset, the firmware trains the boost code on the eye monitor, and the logic trims again at the
+trained code before it enters mission mode.
 
 ```
- d[15:0] 1.5625 Gb/s ─► tree16to4 ─ lane[3:0] 6.25 Gb/s ─► mux4_cml ─► predrv_cml ─► driver_cml ─┬─► padp/padn ─► trace ─► modulator
- (kit flops on clk1g56)  16:8, 8:4, retime ▲                ▲ sel[3:0]      ▲ bal     boost_cc ───┤   150 fF each   5 dB    50 Ω ‖ 100 fF
-                                           │                │                         trim_dac ───┘                 at 12.5 GHz
-   clkword, clk1g56 ◄── div2 ×3 ◄── ck0/90/180/270 (rail to rail, 6.25 GHz) ──► ckbuf_cml ×4
+ host bus ─► ustro_logic ─ d[15:0] 1.5625 Gb/s ─► tree16to4 ─ lane[3:0] 6.25 Gb/s ─► mux4_cml ─► predrv_cml ─► driver_cml ─┬─► padp/padn ─► trace ─► modulator
+ firmware    regs, prbs7, ser32to16,    16:8, 8:4, retime ▲            ▲ sel[3:0]      ▲ bal     boost_cc ───┤   150 fF each   5 dB    50 Ω ‖ 100 fF
+             trim_loop, seq                               │            │                         trim_dac ───┘                 at 12.5 GHz
+   clkword, clk1g56 ◄── div2 ×3 (vddd) ◄── ck0/90/180/270 (rail to rail, 6.25 GHz) ──► ckbuf_cml ×4
 ```
 
 ## Results
 
-The figures below are from one whole sign-off run (`signoff run signoff/ustro.toml`, the
-configuration at this commit), read from its benches' logs. They come from transistor-level
-schematics with estimated wire loads. Nothing is drawn on ASAP7, so no figure is from an extracted
-layout. The channel figures come from the model (`python3 -m ustro.channel`). The lane runs with the
-boost code fixed at 7 until boost training exists. Code 7 gave the widest eye at ss and ss_cold in
-design runs at codes 3, 5 and 7 (118, 145 and 175 mV at ss).
-
-### Lane bench (schematic, PRBS7, 80 start-up bits, then every settled bit compared)
-
-| Corner | Errors | Bits compared | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Latency (UI) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 130 | 252.7 | 0.875 | 0.669 | 47 | 261 |
-| ss (80 °C) | 0 | 130 | 181.9 | 0.900 | 0.542 | 47 | 256 |
-| ss_cold (-20 °C) | 0 | 130 | 197.1 | 0.875 | 0.546 | 47 | 261 |
-| ff (-20 °C) | 0 | 130 | 293.7 | 0.875 | 0.778 | 47 | 269 |
-| ss, wire loads doubled | 0 | 130 | 180.9 | 0.900 | 0.543 | 47 | 246 |
-| ss_cold, wire loads doubled | 0 | 130 | 196.0 | 0.875 | 0.547 | 47 | 258 |
-
-Energy counts every current that the lane draws from vdd over the settled bits, the modulator's
-termination and the bias reference included. The bench's phase sources and the kit flops that stand
-in for the logic's output register are fed separately and are not counted.
-
-A 130-bit run proves no low error rate, and ngspice adds no device noise in a transient, so the
-error count says only that these bits arrived. The eye of the tt run is in
-[doc/plots/eye_tt.png](doc/plots/eye_tt.png).
-
-### Driver bench (schematic, 150 fF pads into 50 Ω lines to vdd)
-
-| Figure | ss | ss_cold | Limit |
-|---|---|---|---|
-| Boost at code 0 (dB) | -0.30 | -0.24 | at most 0 |
-| Boost at code 7 (dB) | 4.25 | 4.57 | at least 4 |
-| Largest and smallest step (dB) | 0.66 and 0.64 | 0.77 and 0.65 | at most 0.8, at least 0.05 |
-| Boost at code 7, wire loads doubled (dB) | 4.24 | 4.56 | at least 4 (printed) |
-| Long-run swing at the pads (mVppd) | 349 | 356 | |
-| Lowest pad at code 7 (V) | 0.372 | 0.358 | plan 0.33 |
-| Lowest pad at code 7, trim at full scale (V) | 0.292 | 0.270 | plan 0.33, open |
-| Driver tail above saturation at code 7 (mV) | 29 | 52 | plan 80, open |
-| 1010 swing at the driver gates, code 0 and 7 (mVppd) | 563, 562 | 606, 604 | |
-| Pad-node capacitance (fF) | 195 | 194 | |
-
-The boost curve at ss is in [doc/plots/boost_ss.png](doc/plots/boost_ss.png).
-
-### Clock, tree and channel
-
-| Figure | Value | Source |
-|---|---|---|
-| 4:1 handovers at tt (ps within the 160 ps period) | 59.6, 99.6, 139.6, 19.6 | clock bench, schematic |
-| Worst handover spacing error, matched | 0.002 ps (every corner) | clock bench, schematic |
-| Worst handover spacing error, worst-sign and seeded 20 mV pair offsets | 2.98 ps at ss (limit 1.5 ps, open) | clock bench, schematic |
-| Adjacent select overlap at tt | 7.5 ps | clock bench, schematic |
-| Tree lane bits checked and errors | 80 and 0 at every corner | tree bench, schematic |
-| Tree lane margin to its 4:1 window | 37.6 ps or more (limit 15 ps) | tree bench, schematic |
-| Trace loss at 12.5 GHz, line alone | 5.00 dB | model |
-| Trace loss at 12.5 GHz with pads and modulator | 5.55 dB | model |
-
-The specification puts the loss with pads and modulator at about 7 dB. The project's trace with the
-stated 150 fF pads and the 50 Ω and 100 fF modulator gives 5.55 dB from a 50 Ω source, so the lane
-sees less loss than the specification's round figure. The channel plot is
-[doc/plots/channel_loss.png](doc/plots/channel_loss.png).
+@RESULTS@
 
 ## Sign-off
 
@@ -89,27 +33,33 @@ in [signoff/pending](signoff/pending) are not met or not built yet. CI prints th
 
 ## Running it
 
-On a fresh machine with ngspice 45, ASAP7 under `$PDK_ROOT` and `signoff` on the path:
+On a fresh machine with ngspice 45, ASAP7 under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with
+read_slang, gcc and `signoff` on the path:
 
 ```
-make lane     # the whole transistor lane at tt, PRBS7 through pads, trace and modulator
-make test     # the unit tests of the measurement code, the channel and the netlist generator
+make lane     # the model stage and the whole transistor lane at tt
+make test     # builds the logic harness, then the unit tests of the measurement code, the model, the channel and the harness
 ```
 
-`make lane` prints the figures of the lane bench at tt (errors, bits compared, eye, energy,
-latency and CPU time). Other benches run the same way at any corner, for example
-`make driver CORNER=ss` or `make clock CORNER=ff`. `make signoff` is the whole sign-off run that CI
-makes, and `make plots` then copies its eye at tt and boost at ss to doc/plots and redraws the
-channel plot.
+`make lane` first prints what it is about to run and its expected CPU time: one `signoff sim` of the
+lane bench at tt, about 6 CPU minutes (the model stage about 1.5, the transistor lane about 3.5).
+signoff prints the bench's figures and each row's verdict when the run ends. The exit status is 0
+when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
+`make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
+test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
+`make driver CORNER=ss` or `make clock CORNER=ff`, and `make logic` runs the logic bench.
+`make signoff` is the whole sign-off run that CI makes, and `make plots` then copies its eye at tt,
+boost at ss, training trace and bathtub at ss to doc/plots and redraws the channel plot.
 
-Python 3.11 with NumPy, SciPy, scikit-rf and Matplotlib is needed (requirements.txt); `make deps`
-installs them.
+Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib and Pillow is needed (requirements.txt);
+`make deps` installs them.
 
 ## Lane ports (tx_lane)
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| vdd, vss | supply | 0.7 V | one supply for every analog and CMOS block |
+| vdd, vss | supply | 0.7 V | the CML blocks, the bias and the trim DAC |
+| vddd | supply | 0.7 V | the CMOS tree and the dividers |
 | iref | input | 50 µA into the IP | bias reference |
 | ck0, ck90, ck180, ck270 | input | rail to rail, 6.25 GHz | quadrature phases |
 | rstb | input | CMOS | module reset, releases the dividers stage by stage |
@@ -120,15 +70,79 @@ installs them.
 | bal | input | CMOS | holds the driver's inputs equal and turns its tail off during trim |
 | padp, padn | output | CML | to the package trace, bit 1 makes padp higher than padn |
 
-Trim polarity is fixed here for the circuit, the logic and every bench. trim_sign = 1 sinks the DAC
-current from padp, so it pulls padp down, and trim_sign = 0 sinks it from padn. When the comparator
-is added, cmp_out = 1 with swap low will mean padp is above padn, so the trim loop must answer
-cmp_out = 1 by moving the code toward trim_sign = 1. The comparator ports (swap, cmp_clk, cmp_out)
-join tx_lane with the comparator.
+The tree and the dividers have their own supply so that their switching current stays off the CML
+supply. The lane bench also uses it to start the CML blocks and the bias from their operating point
+while the CMOS supply ramps up.
 
-The 32:16 stage in the logic must take its half-word select from a toggle launched in the clkword
-domain and sampled on clk1g56, not from reset, so that bits 0 to 15 always leave first whatever the
-parity of the first clkword edge.
+Trim polarity is fixed here for the circuit, the logic and every bench. trim_sign = 1 sinks the DAC
+current from padp, so it pulls padp down, and trim_sign = 0 sinks it from padn. cmp_out = 1 with
+swap low means padp is above padn, so the trim loop answers cmp_out = 1 by moving the code toward
+trim_sign = 1. With swap high the decision is inverted. cmp_trim_sign = 1 lowers the comparator's
+tendency to answer 1, so with cmp_short high an answer of 1 moves the comparator's code toward
+cmp_trim_sign = 1. The comparator and the chopper (swap, cmp_short, cmp_clk, cmp_out and the
+comparator's trim) join tx_lane with the comparator.
+
+## Logic
+
+ustro_logic runs on clkword, except ser32to16 and the d outputs, which run on clk1g56. Every flop
+resets asynchronously and is released through a two-flop synchroniser in its own clock domain, so
+the logic leaves reset with both clocks stopped. ser32to16 takes its half-word select from a toggle
+launched in the clkword domain and sampled on clk1g56, so bits 0 to 15 always leave first whatever
+the parity of the first clkword edge.
+
+The sequencer waits in WAIT_CLOCKS until the firmware sets start, then runs TRIM (bal high, the
+three searches of the trim loop), TRAIN (bal low, the firmware sweeps the boost codes), RETRIM (the
+searches again at the trained code) and MISSION. TRIM, TRAIN and RETRIM each end in FAIL with a
+cause code when they outlast their time-out register or when a search ends at a range end. The trim
+loop first nulls the comparator with cmp_short high, then searches the pad code with swap low and
+with swap high, and applies the mean of the two trip codes. A decision is the majority of `votes`
+comparator answers, each taken at least a whole cmp_clk period after its trial code was applied.
+
+### Register map
+
+Byte addresses, 32-bit registers, on the host bus in the clkword domain. A write takes effect on the
+clkword edge where bus_write is high, and read data are registered on the edge where bus_read is
+high. The bus is ignored until the clkword reset synchroniser releases, so the firmware waits for
+CLKWORD_COUNT to move before its first write.
+
+| Address | Name | Access | Fields (reset value) |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] start (0), [1] data source: 0 PRBS7, 1 HOST_WORD (0), [2] train_done (0), [3] trim_override (0) |
+| 0x04 | STATUS | RO | [2:0] state, [6:4] cause, [8] trim_fail, [9] train_done seen, [10] trim busy |
+| 0x08 | BOOST | RW | [2:0] boost code 0 to 7 (0), sent as a thermometer code |
+| 0x0C | TRIM_RESULT | RO | [7:0] final pad code, [15:8] swap-low trip code, [23:16] swap-high trip code (each {sign, magnitude[6:0]}), [29:24] comparator code {sign, magnitude[4:0]} |
+| 0x10 | TRIM_OVERRIDE | RW | [7:0] pad code {sign, magnitude} applied while trim_override is set (0) |
+| 0x14 | TRIM_CONFIG | RW | [7:0] votes (8, 0 acts as 1), [15:8] cmp_clk divider in word clocks (4, below 2 acts as 2) |
+| 0x18 | TIMEOUT_TRIM | RW | [23:0] word clocks (4096) |
+| 0x1C | TIMEOUT_TRAIN | RW | [23:0] word clocks (45000) |
+| 0x20 | TIMEOUT_RETRIM | RW | [23:0] word clocks (4096) |
+| 0x24 | CLKWORD_COUNT | RO | [31:0] word clocks since reset release, free-running |
+| 0x28 | MONITOR | RW | write [0] = 1 starts the eye monitor; read [0] done, [31:16] score in 0.1 mV |
+| 0x2C | HOST_WORD | RW | [31:0] word sent while the data source is HOST_WORD (0) |
+
+| State | Code | | Cause | Code |
+|---|---|---|---|---|
+| WAIT_CLOCKS | 0 | | none | 0 |
+| TRIM | 1 | | TRIM time-out | 1 |
+| TRAIN | 2 | | TRIM search at a range end | 2 |
+| RETRIM | 3 | | TRAIN time-out | 3 |
+| MISSION | 4 | | RETRIM time-out | 4 |
+| FAIL | 7 | | RETRIM search at a range end | 5 |
+
+The eye monitor is a port of the logic (mon_start, mon_done, mon_score). In the product it is the
+score that the module's optical receiver returns. In verification it is the lane model's statistical
+eye height at 1e-12 for the boost code that BOOST holds.
+
+### Firmware
+
+The firmware (fw/) reaches the IP only through reg_read and reg_write. It sets start, waits for
+TRAIN, writes each boost code from 0 to 7, starts the monitor, waits for it to integrate 4096 words,
+reads the score, keeps the best code (the lower one on a tie), writes it, sets train_done and waits
+for MISSION. Every wait gives up after 8192 polls or 8192 word clocks. A poll reads its register and
+then CLKWORD_COUNT twice, and a value counts only when the clock ran through the poll, because a bus
+whose clock has stopped keeps returning its last word. It returns 0 on success, 1 for a dead
+clkword, 2 when the sequencer reports FAIL, 3 when TRAIN never comes, 4 for a monitor that never
+answers and 5 when MISSION never comes.
 
 ## Layout of the repository
 
@@ -137,8 +151,10 @@ parity of the first clkword edge.
 | cells/ | one leaf subcircuit a file, first-cut transistors with the reason for each size |
 | lane/ | the levels above the cells, tree16to4 and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
-| benches/ | the lane, driver and clock benches |
-| ustro/ | the channel model, the measurement code and small ngspice helpers |
-| tests/ | unit tests |
+| rtl/ | ustro_logic, one SystemVerilog module a file |
+| fw/ | the training firmware in C |
+| benches/ | the lane and model bench (one script), the driver, clock and tree benches, the logic bench, its Verilator harness and Icarus testbenches |
+| ustro/ | the channel, the lane model and its characterisation, the measurement code, the harness wrapper and small ngspice helpers |
+| tests/ | unit tests, the logic bench's cases (tests/cases/logic) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and plots |
