@@ -38,7 +38,7 @@ synth:
 logic-icarus: synth
 	mkdir -p $(LOGIC_BUILD)
 	for bench in reset_tb trim_tb; do \
-	  iverilog -g2012 -o $(LOGIC_BUILD)/$$bench.vvp -s $$bench $(RTL) benches/logic/$$bench.sv && \
+	  iverilog -g2012 -I benches/logic -o $(LOGIC_BUILD)/$$bench.vvp -s $$bench $(RTL) benches/logic/$$bench.sv && \
 	  vvp -n $(LOGIC_BUILD)/$$bench.vvp | tee $(LOGIC_BUILD)/$$bench.log || exit 1; \
 	  grep -q "^$$bench = pass" $(LOGIC_BUILD)/$$bench.log || exit 1; \
 	done

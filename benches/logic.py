@@ -118,7 +118,7 @@ def icarus(folder, bench):
     if not sources:
         raise BenchError("no RTL under rtl/")
     image = folder / f"{bench}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", bench, "-o", str(image), *map(str, sources),
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ICARUS), "-s", bench, "-o", str(image), *map(str, sources),
                                str(ICARUS / f"{bench}.sv")], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {bench}: {compiled.stderr.strip()[-1000:]}")

@@ -6,69 +6,7 @@ module trim_tb;
   localparam int  BIT_HALF = 320;
   localparam real CMP_STEP = 1.7;  // comparator trim step in DAC LSB
 
-  logic        clkword = 1'b0;
-  logic        clk1g56 = 1'b0;
-  logic        rstb;
-  logic [7:0]  bus_addr = '0;
-  logic [31:0] bus_wdata = '0;
-  logic        bus_write = 1'b0;
-  logic        bus_read = 1'b0;
-  logic [31:0] bus_rdata;
-  logic [15:0] d;
-  logic [6:0]  boost;
-  logic        trim_sign;
-  logic [6:0]  trim_mag;
-  logic        bal;
-  logic        swap;
-  logic        cmp_short;
-  logic        cmp_clk;
-  logic        cmp_trim_sign;
-  logic [4:0]  cmp_trim;
-  logic        cmp_out = 1'b0;
-  logic        mon_start;
-  logic        mon_done = 1'b0;
-  logic [15:0] mon_score = '0;
-
-  ustro_logic dut (.*);
-
-  // clocks, clkword on the first clk1g56 edge
-  logic clocks_on = 1'b0;
-  int   bit_edges;
-
-  initial forever begin
-    wait (clocks_on);
-    bit_edges = 0;
-    while (clocks_on) begin
-      #(BIT_HALF);
-      bit_edges++;
-      clk1g56 = 1'b1;
-      clkword = bit_edges % 2 == 1;
-      #(BIT_HALF);
-      clk1g56 = 1'b0;
-    end
-    clkword = 1'b0;
-  end
-
-  task automatic word_clocks(input int count);
-    repeat (count) @(posedge clkword);
-    #(BIT_HALF / 2);
-  endtask
-
-  task automatic bus_write_word(input logic [7:0] address, input logic [31:0] value);
-    bus_addr  = address;
-    bus_wdata = value;
-    bus_write = 1'b1;
-    word_clocks(1);
-    bus_write = 1'b0;
-  endtask
-
-  task automatic bus_read_word(input logic [7:0] address, output logic [31:0] value);
-    bus_addr = address;
-    bus_read = 1'b1;
-    word_clocks(1);
-    bus_read = 1'b0;
-    value    = bus_rdata;
-  endtask
+  `include "logic_tb.svh"
 
   function automatic int signed_code(input logic [7:0] code);
     return code[7] ? int'(code[6:0]) : -int'(code[6:0]);
