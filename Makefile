@@ -45,7 +45,7 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): one signoff sim of about 6 CPU minutes starts now (model stage about 1.5, transistor lane about 3.5); its figures print when it ends"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 6 CPU minutes (model stage about 1.5, transistor lane about 4.5); the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree: deps harness

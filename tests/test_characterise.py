@@ -107,9 +107,23 @@ def test_missing_operating_point_fails():
 
 # steps
 
-def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)")):
+def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, flip_pulses=False):
+    """Ideal pads 15 ps after every edge of the deck's pattern. Edges that end a short run get
+    extra volts more swing for 100 ps, and flip_pulses turns the short pulses upside down."""
     time = np.arange(0.0, ch.STOP + 1e-12, 1e-12)
-    diff = -swing / 2 + swing * ((time >= ch.RISE + 15e-12) & (time < ch.FALL + 15e-12))
+    bits = ch.step_bits()
+    if flip_pulses:
+        start = (ch.RISE_PERIOD + 2 * ch.RUN_PERIODS) * ch.LANES
+        bits = bits.copy()
+        bits[start:] = 1 - bits[start:]
+    slot = np.clip(np.floor((time - ch.PHASE_HALF_RISE - 15e-12) / ch.UI).astype(int), 0, len(bits) - 1)
+    diff = -swing / 2 + swing * bits[slot]
+    for run, edge in zip(ch.SHORT_RUNS, ch.POSITIVE_SLOTS):
+        at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
+        diff = diff - extra * ((time >= at) & (time < at + 100e-12))
+    for run, edge in zip(ch.SHORT_RUNS, ch.NEGATIVE_SLOTS):
+        at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
+        diff = diff + extra * ((time >= at) & (time < at + 100e-12))
     for code in ch.CODES:
         data = {"v(padp)": 0.5 + diff / 2, "v(padn)": 0.5 - diff / 2}
         names = ["time", *columns]
@@ -158,4 +172,45 @@ def test_waveform_without_a_column_fails(tmp_path):
 def test_inverted_step_fails(tmp_path):
     write_steps(tmp_path, swing=-0.3)
     with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.read_steps(step_log(), tmp_path)
+
+
+# edges after short runs
+
+def test_pattern_holds_one_pulse_per_short_run_in_either_sign():
+    bits = ch.step_bits()
+    for run, slot in zip(ch.SHORT_RUNS, ch.POSITIVE_SLOTS):
+        assert list(bits[slot - run - 1:slot + 1]) == [0] + [1] * run + [0]
+        assert slot % ch.LANES == 0
+    for run, slot in zip(ch.SHORT_RUNS, ch.NEGATIVE_SLOTS):
+        assert list(bits[slot - run - 1:slot + 1]) == [1] + [0] * run + [1]
+        assert slot % ch.LANES == 0
+
+
+def test_short_run_edges_known_answer(tmp_path):
+    write_steps(tmp_path, extra=0.05)
+    steps = ch.read_steps(step_log(), tmp_path)
+    assert steps.runs == ch.SHORT_RUNS
+    window = (steps.tau_after > 20e-12) & (steps.tau_after < 100e-12)
+    late = steps.tau_after > 130e-12
+    for k in range(len(ch.SHORT_RUNS)):
+        # the first edge of the pulse is taken out, leaving the measured edge and its extra swing
+        assert steps.rising_after[5, k][window] == pytest.approx(0.35)
+        assert steps.falling_after[5, k][window] == pytest.approx(-0.35)
+        assert steps.rising_after[5, k][late] == pytest.approx(0.3)
+        assert steps.falling_after[5, k][late] == pytest.approx(-0.3)
+
+
+def test_upside_down_pulses_fail(tmp_path):
+    write_steps(tmp_path, flip_pulses=True)
+    with pytest.raises(ch.CharacteriseError, match="pulse does not"):
+        ch.read_steps(step_log(), tmp_path)
+
+
+def test_record_cut_short_fails(tmp_path):
+    write_steps(tmp_path)
+    path = tmp_path / "step2.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(ch.CharacteriseError, match="stops at"):
         ch.read_steps(step_log(), tmp_path)

@@ -139,3 +139,73 @@ def test_bad_inputs_fail():
                   np.array([0.02]), np.array([1.8e-13]), np.array([[20.0, 20.0]]))
     with pytest.raises(model.ModelError):
         model.build(steps)
+
+
+# edges after short runs
+
+def run_model(extra=0.05):
+    """Sharp plain steps, and edges after a one-UI run that overshoot by extra volts for 15 ps."""
+    sharp = ramp(0.0, 0.5e-12, 0.3)
+    bump = extra * ((TAU >= 1e-12) & (TAU < 16e-12))
+    return model.LaneModel(TAU, np.array([sharp]), np.array([-sharp]), np.array([-0.15]), np.array([0.3]),
+                           np.array([1.0]), (1,), np.array([[sharp + bump]]), np.array([[-sharp - 2 * bump]]))
+
+
+def test_edge_after_a_one_ui_run_takes_its_own_transition():
+    time, value = model.synthesise(run_model(), 0, [0, 0, 1, 0, 0, 0, 1, 1, 0, 0], MATCHED)
+    # rise at 2 UI after a long run, fall at 3 UI after one UI, rise at 6 UI after a long run
+    assert np.interp(2 * UI + 5e-12, time, value) == pytest.approx(0.15)
+    assert np.interp(3 * UI + 5e-12, time, value) == pytest.approx(-0.15 - 0.1)
+    assert np.interp(3 * UI + 30e-12, time, value) == pytest.approx(-0.15)
+    assert np.interp(6 * UI + 5e-12, time, value) == pytest.approx(0.15)
+    # a fall after a two-UI run of ones is the plain one
+    assert np.interp(8 * UI + 5e-12, time, value) == pytest.approx(-0.15)
+
+
+def test_short_run_transitions_are_not_swapped():
+    time, value = model.synthesise(run_model(), 0, [1, 1, 0, 1, 1, 1], MATCHED)
+    # a rise after one zero overshoots by the rising table's 50 mV, not the falling table's 100 mV
+    assert np.interp(3 * UI + 5e-12, time, value) == pytest.approx(0.15 + 0.05)
+
+
+def test_statistical_eye_uses_the_short_run_edges():
+    # sampled 5 ps after the edge, the lone one and the lone zero carry the overshoot
+    lanes = run_model(extra=0.05)
+    eye = model.statistical_eye(lanes, 0, MATCHED, noise_v=1e-4, jitter_s=0.0, phases=[5e-12])
+    assert eye.height_v == pytest.approx(0.3 - 2 * 1e-4 * norm.isf(4 * model.BER), abs=3e-4)
+    # a short-run edge that falls short of the plain one closes the eye by its shortfall
+    short = run_model(extra=-0.05)
+    eye = model.statistical_eye(short, 0, MATCHED, noise_v=1e-4, jitter_s=0.0, phases=[5e-12])
+    assert eye.height_v == pytest.approx(0.3 - 0.05 - 0.1 - 2 * 1e-4 * norm.isf(2 * model.BER), abs=1e-3)
+
+
+def test_build_carries_the_short_run_difference():
+    step = ramp(0.0, 10e-12, 0.3)
+    tau_after = TAU[TAU < 300e-12]
+    bump = 0.05 * np.exp(-np.clip(tau_after, 0.0, None) / 90e-12) * (tau_after > 0)
+    steps = Steps(TAU, np.array([step]), np.array([-step]), np.array([-0.15]), np.array([0.15]),
+                  np.array([0.02]), np.array([1.8e-13]), np.array([[20.0, 20.0]]), (1, 2), tau_after,
+                  np.array([[step[:len(tau_after)] + bump, step[:len(tau_after)]]]),
+                  np.array([[-step[:len(tau_after)] - bump, -step[:len(tau_after)]]]))
+    lanes = model.build(steps)
+    gain = lanes.rising_after[0, 0] - lanes.rising[0]
+    assert gain.max() > 0.02
+    assert lanes.falling_after[0, 0] - lanes.falling[0] == pytest.approx(-gain, abs=1e-9)
+    assert lanes.rising_after[0, 1] == pytest.approx(lanes.rising[0], abs=1e-9)
+    assert lanes.rising_after[0, 0][-1] == pytest.approx(lanes.rising[0][-1], abs=1e-4)
+
+
+def test_short_run_rows_that_do_not_fit_fail():
+    step = ramp(0.0, 10e-12, 0.3)
+    tau_after = TAU[TAU < 300e-12]
+    row = step[:len(tau_after)]
+    steps = Steps(TAU, np.array([step]), np.array([-step]), np.array([-0.15]), np.array([0.15]),
+                  np.array([0.02]), np.array([1.8e-13]), np.array([[20.0, 20.0]]), (1, 2), tau_after,
+                  np.array([[row]]), np.array([[-row]]))
+    with pytest.raises(model.ModelError):
+        model.build(steps)
+    garbled = row.copy()
+    garbled[40] = np.nan
+    steps.rising_after, steps.falling_after = np.array([[garbled, row]]), np.array([[-row, -row]])
+    with pytest.raises(model.ModelError):
+        model.build(steps)

@@ -25,9 +25,43 @@ RISE_PERIOD = 3
 RUN_PERIODS = 5
 RISE = RISE_PERIOD * PERIOD + PHASE_HALF_RISE
 FALL = RISE + RUN_PERIODS * PERIOD
-STOP = FALL + RUN_PERIODS * PERIOD
 RECORD = RUN_PERIODS * PERIOD - 3 * UI
 LEAD = 10e-12
+
+# Edges after short runs. The boost slices still carry the kick of the previous edge, so an
+# edge one to four UI after an opposite edge is not the plain step. Each pulse below starts
+# from a settled level, and its second edge (the one measured) enters lane 0 like the plain
+# steps. Positive pulses follow the plain fall, then a rise to the high level, then the
+# negative pulses.
+SHORT_RUNS = (1, 2, 3, 4)
+PULSE_SLOTS = 3 * LANES
+FIRST_PULSE_SLOT = (RISE_PERIOD + 2 * RUN_PERIODS) * LANES
+AFTER_RECORD = (PULSE_SLOTS - max(SHORT_RUNS)) * UI - LEAD
+
+
+def _pulse_slots():
+    """Slot of the measured edge of every short pulse, positive ones first, and of the rise between."""
+    positive = [FIRST_PULSE_SLOT + PULSE_SLOTS * k for k in range(len(SHORT_RUNS))]
+    between = positive[-1] + PULSE_SLOTS
+    negative = [between + PULSE_SLOTS * (k + 1) for k in range(len(SHORT_RUNS))]
+    return positive, between, negative
+
+
+POSITIVE_SLOTS, BETWEEN_SLOT, NEGATIVE_SLOTS = _pulse_slots()
+STOP = (NEGATIVE_SLOTS[-1] + PULSE_SLOTS) * UI + PHASE_HALF_RISE
+
+
+def step_bits():
+    """Bit per UI slot of the step deck, slot n nominally handed to the mux at n UI."""
+    bits = np.zeros(int(round((STOP - PHASE_HALF_RISE) / UI)), dtype=int)
+    bits[RISE_PERIOD * LANES:(RISE_PERIOD + RUN_PERIODS) * LANES] = 1
+    for run, slot in zip(SHORT_RUNS, POSITIVE_SLOTS):
+        bits[slot - run:slot] = 1
+    bits[BETWEEN_SLOT:] = 1
+    for run, slot in zip(SHORT_RUNS, NEGATIVE_SLOTS):
+        bits[slot - run:slot] = 0
+    return bits
+
 
 # supply averages over two whole clock periods ahead of the first lane change
 SUPPLY_WINDOWS = (UI / 2 + PERIOD * (RISE_PERIOD - 3), UI / 2 + PERIOD * (RISE_PERIOD - 2),
@@ -61,6 +95,12 @@ class Steps:
     conductance: np.ndarray
     capacitance: np.ndarray
     supply_ma: np.ndarray
+    # rising_after[code, k] is the rising transition of an edge that follows a falling edge by
+    # runs[k] UI, on tau_after, and falling_after likewise. No runs leaves the plain steps alone.
+    runs: tuple = ()
+    tau_after: np.ndarray = None
+    rising_after: np.ndarray = None
+    falling_after: np.ndarray = None
 
 
 @dataclass
@@ -114,12 +154,18 @@ def _phases():
 
 def _lane_drive():
     lines = ["* lanes from CMOS inverters sized like the retime output stage"]
+    bits = step_bits()
     for k in range(LANES):
-        rise = RISE_PERIOD * PERIOD + k * UI + LANE_CHANGE
-        fall = rise + RUN_PERIODS * PERIOD
-        for name, start, end in ((f"d{k}", "{vdd}", "0"), (f"db{k}", "0", "{vdd}")):
-            points = [f"0 {start}", f"{rise * 1e12:.1f}p {start}", f"{(rise + LANE_EDGE) * 1e12:.1f}p {end}",
-                      f"{fall * 1e12:.1f}p {end}", f"{(fall + LANE_EDGE) * 1e12:.1f}p {start}"]
+        changes = [slot for slot in range(k + LANES, len(bits), LANES) if bits[slot] != bits[slot - LANES]]
+        for name, inverted in ((f"d{k}", False), (f"db{k}", True)):
+            # the inverter turns d high into a low lane
+            level = [("{vdd}", "0")[int(bits[k]) ^ inverted]]
+            points = [f"0 {level[0]}"]
+            for slot in changes:
+                start = slot * UI + LANE_CHANGE
+                new = ("{vdd}", "0")[int(bits[slot]) ^ inverted]
+                points += [f"{start * 1e12:.1f}p {level[-1]}", f"{(start + LANE_EDGE) * 1e12:.1f}p {new}"]
+                level.append(new)
             lines.append(f"V{name} {name} 0 PWL({' '.join(points)})")
         lines.append(f"Xinv{k} d{k} l{k} vdd 0 lane_inverter")
         lines.append(f"Xinvb{k} db{k} l{k}b vdd 0 lane_inverter")
@@ -200,6 +246,8 @@ def step_deck(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        "* KLU takes a quarter off the run, since the step pattern is long",
+        "option klu",
         "save v(padp) v(padn) i(vdd)",
         "let code = 0",
         f"while code < {len(CODES)}",
@@ -329,7 +377,8 @@ def read_steps(log, folder):
         raise CharacteriseError("pad admittance is not a positive conductance and capacitance")
 
     tau = np.arange(-LEAD, RECORD, 0.25e-12)
-    rising, falling, low, high = [], [], [], []
+    tau_after = np.arange(-LEAD, AFTER_RECORD, 0.25e-12)
+    rising, falling, low, high, rising_after, falling_after = [], [], [], [], [], []
     for code in CODES:
         wave = waveform.read_wrdata(folder / f"step{code}.txt")
         for name in ("v(padp)", "v(padn)"):
@@ -337,13 +386,18 @@ def read_steps(log, folder):
                 raise waveform.WaveformError(f"step{code}.txt: no column {name}")
         if wave["time"][-1] < STOP * 0.999:
             raise CharacteriseError(f"step{code}.txt stops at {wave['time'][-1] * 1e12:.1f} ps")
-        r, f, v0, v1 = transitions(wave["time"], wave["v(padp)"] - wave["v(padn)"], tau)
+        diff = wave["v(padp)"] - wave["v(padn)"]
+        r, f, v0, v1 = transitions(wave["time"], diff, tau)
+        up, down = after_short_runs(wave["time"], diff, tau, r, f, tau_after)
         rising.append(r)
         falling.append(f)
         low.append(v0)
         high.append(v1)
+        rising_after.append(up)
+        falling_after.append(down)
     return Steps(tau, np.array(rising), np.array(falling), np.array(low), np.array(high),
-                 conductance, capacitance, supply)
+                 conductance, capacitance, supply, SHORT_RUNS, tau_after, np.array(rising_after),
+                 np.array(falling_after))
 
 
 def transitions(time, diff, tau):
@@ -356,6 +410,63 @@ def transitions(time, diff, tau):
     rising = np.interp(RISE + tau, time, diff) - low
     falling = np.interp(FALL + tau, time, diff) - high
     return rising, falling, low, high
+
+
+def after_short_runs(time, diff, tau, rising, falling, tau_after):
+    """Transitions of the second edge of every short pulse, rows following SHORT_RUNS.
+
+    The pads have not settled fully between pulses, so each edge is taken against the sum of
+    every earlier edge's own transition since the plain fall (the plain step, or the short-run
+    edge found before it) rather than against a level.
+    """
+    bits = step_bits()
+    slots = np.flatnonzero(np.diff(bits)) + 1
+    swing = (rising[-1] - falling[-1]) / 2
+    measured = {slot: (run, 1) for run, slot in zip(SHORT_RUNS, NEGATIVE_SLOTS)}
+    measured.update({slot: (run, -1) for run, slot in zip(SHORT_RUNS, POSITIVE_SLOTS)})
+    rows = {1: {}, -1: {}}
+    fall_slot = int(round((FALL - PHASE_HALF_RISE) / UI))
+    high = _level(time, diff, FALL - 2 * UI, FALL - LEAD)
+    predicted = high + np.interp(time - FALL, tau, falling, left=0.0, right=falling[-1])
+    for slot in slots[slots > fall_slot]:
+        edge = slot * UI + PHASE_HALF_RISE
+        plain = rising if bits[slot] else falling
+        transition = np.interp(time - edge, tau, plain, left=0.0, right=plain[-1])
+        if slot in measured:
+            run, sign = measured[slot]
+            # what the earlier edges leave over and above their own records is taken as a level
+            first = edge - run * UI
+            residual = _level(time, diff - predicted, first - 2 * UI, first - LEAD)
+            response = np.interp(edge + tau_after, time, diff - predicted) - residual
+            # half the swing, since a short pulse need not settle within the record
+            if not sign * response[-1] > swing / 2:
+                raise CharacteriseError(f"the edge after a {run} UI pulse does not {'rise' if sign > 0 else 'fall'}"
+                                        f" ({response[-1] * 1e3:.1f} mV at the end of its record)")
+            rows[sign][run] = response
+            record = (time >= edge + tau_after[0]) & (time <= edge + tau_after[-1])
+            transition[record] += np.interp(time[record] - edge, tau_after, response - np.interp(tau_after, tau, plain))
+        predicted = predicted + transition
+    return (np.array([rows[1][run] for run in SHORT_RUNS]), np.array([rows[-1][run] for run in SHORT_RUNS]))
+
+
+def extend_difference(tau_after, difference, tau):
+    """A short-run edge less the plain one, carried from its own record onto the grid tau.
+
+    Past the record the difference decays as the boost gates do, at the rate of the record's
+    last third and no slower than the third itself, then bends to zero over the last fifth of tau.
+    """
+    difference = np.asarray(difference, dtype=float)
+    third = len(tau_after) // 3
+    early, late = np.mean(difference[-2 * third:-third]), np.mean(difference[-third:])
+    span = tau_after[-third // 2] - tau_after[-third - third // 2]
+    rate = 1.0 / span
+    if early * late > 0 and abs(early) > abs(late):
+        rate = max(np.log(early / late) / span, rate / 4)
+    extended = np.interp(tau, tau_after, difference)
+    beyond = tau > tau_after[-1]
+    extended[beyond] = difference[-1] * np.exp(-(tau[beyond] - tau_after[-1]) * rate)
+    start = tau[0] + 0.8 * (tau[-1] - tau[0])
+    return extended * (1.0 - np.clip((tau - start) / (tau[-1] - start), 0.0, 1.0))
 
 
 def _level(time, value, start, stop):

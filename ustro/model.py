@@ -6,7 +6,7 @@ import numpy as np
 import skrf
 
 from ustro import channel, measure
-from ustro.characterise import EDGE_HANDOVER
+from ustro.characterise import EDGE_HANDOVER, extend_difference
 
 UI = 40e-12
 LANES = 4
@@ -34,17 +34,33 @@ class ModelError(ValueError):
 
 @dataclass
 class LaneModel:
-    """Differential transitions at the modulator per boost code, on tau after each edge's reference."""
+    """Differential transitions at the modulator per boost code, on tau after each edge's reference.
+
+    rising_after[code, k] replaces the plain rising transition for an edge that ends a run of
+    exactly runs[k] zeros, and falling_after likewise after a run of ones. Longer runs, and the
+    first edge of a pattern, take the plain transition.
+    """
     tau: np.ndarray
     rising: np.ndarray
     falling: np.ndarray
     low: np.ndarray
     swing: np.ndarray
     transfer_dc: np.ndarray
+    runs: tuple = ()
+    rising_after: np.ndarray = None
+    falling_after: np.ndarray = None
+
+    def transition(self, code, rising, run=None):
+        """The transition of an edge into a one (rising) or a zero after a run of run bits."""
+        if run in self.runs:
+            table = self.rising_after if rising else self.falling_after
+            return table[code, self.runs.index(run)]
+        return self.rising[code] if rising else self.falling[code]
 
     def pulse(self, code):
         """A lone one: a rising edge at 0 and a falling edge one UI later."""
-        return self.tau, self.rising[code] + _at(self.tau, self.falling[code], self.tau - UI, -self.swing[code])
+        falling = self.transition(code, False, 1)
+        return self.tau, self.rising[code] + _at(self.tau, falling, self.tau - UI, -self.swing[code])
 
 
 # channel from the bench's pads to the modulator
@@ -90,7 +106,18 @@ def build(steps):
     out_tau = tau[0] + np.arange(points) * step
     keep = out_tau <= tau[0] + SPAN
 
-    rising, falling, low, swing, dc = [], [], [], [], []
+    runs = tuple(int(run) for run in steps.runs)
+    if runs:
+        tau_after = np.asarray(steps.tau_after, dtype=float)
+        shape = (len(steps.rising), len(runs), len(tau_after))
+        if (np.shape(steps.rising_after) != shape or np.shape(steps.falling_after) != shape
+                or not np.allclose(np.diff(tau_after), step, rtol=1e-6, atol=0.0)
+                or abs(tau_after[0] - tau[0]) > step / 2 or tau_after[-1] > tau[-1]):
+            raise ModelError("edges after short runs need one row per code and run on the steps' own grid")
+        if len(set(runs)) != len(runs) or min(runs) < 1:
+            raise ModelError(f"short runs {runs} must be distinct and at least one UI")
+
+    rising, falling, low, swing, dc, rising_after, falling_after = [], [], [], [], [], [], []
     for code in range(len(steps.rising)):
         r, f = _common_swing(tau, steps.rising[code], steps.falling[code])
         transfer = pad_to_modulator(frequency, steps.conductance[code], steps.capacitance[code], trace)
@@ -102,8 +129,22 @@ def build(steps):
         low.append(steps.low[code] * h0)
         swing.append(r[-1] * h0)
         dc.append(h0)
+        if runs:
+            rising_after.append([r_mod + carry(_difference(tau, r, tau_after, row), transfer, points)[keep]
+                                 for row in steps.rising_after[code]])
+            falling_after.append([f_mod + carry(_difference(tau, f, tau_after, row), transfer, points)[keep]
+                                  for row in steps.falling_after[code]])
     return LaneModel(out_tau[keep], np.array(rising), np.array(falling), np.array(low), np.array(swing),
-                     np.array(dc))
+                     np.array(dc), runs, np.array(rising_after) if runs else None,
+                     np.array(falling_after) if runs else None)
+
+
+def _difference(tau, plain, tau_after, after):
+    """The short-run edge less the plain one at the pads, on the plain steps' grid."""
+    difference = np.asarray(after, dtype=float) - np.interp(tau_after, tau, plain)
+    if not np.all(np.isfinite(difference)):
+        raise ModelError("an edge after a short run is not finite")
+    return extend_difference(tau_after, difference, tau)
 
 
 def _common_swing(tau, rising, falling):
@@ -140,7 +181,8 @@ def synthesise(model, code, bits, errors, slots=None, step=GRID, first_lane=0):
     """Differential modulator waveform for bits, bit n nominally starting at n UI.
 
     Every edge adds the rising or falling transition at its reference instant, moved by its
-    lane's handover error. Bits before the first are taken as equal to it.
+    lane's handover error, and the transition is the one measured after the run that the edge
+    ends. Bits before the first are taken as equal to it.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or len(bits) < 2 or np.any((bits != 0) & (bits != 1)):
@@ -152,12 +194,13 @@ def synthesise(model, code, bits, errors, slots=None, step=GRID, first_lane=0):
     time = np.arange(0.0, slots * UI + step / 2, step)
     value = np.full_like(time, model.low[code] + model.swing[code] * bits[0])
     edges = np.flatnonzero(np.diff(bits[:slots].astype(int))) + 1
+    previous = None
     for n in edges:
         start = n * UI + shifts[(first_lane + n) % LANES]
-        if bits[n]:
-            value += _at(model.tau, model.rising[code], time - start, model.swing[code])
-        else:
-            value += _at(model.tau, model.falling[code], time - start, -model.swing[code])
+        run = None if previous is None else n - previous
+        final = model.swing[code] if bits[n] else -model.swing[code]
+        value += _at(model.tau, model.transition(code, bool(bits[n]), run), time - start, final)
+        previous = n
     return time, value
 
 
@@ -202,21 +245,26 @@ def statistical_eye(model, code, errors, noise_v=NOISE_V, jitter_s=JITTER_S, ber
         phases = _phase_window(model, code, phase_step)
     phases = np.atleast_1d(np.asarray(phases, dtype=float))
 
-    # transition values and slopes at every cursor, lane and phase
+    # transition values and slopes at every cursor, lane and phase, plain and after each short run
     past = int(np.floor((tau[-1] - phases.min()) / UI)) + 1
     future = int(np.ceil((phases.max() - tau[0]) / UI)) + 1
     cursors = np.arange(-past, future + 1)
     lanes = np.arange(LANES)[:, None, None]
     instants = phases[None, None, :] - cursors[None, :, None] * UI - shifts[(lanes + cursors[None, :, None]) % LANES]
-    up = _at(tau, model.rising[code], instants, swing)
-    down = _at(tau, model.falling[code], instants, -swing)
-    up_spread = _at(tau, np.gradient(model.rising[code], tau), instants, 0.0) * jitter_s
-    down_spread = _at(tau, np.gradient(model.falling[code], tau), instants, 0.0) * jitter_s
+    longest = max(model.runs) if model.runs else 0
+    # row j is the edge after a run of j + 1 bits, and the last row every longer run
+    kinds = [None if run > longest or run not in model.runs else run for run in range(1, longest + 2)]
+    edges = {}
+    for bit, final in ((1, swing), (0, -swing)):
+        rows = [model.transition(code, bool(bit), run) for run in kinds]
+        edges[bit] = (np.array([_at(tau, row, instants, final) for row in rows]),
+                      np.array([_at(tau, np.gradient(row, tau), instants, 0.0) * jitter_s for row in rows]))
     main = int(np.flatnonzero(cursors == 0)[0])
 
     # voltage grid from the reachable range, so the periodic transform never wraps
-    lowest, highest = _reach(up, down, low, swing)
-    sigma = np.sqrt(noise_v ** 2 + (np.maximum(np.abs(up_spread), np.abs(down_spread)) ** 2).sum(axis=1).max())
+    lowest, highest = _reach(edges[1][0], edges[0][0], low, swing)
+    spread = np.maximum(np.abs(edges[1][1]), np.abs(edges[0][1])).max(axis=0)
+    sigma = np.sqrt(noise_v ** 2 + (spread ** 2).sum(axis=1).max())
     # the grid must resolve the noise, or the truncated transform rings into the tails
     step = min(VOLTAGE_STEP, noise_v / 4)
     bottom = lowest - 12 * sigma
@@ -224,25 +272,52 @@ def statistical_eye(model, code, errors, noise_v=NOISE_V, jitter_s=JITTER_S, ber
     levels = bottom + np.arange(points) * step
     omega = 2 * np.pi * np.fft.rfftfreq(points, step)
 
-    def factor(value, spread):
-        return np.exp(-1j * omega * value[..., None] - 0.5 * (omega * spread[..., None]) ** 2)
+    def factors(bit, index):
+        """Characteristic factor of the edge into bit at a cursor, one row per run before it."""
+        value, slope = edges[bit][0][:, :, index], edges[bit][1][:, :, index]
+        out = [np.exp(-1j * omega * value[0][..., None] - 0.5 * (omega * slope[0][..., None]) ** 2)]
+        for row in range(1, len(kinds)):
+            # most cursors lie where the short-run edge has become the plain one
+            if np.abs(value[row] - value[0]).max() < 1e-4 and np.abs(slope[row] - slope[0]).max() < 1e-5:
+                out.append(out[0])
+            else:
+                out.append(np.exp(-1j * omega * value[row][..., None] - 0.5 * (omega * slope[row][..., None]) ** 2))
+        return out
 
-    first = 0.5 * np.exp(-1j * omega * (low - bottom)) * np.ones((LANES, len(phases), 1))
-    state = [first, first * np.exp(-1j * omega * swing)]
+    def advance(state, index, weight=0.5, only=None):
+        """One more bit: the same bit lengthens the run, the other adds the edge after that run."""
+        rise, fall = factors(1, index), factors(0, index)
+        new = {}
+        for bit, edge in ((0, fall), (1, rise)):
+            if only is not None and bit != only:
+                new[bit] = [0.0] * len(kinds)
+                continue
+            other, same = state[1 - bit], state[bit]
+            if all(factor is edge[0] for factor in edge):
+                runs = [weight * sum(other) * edge[0]]
+            else:
+                runs = [weight * sum(other[j] * edge[j] for j in range(len(kinds)))]
+            runs += [weight * same[j - 1] for j in range(1, len(kinds))]
+            runs[-1] = runs[-1] + weight * same[-1] if len(kinds) > 1 else runs[-1] + weight * same[0]
+            new[bit] = runs
+        return new
+
+    # bits ahead of the oldest cursor in their settled states, with the odds of each run
+    base = np.exp(-1j * omega * (low - bottom)) * np.ones((LANES, len(phases), 1))
+    odds = [0.5 ** (j + 1) for j in range(len(kinds) - 1)] + [0.5 ** (len(kinds) - 1)]
+    state = {0: [0.5 * p * base for p in odds], 1: [0.5 * p * base * np.exp(-1j * omega * swing) for p in odds]}
     for index in range(main):
-        rise, fall = factor(up[:, index], up_spread[:, index]), factor(down[:, index], down_spread[:, index])
-        state = [0.5 * (state[0] + state[1] * fall), 0.5 * (state[0] * rise + state[1])]
-    rise, fall = factor(up[:, main], up_spread[:, main]), factor(down[:, main], down_spread[:, main])
-    branches = {0: [state[0] + state[1] * fall, 0.0], 1: [0.0, state[0] * rise + state[1]]}
+        state = advance(state, index)
+    branches = {bit: advance(state, main, weight=1.0, only=bit) for bit in (0, 1)}
     for index in range(main + 1, len(cursors)):
-        rise, fall = factor(up[:, index], up_spread[:, index]), factor(down[:, index], down_spread[:, index])
-        for bit, (zero, one) in branches.items():
-            branches[bit] = [0.5 * (zero + one * fall), 0.5 * (zero * rise + one)]
+        for bit in (0, 1):
+            branches[bit] = advance(branches[bit], index)
 
     noise = np.exp(-0.5 * (omega * noise_v) ** 2)
     tails_one, tails_zero = [], []
     for bit, tails in ((1, tails_one), (0, tails_zero)):
-        mass = np.clip(np.fft.irfft((branches[bit][0] + branches[bit][1]) * noise, points, axis=-1), 0.0, None)
+        total = sum(sum(runs) for runs in branches[bit].values())
+        mass = np.clip(np.fft.irfft(total * noise, points, axis=-1), 0.0, None)
         if bit:
             tails.extend(np.cumsum(mass, axis=-1) - mass / 2)
         else:
@@ -270,14 +345,28 @@ def _phase_window(model, code, step):
 
 
 def _reach(up, down, low, swing):
-    """Lowest and highest noiseless sample over every bit pattern, lane and phase."""
-    lowest = [np.full(up.shape[::2], low), np.full(up.shape[::2], low + swing)]
-    highest = [value.copy() for value in lowest]
-    for index in range(up.shape[1]):
-        rise, fall = up[:, index], down[:, index]
-        lowest = [np.minimum(lowest[0], lowest[1] + fall), np.minimum(lowest[0] + rise, lowest[1])]
-        highest = [np.maximum(highest[0], highest[1] + fall), np.maximum(highest[0] + rise, highest[1])]
-    return float(min(lowest[0].min(), lowest[1].min())), float(max(highest[0].max(), highest[1].max()))
+    """Lowest and highest noiseless sample over every bit pattern, lane and phase.
+
+    up and down hold one row per run before the edge, as the statistical eye uses them.
+    """
+    rows = up.shape[0]
+    start = np.zeros(up.shape[1:2] + up.shape[3:])
+    lowest = {0: [start + low] * rows, 1: [start + low + swing] * rows}
+    highest = {0: list(lowest[0]), 1: list(lowest[1])}
+    for index in range(up.shape[2]):
+        for table, pick in ((lowest, np.minimum), (highest, np.maximum)):
+            new = {}
+            for bit, edge in ((0, down[:, :, index]), (1, up[:, :, index])):
+                other, same = table[1 - bit], table[bit]
+                entered = other[0] + edge[0]
+                for j in range(1, rows):
+                    entered = pick(entered, other[j] + edge[j])
+                runs = [entered] + [same[j - 1] for j in range(1, rows)]
+                runs[-1] = pick(runs[-1], same[-1]) if rows > 1 else pick(runs[0], same[0])
+                new[bit] = runs
+            table.update(new)
+    every = [value for table in (lowest, highest) for runs in table.values() for value in runs]
+    return float(min(value.min() for value in every)), float(max(value.max() for value in every))
 
 
 def _crossing(levels, ratio, ber, order=None):

@@ -74,12 +74,16 @@ def training_scores(codes, scores_mv, chosen, path, title):
     save_small(figure, path)
 
 
-def bathtub(offsets, ratio, target, path, title):
-    """Bit error ratio against sampling phase, offsets in seconds from the best phase."""
+def bathtub(offsets, ratio, target, path, title, floor=1e-16):
+    """Bit error ratio against sampling phase, offsets in seconds from the best phase.
+
+    Ratios below floor are drawn at floor, because the statistical eye's own numerical floor
+    lies near 1e-14 and nothing under it means anything.
+    """
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
-    axes.semilogy(np.asarray(offsets) * 1e12, np.clip(ratio, 1e-40, 1.0), color="tab:blue")
+    axes.semilogy(np.asarray(offsets) * 1e12, np.clip(ratio, floor, 1.0), color="tab:blue")
     axes.axhline(target, color="tab:red", linestyle="--", linewidth=0.8, label=f"{target:g}")
-    axes.set_ylim(1e-40, 1.0)
+    axes.set_ylim(floor, 1.0)
     axes.set_xlabel("sampling phase from the best (ps)")
     axes.set_ylabel("bit error ratio")
     axes.set_title(title, fontsize=9)
