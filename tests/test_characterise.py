@@ -118,12 +118,9 @@ def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, fl
         bits[start:] = 1 - bits[start:]
     slot = np.clip(np.floor((time - ch.PHASE_HALF_RISE - 15e-12) / ch.UI).astype(int), 0, len(bits) - 1)
     diff = -swing / 2 + swing * bits[slot]
-    for run, edge in zip(ch.SHORT_RUNS, ch.POSITIVE_SLOTS):
+    for run, edge in zip(ch.SHORT_RUNS, ch.PULSE_EDGE_SLOTS):
         at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
         diff = diff - extra * ((time >= at) & (time < at + 100e-12))
-    for run, edge in zip(ch.SHORT_RUNS, ch.NEGATIVE_SLOTS):
-        at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
-        diff = diff + extra * ((time >= at) & (time < at + 100e-12))
     for code in ch.CODES:
         data = {"v(padp)": 0.5 + diff / 2, "v(padn)": 0.5 - diff / 2}
         names = ["time", *columns]
@@ -177,13 +174,10 @@ def test_inverted_step_fails(tmp_path):
 
 # edges after short runs
 
-def test_pattern_holds_one_pulse_per_short_run_in_either_sign():
+def test_pattern_holds_one_pulse_per_short_run():
     bits = ch.step_bits()
-    for run, slot in zip(ch.SHORT_RUNS, ch.POSITIVE_SLOTS):
+    for run, slot in zip(ch.SHORT_RUNS, ch.PULSE_EDGE_SLOTS):
         assert list(bits[slot - run - 1:slot + 1]) == [0] + [1] * run + [0]
-        assert slot % ch.LANES == 0
-    for run, slot in zip(ch.SHORT_RUNS, ch.NEGATIVE_SLOTS):
-        assert list(bits[slot - run - 1:slot + 1]) == [1] + [0] * run + [1]
         assert slot % ch.LANES == 0
 
 

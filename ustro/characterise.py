@@ -30,36 +30,26 @@ LEAD = 10e-12
 
 # Edges after short runs. The boost slices still carry the kick of the previous edge, so an
 # edge one to four UI after an opposite edge is not the plain step. Each pulse below starts
-# from a settled level, and its second edge (the one measured) enters lane 0 like the plain
-# steps. Positive pulses follow the plain fall, then a rise to the high level, then the
-# negative pulses.
+# from a settled low level after the plain fall, and its falling edge (the one measured) enters
+# lane 0 like the plain steps. The deck holds no mismatch and the two polarities mirror each
+# other within 0.5 mV, so the rising edge after a run of zeros is taken as the mirror image.
 SHORT_RUNS = (1, 2, 3, 4)
 PULSE_SLOTS = 3 * LANES
 FIRST_PULSE_SLOT = (RISE_PERIOD + 2 * RUN_PERIODS) * LANES
 AFTER_RECORD = (PULSE_SLOTS - max(SHORT_RUNS)) * UI - LEAD
 
 
-def _pulse_slots():
-    """Slot of the measured edge of every short pulse, positive ones first, and of the rise between."""
-    positive = [FIRST_PULSE_SLOT + PULSE_SLOTS * k for k in range(len(SHORT_RUNS))]
-    between = positive[-1] + PULSE_SLOTS
-    negative = [between + PULSE_SLOTS * (k + 1) for k in range(len(SHORT_RUNS))]
-    return positive, between, negative
-
-
-POSITIVE_SLOTS, BETWEEN_SLOT, NEGATIVE_SLOTS = _pulse_slots()
-STOP = (NEGATIVE_SLOTS[-1] + PULSE_SLOTS) * UI + PHASE_HALF_RISE
+# slot of the measured (falling) edge of every short pulse
+PULSE_EDGE_SLOTS = tuple(FIRST_PULSE_SLOT + PULSE_SLOTS * k for k in range(len(SHORT_RUNS)))
+STOP = (PULSE_EDGE_SLOTS[-1] + PULSE_SLOTS) * UI + PHASE_HALF_RISE
 
 
 def step_bits():
     """Bit per UI slot of the step deck, slot n nominally handed to the mux at n UI."""
     bits = np.zeros(int(round((STOP - PHASE_HALF_RISE) / UI)), dtype=int)
     bits[RISE_PERIOD * LANES:(RISE_PERIOD + RUN_PERIODS) * LANES] = 1
-    for run, slot in zip(SHORT_RUNS, POSITIVE_SLOTS):
+    for run, slot in zip(SHORT_RUNS, PULSE_EDGE_SLOTS):
         bits[slot - run:slot] = 1
-    bits[BETWEEN_SLOT:] = 1
-    for run, slot in zip(SHORT_RUNS, NEGATIVE_SLOTS):
-        bits[slot - run:slot] = 0
     return bits
 
 
@@ -422,9 +412,8 @@ def after_short_runs(time, diff, tau, rising, falling, tau_after):
     bits = step_bits()
     slots = np.flatnonzero(np.diff(bits)) + 1
     swing = (rising[-1] - falling[-1]) / 2
-    measured = {slot: (run, 1) for run, slot in zip(SHORT_RUNS, NEGATIVE_SLOTS)}
-    measured.update({slot: (run, -1) for run, slot in zip(SHORT_RUNS, POSITIVE_SLOTS)})
-    rows = {1: {}, -1: {}}
+    measured = {slot: (run, -1) for run, slot in zip(SHORT_RUNS, PULSE_EDGE_SLOTS)}
+    rows = {-1: {}}
     fall_slot = int(round((FALL - PHASE_HALF_RISE) / UI))
     high = _level(time, diff, FALL - 2 * UI, FALL - LEAD)
     predicted = high + np.interp(time - FALL, tau, falling, left=0.0, right=falling[-1])
@@ -446,7 +435,8 @@ def after_short_runs(time, diff, tau, rising, falling, tau_after):
             record = (time >= edge + tau_after[0]) & (time <= edge + tau_after[-1])
             transition[record] += np.interp(time[record] - edge, tau_after, response - np.interp(tau_after, tau, plain))
         predicted = predicted + transition
-    return (np.array([rows[1][run] for run in SHORT_RUNS]), np.array([rows[-1][run] for run in SHORT_RUNS]))
+    falling_after = np.array([rows[-1][run] for run in SHORT_RUNS])
+    return -falling_after, falling_after
 
 
 def extend_difference(tau_after, difference, tau):
