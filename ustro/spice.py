@@ -58,3 +58,14 @@ def kit_cell(name, flavour="L"):
         raise SimulationError(f"{name} is not in {path}")
     body = re.sub(r"(?im)^M(\S+)", r"N\1", found.group(0))
     return re.sub(r"\s+w=\S+", "", body) + "\n"
+
+
+# The lines stand in for the package trace at the output stage's benches. rel=10 keeps a
+# lossless line from doubling its breakpoints through long runs.
+BENCH_LOAD = [
+    "* bench load: 50 ohm lines terminated to vdd",
+    "Tp padp 0 farp 0 Z0=50 TD=50p rel=10",
+    "Tn padn 0 farn 0 Z0=50 TD=50p rel=10",
+    "Rfarp farp vdd 50",
+    "Rfarn farn vdd 50",
+]
