@@ -173,6 +173,28 @@ Stale measurements in loops (bench)
    clock and tree loops is now set to 1e30 before it is taken and checked after, and a missing one
    stops the run with an ngspice error.
 
+Lane model
+----------
+
+Model eye a quarter under the transistor lane
+   The first model added one rising and one falling step at every edge and read 242.6 and
+   229.9 mVppd at tt and ss (code 7, matched handovers) against 319.1 and 305.1 mVppd on the
+   settled transistor lane, 24% low. Each boost slice's gates follow the pre-driver through a
+   coupling capacitor and return to vdd with a time constant near 90 ps, so an edge one to four
+   UI after an opposite edge finds its slices still steered and switches them fully the other way.
+   The sum of two plain steps misses this by up to 77 mV at the pads at ss. The error grew with the
+   code (13%, 22% and 25% at codes 3, 5 and 7 at ss). The step deck now also measures the edge that
+   ends a pulse of 1 to 4 UI, taken against the transitions of the edges before it, and the data
+   eye and the statistical eye use the response that matches the run before each edge. The model
+   then reads 311.6 and 281.4 mVppd on the same stored runs (2.4% and 7.8%, design runs). About 8
+   to 10 mV a side of level error remains after runs of 3 UI or more at ss, and its cause is open.
+
+Model stage over its CPU budget
+   The short-pulse patterns roughly tripled the step deck, and the model stage took about 220 CPU
+   seconds at one corner against the planned 120. Measuring the pulses in one polarity and
+   mirroring them (the deck holds no mismatch, and the two polarities agreed within 0.5 mV) cut the
+   step deck's simulated time from 6.4 to 4.0 ns a code. The clock cases stay at their 0.5 ps step.
+
 Logic
 -----
 
