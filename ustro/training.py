@@ -151,8 +151,10 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None):
         figures[f"pad_offset_code{index}_schematic_mv"] = float(offset)
     figures["pad_capacitance_code0_schematic_ff"] = measured.steps.capacitance[0] * 1e15
     figures["pad_capacitance_code7_schematic_ff"] = measured.steps.capacitance[-1] * 1e15
-    figures["handover_spacing_error_matched_schematic_ps"] = characterise.spacing_error(measured.handovers.matched())
-    figures["handover_spacing_error_worst_schematic_ps"] = characterise.spacing_error(worst_handovers)
+    # the clock deck prints handovers to 0.001 ps, so the spacing errors are rounded alike
+    figures["handover_spacing_error_matched_schematic_ps"] = round(
+        characterise.spacing_error(measured.handovers.matched()), 3)
+    figures["handover_spacing_error_worst_schematic_ps"] = round(characterise.spacing_error(worst_handovers), 3)
     for index, value in enumerate(worst):
         figures[f"handover{index}_error_worst_schematic_ps"] = float(value * 1e12)
     figures["characterisation_cpu_seconds"] = spice_seconds
