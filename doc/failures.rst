@@ -186,14 +186,19 @@ Model eye a quarter under the transistor lane
    code (13%, 22% and 25% at codes 3, 5 and 7 at ss). The step deck now also measures the edge that
    ends a pulse of 1 to 4 UI, taken against the transitions of the edges before it, and the data
    eye and the statistical eye use the response that matches the run before each edge. The model
-   then reads 311.6 and 281.4 mVppd on the same stored runs (2.4% and 7.8%, design runs). About 8
-   to 10 mV a side of level error remains after runs of 3 UI or more at ss, and its cause is open.
+   then reads 311.6 and 281.4 mVppd (2.4% and 7.8%), and 15.7% and 1.0% off at ss_cold and ff, in
+   the whole sign-off run. Two errors remain open. About 8 to 10 mV a side of level error is left
+   after runs of 3 UI or more at ss, and at ss_cold the model spreads lone bits over 76 mV where the
+   lane spreads them over 20 mV, because each edge's response depends only on the one run before
+   it while the slices remember about two UI.
 
 Model stage over its CPU budget
    The short-pulse patterns roughly tripled the step deck, and the model stage took about 220 CPU
    seconds at one corner against the planned 120. Measuring the pulses in one polarity and
    mirroring them (the deck holds no mismatch, and the two polarities agreed within 0.5 mV) cut the
-   step deck's simulated time from 6.4 to 4.0 ns a code. The clock cases stay at their 0.5 ps step.
+   step deck's simulated time from 6.4 to 4.0 ns a code. In the whole sign-off run the model stage
+   took 170 to 192 CPU seconds and the lane bench 383 to 444, against the planned 120 and 360. The
+   clock cases (about 60 CPU seconds) stay at their 0.5 ps step. This stays open.
 
 Logic
 -----

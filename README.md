@@ -22,7 +22,114 @@ trained code before it enters mission mode.
 
 ## Results
 
-@RESULTS@
+The figures below are from one whole sign-off run (`signoff run signoff/ustro.toml`, the
+configuration at this commit), read from its benches' logs. The lane, driver, clock and tree figures
+come from transistor-level schematics with estimated wire loads. Nothing is drawn on ASAP7, so no
+figure is from an extracted layout. Figures marked as the model's come from the NumPy lane model,
+which the model and lane benches build at each corner from their own ngspice runs of the output
+path. The channel figures come from the channel model (`python3 -m ustro.channel`).
+
+### Lane bench (schematic, PRBS7 at the trained codes, 80 start-up bits, then every settled bit compared)
+
+| Corner | Boost, trim code | Errors | Bits | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Latency (UI) | vbn, supply drift (%) | Model eye (mVppd) | Model error (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, +0 | 0 | 146 | 319.1 | 0.850 | 0.728 | 47 | -0.09, -0.27 | 311.6 | 2.4 | 425 |
+| ss (80 °C) | 7, +0 | 0 | 146 | 305.1 | 0.875 | 0.636 | 47 | -0.08, -0.16 | 281.4 | 7.8 | 399 |
+| ss_cold (-20 °C) | 7, +0 | 0 | 146 | 352.8 | 0.875 | 0.647 | 47 | -0.08, -0.22 | 297.6 | 15.7 | 444 |
+| ff (-20 °C) | 6, +0 | 0 | 146 | 301.9 | 0.900 | 0.766 | 47 | -0.07, -0.29 | 298.8 | 1.0 | 421 |
+| ss, wire loads doubled | 7, +0 | 0 | 146 | 303.5 | 0.875 | 0.637 | 47 | -0.08, -0.16 | 280.7 | 7.5 | 389 |
+| ss_cold, wire loads doubled | 7, +0 | 0 | 146 | 351.7 | 0.875 | 0.648 | 47 | -0.08, -0.22 | 297.0 | 15.6 | 383 |
+
+The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
+model at the same corner (next table). The CML blocks and the bias start from their operating point,
+and the bench compares vbn and the supply current over the first compared word and the word one
+PRBS7 period later, which carry the same bits. It fails when either moves by more than 1%. Energy
+counts every current that the lane draws from vdd and vddd over the compared bits, the modulator's
+termination and the bias reference included. The bench's phase sources and the kit flops that stand
+in for the logic's output register are fed separately and are not counted. The model column is the
+model's eye over exactly the bits that the lane compared, at the same codes and with matched
+handovers, and the model error is its distance from the lane's eye.
+
+At tt the CML supply carries 25.8 mA of the 26.0 mA that the lane draws, and the tree and the
+dividers on vddd the rest. Within a word vbn moves by about ±1.2 mV with the data at ss, under 1% of
+the tail currents. From power-up the bias line settles with a time constant of about 2.6 ns (about
+1.3 pF of tail gates on the 50 µA diode). In a run of the earlier lane bench at ss, which ramped one
+supply over 100 ps, vbn was still 2% low 8.5 ns after the ramp. The CPU column counts the model
+stage and the transistor lane, taken under the whole run's load on 8 cores.
+
+A 146-bit run proves no low error rate, and ngspice adds no device noise in a transient, so the
+error count says only that these bits arrived. The eye of the tt run is in
+[doc/plots/eye_tt.png](doc/plots/eye_tt.png).
+
+### Model bench (model, training through the harness with the real logic and firmware)
+
+| Corner | Word clocks to MISSION | Trained code | Scores, codes 0 to 7 (mVppd at 1e-12) | PRBS7 eye, worst handovers (mVppd) | 1e-12 estimate (mVppd) | DAC step (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 34455 | 7 | 133, 153, 171, 188, 206, 226, 246, 257 | 300.3 | 256.7 | 1.175 | 171 |
+| ss (80 °C) | 34455 | 7 | 113, 132, 148, 161, 176, 191, 204, 211 | 265.4 | 211.0 | 1.163 | 170 |
+| ss_cold (-20 °C) | 34455 | 7 | 130, 148, 160, 170, 181, 194, 210, 224 | 280.3 | 223.9 | 1.186 | 192 |
+| ff (-20 °C) | 34455 | 6 | 133, 152, 171, 192, 213, 236, 259, 259 | 295.0 | 258.9 | 1.121 | 188 |
+
+The scores are the statistical eye heights at 1e-12 with the worst handovers, and they are what the
+eye monitor returns to the firmware for each code. The PRBS7 eye and the 1e-12 estimate use the
+clock case with the largest handover spacing error (worst sign at every corner). The 1e-12 figure is
+an estimate that assumes 300 fs rms random jitter on every edge and 2 mV rms noise. Word clocks run
+from reset release to MISSION, with votes 8 and the cmp_clk divider at 4. The comparator is not
+built yet, so the plant's comparator offset is 0 mV. The training trace at ss is in
+[doc/plots/training_ss.png](doc/plots/training_ss.png) and the bathtub at the trained code in
+[doc/plots/bathtub_ss.png](doc/plots/bathtub_ss.png).
+
+### Logic bench (RTL in Verilator and Icarus, no corners)
+
+| Figure | Value |
+|---|---|
+| Cases and Icarus testbenches passed | 17 of 17 (nominal, worst-sign offsets adding in the swap-low and in the swap-high search, DAC MSB 20% low, noisy comparator at 8 votes, the offset bench's setting of 1 vote at a divider of 2, pad offset beyond the DAC's range, silent monitor, clkword stopping in TRIM and in TRAIN, PRBS7, word order at both clock start parities, score tie, a 16-seed noise sweep, the Icarus reset and trim testbenches) |
+| logic.failures | 0 |
+| logic.reset_unknown_outputs (Icarus, both clocks stopped during reset) | 0 |
+| logic.calibration_failure_flagged (FAIL with cause 2 and trim_fail set) | 1 |
+| Word clocks to MISSION, nominal case | 34,453 |
+| Worst residual over 16 noise seeds at 8 and at 1 vote (LSB) | 0.89 and 1.89 |
+| Seeds ending beyond one LSB at 8 and at 1 vote | 0 and 2 |
+
+The cases' parameters and expected results are in tests/cases/logic. Their plant answers only for the
+trim code that was applied during the whole preceding cmp_clk period, and its pad offset moves by 12
+LSB or more between boost codes 0 and 7, so a vote on the changing edge or a skipped RETRIM fails a
+case.
+
+### Driver bench (schematic, 150 fF pads into 50 Ω lines to vdd)
+
+| Figure | ss | ss_cold | Limit |
+|---|---|---|---|
+| Boost at code 0 (dB) | -0.30 | -0.24 | at most 0 |
+| Boost at code 7 (dB) | 4.25 | 4.57 | at least 4 |
+| Largest and smallest step (dB) | 0.66 and 0.64 | 0.77 and 0.65 | at most 0.8, at least 0.05 |
+| Boost at code 7, wire loads doubled (dB) | 4.24 | 4.56 | at least 4 (printed) |
+| Long-run swing at the pads (mVppd) | 349 | 356 | |
+| Lowest pad at code 7 (V) | 0.372 | 0.358 | plan 0.33 |
+| Lowest pad at code 7, trim at full scale (V) | 0.292 | 0.270 | plan 0.33, open |
+| Driver tail above saturation at code 7 (mV) | 29 | 52 | plan 80, open |
+| 1010 swing at the driver gates, code 0 and 7 (mVppd) | 563, 562 | 606, 604 | |
+| Pad-node capacitance (fF) | 195 | 194 | |
+
+The boost curve at ss is in [doc/plots/boost_ss.png](doc/plots/boost_ss.png).
+
+### Clock, tree and channel
+
+| Figure | tt | ss | ss_cold | ff | Source |
+|---|---|---|---|---|---|
+| 4:1 handovers (ps within the 160 ps period) | 59.6, 99.6, 139.6, 19.6 | 61.5, 101.5, 141.5, 21.5 | 61.0, 101.0, 141.0, 21.0 | 57.5, 97.5, 137.5, 17.5 | clock bench, schematic |
+| Handover spacing error, matched (ps) | 0.001 | 0.000 | 0.000 | 0.002 | clock bench, schematic |
+| Handover spacing error, worst-sign and eight seeded 20 mV pair offsets (ps, limit 1.5) | 2.66 | 2.98 | 2.75 | 2.57 | clock bench, schematic, open |
+| Adjacent select overlap (ps) | 7.5 | 8.5 | 9.4 | 7.8 | clock bench, schematic |
+| Tree lane bits checked and errors | 80, 0 | 80, 0 | 80, 0 | 80, 0 | tree bench, schematic |
+| Tree lane margin before and after its 4:1 window (ps, limit 15) | 65.2, 42.5 | 58.0, 49.5 | 59.8, 47.9 | 70.0, 37.6 | tree bench, schematic |
+| Trace loss at 12.5 GHz, line alone | 5.00 dB | | | | channel model |
+| Trace loss at 12.5 GHz with pads and modulator | 5.55 dB | | | | channel model |
+
+The specification puts the loss with pads and modulator at about 7 dB. The project's trace with the
+stated 150 fF pads and the 50 Ω and 100 fF modulator gives 5.55 dB from a 50 Ω source, so the lane
+sees less loss than the specification's round figure. The channel plot is
+[doc/plots/channel_loss.png](doc/plots/channel_loss.png).
 
 ## Sign-off
 
