@@ -45,11 +45,11 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 6 CPU minutes (model stage about 1.5, transistor lane about 4.5); the figures print when both end"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 7 CPU minutes (model stage about 3, transistor lane about 4); the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree: deps harness
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 1.5 CPU minutes, driver 1, clock 1, tree 2)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 3 CPU minutes, driver 1, clock 1, tree 2)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness

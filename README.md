@@ -150,7 +150,7 @@ make test     # builds the logic harness, then the unit tests of the measurement
 
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
 the lane bench at tt twice side by side, with the estimated wire loads and with them doubled, each
-about 6 CPU minutes (the model stage about 1.5, the transistor lane about 4.5), so it takes about
+about 7 CPU minutes (the model stage about 3, the transistor lane about 4), so it takes about
 8 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
@@ -189,6 +189,23 @@ trim_sign = 1. With swap high the decision is inverted. cmp_trim_sign = 1 lowers
 tendency to answer 1, so with cmp_short high an answer of 1 moves the comparator's code toward
 cmp_trim_sign = 1. The comparator and the chopper (swap, cmp_short, cmp_clk, cmp_out and the
 comparator's trim) join tx_lane with the comparator.
+
+## Lane model
+
+The model and lane benches characterise the output path at the corner being judged, through
+ngspice on the same cells: the four select buffers, the 4:1 mux, the pre-driver, the driver, the
+boost slices, the trim DAC and the pads, into 50 Ω lines. For each boost code they take a rising and
+a falling step after a long run, and the falling edge that ends a pulse of 1, 2, 3 and 4 UI, because
+a boost slice is still steered by the previous edge for about two UI and the sum of two plain steps
+misses up to 77 mV at the pads at ss. The rising edge after a short run is the mirror image, since
+the deck holds no mismatch. The model carries these pad transitions to the modulator through the
+output stage's Norton equivalent (its measured pad conductance and capacitance) and the scikit-rf
+trace loaded by the modulator, and builds a waveform for any bit sequence by adding at each edge the
+transition that matches the run before it, moved by that lane's handover error. The PRBS7 eye is
+measured on that waveform with the lane bench's own code. The statistical eye uses the same
+transitions, with 300 fs rms random jitter on every edge and 2 mV rms noise. The benches also run
+the clock bench's matched and mismatched cases themselves and take the matched handovers for the
+comparison with the lane and the worst case for the model's own rows and the training scores.
 
 ## Logic
 
