@@ -35,14 +35,6 @@ def corner():
     }
 
 
-def phases():
-    lines = ["* bench phases, 20 ps edges through 100 ohm"]
-    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {40 * k}p 20p 20p 60p 160p)")
-        lines.append(f"Rsrc_{name} src_{name} {name} {{100*rscale}}")
-    return lines
-
-
 def supplies():
     """The CML supply is steady from the start, so the bias begins at its operating point. The CMOS
     supplies ramp up from zero, because the latch loops of the tree have no DC operating point at
@@ -107,13 +99,14 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         f".include {c['header']}",
         f".include {c['netlist']}",
         f".include {ROOT}/lane/tree16to4.sp",
+        f".include {ROOT}/lane/tx_output.sp",
         f".include {ROOT}/lane/tx_lane.sp",
         f".include {ROOT}/channel/trace.sp",
         ".include kitflops.sp",
         "",
         *supplies(),
         "Iref vdd iref 50u",
-        *phases(),
+        *spice.BENCH_PHASES,
         *reset(),
         *static_controls(boost_code, trim_code),
         *data_flops(bits, edges[0], c["vdd"]),
@@ -129,7 +122,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "Rmod_n vdd modn 50",
         "Cmod_n vdd modn 100f",
         "",
-        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.vbn) v(clk1g56)"),
+        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.xout.vbn) v(clk1g56)"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -141,7 +134,7 @@ def divider_deck(c, stop):
         f".include {c['header']}",
         f".include {c['netlist']}",
         f"Vvddd vddd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {{vdd}})",
-        *phases(),
+        *spice.BENCH_PHASES,
         *reset(),
         "Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vddd 0 div2",
         "Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vddd 0 div2",
@@ -210,7 +203,7 @@ def transistor_lane(c, stage, simulated_bits):
     last_word = (first_word[0] + PRBS_PERIOD * UI, first_word[1] + PRBS_PERIOD * UI)
     if last_word[1] > settled[1] + 1e-15:
         raise SystemExit(f"lane: {alignment.compared} compared bits hold no word one PRBS7 period after the first")
-    vbn = [measure.mean_over(t, wave["v(xlane.vbn)"], *window) for window in (first_word, last_word)]
+    vbn = [measure.mean_over(t, wave["v(xlane.xout.vbn)"], *window) for window in (first_word, last_word)]
     current = [measure.mean_over(t, supply, *window) for window in (first_word, last_word)]
     cml = [measure.mean_over(t, -wave["i(vvdd)"], *window) for window in (first_word, last_word)]
     vbn_drift = measure.drift(*vbn)

@@ -10,6 +10,7 @@ from ustro import spice, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
+OUTPUT_PATH = ROOT / "lane" / "tx_output.sp"
 
 UI = 40e-12
 PERIOD = 4 * UI
@@ -134,14 +135,6 @@ def spacing_error(handovers):
 
 # output path
 
-def _phases():
-    lines = ["* bench phases, 20 ps edges through 100 ohm"]
-    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {40 * k}p 20p 20p 60p 160p)")
-        lines.append(f"Rsrc_{name} src_{name} {name} {{100*rscale}}")
-    return lines
-
-
 def _lane_drive():
     lines = ["* lanes from CMOS inverters sized like the retime output stage"]
     bits = step_bits()
@@ -170,21 +163,15 @@ def output_path(title, header, netlist):
         title,
         f".include {header}",
         f".include {netlist}",
+        f".include {OUTPUT_PATH}",
         "",
         ".param boost_code=0 balance=0 trim_sign=0",
         ".param " + " ".join(f"trim_bit{k}=0" for k in range(7)),
         "",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref 50u",
-        "Xbias iref vbn vdd 0 bias",
         "",
-        *_phases(),
-        "",
-        "* select k is high while ck_k is high and ck_k+90 is low",
-        "Xsel0 ck180 ck90 s0 s0b vbn vdd 0 ckbuf_cml",
-        "Xsel1 ck270 ck180 s1 s1b vbn vdd 0 ckbuf_cml",
-        "Xsel2 ck0 ck270 s2 s2b vbn vdd 0 ckbuf_cml",
-        "Xsel3 ck90 ck0 s3 s3b vbn vdd 0 ckbuf_cml",
+        *spice.BENCH_PHASES,
         "",
         ".subckt lane_inverter a y vdd vss",
         "Np y a vdd vdd pmos_lvt l=20n nfin=10",
@@ -199,19 +186,9 @@ def output_path(title, header, netlist):
         "Vtrim_sign trim_sign 0 {trim_sign * vdd}",
         "Vbal bal 0 {balance * vdd}",
         "",
-        "* 4:1 and output stage",
-        "Xmux l0 l0b l1 l1b l2 l2b l3 l3b s0 s1 s2 s3 muxp muxn vbn vdd 0 mux4_cml",
-        "Xpre muxp muxn bal prep pren vbn vdd 0 predrv_cml",
-        "Xdrv prep pren bal padp padn vbn vdd 0 driver_cml",
-        f"Xboost prep pren {boost_bits} padp padn vbn vdd 0 boost_cc",
-        f"Xtrim trim_sign {trim_bits} padp padn vbn vdd 0 trim_dac",
-        "Xpadp padp 0 pad",
-        "Xpadn padn 0 pad",
-        "",
-        "* route between blocks, as in the lane",
-        *[f"Cw_{name} {name} 0 {{1f*wire}}" for name in ("ck0", "ck90", "ck180", "ck270", "padp", "padn")],
-        *[f"Cw_{name} {name} 0 {{0.15f*wire}}" for name in ("vbn", "s0", "s1", "s2", "s3", "muxp", "muxn",
-                                                             "prep", "pren")],
+        "* the lane's own output path",
+        f"Xout vdd 0 iref ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b {boost_bits} trim_sign {trim_bits} "
+        "bal padp padn tx_output",
         "",
         *spice.BENCH_LOAD,
         "",

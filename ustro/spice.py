@@ -60,6 +60,13 @@ def kit_cell(name, flavour="L"):
     return re.sub(r"\s+w=\S+", "", body) + "\n"
 
 
+# quadrature phases as the module drives them, rail to rail with 20 ps edges through 100 ohm
+BENCH_PHASES = ["* bench phases, 20 ps edges through 100 ohm"]
+for _index, _name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+    BENCH_PHASES += [f"Vsrc_{_name} src_{_name} 0 PULSE(0 {{vdd}} {40 * _index}p 20p 20p 60p 160p)",
+                     f"Rsrc_{_name} src_{_name} {_name} {{100*rscale}}"]
+
+
 # The lines stand in for the package trace at the output stage's benches. rel=10 keeps a
 # lossless line from doubling its breakpoints through long runs.
 BENCH_LOAD = [
