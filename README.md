@@ -193,7 +193,7 @@ comparator's trim) join tx_lane with the comparator.
 ## Lane model
 
 The model and lane benches characterise the output path at the corner being judged, through
-ngspice on the same cells: the four select buffers, the 4:1 mux, the pre-driver, the driver, the
+ngspice on the lane's own tx_output subcircuit: the four select buffers, the 4:1 mux, the pre-driver, the driver, the
 boost slices, the trim DAC and the pads, into 50 Ω lines. For each boost code they take a rising and
 a falling step after a long run, and the falling edge that ends a pulse of 1, 2, 3 and 4 UI, because
 a boost slice is still steered by the previous edge for about two UI and the sum of two plain steps
@@ -274,7 +274,7 @@ answers and 5 when MISSION never comes.
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf subcircuit a file, first-cut transistors with the reason for each size |
-| lane/ | the levels above the cells, tree16to4 and tx_lane |
+| lane/ | the levels above the cells: tree16to4, tx_output (bias, select buffers, 4:1 mux and output stage, also characterised by the lane model) and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
 | rtl/ | ustro_logic, one SystemVerilog module a file |
 | fw/ | the training firmware in C |
