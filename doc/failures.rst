@@ -196,8 +196,8 @@ Model stage over its CPU budget
    The short-pulse patterns roughly tripled the step deck, and the model stage took about 220 CPU
    seconds at one corner against the planned 120. Measuring the pulses in one polarity and
    mirroring them (the deck holds no mismatch, and the two polarities agreed within 0.5 mV) cut the
-   step deck's simulated time from 6.4 to 4.0 ns a code. In the whole sign-off run the model stage
-   took 170 to 192 CPU seconds and the lane bench 383 to 444, against the planned 120 and 360. The
+   step deck's simulated time from 6.4 to 4.0 ns a code. In the whole sign-off run the model bench
+   took 164 to 173 CPU seconds and the lane bench 373 to 417, against the planned 120 and 360. The
    clock cases (about 60 CPU seconds) stay at their 0.5 ps step. This stays open.
 
 Logic

@@ -33,12 +33,12 @@ path. The channel figures come from the channel model (`python3 -m ustro.channel
 
 | Corner | Boost, trim code | Errors | Bits | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Latency (UI) | vbn, supply drift (%) | Model eye (mVppd) | Model error (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, +0 | 0 | 146 | 319.1 | 0.850 | 0.728 | 47 | -0.09, -0.27 | 311.6 | 2.4 | 425 |
+| tt | 7, +0 | 0 | 146 | 319.1 | 0.850 | 0.728 | 47 | -0.09, -0.27 | 311.6 | 2.4 | 404 |
 | ss (80 °C) | 7, +0 | 0 | 146 | 305.1 | 0.875 | 0.636 | 47 | -0.08, -0.16 | 281.4 | 7.8 | 399 |
-| ss_cold (-20 °C) | 7, +0 | 0 | 146 | 352.8 | 0.875 | 0.647 | 47 | -0.08, -0.22 | 297.6 | 15.7 | 444 |
-| ff (-20 °C) | 6, +0 | 0 | 146 | 301.9 | 0.900 | 0.766 | 47 | -0.07, -0.29 | 298.8 | 1.0 | 421 |
-| ss, wire loads doubled | 7, +0 | 0 | 146 | 303.5 | 0.875 | 0.637 | 47 | -0.08, -0.16 | 280.7 | 7.5 | 389 |
-| ss_cold, wire loads doubled | 7, +0 | 0 | 146 | 351.7 | 0.875 | 0.648 | 47 | -0.08, -0.22 | 297.0 | 15.6 | 383 |
+| ss_cold (-20 °C) | 7, +0 | 0 | 146 | 352.8 | 0.875 | 0.647 | 47 | -0.08, -0.22 | 297.6 | 15.7 | 409 |
+| ff (-20 °C) | 6, +0 | 0 | 146 | 301.9 | 0.900 | 0.766 | 47 | -0.07, -0.29 | 298.8 | 1.0 | 417 |
+| ss, wire loads doubled | 7, +0 | 0 | 146 | 303.5 | 0.875 | 0.637 | 47 | -0.08, -0.16 | 280.7 | 7.5 | 373 |
+| ss_cold, wire loads doubled | 7, +0 | 0 | 146 | 351.7 | 0.875 | 0.648 | 47 | -0.08, -0.22 | 297.0 | 15.6 | 385 |
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
 model at the same corner (next table). The CML blocks and the bias start from their operating point,
@@ -65,10 +65,10 @@ error count says only that these bits arrived. The eye of the tt run is in
 
 | Corner | Word clocks to MISSION | Trained code | Scores, codes 0 to 7 (mVppd at 1e-12) | PRBS7 eye, worst handovers (mVppd) | 1e-12 estimate (mVppd) | DAC step (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 34455 | 7 | 133, 153, 171, 188, 206, 226, 246, 257 | 300.3 | 256.7 | 1.175 | 171 |
-| ss (80 °C) | 34455 | 7 | 113, 132, 148, 161, 176, 191, 204, 211 | 265.4 | 211.0 | 1.163 | 170 |
-| ss_cold (-20 °C) | 34455 | 7 | 130, 148, 160, 170, 181, 194, 210, 224 | 280.3 | 223.9 | 1.186 | 192 |
-| ff (-20 °C) | 34455 | 6 | 133, 152, 171, 192, 213, 236, 259, 259 | 295.0 | 258.9 | 1.121 | 188 |
+| tt | 34455 | 7 | 133, 153, 171, 188, 206, 226, 246, 257 | 300.3 | 256.7 | 1.175 | 169 |
+| ss (80 °C) | 34455 | 7 | 113, 132, 148, 161, 176, 191, 204, 211 | 265.4 | 211.0 | 1.163 | 164 |
+| ss_cold (-20 °C) | 34455 | 7 | 130, 148, 160, 170, 181, 194, 210, 224 | 280.3 | 223.9 | 1.186 | 170 |
+| ff (-20 °C) | 34455 | 6 | 133, 152, 171, 192, 213, 236, 259, 259 | 295.0 | 258.9 | 1.121 | 173 |
 
 The scores are the statistical eye heights at 1e-12 with the worst handovers, and they are what the
 eye monitor returns to the firmware for each code. The PRBS7 eye and the 1e-12 estimate use the
@@ -193,8 +193,8 @@ comparator's trim) join tx_lane with the comparator.
 ## Lane model
 
 The model and lane benches characterise the output path at the corner being judged, through
-ngspice on the lane's own tx_output subcircuit: the four select buffers, the 4:1 mux, the pre-driver, the driver, the
-boost slices, the trim DAC and the pads, into 50 Ω lines. For each boost code they take a rising and
+ngspice on the lane's own tx_output subcircuit (the bias, the four select buffers, the 4:1 mux, the
+pre-driver, the driver, the boost slices, the trim DAC and the pads) into 50 Ω lines. For each boost code they take a rising and
 a falling step after a long run, and the falling edge that ends a pulse of 1, 2, 3 and 4 UI, because
 a boost slice is still steered by the previous edge for about two UI and the sum of two plain steps
 misses up to 77 mV at the pads at ss. The rising edge after a short run is the mirror image, since
