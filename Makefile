@@ -6,8 +6,11 @@ RTL := $(wildcard rtl/*.sv)
 LOGIC_BUILD := build/logic
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+# one thread a run, the ladder fit's numerical libraries included
+export OMP_NUM_THREADS := 1
+REACH_CONFIG := benches/reach.toml
 
-.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree logic channel plots signoff clean
+.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree offset logic channel plots wire reach reach-lane cosim signoff clean
 
 all: build test
 
@@ -17,8 +20,8 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-# generated sources, the checked RTL and the logic harness
-build: channel lint synth harness
+# generated sources, the checked RTL, the logic harness and the trim stepper
+build: channel lint synth harness stepper
 
 channel: deps
 	$(PYTHON) -m ustro.channel
@@ -48,12 +51,56 @@ lane: deps harness
 	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 7 CPU minutes (model stage about 3, transistor lane about 4); the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model driver clock tree: deps harness
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 3 CPU minutes, driver 1, clock 1, tree 2)"
+model driver clock tree offset: deps harness stepper
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 3 CPU minutes, driver 1, clock 1, tree 2, offset 5)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness
 	signoff sim $(CONFIG) logic
+
+# one continuous co-simulated trim at tt, the trim_loop RTL inside ngspice against the stepped offset bench
+COSIM_LOG := build/signoff/cosim.sim.offset_cosim/spec/offset_cosim/tt/command.log
+
+cosim: deps stepper
+	@echo "cosim at tt: one signoff sim starts now, about 5 CPU minutes (the RTL library, the stepped trim of the first worst-sign draw, then 119 ns of continuous trim)"
+	signoff sim benches/cosim.toml offset_cosim --corner tt
+	@cat $(COSIM_LOG)
+	@grep -q "^cosim_codes_agree = 1$$" $(COSIM_LOG) || { echo "cosim: the continuous trim chose other codes than the stepped trim"; exit 1; }
+
+# reach past the stated trace at ss: the model sweep, and one transistor lane at 7 dB loaded
+reach: deps harness
+	@echo "reach bench at ss: one signoff sim starts now, about 4 CPU minutes (model stage about 3.5, line sweep under 10 s)"
+	signoff sim $(REACH_CONFIG) reach --corner ss
+	grep -E "^(eye_height_loss|loaded_loss_7db|reach_|note: reach)" build/signoff/reach.sim.reach/spec/reach/ss/command.log
+	cp build/signoff/reach.sim.reach/spec/reach/ss/reach.png doc/plots/reach_ss.png
+
+reach-lane: deps harness
+	@echo "reach lane at ss, trace stretched to 7 dB with pads and modulator: one signoff sim starts now, about 9 CPU minutes (model stage about 3.5, transistor lane about 5.5)"
+	signoff sim $(REACH_CONFIG) reach_lane --corner ss
+	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
+
+# every margin at wire loads as estimated and doubled. Each run works in its own copy of the
+# tree, because two runs of one bench would share a sign-off folder.
+WIRE_BENCHES := lane driver clock tree offset
+WIRE_CORNERS := tt ss ss_cold
+WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
+
+wire: deps harness stepper
+	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 110 CPU minutes; make -j8 wire runs eight at a time"
+	rm -rf build/wire
+	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(WIRE_RUNS)))
+	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md
+	cat build/wire/table.md
+
+build/wire/%/figures.log:
+	mkdir -p build/wire/$*/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/wire/$*/tree
+	cp -r build/.deps build/harness build/stepper build/wire/$*/tree/build/
+	run=$*; bench=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; wire=$${rest##*-}; \
+	cd build/wire/$*/tree && { signoff sim $(CONFIG) $$bench --corner $$corner --at wire=$$wire > ../sim.txt 2>&1; \
+	  echo "signoff sim exit $$?" >> ../sim.txt; }; \
+	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
+	test -s $@
 
 # the eye, the boost, the training trace and the bathtub come from the last whole sign-off run
 plots: deps channel
@@ -69,3 +116,4 @@ clean:
 	rm -rf build
 
 include benches/harness/harness.mk
+include benches/offset/stepper.mk

@@ -85,7 +85,7 @@ compose case7 values 0.0117 0.0129 (-0.0006) (-0.0095) (-0.02) 0.0065 (-0.0012) 
 compose case8 values (-0.007) (-0.014) 0.006 (-0.0171) 0.0014 (-0.0054) (-0.0177) 0.0003 (-0.0185) (-0.0027) (-0.0172) (-0.0164) (-0.003) 0.0131 (-0.015) (-0.0111) 0.0051 0.0179 0.0031 (-0.0041) 0.0191 (-0.0181) 0.0143 (-0.0084)
 compose case9 values (-0.0109) 0.0185 (-0.0149) 0.0082 (-0.0166) (-0.0101) 0.02 (-0.0116) 0.0057 (-0.0016) (-0.0019) (-0.0002) (-0.0123) 0.0132 (-0.0164) (-0.0106) (-0.0192) (-0.0093) (-0.0037) 0.0161 (-0.0048) (-0.0155) (-0.0097) 0.0197
 
-set measures = ( hi0 lo0 hi1 lo1 hi2 lo2 hi3 lo3 x0 x1 x2 x3 y0 y1 y2 y3 f0 f1 f2 f3 r0 r1 r2 r3 ick imux outhi outlo )
+set measures = ( hi0 lo0 hi1 lo1 hi2 lo2 hi3 lo3 x0 x1 x2 x3 y0 y1 y2 y3 f0 f1 f2 f3 r0 r1 r2 r3 ick imux outhi outlo tailmin )
 let seed_worst = 0
 let seed_mux_worst = 0
 let mismatch_mux_worst = 0
@@ -170,6 +170,7 @@ while case < 10
   meas tran imux avg i(Vddmux) from=1760p to=1920p
   meas tran outhi max dout from=1760p to=1920p
   meas tran outlo min dout from=1760p to=1920p
+  meas tran tailmin min v(xmux.tail) from=1760p to=1920p
   foreach name $measures
     if $name ge 1e30
       echo "Error: $name found nothing in case $&case"
@@ -234,6 +235,7 @@ while case < 10
     echo "mux_out_swing_v = $&out_swing"
     echo "ckbuf_current_ma = $&ckbuf_ma"
     echo "mux_current_ma = $&mux_ma"
+    echo "mux_tail_min_v = $&tailmin"
   end
   let case = case + 1
 end

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ustro import harness, measure, plots, prbs, spice, training, waveform  # noqa: E402
+from ustro import channel, characterise, harness, measure, plots, prbs, spice, training, waveform  # noqa: E402
 
 UI = 40e-12
 WORD = 16
@@ -32,6 +32,8 @@ def corner():
         "header": os.environ.get("SIGNOFF_HEADER"),
         "netlist": os.environ.get("SIGNOFF_NETLIST"),
         "folder": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane")),
+        "trace": ROOT / "channel" / "trace.sp",
+        "trace_length": channel.LENGTH,
     }
 
 
@@ -61,6 +63,8 @@ def static_controls(boost_code, trim_code):
         lines.append(f"Vb{k} b{k} 0 {'{vdd}' if k < boost_code else '0'}")
         lines.append(f"Vm{k} m{k} 0 {'{vdd}' if magnitude >> k & 1 else '0'}")
     lines += [f"Vtrim_sign trim_sign 0 {'{vdd}' if sign else '0'}", "Vbal bal 0 0"]
+    lines += ["* offset sense idle: chopper straight, comparator clock low, its trim at zero"]
+    lines += [f"V{net} {net} 0 0" for net in characterise.IDLE_SENSE]
     return lines
 
 
@@ -101,7 +105,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         f".include {ROOT}/lane/tree16to4.sp",
         f".include {ROOT}/lane/tx_output.sp",
         f".include {ROOT}/lane/tx_lane.sp",
-        f".include {ROOT}/channel/trace.sp",
+        f".include {c['trace']}",
         ".include kitflops.sp",
         "",
         *supplies(),
@@ -112,7 +116,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         *data_flops(bits, edges[0], c["vdd"]),
         "",
         "* lane",
-        f"Xlane vdd vddd 0 iref ck0 ck90 ck180 ck270 rstb {ports_d} clk1g56 clkword {ports_b} trim_sign {ports_m} bal padp padn tx_lane",
+        f"Xlane vdd vddd 0 iref ck0 ck90 ck180 ck270 rstb {ports_d} clk1g56 clkword {ports_b} trim_sign {ports_m} bal {' '.join(characterise.IDLE_SENSE)} cmp_out padp padn tx_lane",
         "",
         "* trace and modulator, 50 ohm to vdd with 100 fF a side",
         "Xtrace_p padp modp 0 trace",
@@ -152,7 +156,8 @@ def rising_edges(t, v, level):
 
 
 def model_stage(c):
-    stage = training.model_stage(c["folder"] / "model", c["header"], c["netlist"], c["name"], c["vdd"])
+    stage = training.model_stage(c["folder"] / "model", c["header"], c["netlist"], c["name"], c["vdd"],
+                                 trace_length=c["trace_length"])
     for note in stage.notes:
         print(f"note: {note}")
     for name, value in stage.figures.items():
@@ -243,11 +248,25 @@ def transistor_lane(c, stage, simulated_bits):
                          f"{current_drift:+.2%} between the first and the last compared words")
 
 
+def stretch_trace(c, loaded_db):
+    """Stretch the line until pads, line and modulator lose loaded_db at 12.5 GHz, ladder in the run folder."""
+    length = channel.length_for_loaded_loss(loaded_db)
+    c["trace_length"] = length
+    c["trace"] = channel.write_netlist(c["folder"] / "trace.sp", length,
+                                       f"python3 benches/lane.py --line-loss-db {loaded_db:g}")
+    print(f"line_length_model_mm = {length * 1e3:.3f}")
+    print(f"line_loss_model_db = {channel.line_loss_db(length):.3f}")
+    print(f"loaded_loss_model_db = {channel.loaded_loss_db(length):.3f}")
+    print(f"ladder_loss_model_db = {channel.ladder_loss_db(length):.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="stop after training on the model (the model bench)")
     # one word past the PRBS7 period, so the first and the last compared words carry the same bits
     parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + WORD + 3, help="simulated unit intervals")
+    parser.add_argument("--line-loss-db", type=float,
+                        help="stretch the trace until pads, line and modulator lose this much at 12.5 GHz")
     args = parser.parse_args()
 
     c = corner()
@@ -256,6 +275,8 @@ def main():
     c["folder"].mkdir(parents=True, exist_ok=True)
     spice.init_file(c["folder"])
     started = time.time()
+    if args.line_loss_db is not None:
+        stretch_trace(c, args.line_loss_db)
 
     stage = model_stage(c)
     if not args.model:

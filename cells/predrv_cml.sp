@@ -2,9 +2,12 @@
 .subckt predrv_cml inp inn bal outp outn vbn vdd vss dv_in1p=0 dv_in1n=0 dv_in2p=0 dv_in2n=0
 
 * first stage, 2 mA
-* 150 ohm: 0.3 V swing at 2 mA
-R1p mp vdd {150*rscale}
-R1n mn vdd {150*rscale}
+* 180 ohm: 0.36 V swing at 2 mA
+* The second stage must switch fully at ss. Its off side's leakage sets the driver gate's high
+* level, and with pair mismatch that level differs between ones and zeros, which moves the
+* driver's tail node and so the mission offset.
+R1p mp vdd {180*rscale}
+R1n mn vdd {180*rscale}
 * 110 fins: about 6 fF a side with Miller, the mux load budget
 N1p mn inp t1 vss nmos_lvt l=20n nfin=110 delvtrand={dv_in1p}
 N1n mp inn t1 vss nmos_lvt l=20n nfin=110 delvtrand={dv_in1n}

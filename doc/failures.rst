@@ -31,14 +31,69 @@ Driver bench stalled on its load lines
    run took over ten minutes. ``rel=10`` on the T lines brought a run to about 4 s.
 
 Driver tail margin below plan
-   At code 7 at ss the driver's tail sits only 29 mV above its saturation voltage (the model's
-   vdssat at vbn is 0.176 V), against the 80 mV the plan asks. The boost rows still hold. Reaching
-   80 mV needs switches of about 1300 fins or a low-vdssat local mirror for the tail. This is open.
+   At code 7 at ss the driver's tail sat 29 mV above its saturation voltage (vdssat 0.176 V at the
+   vbn density), against the 80 mV the plan asks. The tail now runs at about 3 µA a fin (2072 fins,
+   vdssat 0.119 V) from its own diode, fed by a stacked reference off vbn and a stacked PMOS mirror.
+   In design runs of the driver bench the margin at code 7 is 88 mV at ss and 113 mV at ss_cold,
+   and the tail stays in saturation at the edges. The driver's own offset term fell from 2.6 to
+   2.0 mV at ss in the same runs.
+
+Local tail mirror spread the main current over corners
+   The first local mirror (a 2-fin reference off vbn and a 4-fin PMOS mirror) gave 90 mV of tail
+   margin at ss in design runs of the driver bench, but the drain voltages of the reference and the
+   PMOS follow vdd and temperature. The main current rose 17% from ss to ff, against 8% with the tail
+   on vbn, and fell 4% at ss_cold. The ss_cold long-run swing dropped from 356 to 340 mVppd, the top
+   boost step there reached 0.79 dB, and the supply rose by 0.21 mA at tt and 0.56 mA at ff.
+   Stacking the PMOS pair left 0.13 and 0.39 mA. Stacking the reference as well brought the spread
+   to 7.6%, and the tail was sized so that the supply does not rise at any corner.
+
+Top boost step at ss_cold after the tail change
+   With the local mirror the main current falls about 2% from ss to ss_cold, where it rose 1% with
+   the tail on vbn. The ss_cold long-run swing is 342 mVppd, and the top step reached 0.79 dB in
+   design runs of the driver bench. Slice 6 went from 121 to 114 fins, which gives steps of 0.68 to
+   0.75 dB at ss_cold and 0.62 to 0.66 dB at ss, with 4.25 dB at code 7 at ss.
+
+Trimmed mission offset above the row at ss
+   With every pair device at its worst sign, the trim left 7.2 mV of mission offset at ss, in the
+   stepped offset bench and in an operating-point proxy of it (the code that nulls the balanced
+   offset, then the mission offset at that code). Three terms that the balanced trim can't see
+   added up. The first is the driver pair's term through the tail (2.05 mV). The second is the
+   pre-driver pairs (1.5 mV), because the second stage's off side leaked enough that the driver
+   gate's high level differed by 23 mV between ones and zeros. The third is a gain difference
+   between the DAC and the boost slices in mission (next entry). First-stage loads of 180 Ω and
+   1100-fin driver switches lift the tail node and switch the pre-driver fully. Those two changes
+   alone gave 4.70 mV in the proxy at ss with a driver term of 1.23 mV, short of the 4 mV we hold
+   for the comparator's resolution and the code rounding. Keeping 720-fin switches with the other
+   two changes gave 4.25 mV (driver term 2.15 mV), so the larger switches stay.
+
+Boost slices in triode at the low pad
+   With the slice gates resting at vdd, each slice's common source sat at 0.31 V at ss, so the
+   device on the low pad of a long run (0.43 V) was in triode and moved current between the pads
+   as they moved. In mission the pads therefore answered the DAC with 0.88 and the slices' own
+   mismatch with 0.82 of their response with bal high, and the code that nulls the balanced offset
+   missed the mission null. The slice gates now rest at 0.85 vdd from a divider inside boost_cc,
+   which brings both ratios to about 0.95. With the 180 Ω loads and 1100-fin switches the proxy
+   gives 2.93 mV at ss, 1.91 mV at ss_cold, 1.84 mV at tt and 2.13 mV at ff, and design runs of
+   the driver bench hold every row at ss and ss_cold. The slice tails now rest near the edge of
+   saturation at ss (slice 6 has 0.180 V against a vdssat of 0.176 V), and boost at code 7 at ss
+   fell by about 0.11 dB to 4.12 dB.
 
 Pad low with the trim DAC at full scale
-   At code 7 with 6 mA of trim current on one pad, the lowest pad falls to 0.29 V at ss, below the
-   0.33 V that the plan asks of the driver. Without trim current it stays at 0.37 V. This is open.
-   The offset bench will show how much of the range a real part uses.
+   At code 7 with the DAC at full scale on one pad the lowest pad is 0.29 V at ss and 0.27 V at
+   ss_cold, below the plan's 0.33 V, and no sizing reaches it. Without trim the lowest pad is 0.37 V,
+   and the DAC's 5.1 mA on 26.7 Ω would take it to about 0.24 V. The bench reads 0.29 V only because
+   the DAC, the boost slices and the driver compress at that level. Getting 0.33 V at full scale
+   would need the untrimmed low near 0.46 V, which 4 dB of boost on about 347 mVppd rules out. With
+   32 LSB of trim (1.4 mA, about 37 mV of pad offset) the design runs give 0.35 V at ss and 0.34 V at
+   ss_cold. The offset bench therefore holds the lowest pad at each draw's own trimmed code (rows
+   trim_pad_low and trim_tail_margin), and the full-scale figure stays printed by the driver bench.
+
+Boost slices' standing current weighed
+   At the 1010 bit centres the slices are fully steered (at ss, code 7, 4.61 mA into the low pad and
+   0.55 mA into the high pad), so their standing current sets only the rest level in long runs, not
+   the lowest pad or the tail margin. A slice that rests near zero would gain at most about 15 mV on
+   the low pad, and its gain would then follow gm over temperature, which puts the ±7% slice-gain
+   window at risk. It would save about 0.14 pJ/bit. It was weighed in these terms and not built.
 
 Clocking and 4:1
 ----------------

@@ -1,8 +1,9 @@
-* tx_output: bias, select buffers, 4:1 mux and output stage of one lane
+* tx_output: bias, select buffers, 4:1 mux, output stage and offset sense of one lane
 * The lane model characterises this same subcircuit, so the lane and the model share one netlist
 * of the output path.
 .subckt tx_output vdd vss iref ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b
-+ b0 b1 b2 b3 b4 b5 b6 trim_sign m0 m1 m2 m3 m4 m5 m6 bal padp padn
++ b0 b1 b2 b3 b4 b5 b6 trim_sign m0 m1 m2 m3 m4 m5 m6 bal swap cmp_short cmp_clk
++ cmp_trim_sign c0 c1 c2 c3 c4 cmp_out padp padn
 
 * bias
 Xbias iref vbn vdd vss bias
@@ -22,6 +23,11 @@ Xtrim trim_sign m0 m1 m2 m3 m4 m5 m6 padp padn vbn vdd vss trim_dac
 Xpadp padp vss pad
 Xpadn padn vss pad
 
+* offset sense
+* cmp_clk rests low in mission, so the comparator draws nothing, but its inputs load the pads.
+Xchop padp padn swap cmp_short cmpp cmpn vdd vss chopper
+Xcmp cmpp cmpn cmp_clk cmp_trim_sign c0 c1 c2 c3 c4 cmp_out vdd vss strongarm
+
 * route between blocks
 * Every cell already carries a wire load on each of its own ports. These add the run between
 * blocks, so a net that joins two cells carries more than one estimate.
@@ -40,4 +46,6 @@ Cw_muxp muxp vss {0.15f*wire}
 Cw_muxn muxn vss {0.15f*wire}
 Cw_prep prep vss {0.15f*wire}
 Cw_pren pren vss {0.15f*wire}
+Cw_cmpp cmpp vss {0.15f*wire}
+Cw_cmpn cmpn vss {0.15f*wire}
 .ends tx_output

@@ -25,7 +25,13 @@ TAN_DELTA = 0.015
 # per metre
 R_DC = 100.0
 CAPACITANCE = np.sqrt(EPS_R) / (Z0 * LIGHT_SPEED)
-DELAY = LENGTH * np.sqrt(EPS_R) / LIGHT_SPEED
+
+
+def line_delay(length):
+    return length * np.sqrt(EPS_R) / LIGHT_SPEED
+
+
+DELAY = line_delay(LENGTH)
 
 # Debye poles spread evenly in log frequency between these two
 DEBYE_LOW = 1e6
@@ -44,7 +50,6 @@ MODULATOR_FARADS = 100e-15
 # ladder
 SECTIONS = 10
 LADDER_DELAY = 15e-12
-BULK_DELAY = DELAY - LADDER_DELAY
 SKIN_BRANCHES = 4
 DIELECTRIC_BRANCHES = 3
 FIT_LOW = 20e6
@@ -99,7 +104,7 @@ def shunt_admittance(f):
     return 2j * np.pi * f * CAPACITANCE * permittivity(f) / EPS_R
 
 
-def line(frequency, skin=None):
+def line(frequency, skin=None, length=LENGTH):
     """One side of the pair, 50 ohm ports."""
     skin = skin_coefficient() if skin is None else skin
     impedance = series_impedance(frequency.f, skin)
@@ -110,7 +115,7 @@ def line(frequency, skin=None):
         z0=np.sqrt(impedance / admittance),
         gamma=np.sqrt(impedance * admittance),
     )
-    return medium.line(LENGTH, unit="m", name="trace")
+    return medium.line(length, unit="m", name="trace")
 
 
 def loss_db(network, f=NYQUIST):
@@ -125,9 +130,9 @@ def skin_coefficient():
     return brentq(lambda skin: loss_db(line(nyquist, skin)) - LINE_LOSS_DB, 0.0, 1.0, xtol=1e-12)
 
 
-def loss_split(f=NYQUIST):
+def loss_split(f=NYQUIST, length=LENGTH):
     """Attenuation in dB at f from DC resistance, skin effect and dielectric."""
-    to_db = 20 / np.log(10) * LENGTH
+    to_db = 20 / np.log(10) * length
     resistance = conductor_impedance(f, skin_coefficient()).real
     conductance = shunt_admittance(f).real
     return (float(R_DC / (2 * Z0) * to_db),
@@ -136,7 +141,7 @@ def loss_split(f=NYQUIST):
 
 
 def loaded(frequency, source_ohms=SOURCE_OHMS, pad_farads=PAD_FARADS,
-           modulator_ohms=MODULATOR_OHMS, modulator_farads=MODULATOR_FARADS):
+           modulator_ohms=MODULATOR_OHMS, modulator_farads=MODULATOR_FARADS, length=LENGTH):
     """Pad, line and modulator.
 
     Port 1 is referred to the driver's back-termination and port 2 to the
@@ -144,17 +149,53 @@ def loaded(frequency, source_ohms=SOURCE_OHMS, pad_farads=PAD_FARADS,
     """
     medium = skrf.media.DefinedGammaZ0(frequency, z0_port=Z0, z0=Z0)
     network = (medium.shunt_capacitor(pad_farads)
-               ** line(frequency)
+               ** line(frequency, length=length)
                ** medium.shunt_capacitor(modulator_farads))
     network.renormalize([source_ohms, modulator_ohms])
     return network
 
 
-def modulator_transfer(frequency, modulator_ohms=MODULATOR_OHMS, modulator_farads=MODULATOR_FARADS):
+def modulator_transfer(frequency, modulator_ohms=MODULATOR_OHMS, modulator_farads=MODULATOR_FARADS,
+                       length=LENGTH):
     """Modulator voltage over pad voltage with the line in place."""
-    abcd = line(frequency).a
+    abcd = line(frequency, length=length).a
     load = 1 / modulator_ohms + 2j * np.pi * frequency.f * modulator_farads
     return 1 / (abcd[:, 0, 0] + abcd[:, 0, 1] * load)
+
+
+# stretched line
+def _at_nyquist():
+    return skrf.Frequency(NYQUIST, NYQUIST, 1, unit="Hz")
+
+
+def line_loss_db(length):
+    """Loss of the line alone at Nyquist between 50 ohm ports."""
+    return loss_db(line(_at_nyquist(), length=length))
+
+
+def loaded_loss_db(length):
+    """Loss from the driver's 50 ohm through pad, line and modulator at Nyquist, as the stated 5.55 dB."""
+    return loss_db(loaded(_at_nyquist(), length=length))
+
+
+def _length_for(loss, target_db, name):
+    if not np.isfinite(target_db):
+        raise ValueError(f"{name} must be a finite number of dB, got {target_db!r}")
+    shortest, longest = LENGTH / 100, LENGTH * 20
+    if not loss(shortest) < target_db < loss(longest):
+        raise ValueError(f"{name} of {target_db:g} dB lies outside {loss(shortest):.2f} to "
+                         f"{loss(longest):.1f} dB, the line from {shortest * 1e3:g} to {longest * 1e3:g} mm")
+    return brentq(lambda length: loss(length) - target_db, shortest, longest, xtol=1e-9)
+
+
+def length_for_line_loss(target_db):
+    """Line length in metres at which the line alone loses target_db at Nyquist."""
+    return _length_for(line_loss_db, target_db, "line loss")
+
+
+def length_for_loaded_loss(target_db):
+    """Line length in metres at which pad, line and modulator lose target_db at Nyquist."""
+    return _length_for(loaded_loss_db, target_db, "loaded loss")
 
 
 # pulse response by inverse FFT
@@ -243,43 +284,47 @@ def ladder_network(frequency, ladder=None):
 
 
 @lru_cache(maxsize=None)
-def _fit_ladder_cached():
+def _fit_ladder_cached(length):
     skin = skin_coefficient()
+    delay = line_delay(length)
+    if not delay > LADDER_DELAY:
+        raise ValueError(f"a {length * 1e3:g} mm line has less delay than the ladder's {LADDER_DELAY * 1e12:g} ps")
     f = np.geomspace(FIT_LOW, 2 * FIT_HIGH, 300)
-    impedance = series_impedance(f, skin) * LENGTH
-    admittance = shunt_admittance(f) * LENGTH
+    impedance = series_impedance(f, skin) * length
+    admittance = shunt_admittance(f) * length
 
     # skin branches against the conductor's excess over R_DC
-    excess = (conductor_impedance(f, skin) - R_DC) * LENGTH
+    excess = (conductor_impedance(f, skin) - R_DC) * length
     x = _fit_branches(f, excess.real, excess.imag, impedance.real, np.abs(impedance),
                       SKIN_BRANCHES, 50e6, 100e9)
     skin_corners, skin_ohms = np.exp(x[:SKIN_BRANCHES]), np.exp(x[SKIN_BRANCHES:])
 
     # dielectric branches and the capacitance left at high frequency
     x = _fit_branches(f, admittance.real, admittance.imag, admittance.real, admittance.imag,
-                      DIELECTRIC_BRANCHES, 300e6, 100e9, extra=CAPACITANCE * LENGTH)
+                      DIELECTRIC_BRANCHES, 300e6, 100e9, extra=CAPACITANCE * length)
     high_capacitance = np.exp(x[0])
     dielectric_corners = np.exp(x[1:1 + DIELECTRIC_BRANCHES])
     dielectric_siemens = np.exp(x[1 + DIELECTRIC_BRANCHES:])
 
     # the T line takes its share of L and C
-    bulk_share = BULK_DELAY / DELAY
+    bulk_delay = delay - LADDER_DELAY
+    bulk_share = bulk_delay / delay
     start = {
-        "r_dc": R_DC * LENGTH,
-        "inductance": external_inductance(skin) * LENGTH * (1 - bulk_share),
-        "capacitance": high_capacitance - CAPACITANCE * LENGTH * bulk_share,
+        "r_dc": R_DC * length,
+        "inductance": external_inductance(skin) * length * (1 - bulk_share),
+        "capacitance": high_capacitance - CAPACITANCE * length * bulk_share,
         "skin_corners": skin_corners,
         "skin_ohms": skin_ohms,
         "dielectric_corners": dielectric_corners,
         "dielectric_siemens": dielectric_siemens,
-        "bulk_delay": BULK_DELAY,
+        "bulk_delay": bulk_delay,
     }
 
     # Refine against the line's own S21 and S11. Squeezing all the loss into
     # a sixth of the delay mismatches the ladder unless some loss moves into
     # the shunt arm, so the branch values end well away from the first fits.
     f = np.concatenate([np.geomspace(FIT_LOW, 1e9, 40, endpoint=False), np.linspace(1e9, FIT_HIGH, 200)])
-    target = line(skrf.Frequency.from_f(f, unit="Hz"), skin)
+    target = line(skrf.Frequency.from_f(f, unit="Hz"), skin, length)
     target_s21, target_s11 = target.s[:, 1, 0], target.s[:, 0, 0]
     scaled = ["skin_corners", "skin_ohms", "dielectric_corners", "dielectric_siemens"]
     sizes = [1, 1] + [len(start[key]) for key in scaled]
@@ -301,8 +346,12 @@ def _fit_ladder_cached():
     return tuple(unpack(x).items())
 
 
-def fit_ladder():
-    return dict(_fit_ladder_cached())
+def fit_ladder(length=LENGTH):
+    return dict(_fit_ladder_cached(float(length)))
+
+
+def ladder_loss_db(length=LENGTH):
+    return loss_db(ladder_network(_at_nyquist(), fit_ladder(length)))
 
 
 # netlist
@@ -318,8 +367,8 @@ def spice_value(value):
     return f"{value / scale:.4g}{suffix}"
 
 
-def netlist_text(ladder=None):
-    ladder = fit_ladder() if ladder is None else ladder
+def netlist_text(ladder=None, length=LENGTH, command=COMMAND):
+    ladder = fit_ladder(length) if ladder is None else ladder
     per_section = {
         "r_dc": ladder["r_dc"] / SECTIONS,
         "inductance": ladder["inductance"] / SECTIONS,
@@ -329,12 +378,12 @@ def netlist_text(ladder=None):
             for corner, ohms in zip(ladder["skin_corners"], ladder["skin_ohms"])]
     dielectric = [(SECTIONS / siemens, siemens / SECTIONS / (2 * np.pi * corner))
                   for corner, siemens in zip(ladder["dielectric_corners"], ladder["dielectric_siemens"])]
-    dc_db, skin_db, dielectric_db = loss_split()
+    dc_db, skin_db, dielectric_db = loss_split(length=length)
 
     lines = [
-        f"* Generated by ustro/channel.py, do not edit by hand. Regenerate with: {COMMAND}",
-        f"* One side of the package trace, {LENGTH * 1e3:g} mm long with {DELAY * 1e12:.1f} ps of delay "
-        f"and {LINE_LOSS_DB:g} dB of loss at {NYQUIST / 1e9:g} GHz in 50 ohm "
+        f"* Generated by ustro/channel.py, do not edit by hand. Regenerate with: {command}",
+        f"* One side of the package trace, {length * 1e3:.4g} mm long with {line_delay(length) * 1e12:.1f} ps of delay "
+        f"and {line_loss_db(length):.3g} dB of loss at {NYQUIST / 1e9:g} GHz in 50 ohm "
         f"({dc_db:.2f} dB DC, {skin_db:.2f} dB skin, {dielectric_db:.2f} dB dielectric)",
         f"* The T line carries {ladder['bulk_delay'] * 1e12:.2f} ps of the delay "
         f"and {SECTIONS} RLGC sections carry the loss and the rest.",
@@ -370,10 +419,10 @@ def netlist_text(ladder=None):
     return "\n".join(lines) + "\n"
 
 
-def write_netlist(path=NETLIST):
+def write_netlist(path=NETLIST, length=LENGTH, command=COMMAND):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist_text())
+    path.write_text(netlist_text(length=length, command=command))
     return path
 
 

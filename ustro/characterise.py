@@ -11,6 +11,8 @@ from ustro import spice, waveform
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
 OUTPUT_PATH = ROOT / "lane" / "tx_output.sp"
+# the offset sense as in mission: chopper straight, comparator clock low
+IDLE_SENSE = ("swap", "cmp_short", "cmp_clk", "cmp_trim_sign", "c0", "c1", "c2", "c3", "c4")
 
 UI = 40e-12
 PERIOD = 4 * UI
@@ -185,10 +187,11 @@ def output_path(title, header, netlist):
         *[f"Vm{k} m{k} 0 {{trim_bit{k} * vdd}}" for k in range(7)],
         "Vtrim_sign trim_sign 0 {trim_sign * vdd}",
         "Vbal bal 0 {balance * vdd}",
+        *[f"V{net} {net} 0 0" for net in IDLE_SENSE],
         "",
         "* the lane's own output path",
         f"Xout vdd 0 iref ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b {boost_bits} trim_sign {trim_bits} "
-        "bal padp padn tx_output",
+        f"bal {' '.join(IDLE_SENSE)} cmp_out padp padn tx_output",
         "",
         *spice.BENCH_LOAD,
         "",

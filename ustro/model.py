@@ -84,8 +84,8 @@ def pad_to_modulator(f, conductance, capacitance, trace=None):
     return at_pad / (a + b * load)
 
 
-def trace_abcd(f):
-    return channel.line(skrf.Frequency.from_f(np.asarray(f, dtype=float), unit="Hz")).a
+def trace_abcd(f, length=channel.LENGTH):
+    return channel.line(skrf.Frequency.from_f(np.asarray(f, dtype=float), unit="Hz"), length=length).a
 
 
 def carry(response, transfer, points):
@@ -94,7 +94,7 @@ def carry(response, transfer, points):
     return np.cumsum(np.fft.irfft(np.fft.rfft(impulse, points) * transfer, points))
 
 
-def build(steps):
+def build(steps, length=channel.LENGTH):
     """Modulator transitions for every code from the characterised pad transitions."""
     tau = np.asarray(steps.tau, dtype=float)
     if tau.ndim != 1 or len(tau) < 8 or not np.allclose(np.diff(tau), tau[1] - tau[0], rtol=1e-6, atol=0.0):
@@ -102,7 +102,7 @@ def build(steps):
     step = tau[1] - tau[0]
     points = 1 << int(np.ceil(np.log2(len(tau) + SPAN / step)))
     frequency = np.fft.rfftfreq(points, step)
-    trace = trace_abcd(frequency)
+    trace = trace_abcd(frequency, length)
     out_tau = tau[0] + np.arange(points) * step
     keep = out_tau <= tau[0] + SPAN
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ustro import characterise, measure, model, plots, prbs
+from ustro import channel, characterise, measure, model, plots, prbs
 
 STARTUP_BITS = 80
 PRBS_PERIOD = 127
@@ -89,7 +89,7 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def model_stage(folder, header, netlist, corner, vdd, harness_run=None):
+def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_length=channel.LENGTH):
     """Characterise, build the model, score the codes, train with the real logic and firmware."""
     started = _cpu()
     folder = Path(folder)
@@ -106,7 +106,7 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None):
     worst = characterise.handover_errors(worst_handovers)
 
     # model and scores, with the worst handovers because the product's clock blocks are mismatched
-    lane_model = model.build(measured.steps)
+    lane_model = model.build(measured.steps, trace_length)
     scores = model.scores_mv(lane_model, worst)
 
     # training on the plant

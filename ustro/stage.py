@@ -1,0 +1,215 @@
+"""The output stage as the driver and offset benches load it: pre-driver, driver, boost slices,
+trim DAC, pads, chopper and comparator, into the bench's 50 ohm lines."""
+
+import numpy as np
+
+from ustro import boost, spice, waveform
+from ustro.boost import MeasureError
+
+# data source as a mux output, 125 ohm like a CML load
+SOURCE_SWING = 0.25
+
+# long runs, then 1010 at the bit centres
+UI = 40e-12
+EDGE = 12e-12
+LONG_RUN = 12
+TOGGLE_BITS = 20
+SETTLE_BITS = 6
+LONG_RUN_CENTRES = 3
+PATTERN = [1] * LONG_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2)
+TOGGLE_START = 2 * LONG_RUN
+START = 2 * UI
+STOP = START + len(PATTERN) * UI + 4 * UI
+CAP_FREQ = 1e9
+SAVED = ["v(padp)", "v(padn)", "v(gatep)", "v(gaten)", "v(xdrv.tail)", "@n.xdrv.ntail[vdssat]"]
+
+MISMATCH_HOOKS = {
+    "predrv_cml": ["dv_in1p", "dv_in1n", "dv_in2p", "dv_in2n"],
+    "driver_cml": ["dv_swp", "dv_swn"],
+    "boost_cc": ["dv_pbase", "dv_nbase"] + [f"dv_{side}{k}" for k in range(7) for side in "pn"],
+    "trim_dac": ["dv_signp", "dv_signn"] + [f"dv_src{k}" for k in range(7)],
+    "strongarm": ["dv_inp", "dv_inn", "dv_nlatp", "dv_nlatn", "dv_platp", "dv_platn", "dv_steerp", "dv_steern"],
+}
+
+
+class StageError(ValueError):
+    pass
+
+
+def hooks(cell, mismatch):
+    """delvtrand values of one cell as subcircuit parameters, volts."""
+    values = (mismatch or {}).get(cell, {})
+    unknown = sorted(set(values) - set(MISMATCH_HOOKS[cell]))
+    if unknown:
+        raise StageError(f"{cell} has no mismatch hook {', '.join(unknown)}")
+    return "".join(f" {name}={value * 1e3:.4f}m" for name, value in sorted(values.items()))
+
+
+def netlist(mismatch=None):
+    """Every block between the data source and the bench load. Control nets (b0..b6, trim_sign,
+    m0..m6, bal, swap, cmp_short, cmp_clk, cmp_trim_sign, c0..c4) and the data source nodes
+    srcp and srcn are the caller's."""
+    return [
+        "* supply and bias",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 50u",
+        "Xbias iref vbn vdd 0 bias",
+        "",
+        "* mux-like source impedance",
+        "Rsp srcp datap {125*rscale}",
+        "Rsn srcn datan {125*rscale}",
+        "",
+        "* output stage",
+        f"Xpre datap datan bal gatep gaten vbn vdd 0 predrv_cml{hooks('predrv_cml', mismatch)}",
+        f"Xdrv gatep gaten bal padp padn vbn vdd 0 driver_cml{hooks('driver_cml', mismatch)}",
+        f"Xboost gatep gaten b0 b1 b2 b3 b4 b5 b6 padp padn vbn vdd 0 boost_cc{hooks('boost_cc', mismatch)}",
+        f"Xtrim trim_sign m0 m1 m2 m3 m4 m5 m6 padp padn vbn vdd 0 trim_dac{hooks('trim_dac', mismatch)}",
+        "Xpadp padp 0 pad",
+        "Xpadn padn 0 pad",
+        "",
+        "* offset sense, a logic input on cmp_out",
+        "Xchop padp padn swap cmp_short cmpp cmpn vdd 0 chopper",
+        f"Xcmp cmpp cmpn cmp_clk cmp_trim_sign c0 c1 c2 c3 c4 cmp_out vdd 0 strongarm{hooks('strongarm', mismatch)}",
+        "Ccmp_out cmp_out 0 1f",
+        "",
+        *spice.BENCH_LOAD,
+    ]
+
+
+def code_bits(code, width):
+    """Sign and magnitude of a signed code; sign 1 for a positive code."""
+    if abs(code) >= 1 << width:
+        raise StageError(f"code {code} is outside {width} magnitude bits")
+    return int(code > 0), abs(code)
+
+
+def controls(boost_code=0, trim_code=0, bal=0, swap=0, cmp_short=0, cmp_code=0):
+    """DC sources for every control net, each named V<net> so a .control block can alter it."""
+    if not 0 <= boost_code <= 7:
+        raise StageError(f"boost code {boost_code} is outside 0..7")
+    trim_sign, trim_magnitude = code_bits(trim_code, 7)
+    cmp_sign, cmp_magnitude = code_bits(cmp_code, 5)
+    level = {0: "0", 1: "{vdd}"}
+    lines = ["* controls"]
+    lines += [f"Vb{k} b{k} 0 {level[int(k < boost_code)]}" for k in range(7)]
+    lines += [f"Vtrim_sign trim_sign 0 {level[trim_sign]}"]
+    lines += [f"Vm{k} m{k} 0 {level[trim_magnitude >> k & 1]}" for k in range(7)]
+    lines += [f"Vbal bal 0 {level[bal]}", f"Vswap swap 0 {level[swap]}", f"Vcmp_short cmp_short 0 {level[cmp_short]}"]
+    lines += [f"Vcmp_trim_sign cmp_trim_sign 0 {level[cmp_sign]}"]
+    lines += [f"Vc{k} c{k} 0 {level[cmp_magnitude >> k & 1]}" for k in range(5)]
+    return lines
+
+
+# pattern and instants
+
+def bit_start(index, start=START):
+    return start + index * UI
+
+
+def toggle_edges(start=START):
+    return [bit_start(n, start) for n in range(TOGGLE_START + SETTLE_BITS, len(PATTERN))]
+
+
+def toggle_centres(delay, start=START):
+    indices = np.arange(TOGGLE_START + SETTLE_BITS, len(PATTERN))
+    return bit_start(indices, start) + delay + UI / 2, np.array(PATTERN)[indices]
+
+
+def long_run_centres(delay, start=START):
+    ends = [LONG_RUN, 2 * LONG_RUN]
+    indices = np.concatenate([np.arange(end - LONG_RUN_CENTRES, end) for end in ends])
+    return bit_start(indices, start) + delay + UI / 2, np.array(PATTERN)[indices]
+
+
+def pattern_sources(vdd, start=START):
+    """Differential PWL pair for the pattern with real edges, at srcp and srcn."""
+    levels = {"srcp": {1: vdd, 0: vdd - SOURCE_SWING}, "srcn": {1: vdd - SOURCE_SWING, 0: vdd}}
+    lines = []
+    for node, level in levels.items():
+        points = [(0.0, level[PATTERN[0]])]
+        for n in range(1, len(PATTERN)):
+            if PATTERN[n] != PATTERN[n - 1]:
+                edge = bit_start(n, start) - EDGE / 2
+                points.append((edge, level[PATTERN[n - 1]]))
+                points.append((edge + EDGE, level[PATTERN[n]]))
+        text = " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in points)
+        lines.append(f"V{node} {node} 0 PWL({text})")
+    return lines
+
+
+def static_sources(bit):
+    """The data source held at one level, as a long run."""
+    high, low = "{vdd}", "{vdd-%g}" % SOURCE_SWING
+    return [f"Vsrcp srcp 0 {high if bit else low}", f"Vsrcn srcn 0 {low if bit else high}"]
+
+
+def comparator_idle():
+    return ["* comparator clock held low, as in mission", "Vcmp_clk cmp_clk 0 0"]
+
+
+def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mismatch=None, title="",
+                 with_ac=False, max_step=1e-12):
+    """The 1010-after-long-runs transient of the driver bench, and with_ac the pad node's
+    capacitance at CAP_FREQ from a current probe."""
+    saved = " ".join(SAVED)
+    probe = ["Iprobe 0 padp DC 0 AC 1"] if with_ac else []
+    ac = [f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}", "let cpad = imag(1/v(padp))/(2*pi*frequency)", "print cpad"]
+    lines = [
+        f"* output stage pattern{title}, boost code {boost_code}, trim code {trim_code:+d}",
+        f".include {header}",
+        f".include {netlist_path}",
+        "",
+        *netlist(mismatch),
+        *controls(boost_code, trim_code),
+        *comparator_idle(),
+        *pattern_sources(vdd),
+        *probe,
+        "",
+        ".control",
+        f"save {saved}",
+        f"tran 1p {STOP * 1e12:.0f}p 0 {max_step * 1e12:g}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata {data_file} {saved}",
+        *(ac if with_ac else []),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def load(data_file):
+    wave = waveform.read_wrdata(data_file)
+    missing = [name for name in SAVED if name not in wave]
+    if missing:
+        raise MeasureError(f"{data_file.name}: no column {', '.join(missing)}")
+    if wave["time"][-1] < STOP * 0.999:
+        raise MeasureError(f"{data_file.name}: transient stopped at {wave['time'][-1] * 1e12:.1f} ps")
+    return wave
+
+
+def measure(wave):
+    """Boost, lowest pad, tail margin, gate swing and long-run swing of one pattern run."""
+    time = wave["time"]
+    padp = wave["v(padp)"]
+    padn = wave["v(padn)"]
+    pads = padp - padn
+    gates = wave["v(gatep)"] - wave["v(gaten)"]
+    edges = toggle_edges()
+
+    delay = boost.edge_delay(time, pads, edges, UI)
+    centres, bits = toggle_centres(delay)
+    long_centres, long_bits = long_run_centres(delay)
+    toggle_amplitude = boost.amplitude_at(time, pads, centres, bits)
+    long_amplitude = boost.amplitude_at(time, pads, long_centres, long_bits)
+
+    gate_centres, gate_bits = toggle_centres(boost.edge_delay(time, gates, edges, UI))
+    return dict(
+        boost=boost.boost_db(toggle_amplitude, long_amplitude),
+        pad_low=boost.pad_low(time, padp, padn, centres),
+        margin=boost.tail_margin(time, wave["v(xdrv.tail)"], wave["@n.xdrv.ntail[vdssat]"], centres),
+        gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
+        long=long_amplitude,
+    )

@@ -1,0 +1,95 @@
+"""Table of how the margins move when every wire load doubles, from the runs of `make wire`."""
+
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ss_cold")
+LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)$")
+
+# bench, figure, label, unit, digits
+MARGINS = [
+    ("clock", "mux_out_swing_v", "4:1 mux output swing, each side", "V", 3),
+    ("clock", "mux_tail_min_v", "4:1 mux tail node, lowest", "V", 3),
+    ("clock", "mux_handover_spacing_error_ps", "4:1 handover spacing error, matched", "ps", 2),
+    ("clock", "mismatch_mux_handover_spacing_error_max_ps", "4:1 handover spacing error, with offsets", "ps", 2),
+    ("clock", "overlap_min_ps", "select overlap, least", "ps", 1),
+    ("clock", "overlap_max_ps", "select overlap, most", "ps", 1),
+    *[("driver", f"boost_code{code}_schematic_db", f"boost at code {code}", "dB", 2) for code in range(8)],
+    ("driver", "pad_low_code7_schematic_v", "lowest pad at code 7", "V", 3),
+    ("driver", "pad_low_trim_code7_schematic_v", "lowest pad at code 7, full trim", "V", 3),
+    ("driver", "tail_margin_code7_schematic_mv", "driver tail margin at code 7", "mV", 1),
+    ("driver", "gate_1010_code7_schematic_mv", "driver gate 1010 swing at code 7", "mV", 0),
+    ("driver", "pad_node_cap_schematic_ff", "pad node capacitance", "fF", 0),
+    ("tree", "tree_before_window_ps", "tree lane ahead of its 4:1 window", "ps", 1),
+    ("tree", "tree_after_window_ps", "tree lane after its 4:1 window", "ps", 1),
+    ("lane", "eye_height_schematic_mv", "lane eye height", "mVppd", 0),
+    ("lane", "eye_width_schematic_ui", "lane eye width", "UI", 3),
+    ("lane", "energy_schematic_pj_per_bit", "lane energy", "pJ/bit", 3),
+    ("offset", "offset_after_schematic_mv", "offset after trim, worst draw", "mV", 2),
+    ("offset", "trim_tail_margin_schematic_mv", "driver tail margin after trim, worst draw", "mV", 1),
+]
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_figures(path):
+    """Every "name = number" line of a bench's log; a name printed twice must agree."""
+    figures = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from error
+    for line in text.splitlines():
+        found = LINE.match(line.strip())
+        if not found:
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            continue
+        name = found.group(1)
+        if name in figures and figures[name] != value:
+            raise TableError(f"{path}: {name} printed as {figures[name]} and {value}")
+        figures[name] = value
+    return figures
+
+
+def table(folder):
+    """Markdown rows, one a margin, each corner as wire 1 then wire 2."""
+    folder = Path(folder)
+    runs = {}
+    for bench in sorted({margin[0] for margin in MARGINS}):
+        for corner in CORNERS:
+            for wire in (1, 2):
+                runs[bench, corner, wire] = read_figures(folder / f"{bench}-{corner}-{wire}" / "figures.log")
+
+    lines = ["| Margin | Unit | " + " | ".join(f"{corner}, wire 1 → 2" for corner in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, label, unit, digits in MARGINS:
+        cells = []
+        for corner in CORNERS:
+            pair = []
+            for wire in (1, 2):
+                figures = runs[bench, corner, wire]
+                if name not in figures:
+                    raise TableError(f"{bench} at {corner}, wire {wire}: {name} was not printed")
+                pair.append(f"{figures[name]:.{digits}f}")
+            cells.append(" → ".join(pair))
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m ustro.wire_loads FOLDER")
+    try:
+        sys.stdout.write(table(argv[1]))
+    except TableError as error:
+        sys.exit(f"wire table: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

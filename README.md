@@ -176,6 +176,11 @@ Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib and Pillow is needed (requi
 | b0 to b6 | input | CMOS, thermometer | boost code |
 | trim_sign, m0 to m6 | input | CMOS | trim code, 50 µA a step |
 | bal | input | CMOS | holds the driver's inputs equal and turns its tail off during trim |
+| swap | input | CMOS | crosses the chopper, so the comparator sees padn on its plus input |
+| cmp_short | input | CMOS | puts both comparator inputs on padp, to trim the comparator's own offset |
+| cmp_clk | input | CMOS | comparator clock, high to evaluate; held low in mission, where the comparator draws nothing |
+| cmp_trim_sign, c0 to c4 | input | CMOS | the comparator's own trim, about 2.2 mV a step |
+| cmp_out | output | CMOS | comparator decision from its SR latch, held through the reset half |
 | padp, padn | output | CML | to the package trace, bit 1 makes padp higher than padn |
 
 The tree and the dividers have their own supply so that their switching current stays off the CML
@@ -187,8 +192,8 @@ current from padp, so it pulls padp down, and trim_sign = 0 sinks it from padn. 
 swap low means padp is above padn, so the trim loop answers cmp_out = 1 by moving the code toward
 trim_sign = 1. With swap high the decision is inverted. cmp_trim_sign = 1 lowers the comparator's
 tendency to answer 1, so with cmp_short high an answer of 1 moves the comparator's code toward
-cmp_trim_sign = 1. The comparator and the chopper (swap, cmp_short, cmp_clk, cmp_out and the
-comparator's trim) join tx_lane with the comparator.
+cmp_trim_sign = 1. The offset bench runs the trim loop RTL on the transistor comparator's
+decisions, so a polarity that disagrees anywhere shows up there as a trim that runs away.
 
 ## Lane model
 
