@@ -1,27 +1,18 @@
 * boost_cc: capacitive-coupled current amplifier, seven thermometer slices and a base slice
 .subckt boost_cc inp inn b0 b1 b2 b3 b4 b5 b6 padp padn vbn vdd vss dv_pbase=0 dv_nbase=0 dv_p0=0 dv_n0=0 dv_p1=0 dv_n1=0 dv_p2=0 dv_n2=0 dv_p3=0 dv_n3=0 dv_p4=0 dv_n4=0 dv_p5=0 dv_n5=0 dv_p6=0 dv_n6=0
 
-* Each slice is a pair whose gates follow the pre-driver edges through Cc and rest at a common
-* rest level through Rb (tau near 90 ps), so it steers its tail between the pads only around a transition.
+* Each slice is a pair whose gates follow the pre-driver edges through Cc and rest at vdd
+* through Rb (tau near 90 ps), so it steers its tail between the pads only around a transition.
 * Pair fins equal tail fins and Cc is five times the gate, so the pair switches fully at both
 * ends of temperature and the extra current is the mirrored tail, not gm times the edge.
 * Tails grow by about 9% a slice for 0.65 dB steps from the measured code-0 level, trimmed
 * in simulation at ss and ss_cold because the top slices compress as the pads go low.
 
-* rest level
-* The gates rest at 0.85 vdd, not vdd, which puts each slice's common source about 0.1 V lower,
-* so the device on the low pad of a long run stays saturated. A slice in triode there moves
-* current between the pads as they move, which scales the DAC's and the slices' own offset
-* down by 10 to 20% in mission against bal high, and the trim then misses the mission null.
-Rresttop vdd rest {3k*rscale}
-Rrestbot rest vss {17k*rscale}
-Crest rest vss {500f*cscale}
-
 * base slice, always on: 10 fins, about 0.09 mA
 Ccpbase inp gpbase {3.5f*cscale}
 Ccnbase inn gnbase {3.5f*cscale}
-Rbpbase gpbase rest {21429*rscale}
-Rbnbase gnbase rest {21429*rscale}
+Rbpbase gpbase vdd {21429*rscale}
+Rbnbase gnbase vdd {21429*rscale}
 Napbase padn gpbase sbase vss nmos_lvt l=20n nfin=10 delvtrand={dv_pbase}
 Nanbase padp gnbase sbase vss nmos_lvt l=20n nfin=10 delvtrand={dv_nbase}
 * twice the tail width keeps the enable drop near 40 mV
@@ -31,8 +22,8 @@ Ntlbase ubase vbn vss vss nmos_lvt l=20n nfin=10
 * slice 0: 57 fins, about 0.51 mA
 Ccp0 inp gp0 {19.9f*cscale}
 Ccn0 inn gn0 {19.9f*cscale}
-Rbp0 gp0 rest {3759*rscale}
-Rbn0 gn0 rest {3759*rscale}
+Rbp0 gp0 vdd {3759*rscale}
+Rbn0 gn0 vdd {3759*rscale}
 Nap0 padn gp0 s0 vss nmos_lvt l=20n nfin=57 delvtrand={dv_p0}
 Nan0 padp gn0 s0 vss nmos_lvt l=20n nfin=57 delvtrand={dv_n0}
 Nen0 s0 b0 u0 vss nmos_lvt l=20n nfin=114
@@ -41,8 +32,8 @@ Ntl0 u0 vbn vss vss nmos_lvt l=20n nfin=57
 * slice 1: 62 fins, about 0.56 mA
 Ccp1 inp gp1 {21.7f*cscale}
 Ccn1 inn gn1 {21.7f*cscale}
-Rbp1 gp1 rest {3456*rscale}
-Rbn1 gn1 rest {3456*rscale}
+Rbp1 gp1 vdd {3456*rscale}
+Rbn1 gn1 vdd {3456*rscale}
 Nap1 padn gp1 s1 vss nmos_lvt l=20n nfin=62 delvtrand={dv_p1}
 Nan1 padp gn1 s1 vss nmos_lvt l=20n nfin=62 delvtrand={dv_n1}
 Nen1 s1 b1 u1 vss nmos_lvt l=20n nfin=124
@@ -51,8 +42,8 @@ Ntl1 u1 vbn vss vss nmos_lvt l=20n nfin=62
 * slice 2: 68 fins, about 0.61 mA
 Ccp2 inp gp2 {23.8f*cscale}
 Ccn2 inn gn2 {23.8f*cscale}
-Rbp2 gp2 rest {3151*rscale}
-Rbn2 gn2 rest {3151*rscale}
+Rbp2 gp2 vdd {3151*rscale}
+Rbn2 gn2 vdd {3151*rscale}
 Nap2 padn gp2 s2 vss nmos_lvt l=20n nfin=68 delvtrand={dv_p2}
 Nan2 padp gn2 s2 vss nmos_lvt l=20n nfin=68 delvtrand={dv_n2}
 Nen2 s2 b2 u2 vss nmos_lvt l=20n nfin=136
@@ -61,8 +52,8 @@ Ntl2 u2 vbn vss vss nmos_lvt l=20n nfin=68
 * slice 3: 76 fins, about 0.68 mA
 Ccp3 inp gp3 {26.6f*cscale}
 Ccn3 inn gn3 {26.6f*cscale}
-Rbp3 gp3 rest {2820*rscale}
-Rbn3 gn3 rest {2820*rscale}
+Rbp3 gp3 vdd {2820*rscale}
+Rbn3 gn3 vdd {2820*rscale}
 Nap3 padn gp3 s3 vss nmos_lvt l=20n nfin=76 delvtrand={dv_p3}
 Nan3 padp gn3 s3 vss nmos_lvt l=20n nfin=76 delvtrand={dv_n3}
 Nen3 s3 b3 u3 vss nmos_lvt l=20n nfin=152
@@ -71,8 +62,8 @@ Ntl3 u3 vbn vss vss nmos_lvt l=20n nfin=76
 * slice 4: 85 fins, about 0.77 mA
 Ccp4 inp gp4 {29.7f*cscale}
 Ccn4 inn gn4 {29.7f*cscale}
-Rbp4 gp4 rest {2521*rscale}
-Rbn4 gn4 rest {2521*rscale}
+Rbp4 gp4 vdd {2521*rscale}
+Rbn4 gn4 vdd {2521*rscale}
 Nap4 padn gp4 s4 vss nmos_lvt l=20n nfin=85 delvtrand={dv_p4}
 Nan4 padp gn4 s4 vss nmos_lvt l=20n nfin=85 delvtrand={dv_n4}
 Nen4 s4 b4 u4 vss nmos_lvt l=20n nfin=170
@@ -81,8 +72,8 @@ Ntl4 u4 vbn vss vss nmos_lvt l=20n nfin=85
 * slice 5: 99 fins, about 0.89 mA
 Ccp5 inp gp5 {34.6f*cscale}
 Ccn5 inn gn5 {34.6f*cscale}
-Rbp5 gp5 rest {2165*rscale}
-Rbn5 gn5 rest {2165*rscale}
+Rbp5 gp5 vdd {2165*rscale}
+Rbn5 gn5 vdd {2165*rscale}
 Nap5 padn gp5 s5 vss nmos_lvt l=20n nfin=99 delvtrand={dv_p5}
 Nan5 padp gn5 s5 vss nmos_lvt l=20n nfin=99 delvtrand={dv_n5}
 Nen5 s5 b5 u5 vss nmos_lvt l=20n nfin=198
@@ -93,8 +84,8 @@ Ntl5 u5 vbn vss vss nmos_lvt l=20n nfin=99
 * and the full slice put the top step there at 0.79 dB
 Ccp6 inp gp6 {39.9f*cscale}
 Ccn6 inn gn6 {39.9f*cscale}
-Rbp6 gp6 rest {1880*rscale}
-Rbn6 gn6 rest {1880*rscale}
+Rbp6 gp6 vdd {1880*rscale}
+Rbn6 gn6 vdd {1880*rscale}
 Nap6 padn gp6 s6 vss nmos_lvt l=20n nfin=114 delvtrand={dv_p6}
 Nan6 padp gn6 s6 vss nmos_lvt l=20n nfin=114 delvtrand={dv_n6}
 Nen6 s6 b6 u6 vss nmos_lvt l=20n nfin=228
@@ -114,7 +105,6 @@ Cw_padp padp vss {0.15f*wire}
 Cw_padn padn vss {0.15f*wire}
 Cw_vbn vbn vss {0.15f*wire}
 Cw_vdd vdd vss {0.15f*wire}
-Cw_rest rest vss {0.15f*wire}
 Cw_gpbase gpbase vss {0.15f*wire}
 Cw_gnbase gnbase vss {0.15f*wire}
 Cw_sbase sbase vss {0.15f*wire}

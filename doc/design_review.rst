@@ -24,14 +24,17 @@ built yet, the row says so and names the part.
        0.33 V or more at code 7 at ss, trim current included.
      - ``driver`` bench at ss and ss_cold: lowest pad and tail margin at every code, and at code 7
        with the trim DAC at full scale. The first cut keeps the pad at 0.37 V at code 7 at ss but
-       leaves the tail only 29 mV above saturation, and full-scale trim takes the pad to 0.29 V.
-       Both stay open as design figures.
+       left the tail only 29 mV above saturation. The tail now has its own low-density mirror
+       (margin 129 mV at ss in the driver bench). ``offset`` bench at ss and ss_cold: each draw's
+       trimmed code at code 7, rows trim_tail_margin and trim_pad_low. Full-scale trim still takes
+       the pad to 0.28 V at ss in the driver bench, which stays a printed design figure.
    * - DR2
      - With bal high and the tail on, the trim nulls the driver pair's balanced offset, which mission
        mode never sees, and leaves about 77 mV at the modulator.
      - serious
      - bal turns the driver's tail off, and the row is judged on the mission offset.
-     - Not covered yet. It waits for the offset bench and the comparator.
+     - ``offset`` bench at every corner (``make offset``): the balanced and the mission offset
+       after trim for every draw, row offset_after_trim on the mission figure.
    * - DR3
      - The DAC range left out the comparator's own offset, so one chopped search clamps at ff.
      - serious
@@ -39,8 +42,10 @@ built yet, the row says so and names the part.
        and is never averaged.
      - ``logic`` bench (``make logic``), cases worst_sign_low and worst_sign_high (pad and comparator
        offsets adding in either search must reach MISSION within one LSB) and pad_out_of_range (FAIL
-       with cause 2 and trim_fail set, row logic_calibration_failure). The transistor draws wait
-       for the comparator and the offset bench.
+       with cause 2 and trim_fail set, row logic_calibration_failure). ``offset`` bench at every
+       corner: four worst-sign draws in which the comparator's offset adds to the pad offset in one
+       search or the other, with both trip codes, the comparator's code and the trim_fail count
+       printed.
    * - DR4
      - Code 0 was counted as 0 dB. At ss the pad pole and drain capacitance put it near -0.3 to
        -0.85 dB, which leaves the slice gain a window of about ±7%.
@@ -53,7 +58,8 @@ built yet, the row says so and names the part.
      - Votes and the cmp_clk divider are registers. The transistor bench runs one vote at the word
        clock, and the before-trim figure comes from an operating point.
      - Votes and divider are registers (TRIM_CONFIG). ``logic`` bench case offset_bench_setting runs
-       one vote at a divider of two. The offset bench's CPU per draw waits for the offset bench.
+       one vote at a divider of two. The ``offset`` bench steps the trim (one short comparator
+       transient per decision) and prints CPU seconds per draw (30 to 45 s) and per corner.
    * - DR6
      - Forty bits of start-up is shorter than the lane's latency, so start-up bits would be counted.
      - moderate
@@ -98,9 +104,11 @@ built yet, the row says so and names the part.
      - The port table did not say which pad trim_sign = 1 pulls down, so the circuit and the logic
        could take opposite signs and every trim would end at the range limit.
      - serious
-     - Both polarities are defined in the port table of the lane (README). The offset bench must feed
-       the transistor comparator's decisions to the trim loop RTL.
-     - Not covered yet. It waits for the comparator, the trim loop and the offset bench.
+     - Both polarities are defined in the port table of the lane (README). The offset bench feeds
+       the transistor comparator's decisions, through the chopper, to the trim loop RTL.
+     - ``offset`` bench: trim_loop (Verilator) makes every decision of all three searches from the
+       transistor comparator, and every draw must end with a small mission offset and no
+       trim_fail. ``make cosim`` runs one whole trim continuously at tt with the RTL inside ngspice.
    * - R3
      - Nothing ties the 32:16 half-word order to the phase of clkword, so a word could leave as bits
        16 to 31 and then 0 to 15.
@@ -115,9 +123,9 @@ built yet, the row says so and names the part.
      - serious
      - The chopper gets a third position with both comparator inputs on one pad, and the comparator
        is nulled by its own trim (sign and five bits) before the two pad searches.
-     - ``logic`` bench case dac_msb_low (MSB 20% low, residual within one LSB). The transistor
-       draws with each DAC source at its own worst sign wait for the comparator and the offset
-       bench.
+     - ``logic`` bench case dac_msb_low (MSB 20% low, residual within one LSB). ``offset`` bench
+       worst-sign draws with the MSB source weak and the others strong, and the reverse, at every
+       corner.
    * - DR11
      - With cmp_clk equal to the word clock, every vote judges the code before the one just applied,
        so a trip at 40 ends at 64.
@@ -126,7 +134,9 @@ built yet, the row says so and names the part.
        whole period later.
      - ``logic`` bench: the plant answers only for the code applied during the whole preceding
        cmp_clk period, so every case checks it, and offset_bench_setting runs one vote at a divider
-       of two. The Icarus trim testbench checks that each decision takes votes + 1 periods.
+       of two. The Icarus trim testbench checks that each decision takes votes + 1 periods. The
+       ``offset`` bench runs the RTL's own timing, and ``make cosim`` shows at tt that every
+       counted sample comes one cmp_clk period after its code, with the pads settled to 0.02 mV.
    * - DR12
      - The plant's pad offset did not depend on the boost code and its comparator was noiseless, so
        a skipped RETRIM or a vote that keeps only the last answer would pass.
@@ -142,5 +152,7 @@ built yet, the row says so and names the part.
      - serious
      - Keep the driver's term small by design (the tail well above saturation), measure it at ss with
        the pair at its worst sign, and carry it in the offset budget.
-     - Not covered yet. It waits for the offset bench (two operating points at ss with the driver
-       pair at ±20 mV).
+     - ``offset`` bench at every corner: two operating points with the driver pair at ±20 mV
+       (driver_term), and every worst-sign draw is read with the driver pair at both signs, since
+       the trim can't see it. The tail's own mirror and 1100-fin switches keep the term near
+       1.4 mV at ss.

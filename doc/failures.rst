@@ -66,17 +66,19 @@ Trimmed mission offset above the row at ss
    for the comparator's resolution and the code rounding. Keeping 720-fin switches with the other
    two changes gave 4.25 mV (driver term 2.15 mV), so the larger switches stay.
 
-Boost slices in triode at the low pad
-   With the slice gates resting at vdd, each slice's common source sat at 0.31 V at ss, so the
-   device on the low pad of a long run (0.43 V) was in triode and moved current between the pads
-   as they moved. In mission the pads therefore answered the DAC with 0.88 and the slices' own
-   mismatch with 0.82 of their response with bal high, and the code that nulls the balanced offset
-   missed the mission null. The slice gates now rest at 0.85 vdd from a divider inside boost_cc,
-   which brings both ratios to about 0.95. With the 180 Ω loads and 1100-fin switches the proxy
-   gives 2.93 mV at ss, 1.91 mV at ss_cold, 1.84 mV at tt and 2.13 mV at ff, and design runs of
-   the driver bench hold every row at ss and ss_cold. The slice tails now rest near the edge of
-   saturation at ss (slice 6 has 0.180 V against a vdssat of 0.176 V), and boost at code 7 at ss
-   fell by about 0.11 dB to 4.12 dB.
+Boost slices in triode at the low pad, a rest level tried and dropped
+   With the slice gates resting at vdd, each slice's common source sits at 0.31 V at ss, so the
+   device on the low pad of a long run (0.43 V) is in triode and moves current between the pads as
+   they move. In mission the pads therefore answer the DAC with 0.88 and the slices' own mismatch
+   with 0.82 of their response with bal high. Resting the slice gates at 0.85 vdd from a divider
+   inside boost_cc brought both ratios to about 0.95, and with the 180 Ω loads and 1100-fin switches
+   the stepped offset bench left at most 2.3 mV (ss_cold) in design runs. It also raised the lane's
+   eye at ss from 311 to 339 mVppd while the model's eye stayed near 284 mVppd, so the model read
+   21.4% low at ss_cold (lane bench design runs at wire = 1), past the 20% of the model_agreement
+   row. A rest level of 0.9 vdd gave 21.1%. The model carries each edge with the run before it
+   only, and the saturated slices remember more of the pattern than that. The slices rest at vdd
+   again, and the trim stands on the pre-driver and driver repairs of the entry above; the proxy
+   then gives 1.2 mV at ss with the driver pair at the sign that adds and 3.7 mV with it reversed.
 
 Pad low with the trim DAC at full scale
    At code 7 with the DAC at full scale on one pad the lowest pad is 0.29 V at ss and 0.27 V at
@@ -262,3 +264,24 @@ Reset test blind to some flops
    The Icarus reset test sees a flop only when its value reaches an output. In mutation runs on
    copies of the RTL, removing the asynchronous reset from the PRBS7 register, the half-word toggle
    or the word register passed it. Synthesis now fails when any flop lacks an asynchronous reset or set (``make synth``).
+
+Offset trim
+-----------
+
+Decision transients too slow (bench)
+   The first decision deck simulated a whole cmp_clk period and took 3 CPU seconds, because its
+   print step of 2 ps also set ngspice's largest step (1330 time points). Larger steps failed to
+   converge at the comparator's clock edge. A decision now gives the comparator 500 ps to evaluate
+   (the whole 1.28 ns half period only when it has not resolved there) and ends 150 ps into the
+   reset half. It runs at steps up to 4 ps and again at 2 ps after a too-small step. Each decision
+   takes about 1.1 CPU seconds, and one corner of the offset bench 410 to 510 CPU seconds in design
+   runs, against the planned 5 minutes.
+
+Worst-sign draws with the wrong signs (bench)
+   In the kit's BSIM-CMG model a positive delvtrand lowers the threshold (+20 mV gives 18% more
+   drain current on one fin at 0.4 V of gate drive), where the draws assumed the opposite. The draw
+   meant to put padp above padn put it below, the MSB draws were swapped, and the driver pair's sign
+   was tied to the wrong pad. It showed in the sign of each draw's before-trim offset in the bench's
+   notes. The draws now follow the model's sign, and each worst-sign draw reads
+   the mission offset with the driver pair at both signs, because the trim can't see that pair
+   (its tail is off while bal is high) and the code holds for either.

@@ -18,6 +18,7 @@ trained code before it enters mission mode.
  firmware    regs, prbs7, ser32to16,    16:8, 8:4, retime ▲            ▲ sel[3:0]      ▲ bal     boost_cc ───┤   150 fF each   5 dB    50 Ω ‖ 100 fF
              trim_loop, seq                               │            │                         trim_dac ───┘                 at 12.5 GHz
    clkword, clk1g56 ◄── div2 ×3 (vddd) ◄── ck0/90/180/270 (rail to rail, 6.25 GHz) ──► ckbuf_cml ×4
+   cmp_out to trim_loop ◄── strongarm (own trim, cmp_clk) ◄── chopper (swap, cmp_short) ◄── padp/padn
 ```
 
 ## Results
@@ -74,8 +75,9 @@ The scores are the statistical eye heights at 1e-12 with the worst handovers, an
 eye monitor returns to the firmware for each code. The PRBS7 eye and the 1e-12 estimate use the
 clock case with the largest handover spacing error (worst sign at every corner). The 1e-12 figure is
 an estimate that assumes 300 fs rms random jitter on every edge and 2 mV rms noise. Word clocks run
-from reset release to MISSION, with votes 8 and the cmp_clk divider at 4. The comparator is not
-built yet, so the plant's comparator offset is 0 mV. The training trace at ss is in
+from reset release to MISSION, with votes 8 and the cmp_clk divider at 4. The plant's comparator
+offset is 0 mV here, because the comparator nulls its own offset first and the decision count does
+not depend on it; the offset bench runs the transistor comparator with its mismatch. The training trace at ss is in
 [doc/plots/training_ss.png](doc/plots/training_ss.png) and the bathtub at the trained code in
 [doc/plots/bathtub_ss.png](doc/plots/bathtub_ss.png).
 
@@ -279,12 +281,12 @@ answers and 5 when MISSION never comes.
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf subcircuit a file, first-cut transistors with the reason for each size |
-| lane/ | the levels above the cells: tree16to4, tx_output (bias, select buffers, 4:1 mux and output stage, also characterised by the lane model) and tx_lane |
+| lane/ | the levels above the cells: tree16to4, tx_output (bias, select buffers, 4:1 mux, output stage, chopper and comparator, also characterised by the lane model) and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
 | rtl/ | ustro_logic, one SystemVerilog module a file |
 | fw/ | the training firmware in C |
-| benches/ | the lane and model bench (one script), the driver, clock and tree benches, the logic bench, its Verilator harness and Icarus testbenches |
-| ustro/ | the channel, the lane model and its characterisation, the measurement code, the harness wrapper and small ngspice helpers |
-| tests/ | unit tests, the logic bench's cases (tests/cases/logic) and the planted faults (tests/faults) |
+| benches/ | the lane and model bench (one script), the driver, offset, clock and tree benches, the logic bench, its Verilator harness and Icarus testbenches, the trim stepper (benches/offset), and the reach and co-simulation benches with their configurations (reach.toml, cosim.toml), which only make targets run |
+| ustro/ | the channel, the lane model and its characterisation, the output stage shared by the driver and offset benches, the trim draws and figures, the reach sweep, the wire-load table, the measurement code, the harness wrapper and small ngspice helpers |
+| tests/ | unit tests, the logic bench's cases (tests/cases/logic), small netlists for the co-simulation's tests (tests/cases/cosim) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and plots |
