@@ -27,7 +27,8 @@ CLOCK_EDGE = 20e-12
 RESET_SHOWN = 150e-12
 
 # ASAP7's BSIM-CMG can fail to converge at a clock edge with steps above 2 ps, so a decision that
-# stops on a too-small time step is run again at 2 ps.
+# stops on a too-small time step is run again at 2 ps. The shunts from every node keep the first
+# step after the operating point from stalling, which it did once at ff without them.
 MAX_STEP = 4e-12
 SAFE_STEP = 2e-12
 
@@ -105,7 +106,7 @@ def decision_deck(runner, mismatch, state, name, evaluation, max_step=MAX_STEP):
         "Rsrc_cmp_clk src_cmp_clk cmp_clk {100*rscale}",
         "",
         f".tran 2p {(sample + 10e-12) * 1e12:.0f}p 0 {max_step * 1e12:.0f}p",
-        ".options klu",
+        ".options klu rshunt=1e12",
         ".control",
         "run",
         "let out_fall = 1e30",

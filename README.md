@@ -157,7 +157,14 @@ about 7 CPU minutes (the model stage about 3, the transistor lane about 4), so i
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
 test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
-`make driver CORNER=ss` or `make clock CORNER=ff`, and `make logic` runs the logic bench.
+`make driver CORNER=ss`, `make offset CORNER=ss_cold` or `make clock CORNER=ff`, and `make logic`
+runs the logic bench. Longer runs that CI does not make are targets of their own, each printing its
+expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
+5 CPU minutes), `make reach` (the model's channel sweep at ss, about 4), `make reach-lane` (the
+transistor lane at ss on a trace stretched to 7 dB, about 9) and `make -j8 wire` (every margin at
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 110 CPU minutes in all,
+each in its own copy of the tree under build/wire). Each exits non-zero when a run fails or a
+figure it reports is missing.
 `make signoff` is the whole sign-off run that CI makes, and `make plots` then copies its eye at tt,
 boost at ss, training trace and bathtub at ss to doc/plots and redraws the channel plot.
 
