@@ -26,11 +26,11 @@ CLOCK_RISE = 20e-12
 CLOCK_EDGE = 20e-12
 RESET_SHOWN = 150e-12
 
-# ASAP7's BSIM-CMG can fail to converge at a clock edge with steps above 2 ps, so a decision that
-# stops on a too-small time step is run again at 2 ps. The shunts from every node keep the first
-# step after the operating point from stalling, which it did once at ff without them.
-MAX_STEP = 4e-12
-SAFE_STEP = 2e-12
+# ASAP7's BSIM-CMG can fail to converge at the first step or at the comparator's clock edge, and
+# which solver settings get through depends on the draw and the corner (at ff one decision stalled
+# without node shunts, at ss_cold another stalled with them under KLU). A decision that stops on a
+# too-small time step is run again with the next settings, finer steps first.
+SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("klu rshunt=1e12", 2e-12), ("rshunt=1e12", 2e-12))
 
 # The headroom run reads pad levels at bit centres, where 2 ps steps agree with 1 ps within a millivolt.
 HEADROOM_STEP = 2e-12
@@ -90,7 +90,7 @@ def operating_points(runner, mismatch, points, name):
     return trim.read_points(log, [point[0] for point in points])
 
 
-def decision_deck(runner, mismatch, state, name, evaluation, max_step=MAX_STEP):
+def decision_deck(runner, mismatch, state, name, evaluation, settings=SETTINGS[0]):
     swap, cmp_short, cmp_code, trim_code = state
     fall = CLOCK_RISE + evaluation
     sample = fall + RESET_SHOWN
@@ -105,8 +105,8 @@ def decision_deck(runner, mismatch, state, name, evaluation, max_step=MAX_STEP):
         f"{CLOCK_EDGE * 1e12:.0f}p {width * 1e12:.0f}p {2 * (sample + CLOCK_RISE) * 1e12:.0f}p)",
         "Rsrc_cmp_clk src_cmp_clk cmp_clk {100*rscale}",
         "",
-        f".tran 2p {(sample + 10e-12) * 1e12:.0f}p 0 {max_step * 1e12:.0f}p",
-        ".options klu rshunt=1e12",
+        f".tran 2p {(sample + 10e-12) * 1e12:.0f}p 0 {settings[1] * 1e12:.0f}p",
+        f".options {settings[0]}",
         ".control",
         "run",
         "let out_fall = 1e30",
@@ -122,13 +122,15 @@ def decision_deck(runner, mismatch, state, name, evaluation, max_step=MAX_STEP):
 
 
 def evaluate(runner, mismatch, state, name, evaluation):
-    try:
-        log = runner.run(decision_deck(runner, mismatch, state, name, evaluation), name)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        log = runner.run(decision_deck(runner, mismatch, state, name, evaluation, SAFE_STEP), f"{name}_fine")
-    return trim.read_decision(log, runner.vdd)
+    for attempt, settings in enumerate(SETTINGS):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        try:
+            log = runner.run(decision_deck(runner, mismatch, state, label, evaluation, settings), label)
+        except spice.SimulationError as error:
+            if "too small" not in str(error).lower() or attempt == len(SETTINGS) - 1:
+                raise
+            continue
+        return trim.read_decision(log, runner.vdd)
 
 
 def decide(runner, mismatch, state, name):

@@ -37,7 +37,7 @@ RTL = [ROOT / "rtl" / "trim_vote.sv", ROOT / "rtl" / "trim_loop.sv"]
 # the stepped bench's settings and step
 BOOST_CODE = offset.BOOST_CODE
 WORD_CLOCK = offset.WORD_CLOCK
-MAX_STEP = offset.SAFE_STEP
+MAX_STEP = 2e-12
 EDGE = 20e-12
 
 # The logic's flops are given 20 ps from clock to output. The bridges' own delays default to 1 ns,
