@@ -25,9 +25,9 @@ built yet, the row says so and names the part.
      - ``driver`` bench at ss and ss_cold: lowest pad and tail margin at every code, and at code 7
        with the trim DAC at full scale. The first cut keeps the pad at 0.37 V at code 7 at ss but
        left the tail only 29 mV above saturation. The tail now has its own low-density mirror
-       (margin 129 mV at ss in the driver bench). ``offset`` bench at ss and ss_cold: each draw's
+       (margin 131 mV at ss in the driver bench). ``offset`` bench at ss and ss_cold: each draw's
        trimmed code at code 7, rows trim_tail_margin and trim_pad_low. Full-scale trim still takes
-       the pad to 0.28 V at ss in the driver bench, which stays a printed design figure.
+       the pad to 0.29 V at ss in the driver bench, which stays a printed design figure.
    * - DR2
      - With bal high and the tail on, the trim nulls the driver pair's balanced offset, which mission
        mode never sees, and leaves about 77 mV at the modulator.
@@ -154,5 +154,5 @@ built yet, the row says so and names the part.
        the pair at its worst sign, and carry it in the offset budget.
      - ``offset`` bench at every corner: two operating points with the driver pair at ±20 mV
        (driver_term), and every worst-sign draw is read with the driver pair at both signs, since
-       the trim can't see it. The tail's own mirror and 1100-fin switches keep the term near
-       1.4 mV at ss.
+       the trim can't see it. The tail's own mirror and 1100-fin switches keep the term at
+       1.0 to 1.2 mV (1.23 mV at ss).

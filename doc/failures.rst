@@ -90,6 +90,15 @@ Pad low with the trim DAC at full scale
    ss_cold. The offset bench therefore holds the lowest pad at each draw's own trimmed code (rows
    trim_pad_low and trim_tail_margin), and the full-scale figure stays printed by the driver bench.
 
+Boost at code 0 above 0 dB with fast passives (crossed corners)
+   In driver bench runs outside CI at crossings of the specification's ranges, boost at code 0 read
+   +0.044 dB at ff, 0.665 V, 80 °C and +0.012 dB at ss, 0.665 V, -20 °C, both with resistors and
+   capacitors 15% low, against at most 0 dB. The locked corners pair slow passives with slow
+   transistors, where code 0 sits near -0.25 dB. With fast passives the pad pole no longer takes
+   the 1010 amplitude down, and the always-on base slice lifts it above the long-run level. A
+   smaller base slice, or one that tracks the pad pole, would mend it. It was not built, and the
+   case is listed in the README's crossed-corner table.
+
 Boost slices' standing current weighed
    At the 1010 bit centres the slices are fully steered (at ss, code 7, 4.61 mA into the low pad and
    0.55 mA into the high pad), so their standing current sets only the rest level in long runs, not
@@ -255,7 +264,8 @@ Model stage over its CPU budget
    mirroring them (the deck holds no mismatch, and the two polarities agreed within 0.5 mV) cut the
    step deck's simulated time from 6.4 to 4.0 ns a code. In the whole sign-off run the model bench
    took 164 to 173 CPU seconds and the lane bench 373 to 417, against the planned 120 and 360. The
-   clock cases (about 60 CPU seconds) stay at their 0.5 ps step. This stays open.
+   clock cases (about 60 CPU seconds) stay at their 0.5 ps step. In the sign-off run of 581eea1,
+   with other runs sharing the machine, they took 222 to 245 and 436 to 507. This stays open.
 
 Logic
 -----
@@ -285,3 +295,34 @@ Worst-sign draws with the wrong signs (bench)
    notes. The draws now follow the model's sign, and each worst-sign draw reads
    the mission offset with the driver pair at both signs, because the trim can't see that pair
    (its tail is off while bal is high) and the code holds for either.
+
+Continuous and stepped trims one decision apart
+   In ``make cosim`` at tt (first worst-sign draw) the continuous co-simulation and the stepped
+   bench chose the same final code (+27), but at trim code +26 in the swap-low search, within a
+   fraction of a DAC step of the comparator's trip point, the continuous run answered 0 and the
+   stepped run 1, so the swap-low trip codes differ by one. The continuous run carries the
+   comparator's and the pads' state from one decision to the next, and the stepped bench starts
+   each decision from settled pads. The pads had settled to 0.025 mV and the comparator resolved
+   within 151 ps, so the difference comes from state carried over from the previous decision near
+   the trip point, which was not isolated further. The mean of the two trip codes moves by half a
+   step at most from this. It is open, and the make target reports it.
+
+Comparator trim step coarser than planned
+   The comparator's own trim steps are about 2.5 to 3 mV near code 0 rather than 2.2 mV, because
+   the trim bank's current rises with the input difference, and the steps vary from about 2.5 to
+   4.7 mV along the code (design runs of the comparator alone, trip points by bisection of single
+   decisions). A 13-fin input pair came closer to 2.2 mV but ended the ff worst-sign search at
+   code 31, which sets trim_fail. A variant with magnitude and steering switches twice as wide was
+   characterised later in the same design runs (range ±88 to ±143 mV at code 31) and not taken,
+   because the offset bench and the lane were closed on the first sizing. In the offset bench the
+   comparator's worst-sign offset takes codes up to 29 of 31 (ff).
+
+Comparator trim out of range with doubled wire loads
+   In ``make wire`` at ss_cold with every wire load doubled, the two worst-sign draws with padp
+   above padn (one with each comparator sign) ended their comparator search at code 31, set
+   trim_fail and kept their 35 mV before-trim offset. At wire 1 the same draws need code 27.
+   The trim bank's current reaches the integrating nodes through drain nodes whose capacitance
+   the doubled loads raise, so each code removes less offset. The variant with magnitude and
+   steering switches twice as wide (entry above) is the mend. It is open, because the
+   lock holds the offset row at wire 1 only and the lane and the offset bench were closed on the
+   first sizing.
