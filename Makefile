@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export OMP_NUM_THREADS := 1
 REACH_CONFIG := benches/reach.toml
 
-.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree offset logic channel plots wire reach reach-lane cosim signoff clean
+.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree offset logic flow channel plots wire reach reach-lane cosim signoff clean
 
 all: build test
 
@@ -58,6 +58,14 @@ model driver clock tree offset: deps harness stepper
 logic: harness
 	signoff sim $(CONFIG) logic
 
+# the logic through the stock OpenROAD flow, then the picture of its routed layout
+FLOW_RESULT := flow/results/asap7/ustro_logic/base
+
+flow:
+	@echo "flow bench: one signoff sim starts now, the stock OpenROAD flow on ustro_logic, about 20 CPU minutes on four threads, 8 minutes of wall time"
+	signoff sim $(CONFIG) flow
+	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro.sim.flow/spec/flow/$(FLOW_RESULT)/6_final.gds build/logic_layout.png
+
 # one continuous co-simulated trim at tt, the trim_loop RTL inside ngspice against the stepped offset bench
 COSIM_LOG := build/signoff/cosim.sim.offset_cosim/spec/offset_cosim/tt/command.log
 
@@ -102,9 +110,13 @@ build/wire/%/figures.log:
 	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
 	test -s $@
 
-# the eye, the boost, the training trace and the bathtub come from the last whole sign-off run
+# the eyes, the boost, the training trace, the bathtub and the routed logic come from the last
+# whole sign-off run
 plots: deps channel
 	cp build/signoff/ustro/spec/lane/tt/eye.png doc/plots/eye_tt.png
+	cp build/signoff/ustro/spec/lane/ss/eye.png doc/plots/eye_ss.png
+	cp build/signoff/ustro/spec/lane/ss_cold/eye.png doc/plots/eye_ss_cold.png
+	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro/spec/flow/$(FLOW_RESULT)/6_final.gds doc/plots/logic_layout.png
 	cp build/signoff/ustro/spec/driver/ss/boost.png doc/plots/boost_ss.png
 	cp build/signoff/ustro/spec/model/ss/model/model_training.png doc/plots/training_ss.png
 	cp build/signoff/ustro/spec/model/ss/model/model_bathtub.png doc/plots/bathtub_ss.png

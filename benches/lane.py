@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ustro import channel, characterise, harness, measure, plots, prbs, spice, training, waveform  # noqa: E402
+from ustro import channel, characterise, harness, measure, plots, prbs, spice, supply_split, training, waveform  # noqa: E402
+from ustro.supply_split import Block  # noqa: E402
 
 UI = 40e-12
 WORD = 16
@@ -23,6 +24,28 @@ SETTLED_DRIFT = 0.01
 RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
+CLOCK_PERIOD = 4 * UI
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+# supply split, by instance in lane/tx_lane.sp and lane/tx_output.sp
+RAILS = ("vdd", "vddd")
+LANE_BLOCKS = [
+    Block("div2", "vddd", ("Xdiv1", "Xdiv2", "Xdiv3")),
+    Block("tree", "vddd", ("Xtree",)),
+]
+OUTPUT_BLOCKS = [
+    Block("select", "vdd", ("Xbias", "Xsel0", "Xsel1", "Xsel2", "Xsel3")),
+    Block("mux", "vdd", ("Xmux",)),
+    Block("predriver", "vdd", ("Xpre",)),
+    Block("driver", "vdd", ("Xdrv",)),
+    Block("boost", "vdd", ("Xboost",)),
+    Block("trim", "vdd", ("Xtrim",)),
+    Block("offset_sense", "vdd", ("Xchop", "Xcmp")),
+]
+# The modulator's termination and the bias reference hang on vdd in the deck itself.
+SENSES = ([(block.name, supply_split.sense_vector("xlane", block)) for block in LANE_BLOCKS]
+          + [(block.name, supply_split.sense_vector("xlane.xout", block)) for block in OUTPUT_BLOCKS]
+          + [("termination", "i(vsense_termination)"), ("reference", "i(vsense_reference)")])
 
 
 def corner():
@@ -94,6 +117,18 @@ def transient(stop, data_file, vectors):
             ".endc", ".end"]
 
 
+def split_netlists(folder):
+    """Copies of the lane and its output stage with each block's supply pin behind its own sense source."""
+    copies = []
+    for name, blocks, elsewhere in (("tx_lane", LANE_BLOCKS, ("Xout",)), ("tx_output", OUTPUT_BLOCKS, ())):
+        source = ROOT / "lane" / f"{name}.sp"
+        text = supply_split.split(source.read_text(), blocks, RAILS, elsewhere)
+        copy = folder / f"{name}_split.sp"
+        copy.write_text(f"* {name} from lane/{name}.sp, supply pins split by block for the lane bench\n" + text)
+        copies.append(copy.name)
+    return copies
+
+
 def lane_deck(c, bits, edges, stop, boost_code, trim_code):
     ports_d = " ".join(f"d{k}" for k in range(WORD))
     ports_b = " ".join(f"b{k}" for k in range(7))
@@ -103,13 +138,13 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         f".include {c['header']}",
         f".include {c['netlist']}",
         f".include {ROOT}/lane/tree16to4.sp",
-        f".include {ROOT}/lane/tx_output.sp",
-        f".include {ROOT}/lane/tx_lane.sp",
+        *[f".include {copy}" for copy in split_netlists(c["folder"])],
         f".include {c['trace']}",
         ".include kitflops.sp",
         "",
         *supplies(),
-        "Iref vdd iref 50u",
+        "Vsense_reference vdd vdd_reference 0",
+        "Iref vdd_reference iref 50u",
         *spice.BENCH_PHASES,
         *reset(),
         *static_controls(boost_code, trim_code),
@@ -121,12 +156,15 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "* trace and modulator, 50 ohm to vdd with 100 fF a side",
         "Xtrace_p padp modp 0 trace",
         "Xtrace_n padn modn 0 trace",
-        "Rmod_p vdd modp 50",
-        "Cmod_p vdd modp 100f",
-        "Rmod_n vdd modn 50",
-        "Cmod_n vdd modn 100f",
+        "Vsense_termination vdd vdd_termination 0",
+        "Rmod_p vdd_termination modp 50",
+        "Cmod_p vdd_termination modp 100f",
+        "Rmod_n vdd_termination modn 50",
+        "Cmod_n vdd_termination modn 100f",
         "",
-        *transient(stop, "wave.txt", "v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.xout.vbn) v(clk1g56)"),
+        *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.xout.vbn) v(clk1g56)",
+                                               *[vector for _, vector in SENSES],
+                                                *[f"i(vsrc_{phase})" for phase in PHASES]])),
     ]
     return "\n".join(lines) + "\n"
 
@@ -214,6 +252,23 @@ def transistor_lane(c, stage, simulated_bits):
     vbn_drift = measure.drift(*vbn)
     current_drift = measure.drift(*current)
 
+    # power by block over the compared bits
+    powers = supply_split.block_powers(t, {name: wave[vector] for name, vector in SENSES}, c["vdd"], *settled)
+    total_power = c["vdd"] * measure.mean_over(t, supply, *settled)
+
+    # phase inputs over whole clock cycles
+    # The ramped sources take back the energy stored on the inputs when they fall, so their v*i
+    # is far below what a CMOS driver spends. That is vdd times the charge that enters a pin from
+    # the start of its rising edge to the start of its falling edge (ck_k rises at k UI), at 6.25 GHz.
+    cycles = int(np.floor((settled[1] - settled[0]) / CLOCK_PERIOD + 1e-9))
+    clocked = (settled[0], settled[0] + cycles * CLOCK_PERIOD)
+    charge = {}
+    for index, phase in enumerate(PHASES):
+        delivered = -wave[f"i(vsrc_{phase})"]
+        high = (t - index * UI) % CLOCK_PERIOD < CLOCK_PERIOD / 2
+        charge[phase] = measure.mean_over(t, np.where(high, delivered, 0.0), *clocked) * CLOCK_PERIOD
+    cmos_drive = c["vdd"] * sum(charge.values()) / CLOCK_PERIOD
+
     # the model over the same sent bits, codes and matched handovers
     first_bit = alignment.first_slot - alignment.latency_ui
     model_eye, model_alignment = stage.eye_over(bits, boost_code, first_bit, alignment.compared)
@@ -242,7 +297,15 @@ def transistor_lane(c, stage, simulated_bits):
     print(f"eye_height_model_matched_mv = {model_eye.height_v * 1e3:.2f}")
     print(f"model_prbs_errors = {model_alignment.errors}")
     print(f"model_eye_error_pct = {model_error * 100:.2f}")
+    for name, power in powers.items():
+        print(f"power_{name}_schematic_uw = {power * 1e6:.2f}")
+    print(f"power_blocks_sum_schematic_uw = {sum(powers.values()) * 1e6:.2f}")
+    print(f"power_supply_schematic_uw = {total_power * 1e6:.2f}")
+    print(f"phase_input_cmos_drive_schematic_uw = {cmos_drive * 1e6:.2f}")
+    for phase in PHASES:
+        print(f"phase_input_charge_{phase}_fc = {charge[phase] * 1e15:.2f}")
     print(f"lane_cpu_seconds = {cpu:.1f}")
+    supply_split.check_total(powers, total_power)
     if max(abs(vbn_drift), abs(current_drift)) > SETTLED_DRIFT:
         raise SystemExit(f"lane: not in steady state, vbn moved {vbn_drift:+.2%} and the supply current "
                          f"{current_drift:+.2%} between the first and the last compared words")

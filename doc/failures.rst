@@ -99,6 +99,14 @@ Boost at code 0 above 0 dB with fast passives (crossed corners)
    smaller base slice, or one that tracks the pad pole, would mend it. It was not built, and the
    case is listed in the README's crossed-corner table.
 
+Top boost code under 4 dB with slow transistors and fast passives (crossed corners)
+   At ss, 0.665 V, 80 °C with resistors and capacitors 15% low, the driver bench (run outside CI)
+   gave 3.968 dB at code 7 (3.95 dB with doubled wire loads), against at least 4 dB, with steps of
+   0.57 to 0.59 dB. Slow transistors at 80 °C give the slices their least gm, and 15% smaller
+   resistors and capacitors shorten the coupling time constant. Which of the two dominates was not
+   isolated. A larger top slice would mend it and cost standing current at every other corner. It was not built, and the case is listed
+   with the crossed corners in the datasheet.
+
 Boost slices' standing current weighed
    At the 1010 bit centres the slices are fully steered (at ss, code 7, 4.61 mA into the low pad and
    0.55 mA into the high pad), so their standing current sets only the rest level in long runs, not
@@ -275,6 +283,33 @@ Reset test blind to some flops
    copies of the RTL, removing the asynchronous reset from the PRBS7 register, the half-word toggle
    or the word register passed it. Synthesis now fails when any flop lacks an asynchronous reset or set (``make synth``).
 
+Routed logic
+------------
+
+Comparator answer on a one-cycle path (flow)
+   The first flow run timed cmp_out as an ordinary input with half a word clock of budget, and its
+   path through the vote counter, the majority compare and the trim code update missed setup by
+   634 ps at the slow corner. The comparator answers a cmp_clk rise that the logic launched, and
+   trim_vote samples cmp_out on the edge that raises cmp_clk again, at least two word clocks later.
+   The constraints now give that path two cycles for setup and keep its hold check on the
+   launching edge.
+
+Trim mean behind the decision (RTL)
+   With that fixed, the second run still missed setup by 112 ps at the slow corner, from the swap
+   register through the vote counter and the decision into the sign-magnitude mean of the two trip
+   codes and on to the pad code. The last decision of a search settles only bit 0 of its code, so
+   trim_loop now forms the mean for both values of that bit from registers and lets the decision
+   pick one. A Yosys equivalence run (equiv_make, equiv_simple, equiv_induct) on the old and new
+   trim_loop proved all 168 matched signal bits equal (ports, registers and same-named wires, the
+   mean itself left out because it now differs where it is not used). The setup slack at the slow corner is
+   now positive.
+
+Timing repair stopped on a half adder (flow)
+   After the RTL change, repair_timing stopped during clock tree synthesis with ODB-1200
+   (InsertBufferBeforeLoads found a half adder's SN output listed as a load). The kit's adder map
+   had built the counters from HAxp5 and FAx1 cells. The flow now leaves ADDER_MAP_FILE empty, so
+   ABC maps the adders from gates, and the run completes.
+
 Offset trim
 -----------
 
@@ -295,6 +330,17 @@ Worst-sign draws with the wrong signs (bench)
    notes. The draws now follow the model's sign, and each worst-sign draw reads
    the mission offset with the driver pair at both signs, because the trim can't see that pair
    (its tail is off while bal is high) and the code holds for either.
+
+Offset after trim over 5 mV at crossed corners
+   The offset bench was run once, outside CI, at seven crossings of the specification's ranges. The
+   worst-sign draws ended at 6.04 mV (ff, 0.665 V, 80 °C, passives 15% high), 6.82 mV (ff, 0.735 V,
+   -20 °C, 15% high), 7.87 mV (ss, 0.665 V, 80 °C, 15% low) and 5.33 mV (tt, 0.665 V, 80 °C, 15%
+   high), against at most 5 mV. Every seeded draw stayed at or under 1.84 mV, and the tail margin
+   and the lowest pad held at every crossing. At ss, 0.665 V, -20 °C with passives 15% low the two
+   worst-sign draws with padp above padn ran the comparator's own trim to code 31, set trim_fail
+   and kept 32.8 mV, as with doubled wire loads (entry below). The split of the worst-sign misses
+   between the comparator's residual and the driver pair that the trim can't see was not measured.
+   These cases are listed with the crossed corners in the datasheet and are not mended.
 
 Continuous and stepped trims one decision apart
    In ``make cosim`` at tt (first worst-sign draw) the continuous co-simulation and the stepped

@@ -45,6 +45,8 @@ module trim_loop (
   logic       range_end;
   logic       run_end;
   logic [7:0] applied_code;
+  logic [7:0] mean_kept;
+  logic [7:0] mean_cleared;
   logic [7:0] mean;
 
   // signed sign-magnitude mean, rounded half away from zero
@@ -87,7 +89,11 @@ module trim_loop (
   assign range_end    = (search == COMPARATOR) ? (step_code[4:0] == 5'h1F) : (step_code[6:0] == 7'h7F);
   assign run_end      = search_end && (range_end || search == PAD_HIGH);
   assign applied_code = override_enable ? override_code : final_code;
-  assign mean         = mean_code(trip_low, step_code);
+  // The last decision of a search only settles bit 0, so both means are formed from registers
+  // and the decision picks one. This keeps the mean's adders off the cmp_out path.
+  assign mean_kept    = mean_code(trip_low, {trial[7:1], 1'b1});
+  assign mean_cleared = mean_code(trip_low, {trial[7:1], 1'b0});
+  assign mean         = step_code[0] ? mean_kept : mean_cleared;
 
   trim_vote vote (
     .clk             (clk),
