@@ -64,7 +64,7 @@ FLOW_RESULT := flow/results/asap7/ustro_logic/base
 flow:
 	@echo "flow bench: one signoff sim starts now, the stock OpenROAD flow on ustro_logic, about 20 CPU minutes on four threads, 8 minutes of wall time"
 	signoff sim $(CONFIG) flow
-	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro.sim.flow/spec/flow/$(FLOW_RESULT)/6_final.gds build/logic_layout.png
+	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro.sim.flow/spec/flow/tt/$(FLOW_RESULT)/6_final.gds build/logic_layout.png
 
 # one continuous co-simulated trim at tt, the trim_loop RTL inside ngspice against the stepped offset bench
 COSIM_LOG := build/signoff/cosim.sim.offset_cosim/spec/offset_cosim/tt/command.log
@@ -116,7 +116,7 @@ plots: deps channel
 	cp build/signoff/ustro/spec/lane/tt/eye.png doc/plots/eye_tt.png
 	cp build/signoff/ustro/spec/lane/ss/eye.png doc/plots/eye_ss.png
 	cp build/signoff/ustro/spec/lane/ss_cold/eye.png doc/plots/eye_ss_cold.png
-	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro/spec/flow/$(FLOW_RESULT)/6_final.gds doc/plots/logic_layout.png
+	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro/spec/flow/tt/$(FLOW_RESULT)/6_final.gds doc/plots/logic_layout.png
 	cp build/signoff/ustro/spec/driver/ss/boost.png doc/plots/boost_ss.png
 	cp build/signoff/ustro/spec/model/ss/model/model_training.png doc/plots/training_ss.png
 	cp build/signoff/ustro/spec/model/ss/model/model_bathtub.png doc/plots/bathtub_ss.png

@@ -15,8 +15,8 @@ OWN_EYE_PERIODS = 4
 # flight of the output path and the trace, in unit intervals, with room to spare
 LATENCY_SLACK = 12
 
-# Plant settings that the corner does not measure. The comparator is not built yet, so its
-# offset is zero and its trim step is the planned 2.2 mV.
+# Plant settings that the corner does not measure. The plant's comparator is matched (offset zero,
+# trim step the planned 2.2 mV), because its mismatch draws are trimmed in the offset bench.
 PLANT_DEFAULTS = {
     "cmp_offset_mv": 0.0,
     "cmp_step_mv": 2.2,
@@ -166,7 +166,8 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         "training scores are the statistical eye heights at 1e-12 with the worst handovers",
         f"the 1e-12 eye is an estimate assuming {model.JITTER_S * 1e15:.0f} fs rms random jitter on every edge "
         f"and {model.NOISE_V * 1e3:g} mV rms noise",
-        "the comparator is not built yet, so the plant's comparator offset is 0 mV",
+        "the plant's comparator is matched (0 mV offset, 2.2 mV trim step), and the transistor comparator's "
+        "mismatch draws are trimmed in the offset bench",
         f"supply current before the steps at vdd {vdd:g} V: "
         + ", ".join(f"{early:.2f}/{late:.2f} mA" for early, late in measured.steps.supply_ma),
     ]
