@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,8 @@ HEADROOM_STEP = 2e-12
 
 # seeded draws
 SEEDS = (7101, 7102, 7103, 7104, 7105, 7106, 7107, 7108)
+# four of the twelve draws at a time, one ngspice thread each
+DRAW_WORKERS = 4
 
 # A decision transient first gives the comparator 500 ps to evaluate, less than the logic's half
 # period, and ends once the reset half has precharged it. Only a decision still unresolved there
@@ -264,11 +267,15 @@ def main():
         draws.append((name, trim.worst_draw(pad_sign, signs, comparator_sign, driver_signs, source_sign), True))
     draws += [(f"seed{seed}", trim.seeded_draw(seed), False) for seed in SEEDS]
 
-    results = []
-    for name, mismatch, both_driver_signs in draws:
-        result = run_draw(runner, name, mismatch, both_driver_signs)
-        results.append(result)
-        print(f"note: {name}: before {result['before'] * 1e3:+.2f} mV, comparator code {result['cmp_code']:+d}, "
+    # Draws are independent, so they run side by side, each with its own runner and file names.
+    def one_draw(draw):
+        name, mismatch, both_driver_signs = draw
+        return run_draw(Runner(folder, header, netlist, vdd), name, mismatch, both_driver_signs)
+
+    with ThreadPoolExecutor(max_workers=DRAW_WORKERS) as pool:
+        results = list(pool.map(one_draw, draws))
+    for result in results:
+        print(f"note: {result['name']}: before {result['before'] * 1e3:+.2f} mV, comparator code {result['cmp_code']:+d}, "
               f"trips {result['trip_low']:+d} and {result['trip_high']:+d}, code {result['final']:+d}, "
               f"fail {result['fail']}, after {result['after'] * 1e3:+.3f} mV, balanced {result['balanced'] * 1e3:+.2f} mV, "
               f"tail margin {result['margin'] * 1e3:.1f} mV, lowest pad {result['pad_low']:.3f} V, "
@@ -297,7 +304,7 @@ def main():
     print(f"trim_pad_low_schematic_v = {min(r['pad_low'] for r in results):.4f}")
     print(f"trim_word_clocks = {max(r['clocks'] for r in results)}")
     print(f"draws = {len(results)}")
-    print(f"offset_cpu_seconds = {runner.cpu:.1f}")
+    print(f"offset_cpu_seconds = {runner.cpu + sum(r['cpu'] for r in results):.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
 
 

@@ -2237,7 +2237,8 @@ failures, with its best figure.
      - About 2.5 to 4.7 mV a step along the code, against 2.2 mV planned.
    * - Bench cost
      - The offset bench takes 266 to 406 CPU seconds a corner and the flow bench 21 CPU minutes (release run), against about
-       5 minutes each planned.
+       5 minutes each planned. Since the release run the offset bench runs four draws at a time,
+       which cuts its wall time to about a quarter and leaves its figures as they were.
    * - IBIS-AMI view
      - Follows later.
 

@@ -304,6 +304,15 @@ Trim mean behind the decision (RTL)
    mean itself left out because it now differs where it is not used). The setup slack at the slow corner is
    now positive.
 
+Flow bench over its CPU budget (flow)
+   With the stock settings on eight threads the flow took 24 CPU minutes, 14 of them in detailed
+   routing and 7 in timing-driven global placement. Without timing-driven placement (setup slack
+   stays above 60 ps) and on one thread it took 15 CPU minutes but as many minutes of wall time.
+   On four threads it takes about 20 CPU minutes and 8 minutes of wall time, which is what the
+   flow bench uses, against the planned 5 CPU minutes. Detailed routing of the 3,900 cells on ASAP7
+   took 9 to 14 CPU minutes in each of the four variants that ran to the end (placement density
+   0.45 or 0.55, one to eight threads, a tie cell for each flop or one for all). This stays open.
+
 Timing repair stopped on a half adder (flow)
    After the RTL change, repair_timing stopped during clock tree synthesis with ODB-1200
    (InsertBufferBeforeLoads found a half adder's SN output listed as a load). The kit's adder map
@@ -320,7 +329,11 @@ Decision transients too slow (bench)
    (the whole 1.28 ns half period only when it has not resolved there) and ends 150 ps into the
    reset half. It runs at steps up to 4 ps and again at 2 ps after a too-small step. Each decision
    takes about 1.1 CPU seconds, and one corner of the offset bench 410 to 510 CPU seconds in design
-   runs, against the planned 5 minutes.
+   runs, against the planned 5 minutes. The fault check runs a fault's corners one after another,
+   so the chopper fault alone took 1177 s of the first CI run with the flow bench. The bench now
+   runs four of its twelve independent draws at a time, each ngspice run on one thread, and takes
+   the CPU time of each run from its own wait4 rusage. At tt that gave the same figures as the
+   release run in 71 s of wall time instead of 307 s (signoff sim, 249 CPU seconds).
 
 Worst-sign draws with the wrong signs (bench)
    In the kit's BSIM-CMG model a positive delvtrand lowers the threshold (+20 mV gives 18% more

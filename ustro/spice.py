@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -19,17 +18,22 @@ def run(deck, folder, name="run"):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+
+    # The child's own rusage from wait4 stays right when several runs share the process.
+    error_path = folder / f"{name}.stderr"
+    with log_path.open("w") as out, error_path.open("w") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text() + error_path.read_text()
+    error_path.unlink()
     log_path.write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = usage.ru_utime + usage.ru_stime
 
     # ASAP7 runs can abort with exit code 0, so the log decides
     errors = [line for line in ERROR.findall(log) if "warning" not in line.lower()]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed on {deck_path} (exit {done.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log_path)}")
+    if child.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {child.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log_path)}")
     return log, cpu
 
 
