@@ -24,8 +24,6 @@ SETTLED_DRIFT = 0.01
 RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
-CLOCK_PERIOD = 4 * UI
-PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 # supply split, by instance in lane/tx_lane.sp and lane/tx_output.sp
 RAILS = ("vdd", "vddd")
@@ -164,7 +162,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "",
         *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.xout.vbn) v(clk1g56)",
                                                *[vector for _, vector in SENSES],
-                                                *[f"i(vsrc_{phase})" for phase in PHASES]])),
+                                                *[f"i(vsrc_{phase})" for phase in spice.PHASES]])),
     ]
     return "\n".join(lines) + "\n"
 
@@ -259,15 +257,16 @@ def transistor_lane(c, stage, simulated_bits):
     # phase inputs over whole clock cycles
     # The ramped sources take back the energy stored on the inputs when they fall, so their v*i
     # is far below what a CMOS driver spends. That is vdd times the charge that enters a pin from
-    # the start of its rising edge to the start of its falling edge (ck_k rises at k UI), at 6.25 GHz.
-    cycles = int(np.floor((settled[1] - settled[0]) / CLOCK_PERIOD + 1e-9))
-    clocked = (settled[0], settled[0] + cycles * CLOCK_PERIOD)
+    # the start of its rising edge to the start of its falling edge, at 6.25 GHz.
+    phase_period = spice.PHASE_PERIOD
+    cycles = int(np.floor((settled[1] - settled[0]) / phase_period + 1e-9))
+    clocked = (settled[0], settled[0] + cycles * phase_period)
     charge = {}
-    for index, phase in enumerate(PHASES):
+    for index, phase in enumerate(spice.PHASES):
         delivered = -wave[f"i(vsrc_{phase})"]
-        high = (t - index * UI) % CLOCK_PERIOD < CLOCK_PERIOD / 2
-        charge[phase] = measure.mean_over(t, np.where(high, delivered, 0.0), *clocked) * CLOCK_PERIOD
-    cmos_drive = c["vdd"] * sum(charge.values()) / CLOCK_PERIOD
+        high = (t - spice.phase_delay(index)) % phase_period < phase_period / 2
+        charge[phase] = measure.mean_over(t, np.where(high, delivered, 0.0), *clocked) * phase_period
+    cmos_drive = c["vdd"] * sum(charge.values()) / phase_period
 
     # the model over the same sent bits, codes and matched handovers
     first_bit = alignment.first_slot - alignment.latency_ui
@@ -302,7 +301,7 @@ def transistor_lane(c, stage, simulated_bits):
     print(f"power_blocks_sum_schematic_uw = {sum(powers.values()) * 1e6:.2f}")
     print(f"power_supply_schematic_uw = {total_power * 1e6:.2f}")
     print(f"phase_input_cmos_drive_schematic_uw = {cmos_drive * 1e6:.2f}")
-    for phase in PHASES:
+    for phase in spice.PHASES:
         print(f"phase_input_charge_{phase}_fc = {charge[phase] * 1e15:.2f}")
     print(f"lane_cpu_seconds = {cpu:.1f}")
     supply_split.check_total(powers, total_power)

@@ -304,6 +304,14 @@ Trim mean behind the decision (RTL)
    mean itself left out because it now differs where it is not used). The setup slack at the slow corner is
    now positive.
 
+ABC ran without a delay target (flow)
+   The stock flow takes ABC's delay target from the first ``-period`` in the SDC by text matching,
+   and the first constraints gave the periods through Tcl variables, so the target file was
+   empty and ABC mapped without one. A config variable with the period came next, which wrote
+   the word clock's period twice. The SDC now gives the periods as numbers and reads the word
+   period back from the clock. The routed slack, area and power were the same with and without
+   the target (flow bench runs at 0.0637 ns of setup slack at the slow corner).
+
 Flow bench over its CPU budget (flow)
    With the stock settings on eight threads the flow took 24 CPU minutes, 14 of them in detailed
    routing and 7 in timing-driven global placement. Without timing-driven placement (setup slack

@@ -7,8 +7,6 @@ export DESIGN_NICKNAME = ustro_logic
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(USTRO_ROOT)/rtl/*.sv))
 export SDC_FILE = $(USTRO_ROOT)/flow/constraints.sdc
-# ABC's delay target, the word clock's period, because the flow can't read it from the SDC's variables
-export ABC_CLOCK_PERIOD_IN_PS = 1280
 
 # Adders go through ABC rather than the kit's ripple full-adder map. The trim decision runs
 # through a counter and a compare in one word clock, and repair_timing stopped with ODB-1200 on

@@ -1,12 +1,10 @@
 # ustro_logic constraints, in ps and fF
 current_design ustro_logic
 
-set word_period 1280.0
-set bit_period 640.0
-
-# clocks
-create_clock -name clkword -period $word_period [get_ports clkword]
-create_clock -name clk1g56 -period $bit_period [get_ports clk1g56]
+# clocks, with literal periods because the flow reads the first one for ABC's delay target
+create_clock -name clkword -period 1280 [get_ports clkword]
+create_clock -name clk1g56 -period 640 [get_ports clk1g56]
+set word_period [get_property [get_clocks clkword] period]
 
 # The third div2 makes clkword from clk1g56, so every clkword edge follows a clk1g56 rising edge
 # by that stage's delay. The tree bench gives 24 to 28 ps at ff and 39 to 49 ps at ss for the

@@ -65,9 +65,21 @@ def kit_cell(name, flavour="L"):
 
 
 # quadrature phases as the module drives them, rail to rail with 20 ps edges through 100 ohm
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+PHASE_PERIOD = 160e-12
+PHASE_EDGE = 20e-12
+
+
+def phase_delay(index):
+    """When phase index starts its rising edge."""
+    return index * PHASE_PERIOD / len(PHASES)
+
+
 BENCH_PHASES = ["* bench phases, 20 ps edges through 100 ohm"]
-for _index, _name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-    BENCH_PHASES += [f"Vsrc_{_name} src_{_name} 0 PULSE(0 {{vdd}} {40 * _index}p 20p 20p 60p 160p)",
+for _index, _name in enumerate(PHASES):
+    BENCH_PHASES += [f"Vsrc_{_name} src_{_name} 0 PULSE(0 {{vdd}} {phase_delay(_index) * 1e12:g}p "
+                     f"{PHASE_EDGE * 1e12:g}p {PHASE_EDGE * 1e12:g}p {(PHASE_PERIOD / 2 - PHASE_EDGE) * 1e12:g}p "
+                     f"{PHASE_PERIOD * 1e12:g}p)",
                      f"Rsrc_{_name} src_{_name} {_name} {{100*rscale}}"]
 
 
