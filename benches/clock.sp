@@ -6,6 +6,7 @@
 .param dv_s0=0 dv_s1=0 dv_s2=0 dv_s3=0
 .param dv_l0=0 dv_l0b=0 dv_l1=0 dv_l1b=0 dv_l2=0 dv_l2b=0 dv_l3=0 dv_l3b=0
 
+.include ../cells/parasitics.inc
 .include ../cells/bias.sp
 .include ../cells/ckbuf_cml.sp
 .include ../cells/mux4_cml.sp
@@ -44,10 +45,20 @@ Cw_sel3 sel3 0 {1f*wire}
 * lanes held at 1 0 1 0 through CMOS drivers
 * 12 fins stand in for the retime output stage
 .subckt lanedrive d db l lb vdd vss
-Nn1 lb d vss vss nmos_lvt l=20n nfin=12
-Np1 lb d vdd vdd pmos_lvt l=20n nfin=12
-Nn2 l db vss vss nmos_lvt l=20n nfin=12
-Np2 l db vdd vdd pmos_lvt l=20n nfin=12
+Nn1 lb d vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
+Np1 lb d vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
+Nn2 l db vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
+Np2 l db vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
+
+* contacts and local interconnect
+Cc_lb lb vss {24*contact_ground*wire}
+Cc_l l vss {24*contact_ground*wire}
+Cc_d d vss {24*gate_ground*wire}
+Cc_db db vss {24*gate_ground*wire}
+Ccd_n1 lb d {12*contact_gate*wire}
+Ccd_p1 lb d {12*contact_gate*wire}
+Ccd_n2 l db {12*contact_gate*wire}
+Ccd_p2 l db {12*contact_gate*wire}
 .ends lanedrive
 Xlane0 vdd 0 l0 l0b vdd 0 lanedrive
 Xlane1 0 vdd l1 l1b vdd 0 lanedrive

@@ -1,6 +1,7 @@
 tree16to4 and the div2 chain with PRBS7 words, lanes checked against the 4:1 windows
 * signoff supplies the models, temperature and corner parameters.
 
+.include cells/parasitics.inc
 .include cells/div2.sp
 .include cells/ser2.sp
 .include cells/retime.sp
@@ -67,54 +68,88 @@ Vd12 dn12 0 PWL(0 {vdd} 1070p {vdd} 1090p 0 1710p 0 1730p {vdd} 2350p {vdd} 2370
 Vd13 dn13 0 PWL(0 {vdd} 1070p {vdd} 1090p 0 1710p 0 1730p {vdd} 2990p {vdd} 3010p 0 3630p 0 3650p {vdd})
 Vd14 dn14 0 PWL(0 {vdd} 1710p {vdd} 1730p 0)
 Vd15 dn15 0 PWL(0 {vdd})
-Nd0p d0 dn0 vdds vdds pmos_lvt l=20n nfin=2
-Nd0n d0 dn0 0 0 nmos_lvt l=20n nfin=2
+Nd0p d0 dn0 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd0n d0 dn0 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d0 d0 0 {0.15f*wire}
-Nd1p d1 dn1 vdds vdds pmos_lvt l=20n nfin=2
-Nd1n d1 dn1 0 0 nmos_lvt l=20n nfin=2
+Nd1p d1 dn1 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd1n d1 dn1 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d1 d1 0 {0.15f*wire}
-Nd2p d2 dn2 vdds vdds pmos_lvt l=20n nfin=2
-Nd2n d2 dn2 0 0 nmos_lvt l=20n nfin=2
+Nd2p d2 dn2 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd2n d2 dn2 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d2 d2 0 {0.15f*wire}
-Nd3p d3 dn3 vdds vdds pmos_lvt l=20n nfin=2
-Nd3n d3 dn3 0 0 nmos_lvt l=20n nfin=2
+Nd3p d3 dn3 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd3n d3 dn3 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d3 d3 0 {0.15f*wire}
-Nd4p d4 dn4 vdds vdds pmos_lvt l=20n nfin=2
-Nd4n d4 dn4 0 0 nmos_lvt l=20n nfin=2
+Nd4p d4 dn4 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd4n d4 dn4 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d4 d4 0 {0.15f*wire}
-Nd5p d5 dn5 vdds vdds pmos_lvt l=20n nfin=2
-Nd5n d5 dn5 0 0 nmos_lvt l=20n nfin=2
+Nd5p d5 dn5 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd5n d5 dn5 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d5 d5 0 {0.15f*wire}
-Nd6p d6 dn6 vdds vdds pmos_lvt l=20n nfin=2
-Nd6n d6 dn6 0 0 nmos_lvt l=20n nfin=2
+Nd6p d6 dn6 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd6n d6 dn6 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d6 d6 0 {0.15f*wire}
-Nd7p d7 dn7 vdds vdds pmos_lvt l=20n nfin=2
-Nd7n d7 dn7 0 0 nmos_lvt l=20n nfin=2
+Nd7p d7 dn7 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd7n d7 dn7 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d7 d7 0 {0.15f*wire}
-Nd8p d8 dn8 vdds vdds pmos_lvt l=20n nfin=2
-Nd8n d8 dn8 0 0 nmos_lvt l=20n nfin=2
+Nd8p d8 dn8 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd8n d8 dn8 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d8 d8 0 {0.15f*wire}
-Nd9p d9 dn9 vdds vdds pmos_lvt l=20n nfin=2
-Nd9n d9 dn9 0 0 nmos_lvt l=20n nfin=2
+Nd9p d9 dn9 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd9n d9 dn9 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d9 d9 0 {0.15f*wire}
-Nd10p d10 dn10 vdds vdds pmos_lvt l=20n nfin=2
-Nd10n d10 dn10 0 0 nmos_lvt l=20n nfin=2
+Nd10p d10 dn10 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd10n d10 dn10 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d10 d10 0 {0.15f*wire}
-Nd11p d11 dn11 vdds vdds pmos_lvt l=20n nfin=2
-Nd11n d11 dn11 0 0 nmos_lvt l=20n nfin=2
+Nd11p d11 dn11 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd11n d11 dn11 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d11 d11 0 {0.15f*wire}
-Nd12p d12 dn12 vdds vdds pmos_lvt l=20n nfin=2
-Nd12n d12 dn12 0 0 nmos_lvt l=20n nfin=2
+Nd12p d12 dn12 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd12n d12 dn12 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d12 d12 0 {0.15f*wire}
-Nd13p d13 dn13 vdds vdds pmos_lvt l=20n nfin=2
-Nd13n d13 dn13 0 0 nmos_lvt l=20n nfin=2
+Nd13p d13 dn13 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd13n d13 dn13 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d13 d13 0 {0.15f*wire}
-Nd14p d14 dn14 vdds vdds pmos_lvt l=20n nfin=2
-Nd14n d14 dn14 0 0 nmos_lvt l=20n nfin=2
+Nd14p d14 dn14 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd14n d14 dn14 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d14 d14 0 {0.15f*wire}
-Nd15p d15 dn15 vdds vdds pmos_lvt l=20n nfin=2
-Nd15n d15 dn15 0 0 nmos_lvt l=20n nfin=2
+Nd15p d15 dn15 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nd15n d15 dn15 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Cw_d15 d15 0 {0.15f*wire}
+
+* contacts and local interconnect of the data drivers
+Cc_d0 d0 0 {4*contact_ground*wire}
+Ccd_d0 d0 dn0 {4*contact_gate*wire}
+Cc_d1 d1 0 {4*contact_ground*wire}
+Ccd_d1 d1 dn1 {4*contact_gate*wire}
+Cc_d2 d2 0 {4*contact_ground*wire}
+Ccd_d2 d2 dn2 {4*contact_gate*wire}
+Cc_d3 d3 0 {4*contact_ground*wire}
+Ccd_d3 d3 dn3 {4*contact_gate*wire}
+Cc_d4 d4 0 {4*contact_ground*wire}
+Ccd_d4 d4 dn4 {4*contact_gate*wire}
+Cc_d5 d5 0 {4*contact_ground*wire}
+Ccd_d5 d5 dn5 {4*contact_gate*wire}
+Cc_d6 d6 0 {4*contact_ground*wire}
+Ccd_d6 d6 dn6 {4*contact_gate*wire}
+Cc_d7 d7 0 {4*contact_ground*wire}
+Ccd_d7 d7 dn7 {4*contact_gate*wire}
+Cc_d8 d8 0 {4*contact_ground*wire}
+Ccd_d8 d8 dn8 {4*contact_gate*wire}
+Cc_d9 d9 0 {4*contact_ground*wire}
+Ccd_d9 d9 dn9 {4*contact_gate*wire}
+Cc_d10 d10 0 {4*contact_ground*wire}
+Ccd_d10 d10 dn10 {4*contact_gate*wire}
+Cc_d11 d11 0 {4*contact_ground*wire}
+Ccd_d11 d11 dn11 {4*contact_gate*wire}
+Cc_d12 d12 0 {4*contact_ground*wire}
+Ccd_d12 d12 dn12 {4*contact_gate*wire}
+Cc_d13 d13 0 {4*contact_ground*wire}
+Ccd_d13 d13 dn13 {4*contact_gate*wire}
+Cc_d14 d14 0 {4*contact_ground*wire}
+Ccd_d14 d14 dn14 {4*contact_gate*wire}
+Cc_d15 d15 0 {4*contact_ground*wire}
+Ccd_d15 d15 dn15 {4*contact_gate*wire}
 
 * tree
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g56 clk3g125 ck0 ck90 ck180 ck270

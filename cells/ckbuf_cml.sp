@@ -1,5 +1,6 @@
 * ckbuf_cml: select buffer for one lane of the 4:1 mux
 .subckt ckbuf_cml ina inb sel selb vbn vdd vss dv_ina=0 dv_inb=0 dv_ref=0
+.include parasitics.inc
 
 * loads
 * 420 ohm: 0.45 V at 1.1 mA, which holds the unselected mux branches off
@@ -8,13 +9,13 @@ Rselb vdd selb {420*rscale}
 
 * phase inputs against the reference
 * 60 fins each: 17 uA a fin at full gate drive leaves the tail near 0.17 V
-Nina sel ina tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ina}
-Ninb sel inb tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_inb}
-Nref selb ref tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ref}
+Nina sel ina tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ina} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
+Ninb sel inb tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_inb} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
+Nref selb ref tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ref} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
 
 * tail
 * 111 fins: 1.0 mA at 9 uA a unit
-Ntail tail vbn vss vss nmos_lvt l=20n nfin=111
+Ntail tail vbn vss vss nmos_lvt l=20n nfin=111 asej={111*fin_area} adej={111*fin_area} psej={111*fin_perimeter} pdej={111*fin_perimeter}
 * The tail node falls to a few mV while both phases are low. A tail
 * capacitor cut the offset-driven handover error by about a tenth, so we keep it.
 Ctail tail vss {40f*cscale}
@@ -27,6 +28,19 @@ Ctail tail vss {40f*cscale}
 Rtop vdd ref {20k*rscale}
 Rbottom ref vss {10k*rscale}
 Cref ref vss {50f*cscale}
+
+* contacts and local interconnect
+Cc_tail tail vss {291*contact_ground*wire}
+Cc_sel sel vss {120*contact_ground*wire}
+Cc_selb selb vss {60*contact_ground*wire}
+Cc_ina ina vss {60*gate_ground*wire}
+Cc_inb inb vss {60*gate_ground*wire}
+Cc_ref ref vss {60*gate_ground*wire}
+Cc_vbn vbn vss {111*gate_ground*wire}
+Ccd_ina sel ina {60*contact_gate*wire}
+Ccd_inb sel inb {60*contact_gate*wire}
+Ccd_ref selb ref {60*contact_gate*wire}
+Ccd_tail tail vbn {111*contact_gate*wire}
 
 * wire
 Cw_ina ina vss {1f*wire}

@@ -1,61 +1,93 @@
 * div2: divide-by-two with synchronous reset release
 .subckt div2 ck rstb q qb rsto vdd vss
+.include parasitics.inc
 
 * local clock complement
 * 2 fins: eight fins of clocked gates
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=2
+Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * reset synchroniser master, transmission gate open while ck low
 * 1 fin everywhere in the synchroniser: one gate of load, 80 ps to settle
-Nsm_n rstb ckb syncmaster vss nmos_lvt l=20n nfin=1
-Nsm_p rstb ck syncmaster vdd pmos_lvt l=20n nfin=1
+Nsm_n rstb ckb syncmaster vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nsm_p rstb ck syncmaster vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * synchroniser slave, clocked NAND open while ck high
 * rstb low pulls syncslaveb high whatever the clock does, because the previous stage
 * stops this clock during reset.
-Nss_p1 ss_pu syncmaster vdd vdd pmos_lvt l=20n nfin=1
-Nss_p2 syncslaveb ckb ss_pu vdd pmos_lvt l=20n nfin=1
-Nss_pr syncslaveb rstb vdd vdd pmos_lvt l=20n nfin=1
-Nss_n3 syncslaveb ck ss_pd1 vss nmos_lvt l=20n nfin=1
-Nss_n2 ss_pd1 syncmaster ss_pd2 vss nmos_lvt l=20n nfin=1
-Nss_n1 ss_pd2 rstb vss vss nmos_lvt l=20n nfin=1
+Nss_p1 ss_pu syncmaster vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Nss_p2 syncslaveb ckb ss_pu vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Nss_pr syncslaveb rstb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nss_n3 syncslaveb ck ss_pd1 vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Nss_n2 ss_pd1 syncmaster ss_pd2 vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={0.5*fin_area} psej={0.5*fin_perimeter} pdej={0.5*fin_perimeter}
+Nss_n1 ss_pd2 rstb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
 
 * reset out
 * 1 fin: two gates in this cell and the next stage's rstb
-Nrsto_p rsto syncslaveb vdd vdd pmos_lvt l=20n nfin=1
-Nrsto_n rsto syncslaveb vss vss nmos_lvt l=20n nfin=1
+Nrsto_p rsto syncslaveb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrsto_n rsto syncslaveb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * divider master, clocked NAND of qb and rsto open while ck low
 * rsto low holds master high, so the slave stays low for the rest of the release cycle
 * and the first toggle comes on the second rising ck after rstb.
 * 2 fins on the toggle path: it has half a 6.25 GHz cycle at ss_cold
-Nm_p1 m_pu qb vdd vdd pmos_lvt l=20n nfin=2
-Nm_p2 master ck m_pu vdd pmos_lvt l=20n nfin=2
-Nm_n3 master ckb m_pd1 vss nmos_lvt l=20n nfin=2
-Nm_n2 m_pd1 qb m_pd2 vss nmos_lvt l=20n nfin=2
-Nm_n1 m_pd2 rsto vss vss nmos_lvt l=20n nfin=2
+Nm_p1 m_pu qb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+Nm_p2 master ck m_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nm_n3 master ckb m_pd1 vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nm_n2 m_pd1 qb m_pd2 vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nm_n1 m_pd2 rsto vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
 * 1 fin: clear only
-Nm_pr master rsto vdd vdd pmos_lvt l=20n nfin=1
+Nm_pr master rsto vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * divider slave, clocked NOR of master and syncslaveb open while ck high
 * 3 fins: the pull-up is a stack of three and sets the q rise
-Ns_p1 s_pu1 syncslaveb vdd vdd pmos_lvt l=20n nfin=3
-Ns_p2 s_pu2 master s_pu1 vdd pmos_lvt l=20n nfin=3
-Ns_p3 slave ckb s_pu2 vdd pmos_lvt l=20n nfin=3
+Ns_p1 s_pu1 syncslaveb vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={1.5*fin_area} psej={3*fin_perimeter} pdej={1.5*fin_perimeter}
+Ns_p2 s_pu2 master s_pu1 vdd pmos_lvt l=20n nfin=3 asej={1.5*fin_area} adej={1.5*fin_area} psej={1.5*fin_perimeter} pdej={1.5*fin_perimeter}
+Ns_p3 slave ckb s_pu2 vdd pmos_lvt l=20n nfin=3 asej={1.5*fin_area} adej={3*fin_area} psej={1.5*fin_perimeter} pdej={3*fin_perimeter}
 * 2 fins: stack of two against one gate of load
-Ns_n2 slave ck s_pd vss nmos_lvt l=20n nfin=2
-Ns_n1 s_pd master vss vss nmos_lvt l=20n nfin=2
+Ns_n2 slave ck s_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Ns_n1 s_pd master vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
 * 1 fin: clear only
-Ns_nr slave syncslaveb vss vss nmos_lvt l=20n nfin=1
+Ns_nr slave syncslaveb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * outputs
 * 3 fins: qb feeds the master, the port and the 8-fin q driver
-Nqb_p qb slave vdd vdd pmos_lvt l=20n nfin=3
-Nqb_n qb slave vss vss nmos_lvt l=20n nfin=3
+Nqb_p qb slave vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
+Nqb_n qb slave vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
 * 8 fins: q clocks the next divider, up to eight ser2 and the logic's flops (about 10 fF)
-Nq_p q qb vdd vdd pmos_lvt l=20n nfin=8
-Nq_n q qb vss vss nmos_lvt l=20n nfin=8
+Nq_p q qb vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nq_n q qb vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+
+* contacts and local interconnect
+Cc_ckb ckb vss {(4*contact_ground+7*gate_ground)*wire}
+Cc_syncmaster syncmaster vss {(2*contact_ground+2*gate_ground)*wire}
+Cc_rstb rstb vss {(2*contact_ground+2*gate_ground)*wire}
+Cc_syncslaveb syncslaveb vss {(3*contact_ground+6*gate_ground)*wire}
+Cc_rsto rsto vss {(2*contact_ground+3*gate_ground)*wire}
+Cc_master master vss {(5*contact_ground+5*gate_ground)*wire}
+Cc_slave slave vss {(6*contact_ground+6*gate_ground)*wire}
+Cc_qb qb vss {(6*contact_ground+20*gate_ground)*wire}
+Cc_q q vss {16*contact_ground*wire}
+Cc_ck ck vss {10*gate_ground*wire}
+Ccd_ckb_p ckb ck {2*contact_gate*wire}
+Ccd_ckb_n ckb ck {2*contact_gate*wire}
+Ccd_sm_n rstb ckb {1*contact_gate*wire}
+Ccd_sm_p rstb ck {1*contact_gate*wire}
+Ccd_ss_p2 syncslaveb ckb {1*contact_gate*wire}
+Ccd_ss_pr syncslaveb rstb {1*contact_gate*wire}
+Ccd_ss_n3 syncslaveb ck {1*contact_gate*wire}
+Ccd_rsto_p rsto syncslaveb {1*contact_gate*wire}
+Ccd_rsto_n rsto syncslaveb {1*contact_gate*wire}
+Ccd_m_p2 master ck {2*contact_gate*wire}
+Ccd_m_n3 master ckb {2*contact_gate*wire}
+Ccd_m_pr master rsto {1*contact_gate*wire}
+Ccd_s_p3 slave ckb {3*contact_gate*wire}
+Ccd_s_n2 slave ck {2*contact_gate*wire}
+Ccd_s_nr slave syncslaveb {1*contact_gate*wire}
+Ccd_qb_p qb slave {3*contact_gate*wire}
+Ccd_qb_n qb slave {3*contact_gate*wire}
+Ccd_q_p q qb {8*contact_gate*wire}
+Ccd_q_n q qb {8*contact_gate*wire}
 
 * wire load
 Cw_ck ck vss {0.15f*wire}

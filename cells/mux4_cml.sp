@@ -2,6 +2,7 @@
 .subckt mux4_cml l0 l0b l1 l1b l2 l2b l3 l3b s0 s1 s2 s3 outp outn vbn vdd vss
 + dv_s0=0 dv_s1=0 dv_s2=0 dv_s3=0
 + dv_l0=0 dv_l0b=0 dv_l1=0 dv_l1b=0 dv_l2=0 dv_l2b=0 dv_l3=0 dv_l3b=0
+.include parasitics.inc
 
 * loads
 * 125 ohm: 0.25 V each side at 2 mA
@@ -13,25 +14,60 @@ Routn vdd outn {125*rscale}
 * near 0.16 V at ss and ss_cold, where a unit still carries 8.5 of its 9 uA.
 * Each data gate is about 15 fF, and its driver must hold it near vdd while
 * the branch turns on. A gate that sags lowers the tail node with it.
-Nl0 outn l0 mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0}
-Nl0b outp l0b mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0b}
-Nl1 outn l1 mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1}
-Nl1b outp l1b mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1b}
-Nl2 outn l2 mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2}
-Nl2b outp l2b mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2b}
-Nl3 outn l3 mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3}
-Nl3b outp l3b mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3b}
+Nl0 outn l0 mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl0b outp l0b mid0 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l0b} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl1 outn l1 mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl1b outp l1b mid1 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l1b} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl2 outn l2 mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl2b outp l2b mid2 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l2b} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl3 outn l3 mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
+Nl3b outp l3b mid3 vss nmos_lvt l=20n nfin=240 delvtrand={dv_l3b} asej={240*fin_area} adej={240*fin_area} psej={240*fin_perimeter} pdej={240*fin_perimeter}
 
 * select switches
 * 300 fins: same stack, and the off gates sit 0.45 V below vdd
-Ns0 mid0 s0 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s0}
-Ns1 mid1 s1 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s1}
-Ns2 mid2 s2 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s2}
-Ns3 mid3 s3 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s3}
+Ns0 mid0 s0 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s0} asej={300*fin_area} adej={300*fin_area} psej={300*fin_perimeter} pdej={300*fin_perimeter}
+Ns1 mid1 s1 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s1} asej={300*fin_area} adej={300*fin_area} psej={300*fin_perimeter} pdej={300*fin_perimeter}
+Ns2 mid2 s2 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s2} asej={300*fin_area} adej={300*fin_area} psej={300*fin_perimeter} pdej={300*fin_perimeter}
+Ns3 mid3 s3 tail vss nmos_lvt l=20n nfin=300 delvtrand={dv_s3} asej={300*fin_area} adej={300*fin_area} psej={300*fin_perimeter} pdej={300*fin_perimeter}
 
 * tail
 * 222 fins: 2.0 mA at 9 uA a unit
-Ntail tail vbn vss vss nmos_lvt l=20n nfin=222
+Ntail tail vbn vss vss nmos_lvt l=20n nfin=222 asej={222*fin_area} adej={222*fin_area} psej={222*fin_perimeter} pdej={222*fin_perimeter}
+
+* contacts and local interconnect
+Cc_mid0 mid0 vss {780*contact_ground*wire}
+Cc_outn outn vss {960*contact_ground*wire}
+Cc_outp outp vss {960*contact_ground*wire}
+Cc_mid1 mid1 vss {780*contact_ground*wire}
+Cc_mid2 mid2 vss {780*contact_ground*wire}
+Cc_mid3 mid3 vss {780*contact_ground*wire}
+Cc_tail tail vss {1422*contact_ground*wire}
+Cc_l0 l0 vss {240*gate_ground*wire}
+Cc_l0b l0b vss {240*gate_ground*wire}
+Cc_l1 l1 vss {240*gate_ground*wire}
+Cc_l1b l1b vss {240*gate_ground*wire}
+Cc_l2 l2 vss {240*gate_ground*wire}
+Cc_l2b l2b vss {240*gate_ground*wire}
+Cc_l3 l3 vss {240*gate_ground*wire}
+Cc_l3b l3b vss {240*gate_ground*wire}
+Cc_s0 s0 vss {300*gate_ground*wire}
+Cc_s1 s1 vss {300*gate_ground*wire}
+Cc_s2 s2 vss {300*gate_ground*wire}
+Cc_s3 s3 vss {300*gate_ground*wire}
+Cc_vbn vbn vss {222*gate_ground*wire}
+Ccd_l0 outn l0 {240*contact_gate*wire}
+Ccd_l0b outp l0b {240*contact_gate*wire}
+Ccd_l1 outn l1 {240*contact_gate*wire}
+Ccd_l1b outp l1b {240*contact_gate*wire}
+Ccd_l2 outn l2 {240*contact_gate*wire}
+Ccd_l2b outp l2b {240*contact_gate*wire}
+Ccd_l3 outn l3 {240*contact_gate*wire}
+Ccd_l3b outp l3b {240*contact_gate*wire}
+Ccd_s0 mid0 s0 {300*contact_gate*wire}
+Ccd_s1 mid1 s1 {300*contact_gate*wire}
+Ccd_s2 mid2 s2 {300*contact_gate*wire}
+Ccd_s3 mid3 s3 {300*contact_gate*wire}
+Ccd_tail tail vbn {222*contact_gate*wire}
 
 * wire
 Cw_l0 l0 vss {0.15f*wire}

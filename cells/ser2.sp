@@ -2,40 +2,63 @@
 * Both inputs are sampled on the falling edge of ck. a goes out while ck is low,
 * then b while ck is high.
 .subckt ser2 a b ck q vdd vss
+.include parasitics.inc
 
 * local clock complement
 * 2 fins: seven fins of clocked gates
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=2
+Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * a latch, clocked inverter open while ck high
 * 1 fin on the latches: one gate of load and at least 80 ps to settle
-Na_p1 a_pu a vdd vdd pmos_lvt l=20n nfin=1
-Na_p2 alatchb ckb a_pu vdd pmos_lvt l=20n nfin=1
-Na_n2 alatchb ck a_pd vss nmos_lvt l=20n nfin=1
-Na_n1 a_pd a vss vss nmos_lvt l=20n nfin=1
+Na_p1 a_pu a vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Na_p2 alatchb ckb a_pu vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Na_n2 alatchb ck a_pd vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Na_n1 a_pd a vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
 
 * b latch, transmission gate open while ck high
 * It does not invert, so b reaches the output through the same two inversions as a.
-Nb_n b ck blatch vss nmos_lvt l=20n nfin=1
-Nb_p b ckb blatch vdd pmos_lvt l=20n nfin=1
+Nb_n b ck blatch vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nb_p b ckb blatch vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * b hold latch, clocked inverter open while ck low
-Nh_p1 h_pu blatch vdd vdd pmos_lvt l=20n nfin=1
-Nh_p2 bholdb ck h_pu vdd pmos_lvt l=20n nfin=1
-Nh_n2 bholdb ckb h_pd vss nmos_lvt l=20n nfin=1
-Nh_n1 h_pd blatch vss vss nmos_lvt l=20n nfin=1
+Nh_p1 h_pu blatch vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Nh_p2 bholdb ck h_pu vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Nh_n2 bholdb ckb h_pd vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Nh_n1 h_pd blatch vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
 
 * output mux, a while ck low and b while ck high
 * 2 fins: the tristate stacks drive the next ser2 or retime input and its wire
-Nsa_p1 sa_pu alatchb vdd vdd pmos_lvt l=20n nfin=2
-Nsa_p2 q ck sa_pu vdd pmos_lvt l=20n nfin=2
-Nsa_n2 q ckb sa_pd vss nmos_lvt l=20n nfin=2
-Nsa_n1 sa_pd alatchb vss vss nmos_lvt l=20n nfin=2
-Nsb_p1 sb_pu bholdb vdd vdd pmos_lvt l=20n nfin=2
-Nsb_p2 q ckb sb_pu vdd pmos_lvt l=20n nfin=2
-Nsb_n2 q ck sb_pd vss nmos_lvt l=20n nfin=2
-Nsb_n1 sb_pd bholdb vss vss nmos_lvt l=20n nfin=2
+Nsa_p1 sa_pu alatchb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+Nsa_p2 q ck sa_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nsa_n2 q ckb sa_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nsa_n1 sa_pd alatchb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+Nsb_p1 sb_pu bholdb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+Nsb_p2 q ckb sb_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nsb_n2 q ck sb_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nsb_n1 sb_pd bholdb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+
+* contacts and local interconnect
+Cc_ckb ckb vss {(4*contact_ground+7*gate_ground)*wire}
+Cc_alatchb alatchb vss {(2*contact_ground+4*gate_ground)*wire}
+Cc_blatch blatch vss {(2*contact_ground+2*gate_ground)*wire}
+Cc_b b vss {2*contact_ground*wire}
+Cc_bholdb bholdb vss {(2*contact_ground+4*gate_ground)*wire}
+Cc_q q vss {8*contact_ground*wire}
+Cc_ck ck vss {11*gate_ground*wire}
+Cc_a a vss {2*gate_ground*wire}
+Ccd_ckb_p ckb ck {2*contact_gate*wire}
+Ccd_ckb_n ckb ck {2*contact_gate*wire}
+Ccd_a_p2 alatchb ckb {1*contact_gate*wire}
+Ccd_a_n2 alatchb ck {1*contact_gate*wire}
+Ccd_b_n b ck {1*contact_gate*wire}
+Ccd_b_p b ckb {1*contact_gate*wire}
+Ccd_h_p2 bholdb ck {1*contact_gate*wire}
+Ccd_h_n2 bholdb ckb {1*contact_gate*wire}
+Ccd_sa_p2 q ck {2*contact_gate*wire}
+Ccd_sa_n2 q ckb {2*contact_gate*wire}
+Ccd_sb_p2 q ckb {2*contact_gate*wire}
+Ccd_sb_n2 q ck {2*contact_gate*wire}
 
 * wire load
 Cw_a a vss {0.15f*wire}

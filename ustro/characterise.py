@@ -11,6 +11,7 @@ from ustro import spice, waveform
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
 OUTPUT_PATH = ROOT / "lane" / "tx_output.sp"
+PARASITICS = ROOT / "cells" / "parasitics.inc"
 # the offset sense as in mission: chopper straight, comparator clock low
 IDLE_SENSE = ("swap", "cmp_short", "cmp_clk", "cmp_trim_sign", "c0", "c1", "c2", "c3", "c4")
 
@@ -176,8 +177,12 @@ def output_path(title, header, netlist):
         *spice.BENCH_PHASES,
         "",
         ".subckt lane_inverter a y vdd vss",
-        "Np y a vdd vdd pmos_lvt l=20n nfin=10",
-        "Nn y a vss vss nmos_lvt l=20n nfin=12",
+        f".include {PARASITICS}",
+        "Np y a vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}",
+        "Nn y a vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}",
+        "Cc_y y vss {22*contact_ground*wire}",
+        "Cc_a a vss {22*gate_ground*wire}",
+        "Ccd_y y a {22*contact_gate*wire}",
         "Cw_y y vss {0.15f*wire}",
         ".ends lane_inverter",
         *_lane_drive(),

@@ -53,15 +53,24 @@ def init_file(folder):
         f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
+PARASITICS = Path(__file__).resolve().parent.parent / "cells" / "parasitics.inc"
+
+
 def kit_cell(name, flavour="L"):
-    """One kit cell from the PDK's CDL, with device names that ngspice gives to the OSDI model."""
+    """One kit cell from the PDK's CDL, with device names that ngspice gives to the OSDI model and
+    junctions from each device's fins. The CDL has no layout, so each device takes a whole junction
+    on both sides and no contact estimate."""
     path = Path(pdk_root(), "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.cdl")
     text = path.read_text()
     found = re.search(rf"(?ims)^\.SUBCKT {re.escape(name)}\b.*?^\.ENDS", text)
     if not found:
         raise SimulationError(f"{name} is not in {path}")
     body = re.sub(r"(?im)^M(\S+)", r"N\1", found.group(0))
-    return re.sub(r"\s+w=\S+", "", body) + "\n"
+    body = re.sub(r"\s+w=\S+", "", body)
+    junctions = r"\g<0> asej={\1*fin_area} adej={\1*fin_area} psej={\1*fin_perimeter} pdej={\1*fin_perimeter}"
+    body = re.sub(r"(?im)^N.*\bnfin=(\d+)\s*$", junctions, body)
+    head = re.match(r"(?s)^.*?\n(?!\+)", body).end()
+    return body[:head] + f".include {PARASITICS}\n" + body[head:] + "\n"
 
 
 # quadrature phases as the module drives them, rail to rail with 20 ps edges through 100 ohm
