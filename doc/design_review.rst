@@ -2,10 +2,13 @@ Design review
 =============
 
 This table keeps the faults found in the lane plan before design work, each worked through as a
-concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), and the
-faults found when the plan was revised after the first lane (DR10 to DR13). Each row gives the
-failing case, its severity, the fix, and the test or run that covers it. Where that part is not
-built yet, the row says so and names the part.
+concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), the
+faults found when the plan was revised after the first lane (DR10 to DR13), and the findings of a
+review of the built lane (DR14 to DR19) and of the plan for calibration in mission (DR20 to DR23).
+The calibration plan was worked through case by case by a reading that had no part in writing it,
+which also gave the second case under DR16. Each row gives the failing case, its severity, the fix,
+and the test or run that covers it. Where that part is not built yet, the row says so and names
+the part.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +159,124 @@ built yet, the row says so and names the part.
        (driver_term), and every worst-sign draw is read with the driver pair at both signs, since
        the trim can't see it. The tail's own mirror and 1100-fin switches keep the term at
        1.0 to 1.2 mV (1.23 mV at ss).
+   * - DR14
+     - No device has junction or contact capacitance, which the specification asks for. The kit's
+       model cards and our instances leave ASEJ, ADEJ, PSEJ and PDEJ at zero, so every drain carries
+       only its gate overlap (about 0.011 fF a fin). With a conservative 0.025 fF a fin added to
+       each pad (54 fF), code 7 at ss reads 3.968 dB, under the 4 dB row, and code 0 reads
+       -0.50 dB.
+     - serious
+     - Every instance carries junction areas and perimeters from its fins and a stated geometry,
+       and each cell adds a per-fin contact estimate taken from the kit's extracted standard cells.
+       Drain fins on the pads are cut where they buy nothing.
+     - ``drain`` bench (benches/drain.sp): an AC run of a 100-fin NMOS drain prints its junction,
+       overlap and contact parts, and a project row fails when the junction part is missing.
+       ``driver`` bench: the pad-node capacitance from an AC run of the output stage. Every row of
+       the whole sign-off run of commit RUNCOMMIT runs with the parasitics in.
+   * - DR15
+     - The worst-sign draws end with balanced residuals under 0.85 mV, but their mission offsets are
+       3.8 to 4.6 mV at the locked corners (4.61 mV at tt against the 5 mV row) and 5.3 to 7.9 mV
+       at four crossings. In mission the slice on the low pad is in triode and the DAC switch has
+       less drain voltage, so the pads answer the DAC with 0.88 and the slice mismatch with 0.82 of
+       their balanced response, and the driver pair adds about 1 mV.
+     - serious
+     - The balanced trim stays as specified. REFINE then corrects the pad code with the driver
+       running a DC-balanced pattern, sensed through an RC filter on the pads.
+     - Not built yet. REFINE and the pad tap's sense_rc will cover it, with the ``offset`` bench's
+       refined draws printing the balanced-only and the refined mission offset of every draw at the
+       locked corners and at the crossings with the largest misses.
+   * - DR16
+     - The largest comparator code in CI is 25, 23, 27 and 29 of 31 at tt, ss, ss_cold and ff. At
+       ss, 0.665 V and -20 °C with the passives 15% low, and at ss_cold with doubled wire loads, two
+       worst-sign draws reach code 31, set trim_fail and keep 33 to 35 mV, so the lane goes to FAIL.
+       The trim's weight follows the integrating capacitors and the bank's drain nodes, which DR14
+       loads further. In the second case the calibration plan puts the comparator on the 4:1 tap
+       near 0.53 V of common mode, where neither its offset nor the trim's reach is known.
+     - serious
+     - The comparator's trim reaches 1.3 times its worst-sign offset at every CI corner and
+       crossing, at wire = 2 and at each tap's common mode, with a weight set by a ratio of like
+       parts or a wider range.
+     - Not built yet. The comparator's wider trim will cover it, with the ``offset`` bench printing
+       the largest comparator code at each corner and crossing, which must stay at or under 24 of
+       31. The crossing rows come with REFINE.
+   * - DR17
+     - In the lane ck0 also clocks the dividers and five retime flops, and ck180 clocks three, so
+       ck0 carries about 175 fins against 129 on ck90 behind the bench's 100 Ω. ck0 then lags by
+       0.3 to 0.5 ps and two handovers move by 0.2 to 0.5 ps. The clock bench loads every phase
+       alike, so its matched spacing error reads zero.
+     - moderate
+     - The clock pins of the tree and the dividers take their phases through local buffers, and the
+       clock bench loads each phase as the lane does.
+     - Not built yet. The local clock buffers of the tree and the dividers will cover it, with the
+       ``clock`` bench loading the phases as the lane does and printing the four matched handover
+       instants.
+   * - DR18
+     - At ss, 0.665 V and 80 °C with the passives 15% low, code 7 gives 3.97 dB, and at two
+       crossings code 0 rises above 0 dB, because every time constant in boost_cc and the
+       pre-driver moves with R and C together. Training picks code 7 at every corner while the score
+       still rises from 6 to 7, so the optimum lies past the top code and the reach is spent there.
+     - moderate, serious with DR14
+     - The ladder is re-centred over the crossings with DR14's loads in place, with a smaller or
+       tracking base slice and a longer coupling time constant or larger top slices.
+     - ``driver`` bench project rows boost_low, boost_high, boost_step_max and boost_step_min at
+       three crossings through ``at`` overrides: ss with resistors and capacitors 15% low, ss_cold
+       with both 15% low, and ff at 0.665 V and 80 °C with both 15% low. The ``model`` bench prints
+       the slope of the training score at the top code. Both are in the sign-off run of commit
+       RUNCOMMIT. ``make crossings`` runs each block's shortest bench at all seven crossings.
+   * - DR19
+     - The lane bench splits power by supply pin, and the boost slices sink their tail current from
+       the pads, whose pull-ups sit in the driver and the modulator. At ss the table books 0.05 µW
+       to boost while the slices draw several mA at code 7.
+     - moderate
+     - Each block is booked by the current that its tails sink.
+     - ``lane`` bench power by block: each CML block is booked by the current its tails sink,
+       through a sense source on its vss pin, and the figures at boost code 0 and at the trained
+       code are printed side by side, in the sign-off run of commit RUNCOMMIT.
+   * - DR20
+     - One step of select trim k widens lane k by one unit and narrows both neighbours by half a
+       unit, so every null depends on every trim. From one handover 1.5 ps late, nulling 1100, 0110
+       and 1010 in turn with trims 0, 1 and 2 cycles forever with 0.75 ps left. Every other
+       assignment of one trim to each null cycles or runs to a range end.
+     - serious
+     - The knob of each null is a pair of trims stepped together (0 and 1 for 1100, 1 and 2 for
+       0110, 0 and 2 for 1010, trim 3 held at zero), which moves that null alone. WIDTH runs two
+       passes, and a search that ends at a range end sets width_fail and leaves the trims at zero.
+     - Not built yet. The WIDTH calibration with paired trims will cover it, with a ``logic`` bench
+       case whose plant maps the trims to handovers by the half-step rule and must end within
+       0.5 ps inside its time-out, from one handover 1.5 ps late and from the clock bench's
+       worst-sign case. A short deck will print how far each handover moves for one step of one
+       trim.
+   * - DR21
+     - With τ near 10 ns and one vote at a cmp_clk divider of two, each decision comes 2.56 ns after
+       its trial code, when the tap has covered 23% of the step. At ss the worst-sign draw's two
+       searches end at +64 and 0, and their mean leaves 9.2 mV. The stepped bench starts every
+       decision from an operating point and the plant has no lag, so neither shows it.
+     - serious
+     - Every decision, TRIM and RETRIM included, waits SENSE_SETTLE word clocks, at least six τ
+       with R and C both 15% high. The plant lags with τ, and the stepped benches carry the
+       filter's state from one decision to the next.
+     - Not built yet. SENSE_SETTLE will cover it, with a ``logic`` bench case on a lagging plant
+       that must end more than 4 LSB from the null with SENSE_SETTLE at zero, and within one LSB
+       in the nominal case.
+   * - DR22
+     - A filtered decision simulated from its start until the tap settles is about 87 ns, and at
+       1.7 CPU seconds a ns that is about 5 CPU hours a corner for REFINE over twelve draws and
+       about 11 for WIDTH over nine cases, where the plan counted minutes.
+     - serious
+     - A stepped decision starts mid-run with the filter at its mean over whole pattern periods at
+       the trial code, then simulates one or two pattern periods and the decision. One continuous
+       TRIM, REFINE and WIDTH pass at tt checks the shortcut, and the crossings run the worst-sign
+       cases alone.
+     - Not built yet. The stepped filtered decisions will cover it, with each bench printing
+       simulated ns and CPU seconds a decision, and a make target that runs the continuous pass at
+       tt and compares its trip codes with the stepped ones.
+   * - DR23
+     - At ss the pad node holds the pad's 172.5 fF, 24 fF of gate overlap, about 50 fF of sidewall
+       junction at BSIM-CMG's default, about 70 fF of contacts and about 40 fF in the slices, about
+       360 fF where the budget said 240 fF. By DR4's figures that moves code 0 by about another
+       1 dB, and seven steps of at most 0.8 dB then leave the slice gain about ±3%.
+     - moderate
+     - The budget row gives the whole sum, the pads carry fewer drain fins, and the base slice is
+       sized for the figure that the AC run prints.
+     - ``driver`` bench: an AC run of the output stage at ss prints each pad's capacitance, in the
+       sign-off run of commit RUNCOMMIT.
