@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export OMP_NUM_THREADS := 1
 REACH_CONFIG := benches/reach.toml
 
-.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree offset logic flow channel plots wire reach reach-lane cosim signoff clean
+.PHONY: all build deps test lint synth logic-icarus lane model driver clock tree offset logic flow channel plots wire crossings reach reach-lane cosim signoff clean
 
 all: build test
 
@@ -109,6 +109,32 @@ build/wire/%/figures.log:
 	  echo "signoff sim exit $$?" >> ../sim.txt; }; \
 	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
 	test -s $@
+
+# each block's shortest bench at the seven crossings of the specification's ranges, one copy of
+# the tree a run as for wire. ustro.crossings holds the crossings and gives each run's options.
+# A driver run also runs the wire = 2 row on top, so only the folder without wire is read.
+CROSSING_BENCHES := offset driver tree clock
+CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
+
+crossings: deps harness stepper
+	@echo "crossed corners: 28 signoff sim runs (driver, clock, tree and offset at crossings 1 to 7) start now, about 90 CPU minutes (a run of driver about 2, clock 1, tree 2, offset 8 on four threads); make -j8 crossings runs eight at a time"
+	rm -rf build/crossings
+	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
+	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \
+	  cat build/crossings/table.rst; exit $$status
+
+build/crossings/%/figures.log:
+	mkdir -p build/crossings/$*/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/crossings/$*/tree
+	cp -r build/.deps build/harness build/stepper build/crossings/$*/tree/build/
+	run=$*; bench=$${run%-*}; options=$$($(PYTHON) -m ustro.crossings --options $${run##*-}) || exit 1; \
+	cd build/crossings/$*/tree || exit 1; \
+	echo "signoff sim $(CONFIG) $$bench $$options" > ../sim.txt; \
+	signoff sim $(CONFIG) $$bench $$options >> ../sim.txt 2>&1; echo $$? > ../status; \
+	own=$$(ls -d build/signoff/ustro.sim.$$bench/spec/$$bench/*/ 2>/dev/null | grep -v _wire_); \
+	if [ $$(echo "$$own" | grep -c .) = 1 ]; then cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null; \
+	else echo "no single run folder of $$bench: $$own" >> ../sim.txt; fi; \
+	touch ../figures.log
 
 # the eyes, the boost, the training trace, the bathtub and the routed logic come from the last
 # whole sign-off run

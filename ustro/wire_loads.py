@@ -1,11 +1,13 @@
 """Table of how the margins move when every wire load doubles, from the runs of `make wire`."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ss_cold")
 LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)$")
+ASSIGNMENT = re.compile(r"^([A-Za-z][A-Za-z0-9_]*)\s*=(.*)$")
 
 # bench, figure, label, unit, digits
 MARGINS = [
@@ -35,14 +37,28 @@ class TableError(ValueError):
     pass
 
 
-def read_figures(path):
-    """Every "name = number" line of a bench's log; a name printed twice must agree."""
+def is_number(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
+def read_figures(path, wanted=()):
+    """Every "name = number" line of a bench's log; a name printed twice must agree.
+
+    Logs hold other "name = ..." lines too, so a value that is no number fails only for the
+    names in wanted.
+    """
     figures = {}
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise TableError(f"{path}: {error}") from error
     for line in text.splitlines():
+        named = ASSIGNMENT.match(line.strip())
+        if named and named.group(1) in wanted and not is_number(named.group(2)):
+            raise TableError(f"{path}: {named.group(1)} = {named.group(2).strip()} is not a number")
         found = LINE.match(line.strip())
         if not found:
             continue

@@ -1,0 +1,129 @@
+import pytest
+
+from ustro import crossings
+
+
+def value(number, column):
+    return 100 * number + column
+
+
+def write_runs(folder, skip=None, garble=None, status=0):
+    for number in crossings.CROSSINGS:
+        for bench in crossings.BENCHES:
+            run = folder / crossings.run_name(bench, number)
+            lines = ["ick                 =  -2.9e-03 from=1p", "trim_state = settled"]
+            for column, (source, name, *_) in enumerate(crossings.COLUMNS):
+                if source != bench or (bench, number, name) == skip:
+                    continue
+                text = "4.7.1" if (bench, number, name) == garble else f"{value(number, column)}"
+                lines.append(f"{name} = {text}")
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "figures.log").write_text("\n".join(lines) + "\n")
+            (run / "status").write_text(f"{status if (bench, number) == ('clock', 6) else 0}\n")
+
+
+def rows_of(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_each_figure_lands_in_its_own_row_and_column(tmp_path):
+    write_runs(tmp_path)
+    text, failed = crossings.table(tmp_path)
+    assert failed == []
+    heading, *rows = rows_of(text)
+    assert len(heading) == 5 + len(crossings.COLUMNS)
+    assert [row[0] for row in rows] == ["1", "2", "3", "4", "5", "6", "7"]
+    for number, row in zip(crossings.CROSSINGS, rows):
+        assert len(row) == len(heading)
+        for column, (_, _, _, digits) in enumerate(crossings.COLUMNS):
+            assert row[5 + column] == f"{value(number, column):.{digits}f}"
+    assert rows[5][:8] == ["6", "ss", "0.665", "80", "0.85", "600.000", "601.00", "602.0"]
+    assert rows[3][:5] == ["4", "ss", "0.665", "-20", "0.85"]
+    first = dict(zip(heading, rows[0]))
+    assert first["Driver: boost at code 0 (dB)"] == "104.000"
+    assert first["Offset: after trim, worst draw (mV)"] == "110.00"
+    assert first["Offset: largest comparator code"] == "112"
+
+
+def test_a_missing_figure_fails(tmp_path):
+    write_runs(tmp_path, skip=("driver", 3, "boost_step_min_schematic_db"))
+    with pytest.raises(crossings.TableError, match="driver-3: boost_step_min_schematic_db was not printed"):
+        crossings.table(tmp_path)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    write_runs(tmp_path, garble=("offset", 5, "trim_pad_low_schematic_v"))
+    with pytest.raises(crossings.TableError, match="offset-5.*trim_pad_low_schematic_v = 4.7.1 is not a number"):
+        crossings.table(tmp_path)
+
+
+def test_a_value_that_is_not_finite_fails(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "tree-2" / "figures.log"
+    log.write_text(log.read_text().replace("tree_after_window_ps = 203", "tree_after_window_ps = nan"))
+    with pytest.raises(crossings.TableError, match="tree-2.*tree_after_window_ps"):
+        crossings.table(tmp_path)
+
+
+def test_a_missing_run_folder_fails(tmp_path):
+    write_runs(tmp_path)
+    for path in (tmp_path / "tree-7").iterdir():
+        path.unlink()
+    (tmp_path / "tree-7").rmdir()
+    with pytest.raises(crossings.TableError, match="tree-7"):
+        crossings.table(tmp_path)
+
+
+def test_a_run_without_exit_status_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "driver-1" / "status").unlink()
+    with pytest.raises(crossings.TableError, match="driver-1"):
+        crossings.table(tmp_path)
+
+
+def test_a_failed_run_is_named_below_the_table(tmp_path):
+    write_runs(tmp_path, status=1)
+    text, failed = crossings.table(tmp_path)
+    assert failed == ["clock-6 (exit 1)"]
+    assert len(rows_of(text)) == 8
+    assert text.rstrip().splitlines()[-1].startswith("signoff sim exited non-zero in clock-6 (exit 1).")
+
+
+def test_the_table_prints_before_a_failed_run_stops_it(tmp_path, capsys):
+    write_runs(tmp_path, status=1)
+    with pytest.raises(SystemExit, match="clock-6"):
+        crossings.main(["crossings", str(tmp_path)])
+    assert len(rows_of(capsys.readouterr().out)) == 8
+
+
+def test_a_failed_run_without_its_figure_says_so(tmp_path):
+    write_runs(tmp_path, skip=("clock", 6, "mux_handover_spacing_error_ps"), status=2)
+    with pytest.raises(crossings.TableError, match="clock-6: mux_handover_spacing_error_ps was not printed, and signoff sim exited 2"):
+        crossings.table(tmp_path)
+
+
+def test_each_crossing_overrides_only_what_differs_from_its_base():
+    stated = {
+        1: ("ff", 0.665, 80, 0.85),
+        2: ("ff", 0.665, 80, 1.15),
+        3: ("ss", 0.735, -20, 1.15),
+        4: ("ss", 0.665, -20, 0.85),
+        5: ("ff", 0.735, -20, 1.15),
+        6: ("ss", 0.665, 80, 0.85),
+        7: ("tt", 0.665, 80, 1.15),
+    }
+    for number, conditions in stated.items():
+        assert crossings.conditions(number)[0] == conditions
+    assert crossings.conditions(1)[1] == ["--corner", "ff", "--at", "vdd=0.665", "--at", "temp=80"]
+    assert crossings.conditions(3)[1] == ["--corner", "ss_cold", "--at", "vdd=0.735"]
+    assert crossings.conditions(4)[1] == ["--corner", "ss_cold", "--at", "rscale=0.85", "--at", "cscale=0.85"]
+    assert crossings.conditions(5)[1] == ["--corner", "ff", "--at", "rscale=1.15", "--at", "cscale=1.15"]
+    assert crossings.conditions(6)[1] == ["--corner", "ss", "--at", "rscale=0.85", "--at", "cscale=0.85"]
+    assert crossings.conditions(7)[1] == ["--corner", "tt", "--at", "vdd=0.665", "--at", "temp=80",
+                                          "--at", "rscale=1.15", "--at", "cscale=1.15"]

@@ -1,0 +1,134 @@
+"""Each block's shortest bench at the seven crossed corners, from the runs of `make crossings`."""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from ustro.wire_loads import TableError, read_figures
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ustro.limits.toml"
+
+# The locked corner of the same process is the base of each run, and only what differs from it is
+# overridden, so the run's folder under build/signoff names the crossing.
+# number: base corner, supply (V), temperature (°C), scale of every resistor and capacitor
+CROSSINGS = {
+    1: ("ff", 0.665, 80, 0.85),
+    2: ("ff", 0.665, 80, 1.15),
+    3: ("ss_cold", 0.735, -20, 1.15),
+    4: ("ss_cold", 0.665, -20, 0.85),
+    5: ("ff", 0.735, -20, 1.15),
+    6: ("ss", 0.665, 80, 0.85),
+    7: ("tt", 0.665, 80, 1.15),
+}
+BENCHES = ("clock", "tree", "driver", "offset")
+
+# bench, figure, heading, digits
+COLUMNS = [
+    ("clock", "mux_handover_spacing_error_ps", "Clock: spacing error, matched (ps)", 3),
+    ("clock", "mismatch_mux_handover_spacing_error_max_ps", "Clock: spacing error, with offsets (ps)", 2),
+    ("tree", "tree_before_window_ps", "Tree: margin before (ps)", 1),
+    ("tree", "tree_after_window_ps", "Tree: margin after (ps)", 1),
+    ("driver", "boost_low_schematic_db", "Driver: boost at code 0 (dB)", 3),
+    ("driver", "boost_high_schematic_db", "Driver: boost at code 7 (dB)", 2),
+    ("driver", "boost_step_max_schematic_db", "Driver: largest step (dB)", 3),
+    ("driver", "boost_step_min_schematic_db", "Driver: smallest step (dB)", 3),
+    ("driver", "tail_margin_code7_schematic_mv", "Driver: tail margin at code 7 (mV)", 1),
+    ("driver", "pad_low_code7_schematic_v", "Driver: lowest pad at code 7 (V)", 3),
+    ("offset", "offset_after_schematic_mv", "Offset: after trim, worst draw (mV)", 2),
+    ("offset", "offset_before_schematic_mv", "Offset: before trim (mV)", 1),
+    ("offset", "cmp_code_max", "Offset: largest comparator code", 0),
+    ("offset", "trim_tail_margin_schematic_mv", "Offset: trim tail margin (mV)", 1),
+    ("offset", "trim_pad_low_schematic_v", "Offset: lowest trimmed pad (V)", 3),
+]
+
+
+def locked_corners(path=LIMITS):
+    with open(path, "rb") as stream:
+        return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+
+
+def conditions(number, corners=None):
+    """Process, supply, temperature and passives of a crossing, with its signoff sim options."""
+    base, vdd, temp, passives = CROSSINGS[number]
+    locked = (corners or locked_corners())[base]
+    wanted = {"vdd": vdd, "temp": temp, "rscale": passives, "cscale": passives}
+    given = {"vdd": locked["vdd"], "temp": locked["temp"], **locked["params"]}
+    options = ["--corner", base]
+    for name, value in wanted.items():
+        if not math.isclose(value, given[name]):
+            options += ["--at", f"{name}={value:g}"]
+    return (locked["process"], vdd, temp, passives), options
+
+
+def run_name(bench, number):
+    return f"{bench}-{number}"
+
+
+def exit_status(run):
+    path = run / "status"
+    try:
+        return int(path.read_text())
+    except (OSError, ValueError) as error:
+        raise TableError(f"{run.name}: no exit status of signoff sim in {path} ({error})") from error
+
+
+def table(folder):
+    """An rst list-table, one row a crossing, and the runs whose signoff sim exited non-zero."""
+    folder = Path(folder)
+    corners = locked_corners()
+    figures, failed = {}, []
+    for number in CROSSINGS:
+        for bench in BENCHES:
+            run = folder / run_name(bench, number)
+            if not run.is_dir():
+                raise TableError(f"{run.name}: no run folder at {run}")
+            status = exit_status(run)
+            if status:
+                failed.append(f"{run.name} (exit {status})")
+            wanted = [name for source, name, *_ in COLUMNS if source == bench]
+            found = read_figures(run / "figures.log", wanted)
+            for name in wanted:
+                if name not in found:
+                    why = f", and signoff sim exited {status} (see {run / 'sim.txt'})" if status else ""
+                    raise TableError(f"{run.name}: {name} was not printed{why}")
+            figures[bench, number] = found
+
+    headings = ["Crossing", "Process", "Supply (V)", "Temperature (°C)", "Passives (scale)"]
+    headings += [heading for _, _, heading, _ in COLUMNS]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    rows = [headings]
+    for number in CROSSINGS:
+        (process, vdd, temp, passives), _ = conditions(number, corners)
+        cells = [str(number), process, f"{vdd:.3f}", f"{temp:g}", f"{passives:.2f}"]
+        cells += [f"{figures[bench, number][name]:.{digits}f}" for bench, name, _, digits in COLUMNS]
+        rows.append(cells)
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    if failed:
+        lines += ["", "signoff sim exited non-zero in " + ", ".join(failed) + ". It exits 1 for a missed row "
+                  "of the specification as well as for a failed run, and each run's sim.txt says which."]
+    return "\n".join(lines) + "\n", failed
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "--options":
+        try:
+            print(" ".join(conditions(int(argv[2]))[1]))
+        except (KeyError, ValueError):
+            sys.exit(f"crossings: no crossing {argv[2]}; there are {', '.join(map(str, CROSSINGS))}")
+        return
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m ustro.crossings FOLDER | --options NUMBER")
+    try:
+        text, failed = table(argv[1])
+    except TableError as error:
+        sys.exit(f"crossings table: {error}")
+    sys.stdout.write(text)
+    if failed:
+        sys.exit(f"crossings: signoff sim exited non-zero in {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -104,10 +104,13 @@ test fails. Other benches run the same way at any corner, for example `make mode
 runs the logic bench. Longer runs that CI does not make are targets of their own, each printing its
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
 5 CPU minutes), `make reach` (the model's channel sweep at ss, about 4), `make reach-lane` (the
-transistor lane at ss on a trace stretched to 7 dB, about 9) and `make -j8 wire` (every margin at
+transistor lane at ss on a trace stretched to 7 dB, about 9), `make -j8 wire` (every margin at
 wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 110 CPU minutes in all,
-each in its own copy of the tree under build/wire). Each exits non-zero when a run fails or a
-figure it reports is missing.
+each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
+and offset benches at the datasheet's seven crossed corners, 28 runs of about 90 CPU minutes in all
+under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
+a figure it reports is missing, and `make crossings` also when a row is missed at a crossing,
+since signoff sim exits 1 then too.
 `make flow` runs the flow bench: the kit's stock OpenROAD flow on ustro_logic (`flow/run.sh`), about
 20 CPU minutes on four threads and 8 minutes of wall time, which prints the slack at the slow and
 fast Liberty corners, the routing violations and the derate, and then draws the routed layout to
