@@ -25,7 +25,7 @@ RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
 
-# supply split, by instance in lane/tx_lane.sp and lane/tx_output.sp
+# supply split, by instance in lane/tx_lane.sp, lane/tx_output.sp and lane/tx_stage.sp
 RAILS = ("vdd", "vddd")
 LANE_BLOCKS = [
     Block("div2", "vddd", ("Xdiv1", "Xdiv2", "Xdiv3")),
@@ -34,15 +34,20 @@ LANE_BLOCKS = [
 OUTPUT_BLOCKS = [
     Block("select", "vdd", ("Xbias", "Xsel0", "Xsel1", "Xsel2", "Xsel3")),
     Block("mux", "vdd", ("Xmux",)),
+]
+STAGE_BLOCKS = [
     Block("predriver", "vdd", ("Xpre",)),
     Block("driver", "vdd", ("Xdrv",)),
     Block("boost", "vdd", ("Xboost",)),
     Block("trim", "vdd", ("Xtrim",)),
     Block("offset_sense", "vdd", ("Xchop", "Xcmp")),
 ]
+# each netlist, its blocks, the instance split further down, and that instance's path in the deck
+SPLITS = (("tx_lane", LANE_BLOCKS, ("Xout",), "xlane"),
+          ("tx_output", OUTPUT_BLOCKS, ("Xstage",), "xlane.xout"),
+          ("tx_stage", STAGE_BLOCKS, (), "xlane.xout.xstage"))
 # The modulator's termination and the bias reference hang on vdd in the deck itself.
-SENSES = ([(block.name, supply_split.sense_vector("xlane", block)) for block in LANE_BLOCKS]
-          + [(block.name, supply_split.sense_vector("xlane.xout", block)) for block in OUTPUT_BLOCKS]
+SENSES = ([(block.name, supply_split.sense_vector(path, block)) for _, blocks, _, path in SPLITS for block in blocks]
           + [("termination", "i(vsense_termination)"), ("reference", "i(vsense_reference)")])
 
 
@@ -116,9 +121,10 @@ def transient(stop, data_file, vectors):
 
 
 def split_netlists(folder):
-    """Copies of the lane and its output stage with each block's supply pin behind its own sense source."""
+    """Copies of the lane, its output path and its output stage with each block's supply pin behind
+    its own sense source."""
     copies = []
-    for name, blocks, elsewhere in (("tx_lane", LANE_BLOCKS, ("Xout",)), ("tx_output", OUTPUT_BLOCKS, ())):
+    for name, blocks, elsewhere, _ in SPLITS:
         source = ROOT / "lane" / f"{name}.sp"
         text = supply_split.split(source.read_text(), blocks, RAILS, elsewhere)
         copy = folder / f"{name}_split.sp"

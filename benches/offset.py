@@ -65,7 +65,7 @@ class Runner:
         return log
 
     def title(self, text):
-        return [text, f".include {self.header}", f".include {self.netlist}", ""]
+        return [text, *stage.includes(self.header, self.netlist), ""]
 
 
 # decks

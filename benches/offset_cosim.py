@@ -126,9 +126,9 @@ def latch_nodes(netlist_text, cell="strongarm"):
 
 def deck(header, netlist_path, library, mismatch, latch, data_file, name):
     nodes = ["clkword", "rst_n", *CONTROLS, "cmp_out", "padp", "padn", *MONITORS]
-    saved = " ".join([f"v({node})" for node in nodes] + [f"v(xcmp.{node})" for node in latch])
+    saved = " ".join([f"v({node})" for node in nodes] + [f"v({stage.COMPARATOR}.{node})" for node in latch])
     width = WORD_CLOCK / 2 - EDGE
-    lines = [f"* continuous offset trim, {name}", f".include {header}", f".include {netlist_path}", ""]
+    lines = [f"* continuous offset trim, {name}", *stage.includes(header, netlist_path), ""]
     lines += stage.netlist(mismatch)
     lines += ["", "* boost code and bal"]
     lines += [line for line in stage.controls(BOOST_CODE, bal=1) if line.split()[0] in STATIC]
@@ -298,7 +298,7 @@ def samples(wave, vdd, latch):
     held = [states["applied"][k] == states["judged"][k] == states["decided"][k] for k in range(decisions.size)]
 
     pads = wave["v(padp)"] - wave["v(padn)"]
-    first, second = (wave[f"v(xcmp.{node})"] for node in latch)
+    first, second = (wave[f"v({stage.COMPARATOR}.{node})"] for node in latch)
     return {
         "states": states["judged"],
         "held": held,

@@ -142,8 +142,8 @@ def trim_waves(time, late_change=False):
     for start, stop in zip(cmp_edges[::2], cmp_edges[1::2]):
         inside = (time >= start) & (time < stop)
         first[inside] = np.clip(VDD * (1 - (time[inside] - start - 50e-12) / 100e-12), 0, VDD)
-    wave["v(xcmp.latn)"] = first
-    wave["v(xcmp.latp)"] = np.full_like(time, VDD)
+    wave["v(xstage.xcmp.latn)"] = first
+    wave["v(xstage.xcmp.latp)"] = np.full_like(time, VDD)
     return wave, rise
 
 

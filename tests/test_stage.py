@@ -29,9 +29,60 @@ def test_controls_reject_a_boost_code_out_of_range():
         stage.controls(boost_code=8)
 
 
-def test_mismatch_hooks_go_on_their_cell():
-    lines = stage.netlist({"driver_cml": {"dv_swp": 0.02, "dv_swn": -0.0125}})
-    driver = next(line for line in lines if line.startswith("Xdrv"))
-    assert driver.endswith("driver_cml dv_swn=-12.5000m dv_swp=20.0000m")
-    with pytest.raises(stage.StageError):
+def stage_lines(mismatch):
+    """The tx_stage instance of the bench netlist, continuation lines joined."""
+    lines = stage.netlist(mismatch)
+    first = next(k for k, line in enumerate(lines) if line.startswith("Xstage"))
+    last = first + 1
+    while lines[last].startswith("+"):
+        last += 1
+    return " ".join(line.lstrip("+ ") for line in lines[first:last])
+
+
+def test_mismatch_goes_on_the_stage_instance():
+    instance = stage_lines({"driver_cml": {"dv_swp": 0.02, "dv_swn": -0.0125}, "strongarm": {"dv_inp": 0.001}})
+    assert instance.split()[-4:] == ["tx_stage", "dv_cmp_inp=1.0000m", "dv_drv_swn=-12.5000m", "dv_drv_swp=20.0000m"]
+    assert stage_lines(None).split()[-1] == "tx_stage"
+
+
+def test_unknown_hook_or_cell_raises():
+    with pytest.raises(stage.StageError, match="dv_tail"):
         stage.netlist({"driver_cml": {"dv_tail": 0.02}})
+    with pytest.raises(stage.StageError, match="mux4_cml"):
+        stage.netlist({"mux4_cml": {"dv_s0": 0.02}})
+
+
+def subcircuit(text, name):
+    """Header words and body statements of one subcircuit, continuation lines joined."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line)
+    start = next(k for k, line in enumerate(statements) if line.split()[:2] == [".subckt", name])
+    end = next(k for k in range(start, len(statements)) if statements[k].split()[0] == ".ends")
+    return statements[start].split()[2:], statements[start + 1:end]
+
+
+def test_stage_netlist_passes_every_hook_to_its_cell():
+    header, body = subcircuit(stage.STAGE_PATH.read_text(), "tx_stage")
+    declared = {word.split("=")[0]: word.split("=")[1] for word in header if "=" in word}
+    expected = {stage.stage_parameter(cell, hook) for cell, hooks in stage.MISMATCH_HOOKS.items() for hook in hooks}
+    assert set(declared) == expected
+    assert set(declared.values()) == {"0"}
+
+    instances = {line.split()[0]: line.split() for line in body if line.startswith("X")}
+    for cell, hooks in stage.MISMATCH_HOOKS.items():
+        words = next(words for words in instances.values() if cell in words)
+        passed = dict(word.split("=") for word in words if "=" in word)
+        assert passed == {hook: "{" + stage.stage_parameter(cell, hook) + "}" for hook in hooks}
+
+
+def test_saved_vectors_reach_into_the_stage_instance():
+    header, body = subcircuit(stage.STAGE_PATH.read_text(), "tx_stage")
+    instances = {line.split()[0].lower() for line in body if line.startswith("X")}
+    assert stage.DRIVER.split(".")[1] in instances
+    assert stage.COMPARATOR.split(".")[1] in instances
+    nets = {word for line in body for word in line.split()}
+    assert {"prep", "pren"} <= nets

@@ -67,10 +67,20 @@ def test_bench_blocks_cover_the_lane_netlists():
     spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    lane = split((ROOT / "lane" / "tx_lane.sp").read_text(), bench.LANE_BLOCKS, bench.RAILS, ("Xout",))
-    output = split((ROOT / "lane" / "tx_output.sp").read_text(), bench.OUTPUT_BLOCKS, bench.RAILS)
-    assert lane.count("Vsense_") == len(bench.LANE_BLOCKS)
-    assert output.count("Vsense_") == len(bench.OUTPUT_BLOCKS)
+    for name, blocks, elsewhere, _ in bench.SPLITS:
+        text = split((ROOT / "lane" / f"{name}.sp").read_text(), blocks, bench.RAILS, elsewhere)
+        assert text.count("Vsense_") == len(blocks)
+
+
+def test_continued_subcircuit_header_is_no_element():
+    text = SMALL.replace(".subckt lane_small vdd vddd vss a b c out padp padn",
+                         ".subckt lane_small a b c out padp padn\n+ vdd vddd vss")
+    assert "+ vdd vddd vss" in split_small(text).splitlines()
+
+
+def test_continuation_of_nothing_raises():
+    with pytest.raises(SupplySplitError, match="continues no statement"):
+        split_small("+ vdd vss\n" + SMALL)
 
 
 # the power arithmetic

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ustro import spice, waveform
+from ustro import spice, stage, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
@@ -165,6 +165,7 @@ def output_path(title, header, netlist):
         title,
         f".include {header}",
         f".include {netlist}",
+        f".include {stage.STAGE_PATH}",
         f".include {OUTPUT_PATH}",
         "",
         ".param boost_code=0 balance=0 trim_sign=0",

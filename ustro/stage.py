@@ -1,5 +1,7 @@
-"""The output stage as the driver and offset benches load it: pre-driver, driver, boost slices,
-trim DAC, pads, chopper and comparator, into the bench's 50 ohm lines."""
+"""The output stage as the driver and offset benches load it: the lane's own tx_stage (pre-driver,
+driver, boost slices, trim DAC, pads, chopper and comparator), into the bench's 50 ohm lines."""
+
+from pathlib import Path
 
 import numpy as np
 
@@ -21,8 +23,17 @@ TOGGLE_START = 2 * LONG_RUN
 START = 2 * UI
 STOP = START + len(PATTERN) * UI + 4 * UI
 CAP_FREQ = 1e9
-SAVED = ["v(padp)", "v(padn)", "v(gatep)", "v(gaten)", "v(xdrv.tail)", "@n.xdrv.ntail[vdssat]"]
 
+STAGE_PATH = Path(__file__).resolve().parents[1] / "lane" / "tx_stage.sp"
+# instance paths inside a bench deck
+STAGE = "xstage"
+DRIVER = f"{STAGE}.xdrv"
+COMPARATOR = f"{STAGE}.xcmp"
+SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)",
+         f"@n.{DRIVER}.ntail[vdssat]"]
+
+# delvtrand hooks of each cell, and the prefix that makes them parameters of tx_stage
+# (dv_swp of driver_cml is dv_drv_swp)
 MISMATCH_HOOKS = {
     "predrv_cml": ["dv_in1p", "dv_in1n", "dv_in2p", "dv_in2n"],
     "driver_cml": ["dv_swp", "dv_swn"],
@@ -30,25 +41,43 @@ MISMATCH_HOOKS = {
     "trim_dac": ["dv_signp", "dv_signn"] + [f"dv_src{k}" for k in range(7)],
     "strongarm": ["dv_inp", "dv_inn", "dv_nlatp", "dv_nlatn", "dv_platp", "dv_platn", "dv_steerp", "dv_steern"],
 }
+STAGE_PREFIXES = {"predrv_cml": "pre", "driver_cml": "drv", "boost_cc": "boost", "trim_dac": "dac", "strongarm": "cmp"}
 
 
 class StageError(ValueError):
     pass
 
 
-def hooks(cell, mismatch):
-    """delvtrand values of one cell as subcircuit parameters, volts."""
-    values = (mismatch or {}).get(cell, {})
-    unknown = sorted(set(values) - set(MISMATCH_HOOKS[cell]))
+def stage_parameter(cell, hook):
+    """tx_stage's parameter for one cell's delvtrand hook."""
+    return f"dv_{STAGE_PREFIXES[cell]}_{hook.removeprefix('dv_')}"
+
+
+def stage_parameters(mismatch):
+    """Every delvtrand value of a draw as tx_stage parameters, volts, by parameter name."""
+    mismatch = mismatch or {}
+    unknown = sorted(set(mismatch) - set(MISMATCH_HOOKS))
     if unknown:
-        raise StageError(f"{cell} has no mismatch hook {', '.join(unknown)}")
-    return "".join(f" {name}={value * 1e3:.4f}m" for name, value in sorted(values.items()))
+        raise StageError(f"tx_stage holds no cell {', '.join(unknown)} with mismatch hooks")
+    parameters = {}
+    for cell, values in mismatch.items():
+        wrong = sorted(set(values) - set(MISMATCH_HOOKS[cell]))
+        if wrong:
+            raise StageError(f"{cell} has no mismatch hook {', '.join(wrong)}")
+        parameters.update({stage_parameter(cell, hook): value for hook, value in values.items()})
+    return parameters
+
+
+def includes(header, netlist_path):
+    """The corner's header, the cells and tx_stage."""
+    return [f".include {header}", f".include {netlist_path}", f".include {STAGE_PATH}"]
 
 
 def netlist(mismatch=None):
     """Every block between the data source and the bench load. Control nets (b0..b6, trim_sign,
     m0..m6, bal, swap, cmp_short, cmp_clk, cmp_trim_sign, c0..c4) and the data source nodes
     srcp and srcn are the caller's."""
+    parameters = [f"{name}={value * 1e3:.4f}m" for name, value in sorted(stage_parameters(mismatch).items())]
     return [
         "* supply and bias",
         "Vdd vdd 0 {vdd}",
@@ -59,17 +88,10 @@ def netlist(mismatch=None):
         "Rsp srcp datap {125*rscale}",
         "Rsn srcn datan {125*rscale}",
         "",
-        "* output stage",
-        f"Xpre datap datan bal gatep gaten vbn vdd 0 predrv_cml{hooks('predrv_cml', mismatch)}",
-        f"Xdrv gatep gaten bal padp padn vbn vdd 0 driver_cml{hooks('driver_cml', mismatch)}",
-        f"Xboost gatep gaten b0 b1 b2 b3 b4 b5 b6 padp padn vbn vdd 0 boost_cc{hooks('boost_cc', mismatch)}",
-        f"Xtrim trim_sign m0 m1 m2 m3 m4 m5 m6 padp padn vbn vdd 0 trim_dac{hooks('trim_dac', mismatch)}",
-        "Xpadp padp 0 pad",
-        "Xpadn padn 0 pad",
-        "",
-        "* offset sense, a logic input on cmp_out",
-        "Xchop padp padn swap cmp_short cmpp cmpn vdd 0 chopper",
-        f"Xcmp cmpp cmpn cmp_clk cmp_trim_sign c0 c1 c2 c3 c4 cmp_out vdd 0 strongarm{hooks('strongarm', mismatch)}",
+        "* output stage and offset sense, a logic input on cmp_out",
+        f"{STAGE.capitalize()} datap datan bal b0 b1 b2 b3 b4 b5 b6 trim_sign m0 m1 m2 m3 m4 m5 m6",
+        "+ swap cmp_short cmp_clk cmp_trim_sign c0 c1 c2 c3 c4 cmp_out padp padn vbn vdd 0 tx_stage",
+        *(f"+ {' '.join(parameters[k:k + 6])}" for k in range(0, len(parameters), 6)),
         "Ccmp_out cmp_out 0 1f",
         "",
         *spice.BENCH_LOAD,
@@ -156,8 +178,7 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
     ac = [f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}", "let cpad = imag(1/v(padp))/(2*pi*frequency)", "print cpad"]
     lines = [
         f"* output stage pattern{title}, boost code {boost_code}, trim code {trim_code:+d}",
-        f".include {header}",
-        f".include {netlist_path}",
+        *includes(header, netlist_path),
         "",
         *netlist(mismatch),
         *controls(boost_code, trim_code),
@@ -196,7 +217,7 @@ def measure(wave):
     padp = wave["v(padp)"]
     padn = wave["v(padn)"]
     pads = padp - padn
-    gates = wave["v(gatep)"] - wave["v(gaten)"]
+    gates = wave[f"v({STAGE}.prep)"] - wave[f"v({STAGE}.pren)"]
     edges = toggle_edges()
 
     delay = boost.edge_delay(time, pads, edges, UI)
@@ -209,7 +230,7 @@ def measure(wave):
     return dict(
         boost=boost.boost_db(toggle_amplitude, long_amplitude),
         pad_low=boost.pad_low(time, padp, padn, centres),
-        margin=boost.tail_margin(time, wave["v(xdrv.tail)"], wave["@n.xdrv.ntail[vdssat]"], centres),
+        margin=boost.tail_margin(time, wave[f"v({DRIVER}.tail)"], wave[f"@n.{DRIVER}.ntail[vdssat]"], centres),
         gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
         long=long_amplitude,
     )

@@ -148,25 +148,33 @@ def _code(line):
 
 
 def _statements(lines):
+    """Element statements with their continuation lines and scope. A continuation of a dot card
+    (a .subckt header's ports and parameters) belongs to that card and is no element; comments
+    and blank lines between a line and its continuation do not break it."""
     statements = []
     scopes = []
     current = None
+    card = False
     for index, line in enumerate(lines):
         stripped = line.strip()
-        if stripped.startswith("+") and current is not None:
-            current.lines.append(index)
-            continue
-        current = None
         if not stripped or stripped.startswith("*"):
             continue
+        if stripped.startswith("+"):
+            if current is not None:
+                current.lines.append(index)
+            elif not card:
+                raise SupplySplitError(f"line {index + 1} continues no statement: {stripped}")
+            continue
+        current = None
         word = stripped.split()[0].lower()
+        card = word.startswith(".")
         if word == ".subckt":
             parts = stripped.split()
             scopes.append(parts[1].lower() if len(parts) > 1 else "")
         elif word == ".ends":
             if scopes:
                 scopes.pop()
-        elif not word.startswith("."):
+        elif not card:
             current = _Statement([index], scopes[-1] if scopes else None)
             statements.append(current)
     return statements
