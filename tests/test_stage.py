@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from ustro import stage
+from ustro import boost, stage
+from ustro.boost import MeasureError
 
 
 def test_code_bits_sign_and_magnitude():
@@ -86,3 +88,34 @@ def test_saved_vectors_reach_into_the_stage_instance():
     assert stage.COMPARATOR.split(".")[1] in instances
     nets = {word for line in body for word in line.split()}
     assert {"prep", "pren"} <= nets
+
+
+def _toggle_wave(offset, amplitude=0.1, delay=15e-12):
+    """Pads' difference for the driver pattern: each bit a level, moved by delay, plus an offset."""
+    time = np.arange(0, stage.STOP, 0.5e-12)
+    index = np.clip(((time - stage.START - delay) // stage.UI).astype(int), 0, len(stage.PATTERN) - 1)
+    levels = np.where(np.array(stage.PATTERN)[index] == 1, amplitude, -amplitude)
+    return time, levels + offset
+
+
+def test_toggle_mean_reads_the_offset_of_the_1010():
+    time, value = _toggle_wave(0.03)
+    assert stage.toggle_mean(time, value) == pytest.approx(0.03, abs=0.002)
+    time, value = _toggle_wave(-0.2)
+    assert stage.toggle_mean(time, value) == pytest.approx(-0.2, abs=0.002)
+
+
+def test_edges_are_found_when_an_offset_keeps_the_difference_off_zero():
+    time, value = _toggle_wave(-0.2, delay=15e-12)
+    centred = value - stage.toggle_mean(time, value)
+    delay = boost.edge_delay(time, centred, stage.toggle_edges(), stage.UI)
+    assert delay == pytest.approx(15e-12, abs=0.6e-12)
+    with pytest.raises(MeasureError):
+        boost.edge_delay(time, value, stage.toggle_edges(), stage.UI)
+
+
+def test_toggle_mean_needs_the_whole_toggle_part():
+    time, value = _toggle_wave(0.0)
+    short = time < stage.bit_start(len(stage.PATTERN) - 2)
+    with pytest.raises(MeasureError):
+        stage.toggle_mean(time[short], value[short])

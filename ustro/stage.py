@@ -95,6 +95,10 @@ def netlist(mismatch=None):
         "Ccmp_out cmp_out 0 1f",
         "",
         *spice.BENCH_LOAD,
+        "",
+        "* With the drain junctions in, some operating points at ff and ss_cold stall on the bias",
+        "* diode without a shunt on every node.",
+        ".options rshunt=1e12",
     ]
 
 
@@ -211,6 +215,15 @@ def load(data_file):
     return wave
 
 
+def toggle_mean(time, value, start=START):
+    """Time average of value over the 1010 part of the pattern, after its settling bits."""
+    first, last = bit_start(TOGGLE_START + SETTLE_BITS, start), bit_start(len(PATTERN), start)
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2 or time[0] > first or time[-1] < last:
+        raise MeasureError("the waveform does not cover the toggles")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def measure(wave):
     """Boost, lowest pad, tail margin, gate swing and long-run swing of one pattern run."""
     time = wave["time"]
@@ -220,7 +233,9 @@ def measure(wave):
     gates = wave[f"v({STAGE}.prep)"] - wave[f"v({STAGE}.pren)"]
     edges = toggle_edges()
 
-    delay = boost.edge_delay(time, pads, edges, UI)
+    # A full-scale trim can hold the pads' difference off zero through the whole 1010, so the
+    # edges are timed on the difference less its mean over the toggles.
+    delay = boost.edge_delay(time, pads - toggle_mean(time, pads), edges, UI)
     centres, bits = toggle_centres(delay)
     long_centres, long_bits = long_run_centres(delay)
     toggle_amplitude = boost.amplitude_at(time, pads, centres, bits)

@@ -146,6 +146,8 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
     }
     for index, score in enumerate(scores):
         figures[f"score_code{index}_model_mv"] = float(score)
+    # a score still rising at the top code says the ladder stops short of the best boost
+    figures["score_slope_top_model_mv"] = float(scores[-1] - scores[-2])
     figures["dac_lsb_schematic_mv"] = measured.lsb_mv
     for index, offset in enumerate(measured.offsets_mv):
         figures[f"pad_offset_code{index}_schematic_mv"] = float(offset)
