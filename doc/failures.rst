@@ -93,19 +93,61 @@ Pad low with the trim DAC at full scale
 Boost at code 0 above 0 dB with fast passives (crossed corners)
    In driver bench runs outside CI at crossings of the specification's ranges, boost at code 0 read
    +0.044 dB at ff, 0.665 V, 80 °C and +0.012 dB at ss, 0.665 V, -20 °C, both with resistors and
-   capacitors 15% low, against at most 0 dB. The locked corners pair slow passives with slow
-   transistors, where code 0 sits near -0.25 dB. With fast passives the pad pole no longer takes
-   the 1010 amplitude down, and the always-on base slice lifts it above the long-run level. A
-   smaller base slice, or one that tracks the pad pole, would mend it. It was not built, and the
-   case is listed in the README's crossed-corner table.
+   capacitors 15% low, against at most 0 dB. With fast passives the pad pole no longer takes the
+   1010 amplitude down, and the always-on base slice lifted it above the long-run level. These
+   figures were taken before the devices had junctions. The ladder re-centred with them (below)
+   holds code 0 at -0.02 dB and -0.24 dB at these two crossings, and both are rows now.
 
 Top boost code under 4 dB with slow transistors and fast passives (crossed corners)
    At ss, 0.665 V, 80 °C with resistors and capacitors 15% low, the driver bench (run outside CI)
-   gave 3.968 dB at code 7 (3.95 dB with doubled wire loads), against at least 4 dB, with steps of
-   0.57 to 0.59 dB. Slow transistors at 80 °C give the slices their least gm, and 15% smaller
-   resistors and capacitors shorten the coupling time constant. Which of the two dominates was not
-   isolated. A larger top slice would mend it and cost standing current at every other corner. It was not built, and the case is listed
-   with the crossed corners in the datasheet.
+   gave 3.968 dB at code 7, against at least 4 dB, before the devices had junctions. The
+   re-centred ladder (below) gives 4.006 dB there, and the crossing is a row now.
+
+Boost collapsed when the drains got their junctions and contacts
+   The devices had no junction area and no contact estimate, so a drain carried only its gate
+   overlap. With both in, the driver bench at ss (schematic, wire loads as estimated) read a pad
+   node of 323.7 fF against 199.5 fF, 2.57 dB at code 7 against 4.16 dB, -1.03 dB at code 0, and
+   463 mV of 1010 swing at the driver gates against 572 mV. The contacts to the gate add to every
+   gate the pre-driver drives, and the pad pole slows by half. The DAC's sign switches went from
+   480 to 200 fins (the trim never used more than code 49), which took the pad node to 305 fF. The
+   pre-driver's second stage went from 50 Ω and 6 mA to 30 Ω and 10 mA, and its first stage from
+   180 Ω and 2 mA to 115 Ω and 3.1 mA. The slices grew about a third, with coupling capacitors of
+   0.52 fF a fin (about six times the gate with its contacts) at the same 75 ps time constant.
+
+Slice gain spread over the crossings
+   With the parasitics in, one boost step is about a fifth larger at -20 °C than at 80 °C, and the
+   code-0 level moves by about 0.5 dB with the passives. At ss with fast passives (hot) the ladder
+   must still reach 4 dB, while at ss_cold with fast passives (cold) code 0 must stay under 0 dB
+   and each step under 0.8 dB. Design runs of the driver bench at ss, ss_cold, the two crossings with
+   passives 15% low and ff at 0.665 V, 80 °C with passives 15% low (schematic) tried these:
+
+   - A coupling time constant 1.5 times longer cut code 7 at ss from 2.90 to 2.45 dB, since in a
+     1010 each edge's pulse overlaps the next one of the other sign. Shorter ones (0.7 and 0.5
+     times) helped at ss and hurt with fast passives, so the time constant stayed at 75 ps.
+   - A swing loop that held the pre-driver's swing at 0.45 vdd whatever the resistors, through a
+     twentieth replica of its second stage, evened out the passives but left the temperature
+     spread, and moved the weakest point to ss (code 7 3.54 dB) with the strongest at ss_cold with
+     fast passives (first step 0.80 dB). It was dropped.
+   - Pairs at half the tail's fins switched no more evenly over temperature and lost gain.
+   - Three ladders each missed one row. Slices 1.3 times wider with a doubled base reached 3.77 dB
+     at code 7 at ss with fast passives. Equal steps and a 40-fin base reached 3.91 dB there and put
+     code 0 at +0.032 dB at ss_cold with fast passives. Steps held to 0.8 dB divided by each slice's
+     cold-to-hot ratio reached 3.97 dB.
+
+   The ladder that was kept has a 38-fin base and a top slice of 172 fins, because the top slices
+   lose headroom at the low pad when hot. Its runs meet every boost row at the five points, with
+   little to spare: 4.006 dB at code 7 with ss and fast passives, -0.018 dB at code 0 and a 0.788 dB
+   step with ss_cold and fast passives, and a 0.786 dB step at ss_cold.
+
+Operating points stalled with the junctions in
+   At ff and ss_cold some operating points of the output stage (the offset bench's points and the
+   driver bench's full-scale trim run) stopped with "trouble with node iref". A shunt of 1e12 Ω on
+   every node (rshunt) lets them converge, so every output-stage deck carries it.
+
+Driver bench lost the edges with full-scale trim
+   With the doubled wire loads, the full-scale trim run's 1010 no longer crossed zero, because the
+   trim current holds the pads' difference about 0.15 V off. The bench now times the edges on the
+   difference less its mean over the toggles.
 
 Boost slices' standing current weighed
    At the 1010 bit centres the slices are fully steered (at ss, code 7, 4.61 mA into the low pad and

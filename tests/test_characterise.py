@@ -73,7 +73,7 @@ def test_clock_deck_takes_the_corner_from_the_header():
     template = ("* clock deck\n.param vdd=0.7 rscale=1 cscale=1 wire=1\n.param dv_s0=0 dv_s1=0\n"
                 ".include ../cells/bias.sp\nVdd vdd 0 {vdd}\n.end\n")
     deck = ch.clock_deck(template, "/h.sp", "/n.sp").splitlines()
-    assert deck[:3] == ["* clock deck", ".include /h.sp", ".include /n.sp"]
+    assert deck[:4] == ["* clock deck", ".include /h.sp", ".include /n.sp", f".include {ch.PARASITICS}"]
     assert ".param dv_s0=0 dv_s1=0" in deck
     assert not any("vdd=" in line or "cells/bias" in line for line in deck)
     assert "Vdd vdd 0 {vdd}" in deck

@@ -455,7 +455,7 @@ def clock_deck(template, header, netlist):
     lines = template.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise CharacteriseError("clock deck has no title line")
-    kept = [lines[0], f".include {header}", f".include {netlist}"]
+    kept = [lines[0], f".include {header}", f".include {netlist}", f".include {PARASITICS}"]
     for line in lines[1:]:
         if line.strip().lower().startswith(".include"):
             continue
