@@ -25,30 +25,33 @@ RESET_RELEASE = 410e-12
 SUPPLY_RAMP = 100e-12
 STEP = 2e-12
 
-# supply split, by instance in lane/tx_lane.sp, lane/tx_output.sp and lane/tx_stage.sp
-RAILS = ("vdd", "vddd")
+# Power by block. A CML block is booked by the current that its tails sink, on its vss pin,
+# because the boost slices and the DAC sink theirs from the pads, whose pull-ups are the
+# driver's back-termination and the modulator. The termination's current is thus inside the
+# driver's, the boost's and the DAC's, and the bias reference inside the select block's. The
+# CMOS tree and dividers are booked on their vddd pins. The pads are bare capacitors on vss and
+# go with the driver, because every instance on a split rail must be in a block.
+RAILS = ("vdd", "vddd", "vss")
 LANE_BLOCKS = [
     Block("div2", "vddd", ("Xdiv1", "Xdiv2", "Xdiv3")),
     Block("tree", "vddd", ("Xtree",)),
 ]
 OUTPUT_BLOCKS = [
-    Block("select", "vdd", ("Xbias", "Xsel0", "Xsel1", "Xsel2", "Xsel3")),
-    Block("mux", "vdd", ("Xmux",)),
+    Block("select", "vss", ("Xbias", "Xsel0", "Xsel1", "Xsel2", "Xsel3"), sink=True),
+    Block("mux", "vss", ("Xmux",), sink=True),
 ]
 STAGE_BLOCKS = [
-    Block("predriver", "vdd", ("Xpre",)),
-    Block("driver", "vdd", ("Xdrv",)),
-    Block("boost", "vdd", ("Xboost",)),
-    Block("trim", "vdd", ("Xtrim",)),
-    Block("offset_sense", "vdd", ("Xchop", "Xcmp")),
+    Block("predriver", "vss", ("Xpre",), sink=True),
+    Block("driver", "vss", ("Xdrv", "Xpadp", "Xpadn"), sink=True),
+    Block("boost", "vss", ("Xboost",), sink=True),
+    Block("trim", "vss", ("Xtrim",), sink=True),
+    Block("offset_sense", "vss", ("Xchop", "Xcmp"), sink=True),
 ]
 # each netlist, its blocks, the instance split further down, and that instance's path in the deck
 SPLITS = (("tx_lane", LANE_BLOCKS, ("Xout",), "xlane"),
           ("tx_output", OUTPUT_BLOCKS, ("Xstage",), "xlane.xout"),
           ("tx_stage", STAGE_BLOCKS, (), "xlane.xout.xstage"))
-# The modulator's termination and the bias reference hang on vdd in the deck itself.
-SENSES = ([(block.name, supply_split.sense_vector(path, block)) for _, blocks, _, path in SPLITS for block in blocks]
-          + [("termination", "i(vsense_termination)"), ("reference", "i(vsense_reference)")])
+SENSES = [(block.name, supply_split.sense_vector(path, block)) for _, blocks, _, path in SPLITS for block in blocks]
 
 
 def corner():
@@ -147,8 +150,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         ".include kitflops.sp",
         "",
         *supplies(),
-        "Vsense_reference vdd vdd_reference 0",
-        "Iref vdd_reference iref 50u",
+        "Iref vdd iref 50u",
         *spice.BENCH_PHASES,
         *reset(),
         *static_controls(boost_code, trim_code),
@@ -166,7 +168,8 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "Rmod_n vdd_termination modn 50",
         "Cmod_n vdd_termination modn 100f",
         "",
-        *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) v(xlane.xout.vbn) v(clk1g56)",
+        *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) i(vsense_termination)",
+                                               "v(xlane.xout.vbn) v(clk1g56)",
                                                *[vector for _, vector in SENSES],
                                                 *[f"i(vsrc_{phase})" for phase in spice.PHASES]])),
     ]
@@ -207,10 +210,11 @@ def model_stage(c):
     return stage
 
 
-def transistor_lane(c, stage, simulated_bits):
-    """The whole lane at the trained codes, compared with the bits sent and with the model."""
+def transistor_lane(c, stage, simulated_bits, boost_code=None):
+    """The whole lane at the trained codes, or at boost_code, compared with the bits sent and with the model."""
     folder = c["folder"]
-    boost_code = stage.figures["boost_code_trained"]
+    if boost_code is None:
+        boost_code = stage.figures["boost_code_trained"]
     trim_code = stage.figures["trim_code_trained"]
     (folder / "kitflops.sp").write_text(spice.kit_cell("DFFHQNx1_ASAP7_75t_L"))
     cpu = 0.0
@@ -259,6 +263,7 @@ def transistor_lane(c, stage, simulated_bits):
     # power by block over the compared bits
     powers = supply_split.block_powers(t, {name: wave[vector] for name, vector in SENSES}, c["vdd"], *settled)
     total_power = c["vdd"] * measure.mean_over(t, supply, *settled)
+    termination = c["vdd"] * measure.mean_over(t, wave["i(vsense_termination)"], *settled)
 
     # phase inputs over whole clock cycles
     # The ramped sources take back the energy stored on the inputs when they fall, so their v*i
@@ -304,6 +309,8 @@ def transistor_lane(c, stage, simulated_bits):
     print(f"model_eye_error_pct = {model_error * 100:.2f}")
     for name, power in powers.items():
         print(f"power_{name}_schematic_uw = {power * 1e6:.2f}")
+    print(f"note: the modulator's termination carries {termination * 1e6:.2f} uW, which the driver, boost and trim "
+          "lines already hold")
     print(f"power_blocks_sum_schematic_uw = {sum(powers.values()) * 1e6:.2f}")
     print(f"power_supply_schematic_uw = {total_power * 1e6:.2f}")
     print(f"phase_input_cmos_drive_schematic_uw = {cmos_drive * 1e6:.2f}")
@@ -335,6 +342,8 @@ def main():
     parser.add_argument("--bits", type=int, default=STARTUP_BITS + PRBS_PERIOD + WORD + 3, help="simulated unit intervals")
     parser.add_argument("--line-loss-db", type=float,
                         help="stretch the trace until pads, line and modulator lose this much at 12.5 GHz")
+    parser.add_argument("--boost-code", type=int, choices=range(8),
+                        help="run the transistor lane at this boost code instead of the trained one")
     args = parser.parse_args()
 
     c = corner()
@@ -348,7 +357,7 @@ def main():
 
     stage = model_stage(c)
     if not args.model:
-        transistor_lane(c, stage, args.bits)
+        transistor_lane(c, stage, args.bits, args.boost_code)
     print(f"wall_seconds = {time.time() - started:.1f}")
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ustro import spice, waveform
 from ustro.supply_split import Block, SupplySplitError, block_powers, check_total, sense_vector, split
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,18 +56,92 @@ def test_instance_on_a_rail_outside_every_block_raises():
 
 
 def test_other_element_on_a_rail_raises():
-    with pytest.raises(SupplySplitError, match="Cw_s0 sits on a rail"):
-        split_small(SMALL.replace("Cw_s0 s0 vss 1f", "Cw_s0 s0 vdd 1f"))
+    with pytest.raises(SupplySplitError, match="Rw_s0 sits on a rail"):
+        split_small(SMALL.replace("Cw_s0 s0 vss 1f", "Rw_s0 s0 vdd 1k"))
+
+
+def test_capacitor_on_a_rail_stays_there():
+    text = split_small(SMALL.replace("Cw_s0 s0 vss 1f", "Cw_s0 s0 vdd 1f"))
+    assert "Cw_s0 s0 vdd 1f" in text.splitlines()
+
+
+# blocks booked on vss
+
+STAGE = (CASES / "stage_small.sp").read_text()
+STAGE_BLOCKS = [Block("driver", "vss", ("Xdrv", "Xpadp", "Xpadn"), sink=True), Block("tail", "vss", ("Xtail",), sink=True)]
+
+
+def test_sink_block_moves_its_vss_pin_and_senses_into_the_rail():
+    lines = split(STAGE, STAGE_BLOCKS, ("vdd", "vss")).splitlines()
+    assert "Xdrv padp padn vdd vss_driver termination" in lines
+    assert "Xpadn padn vss_driver pad" in lines
+    assert "Xtail inp inn padp padn vdd vss_tail tail" in lines
+    assert lines[lines.index("Xpadn padn vss_driver pad") + 1] == "Vsense_driver vss_driver vss 0"
+    assert lines[lines.index("Xtail inp inn padp padn vdd vss_tail tail") + 1] == "Vsense_tail vss_tail vss 0"
+    # route capacitors on vss carry no DC current and stay on the rail
+    assert "Cw_padp padp vss 1f" in lines
+    # a .subckt header continued onto a line naming the rails is no element
+    assert "+ vdd vss" in lines
+
+
+def test_instance_on_vss_outside_every_block_raises():
+    blocks = [Block("driver", "vss", ("Xdrv",), sink=True), STAGE_BLOCKS[1]]
+    with pytest.raises(SupplySplitError, match="Xpadp is on vss but in no block"):
+        split(STAGE, blocks, ("vdd", "vss"))
+
+
+def test_missing_sink_instance_raises():
+    blocks = [STAGE_BLOCKS[0], Block("tail", "vss", ("Xtail", "Xboost"), sink=True)]
+    with pytest.raises(SupplySplitError, match="Xboost is not in the netlist"):
+        split(STAGE, blocks, ("vdd", "vss"))
+
+
+def test_sink_blocks_add_up_to_the_supply(tmp_path):
+    """A 1 mA tail steered between pads that a back-termination and an outer 100 ohm pull up,
+    with 10 uA of bias. The tail's vss pin carries all 1.01 mA, the termination's none."""
+    (tmp_path / "stage_small_split.sp").write_text(split(STAGE, STAGE_BLOCKS, ("vdd", "vss")))
+    vectors = ["i(vdd)", *(sense_vector("x1", block) for block in STAGE_BLOCKS)]
+    deck = "\n".join([
+        "* supply split of stage_small",
+        f".include {CASES / 'stage_cells.sp'}",
+        ".include stage_small_split.sp",
+        "Vdd vdd 0 0.7",
+        "Vinp inp 0 PULSE(0 0.2 0 10p 10p 90p 200p)",
+        "Vinn inn 0 0.1",
+        "Rterm_p vdd padp 100",
+        "Rterm_n vdd padn 100",
+        "X1 inp inn padp padn vdd 0 stage_small",
+        ".tran 0.5p 2n",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata powers.txt {' '.join(vectors)}", ".endc", ".end", ""])
+    spice.init_file(tmp_path)
+    spice.run(deck, tmp_path, "powers")
+    wave = waveform.read_wrdata(tmp_path / "powers.txt")
+    assert wave["time"][-1] >= 2e-9 * 0.999
+
+    # seven whole periods of the steering
+    currents = {block.name: wave[sense_vector("x1", block)] for block in STAGE_BLOCKS}
+    powers = block_powers(wave["time"], currents, 0.7, 0.4e-9, 1.8e-9)
+    total = block_powers(wave["time"], {"supply": -wave["i(vdd)"]}, 0.7, 0.4e-9, 1.8e-9)["supply"]
+    assert powers["tail"] == pytest.approx(0.7 * 1.01e-3, rel=2e-3)
+    assert abs(powers["driver"]) < 1e-6
+    assert total == pytest.approx(0.7 * 1.01e-3, rel=2e-3)
+    assert check_total(powers, total) == pytest.approx(total, rel=2e-3)
 
 
 def test_sense_vector_uses_ngspice_subcircuit_names():
-    assert sense_vector("xlane.xout", Block("mux", "vdd", ("Xmux",))) == "i(v.xlane.xout.vsense_mux)"
+    assert sense_vector("xlane.xout", Block("mux", "vss", ("Xmux",), sink=True)) == "i(v.xlane.xout.vsense_mux)"
 
 
-def test_bench_blocks_cover_the_lane_netlists():
+def lane_bench():
     spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_blocks_cover_the_lane_netlists():
+    bench = lane_bench()
     for name, blocks, elsewhere, _ in bench.SPLITS:
         text = split((ROOT / "lane" / f"{name}.sp").read_text(), blocks, bench.RAILS, elsewhere)
         assert text.count("Vsense_") == len(blocks)
@@ -83,6 +158,14 @@ def test_continuation_of_nothing_raises():
         split_small("+ vdd vss\n" + SMALL)
 
 
+def test_bench_books_every_cml_block_on_vss():
+    bench = lane_bench()
+    for block in bench.OUTPUT_BLOCKS + bench.STAGE_BLOCKS:
+        assert block.rail == "vss" and block.sink, block.name
+    for block in bench.LANE_BLOCKS:
+        assert block.rail == "vddd" and not block.sink, block.name
+
+
 # the power arithmetic
 
 def test_block_powers_of_known_currents():
@@ -97,6 +180,11 @@ def test_block_powers_of_known_currents():
 def test_sum_off_the_total_raises_with_both_numbers():
     powers = {"driver": 700e-6, "mux": 300e-6}
     assert check_total(powers, 1003e-6) == pytest.approx(1000e-6)
+    assert check_total(powers, 991e-6) == pytest.approx(1000e-6)
+    with pytest.raises(SupplySplitError):
+        check_total(powers, 1011e-6)
+    with pytest.raises(SupplySplitError):
+        check_total(powers, 989e-6)
     with pytest.raises(SupplySplitError, match="1000.00 uW.*2000.00 uW"):
         check_total(powers, 2000e-6)
     with pytest.raises(SupplySplitError):

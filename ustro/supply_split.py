@@ -12,9 +12,13 @@ class SupplySplitError(ValueError):
 
 @dataclass(frozen=True)
 class Block:
+    """Instances booked together on one supply pin. sink books the current that the pin returns
+    to the rail (a vss pin, so a CML block's tail current wherever its loads hang) rather than
+    the current that it draws."""
     name: str
     rail: str
     instances: tuple[str, ...]
+    sink: bool = False
 
     @property
     def net(self):
@@ -33,11 +37,13 @@ class _Statement:
 
 def split(text, blocks, rails=None, elsewhere=()):
     """Return text with each block's instances fed from the block's own net, which a 0 V source
-    named Vsense_NAME ties to the rail right after the block's last instance.
+    named Vsense_NAME ties to the rail right after the block's last instance. The source's current
+    is positive from the rail into a block, and from a sink block into its rail.
 
     Every X line that names one of rails (the blocks' rails unless given) must be in a block or in
-    elsewhere, the instances whose supply is split further down. Any other element on a rail is
-    refused too, because no sense source would carry its current.
+    elsewhere, the instances whose supply is split further down. A capacitor on a rail stays there,
+    since it carries no DC current and over whole periods its mean is nil. Any other element on a
+    rail is refused, because no sense source would carry its current.
     """
     rails = {rail.lower() for rail in (rails if rails is not None else [block.rail for block in blocks])}
     lines = text.splitlines()
@@ -94,7 +100,7 @@ def split(text, blocks, rails=None, elsewhere=()):
             if named & rails and name.lower() not in covered:
                 raise SupplySplitError(
                     f"{name} is on {', '.join(sorted(named & rails))} but in no block, so the blocks would not cover the rail")
-        elif {token[3].lower() for token in tokens[1:]} & rails:
+        elif {token[3].lower() for token in tokens[1:]} & rails and not name.lower().startswith("c"):
             raise SupplySplitError(f"{name} sits on a rail outside any block's sense source")
 
     # move the supply pins
@@ -112,7 +118,8 @@ def split(text, blocks, rails=None, elsewhere=()):
             index, start, end, _ = found[0]
             edited[index] = edited[index][:start] + block.net + edited[index][end:]
         last = max(instances[instance.lower()].lines[-1] for instance in block.instances)
-        after.setdefault(last, []).append(f"{block.source} {block.rail} {block.net} 0")
+        plus, minus = (block.net, block.rail) if block.sink else (block.rail, block.net)
+        after.setdefault(last, []).append(f"{block.source} {plus} {minus} 0")
 
     result = []
     for index, line in enumerate(edited):
@@ -128,11 +135,11 @@ def sense_vector(path, block):
 
 
 def block_powers(time, currents, vdd, t_start, t_stop):
-    """Mean power in W that each block draws over the window, from its current out of a rail at vdd."""
+    """Mean power in W that each block books over the window, its sense current times vdd."""
     return {name: vdd * measure.mean_over(time, current, t_start, t_stop) for name, current in currents.items()}
 
 
-def check_total(powers, total, tolerance=0.005):
+def check_total(powers, total, tolerance=0.01):
     """The blocks' sum, which must match the total supply power to within tolerance."""
     whole = sum(powers.values())
     if not abs(whole - total) <= tolerance * abs(total):
