@@ -114,6 +114,14 @@ Boost slices' standing current weighed
    the low pad, and its gain would then follow gm over temperature, which puts the ±7% slice-gain
    window at risk. It would save about 0.14 pJ/bit. It was weighed in these terms and not built.
 
+Output-stage benches without the lane's route loads (bench)
+   The driver and offset benches wired the output stage themselves and left out the route loads
+   that the lane puts between its blocks (1 fF on each pad, 0.15 fF on the pre-driver's inputs and
+   outputs and on the comparator's inputs). The lane and both benches now instantiate one
+   subcircuit, tx_stage. In the driver bench at ss the boost fell by 0.005 to 0.007 dB a code at
+   wire = 1 (0.010 to 0.013 dB at wire = 2) and the pad node gained 1.1 fF. The offset bench at
+   tt still trims to 4.614 mV.
+
 Clocking and 4:1
 ----------------
 
@@ -246,6 +254,15 @@ Stale measurements in loops (bench)
    of the tree deck, the run reused the previous bit's edge and printed a plausible margin. Every measurement in the
    clock and tree loops is now set to 1e30 before it is taken and checked after, and a missing one
    stops the run with an ngspice error.
+
+Power by block booked on the supply pins (bench)
+   The lane bench booked every block by the current into its vdd pin. The boost slices and the
+   trim DAC sink their tails from the pads, whose pull-ups are the driver's back-termination and
+   the modulator, so at tt with code 7 the boost line read 0.00 µW while the slices sank 5.5 mA,
+   which the driver and termination lines carried instead. Every CML block is now booked by the
+   current out of its vss pin, and the termination has no line of its own. At tt the boost line
+   reads 3848.79 µW at code 7 and 68.27 µW at code 0 (design run), and the blocks add up to the
+   supply within 0.01%.
 
 Lane model
 ----------
