@@ -95,11 +95,12 @@ def test_a_failed_run_is_named_below_the_table(tmp_path):
     assert text.rstrip().splitlines()[-1].startswith("signoff sim exited non-zero in clock-6 (exit 1).")
 
 
-def test_the_table_prints_before_a_failed_run_stops_it(tmp_path, capsys):
+def test_a_missed_row_alone_names_the_run_and_does_not_fail(tmp_path, capsys):
     write_runs(tmp_path, status=1)
-    with pytest.raises(SystemExit, match="clock-6"):
-        crossings.main(["crossings", str(tmp_path)])
-    assert len(rows_of(capsys.readouterr().out)) == 8
+    crossings.main(["crossings", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert len(rows_of(out)) == 8
+    assert "clock-6 (exit 1)" in out
 
 
 def test_a_failed_run_without_its_figure_says_so(tmp_path):

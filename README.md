@@ -109,8 +109,8 @@ wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 110 
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
 and offset benches at the datasheet's seven crossed corners, 28 runs of about 90 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
-a figure it reports is missing, and `make crossings` also when a row is missed at a crossing,
-since signoff sim exits 1 then too.
+a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
+sim exited non-zero, which it also does for a row missed at a crossing.
 `make flow` runs the flow bench: the kit's stock OpenROAD flow on ustro_logic (`flow/run.sh`), about
 20 CPU minutes on four threads and 8 minutes of wall time, which prints the slack at the slow and
 fast Liberty corners, the routing violations and the derate, and then draws the routed layout to
