@@ -112,7 +112,7 @@ build/wire/%/figures.log:
 
 # each block's shortest bench at the seven crossings of the specification's ranges, one copy of
 # the tree a run as for wire. ustro.crossings holds the crossings and gives each run's options.
-# A driver run also runs the wire = 2 row on top, so only the folder without wire is read.
+# A run also runs the at variants of its bench's rows on top, so only the crossing's own folder is read.
 CROSSING_BENCHES := offset driver tree clock
 CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
 
@@ -131,9 +131,9 @@ build/crossings/%/figures.log:
 	cd build/crossings/$*/tree || exit 1; \
 	echo "signoff sim $(CONFIG) $$bench $$options" > ../sim.txt; \
 	signoff sim $(CONFIG) $$bench $$options >> ../sim.txt 2>&1; echo $$? > ../status; \
-	own=$$(ls -d build/signoff/ustro.sim.$$bench/spec/$$bench/*/ 2>/dev/null | grep -v _wire_); \
-	if [ $$(echo "$$own" | grep -c .) = 1 ]; then cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null; \
-	else echo "no single run folder of $$bench: $$own" >> ../sim.txt; fi; \
+	own=build/signoff/ustro.sim.$$bench/spec/$$bench/$$($(PYTHON) -m ustro.crossings --folder $${run##*-}); \
+	if [ -d $$own ]; then cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null; \
+	else echo "no run folder $$own" >> ../sim.txt; fi; \
 	touch ../figures.log
 
 # the eyes, the boost, the training trace, the bathtub and the routed logic come from the last

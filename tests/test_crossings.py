@@ -128,3 +128,10 @@ def test_each_crossing_overrides_only_what_differs_from_its_base():
     assert crossings.conditions(6)[1] == ["--corner", "ss", "--at", "rscale=0.85", "--at", "cscale=0.85"]
     assert crossings.conditions(7)[1] == ["--corner", "tt", "--at", "vdd=0.665", "--at", "temp=80",
                                           "--at", "rscale=1.15", "--at", "cscale=1.15"]
+
+
+def test_the_own_folder_names_the_overrides_in_order():
+    corners = crossings.locked_corners()
+    assert crossings.folder_name(6, corners) == "ss_cscale_0.85_rscale_0.85"
+    assert crossings.folder_name(1, corners) == "ff_temp_80_vdd_0.665"
+    assert crossings.folder_name(3, corners) == "ss_cold_vdd_0.735"

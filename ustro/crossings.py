@@ -61,6 +61,14 @@ def conditions(number, corners=None):
     return (locked["process"], vdd, temp, passives), options
 
 
+def folder_name(number, corners=None):
+    """The folder that signoff sim gives the crossing's own run: the base corner, then each
+    override in the order of its name. Rows with their own overrides add folders beside it."""
+    options = conditions(number, corners)[1]
+    overrides = sorted(tuple(option.split("=")) for option in options[3::2])
+    return "_".join([options[1], *(f"{name}_{value}" for name, value in overrides)])
+
+
 def run_name(bench, number):
     return f"{bench}-{number}"
 
@@ -114,14 +122,15 @@ def table(folder):
 
 
 def main(argv):
-    if len(argv) == 3 and argv[1] == "--options":
+    if len(argv) == 3 and argv[1] in ("--options", "--folder"):
         try:
-            print(" ".join(conditions(int(argv[2]))[1]))
+            number = int(argv[2])
+            print(" ".join(conditions(number)[1]) if argv[1] == "--options" else folder_name(number))
         except (KeyError, ValueError):
             sys.exit(f"crossings: no crossing {argv[2]}; there are {', '.join(map(str, CROSSINGS))}")
         return
     if len(argv) != 2:
-        sys.exit("usage: python3 -m ustro.crossings FOLDER | --options NUMBER")
+        sys.exit("usage: python3 -m ustro.crossings FOLDER | --options NUMBER | --folder NUMBER")
     try:
         text, failed = table(argv[1])
     except TableError as error:
