@@ -40,10 +40,10 @@ Nm_n1 m_pd2 rsto vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_are
 Nm_pr master rsto vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * divider slave, clocked NOR of master and syncslaveb open while ck high
-* 3 fins: the pull-up is a stack of three and sets the q rise
-Ns_p1 s_pu1 syncslaveb vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={1.5*fin_area} psej={3*fin_perimeter} pdej={1.5*fin_perimeter}
-Ns_p2 s_pu2 master s_pu1 vdd pmos_lvt l=20n nfin=3 asej={1.5*fin_area} adej={1.5*fin_area} psej={1.5*fin_perimeter} pdej={1.5*fin_perimeter}
-Ns_p3 slave ckb s_pu2 vdd pmos_lvt l=20n nfin=3 asej={1.5*fin_area} adej={3*fin_area} psej={1.5*fin_perimeter} pdej={3*fin_perimeter}
+* 4 fins: the pull-up is a stack of three and sets the q rise
+Ns_p1 s_pu1 syncslaveb vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={2*fin_area} psej={4*fin_perimeter} pdej={2*fin_perimeter}
+Ns_p2 s_pu2 master s_pu1 vdd pmos_lvt l=20n nfin=4 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ns_p3 slave ckb s_pu2 vdd pmos_lvt l=20n nfin=4 asej={2*fin_area} adej={4*fin_area} psej={2*fin_perimeter} pdej={4*fin_perimeter}
 * 2 fins: stack of two against one gate of load
 Ns_n2 slave ck s_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
 Ns_n1 s_pd master vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
@@ -51,23 +51,25 @@ Ns_n1 s_pd master vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_ar
 Ns_nr slave syncslaveb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * outputs
-* 3 fins: qb feeds the master, the port and the 8-fin q driver
-Nqb_p qb slave vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-Nqb_n qb slave vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
-* 8 fins: q clocks the next divider, up to eight ser2 and the logic's flops (about 10 fF)
-Nq_p q qb vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
-Nq_n q qb vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+* 4 fins PMOS, 6 NMOS: qb feeds the master, the port and the 32-fin q driver, and its fall sets the q rise
+Nqb_p qb slave vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nqb_n qb slave vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter}
+* 20 fins PMOS, 12 NMOS: q clocks the next divider, up to eight ser2 and the logic's flops (about 14 fF)
+* The PMOS is the larger so that q rises early and falls late. On clk3g125 the rise starts the
+* 16:8 data through the next divider and the fall is the 8:4 sampling edge, so the skew adds setup.
+Nq_p q qb vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter}
+Nq_n q qb vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
 
 * contacts and local interconnect
-Cc_ckb ckb vss {(4*contact_ground+7*gate_ground)*wire}
+Cc_ckb ckb vss {(4*contact_ground+8*gate_ground)*wire}
 Cc_syncmaster syncmaster vss {(2*contact_ground+2*gate_ground)*wire}
 Cc_rstb rstb vss {(2*contact_ground+2*gate_ground)*wire}
-Cc_syncslaveb syncslaveb vss {(3*contact_ground+6*gate_ground)*wire}
+Cc_syncslaveb syncslaveb vss {(3*contact_ground+7*gate_ground)*wire}
 Cc_rsto rsto vss {(2*contact_ground+3*gate_ground)*wire}
-Cc_master master vss {(5*contact_ground+5*gate_ground)*wire}
-Cc_slave slave vss {(6*contact_ground+6*gate_ground)*wire}
-Cc_qb qb vss {(6*contact_ground+20*gate_ground)*wire}
-Cc_q q vss {16*contact_ground*wire}
+Cc_master master vss {(5*contact_ground+6*gate_ground)*wire}
+Cc_slave slave vss {(7*contact_ground+10*gate_ground)*wire}
+Cc_qb qb vss {(10*contact_ground+36*gate_ground)*wire}
+Cc_q q vss {32*contact_ground*wire}
 Cc_ck ck vss {10*gate_ground*wire}
 Ccd_ckb_p ckb ck {2*contact_gate*wire}
 Ccd_ckb_n ckb ck {2*contact_gate*wire}
@@ -81,13 +83,13 @@ Ccd_rsto_n rsto syncslaveb {1*contact_gate*wire}
 Ccd_m_p2 master ck {2*contact_gate*wire}
 Ccd_m_n3 master ckb {2*contact_gate*wire}
 Ccd_m_pr master rsto {1*contact_gate*wire}
-Ccd_s_p3 slave ckb {3*contact_gate*wire}
+Ccd_s_p3 slave ckb {4*contact_gate*wire}
 Ccd_s_n2 slave ck {2*contact_gate*wire}
 Ccd_s_nr slave syncslaveb {1*contact_gate*wire}
-Ccd_qb_p qb slave {3*contact_gate*wire}
-Ccd_qb_n qb slave {3*contact_gate*wire}
-Ccd_q_p q qb {8*contact_gate*wire}
-Ccd_q_n q qb {8*contact_gate*wire}
+Ccd_qb_p qb slave {4*contact_gate*wire}
+Ccd_qb_n qb slave {6*contact_gate*wire}
+Ccd_q_p q qb {20*contact_gate*wire}
+Ccd_q_n q qb {12*contact_gate*wire}
 
 * wire load
 Cw_ck ck vss {0.15f*wire}

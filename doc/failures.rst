@@ -164,6 +164,25 @@ Retime q/qb skew into 15 fF
    opens on the later inverted clock. A 3-fin master inverter on the true side and the asymmetric
    outputs bring it to 1.55 ps.
 
+Tree lost bits after the junction and contact estimates
+   With junction areas and the per-fin contact estimate on every device, the dividers and the ser2
+   cells became about 1.8 times slower at ss. In design runs there, the second divider took 86 ps
+   from the clk3g125 rise to the clk1g56 rise (49 ps before the estimates), and the slow edge of the
+   16:8 stage came 48 ps after clk1g56 (27 ps). The 16:8 outputs then reached the 8:4 stage only
+   14 ps ahead of the falling clk3g125 edge (79 ps), and its 1-fin a latch needs about 33 ps there.
+   Lane 0 lost bit 24 at ss and bit 72 at ss_cold, and the tree bench stopped on the missing lane
+   edge. The retime flops were not involved, since the lanes still had about 41 ps to their 4:1
+   windows.
+
+   The slave pull-up of div2 went to 4 fins, qb to 4 fins PMOS and 6 NMOS, and q from 8 fins to
+   20 PMOS and 12 NMOS. The PMOS-heavy q rises early and falls late. On clk3g125 the rise starts the
+   16:8 data through the next divider and the fall samples it at the 8:4 stage, so the skew is setup
+   gained. The a latch of ser2 went to 2 fins, which brings its setup at ss to about 25 ps. The 8:4
+   setup (tree_ser84_setup_ps) is now 51 ps at ss and 60 ps at ss_cold (80 ps at tt, 56 ps before).
+   tree_window_before is 41 ps at ss and tree_window_after 46 ps at ff, as before the fix, because
+   the retime flops did not change. The dividers draw 0.058 mW at tt and 0.067 mW at ff, against
+   0.046 and 0.053 mW before.
+
 Channel
 -------
 
