@@ -7,10 +7,11 @@ create_clock -name clk1g56 -period 640 [get_ports clk1g56]
 set word_period [get_property [get_clocks clkword] period]
 
 # The third div2 makes clkword from clk1g56, so every clkword edge follows a clk1g56 rising edge
-# by that stage's delay. The tree bench gives 24 to 28 ps at ff and 39 to 49 ps at ss for the
-# first two stages; the range below adds the logic's clock pin load on the third.
+# by that stage's delay. With the devices' junctions and contacts in, runs of the tree deck give
+# up to 61 ps at ss for a stage (24 to 28 ps at ff before them); the range below adds the logic's
+# clock pin load on the third.
 set_clock_latency -source -early 20 [get_clocks clkword]
-set_clock_latency -source -late 60 [get_clocks clkword]
+set_clock_latency -source -late 80 [get_clocks clkword]
 
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]

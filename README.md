@@ -197,13 +197,13 @@ answers and 5 when MISSION never comes.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf subcircuit a file, first-cut transistors with the reason for each size |
-| lane/ | the levels above the cells: tree16to4, tx_output (bias, select buffers, 4:1 mux, output stage, chopper and comparator, also characterised by the lane model) and tx_lane |
+| cells/ | one leaf subcircuit a file, with the reason for each size, and parasitics.inc, the junction geometry and per-fin contact estimate that every cell reads |
+| lane/ | the levels above the cells: tree16to4, tx_stage (pre-driver, driver, boost slices, trim DAC, pads, chopper and comparator, the one output-stage netlist that the lane and the driver and offset benches instantiate), tx_output (bias, select buffers, 4:1 mux and tx_stage, also characterised by the lane model) and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
 | rtl/ | ustro_logic, one SystemVerilog module a file |
 | flow/ | the OpenROAD flow script (run.sh), its config.mk and constraints.sdc, the per-corner report step and the layout plot |
 | fw/ | the training firmware in C |
-| benches/ | the lane and model bench (one script), the driver, offset, clock and tree benches, the logic bench, its Verilator harness and Icarus testbenches, the flow bench, the trim stepper (benches/offset), and the reach and co-simulation benches with their configurations (reach.toml, cosim.toml), which only make targets run |
+| benches/ | the lane and model bench (one script), the driver, offset, clock and tree benches, the drain deck, the logic bench, its Verilator harness and Icarus testbenches, the flow bench, the trim stepper (benches/offset), and the reach and co-simulation benches with their configurations (reach.toml, cosim.toml), which only make targets run |
 | ustro/ | the channel, the lane model and its characterisation, the output stage shared by the driver and offset benches, the trim draws and figures, the reach sweep, the wire-load table, the lane bench's supply split, the flow's report reading, the measurement code, the harness wrapper and small ngspice helpers |
 | tests/ | unit tests, the logic bench's cases (tests/cases/logic), small netlists for the co-simulation's and the supply split's tests (tests/cases/cosim, tests/cases/supply_split) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
