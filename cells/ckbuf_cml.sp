@@ -3,22 +3,24 @@
 .include parasitics.inc
 
 * loads
-* 420 ohm: 0.45 V at 1.1 mA, which holds the unselected mux branches off
-Rsel vdd sel {420*rscale}
-Rselb vdd selb {420*rscale}
+* 210 ohm: 0.45 V at 2.2 mA, which holds the unselected mux branches off. At 420 ohm and 1.1 mA the
+* select edge slowed with the mux gates' junctions and contacts, and the handover error with pair
+* offsets grew from 3.0 to 5.9 ps at ss.
+Rsel vdd sel {210*rscale}
+Rselb vdd selb {210*rscale}
 
 * phase inputs against the reference
-* 60 fins each: 17 uA a fin at full gate drive leaves the tail near 0.17 V
-Nina sel ina tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ina} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
-Ninb sel inb tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_inb} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
-Nref selb ref tail vss nmos_lvt l=20n nfin=60 delvtrand={dv_ref} asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter}
+* 120 fins each: 17 uA a fin at full gate drive leaves the tail near 0.17 V
+Nina sel ina tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_ina} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
+Ninb sel inb tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_inb} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
+Nref selb ref tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_ref} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
 
 * tail
-* 111 fins: 1.0 mA at 9 uA a unit
-Ntail tail vbn vss vss nmos_lvt l=20n nfin=111 asej={111*fin_area} adej={111*fin_area} psej={111*fin_perimeter} pdej={111*fin_perimeter}
+* 222 fins: 2.0 mA at 9 uA a unit
+Ntail tail vbn vss vss nmos_lvt l=20n nfin=222 asej={222*fin_area} adej={222*fin_area} psej={222*fin_perimeter} pdej={222*fin_perimeter}
 * The tail node falls to a few mV while both phases are low. A tail
 * capacitor cut the offset-driven handover error by about a tenth, so we keep it.
-Ctail tail vss {40f*cscale}
+Ctail tail vss {80f*cscale}
 
 * reference at vdd/3
 * A handover is a rising phase in one buffer against the falling complement in
@@ -30,17 +32,17 @@ Rbottom ref vss {10k*rscale}
 Cref ref vss {50f*cscale}
 
 * contacts and local interconnect
-Cc_tail tail vss {291*contact_ground*wire}
-Cc_sel sel vss {120*contact_ground*wire}
-Cc_selb selb vss {60*contact_ground*wire}
-Cc_ina ina vss {60*gate_ground*wire}
-Cc_inb inb vss {60*gate_ground*wire}
-Cc_ref ref vss {60*gate_ground*wire}
-Cc_vbn vbn vss {111*gate_ground*wire}
-Ccd_ina sel ina {60*contact_gate*wire}
-Ccd_inb sel inb {60*contact_gate*wire}
-Ccd_ref selb ref {60*contact_gate*wire}
-Ccd_tail tail vbn {111*contact_gate*wire}
+Cc_tail tail vss {582*contact_ground*wire}
+Cc_sel sel vss {240*contact_ground*wire}
+Cc_selb selb vss {120*contact_ground*wire}
+Cc_ina ina vss {120*gate_ground*wire}
+Cc_inb inb vss {120*gate_ground*wire}
+Cc_ref ref vss {120*gate_ground*wire}
+Cc_vbn vbn vss {222*gate_ground*wire}
+Ccd_ina sel ina {120*contact_gate*wire}
+Ccd_inb sel inb {120*contact_gate*wire}
+Ccd_ref selb ref {120*contact_gate*wire}
+Ccd_tail tail vbn {222*contact_gate*wire}
 
 * wire
 Cw_ina ina vss {1f*wire}

@@ -25,7 +25,9 @@ LANES = 4
 # half way up (40 ps times k plus half of the 20 ps edge).
 EDGE_HANDOVER = 3
 PHASE_HALF_RISE = 10e-12
-RISE_PERIOD = 3
+# Six clock periods before the first step: with doubled wire loads three left the supply current
+# still moving by 1.2% a period at ss.
+RISE_PERIOD = 6
 RUN_PERIODS = 5
 RISE = RISE_PERIOD * PERIOD + PHASE_HALF_RISE
 FALL = RISE + RUN_PERIODS * PERIOD
