@@ -182,6 +182,18 @@ Handover timing with pair offsets
    near the trip point. Twelve variants of loads, reference, tail capacitance and switch sizes were
    run, and the best is the one in the cells. The row stays open in the pending list.
 
+Mux output and select edges slowed by the junctions and contacts
+   With the devices' junctions and contact estimates in, each mux output carried about 57 fF of
+   drain (four 240-fin data switches) and each select node the 300-fin select gates. The clock
+   bench (schematic) gave a mux output swing of 0.198 V at ss against 0.25 V and a handover error
+   with pair offsets of 5.9 ps at ss against 3.0 ps before. In the lane bench at ss every training
+   score (the model's 1e-12 eye with the worst handovers) was negative, so the firmware kept code 0
+   and the lane's eye was 2 mVppd (at code 7 it was 142 mVppd). The select buffers now run 2.2 mA
+   into 210 Ω with inputs of 120 fins, and the mux switches have 160 and 200 fins. Design runs of
+   the clock bench at ss gave 0.207 V of mux swing and 3.8 ps of handover error, and the lane bench
+   at ss trained code 7 and gave 209 mVppd (schematic). A mux at 100 Ω and 2.5 mA lost its tail to
+   triode (tail node 0.098 V at ss) and gave less swing, so the load stayed at 125 Ω.
+
 Offset table read wrongly (bench)
    ngspice's ``compose`` read ``0 -0.02`` as one subtraction, so each negative offset shifted the
    later ones. Negative values are now in parentheses, and the deck checks the count of each case.
@@ -277,6 +289,18 @@ Faster bias line tried and dropped
    (operating points with a 3500-fin tail load), so the single 50 µA diode stays. On the settled
    lane at ss vbn moves by about ±1.2 mV within a word with the data and its word means stay within
    0.4 mV, which changes the tail currents by under 1%.
+
+Model steps taken before the supply settled with doubled wire loads
+   The lane model's step deck checks that the supply current moves by under 1% over a clock period
+   before its first step. With doubled wire loads at ss it moved by 1.16%, and the model stage
+   stopped. The deck now waits six clock periods instead of three.
+
+Eye closed with doubled wire loads
+   With every wire load and contact estimate doubled, the lane's eye closes at tt (-314 mVppd) and at
+   ss (-342 mVppd), and every training score is negative, while the driver bench alone still gives
+   4.24 dB at code 7 at tt. The wire = 2 eye rows are printed and gate nothing. The cause was not
+   isolated in this work. The 4:1 mux and the select buffers, whose nodes carry the largest
+   contact estimates, are the first suspects. It stays open and is listed with the open items.
 
 Boost code picked on unsettled runs
    Code 7 was chosen from the early, unsettled lane runs. On the settled lane at ss codes 3, 5 and 7
