@@ -9,10 +9,10 @@
 Ntail tail clk vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * input pair
-* 12 fins: with the trim bank's 16 fins on each input, about 1.2 fF on each pad through the
-* chopper with clk low
-Ninp intp inp tail vss nmos_lvt l=20n nfin=12 delvtrand={dv_inp} asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
-Ninn intn inn tail vss nmos_lvt l=20n nfin=12 delvtrand={dv_inn} asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter}
+* 11 fins against the bank's 31: code 31 reaches 1.5 to 1.8 times the worst-sign offset, with
+* steps of 3.1 to 4.3 mV near code 0
+Ninp intp inp tail vss nmos_lvt l=20n nfin=11 delvtrand={dv_inp} asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter}
+Ninn intn inn tail vss nmos_lvt l=20n nfin=11 delvtrand={dv_inn} asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter}
 
 * integrating nodes
 * 5 fF lengthens the integration, so the trim current, which lags while the bank's drain
@@ -64,10 +64,30 @@ Nbit4 trim t4b d4 vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} 
 Nsteerp intp tsign trim vdd pmos_lvt l=20n nfin=8 delvtrand={dv_steerp} asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Nsteern intn tsignb trim vdd pmos_lvt l=20n nfin=8 delvtrand={dv_steern} asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 * The trip point moves about 8 mV for each fF of imbalance between the integrating nodes, so a
-* dummy node with the trim node's switch junctions always hangs on the other side.
+* dummy node with the same switch junctions as the trim node always hangs on the other side.
 Ndummyp intp tsignb dummy vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Ndummyn intn tsign dummy vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
-Ndummy dummy vdd vdd vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
+
+* bank copy on the dummy node
+* A unit switched in hangs its drain node on the steered side, where it slowed that side against
+* the unit's own current. Each copy node carries a unit's drain junctions and joins the dummy node
+* on the same bit, so both sides gain the same capacitance. The copy devices are PMOS on the bit
+* itself, which holds a copy node at vdd while its bit is off, because a copy node left to
+* leakage stalled the operating point at ss_cold.
+Ncopybit0 dummy t0b copy0 vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
+Ncopybit1 dummy t1b copy1 vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncopybit2 dummy t2b copy2 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncopybit3 dummy t3b copy3 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncopybit4 dummy t4b copy4 vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Ncopy0 copy0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Ncopy1p copy1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncopy1n copy1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncopy2p copy2 t2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncopy2n copy2 t2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncopy3p copy3 t3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncopy3n copy3 t3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncopy4p copy4 t4 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Ncopy4n copy4 t4 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 
 * trim bit inverters
 Nsinvp tsignb tsign vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
@@ -102,9 +122,9 @@ Nsb3 outb one vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Nsb4 outb out vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * contacts and local interconnect
-Cc_tail tail vss {59*contact_ground*wire}
-Cc_intp intp vss {31*contact_ground*wire}
-Cc_intn intn vss {31*contact_ground*wire}
+Cc_tail tail vss {57*contact_ground*wire}
+Cc_intp intp vss {30*contact_ground*wire}
+Cc_intn intn vss {30*contact_ground*wire}
 Cc_latn latn vss {(6*contact_ground+6*gate_ground)*wire}
 Cc_latp latp vss {(6*contact_ground+6*gate_ground)*wire}
 Cc_d1 d1 vss {3*contact_ground*wire}
@@ -113,28 +133,32 @@ Cc_d3 d3 vss {12*contact_ground*wire}
 Cc_d4 d4 vss {24*contact_ground*wire}
 Cc_trim trim vss {32*contact_ground*wire}
 Cc_dummy dummy vss {32*contact_ground*wire}
+Cc_copy1 copy1 vss {3*contact_ground*wire}
+Cc_copy2 copy2 vss {6*contact_ground*wire}
+Cc_copy3 copy3 vss {12*contact_ground*wire}
+Cc_copy4 copy4 vss {24*contact_ground*wire}
 Cc_tsignb tsignb vss {(2*contact_ground+16*gate_ground)*wire}
-Cc_t0b t0b vss {(2*contact_ground+1*gate_ground)*wire}
-Cc_t1b t1b vss {(2*contact_ground+1*gate_ground)*wire}
-Cc_t2b t2b vss {(2*contact_ground+2*gate_ground)*wire}
-Cc_t3b t3b vss {(2*contact_ground+4*gate_ground)*wire}
-Cc_t4b t4b vss {(2*contact_ground+8*gate_ground)*wire}
+Cc_t0b t0b vss {(2*contact_ground+2*gate_ground)*wire}
+Cc_t1b t1b vss {(2*contact_ground+2*gate_ground)*wire}
+Cc_t2b t2b vss {(2*contact_ground+4*gate_ground)*wire}
+Cc_t3b t3b vss {(2*contact_ground+8*gate_ground)*wire}
+Cc_t4b t4b vss {(2*contact_ground+16*gate_ground)*wire}
 Cc_one one vss {(2*contact_ground+2*gate_ground)*wire}
 Cc_zero zero vss {(2*contact_ground+2*gate_ground)*wire}
 Cc_out out vss {(3*contact_ground+2*gate_ground)*wire}
 Cc_outb outb vss {(3*contact_ground+2*gate_ground)*wire}
 Cc_clk clk vss {8*gate_ground*wire}
-Cc_inp inp vss {28*gate_ground*wire}
-Cc_inn inn vss {28*gate_ground*wire}
+Cc_inp inp vss {27*gate_ground*wire}
+Cc_inn inn vss {27*gate_ground*wire}
 Cc_tsign tsign vss {18*gate_ground*wire}
-Cc_t0 t0 vss {2*gate_ground*wire}
-Cc_t1 t1 vss {2*gate_ground*wire}
-Cc_t2 t2 vss {2*gate_ground*wire}
-Cc_t3 t3 vss {2*gate_ground*wire}
-Cc_t4 t4 vss {2*gate_ground*wire}
+Cc_t0 t0 vss {3*gate_ground*wire}
+Cc_t1 t1 vss {4*gate_ground*wire}
+Cc_t2 t2 vss {6*gate_ground*wire}
+Cc_t3 t3 vss {10*gate_ground*wire}
+Cc_t4 t4 vss {18*gate_ground*wire}
 Ccd_tail tail clk {2*contact_gate*wire}
-Ccd_inp intp inp {12*contact_gate*wire}
-Ccd_inn intn inn {12*contact_gate*wire}
+Ccd_inp intp inp {11*contact_gate*wire}
+Ccd_inn intn inn {11*contact_gate*wire}
 Ccd_nlatn latn latp {2*contact_gate*wire}
 Ccd_nlatp latp latn {2*contact_gate*wire}
 Ccd_platn latn latp {2*contact_gate*wire}
@@ -161,6 +185,19 @@ Ccd_steerp intp tsign {8*contact_gate*wire}
 Ccd_steern intn tsignb {8*contact_gate*wire}
 Ccd_dummyp intp tsignb {8*contact_gate*wire}
 Ccd_dummyn intn tsign {8*contact_gate*wire}
+Ccd_copybit0 dummy t0b {1*contact_gate*wire}
+Ccd_copybit1 dummy t1b {1*contact_gate*wire}
+Ccd_copybit2 dummy t2b {2*contact_gate*wire}
+Ccd_copybit3 dummy t3b {4*contact_gate*wire}
+Ccd_copybit4 dummy t4b {8*contact_gate*wire}
+Ccd_copy1p copy1 t1 {1*contact_gate*wire}
+Ccd_copy1n copy1 t1 {1*contact_gate*wire}
+Ccd_copy2p copy2 t2 {2*contact_gate*wire}
+Ccd_copy2n copy2 t2 {2*contact_gate*wire}
+Ccd_copy3p copy3 t3 {4*contact_gate*wire}
+Ccd_copy3n copy3 t3 {4*contact_gate*wire}
+Ccd_copy4p copy4 t4 {8*contact_gate*wire}
+Ccd_copy4n copy4 t4 {8*contact_gate*wire}
 Ccd_sinvp tsignb tsign {1*contact_gate*wire}
 Ccd_sinvn tsignb tsign {1*contact_gate*wire}
 Ccd_inv0p t0b t0 {1*contact_gate*wire}
@@ -200,6 +237,11 @@ Cw_d3 d3 vss {0.15f*wire}
 Cw_d4 d4 vss {0.15f*wire}
 Cw_trim trim vss {0.15f*wire}
 Cw_dummy dummy vss {0.15f*wire}
+Cw_copy0 copy0 vss {0.15f*wire}
+Cw_copy1 copy1 vss {0.15f*wire}
+Cw_copy2 copy2 vss {0.15f*wire}
+Cw_copy3 copy3 vss {0.15f*wire}
+Cw_copy4 copy4 vss {0.15f*wire}
 Cw_tsign tsign vss {0.15f*wire}
 Cw_tsignb tsignb vss {0.15f*wire}
 Cw_t0 t0 vss {0.15f*wire}

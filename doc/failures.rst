@@ -393,3 +393,34 @@ Comparator trim out of range with doubled wire loads
    steering switches twice as wide (entry above) is the mend. It is open, because the
    lock holds the offset row at wire 1 only and the lane and the offset bench were closed on the
    first sizing.
+
+Comparator trim out of range with the parasitics in
+   With junction areas and contact estimates in every cell, the offset bench at ff ran the
+   comparator's own trim to code 31 in all four worst-sign draws. Each set trim_fail, so the pad
+   searches never ran, and 46.9 mV was left after trim. Before the parasitics the largest
+   comparator codes were 25, 23, 27 and 29 at tt, ss, ss_cold and ff. In design runs of the
+   comparator behind the chopper (trip points by bisection of single decisions), code 31 reached
+   0.92 to 1.08 times the worst-sign offset of about 48 mV. A unit that is switched in hangs its
+   drain node on the side it steers to, and that node's junctions and contacts slow that side
+   against the unit's own current. The steps therefore shrank along the code, code 0 sat 1.05 mV
+   from the null at ff, and codes 0 and +1 were 0.3 mV apart. The dummy node on the other side
+   now carries a copy of the bank's drain nodes, switched by the same bits, so every code adds the
+   same capacitance to both integrating nodes, and the input pair went from 12 to 11 fins.
+
+   In the same design runs code 0 sits within 0.02 mV of the null, the steps near code 0 are 3.1
+   to 4.3 mV, and code 31 reaches 1.55 to 1.81 times the worst-sign offset over the four corners
+   (1.52 at ss_cold with wire = 2, 1.54 at ss_cold with the passives 15% low). An input 0.5 mV
+   either side of the trip point still resolves within half a cmp_clk period (rising answers in
+   180 to 390 ps), the kickback at the comparator's inputs settles to within 2 µV of the pad
+   difference before the next rising edge, and each pad sees 2.75 fF through the chopper at tt
+   (2.80 fF before). An 8-fin pair without the copy reached 1.47 times at ss_cold, but with steps
+   of up to 4.8 mV near code 0, and switches twice as wide or 10 fF integrating capacitors gained at
+   most 0.16.
+
+   In the offset bench the largest comparator code is now 16, 16, 18 and 16 of 31 at tt, ss,
+   ss_cold and ff, with no trim_fail. The offset after trim is 7.10, 5.93, 6.58 and 6.99 mV. The
+   draws that set these figures null their balanced offset within 0.55 mV, so what is left is the
+   output stage's own mission term (see Trimmed mission offset above the row at ss). At ff the two
+   worst-sign draws with the MSB source strong stop at pad code 63 on the DAC's major carry with
+   7.6 mV balanced and 1.3 mV in mission. At ss_cold the lowest pad at the worst-sign draws' codes
+   (±44 to ±57) is 0.324 V against 0.33 V. These stay open. ``make wire`` was not run.
