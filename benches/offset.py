@@ -28,10 +28,16 @@ CLOCK_EDGE = 20e-12
 RESET_SHOWN = 150e-12
 
 # ASAP7's BSIM-CMG can fail to converge at the first step or at the comparator's clock edge, and
-# which solver settings get through depends on the draw and the corner (at ff one decision stalled
-# without node shunts, at ss_cold another stalled with them under KLU). A decision that stops on a
-# too-small time step is run again with the next settings, finer steps first.
-SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("klu rshunt=1e12", 2e-12), ("rshunt=1e12", 2e-12))
+# which solver settings get through depends on the draw and the corner (at ss_cold one decision
+# stalled under KLU). A decision that stops on a too-small time step is run again with the next
+# settings, finer steps first, and so is one whose operating point fell back to a transient op.
+SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("sparse", 2e-12))
+
+# With the comparator idle or in reset, its tail and the bank's drain nodes sit between leakages,
+# and at ss_cold most operating points failed Newton, gmin and source stepping with 1e12 ohm shunts
+# and fell back to a transient op that left the pads tens of mV off. 1 Gohm on every node settles
+# them, and with a few fF on a node it acts over microseconds, far beyond a decision.
+SHUNT = ".options rshunt=1e9"
 
 # The headroom run reads pad levels at bit centres, where 2 ps steps agree with 1 ps within a millivolt.
 HEADROOM_STEP = 2e-12
@@ -75,7 +81,8 @@ def operating_points_deck(runner, mismatch, points, name):
     lines = runner.title(f"* offset bench operating points, {name}")
     lines += stage.netlist(mismatch) + stage.controls(BOOST_CODE) + stage.comparator_idle()
     lines += stage.static_sources(1)
-    lines += ["", ".control"]
+    # At trimmed codes at ff some points needed more than the default 100 Newton iterations.
+    lines += [SHUNT, ".options itl1=1000", "", ".control"]
     high, low = runner.vdd, runner.vdd - stage.SOURCE_SWING
     for label, bit, trim_code, bal in points:
         sign, magnitude = stage.code_bits(trim_code, 7)
@@ -110,6 +117,7 @@ def decision_deck(runner, mismatch, state, name, evaluation, settings=SETTINGS[0
         "",
         f".tran 2p {(sample + 10e-12) * 1e12:.0f}p 0 {settings[1] * 1e12:.0f}p",
         f".options {settings[0]}",
+        SHUNT,
         ".control",
         "run",
         "let out_fall = 1e30",
@@ -131,6 +139,12 @@ def evaluate(runner, mismatch, state, name, evaluation):
             log = runner.run(decision_deck(runner, mismatch, state, label, evaluation, settings), label)
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or attempt == len(SETTINGS) - 1:
+                raise
+            continue
+        try:
+            trim.require_operating_point(log)
+        except trim.TrimError:
+            if attempt == len(SETTINGS) - 1:
                 raise
             continue
         return trim.read_decision(log, runner.vdd)
@@ -226,7 +240,8 @@ def run_draw(runner, name, mismatch, both_driver_signs=False):
     data_file = f"{name}_pattern.txt"
     text = stage.pattern_deck(runner.header, runner.netlist, runner.vdd, BOOST_CODE, final, data_file, mismatch,
                               f", {name}", max_step=HEADROOM_STEP)
-    runner.run(text, f"{name}_pattern")
+    text = text.replace("\n.control\n", f"\n{SHUNT}\n.control\n", 1)
+    trim.require_operating_point(runner.run(text, f"{name}_pattern"))
     headroom = stage.measure(stage.load(runner.folder / data_file))
 
     return {

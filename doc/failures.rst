@@ -424,3 +424,15 @@ Comparator trim out of range with the parasitics in
    worst-sign draws with the MSB source strong stop at pad code 63 on the DAC's major carry with
    7.6 mV balanced and 1.3 mV in mission. At ss_cold the lowest pad at the worst-sign draws' codes
    (±44 to ±57) is 0.324 V against 0.33 V. These stay open. ``make wire`` was not run.
+
+Mission operating points from a transient op (bench)
+   Once the pad searches ran at trimmed codes, some of the offset bench's operating points failed
+   Newton, gmin and source stepping and came from ngspice's fallback transient op, which stops
+   before the output stage's bias has settled. At ff that left both pads tens of mV low and read
+   12.0 and 16.4 mV after trim for two draws whose converged figures are 1.3 and 7.0 mV. At
+   ss_cold the comparator's sign runs and many decisions started from it too. The same decks
+   converge directly without the comparator, whose tail and bank nodes sit between leakages while
+   it idles. The bench now puts 1 GΩ on every node in place of 1 TΩ and gives its operating points
+   1000 Newton iterations, a decision that still falls back is run again with the next solver
+   settings, and any other deck that falls back fails the bench. No run at the four corners falls
+   back now, and 1 GΩ moved the lowest pad at ss_cold by about 1 mV.

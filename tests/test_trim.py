@@ -68,6 +68,12 @@ def test_missing_or_garbled_points_fail(log):
         trim.read_points(log, ["one", "zero"])
 
 
+def test_points_from_a_transient_op_fail():
+    log = "Note: Transient op started\nNote: Transient op finished successfully\npoint one 0.62 0.45\npoint zero 0.45 0.62\n"
+    with pytest.raises(trim.TrimError):
+        trim.read_points(log, ["one", "zero"])
+
+
 def test_decision_reads_the_latched_level():
     assert trim.read_decision("decision out_fall 0.69 out_sample 0.70\n", 0.7) == 1
     assert trim.read_decision("decision out_fall 0.01 out_sample 0.00\n", 0.7) == 0

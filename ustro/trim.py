@@ -103,8 +103,16 @@ def worst_by_magnitude(values):
     return max(values, key=abs)
 
 
+def require_operating_point(log):
+    """ngspice falls back to a transient op when Newton, gmin and source stepping all fail, and
+    that op stops before the output stage's bias has settled."""
+    if "Transient op started" in log:
+        raise TrimError("an operating point fell back to ngspice's transient op")
+
+
 def read_points(log, labels):
     """Pad difference of each operating point from its line "point LABEL VPADP VPADN", each exactly once."""
+    require_operating_point(log)
     values = {}
     for line in log.splitlines():
         fields = line.split()
