@@ -48,11 +48,11 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 7 CPU minutes (model stage about 3, transistor lane about 4); the figures print when both end"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 9 CPU minutes (model stage about 4, transistor lane about 5); the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset: deps harness stepper
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 3 CPU minutes, driver 1, clock 1, tree 2, offset 5)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 4 CPU minutes, driver 1 a run with the wire and crossing rows run beside it, clock 1, tree 2, offset 8 on four threads)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness

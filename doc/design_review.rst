@@ -196,9 +196,13 @@ the part.
      - The comparator's trim reaches 1.3 times its worst-sign offset at every CI corner and
        crossing, at wire = 2 and at each tap's common mode, with a weight set by a ratio of like
        parts or a wider range.
-     - Not built yet. The comparator's wider trim will cover it, with the ``offset`` bench printing
-       the largest comparator code at each corner and crossing, which must stay at or under 24 of
-       31. The crossing rows come with REFINE.
+     - The comparator's trim bank now has a switched copy of its drain nodes on the other side, so
+       its weight is a ratio of fins, and an 11-fin input pair. The ``offset`` bench prints the
+       largest comparator code (cmp_code_max): 16, 16, 18 and 16 of 31 at tt, ss, ss_cold and ff in
+       signoff sim runs of commit 964c950, with no trim_fail. Design runs of the comparator alone
+       reach 1.52 times the worst-sign offset at ss_cold with doubled wire loads and 1.54 times with
+       passives 15% low. The 4:1 tap's common mode and the crossing rows come with REFINE and are
+       not built yet.
    * - DR17
      - In the lane ck0 also clocks the dividers and five retime flops, and ck180 clocks three, so
        ck0 carries about 175 fins against 129 on ck90 behind the bench's 100 Ω. ck0 then lags by

@@ -77,10 +77,11 @@ corners, as their names say. handover_spacing_mismatch is missed at every corner
 
 The project needs `signoff`, the sign-off command installed on the design machine, which judges
 every row of the specification from the project's own benches. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the row listed in
-[signoff/pending](signoff/pending) is not met. CI prints that list on every run. The release run
-(`signoff run signoff/ustro.toml --release`, commit 6ff9f92) ended SIGNOFF FAIL, because a release
-allows no open item. Its record is in the datasheet's Release state section.
+only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows listed in
+[signoff/pending](signoff/pending) are not met. CI prints that list on every run. The last release
+run (`signoff run signoff/ustro.toml --release`, commit 6ff9f92) was made before the devices had
+junctions and ended SIGNOFF FAIL, because a release allows no open item. No release run was made
+of this design.
 
 ## Running it
 
@@ -95,8 +96,8 @@ make test     # builds the logic harness, then the unit tests of the measurement
 
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
 the lane bench at tt twice side by side, with the estimated wire loads and with them doubled, each
-about 7 CPU minutes (the model stage about 3, the transistor lane about 4), so it takes about
-8 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
+about 9 CPU minutes (the model stage about 4, the transistor lane about 5), so it takes about
+10 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
 test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
