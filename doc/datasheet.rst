@@ -53,14 +53,16 @@ Clocking and dividers
 4:1 mux and select buffers
    Four ckbuf_cml buffers turn pairs of adjacent phases into the selects s0 to s3. Each select is
    high for 40 ps of the 160 ps period. The buffers are single-level circuits (parallel phase
-   inputs against a reference), and their 420 Ω loads give a 0.45 V select swing, which holds the
-   unselected branches off. mux4_cml has one shared tail for its four branches, and its lane
-   switches take the tree's CMOS levels. The unit interval is set by the instant where one select
+   inputs against a reference), and their 210 Ω loads at 2.2 mA give a 0.45 V select swing, which
+   holds the unselected branches off. mux4_cml has one shared tail of 2 mA for its four branches,
+   with 160-fin data switches and 200-fin select switches, and its data switches take the tree's
+   CMOS levels. The unit interval is set by the instant where one select
    hands over to the next, so the clock blocks are judged on those four handovers.
 
 Pre-driver
-   predrv_cml has two stages, the first with 180 Ω loads and the second running 6 mA into 50 Ω. The
-   second stage drives the driver's gates and the boost amplifier's coupling capacitors. While bal
+   predrv_cml has two stages, the first running 3.1 mA into 115 Ω loads and the second 10 mA into
+   30 Ω. The second stage drives the driver's gates and the boost amplifier's coupling capacitors,
+   about 200 fF a side with their junctions and contacts. While bal
    is high the first stage's tail is off, the second stage splits its current evenly, and a PMOS
    switch across its outputs closes, so the driver and the boost slices see equal inputs.
 
@@ -69,28 +71,33 @@ Driver
    6.5 mA. The switches are 1100 fins, and the tail has its own low-density mirror (about 3 µA a
    fin) fed from vbn through a stacked reference, which keeps it well above saturation at the
    boosted low pad level. bal turns the tail off. The bias cell mirrors the 50 µA reference on
-   iref onto vbn, which sets the CML tails of the lane.
+   iref onto vbn, which sets the CML tails of the lane. The driver, the boost slices, the trim DAC
+   and the pads form one subcircuit (lane/tx_stage.sp), which tx_output and the driver and offset
+   benches instantiate.
 
 Boost
    boost_cc holds seven thermometer slices and an always-on base slice, in parallel with the
    driver on the pads. Each slice is a pair whose gates follow the pre-driver's edges through a
-   coupling capacitor and return to vdd through a resistor with a time constant near 90 ps, so the
-   slice steers its tail current between the pads only around a transition. The slices are
-   weighted from the measured code-0 level for steps of about 0.65 dB. Code n turns on b0 to
-   b(n-1).
+   coupling capacitor (0.524 fF a fin) and return to vdd through a resistor with a time constant
+   near 75 ps, so the slice steers its tail current between the pads only around a transition.
+   The base slice is 38 fins (about 0.34 mA) and the seven slices grow from 77 to 172 fins (about
+   0.69 to 1.55 mA). They are weighted for equal steps and sized at the crossings of the
+   specification's ranges, not at the paired corners alone. Code n turns on b0 to b(n-1).
 
 Trim DAC
    trim_dac is a sign-magnitude current DAC into the pads, with seven binary magnitude bits of
    50 µA (6.35 mA at full scale, about ±146 mV at ff). trim_sign = 1 sinks the current from padp,
-   which pulls padp down, and trim_sign = 0 sinks it from padn.
+   which pulls padp down, and trim_sign = 0 sinks it from padn. The sign switches are 200 fins.
 
 Chopper and comparator
    The chopper is four transmission gates with their decode. It routes the pads to the comparator
    straight, crossed (swap high) or with both inputs on padp (cmp_short high). The comparator is an
-   NMOS-input StrongARM on a 2-fin clocked tail, with 5 fF on its integrating nodes and a NOR SR
-   latch behind inverters, so cmp_out holds through the reset half. Its offset trim is a
-   binary bank of 31 unit fins, steered to one side by cmp_trim_sign. With cmp_clk low it draws
-   only leakage, and the chopper and the comparator add about 1.2 fF to each pad in mission.
+   NMOS-input StrongARM on a 2-fin clocked tail, with an 11-fin input pair, 5 fF on its
+   integrating nodes and a NOR SR latch behind inverters, so cmp_out holds through the reset half.
+   Its offset trim is a binary bank of 31 unit fins, steered to one side by cmp_trim_sign, and a
+   switched copy of the bank's drain nodes on the dummy node keeps the two sides equally loaded at
+   every code. Code 31 reaches 1.5 to 1.8 times the worst-sign offset. With cmp_clk low it draws
+   only leakage.
 
 Logic
    ustro_logic is SystemVerilog. It holds the register block on the host bus, a PRBS7 word source
@@ -560,16 +567,23 @@ these codes:
 Electrical characteristics
 --------------------------
 
-The figures in this section come from the release sign-off run of commit 6ff9f92 (the release
-run), read from its benches' logs, unless a figure names another run. Each row of the specification
-is listed with its limit and its figure at each corner where the row is judged, and a blank cell is
-a corner where it is not judged. Rows marked printed are stretch rows, which the run prints and
-which gate nothing. The lane, driver, offset, clock and tree figures are from transistor-level
-schematics with estimated wire loads. The model figures are from the NumPy lane model, which the
-model and lane benches build at each corner from their own ngspice runs of the output path. The
-logic figures are from RTL, and the flow figures from the routed logic. Of the 32 rows that gate,
-31 are met in the release run. The missed row is handover_spacing_mismatch, which is open and
-listed in signoff/pending.
+The figures in this section come from the sign-off run of commit 78f99dd (``signoff run``
+without ``--release``, the sign-off run below), read from its benches' logs, unless a figure names
+another run. The offset figures are the exception. In the sign-off run the offset bench still had
+the comparator's narrower trim, which ran out at tt and ff, and its ss_cold run stopped on an
+operating point. The comparator's wider trim came in commit 964c950, which changes nothing else
+that the offset bench runs, so the offset rows are given from the signoff sim runs of the offset
+bench on commit 964c950 at tt, ss, ss_cold and ff (the offset runs of 964c950).
+
+Each row of the specification is listed with its limit and its figure at each corner where the row
+is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
+rows, which the run prints and which gate nothing. The lane, driver, offset, clock and tree figures
+are from transistor-level schematics with estimated wire loads, junctions and contacts. The model
+figures are from the NumPy lane model, which the model and lane benches build at each corner from
+their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
+from the routed logic. The sign-off run passed 38 of its 42 specification items. It missed
+handover_spacing_mismatch and gave no value for offset_after_trim, trim_tail_margin and
+trim_pad_low (see `Release state`_).
 
 Lane bench
 ~~~~~~~~~~
@@ -577,7 +591,7 @@ Lane bench
 The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It
 skips 80 start-up bits and then compares every settled bit at the modulator.
 
-.. list-table:: Lane bench rows (release run)
+.. list-table:: Lane bench rows (sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -624,22 +638,22 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
    * - eye_height
      - at least 140 mVppd
      -
-     - 310.74
-     - 347.82
+     - 209.01
+     - 284.14
      -
      - met
      - schematic, lane bench
    * - eye_width
      - at least 0.6 UI
      -
-     - 0.850
-     - 0.875
+     - 0.775
+     - 0.825
      -
      - met
      - schematic, lane bench
    * - energy
      - at most 1.6 pJ/bit
-     - 0.7254
+     - 1.0253
      -
      -
      -
@@ -647,24 +661,24 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
      - schematic, lane bench
    * - model_agreement
      - at most 20%
-     - 4.05
-     - 7.84
-     - 17.16
-     - 2.78
+     - 2.40
+     - 8.24
+     - 13.30
+     - 3.36
      - met
      - model against schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
      -
-     - 310.81
-     - 348.34
+     - **-341.68**
+     - **-320.68**
      -
-     - printed
+     - printed, missed
      - schematic, lane bench
 
-.. list-table:: Lane bench at the trained codes (schematic, release run)
+.. list-table:: Lane bench at the trained codes (schematic, sign-off run of 78f99dd)
    :header-rows: 1
-   :widths: 10 12 12 10 16 18 10
+   :widths: 10 12 12 10 16 18 14
 
    * - Corner
      - Boost, trim code
@@ -672,55 +686,56 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
      - Latency (UI)
      - vbn, supply drift (%)
      - Model eye over the same bits (mVppd)
-     - CPU (s)
+     - CPU, model stage and lane (s)
    * - tt
      - 7, +0
-     - 0.7254
-     - 47
-     - -0.045, -0.150
-     - 308.79
-     - 410
+     - 1.0253
+     - 48
+     - -0.171, -0.540
+     - 264.55
+     - 293.6, 259.2
    * - ss
      - 7, +0
-     - 0.6366
-     - 47
-     - -0.061, -0.131
-     - 286.37
-     - 403
+     - 0.8855
+     - 48
+     - -0.165, -0.271
+     - 191.79
+     - 290.6, 248.0
    * - ss_cold
      - 7, +0
-     - 0.6411
-     - 47
-     - -0.051, -0.148
-     - 288.15
-     - 420
+     - 0.8947
+     - 48
+     - -0.141, -0.347
+     - 246.36
+     - 319.7, 268.5
    * - ff
-     - 7, +0
-     - 0.7977
-     - 47
-     - -0.027, -0.105
-     - 298.18
-     - 434
+     - 6, +0
+     - 1.0870
+     - 48
+     - -0.172, -0.748
+     - 282.00
+     - 299.1, 261.2
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
-model at the same corner (see `Training`_). The CML blocks and the bias start from their operating
-point, and the bench compares vbn and the supply current over the first compared word and the word
-one PRBS7 period later, which carry the same bits. It fails when either moves by more than 1%.
-Energy counts every current that the lane draws from vdd and vddd over the compared bits, the
-modulator's termination and the bias reference included (see `Power by block`_). The bench's phase
-sources and the kit flops that stand in for the logic's output register are fed separately and are
-not counted. The model column is the model's eye over exactly the bits that the lane compared, at
-the same codes and with matched handovers, and model_agreement is its distance from the lane's eye.
+model at the same corner (see `Training`_). At ff the score at code 7 is just under that at code 6,
+so code 6 is trained there. The CML blocks and the bias start from their operating point, and the
+bench compares vbn and the supply current over the first compared word and the word one PRBS7
+period later, which carry the same bits. It fails when either moves by more than 1%. Energy counts
+every current that the lane draws from vdd and vddd over the compared bits, the modulator's
+termination and the bias reference included (see `Power by block`_). The bench's phase sources and
+the kit flops that stand in for the logic's output register are fed separately and are not
+counted. The model column is the model's eye over exactly the bits that the lane compared, at the
+same codes and with matched handovers, and model_agreement is its distance from the lane's eye.
 The eye heights and widths at every corner are under `Eyes and bathtub`_.
 
-At tt the CML supply carries 25.68 mA of the 25.88 mA that the lane draws over the first compared
-word, and the tree and the dividers on vddd carry the rest. The release run did not print the
-ripple or the settling of vbn, so the next two figures are from the sign-off run of commit 581eea1.
-Within a word vbn moved by about ±1.2 mV with the data at ss, under 1% of the tail currents, and
-from power-up the bias line settled with a time constant of about 2.6 ns (about 1.3 pF of tail
-gates on the 50 µA diode). In a run of an earlier lane bench at ss, which ramped one supply over
-100 ps, vbn was still 2% low 8.5 ns after the ramp. The CPU column counts the model stage and the
-transistor lane, taken under the load of the whole release run.
+At tt the CML supply carries 36.21 mA of the 36.59 mA that the lane draws over the first compared
+word, and the tree and the dividers on vddd carry the rest. The sign-off run did not print the
+ripple of vbn within a word or its settling from power-up.
+
+With doubled wire loads (wire = 2) at ss and ss_cold the lane no longer carries the data. The
+model trains code 0 there, because every score is negative, and the transistor lane then makes 53
+and 50 errors in 146 bits, with eyes of -341.68 and -320.68 mVppd. The row eye_height_wire2 is a
+stretch row and gates nothing, but it is listed under `Open items`_.
 
 Model bench
 ~~~~~~~~~~~
@@ -728,7 +743,7 @@ Model bench
 The model bench trains the boost code on the model through the harness, with the real logic and
 firmware, and then measures the model's eyes at the trained code.
 
-.. list-table:: Model bench rows (release run)
+.. list-table:: Model bench rows (sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -743,8 +758,8 @@ firmware, and then measures the model's eyes at the trained code.
    * - model_eye_height
      - at least 140 mVppd
      -
-     - 270.20
-     - 272.00
+     - 154.21
+     - 219.07
      -
      - met
      - model, model bench
@@ -758,50 +773,63 @@ firmware, and then measures the model's eyes at the trained code.
      - model with the logic RTL and firmware, model bench
    * - eye_1e12
      - at least 100 mVppd, estimate
-     - 253.90
-     - 215.34
-     - 214.58
-     - 258.64
-     - printed
+     - 189.74
+     - **87.917**
+     - 132.28
+     - 231.39
+     - printed, missed at ss
      - model, model bench
 
-.. list-table:: Model bench at the trained code (release run)
+.. list-table:: Model bench at the trained code (sign-off run of 78f99dd)
    :header-rows: 1
-   :widths: 14 30 20 22 14
+   :widths: 12 8 22 14 16 14 14
 
    * - Corner
+     - Code
      - PRBS7 eye, worst handovers (mVppd, model)
      - Eye width (UI, model)
+     - Score slope at the top code (mV, model)
      - DAC step (mV, schematic)
      - CPU (s)
    * - tt
-     - 296.88
+     - 7
+     - 244.07
      - 0.800
-     - 1.175
-     - 196
+     - 4.95
+     - 1.117
+     - 265
    * - ss
-     - 270.20
-     - 0.825
-     - 1.163
-     - 203
+     - 7
+     - 154.21
+     - 0.650
+     - 0.15
+     - 1.023
+     - 286
    * - ss_cold
-     - 272.00
-     - 0.775
-     - 1.186
-     - 221
+     - 7
+     - 219.07
+     - 0.725
+     - 13.60
+     - 1.075
+     - 307
    * - ff
-     - 296.38
-     - 0.850
-     - 1.121
-     - 179
+     - 6
+     - 271.15
+     - 0.875
+     - -1.01
+     - 1.092
+     - 256
 
 The PRBS7 eye and the 1e-12 estimate use the clock case with the largest handover spacing error
 (the worst sign at every corner), which the bench takes from its own run of the clock bench's
 mismatch cases. The 1e-12 figure is an estimate that assumes 300 fs rms random jitter on every edge
-and 2 mV rms noise. The plant's comparator offset is 0 mV here, because the comparator nulls its own
-offset first and the decision count does not depend on it. The offset bench runs the transistor
-comparator with its mismatch. The word clocks, the trained codes and the scores are under
-`Training`_, and the bathtub is under `Eyes and bathtub`_.
+and 2 mV rms noise. The score slope at the top code (score_slope_top_model_mv) is the score at
+code 7 less that at code 6. It is nearly flat at ss and slightly negative at ff, so the boost range
+now ends close to the optimum there, while at tt and ss_cold the score still rises at code 7. The
+plant's comparator offset is 0 mV here, because the comparator nulls its own offset first and the
+decision count does not depend on it. The offset bench runs the transistor comparator with its
+mismatch. The scores at each code are under `Training`_, and the bathtub is under
+`Eyes and bathtub`_.
 
 Logic bench
 ~~~~~~~~~~~
@@ -809,7 +837,7 @@ Logic bench
 The logic bench runs the RTL in Verilator and Icarus. It has no corners, so each row has one
 figure.
 
-.. list-table:: Logic bench rows (RTL, release run)
+.. list-table:: Logic bench rows (RTL, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 26 22 12 10 30
 
@@ -834,7 +862,7 @@ figure.
      - met
      - RTL, logic bench
 
-.. list-table:: Logic bench (RTL, release run)
+.. list-table:: Logic bench (RTL, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 55 45
 
@@ -859,7 +887,7 @@ figure.
    * - Seeds without MISSION at 8 and at 1 vote
      - 0 and 0
    * - CPU (s)
-     - 4.1
+     - 4.4
 
 The cases' parameters and expected results are in tests/cases/logic. Their plant answers only for
 the trim code that was applied during the whole preceding cmp_clk period, and its pad offset moves
@@ -869,11 +897,12 @@ fails a case.
 Driver bench
 ~~~~~~~~~~~~
 
-The driver bench runs the output stage (schematic) with 150 fF pads, the chopper and the
-comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, and again there with the
-wire loads doubled.
+The driver bench runs the output stage (tx_stage, schematic) with 150 fF pads, the chopper and the
+comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, again there with the wire
+loads doubled, and at three crossings of the specification's ranges with the passives 15% low
+(see `Crossed corners`_).
 
-.. list-table:: Driver bench rows (schematic, release run)
+.. list-table:: Driver bench rows (schematic, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -888,45 +917,50 @@ wire loads doubled.
    * - boost_low
      - at most 0 dB
      -
-     - -0.2289
-     - -0.2498
+     - -0.7808
+     - -0.5352
      -
      - met
      - schematic, driver bench
    * - boost_high
      - at least 4 dB
      -
-     - 4.162
-     - 4.594
+     - 4.217
+     - 4.895
      -
      - met
      - schematic, driver bench
    * - boost_step_max
      - at most 0.8 dB
      -
-     - 0.6376
-     - 0.7239
+     - 0.7259
+     - 0.7858
      -
      - met
      - schematic, driver bench
    * - boost_step_min
      - at least 0.05 dB
      -
-     - 0.5947
-     - 0.6684
+     - 0.6877
+     - 0.769
      -
      - met
      - schematic, driver bench
    * - boost_high_wire2
      - at least 4 dB with wire = 2
      -
-     - 4.140
-     - 4.575
+     - **2.68**
+     - **3.784**
      -
-     - printed
+     - printed, missed
      - schematic, driver bench
 
-.. list-table:: Driver bench (schematic, release run)
+The rows boost_low_fast_passives, boost_high_fast_passives, boost_step_max_fast_passives and
+boost_step_min_fast_passives hold the same limits at ss and ss_cold with rscale = cscale = 0.85,
+and the four boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85. All
+twelve figures are met, and they are listed under `Crossed corners`_.
+
+.. list-table:: Driver bench (schematic, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 46 14 14 26
 
@@ -935,44 +969,49 @@ wire loads doubled.
      - ss_cold
      - Plan
    * - Long-run swing at the pads (mVppd)
-     - 355.5
-     - 348.7
+     - 354.8
+     - 350.5
      -
    * - Lowest pad at code 7 (V)
-     - 0.3709
-     - 0.3634
+     - 0.3537
+     - 0.3375
      - 0.33
    * - Lowest pad at code 7, trim at full scale (V)
-     - 0.2898
-     - 0.2738
+     - 0.3036
+     - 0.2828
      - 0.33, open
    * - Driver tail above saturation at code 7 (mV)
-     - 130.7
-     - 149.3
+     - 117.7
+     - 135.5
      - 80
    * - 1010 swing at the driver gates, codes 0 and 7 (mVppd)
-     - 571.9, 568.3
-     - 603.4, 598.8
+     - 484.8, 475.8
+     - 538.7, 524.9
      -
    * - Pad-node capacitance (fF)
-     - 199.5
-     - 198.5
+     - 325.7
+     - 322.5
      -
 
 The driver's tail has its own low-density mirror (about 3 µA a fin off a stacked reference from
-vbn), so its saturation voltage is near 0.12 V at ss, and its switches are 1100 fins. Full-scale
-trim on one pad still takes that pad below the plan's 0.33 V. The offset bench holds the lowest pad
-and the tail margin at the codes that the trim actually reaches instead (trim_tail_margin and
-trim_pad_low, next), and doc/failures.rst gives the reasons. The boost, the lowest pad and the tail
-margin at each code are under `Boost per code`_.
+vbn), so its saturation voltage stays low at ss, and its switches are 1100 fins. Full-scale trim
+on one pad still takes that pad below the plan's 0.33 V. The offset bench holds the lowest pad and
+the tail margin at the codes that the trim actually reaches instead (trim_tail_margin and
+trim_pad_low, next), and doc/failures.rst gives the reasons. The pad-node capacitance now carries
+the devices' junctions and contacts, so it reads about 126 fF more than the 199.5 fF at ss of the
+release run of commit 6ff9f92. The boost, the lowest pad and the tail margin at each code are
+under `Boost per code`_.
 
 Offset bench
 ~~~~~~~~~~~~
 
 The offset bench lets the trim_loop RTL trim the output stage (schematic) through the chopper and
-the comparator, over worst-sign and seeded mismatch draws.
+the comparator, over worst-sign and seeded mismatch draws. The figures below are from the offset
+runs of 964c950. The sign-off run of 78f99dd printed no value for these rows, because its
+comparator trim ran out (trim_fail in 2 draws at tt and 4 at ff, comparator code 31) and its
+ss_cold run stopped when ngspice could not find an operating point.
 
-.. list-table:: Offset bench rows (schematic with the trim_loop RTL, release run)
+.. list-table:: Offset bench rows (schematic with the trim_loop RTL, offset runs of 964c950)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -986,47 +1025,50 @@ the comparator, over worst-sign and seeded mismatch draws.
      - Source
    * - offset_after_trim
      - at most 5 mV
-     - 4.614
-     - 4.033
-     - 3.912
-     - 4.232
-     - met
+     - **7.100**
+     - **5.934**
+     - **6.583**
+     - **6.989**
+     - **missed at every corner, open**
      - schematic and RTL, offset bench
    * - offset_before_trim
      - none
-     - 32.244
-     - 27.969
-     - 34.998
-     - 38.113
+     - 38.895
+     - 33.583
+     - 43.626
+     - 46.910
      - printed
      - schematic, offset bench
    * - trim_tail_margin
      - at least 80 mV
      -
-     - 108.40
-     - 129.15
+     - 94.20
+     - 113.38
      -
      - met
      - schematic and RTL, offset bench
    * - trim_pad_low
      - at least 0.33 V
      -
-     - 0.3597
-     - 0.3424
+     - 0.3381
+     - **0.3236**
      -
-     - met
+     - **missed at ss_cold, open**
      - schematic and RTL, offset bench
 
-The other figures of the bench, its draws and the way it works are under `Offset trim draws`_.
+The rows offset_after_trim and trim_pad_low are listed in signoff/pending. The other figures of
+the bench, its draws and the way it works are under `Offset trim draws`_.
 
 Clock, tree and channel
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The clock bench runs the four select buffers and the 4:1 mux (schematic), matched and with
 worst-sign and eight seeded draws of 20 mV pair offsets. The tree bench runs the dividers and the
-16:4 tree (schematic) on PRBS7 words.
+16:4 tree (schematic) on PRBS7 words. The drain deck prints the parts of one 100-fin NMOS drain at
+half the supply, so the junction and contact estimates that every cell carries are checked
+against a floor.
 
-.. list-table:: Clock and tree bench rows (schematic, release run)
+.. list-table:: Clock, tree and drain rows (schematic, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1040,18 +1082,18 @@ worst-sign and eight seeded draws of 20 mV pair offsets. The tree bench runs the
      - Source
    * - handover_spacing
      - at most 1.5 ps
-     - 0.001
-     - 0.000
-     - 0.000
      - 0.002
+     - 0.000
+     - 0.000
+     - 0.005
      - met
      - schematic, clock bench
    * - handover_spacing_mismatch
      - at most 1.5 ps
-     - **2.657**
-     - **2.979**
-     - **2.749**
-     - **2.568**
+     - **2.950**
+     - **3.768**
+     - **3.226**
+     - **2.636**
      - **missed at every corner, open**
      - schematic, clock bench
    * - tree_errors
@@ -1072,23 +1114,41 @@ worst-sign and eight seeded draws of 20 mV pair offsets. The tree bench runs the
      - schematic, tree bench
    * - tree_window_before
      - at least 15 ps
-     - 65.19
-     - 58.04
-     - 59.77
-     - 70.05
+     - 53.29
+     - 40.83
+     - 43.57
+     - 61.55
      - met
      - schematic, tree bench
    * - tree_window_after
      - at least 15 ps
-     - 42.46
-     - 49.51
-     - 47.88
-     - 37.61
+     - 53.78
+     - 63.89
+     - 62.62
+     - 45.79
      - met
      - schematic, tree bench
+   * - drain_junction
+     - at least 1 fF
+     - 2.485
+     - 2.496
+     - 2.496
+     - 2.474
+     - met
+     - drain deck
+   * - drain_contact
+     - at least 1 fF
+     - 3.21
+     - 3.21
+     - 3.21
+     - 3.21
+     - met
+     - drain deck
 
-The row handover_spacing_mismatch is missed at every corner, by the most at ss (2.979 ps against
-1.5 ps). It is listed in signoff/pending, and doc/failures.rst gives the cause.
+The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.768 ps against
+1.5 ps). It is listed in signoff/pending, and doc/failures.rst gives the cause. At tt the drain
+deck gives 1.128 fF of overlap besides the junction and contact parts, 6.823 fF in all, or 68.2 aF
+a fin.
 
 .. list-table:: Clock, tree and channel
    :header-rows: 1
@@ -1100,30 +1160,30 @@ The row handover_spacing_mismatch is missed at every corner, by the most at ss (
      - ss_cold
      - ff
      - Source
-   * - 4:1 handovers (ps within the 160 ps period)
-     - 59.62, 99.62, 139.62, 19.62
-     - 61.54, 101.54, 141.54, 21.54
-     - 61.03, 101.03, 141.03, 21.03
-     - 57.50, 97.50, 137.50, 17.50
-     - schematic, clock bench, release run
+   * - 4:1 handovers, matched (ps within the 160 ps period)
+     - 66.69, 106.68, 146.68, 26.68
+     - 69.57, 109.57, 149.57, 29.57
+     - 69.16, 109.16, 149.16, 29.16
+     - 63.51, 103.51, 143.51, 23.51
+     - schematic, clock bench, sign-off run
    * - Adjacent select overlap (ps)
-     - 7.49
-     - 8.46
-     - 9.39
-     - 7.77
-     - schematic, clock bench, release run
+     - 6.06
+     - 7.30
+     - 7.79
+     - 6.72
+     - schematic, clock bench, sign-off run
    * - Select swing, least (V)
-     - 0.452
-     - 0.456
-     - 0.470
-     - 0.441
-     - schematic, clock bench, release run
+     - 0.448
+     - 0.447
+     - 0.463
+     - 0.450
+     - schematic, clock bench, sign-off run
    * - 4:1 mux swing each side, lowest tail node (V)
-     - 0.255, 0.159
-     - 0.259, 0.125
-     - 0.272, 0.111
-     - 0.228, 0.218
-     - schematic, clock bench, release run
+     - 0.233, 0.164
+     - 0.207, 0.119
+     - 0.234, 0.114
+     - 0.224, 0.230
+     - schematic, clock bench, sign-off run
    * - Trace loss at 12.5 GHz, line alone (dB)
      - 5.00
      -
@@ -1147,17 +1207,20 @@ Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
 The six rows of the flow bench (setup_slack_slow, hold_slack_slow, setup_slack_fast,
-hold_slack_fast, route_violations and flow_derate) are met in the release run, and their figures
-are under `Routed logic`_.
+hold_slack_fast, route_violations and flow_derate) are met in the sign-off run of 78f99dd, and their
+figures are under `Routed logic`_.
 
 Power by block
 --------------
 
-The lane bench books its power by block at tt from 0 V sense sources in each block's supply pin,
-over the compared bits of the transistor lane (schematic, release run). The release run has no
-lane run at tt with doubled wire loads.
+The lane bench books its power by block at tt over the compared bits of the transistor lane
+(schematic, sign-off run of 78f99dd). Each CML block is booked from a 0 V sense source on its vss
+pin, so its line is the current that its tails sink times vdd. The tree and the dividers are booked
+on their vddd pins. The modulator's termination and the bias reference have no lines of their own.
+The current through the termination is the current that the driver, the boost slices and the DAC
+sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
 
-.. list-table:: Power by block at tt (schematic, lane bench, release run)
+.. list-table:: Power by block at tt (schematic, lane bench, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 20 50 15 15
 
@@ -1167,74 +1230,65 @@ lane run at tt with doubled wire loads.
      - Share (%)
    * - div2
      - the three dividers, vddd
-     - 24.75
-     - 0.14
+     - 55.46
+     - 0.22
    * - tree
      - the 16:4 tree, vddd
-     - 118.14
-     - 0.65
+     - 224.22
+     - 0.87
    * - select
      - the bias cell and the four select buffers, vdd
-     - 2089.51
-     - 11.52
+     - 4186.11
+     - 16.33
    * - mux
      - the 4:1 mux, vdd
-     - 1436.54
-     - 7.92
+     - 1375.53
+     - 5.37
    * - predriver
      - both pre-driver stages, vdd
-     - 5761.23
-     - 31.77
+     - 9398.15
+     - 36.66
    * - driver
-     - the driver pair, its tail and its 50 Ω back-termination, vdd
-     - 4412.92
-     - 24.33
+     - the driver pair, its tail and the pads, vdd
+     - 4800.88
+     - 18.73
    * - boost
-     - the boost slices' own vdd pin (gate bias resistors and enables)
-     - 0.00
-     - 0.00
+     - the base slice and the seven boost slices, vdd
+     - 5593.07
+     - 21.82
    * - trim
-     - the trim DAC's own vdd pin (its sign inverter)
-     - 0.02
+     - the trim DAC at code +0, vdd
+     - -0.17
      - 0.00
    * - offset_sense
      - the chopper and the comparator, cmp_clk low, vdd
+     - -0.01
      - 0.00
-     - 0.00
-   * - termination
-     - the modulator's 50 Ω termination to vdd (the bench's load)
-     - 4257.24
-     - 23.47
-   * - reference
-     - the 50 µA into iref (the bench's reference)
-     - 35.00
-     - 0.19
    * - Sum of the blocks
      -
-     - 18135.35
+     - 25633.25
      - 100.00
    * - Drawn from vdd and vddd
      -
-     - 18135.35
+     - 25632.46
      -
 
-At 25 Gb/s the 18135.35 µW drawn from the supplies is 0.7254 pJ/bit, the energy row of the lane
-bench. Blocks are booked by the supply pin that they draw from. The boost slices and the trim DAC
-sink their tail currents from the pads, so those currents come through the driver's back-termination
-and the modulator's termination and show in the driver and termination rows, while the boost row
-reads about zero. The termination and the reference rows are the bench's load and bias reference,
-which the energy row counts too.
+The sum of the blocks agrees with the supply total within 0.8 µW. At 25 Gb/s the 25632.46 µW drawn
+from the supplies is 1.0253 pJ/bit, the energy row of the lane bench. The modulator's termination
+carries 5105.93 µW of it. The trim and offset_sense lines read a fraction of a microwatt below
+zero, which is zero within the bench's resolution. The pre-driver now takes the largest share, because its second stage runs 10 mA
+into 30 Ω to drive the driver gates and the slices with their junctions and contacts.
 
-.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, release run)
+.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Value
    * - Charge into ck0, ck90, ck180, ck270 per 6.25 GHz cycle (fC)
-     - 7.35, 5.37, 6.15, 5.38
+     - 18.32, 15.03, 16.32, 15.03
    * - CMOS drive of the four phase inputs, vdd times that charge at 6.25 GHz (µW)
-     - 106.10
+     - 283.04
 
 The bench drives the phase inputs from ramped sources, which take back the charge stored on each
 input when it falls, so their own power is far lower than a clock driver's. The table gives what a
@@ -1245,6 +1299,11 @@ figure.
 
 Doubled wire loads
 ------------------
+
+The figures of the first table in this section come from commit 95657d3 (and 581eea1 for the
+offset at ss_cold), before the devices had junctions and contact estimates, and were not run
+again on this design. The sign-off run of 78f99dd repeats only the lane and driver benches at ss
+and ss_cold with wire = 2, and its figures are in the second table.
 
 Nothing analog is drawn on ASAP7, so every estimated wire load doubled stands in for layout.
 ``make -j6 wire`` ran the lane, driver, clock, tree and offset benches at tt, ss and ss_cold with
@@ -1403,13 +1462,15 @@ worst-sign draws with padp above padn, one with each comparator sign (code 31, t
 those draws keep their 35 mV before-trim offset. The comparator's trim bank acts through small
 drain nodes that the doubled loads slow, and at wire 1 the same draws already need code 27 of 31.
 A variant with magnitude and steering switches twice as wide (range ±88 mV or more at code 31) was
-characterised in the comparator's design runs and is the mend. It is not built in.
+characterised in the comparator's design runs. The comparator now has a wider trim of its own
+(commit 964c950), whose offset bench was not run with doubled loads.
 
-The release run repeats the lane and driver benches at ss and ss_cold with wire = 2, which the
-rows eye_height_wire2 and boost_high_wire2 print. It runs neither the offset bench nor any bench at
-tt with doubled loads.
+The sign-off run of 78f99dd repeats the lane and driver benches at ss and ss_cold with wire = 2,
+which the rows eye_height_wire2 and boost_high_wire2 print. It runs neither the offset bench nor any
+bench at tt with doubled loads. With the junctions and contacts in, doubling every wire load now
+closes the lane's eye.
 
-.. list-table:: Lane and driver at wire 1 and wire 2 (release run)
+.. list-table:: Lane and driver at wire 1 and wire 2 (sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1417,72 +1478,74 @@ tt with doubled loads.
      - ss, wire 1 → 2
      - ss_cold, wire 1 → 2
      - Source
+   * - Trained boost code
+     - 7 → 0
+     - 7 → 0
+     - model with the logic RTL and firmware, lane bench
    * - Lane errors and bits compared
-     - 0, 146 → 0, 146
-     - 0, 146 → 0, 146
+     - 0, 146 → 53, 146
+     - 0, 146 → 50, 146
      - schematic, lane bench
    * - Lane eye height (mVppd)
-     - 310.74 → 310.81
-     - 347.82 → 348.34
-     - schematic, lane bench
-   * - Lane eye width (UI)
-     - 0.850 → 0.875
-     - 0.875 → 0.850
+     - 209.01 → -341.68
+     - 284.14 → -320.68
      - schematic, lane bench
    * - Lane energy (pJ/bit)
-     - 0.6366 → 0.6377
-     - 0.6411 → 0.6422
+     - 0.8855 → 0.6860
+     - 0.8947 → 0.6916
      - schematic, lane bench
-   * - Model eye over the lane's bits (mVppd)
-     - 286.37 → 285.35
-     - 288.15 → 287.57
-     - model, lane bench
-   * - Model error against the lane (%)
-     - 7.84 → 8.19
-     - 17.16 → 17.45
-     - model, lane bench
    * - Model PRBS7 eye, worst handovers (mVppd)
-     - 270.20 → 268.44
-     - 272.00 → 269.77
+     - 154.21 → -157.63
+     - 219.07 → -65.848
      - model, lane bench's model stage
+   * - Handover spacing error with pair offsets (ps)
+     - 3.768 → 5.303
+     - 3.226 → 4.455
+     - schematic, lane bench's clock cases
    * - CMOS drive of the phase inputs (µW)
-     - 91.89 → 129.58
-     - 91.71 → 129.40
+     - 249.84 → 401.24
+     - 250.06 → 401.71
      - schematic, lane bench
    * - Boost at code 0 (dB)
-     - -0.2289 → -0.2434
-     - -0.2498 → -0.2618
+     - -0.7808 → -1.852
+     - -0.5352 → -1.179
      - schematic, driver bench
    * - Boost at code 7 (dB)
-     - 4.162 → 4.140
-     - 4.594 → 4.575
+     - 4.217 → 2.68
+     - 4.895 → 3.784
      - schematic, driver bench
    * - Largest and smallest boost step (dB)
-     - 0.6376, 0.5947 → 0.6363, 0.5942
-     - 0.7239, 0.6684 → 0.7226, 0.6676
+     - 0.7259, 0.6877 → 0.6778, 0.6383
+     - 0.7858, 0.769 → 0.7371, 0.6878
      - schematic, driver bench
    * - Lowest pad at code 7 (V)
-     - 0.3709 → 0.3712
-     - 0.3634 → 0.3636
+     - 0.3537 → 0.3718
+     - 0.3375 → 0.3536
      - schematic, driver bench
    * - Pad-node capacitance (fF)
-     - 199.5 → 201.2
-     - 198.5 → 200.3
+     - 325.7 → 402.1
+     - 322.5 → 397.1
      - schematic, driver bench
 
-The release run agrees with the make wire runs above to their rounding, the one-step moves of the
-eye width at ss and ss_cold included. The phase inputs take about 40% more charge with the doubled
-wire loads on the clock-phase nets, which a CMOS clock driver would have to supply.
+Doubled loads cost 1.1 to 1.5 dB of boost a code at ss and 0.6 to 1.1 dB at ss_cold, and the
+1010 swing at the driver gates falls from 475.8 to 381.6 mVppd at code 7 at ss. Every training
+score is then negative, so the firmware keeps code 0, where the lane's eye is closed. The rows are
+stretch rows and gate nothing, and they are listed under `Open items`_.
 
 Reach
 -----
+
+The figures in this section come from commit bcc3cad, before the devices had junctions and contact
+estimates, and were not run again on this design. The sign-off run of 78f99dd gives a model eye of
+154.21 mVppd at ss on the stated trace, against 270 mVppd in the sweep below, so the reach on this
+design is shorter than the sweep shows.
 
 The model bench's PRBS7 eye (model, worst handovers, trained code 7) was swept over the line's own
 loss at ss by ``make reach`` on commit bcc3cad, with the pads and the modulator unchanged. It falls
 to 140 mVppd at 8.96 dB of line loss, 9.60 dB with pads and modulator, against the stated 5 dB
 (5.55 dB loaded). The specification's "about 7 dB" for pads, line and modulator is a line of
-6.27 dB. At the stated trace the sweep's 270 mVppd matches the model bench's 270.20 mVppd at ss in
-the release run.
+6.27 dB. At the stated trace the sweep's 270 mVppd matched the model bench's 270.20 mVppd at ss in
+the release run of commit 6ff9f92.
 
 .. list-table:: Model eye against line loss at ss (model, make reach on commit bcc3cad)
    :header-rows: 1
@@ -1530,6 +1593,10 @@ model, trained on the same stretched channel, read 9.3% under it.
 Offset trim draws
 -----------------
 
+The figures in this section come from the signoff sim runs of the offset bench on commit 964c950
+at tt, ss, ss_cold and ff (the offset runs of 964c950), whose comparator has the wider trim. The
+sign-off run of 78f99dd ran the narrower trim, which ran out, and its figures are not used here.
+
 The offset bench holds the output stage as the driver bench does (bias, pre-driver, driver, boost
 slices at code 7, trim DAC, pads, chopper and comparator, into 50 Ω lines), with delvtrand on every
 pair device of the pre-driver, the driver, the boost slices, the DAC (its unit sources too) and the
@@ -1554,7 +1621,7 @@ and -20 mV, with every other device matched. The tail margin and the lowest pad 
 trimmed code with a 1010 pattern after long runs, as the driver bench does, and the rows
 trim_tail_margin and trim_pad_low take the least over the draws.
 
-.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, release run)
+.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, offset runs of 964c950)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1564,55 +1631,55 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - ss_cold
      - ff
    * - Offset after trim, worst draw (mV)
-     - 4.614
-     - 4.033
-     - 3.912
-     - 4.232
+     - 7.100
+     - 5.934
+     - 6.583
+     - 6.989
    * - Offset before trim, worst draw (mV)
-     - 32.244
-     - 27.969
-     - 34.998
-     - 38.113
+     - 38.895
+     - 33.583
+     - 43.626
+     - 46.910
    * - Pad difference with bal high after trim, worst draw (mV)
-     - 1.532
-     - 0.728
-     - 1.493
-     - 0.731
+     - 1.005
+     - 0.929
+     - 1.019
+     - 7.633
    * - Driver pair's own term (mV)
-     - 0.979
-     - 1.229
-     - 1.148
-     - 1.064
+     - 0.691
+     - 0.943
+     - 0.876
+     - 0.778
    * - Largest trim code
-     - 39
-     - 31
-     - 38
-     - 49
+     - 57
+     - 47
+     - 57
+     - 69
    * - Largest trip code
-     - 41
-     - 31
-     - 39
-     - 52
+     - 59
+     - 48
+     - 59
+     - 71
    * - Largest comparator code
-     - 25
-     - 23
-     - 27
-     - 29
+     - 16
+     - 16
+     - 18
+     - 16
    * - Draws with trim_fail set
      - 0
      - 0
      - 0
      - 0
    * - Driver tail margin after trim, code 7, least (mV)
-     - 184.47
-     - 108.40
-     - 129.15
-     - 255.44
+     - 170.19
+     - 94.20
+     - 113.38
+     - 243.59
    * - Lowest pad after trim, code 7 (V)
-     - 0.3895
-     - 0.3597
-     - 0.3424
-     - 0.4317
+     - 0.3712
+     - 0.3381
+     - 0.3236
+     - 0.4119
    * - Word clocks a trim
      - 90
      - 90
@@ -1624,15 +1691,14 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 12
      - 12
    * - CPU (s)
-     - 304
-     - 266
-     - 406
-     - 307
+     - 452.8
+     - 529.1
+     - 460.7
+     - 467.4
 
+The draws at ss, from the offset run of 964c950 at ss:
 
-The draws at ss, from the release run:
-
-.. list-table:: Draws at ss (schematic with the trim_loop RTL, release run)
+.. list-table:: Draws at ss (schematic with the trim_loop RTL, offset run of 964c950)
    :header-rows: 1
    :widths: 30 8 9 9 7 8 9 10 10
 
@@ -1646,132 +1712,139 @@ The draws at ss, from the release run:
      - Tail margin (mV)
      - Lowest pad (V)
    * - worst_padp_cmp_adds_low_msb_weak
-     - +27.97
-     - +23
-     - +24, +24
-     - +24
-     - -3.82
-     - +0.30
-     - 109.8
-     - 0.362
+     - +33.58
+     - +15
+     - +38, +36
+     - +37
+     - -5.43
+     - +0.52
+     - 96.5
+     - 0.338
    * - worst_padp_cmp_adds_high_msb_strong
-     - +27.97
-     - -23
-     - +31, +30
-     - +31
-     - -4.03
-     - +0.12
-     - 109.7
-     - 0.362
+     - +33.58
+     - -16
+     - +48, +45
+     - +47
+     - -5.93
+     - +0.04
+     - 96.5
+     - 0.338
    * - worst_padn_cmp_adds_low_msb_strong
-     - -27.95
-     - -22
-     - -31, -30
-     - -31
-     - +4.03
-     - -0.12
-     - 108.4
-     - 0.360
+     - -33.57
+     - -15
+     - -48, -45
+     - -47
+     - +5.93
+     - -0.04
+     - 94.2
+     - 0.339
    * - worst_padn_cmp_adds_high_msb_weak
-     - -27.95
-     - +23
-     - -24, -24
-     - -24
-     - +3.82
-     - -0.30
-     - 108.5
-     - 0.360
+     - -33.57
+     - +15
+     - -36, -38
+     - -37
+     - +5.43
+     - -0.52
+     - 94.2
+     - 0.339
    * - seed7101
-     - -6.16
-     - +2
-     - -5, -7
-     - -6
-     - +0.00
-     - -0.35
-     - 123.9
-     - 0.367
+     - -7.09
+     - +1
+     - -5, -12
+     - -9
+     - +1.25
+     - +0.54
+     - 112.7
+     - 0.351
    * - seed7102
-     - -0.55
-     - -2
-     - -2, +0
+     - -1.53
      - -1
-     - +0.62
-     - -0.10
-     - 123.6
-     - 0.369
+     - -4, +0
+     - -2
+     - +0.55
+     - -0.21
+     - 112.3
+     - 0.353
    * - seed7103
-     - -6.05
-     - -4
-     - -7, -6
-     - -7
-     - +1.18
-     - +0.11
-     - 130.0
-     - 0.365
+     - -7.39
+     - -3
+     - -9, -7
+     - -8
+     - +0.97
+     - -0.68
+     - 118.0
+     - 0.352
    * - seed7104
-     - +2.40
-     - +7
+     - +2.44
+     - +5
      - +4, +1
      - +3
-     - -0.62
-     - +0.23
-     - 128.1
-     - 0.368
-   * - seed7105
-     - -0.29
-     - -7
-     - +0, +0
-     - +0
-     - -0.29
-     - -0.40
-     - 135.0
-     - 0.371
-   * - seed7106
-     - +5.74
-     - -2
-     - +4, +6
-     - +5
-     - +0.07
-     - +0.73
-     - 137.3
-     - 0.369
-   * - seed7107
-     - -1.60
-     - -3
-     - -5, +1
-     - -2
+     - -0.22
      - +0.72
-     - +0.43
-     - 118.4
-     - 0.369
+     - 117.2
+     - 0.352
+   * - seed7105
+     - +0.22
+     - -3
+     - -2, +2
+     - +0
+     - +0.22
+     - +0.24
+     - 121.9
+     - 0.353
+   * - seed7106
+     - +6.78
+     - -1
+     - +5, +10
+     - +8
+     - -1.24
+     - -0.21
+     - 124.9
+     - 0.352
+   * - seed7107
+     - -0.96
+     - -2
+     - -5, +2
+     - -2
+     - +1.09
+     - +0.93
+     - 102.4
+     - 0.351
    * - seed7108
-     - +3.08
-     - -4
-     - +2, +4
-     - +3
-     - -0.18
-     - +0.43
-     - 131.2
-     - 0.370
+     - +3.84
+     - -2
+     - +2, +8
+     - +5
+     - -0.43
+     - +0.45
+     - 118.9
+     - 0.353
 
-The row offset_after_trim holds at every corner, with its worst at the worst-sign draws (3.76 to
-4.61 mV over the corners), where the driver pair's own term and the small gain difference between
-the balanced trim and mission add up. The seeded draws end within 1.67 mV (seed7104 at ss_cold).
-No trim failed, and the largest code used (49 at ff) is under half the DAC's range. The
-comparator's own offset reached codes of up to 29 in the worst-sign draws at ff, inside its
-±31-step trim. A corner cost 266 to 406 CPU seconds in the release run, against the planned
-5 minutes. Each draw took 22 decision transients and 16 to 37 CPU seconds, and the headroom runs
-come on top.
+The row offset_after_trim is missed at every corner (5.93 to 7.10 mV), always in the worst-sign
+draws. The comparator now nulls itself well inside its range (largest code 18 of 31, no
+trim_fail), and the pad difference with bal high after trim stays within about 1 mV at tt, ss and
+ss_cold. What is left in mission is the output stage's own mission term, which the balanced trim
+cannot see. At ff two worst-sign draws end with a balanced difference of 7.63 mV and a mission
+offset of 1.30 mV, and the other two with 6.99 mV in mission. The seeded draws end within
+1.73 mV (seed7107 at ff). No trim failed, and the largest code used (69 at ff) is 54% of the DAC's
+range. The trimmed codes of 44 to 57 at ss_cold take the lowest pad to 0.3236 V, under the 0.33 V
+of trim_pad_low, while the tail margin holds (113.38 mV least). A trim in mission (REFINE) is the
+planned mend for both rows and is not built. A corner cost 452.8 to 529.1 CPU seconds, with each
+draw taking 22 decision transients and 30 to 46 CPU seconds, and the headroom runs come on top.
 
 The comparator (cells/strongarm.sp) is an NMOS-input StrongARM on a 2-fin clocked tail with 5 fF
 on its integrating nodes and a NOR SR latch behind inverters, so cmp_out holds through the reset
-half and the comparator draws only leakage while cmp_clk rests low. Its own trim injects current
-from a binary bank of 31 unit fins that share the tail, each unit split between the two inputs so
-that it adds no gain, steered to one side by tsign. The chopper (cells/chopper.sp) is four
-transmission gates with their decode, and the two add about 1.2 fF to each pad in mission.
+half and the comparator draws only leakage while cmp_clk rests low. Its input pair is 11 fins. Its
+own trim injects current from a binary bank of 31 unit fins that share the tail, each unit split
+between the two inputs so that it adds no gain, steered to one side by tsign. A switched copy of
+the bank's drain nodes hangs on the dummy node, so both integrating nodes gain the same capacitance
+at every code. The chopper (cells/chopper.sp) is four transmission gates with their decode.
 
 Trim co-simulation at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this subsection come from commit bcc3cad, before the devices had junctions and
+contact estimates and before the comparator's wider trim, and were not run again on this design.
 
 One whole trim runs continuously, with the trim_loop RTL inside ngspice through d_cosim
 (benches/offset_cosim.py, the first worst-sign draw of the offset bench, one vote, cmp_clk at the
@@ -1785,19 +1858,18 @@ half period. Both trims ended at code +27 after 90 word clocks, with the compara
 One decision of 22 went the other way. At trim code +26 in the swap-low search, within a fraction
 of a step of the comparator's trip point, the continuous run answered 0 and the stepped bench 1,
 so the swap-low trip codes read +25 and +26. The make target reports that as a disagreement and
-exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the release run the stepped
-bench trims the same draw at tt to the same code +27 (trips +26 and +28, comparator at +25).
+exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the offset run of 964c950 at tt
+the stepped bench trims the same draw to code +40 (trips +39 and +41, comparator at +16).
 
 Boost per code
 --------------
 
 The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the
 long-run amplitude at the pads, with the lowest pad and the driver tail's margin over its
-saturation voltage at the 1010 bit centres (schematic, release run). It runs at ss and ss_cold
-only, and the boost at tt is in the wire-load table from the make wire runs. The step of a code is
-its boost less that of the code below, from the printed boosts.
+saturation voltage at the 1010 bit centres (schematic, sign-off run of 78f99dd). It runs at ss and
+ss_cold only. The step of a code is its boost less that of the code below, from the printed boosts.
 
-.. list-table:: Boost per code (schematic, driver bench, release run)
+.. list-table:: Boost per code (schematic, driver bench, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 8 12 12 12 12 11 11 11 11
 
@@ -1811,84 +1883,88 @@ its boost less that of the code below, from the printed boosts.
      - Tail margin at ss (mV)
      - Tail margin at ss_cold (mV)
    * - 0
-     - -0.229
+     - -0.781
      -
-     - -0.250
+     - -0.535
      -
-     - 0.4882
-     - 0.4924
-     - 149.2
-     - 163.5
+     - 0.4910
+     - 0.4903
+     - 139.0
+     - 155.6
    * - 1
-     - 0.409
-     - 0.638
-     - 0.419
-     - 0.668
-     - 0.4747
-     - 0.4784
-     - 148.1
-     - 162.7
+     - -0.063
+     - 0.718
+     - 0.239
+     - 0.774
+     - 0.4755
+     - 0.4734
+     - 137.6
+     - 154.5
    * - 2
-     - 1.044
-     - 0.635
-     - 1.089
-     - 0.670
-     - 0.4603
-     - 0.4633
-     - 146.8
-     - 161.8
+     - 0.660
+     - 0.723
+     - 1.008
+     - 0.769
+     - 0.4586
+     - 0.4550
+     - 135.9
+     - 153.0
    * - 3
-     - 1.678
-     - 0.634
-     - 1.765
-     - 0.676
-     - 0.4449
-     - 0.4468
-     - 145.2
-     - 160.7
+     - 1.386
+     - 0.726
+     - 1.778
+     - 0.770
+     - 0.4404
+     - 0.4351
+     - 133.8
+     - 151.3
    * - 4
-     - 2.314
-     - 0.636
-     - 2.456
-     - 0.691
-     - 0.4282
-     - 0.4287
-     - 143.0
-     - 159.2
+     - 2.108
+     - 0.722
+     - 2.552
+     - 0.774
+     - 0.4208
+     - 0.4135
+     - 131.3
+     - 149.1
    * - 5
-     - 2.942
-     - 0.628
-     - 3.156
-     - 0.700
-     - 0.4105
-     - 0.4090
-     - 140.1
-     - 157.1
+     - 2.821
+     - 0.713
+     - 3.332
+     - 0.780
+     - 0.4001
+     - 0.3904
+     - 128.0
+     - 146.2
    * - 6
-     - 3.567
-     - 0.625
-     - 3.880
-     - 0.724
-     - 0.3911
-     - 0.3869
-     - 136.1
-     - 154.0
+     - 3.509
+     - 0.688
+     - 4.109
+     - 0.777
+     - 0.3783
+     - 0.3658
+     - 123.8
+     - 142.2
    * - 7
-     - 4.162
-     - 0.595
-     - 4.594
-     - 0.714
-     - 0.3709
-     - 0.3634
-     - 130.7
-     - 149.3
+     - 4.217
+     - 0.708
+     - 4.895
+     - 0.786
+     - 0.3537
+     - 0.3375
+     - 117.7
+     - 135.5
 
-Boost rises by 0.59 to 0.64 dB a code at ss and by 0.67 to 0.72 dB at ss_cold. From code 0 to
-code 7 the lowest pad falls by 0.12 V at ss and 0.13 V at ss_cold, and the tail margin loses about
-18 mV and 14 mV.
+Boost rises by 0.69 to 0.73 dB a code at ss and by 0.77 to 0.79 dB at ss_cold. From code 0 to
+code 7 the lowest pad falls by 0.14 V at ss and 0.15 V at ss_cold, and the tail margin loses about
+21 mV and 20 mV. The ladder was re-centred over the crossings, so code 0 now sits 0.5 to 0.8 dB
+below the long-run level at the paired corners and the top step at ss_cold comes within 0.02 dB
+of the 0.8 dB limit.
 
 .. image:: plots/boost_ss.png
    :alt: Boost at the pads against code at ss, driver bench
+
+The boost plot is the driver bench's at ss in the sign-off run of 78f99dd (``make plots``).
 
 Training
 --------
@@ -1898,7 +1974,7 @@ running against the model at the corner. The eye monitor's score for each code i
 statistical eye height at 1e-12 with the worst handovers, an estimate that assumes 300 fs rms
 random jitter on every edge and 2 mV rms noise. The firmware keeps the code with the best score.
 
-.. list-table:: Training (model with the logic RTL and firmware, model bench, release run)
+.. list-table:: Training (model with the logic RTL and firmware, model bench, sign-off run of 78f99dd)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1916,90 +1992,100 @@ random jitter on every edge and 2 mV rms noise. The firmware keeps the code with
      - 7
      - 7
      - 7
-     - 7
+     - 6
    * - Trained trim code
      - +0
      - +0
      - +0
      - +0
    * - Score at code 0 (mVppd at 1e-12)
-     - 130.54
-     - 119.08
-     - 124.24
-     - 129.56
+     - 74.32
+     - -2.98
+     - 56.06
+     - 99.03
    * - Score at code 1 (mVppd at 1e-12)
-     - 149.90
-     - 138.28
-     - 142.69
-     - 148.07
+     - 96.00
+     - 14.19
+     - 71.05
+     - 121.12
    * - Score at code 2 (mVppd at 1e-12)
-     - 168.60
-     - 153.83
-     - 154.19
-     - 167.76
+     - 114.78
+     - 26.18
+     - 78.75
+     - 144.40
    * - Score at code 3 (mVppd at 1e-12)
-     - 185.80
-     - 167.39
-     - 164.19
-     - 188.16
+     - 134.69
+     - 39.32
+     - 87.72
+     - 168.45
    * - Score at code 4 (mVppd at 1e-12)
-     - 203.95
-     - 181.87
-     - 175.33
-     - 209.56
+     - 156.77
+     - 55.42
+     - 101.27
+     - 194.59
    * - Score at code 5 (mVppd at 1e-12)
-     - 223.61
-     - 197.96
-     - 188.28
-     - 232.32
+     - 177.59
+     - 74.58
+     - 114.16
+     - 221.89
    * - Score at code 6 (mVppd at 1e-12)
-     - 243.54
-     - 208.97
-     - 203.11
-     - 256.31
+     - 184.79
+     - 87.77
+     - 118.69
+     - 231.39
    * - Score at code 7 (mVppd at 1e-12)
-     - 253.91
-     - 215.34
-     - 214.58
-     - 258.64
+     - 189.74
+     - 87.92
+     - 132.29
+     - 230.38
 
 Word clocks run from reset release to MISSION, with votes at 8 and the cmp_clk divider at 4, and
-include both trims and the training. The score rises with every code at every corner, so code 7 is
-trained everywhere. The trim codes are +0 because the model's output stage carries no mismatch,
-and the offset bench trims the transistor stage with its mismatch. The logic bench's nominal case
-reaches MISSION in 34,453 word clocks on its own plant.
+include both trims and the training. The score rises with every code at tt and ss_cold, so code 7
+is trained there. At ss it is flat from code 6 to code 7 (87.77 and 87.92 mVppd), and at ff code 7
+scores 1.01 mV under code 6, so code 6 is trained at ff. The score at ss is below zero at code 0
+and reaches 87.92 mVppd at code 7, under the 100 mVppd of the stretch row eye_1e12. The trim codes
+are +0 because the model's output stage carries no mismatch, and the offset bench trims the
+transistor stage with its mismatch. The logic bench's nominal case reaches MISSION in 34,453 word
+clocks on its own plant.
 
 .. image:: plots/training_ss.png
    :alt: Eye monitor score against boost code at ss, with the trained code marked (model)
+
+The training plot is the model bench's at ss in the sign-off run of 78f99dd (``make plots``).
 
 Eyes and bathtub
 ----------------
 
 The lane bench compares the transistor lane's output at the modulator with the bits sent, and
-measures the eye over the settled bits (schematic, release run).
+measures the eye over the settled bits (schematic, sign-off run of 78f99dd).
 
-.. list-table:: Eyes of the transistor lane at code 7 (schematic, lane bench, release run)
+.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, sign-off run of 78f99dd)
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 20 12 22 22 24
 
    * - Corner
+     - Code
      - Eye height (mVppd)
      - Eye width (UI)
      - Bits compared, errors
    * - tt
-     - 321.83
+     - 7
+     - 271.04
      - 0.875
      - 146, 0
    * - ss
-     - 310.74
-     - 0.850
+     - 7
+     - 209.01
+     - 0.775
      - 146, 0
    * - ss_cold
-     - 347.82
-     - 0.875
+     - 7
+     - 284.14
+     - 0.825
      - 146, 0
    * - ff
-     - 306.70
+     - 6
+     - 291.81
      - 0.900
      - 146, 0
 
@@ -2012,13 +2098,16 @@ measures the eye over the settled bits (schematic, release run).
 .. image:: plots/eye_tt.png
    :alt: Eye of the transistor lane at tt, boost code 7 (schematic, lane bench)
 
+The eye and bathtub plots come from the lane and model benches in the sign-off run of 78f99dd (``make plots``), as does the routed logic's picture below.
+
 Each run of the transistor lane compares 146 settled bits, one PRBS7 period and 19 bits more. A run
 this short proves no low error rate, and ngspice adds no device noise in a transient, so the error
 count says only that these bits arrived. The low error rate is estimated on the model instead. Its
 statistical eye at the trained code, with the worst handovers, 300 fs rms random jitter on every
-edge and 2 mV rms noise assumed, opens 215.34 mVppd at 1e-12 at ss (eye_1e12, model bench). This
-is an estimate from the model and its assumed jitter and noise, not a measured error rate. The
-bathtub at ss shows the model's error ratio against the sampling phase.
+edge and 2 mV rms noise assumed, opens 87.917 mVppd at 1e-12 at ss (eye_1e12, model bench), under
+the stretch row's 100 mVppd, and 132.28 mVppd at ss_cold. This is an estimate from the model and
+its assumed jitter and noise, not a measured error rate. The bathtub at ss shows the model's error
+ratio against the sampling phase.
 
 .. image:: plots/bathtub_ss.png
    :alt: Bathtub of the model's statistical eye at ss, code 7, worst handovers (model estimate)
@@ -2031,7 +2120,7 @@ ustro_logic goes through the kit's stock OpenROAD flow by one script (``flow/run
 SystemVerilog through read_slang. The routed block is timed at the slow (SS, 0.63 V, 100 °C) and fast
 (FF, 0.77 V, 0 °C) Liberty corners of the library together, with extracted parasitics and 5%
 derates on cell and net delays, early and late. The figures below are from the flow bench of the
-release run (routed logic).
+sign-off run of commit 78f99dd (routed logic).
 
 .. list-table::
    :header-rows: 1
@@ -2042,16 +2131,16 @@ release run (routed logic).
      - Routed logic
    * - Worst setup slack, slow corner
      - at least 0
-     - 63.7 ps
+     - 64.4 ps
    * - Worst hold slack, slow corner
      - at least 0
-     - 25.3 ps
+     - 23.8 ps
    * - Worst setup slack, fast corner
      - at least 0
-     - 148.0 ps
+     - 148.2 ps
    * - Worst hold slack, fast corner
      - at least 0
-     - 12.2 ps
+     - 12.3 ps
    * - Detailed-routing violations
      - 0
      - 0
@@ -2060,23 +2149,23 @@ release run (routed logic).
      - 5.00%
    * - Standard-cell area, utilisation
      -
-     - 460.1 µm², 48.1% of a 957 µm² core (1239 µm² die)
+     - 465.3 µm², 48.6% of a 957 µm² core (1239 µm² die)
    * - Power at the word clock, slow and fast corner
      -
-     - 1040 µW, 1570 µW
+     - 1040 µW, 1580 µW
    * - CPU time of the flow bench
      -
-     - 20.8 CPU minutes (1248 s)
+     - 26.0 CPU minutes (1557.5 s)
 
 The power is OpenSTA's estimate with its default switching activity, not a simulated activity. The
 block holds 447 flops (every one with an asynchronous reset, so each is the kit's DFFASRHQNx1 with
-its set input tied off by one of 449 tie cells), 1850 other logic cells, 380 timing-repair buffers
+its set input tied off by one of 449 tie cells), 1850 other logic cells, 451 timing-repair buffers
 (mostly hold buffers on the host-bus inputs), 41 clock buffers and 13 clock inverters.
 
 Both clocks come from the lane's divider chain. clkword is 781.25 MHz (1280 ps) and clk1g56
 1.5625 GHz (640 ps). clkword follows the clk1g56 rising edge by the third divider's delay, which the
-constraints give as a source latency of 20 to 60 ps (the tree bench gives 24 to 28 ps a stage at ff
-and 39 to 49 ps at ss), so ser32to16's word-to-bit crossing is timed as a synchronous path and no
+constraints give as a source latency of 20 to 80 ps, widened with the junctions and contacts in,
+so ser32to16's word-to-bit crossing is timed as a synchronous path and no
 exception covers it. The port budgets are:
 
 .. list-table::
@@ -2112,104 +2201,50 @@ klayout module, the cells' own M1 left out). No GDS is kept in the repository.
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with slow passives and fast with fast. Each block's
-shortest bench was also run once, outside CI, at seven crossings of the specification's ranges
-(supply 0.665 to 0.735 V, -20 to 80 °C, resistors and capacitors ±15%), with ``signoff sim`` and
-``--at`` overrides (schematic). The clock and tree runs at every crossing and the driver runs at
-crossings 1, 3 and 4 are the design runs recorded with commit 2357c42. The driver runs at crossings
-2, 5, 6 and 7 and the offset runs at all seven were made on 2357c42. The cells and the lane netlists
-of 2357c42 are those of this release.
+The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``,
+which runs the driver, clock, tree and offset benches at seven crossings of the specification's
+ranges, was not run on this design, so no clock, tree or offset figure is given for the crossings.
+The sign-off run of 78f99dd judges the boost rows of the driver bench at three crossings where the
+paired corners would hide a miss, all with resistors and capacitors 15% low (schematic).
 
-.. list-table::
+.. list-table:: Boost at three crossings (schematic, driver bench, sign-off run of 78f99dd)
    :header-rows: 1
-   :widths: 4 22 12 10 12 12 14 14
+   :widths: 28 12 12 14 12 12
 
-   * - #
-     - Process, supply, temperature, passives
-     - Clock: spacing error matched, with offsets (ps)
-     - Tree: margins before, after (ps)
-     - Driver: boost at codes 0 and 7 (dB)
-     - Driver: tail margin (mV), lowest pad (V) at code 7
-     - Offset: after trim, worst draw, and before (mV)
-     - Offset: trim tail margin (mV), lowest pad (V)
-   * - 1
-     - ff, 0.665 V, 80 °C, 0.85
-     - 0.001, 3.00
-     - 67.0, 40.7
-     - **+0.044**, 4.37
-     - 196, 0.400
-     - 4.72, 29.8
-     - 177.9, 0.388
-   * - 2
-     - ff, 0.665 V, 80 °C, 1.15
-     - 0.001, 2.76
-     - 65.6, 42.0
-     - -0.134, 4.58
-     - 175, 0.362
-     - **6.04**, 28.2
-     - 155.4, 0.344
-   * - 3
-     - ss, 0.735 V, -20 °C, 1.15
-     - 0.001, 2.45
-     - 63.1, 44.5
-     - -0.246, 4.51
-     - 208, 0.420
-     - 4.36, 34.2
-     - 187.9, 0.398
-   * - 4
-     - ss, 0.665 V, -20 °C, 0.85
-     - 0.001, 3.05
-     - 61.6, 46.1
-     - **+0.012**, 4.84
-     - 162, 0.403
-     - **32.8**, 32.8 (trim_fail in 2 draws)
-     - 141.7, 0.389
-   * - 5
-     - ff, 0.735 V, -20 °C, 1.15
-     - 0.002, 2.38
-     - 68.8, 38.7
-     - -0.296, 4.64
-     - 254, 0.416
-     - **6.82**, 37.7
-     - 232.1, 0.390
-   * - 6
-     - ss, 0.665 V, 80 °C, 0.85
-     - 0.000, **3.44**
-     - 60.1, 47.5
-     - -0.116, **3.97**
-     - 144, 0.414
-     - **7.87**, 34.1
-     - 123.1, 0.404
-   * - 7
-     - tt, 0.665 V, 80 °C, 1.15
-     - 0.000, 2.82
-     - 62.4, 45.3
-     - -0.181, 4.37
-     - 156, 0.365
-     - **5.33**, 28.0
-     - 135.4, 0.349
+   * - Process, supply, temperature, passives
+     - Boost at codes 0 and 7 (dB)
+     - Largest step (dB)
+     - Smallest step (dB)
+     - Tail margin at code 7 (mV)
+     - Lowest pad at code 7 (V)
+   * - ss, 0.665 V, 80 °C, 0.85
+     - -0.569, 4.006
+     - 0.6659
+     - 0.6397
+     - 134.0
+     - 0.3949
+   * - ss, 0.665 V, -20 °C, 0.85
+     - -0.01811, 5.337
+     - 0.7883
+     - 0.7336
+     - 151.9
+     - 0.3756
+   * - ff, 0.665 V, 80 °C, 0.85
+     - -0.2361, 4.983
+     - 0.7695
+     - 0.7028
+     - 185.0
+     - 0.3806
 
-Figures in bold miss a row of the specification. They are listed here and in the design failures,
-and none of them is mended:
-
-- Boost at code 0 turns positive when the passives are 15% low (crossings 1 and 4), against at most
-  0 dB, because the pad pole is then fast enough that the always-on base slice lifts code 0 above
-  the long-run level.
-- Boost at code 7 is 3.97 dB at crossing 6 (3.95 dB with doubled wire loads), against at least 4 dB.
-- The handover error with pair offsets, open at every locked corner, reaches 3.44 ps at crossing 6.
-- The offset after trim misses 5 mV in worst-sign draws at crossings 2, 5, 6 and 7 (5.3 to 7.9 mV).
-  Every seeded draw stays at or under 1.84 mV.
-- At crossing 4 the comparator's own trim runs out (code 31) in the two worst-sign draws with padp
-  above padn, which sets trim_fail and leaves 32.8 mV, as with doubled wire loads at ss_cold.
-
-The tree bench holds every row at every crossing, and the boost steps, the tail margin, the trim
-tail margin and the lowest trimmed pad hold at every crossing that ran.
+Every figure meets its row (code 0 at most 0 dB, code 7 at least 4 dB, steps from 0.05 to 0.8 dB).
+The margins are thin, though. Code 7 at ss and 80 °C clears 4 dB by 0.006 dB, code 0 at -20 °C
+sits 0.018 dB under 0 dB, and the largest step there is 0.012 dB under 0.8 dB.
 
 Open items
 ----------
 
-These are not met or not built. Each stays printed by the sign-off run or listed in the design
-failures, with its best figure.
+These are not met, not judged on this design or not built. Each stays printed by the sign-off run,
+listed in signoff/pending or listed in the design failures, with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -2217,49 +2252,73 @@ failures, with its best figure.
 
    * - Item
      - State
-   * - Handover spacing with pair offsets (specification row handover_spacing_mismatch, at most 1.5 ps)
-     - Open, in signoff/pending. 2.66 ps at tt, 2.98 ps at ss, 2.75 ps at ss_cold and 2.57 ps at ff at the 4:1 output with worst-sign 20 mV offsets on the
-       select buffers and the mux selects (clock bench, schematic, release run). The select edge
-       is only 25 to 30 mV/ps at the crossing, and twelve recorded buffer and mux variants did not
-       reach the budget. It reaches 3.44 ps at one crossed corner.
-   * - Crossed corners (outside the locked corners)
-     - Boost at code 0 above 0 dB with fast passives, boost at code 7 at 3.97 dB at one crossing,
-       offset after trim of 5.3 to 7.9 mV in worst-sign draws at four crossings and a comparator
-       trim that runs out at one (see Crossed corners). Listed, not mended.
-   * - Offset trim with doubled wire loads at ss_cold
-     - The comparator's own trim runs out (code 31, trim_fail, 35 mV) in two worst-sign draws
-       (make wire). A comparator variant with trim switches twice as wide was characterised and
-       is not built in.
+   * - Handover spacing with pair offsets (handover_spacing_mismatch, at most 1.5 ps)
+     - Open, in signoff/pending. 2.950 ps at tt, 3.768 ps at ss, 3.226 ps at ss_cold and 2.636 ps
+       at ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux
+       selects (clock bench, schematic, sign-off run of 78f99dd). A calibration that trims each
+       select buffer is the planned mend.
+   * - Offset after trim (offset_after_trim, at most 5 mV)
+     - Open, in signoff/pending. 7.100 mV at tt, 5.934 mV at ss, 6.583 mV at ss_cold and 6.989 mV
+       at ff in the worst-sign draws (offset runs of 964c950). Every seeded draw ends at or under
+       1.73 mV. The trim in mission (REFINE) is the mend and is not built.
+   * - Lowest trimmed pad (trim_pad_low, at least 0.33 V)
+     - Open, in signoff/pending. 0.3236 V at ss_cold in the worst-sign draws at their trimmed
+       codes of 44 to 57 (offset run of 964c950 at ss_cold). REFINE also moves these codes.
+   * - Fault chopper_cross_on_padp
+     - Open, in signoff/pending. The fault check cannot judge it while offset_after_trim fails
+       without the fault.
+   * - Offset rows in the sign-off run
+     - The sign-off run of 78f99dd ran the comparator before its trim was widened. Its offset
+       bench ran out of comparator trim at tt and ff and stopped at ss_cold, so it printed no value
+       for offset_after_trim, trim_tail_margin and trim_pad_low. The offset figures in this
+       datasheet are from the offset runs of 964c950, and no sign-off run of 964c950 or later has
+       been made.
+   * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
+     - Printed, missed at ss with 87.917 mVppd (model, sign-off run of 78f99dd).
+   * - Doubled wire loads (eye_height_wire2 and boost_high_wire2, stretch)
+     - Printed, missed at ss and ss_cold. Code 7 gives 2.68 and 3.784 dB, the model trains code 0,
+       and the transistor lane makes 53 and 50 errors in 146 bits (sign-off run of 78f99dd).
+   * - Crossed corners
+     - ``make crossings`` was not run on this design. The boost rows at three crossings are met
+       (see `Crossed corners`_).
    * - Continuous and stepped trim at tt
-     - ``make cosim`` chose the same final code (+27) as the stepped offset bench, but one of 22
-       decisions differed near the trip point, so the target exits 1.
-   * - Comparator trim step
-     - About 2.5 to 4.7 mV a step along the code, against 2.2 mV planned.
+     - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
+       run again.
    * - Bench cost
-     - The offset bench takes 266 to 406 CPU seconds a corner and the flow bench 21 CPU minutes (release run), against about
-       5 minutes each planned. Since the release run the offset bench runs four draws at a time,
-       which cuts its wall time to about a quarter and leaves its figures as they were.
+     - The offset bench took 452.8 to 529.1 CPU seconds a corner (offset runs of 964c950) and the
+       flow bench 1557.5 CPU seconds (sign-off run of 78f99dd), against about 5 minutes each
+       planned.
    * - IBIS-AMI view
      - Follows later.
 
 Release state
 -------------
 
-``signoff run signoff/ustro.toml --release`` was run once, on commit 6ff9f92, and ended
-SIGNOFF FAIL (exit 1), so this release is not signed off. The lock check passed (2 of 2), and the
-fault check passed, with all five planted faults caught (boost_slice_crossed, logic_swap_not_inverted,
-predrv_load_slip, chopper_cross_on_padp and flow_derate_left_out, 1211 s). The specification check
-passed 31 of 32 items in 987 s. The one that failed is handover_spacing_mismatch, at 2.98 ps against
-1.5 ps at ss, which stands in signoff/pending. A release run allows no open item, so that row alone
-decides the verdict. Without ``--release`` a failure that stands on the pending list leaves the
-verdict at SIGNOFF OPEN. Every figure in this datasheet that names the release run comes from that
-run.
+No release run (``signoff run signoff/ustro.toml --release``) was made of this design, so it is
+not signed off. The last whole sign-off run, on commit 78f99dd without ``--release``, ended
+SIGNOFF FAIL (exit 1):
+
+- The lock check passed, 2 of 2.
+- The specification check passed 38 of 42 items in 1794 s. handover_spacing_mismatch failed at
+  3.768 ps against 1.5 ps at ss. offset_after_trim, trim_tail_margin and trim_pad_low gave no
+  value, because the offset bench at ss_cold exited when ngspice could not find an operating
+  point, and the stretch row offset_before_trim was not measured for the same reason.
+- The fault check passed 4 of 5 items in 796 s. chopper_cross_on_padp failed because
+  offset_after_trim fails without the fault too, so the fault can catch nothing.
+
+The comparator's wider trim came after that run (commit 964c950). Its offset runs meet
+trim_tail_margin but miss offset_after_trim at every corner and trim_pad_low at ss_cold.
+signoff/pending now lists handover_spacing_mismatch, offset_after_trim, trim_pad_low and the fault
+chopper_cross_on_padp, each with its figures. Without ``--release`` a failure that stands on the
+pending list leaves the verdict at SIGNOFF OPEN, and a release run allows no open item.
 
 Views and sources
 -----------------
 
 An IBIS-AMI view of the lane will follow later. The figures in this datasheet come from schematic
 simulation in ngspice with estimated wire loads and junction areas, from the NumPy lane model, from
-the channel model of the trace, and from the routed logic of the kit's stock OpenROAD flow. No
-analog layout is drawn on ASAP7, so no figure is from an extracted layout. Each figure names the
-bench or run it comes from and whether it is the model's or the schematic's.
+the channel model of the trace, and from the routed logic of the kit's stock OpenROAD flow. Every
+cell also carries a per-fin estimate of its contacts and local interconnect (cells/parasitics.inc),
+taken from the kit's extracted INVx1_ASAP7_75t_L. No analog layout is drawn on ASAP7, so no figure
+is from an extracted layout. Each figure names the bench or run it comes from and whether it is the
+model's or the schematic's.

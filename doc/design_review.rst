@@ -172,7 +172,7 @@ the part.
      - ``drain`` bench (benches/drain.sp): an AC run of a 100-fin NMOS drain prints its junction,
        overlap and contact parts, and a project row fails when the junction part is missing.
        ``driver`` bench: the pad-node capacitance from an AC run of the output stage. Every row of
-       the whole sign-off run of commit RUNCOMMIT runs with the parasitics in.
+       the whole sign-off run of commit 78f99dd runs with the parasitics in.
    * - DR15
      - The worst-sign draws end with balanced residuals under 0.85 mV, but their mission offsets are
        3.8 to 4.6 mV at the locked corners (4.61 mV at tt against the 5 mV row) and 5.3 to 7.9 mV
@@ -226,7 +226,8 @@ the part.
        three crossings through ``at`` overrides: ss with resistors and capacitors 15% low, ss_cold
        with both 15% low, and ff at 0.665 V and 80 °C with both 15% low. The ``model`` bench prints
        the slope of the training score at the top code. Both are in the sign-off run of commit
-       RUNCOMMIT. ``make crossings`` runs each block's shortest bench at all seven crossings.
+       78f99dd. ``make crossings`` runs each block's shortest bench at all seven crossings. It was
+       not run on this design.
    * - DR19
      - The lane bench splits power by supply pin, and the boost slices sink their tail current from
        the pads, whose pull-ups sit in the driver and the modulator. At ss the table books 0.05 µW
@@ -234,8 +235,10 @@ the part.
      - moderate
      - Each block is booked by the current that its tails sink.
      - ``lane`` bench power by block: each CML block is booked by the current its tails sink,
-       through a sense source on its vss pin, and the figures at boost code 0 and at the trained
-       code are printed side by side, in the sign-off run of commit RUNCOMMIT.
+       through a sense source on its vss pin, at the trained code in the sign-off run of commit
+       78f99dd. A design run of the lane bench at tt with ``--boost-code 0`` on commit 31033e3,
+       before the ladder was re-centred, booked 68 µW to boost against 3849 µW at code 7, which is
+       the slices' 5.40 mA times vdd.
    * - DR20
      - One step of select trim k widens lane k by one unit and narrows both neighbours by half a
        unit, so every null depends on every trim. From one handover 1.5 ps late, nulling 1100, 0110
@@ -283,4 +286,4 @@ the part.
      - The budget row gives the whole sum, the pads carry fewer drain fins, and the base slice is
        sized for the figure that the AC run prints.
      - ``driver`` bench: an AC run of the output stage at ss prints each pad's capacitance, in the
-       sign-off run of commit RUNCOMMIT.
+       sign-off run of commit 78f99dd.

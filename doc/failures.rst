@@ -349,6 +349,30 @@ Power by block booked on the supply pins (bench)
    reads 3848.79 µW at code 7 and 68.27 µW at code 0 (design run), and the blocks add up to the
    supply within 0.01%.
 
+Figures moved by the junctions and contacts
+   Against the release run of 6ff9f92, the sign-off run of 78f99dd (schematic, every device with
+   its junctions and contact estimate) moved these by more than a tenth:
+
+   - Eye height at ss from 310.7 to 209.0 mVppd and at tt from 321.8 to 271.0 mVppd, and eye width
+     at ss from 0.850 to 0.775 UI. The pad node went from about 200 to 320 fF and the mux output
+     and the select edges slowed (see the entries above), which the larger pre-driver, slices,
+     select buffers and the smaller mux switches recover only in part.
+   - Energy at tt from 0.725 to 1.025 pJ/bit: the pre-driver went from 8 to 13 mA, the select
+     buffers from 4.4 to 8.8 mA and the slices from 5 to 7.4 mA at code 7.
+   - Handover error with pair offsets at ss from 2.98 to 3.77 ps (5.9 ps before the select buffers
+     and the mux were re-centred), because the select edge is slower at the crossing.
+   - Tree margin ahead of the window at ss from 58.0 to 40.8 ps, and after the window at ff from
+     37.6 to 45.8 ps, because the dividers and latches are slower and their q drivers now skew
+     the divided clock's edges (see Tree lost bits after the junction and contact estimates).
+   - Model agreement at ss_cold from 17.2 to 13.3% and at tt from 4.1 to 2.4%, since the eyes
+     changed with the design; its row holds at every corner.
+   - Worst-sign offset after trim from 4.6 mV (tt) to 5.9 to 7.1 mV at every corner, in runs of the
+     offset bench on the wider comparator trim. The comparator now nulls itself and the balanced
+     residual is under 0.6 mV, so what is left is the output stage's own mission term (DR15), which
+     grew with the slices and the pre-driver. It stays open for the trim in mission.
+   - The 1e-12 eye estimate at ss from above 200 to 87.9 mVppd (printed, a stretch row), because the
+     worst handovers grew with the eye's loss of height.
+
 Lane model
 ----------
 

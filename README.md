@@ -24,11 +24,13 @@ trained code before it enters mission mode.
 ## Results
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
-corner, the power by block, the wire-load table, the reach, the offset draws, the boost per code,
-the training, the eyes and the routed logic. Its figures come from the release sign-off run of
-commit 6ff9f92 and from the make-target runs that each section names. The table below gives the
-worst figure of each row over the corners where it is judged in the release run. Rows marked
-printed are stretch rows, which gate nothing.
+corner, the power by block, the offset draws, the boost per code, the training, the eyes and the
+routed logic. Every device now carries its junction areas and a per-fin contact estimate, and its
+figures come from the whole sign-off run of commit 78f99dd and from the runs that each section
+names. The table below gives the worst figure of each row over the corners where it is judged. The
+offset rows come from `signoff sim` runs of the offset bench at each corner on commit 042a863,
+which added the comparator's wider trim after that sign-off run. Rows marked printed are stretch
+rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|
@@ -36,42 +38,54 @@ printed are stretch rows, which gate nothing.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 310.74 mVppd (ss) | yes | schematic |
-| eye_width | at least 0.6 UI | 0.850 UI (ss) | yes | schematic |
-| energy | at most 1.6 pJ/bit | 0.7254 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | 17.16% (ss_cold) | yes | model against schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | 310.81 mVppd (ss) | printed | schematic |
-| model_eye_height | at least 140 mVppd | 270.20 mVppd (ss) | yes | model |
+| eye_height | at least 140 mVppd | 209.01 mVppd (ss) | yes | schematic |
+| eye_width | at least 0.6 UI | 0.775 UI (ss) | yes | schematic |
+| energy | at most 1.6 pJ/bit | 1.0253 pJ/bit (tt) | yes | schematic |
+| model_agreement | at most 20% | 13.30% (ss_cold) | yes | model against schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.68 mVppd (ss)** | printed, missed | schematic |
+| model_eye_height | at least 140 mVppd | 154.21 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | 214.58 mVppd (ss_cold) | printed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **87.92 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.2289 dB (ss) | yes | schematic |
-| boost_high | at least 4 dB | 4.162 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7239 dB (ss_cold) | yes | schematic |
-| boost_step_min | at least 0.05 dB | 0.5947 dB (ss) | yes | schematic |
-| boost_high_wire2 | at least 4 dB, wire = 2 | 4.140 dB (ss) | printed | schematic |
-| offset_after_trim | at most 5 mV | 4.614 mV (tt) | yes | schematic and RTL |
-| offset_before_trim | no limit | 38.113 mV (ff) | printed | schematic |
-| trim_tail_margin | at least 80 mV | 108.40 mV (ss) | yes | schematic and RTL |
-| trim_pad_low | at least 0.33 V | 0.3424 V (ss_cold) | yes | schematic and RTL |
-| handover_spacing | at most 1.5 ps | 0.002 ps (ff) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **2.979 ps (ss)** | **no, open** | schematic |
+| boost_low | at most 0 dB | -0.5352 dB (ss_cold) | yes | schematic |
+| boost_high | at least 4 dB | 4.217 dB (ss) | yes | schematic |
+| boost_step_max | at most 0.8 dB | 0.7858 dB (ss_cold) | yes | schematic |
+| boost_step_min | at least 0.05 dB | 0.6877 dB (ss) | yes | schematic |
+| boost_high_wire2 | at least 4 dB, wire = 2 | **2.680 dB (ss)** | printed, missed | schematic |
+| boost_low_fast_passives | at most 0 dB | -0.0181 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_high_fast_passives | at least 4 dB | 4.006 dB (ss, passives 15% low) | yes | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7883 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_min_fast_passives | at least 0.05 dB | 0.6397 dB (ss, passives 15% low) | yes | schematic |
+| boost_low_ff_hot | at most 0 dB | -0.2361 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
+| boost_high_ff_hot | at least 4 dB | 4.983 dB (same) | yes | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | 0.7695 dB (same) | yes | schematic |
+| boost_step_min_ff_hot | at least 0.05 dB | 0.7028 dB (same) | yes | schematic |
+| offset_after_trim | at most 5 mV | **7.100 mV (tt)** | **no, open** | schematic and RTL |
+| offset_before_trim | no limit | 46.91 mV (ff) | printed | schematic |
+| trim_tail_margin | at least 80 mV | 94.20 mV (ss) | yes | schematic and RTL |
+| trim_pad_low | at least 0.33 V | **0.3236 V (ss_cold)** | **no, open** | schematic and RTL |
+| drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
+| drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
+| handover_spacing | at most 1.5 ps | 0.005 ps (ff) | yes | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **3.768 ps (ss)** | **no, open** | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
-| tree_window_before | at least 15 ps | 58.04 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 37.61 ps (ff) | yes | schematic |
-| setup_slack_slow | at least 0 ns | 0.0637 ns | yes | routed logic |
-| hold_slack_slow | at least 0 ns | 0.0253 ns | yes | routed logic |
-| setup_slack_fast | at least 0 ns | 0.1480 ns | yes | routed logic |
-| hold_slack_fast | at least 0 ns | 0.0122 ns | yes | routed logic |
+| tree_window_before | at least 15 ps | 40.83 ps (ss) | yes | schematic |
+| tree_window_after | at least 15 ps | 45.79 ps (ff) | yes | schematic |
+| setup_slack_slow | at least 0 ns | 0.0644 ns | yes | routed logic |
+| hold_slack_slow | at least 0 ns | 0.0238 ns | yes | routed logic |
+| setup_slack_fast | at least 0 ns | 0.1482 ns | yes | routed logic |
+| hold_slack_fast | at least 0 ns | 0.0123 ns | yes | routed logic |
 | route_violations | at most 0 violations | 0 violations | yes | routed logic |
 | flow_derate | at least 5% | 5.00% | yes | routed logic |
 
 The logic rows have no corners, and the flow rows are timed at the kit's own slow and fast Liberty
-corners, as their names say. handover_spacing_mismatch is missed at every corner and is listed in
-[signoff/pending](signoff/pending).
+corners, as their names say. The open rows and the fault that can't be judged while the offset row
+is missed are listed, with their figures and reasons, in [signoff/pending](signoff/pending). With
+every wire load and contact estimate doubled the lane's eye closes at ss and ss_cold, which the
+design failures record as open.
 
 ## Sign-off
 
