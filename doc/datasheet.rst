@@ -573,7 +573,8 @@ another run. The offset figures are the exception. In the sign-off run the offse
 the comparator's narrower trim, which ran out at tt and ff, and its ss_cold run stopped on an
 operating point. The comparator's wider trim came in commit 964c950, which changes nothing else
 that the offset bench runs, so the offset rows are given from the signoff sim runs of the offset
-bench on commit 964c950 at tt, ss, ss_cold and ff (the offset runs of 964c950).
+bench on commit 964c950 at tt, ss, ss_cold and ff (the offset runs of 964c950). A rerun at tt on commit
+042a863, which carries that comparator, gave the same 7.100 mV after trim.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch

@@ -28,8 +28,9 @@ corner, the power by block, the offset draws, the boost per code, the training, 
 routed logic. Every device now carries its junction areas and a per-fin contact estimate, and its
 figures come from the whole sign-off run of commit 78f99dd and from the runs that each section
 names. The table below gives the worst figure of each row over the corners where it is judged. The
-offset rows come from `signoff sim` runs of the offset bench at each corner on commit 042a863,
-which added the comparator's wider trim after that sign-off run. Rows marked printed are stretch
+offset rows come from `signoff sim` runs of the offset bench at each corner on commit 964c950,
+whose comparator has the wider trim that came after that sign-off run (a rerun at tt on 042a863
+gave the same figure). Rows marked printed are stretch
 rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
