@@ -139,6 +139,14 @@ Slice gain spread over the crossings
    little to spare: 4.006 dB at code 7 with ss and fast passives, -0.018 dB at code 0 and a 0.788 dB
    step with ss_cold and fast passives, and a 0.786 dB step at ss_cold.
 
+Top boost step at ss_cold moved by the comparator's trim bank
+   The comparator's wider trim changed only the chopper's load on the pads (about 0.05 fF), yet
+   the driver bench at ss_cold then read code 6 0.034 dB lower and code 7 0.037 dB higher, so the
+   top step went from 0.786 to 0.857 dB against 0.8 dB (CI run of 042a863, schematic). The ladder
+   meets every boost row at the five points by hundredths of a dB, so its figures move by as much
+   as its margin. A top slice of 166 fins instead of 172 took code 7 at ss with fast passives to
+   3.991 dB in a design run. The row stands in signoff/pending with both figures.
+
 Operating points stalled with the junctions in
    At ff and ss_cold some operating points of the output stage (the offset bench's points and the
    driver bench's full-scale trim run) stopped with "trouble with node iref". A shunt of 1e12 Ω on

@@ -52,7 +52,7 @@ rows, which gate nothing.
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
 | boost_low | at most 0 dB | -0.5352 dB (ss_cold) | yes | schematic |
 | boost_high | at least 4 dB | 4.217 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7858 dB (ss_cold) | yes | schematic |
+| boost_step_max | at most 0.8 dB | 0.7858 dB (ss_cold); **0.857 dB in the CI run of 042a863** | **no, open** | schematic |
 | boost_step_min | at least 0.05 dB | 0.6877 dB (ss) | yes | schematic |
 | boost_high_wire2 | at least 4 dB, wire = 2 | **2.680 dB (ss)** | printed, missed | schematic |
 | boost_low_fast_passives | at most 0 dB | -0.0181 dB (ss_cold, passives 15% low) | yes | schematic |
