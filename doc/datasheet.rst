@@ -2268,6 +2268,10 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Fault chopper_cross_on_padp
      - Open, in signoff/pending. The fault check cannot judge it while offset_after_trim fails
        without the fault.
+   * - Top boost step at ss_cold (boost_step_max, at most 0.8 dB)
+     - Open, in signoff/pending. 0.786 dB in the sign-off run of 78f99dd but 0.857 dB in the CI run
+       of 042a863, whose only change to the driver bench is the comparator's trim bank on the pads
+       (about 0.05 fF). The ladder meets the boost rows at the five points by hundredths of a dB.
    * - Offset rows in the sign-off run
      - The sign-off run of 78f99dd ran the comparator before its trim was widened. Its offset
        bench ran out of comparator trim at tt and ff and stopped at ss_cold, so it printed no value
@@ -2309,8 +2313,9 @@ SIGNOFF FAIL (exit 1):
 
 The comparator's wider trim came after that run (commit 964c950). Its offset runs meet
 trim_tail_margin but miss offset_after_trim at every corner and trim_pad_low at ss_cold.
-signoff/pending now lists handover_spacing_mismatch, offset_after_trim, trim_pad_low and the fault
-chopper_cross_on_padp, each with its figures. Without ``--release`` a failure that stands on the
+signoff/pending now lists handover_spacing_mismatch, offset_after_trim, trim_pad_low, the fault
+chopper_cross_on_padp and boost_step_max (0.857 dB at ss_cold in the CI run of 042a863), each with
+its figures. Without ``--release`` a failure that stands on the
 pending list leaves the verdict at SIGNOFF OPEN, and a release run allows no open item.
 
 Views and sources
