@@ -37,7 +37,7 @@ SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("sparse", 2e-12))
 # and at ss_cold most operating points failed Newton, gmin and source stepping with 1e12 ohm shunts
 # and fell back to a transient op that left the pads tens of mV off. 1 Gohm on every node settles
 # them, and with a few fF on a node it acts over microseconds, far beyond a decision.
-SHUNT = ".options rshunt=1e9"
+SHUNT = 1e9
 
 # The headroom run reads pad levels at bit centres, where 2 ps steps agree with 1 ps within a millivolt.
 HEADROOM_STEP = 2e-12
@@ -79,10 +79,10 @@ class Runner:
 def operating_points_deck(runner, mismatch, points, name):
     """One .control block of operating points; each point is (label, bit, trim code, bal)."""
     lines = runner.title(f"* offset bench operating points, {name}")
-    lines += stage.netlist(mismatch) + stage.controls(BOOST_CODE) + stage.comparator_idle()
+    lines += stage.netlist(mismatch, SHUNT) + stage.controls(BOOST_CODE) + stage.comparator_idle()
     lines += stage.static_sources(1)
     # At trimmed codes at ff some points needed more than the default 100 Newton iterations.
-    lines += [SHUNT, ".options itl1=1000", "", ".control"]
+    lines += [".options itl1=1000", "", ".control"]
     high, low = runner.vdd, runner.vdd - stage.SOURCE_SWING
     for label, bit, trim_code, bal in points:
         sign, magnitude = stage.code_bits(trim_code, 7)
@@ -106,7 +106,7 @@ def decision_deck(runner, mismatch, state, name, evaluation, settings=SETTINGS[0
     sample = fall + RESET_SHOWN
     width = evaluation - CLOCK_EDGE
     lines = runner.title(f"* offset bench decision, {name}")
-    lines += stage.netlist(mismatch)
+    lines += stage.netlist(mismatch, SHUNT)
     lines += stage.controls(BOOST_CODE, trim_code, bal=1, swap=swap, cmp_short=cmp_short, cmp_code=cmp_code)
     lines += stage.static_sources(1)
     lines += [
@@ -117,7 +117,6 @@ def decision_deck(runner, mismatch, state, name, evaluation, settings=SETTINGS[0
         "",
         f".tran 2p {(sample + 10e-12) * 1e12:.0f}p 0 {settings[1] * 1e12:.0f}p",
         f".options {settings[0]}",
-        SHUNT,
         ".control",
         "run",
         "let out_fall = 1e30",
@@ -239,8 +238,7 @@ def run_draw(runner, name, mismatch, both_driver_signs=False):
 
     data_file = f"{name}_pattern.txt"
     text = stage.pattern_deck(runner.header, runner.netlist, runner.vdd, BOOST_CODE, final, data_file, mismatch,
-                              f", {name}", max_step=HEADROOM_STEP)
-    text = text.replace("\n.control\n", f"\n{SHUNT}\n.control\n", 1)
+                              f", {name}", max_step=HEADROOM_STEP, shunt=SHUNT)
     trim.require_operating_point(runner.run(text, f"{name}_pattern"))
     headroom = stage.measure(stage.load(runner.folder / data_file))
 

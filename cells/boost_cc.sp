@@ -129,6 +129,7 @@ Cc_gn6 gn6 vss {172*gate_ground*wire}
 Cc_b6 b6 vss {344*gate_ground*wire}
 Ccd_apbase padn gpbase {38*contact_gate*wire}
 Ccd_anbase padp gnbase {38*contact_gate*wire}
+Ccd_enbase sbase vdd {76*contact_gate*wire}
 Ccd_ap0 padn gp0 {77*contact_gate*wire}
 Ccd_an0 padp gn0 {77*contact_gate*wire}
 Ccd_en0 s0 b0 {154*contact_gate*wire}

@@ -23,6 +23,9 @@ TOGGLE_START = 2 * LONG_RUN
 START = 2 * UI
 STOP = START + len(PATTERN) * UI + 4 * UI
 CAP_FREQ = 1e9
+# resistance on every node of the output stage's decks (ohm); with the drain junctions in, some
+# operating points at ff and ss_cold stall on the bias diode without it
+SHUNT = 1e12
 
 STAGE_PATH = Path(__file__).resolve().parents[1] / "lane" / "tx_stage.sp"
 # instance paths inside a bench deck
@@ -73,10 +76,10 @@ def includes(header, netlist_path):
     return [f".include {header}", f".include {netlist_path}", f".include {STAGE_PATH}"]
 
 
-def netlist(mismatch=None):
+def netlist(mismatch=None, shunt=SHUNT):
     """Every block between the data source and the bench load. Control nets (b0..b6, trim_sign,
     m0..m6, bal, swap, cmp_short, cmp_clk, cmp_trim_sign, c0..c4) and the data source nodes
-    srcp and srcn are the caller's."""
+    srcp and srcn are the caller's. shunt is the resistance on every node (ohm), said once here."""
     parameters = [f"{name}={value * 1e3:.4f}m" for name, value in sorted(stage_parameters(mismatch).items())]
     return [
         "* supply and bias",
@@ -96,9 +99,8 @@ def netlist(mismatch=None):
         "",
         *spice.BENCH_LOAD,
         "",
-        "* With the drain junctions in, some operating points at ff and ss_cold stall on the bias",
-        "* diode without a shunt on every node.",
-        ".options rshunt=1e12",
+        "* a shunt on every node (see SHUNT)",
+        f".options rshunt={shunt:g}",
     ]
 
 
@@ -174,7 +176,7 @@ def comparator_idle():
 
 
 def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mismatch=None, title="",
-                 with_ac=False, max_step=1e-12):
+                 with_ac=False, max_step=1e-12, shunt=SHUNT):
     """The 1010-after-long-runs transient of the driver bench, and with_ac the pad node's
     capacitance at CAP_FREQ from a current probe."""
     saved = " ".join(SAVED)
@@ -184,7 +186,7 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
         f"* output stage pattern{title}, boost code {boost_code}, trim code {trim_code:+d}",
         *includes(header, netlist_path),
         "",
-        *netlist(mismatch),
+        *netlist(mismatch, shunt),
         *controls(boost_code, trim_code),
         *comparator_idle(),
         *pattern_sources(vdd),
