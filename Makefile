@@ -110,14 +110,14 @@ build/wire/%/figures.log:
 	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
 	test -s $@
 
-# each block's shortest bench at the seven crossings of the specification's ranges, one copy of
+# each block's shortest bench at the eight crossings of the specification's ranges, one copy of
 # the tree a run as for wire. ustro.crossings holds the crossings and gives each run's options.
 # A run also runs the at variants of its bench's rows on top, so only the crossing's own folder is read.
 CROSSING_BENCHES := offset driver tree clock
-CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
+CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7 8,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
 
 crossings: deps harness stepper
-	@echo "crossed corners: 28 signoff sim runs (driver, clock, tree and offset at crossings 1 to 7) start now, about 90 CPU minutes (a run of driver about 2, clock 1, tree 2, offset 8 on four threads); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 32 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8) start now, about 105 CPU minutes (a run of driver about 2, clock 1, tree 2, offset 8 on four threads); make -j8 crossings runs eight at a time"
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
 	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \

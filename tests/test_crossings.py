@@ -38,7 +38,7 @@ def test_each_figure_lands_in_its_own_row_and_column(tmp_path):
     assert failed == []
     heading, *rows = rows_of(text)
     assert len(heading) == 5 + len(crossings.COLUMNS)
-    assert [row[0] for row in rows] == ["1", "2", "3", "4", "5", "6", "7"]
+    assert [row[0] for row in rows] == ["1", "2", "3", "4", "5", "6", "7", "8"]
     for number, row in zip(crossings.CROSSINGS, rows):
         assert len(row) == len(heading)
         for column, (_, _, _, digits) in enumerate(crossings.COLUMNS):
@@ -91,7 +91,7 @@ def test_a_failed_run_is_named_below_the_table(tmp_path):
     write_runs(tmp_path, status=1)
     text, failed = crossings.table(tmp_path)
     assert failed == ["clock-6 (exit 1)"]
-    assert len(rows_of(text)) == 8
+    assert len(rows_of(text)) == 1 + len(crossings.CROSSINGS)
     assert text.rstrip().splitlines()[-1].startswith("signoff sim exited non-zero in clock-6 (exit 1).")
 
 
@@ -99,7 +99,7 @@ def test_a_missed_row_alone_names_the_run_and_does_not_fail(tmp_path, capsys):
     write_runs(tmp_path, status=1)
     crossings.main(["crossings", str(tmp_path)])
     out = capsys.readouterr().out
-    assert len(rows_of(out)) == 8
+    assert len(rows_of(out)) == 1 + len(crossings.CROSSINGS)
     assert "clock-6 (exit 1)" in out
 
 
@@ -133,5 +133,5 @@ def test_each_crossing_overrides_only_what_differs_from_its_base():
 def test_the_own_folder_names_the_overrides_in_order():
     corners = crossings.locked_corners()
     assert crossings.folder_name(6, corners) == "ss_cscale_0.85_rscale_0.85"
-    assert crossings.folder_name(1, corners) == "ff_temp_80_vdd_0.665"
+    assert crossings.folder_name(1, corners) == "ff_temp_80.0_vdd_0.665"
     assert crossings.folder_name(3, corners) == "ss_cold_vdd_0.735"

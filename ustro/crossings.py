@@ -1,4 +1,4 @@
-"""Each block's shortest bench at the seven crossed corners, from the runs of `make crossings`."""
+"""Each block's shortest bench at the eight crossed corners, from the runs of `make crossings`."""
 
 import math
 import sys
@@ -20,6 +20,8 @@ CROSSINGS = {
     5: ("ff", 0.735, -20, 1.15),
     6: ("ss", 0.665, 80, 0.85),
     7: ("tt", 0.665, 80, 1.15),
+    # the highest supply with slow transistors, hot, and fast passives: the least boost at code 7
+    8: ("ss", 0.735, 80, 0.85),
 }
 BENCHES = ("clock", "tree", "driver", "offset")
 
@@ -66,7 +68,8 @@ def folder_name(number, corners=None):
     override in the order of its name. Rows with their own overrides add folders beside it."""
     options = conditions(number, corners)[1]
     overrides = sorted(tuple(option.split("=")) for option in options[3::2])
-    return "_".join([options[1], *(f"{name}_{value}" for name, value in overrides)])
+    # signoff writes each override as the number it read, so --at temp=80 names temp_80.0
+    return "_".join([options[1], *(f"{name}_{float(value)}" for name, value in overrides)])
 
 
 def run_name(bench, number):

@@ -123,7 +123,7 @@ expected CPU time before it starts: `make cosim` (one continuous co-simulated tr
 transistor lane at ss on a trace stretched to 7 dB, about 9), `make -j8 wire` (every margin at
 wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 110 CPU minutes in all,
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's seven crossed corners, 28 runs of about 90 CPU minutes in all
+and offset benches at the datasheet's eight crossed corners, 32 runs of about 105 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing.
