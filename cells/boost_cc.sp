@@ -3,17 +3,19 @@
 .include parasitics.inc
 
 * Each slice is a pair whose gates follow the pre-driver edges through Cc and rest at vdd
-* through Rb (tau near 75 ps), so it steers its tail between the pads only around a transition.
-* Pair fins equal tail fins, and Cc is about six times the gate with its contacts, so the
-* extra current is mostly the mirrored tail, not gm times the edge.
+* through Rb (tau near 82 ps), so it steers its tail between the pads only around a transition.
+* Pair fins equal tail fins, and Cc (0.576 fF a fin) is about 6.6 times the gate with its
+* contacts, so the extra current is mostly the mirrored tail, not gm times the edge. Cc at 1.1
+* times 0.524 fF a fin raised code 7 with fast passives by 0.03 dB and cut the cold steps with
+* slow passives by about 0.01 dB; a larger Cc lengthens tau and costs code 7 with slow passives.
 * The slices are weighted for equal steps and sized at the crossings of the specification's
 * ranges, not at the paired corners alone. The step grows about a fifth from hot to cold and the
 * code-0 level moves 0.5 dB with the passives, so the steps have little room either way
 * (code 7 at 4 dB when hot and fast passives, every step under 0.8 dB when cold).
 
 * base slice, always on: 38 fins, about 0.34 mA, lifts code 0 to just under 0 dB when cold
-Ccpbase inp gpbase {19.9f*cscale}
-Ccnbase inn gnbase {19.9f*cscale}
+Ccpbase inp gpbase {21.9f*cscale}
+Ccnbase inn gnbase {21.9f*cscale}
 Rbpbase gpbase vdd {3757*rscale}
 Rbnbase gnbase vdd {3757*rscale}
 Napbase padn gpbase sbase vss nmos_lvt l=20n nfin=38 delvtrand={dv_pbase} asej={38*fin_area} adej={38*fin_area} psej={38*fin_perimeter} pdej={38*fin_perimeter}
@@ -23,8 +25,8 @@ Nenbase sbase vdd ubase vss nmos_lvt l=20n nfin=76 asej={38*fin_area} adej={76*f
 Ntlbase ubase vbn vss vss nmos_lvt l=20n nfin=38 asej={38*fin_area} adej={19*fin_area} psej={38*fin_perimeter} pdej={19*fin_perimeter}
 
 * slice 0: 77 fins, about 0.69 mA
-Ccp0 inp gp0 {40.3f*cscale}
-Ccn0 inn gn0 {40.3f*cscale}
+Ccp0 inp gp0 {44.3f*cscale}
+Ccn0 inn gn0 {44.3f*cscale}
 Rbp0 gp0 vdd {1854*rscale}
 Rbn0 gn0 vdd {1854*rscale}
 Nap0 padn gp0 s0 vss nmos_lvt l=20n nfin=77 delvtrand={dv_p0} asej={77*fin_area} adej={77*fin_area} psej={77*fin_perimeter} pdej={77*fin_perimeter}
@@ -33,8 +35,8 @@ Nen0 s0 b0 u0 vss nmos_lvt l=20n nfin=154 asej={77*fin_area} adej={154*fin_area}
 Ntl0 u0 vbn vss vss nmos_lvt l=20n nfin=77 asej={77*fin_area} adej={38.5*fin_area} psej={77*fin_perimeter} pdej={38.5*fin_perimeter}
 
 * slice 1: 86 fins, about 0.77 mA
-Ccp1 inp gp1 {45.1f*cscale}
-Ccn1 inn gn1 {45.1f*cscale}
+Ccp1 inp gp1 {49.6f*cscale}
+Ccn1 inn gn1 {49.6f*cscale}
 Rbp1 gp1 vdd {1660*rscale}
 Rbn1 gn1 vdd {1660*rscale}
 Nap1 padn gp1 s1 vss nmos_lvt l=20n nfin=86 delvtrand={dv_p1} asej={86*fin_area} adej={86*fin_area} psej={86*fin_perimeter} pdej={86*fin_perimeter}
@@ -43,8 +45,8 @@ Nen1 s1 b1 u1 vss nmos_lvt l=20n nfin=172 asej={86*fin_area} adej={172*fin_area}
 Ntl1 u1 vbn vss vss nmos_lvt l=20n nfin=86 asej={86*fin_area} adej={43*fin_area} psej={86*fin_perimeter} pdej={43*fin_perimeter}
 
 * slice 2: 96 fins, about 0.86 mA
-Ccp2 inp gp2 {50.3f*cscale}
-Ccn2 inn gn2 {50.3f*cscale}
+Ccp2 inp gp2 {55.3f*cscale}
+Ccn2 inn gn2 {55.3f*cscale}
 Rbp2 gp2 vdd {1487*rscale}
 Rbn2 gn2 vdd {1487*rscale}
 Nap2 padn gp2 s2 vss nmos_lvt l=20n nfin=96 delvtrand={dv_p2} asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
@@ -53,8 +55,8 @@ Nen2 s2 b2 u2 vss nmos_lvt l=20n nfin=192 asej={96*fin_area} adej={192*fin_area}
 Ntl2 u2 vbn vss vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={48*fin_area} psej={96*fin_perimeter} pdej={48*fin_perimeter}
 
 * slice 3: 107 fins, about 0.96 mA
-Ccp3 inp gp3 {56.1f*cscale}
-Ccn3 inn gn3 {56.1f*cscale}
+Ccp3 inp gp3 {61.7f*cscale}
+Ccn3 inn gn3 {61.7f*cscale}
 Rbp3 gp3 vdd {1334*rscale}
 Rbn3 gn3 vdd {1334*rscale}
 Nap3 padn gp3 s3 vss nmos_lvt l=20n nfin=107 delvtrand={dv_p3} asej={107*fin_area} adej={107*fin_area} psej={107*fin_perimeter} pdej={107*fin_perimeter}
@@ -63,8 +65,8 @@ Nen3 s3 b3 u3 vss nmos_lvt l=20n nfin=214 asej={107*fin_area} adej={214*fin_area
 Ntl3 u3 vbn vss vss nmos_lvt l=20n nfin=107 asej={107*fin_area} adej={53.5*fin_area} psej={107*fin_perimeter} pdej={53.5*fin_perimeter}
 
 * slice 4: 120 fins, about 1.08 mA
-Ccp4 inp gp4 {62.9f*cscale}
-Ccn4 inn gn4 {62.9f*cscale}
+Ccp4 inp gp4 {69.2f*cscale}
+Ccn4 inn gn4 {69.2f*cscale}
 Rbp4 gp4 vdd {1190*rscale}
 Rbn4 gn4 vdd {1190*rscale}
 Nap4 padn gp4 s4 vss nmos_lvt l=20n nfin=120 delvtrand={dv_p4} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
@@ -73,8 +75,8 @@ Nen4 s4 b4 u4 vss nmos_lvt l=20n nfin=240 asej={120*fin_area} adej={240*fin_area
 Ntl4 u4 vbn vss vss nmos_lvt l=20n nfin=120 asej={120*fin_area} adej={60*fin_area} psej={120*fin_perimeter} pdej={60*fin_perimeter}
 
 * slice 5: 136 fins, about 1.22 mA
-Ccp5 inp gp5 {71.3f*cscale}
-Ccn5 inn gn5 {71.3f*cscale}
+Ccp5 inp gp5 {78.4f*cscale}
+Ccn5 inn gn5 {78.4f*cscale}
 Rbp5 gp5 vdd {1050*rscale}
 Rbn5 gn5 vdd {1050*rscale}
 Nap5 padn gp5 s5 vss nmos_lvt l=20n nfin=136 delvtrand={dv_p5} asej={136*fin_area} adej={136*fin_area} psej={136*fin_perimeter} pdej={136*fin_perimeter}
@@ -83,8 +85,8 @@ Nen5 s5 b5 u5 vss nmos_lvt l=20n nfin=272 asej={136*fin_area} adej={272*fin_area
 Ntl5 u5 vbn vss vss nmos_lvt l=20n nfin=136 asej={136*fin_area} adej={68*fin_area} psej={136*fin_perimeter} pdej={68*fin_perimeter}
 
 * slice 6: 172 fins, about 1.55 mA, above the ladder because the top slices lose headroom when hot
-Ccp6 inp gp6 {90.1f*cscale}
-Ccn6 inn gn6 {90.1f*cscale}
+Ccp6 inp gp6 {99.1f*cscale}
+Ccn6 inn gn6 {99.1f*cscale}
 Rbp6 gp6 vdd {830*rscale}
 Rbn6 gn6 vdd {830*rscale}
 Nap6 padn gp6 s6 vss nmos_lvt l=20n nfin=172 delvtrand={dv_p6} asej={172*fin_area} adej={172*fin_area} psej={172*fin_perimeter} pdej={172*fin_perimeter}
