@@ -78,11 +78,13 @@ Driver
 Boost
    boost_cc holds seven thermometer slices and an always-on base slice, in parallel with the
    driver on the pads. Each slice is a pair whose gates follow the pre-driver's edges through a
-   coupling capacitor (0.524 fF a fin) and return to vdd through a resistor with a time constant
-   near 75 ps, so the slice steers its tail current between the pads only around a transition.
+   coupling capacitor (0.576 fF a fin) and return to vdd through a resistor with a time constant
+   near 82 ps, so the slice steers its tail current between the pads only around a transition.
    The base slice is 38 fins (about 0.34 mA) and the seven slices grow from 77 to 172 fins (about
    0.69 to 1.55 mA). They are weighted for equal steps and sized at the crossings of the
-   specification's ranges, not at the paired corners alone. Code n turns on b0 to b(n-1).
+   specification's ranges, not at the paired corners alone. Every slice device carries its
+   contact estimates, including the base slice's always-on enable device (about 1 fF from drain
+   to gate). Code n turns on b0 to b(n-1).
 
 Trim DAC
    trim_dac is a sign-magnitude current DAC into the pads, with seven binary magnitude bits of
@@ -567,14 +569,12 @@ these codes:
 Electrical characteristics
 --------------------------
 
-The figures in this section come from the sign-off run of commit 78f99dd (``signoff run``
+The figures in this section come from the sign-off run of commit 43a03ac (``signoff run``
 without ``--release``, the sign-off run below), read from its benches' logs, unless a figure names
-another run. The offset figures are the exception. In the sign-off run the offset bench still had
-the comparator's narrower trim, which ran out at tt and ff, and its ss_cold run stopped on an
-operating point. The comparator's wider trim came in commit 964c950, which changes nothing else
-that the offset bench runs, so the offset rows are given from the signoff sim runs of the offset
-bench on commit 964c950 at tt, ss, ss_cold and ff (the offset runs of 964c950). A rerun at tt on commit
-042a863, which carries that comparator, gave the same 7.100 mV after trim.
+another run. In this run the offset bench ran at tt, ss, ss_cold and ff with the comparator's
+wider trim. Its offsets before and after trim and its largest trim, trip and comparator codes equal
+those of the earlier offset runs of 964c950, while its tail margins read 0.25 to 0.50 mV lower and
+its lowest trimmed pads 0.2 to 1.1 mV lower.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
@@ -582,9 +582,9 @@ rows, which the run prints and which gate nothing. The lane, driver, offset, clo
 are from transistor-level schematics with estimated wire loads, junctions and contacts. The model
 figures are from the NumPy lane model, which the model and lane benches build at each corner from
 their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
-from the routed logic. The sign-off run passed 38 of its 42 specification items. It missed
-handover_spacing_mismatch and gave no value for offset_after_trim, trim_tail_margin and
-trim_pad_low (see `Release state`_).
+from the routed logic. The sign-off run passed 45 of its 50 specification items. It missed
+handover_spacing_mismatch, offset_after_trim, trim_pad_low, boost_step_max and
+boost_step_max_high_supply (see `Release state`_).
 
 Lane bench
 ~~~~~~~~~~
@@ -592,7 +592,7 @@ Lane bench
 The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It
 skips 80 start-up bits and then compares every settled bit at the modulator.
 
-.. list-table:: Lane bench rows (sign-off run of 78f99dd)
+.. list-table:: Lane bench rows (sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -639,22 +639,22 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
    * - eye_height
      - at least 140 mVppd
      -
-     - 209.01
-     - 284.14
+     - 206.12
+     - 285.30
      -
      - met
      - schematic, lane bench
    * - eye_width
      - at least 0.6 UI
      -
-     - 0.775
-     - 0.825
+     - 0.750
+     - 0.800
      -
      - met
      - schematic, lane bench
    * - energy
      - at most 1.6 pJ/bit
-     - 1.0253
+     - 1.0252
      -
      -
      -
@@ -662,22 +662,22 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
      - schematic, lane bench
    * - model_agreement
      - at most 20%
-     - 2.40
-     - 8.24
-     - 13.30
-     - 3.36
+     - 3.24
+     - 8.74
+     - 15.58
+     - 2.27
      - met
      - model against schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
      -
-     - **-341.68**
-     - **-320.68**
+     - **-341.79**
+     - **-321.77**
      -
      - printed, missed
      - schematic, lane bench
 
-.. list-table:: Lane bench at the trained codes (schematic, sign-off run of 78f99dd)
+.. list-table:: Lane bench at the trained codes (schematic, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 10 12 12 10 16 18 14
 
@@ -690,44 +690,44 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
      - CPU, model stage and lane (s)
    * - tt
      - 7, +0
-     - 1.0253
+     - 1.0252
      - 48
-     - -0.171, -0.540
-     - 264.55
-     - 293.6, 259.2
+     - -0.171, -0.539
+     - 262.44
+     - 307.3, 289.2
    * - ss
      - 7, +0
-     - 0.8855
+     - 0.8854
      - 48
-     - -0.165, -0.271
-     - 191.79
-     - 290.6, 248.0
+     - -0.165, -0.270
+     - 188.11
+     - 299.5, 272.1
    * - ss_cold
      - 7, +0
-     - 0.8947
+     - 0.8946
      - 48
-     - -0.141, -0.347
-     - 246.36
-     - 319.7, 268.5
+     - -0.137, -0.346
+     - 240.87
+     - 332.8, 290.1
    * - ff
-     - 6, +0
-     - 1.0870
+     - 7, +0
+     - 1.1358
      - 48
-     - -0.172, -0.748
-     - 282.00
-     - 299.1, 261.2
+     - -0.167, -0.713
+     - 279.16
+     - 301.2, 283.7
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
-model at the same corner (see `Training`_). At ff the score at code 7 is just under that at code 6,
-so code 6 is trained there. The CML blocks and the bias start from their operating point, and the
-bench compares vbn and the supply current over the first compared word and the word one PRBS7
-period later, which carry the same bits. It fails when either moves by more than 1%. Energy counts
-every current that the lane draws from vdd and vddd over the compared bits, the modulator's
-termination and the bias reference included (see `Power by block`_). The bench's phase sources and
-the kit flops that stand in for the logic's output register are fed separately and are not
-counted. The model column is the model's eye over exactly the bits that the lane compared, at the
-same codes and with matched handovers, and model_agreement is its distance from the lane's eye.
-The eye heights and widths at every corner are under `Eyes and bathtub`_.
+model at the same corner (see `Training`_). Code 7 is trained at every corner, ff included, where
+the score at code 7 now sits 1.77 mV above that at code 6. The CML blocks and the bias start from
+their operating point, and the bench compares vbn and the supply current over the first compared
+word and the word one PRBS7 period later, which carry the same bits. It fails when either moves by
+more than 1%. Energy counts every current that the lane draws from vdd and vddd over the compared
+bits, the modulator's termination and the bias reference included (see `Power by block`_). The
+bench's phase sources and the kit flops that stand in for the logic's output register are fed
+separately and are not counted. The model column is the model's eye over exactly the bits that the
+lane compared, at the same codes and with matched handovers, and model_agreement is its distance
+from the lane's eye. The eye heights and widths at every corner are under `Eyes and bathtub`_.
 
 At tt the CML supply carries 36.21 mA of the 36.59 mA that the lane draws over the first compared
 word, and the tree and the dividers on vddd carry the rest. The sign-off run did not print the
@@ -735,7 +735,7 @@ ripple of vbn within a word or its settling from power-up.
 
 With doubled wire loads (wire = 2) at ss and ss_cold the lane no longer carries the data. The
 model trains code 0 there, because every score is negative, and the transistor lane then makes 53
-and 50 errors in 146 bits, with eyes of -341.68 and -320.68 mVppd. The row eye_height_wire2 is a
+and 50 errors in 146 bits, with eyes of -341.79 and -321.77 mVppd. The row eye_height_wire2 is a
 stretch row and gates nothing, but it is listed under `Open items`_.
 
 Model bench
@@ -744,7 +744,7 @@ Model bench
 The model bench trains the boost code on the model through the harness, with the real logic and
 firmware, and then measures the model's eyes at the trained code.
 
-.. list-table:: Model bench rows (sign-off run of 78f99dd)
+.. list-table:: Model bench rows (sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -759,8 +759,8 @@ firmware, and then measures the model's eyes at the trained code.
    * - model_eye_height
      - at least 140 mVppd
      -
-     - 154.21
-     - 219.07
+     - 149.95
+     - 213.46
      -
      - met
      - model, model bench
@@ -774,14 +774,14 @@ firmware, and then measures the model's eyes at the trained code.
      - model with the logic RTL and firmware, model bench
    * - eye_1e12
      - at least 100 mVppd, estimate
-     - 189.74
-     - **87.917**
-     - 132.28
-     - 231.39
+     - 182.05
+     - **78.37**
+     - 117.79
+     - 228.37
      - printed, missed at ss
      - model, model bench
 
-.. list-table:: Model bench at the trained code (sign-off run of 78f99dd)
+.. list-table:: Model bench at the trained code (sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 12 8 22 14 16 14 14
 
@@ -791,46 +791,46 @@ firmware, and then measures the model's eyes at the trained code.
      - Eye width (UI, model)
      - Score slope at the top code (mV, model)
      - DAC step (mV, schematic)
-     - CPU (s)
+     - CPU, model stage (s)
    * - tt
      - 7
-     - 244.07
+     - 241.42
      - 0.800
-     - 4.95
+     - 6.04
      - 1.117
-     - 265
+     - 313.7
    * - ss
      - 7
-     - 154.21
-     - 0.650
-     - 0.15
+     - 149.95
+     - 0.625
+     - 0.50
      - 1.023
-     - 286
+     - 285.4
    * - ss_cold
      - 7
-     - 219.07
-     - 0.725
-     - 13.60
+     - 213.46
+     - 0.700
+     - 13.56
      - 1.075
-     - 307
+     - 308.1
    * - ff
-     - 6
-     - 271.15
-     - 0.875
-     - -1.01
+     - 7
+     - 271.59
+     - 0.825
+     - 1.77
      - 1.092
-     - 256
+     - 300.0
 
 The PRBS7 eye and the 1e-12 estimate use the clock case with the largest handover spacing error
 (the worst sign at every corner), which the bench takes from its own run of the clock bench's
 mismatch cases. The 1e-12 figure is an estimate that assumes 300 fs rms random jitter on every edge
 and 2 mV rms noise. The score slope at the top code (score_slope_top_model_mv) is the score at
-code 7 less that at code 6. It is nearly flat at ss and slightly negative at ff, so the boost range
-now ends close to the optimum there, while at tt and ss_cold the score still rises at code 7. The
-plant's comparator offset is 0 mV here, because the comparator nulls its own offset first and the
-decision count does not depend on it. The offset bench runs the transistor comparator with its
-mismatch. The scores at each code are under `Training`_, and the bathtub is under
-`Eyes and bathtub`_.
+code 7 less that at code 6. It is positive at every corner, nearly flat at ss (0.50 mV) and small
+at ff (1.77 mV), while at tt (6.04 mV) and ss_cold (13.56 mV) the score still rises clearly at
+code 7. The plant's comparator offset is 0 mV here, because the comparator nulls its own offset
+first and the decision count does not depend on it. The offset bench runs the transistor
+comparator with its mismatch. The scores at each code are under `Training`_, and the bathtub is
+under `Eyes and bathtub`_.
 
 Logic bench
 ~~~~~~~~~~~
@@ -838,7 +838,7 @@ Logic bench
 The logic bench runs the RTL in Verilator and Icarus. It has no corners, so each row has one
 figure.
 
-.. list-table:: Logic bench rows (RTL, sign-off run of 78f99dd)
+.. list-table:: Logic bench rows (RTL, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 26 22 12 10 30
 
@@ -863,7 +863,7 @@ figure.
      - met
      - RTL, logic bench
 
-.. list-table:: Logic bench (RTL, sign-off run of 78f99dd)
+.. list-table:: Logic bench (RTL, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 55 45
 
@@ -888,7 +888,7 @@ figure.
    * - Seeds without MISSION at 8 and at 1 vote
      - 0 and 0
    * - CPU (s)
-     - 4.4
+     - 6.59
 
 The cases' parameters and expected results are in tests/cases/logic. Their plant answers only for
 the trim code that was applied during the whole preceding cmp_clk period, and its pad offset moves
@@ -900,10 +900,9 @@ Driver bench
 
 The driver bench runs the output stage (tx_stage, schematic) with 150 fF pads, the chopper and the
 comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, again there with the wire
-loads doubled, and at three crossings of the specification's ranges with the passives 15% low
-(see `Crossed corners`_).
+loads doubled, and at five crossings of the specification's ranges (see `Crossed corners`_).
 
-.. list-table:: Driver bench rows (schematic, sign-off run of 78f99dd)
+.. list-table:: Driver bench rows (schematic, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -918,50 +917,53 @@ loads doubled, and at three crossings of the specification's ranges with the pas
    * - boost_low
      - at most 0 dB
      -
-     - -0.7808
-     - -0.5352
+     - -0.7974
+     - -0.5525
      -
      - met
      - schematic, driver bench
    * - boost_high
      - at least 4 dB
      -
-     - 4.217
-     - 4.895
+     - 4.124
+     - 4.792
      -
      - met
      - schematic, driver bench
    * - boost_step_max
      - at most 0.8 dB
      -
-     - 0.7259
-     - 0.7858
+     - 0.7146
+     - **0.8446**
      -
-     - met
+     - **missed at ss_cold, open**
      - schematic, driver bench
    * - boost_step_min
      - at least 0.05 dB
      -
-     - 0.6877
-     - 0.769
+     - 0.6774
+     - 0.7289
      -
      - met
      - schematic, driver bench
    * - boost_high_wire2
      - at least 4 dB with wire = 2
      -
-     - **2.68**
-     - **3.784**
+     - **2.598**
+     - **3.709**
      -
      - printed, missed
      - schematic, driver bench
 
-The rows boost_low_fast_passives, boost_high_fast_passives, boost_step_max_fast_passives and
-boost_step_min_fast_passives hold the same limits at ss and ss_cold with rscale = cscale = 0.85,
-and the four boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85. All
-twelve figures are met, and they are listed under `Crossed corners`_.
+The four boost rows are also judged at five crossings of the specification's ranges, with the same
+limits. The boost_*_fast_passives rows run at ss and ss_cold with rscale = cscale = 0.85, the
+boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85, the
+boost_*_high_supply rows at ss_cold with vdd 0.735 V, and the boost_*_high_supply_fast_passives
+rows at ss with vdd 0.735 V and rscale = cscale = 0.85. Of these twenty figures,
+boost_step_max_high_supply misses with 0.8217 dB, and the other nineteen are met. They are listed
+under `Crossed corners`_.
 
-.. list-table:: Driver bench (schematic, sign-off run of 78f99dd)
+.. list-table:: Driver bench (schematic, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 46 14 14 26
 
@@ -970,35 +972,35 @@ twelve figures are met, and they are listed under `Crossed corners`_.
      - ss_cold
      - Plan
    * - Long-run swing at the pads (mVppd)
-     - 354.8
-     - 350.5
+     - 355.1
+     - 350.8
      -
    * - Lowest pad at code 7 (V)
-     - 0.3537
-     - 0.3375
+     - 0.3528
+     - 0.3377
      - 0.33
    * - Lowest pad at code 7, trim at full scale (V)
-     - 0.3036
-     - 0.2828
+     - 0.3034
+     - 0.2823
      - 0.33, open
    * - Driver tail above saturation at code 7 (mV)
-     - 117.7
-     - 135.5
+     - 117.4
+     - 135.6
      - 80
    * - 1010 swing at the driver gates, codes 0 and 7 (mVppd)
-     - 484.8, 475.8
-     - 538.7, 524.9
+     - 483.7, 474.2
+     - 537.5, 523.1
      -
    * - Pad-node capacitance (fF)
-     - 325.7
-     - 322.5
+     - 325.4
+     - 322.3
      -
 
 The driver's tail has its own low-density mirror (about 3 µA a fin off a stacked reference from
 vbn), so its saturation voltage stays low at ss, and its switches are 1100 fins. Full-scale trim
 on one pad still takes that pad below the plan's 0.33 V. The offset bench holds the lowest pad and
 the tail margin at the codes that the trim actually reaches instead (trim_tail_margin and
-trim_pad_low, next), and doc/failures.rst gives the reasons. The pad-node capacitance now carries
+trim_pad_low, next), and the design failures give the reasons. The pad-node capacitance carries
 the devices' junctions and contacts, so it reads about 126 fF more than the 199.5 fF at ss of the
 release run of commit 6ff9f92. The boost, the lowest pad and the tail margin at each code are
 under `Boost per code`_.
@@ -1007,12 +1009,9 @@ Offset bench
 ~~~~~~~~~~~~
 
 The offset bench lets the trim_loop RTL trim the output stage (schematic) through the chopper and
-the comparator, over worst-sign and seeded mismatch draws. The figures below are from the offset
-runs of 964c950. The sign-off run of 78f99dd printed no value for these rows, because its
-comparator trim ran out (trim_fail in 2 draws at tt and 4 at ff, comparator code 31) and its
-ss_cold run stopped when ngspice could not find an operating point.
+the comparator, over worst-sign and seeded mismatch draws.
 
-.. list-table:: Offset bench rows (schematic with the trim_loop RTL, offset runs of 964c950)
+.. list-table:: Offset bench rows (schematic with the trim_loop RTL, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1043,16 +1042,16 @@ ss_cold run stopped when ngspice could not find an operating point.
    * - trim_tail_margin
      - at least 80 mV
      -
-     - 94.20
-     - 113.38
+     - 93.95
+     - 113.01
      -
      - met
      - schematic and RTL, offset bench
    * - trim_pad_low
      - at least 0.33 V
      -
-     - 0.3381
-     - **0.3236**
+     - 0.3370
+     - **0.3234**
      -
      - **missed at ss_cold, open**
      - schematic and RTL, offset bench
@@ -1069,7 +1068,7 @@ worst-sign and eight seeded draws of 20 mV pair offsets. The tree bench runs the
 half the supply, so the junction and contact estimates that every cell carries are checked
 against a floor.
 
-.. list-table:: Clock, tree and drain rows (schematic, sign-off run of 78f99dd)
+.. list-table:: Clock, tree and drain rows (schematic, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1147,7 +1146,7 @@ against a floor.
      - drain deck
 
 The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.768 ps against
-1.5 ps). It is listed in signoff/pending, and doc/failures.rst gives the cause. At tt the drain
+1.5 ps). It is listed in signoff/pending, and the design failures give the cause. At tt the drain
 deck gives 1.128 fF of overlap besides the junction and contact parts, 6.823 fF in all, or 68.2 aF
 a fin.
 
@@ -1166,25 +1165,25 @@ a fin.
      - 69.57, 109.57, 149.57, 29.57
      - 69.16, 109.16, 149.16, 29.16
      - 63.51, 103.51, 143.51, 23.51
-     - schematic, clock bench, sign-off run
+     - schematic, clock bench, sign-off run of 43a03ac
    * - Adjacent select overlap (ps)
      - 6.06
      - 7.30
      - 7.79
      - 6.72
-     - schematic, clock bench, sign-off run
+     - schematic, clock bench, sign-off run of 43a03ac
    * - Select swing, least (V)
      - 0.448
      - 0.447
      - 0.463
      - 0.450
-     - schematic, clock bench, sign-off run
+     - schematic, clock bench, sign-off run of 43a03ac
    * - 4:1 mux swing each side, lowest tail node (V)
      - 0.233, 0.164
      - 0.207, 0.119
      - 0.234, 0.114
      - 0.224, 0.230
-     - schematic, clock bench, sign-off run
+     - schematic, clock bench, sign-off run of 43a03ac
    * - Trace loss at 12.5 GHz, line alone (dB)
      - 5.00
      -
@@ -1208,20 +1207,20 @@ Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
 The six rows of the flow bench (setup_slack_slow, hold_slack_slow, setup_slack_fast,
-hold_slack_fast, route_violations and flow_derate) are met in the sign-off run of 78f99dd, and their
+hold_slack_fast, route_violations and flow_derate) are met in the sign-off run of 43a03ac, and their
 figures are under `Routed logic`_.
 
 Power by block
 --------------
 
 The lane bench books its power by block at tt over the compared bits of the transistor lane
-(schematic, sign-off run of 78f99dd). Each CML block is booked from a 0 V sense source on its vss
+(schematic, sign-off run of 43a03ac). Each CML block is booked from a 0 V sense source on its vss
 pin, so its line is the current that its tails sink times vdd. The tree and the dividers are booked
 on their vddd pins. The modulator's termination and the bias reference have no lines of their own.
 The current through the termination is the current that the driver, the boost slices and the DAC
 sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
 
-.. list-table:: Power by block at tt (schematic, lane bench, sign-off run of 78f99dd)
+.. list-table:: Power by block at tt (schematic, lane bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 50 15 15
 
@@ -1239,7 +1238,7 @@ sink, so it sits inside those three lines, and the 50 µA reference sits inside 
      - 0.87
    * - select
      - the bias cell and the four select buffers, vdd
-     - 4186.11
+     - 4186.10
      - 16.33
    * - mux
      - the 4:1 mux, vdd
@@ -1247,19 +1246,19 @@ sink, so it sits inside those three lines, and the 50 µA reference sits inside 
      - 5.37
    * - predriver
      - both pre-driver stages, vdd
-     - 9398.15
-     - 36.66
+     - 9398.72
+     - 36.67
    * - driver
      - the driver pair, its tail and the pads, vdd
-     - 4800.88
-     - 18.73
+     - 4799.25
+     - 18.72
    * - boost
      - the base slice and the seven boost slices, vdd
-     - 5593.07
-     - 21.82
+     - 5591.22
+     - 21.81
    * - trim
      - the trim DAC at code +0, vdd
-     - -0.17
+     - -0.18
      - 0.00
    * - offset_sense
      - the chopper and the comparator, cmp_clk low, vdd
@@ -1267,20 +1266,21 @@ sink, so it sits inside those three lines, and the 50 µA reference sits inside 
      - 0.00
    * - Sum of the blocks
      -
-     - 25633.25
+     - 25630.30
      - 100.00
    * - Drawn from vdd and vddd
      -
-     - 25632.46
+     - 25629.61
      -
 
-The sum of the blocks agrees with the supply total within 0.8 µW. At 25 Gb/s the 25632.46 µW drawn
-from the supplies is 1.0253 pJ/bit, the energy row of the lane bench. The modulator's termination
-carries 5105.93 µW of it. The trim and offset_sense lines read a fraction of a microwatt below
-zero, which is zero within the bench's resolution. The pre-driver now takes the largest share, because its second stage runs 10 mA
-into 30 Ω to drive the driver gates and the slices with their junctions and contacts.
+The sum of the blocks agrees with the supply total within 0.7 µW. At 25 Gb/s the 25629.61 µW drawn
+from the supplies is 1.0252 pJ/bit, the energy row of the lane bench. The modulator's termination
+carries 5104.29 µW of it. The trim and offset_sense lines read a fraction of a microwatt below
+zero, which is zero within the bench's resolution. The pre-driver takes the largest share, because
+its second stage runs 10 mA into 30 Ω to drive the driver gates and the slices with their junctions
+and contacts.
 
-.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, sign-off run of 78f99dd)
+.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 60 40
 
@@ -1303,7 +1303,7 @@ Doubled wire loads
 
 The figures of the first table in this section come from commit 95657d3 (and 581eea1 for the
 offset at ss_cold), before the devices had junctions and contact estimates, and were not run
-again on this design. The sign-off run of 78f99dd repeats only the lane and driver benches at ss
+again on this design. The sign-off run of 43a03ac repeats only the lane and driver benches at ss
 and ss_cold with wire = 2, and its figures are in the second table.
 
 Nothing analog is drawn on ASAP7, so every estimated wire load doubled stands in for layout.
@@ -1466,12 +1466,12 @@ A variant with magnitude and steering switches twice as wide (range ±88 mV or m
 characterised in the comparator's design runs. The comparator now has a wider trim of its own
 (commit 964c950), whose offset bench was not run with doubled loads.
 
-The sign-off run of 78f99dd repeats the lane and driver benches at ss and ss_cold with wire = 2,
+The sign-off run of 43a03ac repeats the lane and driver benches at ss and ss_cold with wire = 2,
 which the rows eye_height_wire2 and boost_high_wire2 print. It runs neither the offset bench nor any
-bench at tt with doubled loads. With the junctions and contacts in, doubling every wire load now
+bench at tt with doubled loads. With the junctions and contacts in, doubling every wire load
 closes the lane's eye.
 
-.. list-table:: Lane and driver at wire 1 and wire 2 (sign-off run of 78f99dd)
+.. list-table:: Lane and driver at wire 1 and wire 2 (sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1488,16 +1488,16 @@ closes the lane's eye.
      - 0, 146 → 50, 146
      - schematic, lane bench
    * - Lane eye height (mVppd)
-     - 209.01 → -341.68
-     - 284.14 → -320.68
+     - 206.12 → -341.79
+     - 285.30 → -321.77
      - schematic, lane bench
    * - Lane energy (pJ/bit)
-     - 0.8855 → 0.6860
-     - 0.8947 → 0.6916
+     - 0.8854 → 0.6860
+     - 0.8946 → 0.6915
      - schematic, lane bench
    * - Model PRBS7 eye, worst handovers (mVppd)
-     - 154.21 → -157.63
-     - 219.07 → -65.848
+     - 149.95 → -158.29
+     - 213.46 → -66.584
      - model, lane bench's model stage
    * - Handover spacing error with pair offsets (ps)
      - 3.768 → 5.303
@@ -1508,28 +1508,28 @@ closes the lane's eye.
      - 250.06 → 401.71
      - schematic, lane bench
    * - Boost at code 0 (dB)
-     - -0.7808 → -1.852
-     - -0.5352 → -1.179
+     - -0.7974 → -1.872
+     - -0.5525 → -1.196
      - schematic, driver bench
    * - Boost at code 7 (dB)
-     - 4.217 → 2.68
-     - 4.895 → 3.784
+     - 4.124 → 2.598
+     - 4.792 → 3.709
      - schematic, driver bench
    * - Largest and smallest boost step (dB)
-     - 0.7259, 0.6877 → 0.6778, 0.6383
-     - 0.7858, 0.769 → 0.7371, 0.6878
+     - 0.7146, 0.6774 → 0.6688, 0.6284
+     - 0.8446, 0.7289 → 0.7869, 0.6375
      - schematic, driver bench
    * - Lowest pad at code 7 (V)
-     - 0.3537 → 0.3718
-     - 0.3375 → 0.3536
+     - 0.3528 → 0.3714
+     - 0.3377 → 0.3538
      - schematic, driver bench
    * - Pad-node capacitance (fF)
-     - 325.7 → 402.1
-     - 322.5 → 397.1
+     - 325.4 → 401.7
+     - 322.3 → 396.7
      - schematic, driver bench
 
 Doubled loads cost 1.1 to 1.5 dB of boost a code at ss and 0.6 to 1.1 dB at ss_cold, and the
-1010 swing at the driver gates falls from 475.8 to 381.6 mVppd at code 7 at ss. Every training
+1010 swing at the driver gates falls from 474.2 to 379.9 mVppd at code 7 at ss. Every training
 score is then negative, so the firmware keeps code 0, where the lane's eye is closed. The rows are
 stretch rows and gate nothing, and they are listed under `Open items`_.
 
@@ -1537,8 +1537,8 @@ Reach
 -----
 
 The figures in this section come from commit bcc3cad, before the devices had junctions and contact
-estimates, and were not run again on this design. The sign-off run of 78f99dd gives a model eye of
-154.21 mVppd at ss on the stated trace, against 270 mVppd in the sweep below, so the reach on this
+estimates, and were not run again on this design. The sign-off run of 43a03ac gives a model eye of
+149.95 mVppd at ss on the stated trace, against 270 mVppd in the sweep below, so the reach on this
 design is shorter than the sweep shows.
 
 The model bench's PRBS7 eye (model, worst handovers, trained code 7) was swept over the line's own
@@ -1594,9 +1594,8 @@ model, trained on the same stretched channel, read 9.3% under it.
 Offset trim draws
 -----------------
 
-The figures in this section come from the signoff sim runs of the offset bench on commit 964c950
-at tt, ss, ss_cold and ff (the offset runs of 964c950), whose comparator has the wider trim. The
-sign-off run of 78f99dd ran the narrower trim, which ran out, and its figures are not used here.
+The figures in this section come from the offset bench in the sign-off run of 43a03ac at tt, ss,
+ss_cold and ff, whose comparator has the wider trim.
 
 The offset bench holds the output stage as the driver bench does (bias, pre-driver, driver, boost
 slices at code 7, trim DAC, pads, chopper and comparator, into 50 Ω lines), with delvtrand on every
@@ -1622,7 +1621,7 @@ and -20 mV, with every other device matched. The tail margin and the lowest pad 
 trimmed code with a 1010 pattern after long runs, as the driver bench does, and the rows
 trim_tail_margin and trim_pad_low take the least over the draws.
 
-.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, offset runs of 964c950)
+.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1672,15 +1671,15 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 0
      - 0
    * - Driver tail margin after trim, code 7, least (mV)
-     - 170.19
-     - 94.20
-     - 113.38
-     - 243.59
+     - 169.81
+     - 93.95
+     - 113.01
+     - 243.09
    * - Lowest pad after trim, code 7 (V)
-     - 0.3712
-     - 0.3381
-     - 0.3236
-     - 0.4119
+     - 0.3708
+     - 0.3370
+     - 0.3234
+     - 0.4113
    * - Word clocks a trim
      - 90
      - 90
@@ -1692,14 +1691,14 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 12
      - 12
    * - CPU (s)
-     - 452.8
-     - 529.1
-     - 460.7
-     - 467.4
+     - 588.6
+     - 606.2
+     - 567.4
+     - 561.8
 
-The draws at ss, from the offset run of 964c950 at ss:
+The draws at ss, from the same run:
 
-.. list-table:: Draws at ss (schematic with the trim_loop RTL, offset run of 964c950)
+.. list-table:: Draws at ss (schematic with the trim_loop RTL, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 30 8 9 9 7 8 9 10 10
 
@@ -1717,121 +1716,122 @@ The draws at ss, from the offset run of 964c950 at ss:
      - +15
      - +38, +36
      - +37
-     - -5.43
+     - -5.430
      - +0.52
-     - 96.5
-     - 0.338
+     - 96.3
+     - 0.337
    * - worst_padp_cmp_adds_high_msb_strong
      - +33.58
      - -16
      - +48, +45
      - +47
-     - -5.93
+     - -5.934
      - +0.04
-     - 96.5
-     - 0.338
+     - 96.3
+     - 0.337
    * - worst_padn_cmp_adds_low_msb_strong
      - -33.57
      - -15
      - -48, -45
      - -47
-     - +5.93
+     - +5.933
      - -0.04
-     - 94.2
+     - 94.0
      - 0.339
    * - worst_padn_cmp_adds_high_msb_weak
      - -33.57
      - +15
      - -36, -38
      - -37
-     - +5.43
+     - +5.430
      - -0.52
-     - 94.2
+     - 94.0
      - 0.339
    * - seed7101
      - -7.09
      - +1
      - -5, -12
      - -9
-     - +1.25
+     - +1.245
      - +0.54
-     - 112.7
+     - 112.2
      - 0.351
    * - seed7102
      - -1.53
      - -1
      - -4, +0
      - -2
-     - +0.55
+     - +0.554
      - -0.21
-     - 112.3
-     - 0.353
+     - 112.0
+     - 0.352
    * - seed7103
      - -7.39
      - -3
      - -9, -7
      - -8
-     - +0.97
+     - +0.968
      - -0.68
-     - 118.0
-     - 0.352
+     - 117.7
+     - 0.351
    * - seed7104
      - +2.44
      - +5
      - +4, +1
      - +3
-     - -0.22
+     - -0.224
      - +0.72
-     - 117.2
-     - 0.352
+     - 116.6
+     - 0.351
    * - seed7105
      - +0.22
      - -3
      - -2, +2
      - +0
-     - +0.22
+     - +0.220
      - +0.24
-     - 121.9
-     - 0.353
+     - 121.6
+     - 0.352
    * - seed7106
      - +6.78
      - -1
      - +5, +10
      - +8
-     - -1.24
+     - -1.235
      - -0.21
-     - 124.9
-     - 0.352
+     - 124.6
+     - 0.351
    * - seed7107
      - -0.96
      - -2
      - -5, +2
      - -2
-     - +1.09
+     - +1.092
      - +0.93
-     - 102.4
-     - 0.351
+     - 102.1
+     - 0.350
    * - seed7108
      - +3.84
      - -2
      - +2, +8
      - +5
-     - -0.43
+     - -0.432
      - +0.45
-     - 118.9
-     - 0.353
+     - 118.5
+     - 0.352
 
-The row offset_after_trim is missed at every corner (5.93 to 7.10 mV), always in the worst-sign
-draws. The comparator now nulls itself well inside its range (largest code 18 of 31, no
-trim_fail), and the pad difference with bal high after trim stays within about 1 mV at tt, ss and
-ss_cold. What is left in mission is the output stage's own mission term, which the balanced trim
-cannot see. At ff two worst-sign draws end with a balanced difference of 7.63 mV and a mission
-offset of 1.30 mV, and the other two with 6.99 mV in mission. The seeded draws end within
-1.73 mV (seed7107 at ff). No trim failed, and the largest code used (69 at ff) is 54% of the DAC's
-range. The trimmed codes of 44 to 57 at ss_cold take the lowest pad to 0.3236 V, under the 0.33 V
-of trim_pad_low, while the tail margin holds (113.38 mV least). A trim in mission (REFINE) is the
-planned mend for both rows and is not built. A corner cost 452.8 to 529.1 CPU seconds, with each
-draw taking 22 decision transients and 30 to 46 CPU seconds, and the headroom runs come on top.
+The row offset_after_trim is missed at every corner (5.934 to 7.100 mV), always in the worst-sign
+draws. The comparator nulls itself well inside its range (largest code 18 of 31, no trim_fail),
+and the pad difference with bal high after trim stays within about 1 mV at tt, ss and ss_cold.
+What is left in mission is the output stage's own mission term, which the balanced trim cannot
+see. At ff two worst-sign draws end with a balanced difference of 7.63 mV and a mission offset of
+1.297 mV, and the other two with 6.99 mV in mission. The seeded draws end within 1.729 mV
+(seed7107 at ff). No trim failed, and the largest code used (69 at ff) is 54% of the DAC's range.
+The trimmed codes of 44 to 57 at ss_cold take the lowest pad to 0.3234 V, under the 0.33 V of
+trim_pad_low, while the tail margin holds (113.01 mV least). A trim in mission (REFINE) is the
+planned mend for both rows and is not built. A corner cost 561.8 to 606.2 CPU seconds, with each
+draw taking 22 decision transients and 36.9 to 55.4 CPU seconds, and the headroom runs come on
+top.
 
 The comparator (cells/strongarm.sp) is an NMOS-input StrongARM on a 2-fin clocked tail with 5 fF
 on its integrating nodes and a NOR SR latch behind inverters, so cmp_out holds through the reset
@@ -1859,18 +1859,19 @@ half period. Both trims ended at code +27 after 90 word clocks, with the compara
 One decision of 22 went the other way. At trim code +26 in the swap-low search, within a fraction
 of a step of the comparator's trip point, the continuous run answered 0 and the stepped bench 1,
 so the swap-low trip codes read +25 and +26. The make target reports that as a disagreement and
-exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the offset run of 964c950 at tt
-the stepped bench trims the same draw to code +40 (trips +39 and +41, comparator at +16).
+exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the sign-off run of 43a03ac at
+tt the stepped bench trims the same draw to code +40 (trips +39 and +41, comparator at +16).
 
 Boost per code
 --------------
 
 The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the
 long-run amplitude at the pads, with the lowest pad and the driver tail's margin over its
-saturation voltage at the 1010 bit centres (schematic, sign-off run of 78f99dd). It runs at ss and
-ss_cold only. The step of a code is its boost less that of the code below, from the printed boosts.
+saturation voltage at the 1010 bit centres (schematic, sign-off run of 43a03ac). The table gives
+the paired corners ss and ss_cold, and the crossings are under `Crossed corners`_. The step of a
+code is its boost less that of the code below, from the printed boosts.
 
-.. list-table:: Boost per code (schematic, driver bench, sign-off run of 78f99dd)
+.. list-table:: Boost per code (schematic, driver bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 8 12 12 12 12 11 11 11 11
 
@@ -1884,88 +1885,91 @@ ss_cold only. The step of a code is its boost less that of the code below, from 
      - Tail margin at ss (mV)
      - Tail margin at ss_cold (mV)
    * - 0
-     - -0.781
+     - -0.7974
      -
-     - -0.535
+     - -0.5525
      -
-     - 0.4910
-     - 0.4903
-     - 139.0
-     - 155.6
+     - 0.4911
+     - 0.4904
+     - 138.7
+     - 155.4
    * - 1
-     - -0.063
-     - 0.718
-     - 0.239
-     - 0.774
+     - -0.08946
+     - 0.708
+     - 0.2041
+     - 0.757
      - 0.4755
      - 0.4734
-     - 137.6
-     - 154.5
+     - 137.3
+     - 154.2
    * - 2
-     - 0.660
-     - 0.723
-     - 1.008
-     - 0.769
+     - 0.6224
+     - 0.712
+     - 0.954
+     - 0.750
      - 0.4586
-     - 0.4550
-     - 135.9
-     - 153.0
+     - 0.4551
+     - 135.6
+     - 152.7
    * - 3
-     - 1.386
-     - 0.726
-     - 1.778
-     - 0.770
-     - 0.4404
+     - 1.337
+     - 0.715
+     - 1.704
+     - 0.750
+     - 0.4403
      - 0.4351
-     - 133.8
-     - 151.3
+     - 133.6
+     - 151.0
    * - 4
-     - 2.108
-     - 0.722
-     - 2.552
-     - 0.774
-     - 0.4208
+     - 2.048
+     - 0.711
+     - 2.458
+     - 0.754
+     - 0.4207
      - 0.4135
-     - 131.3
-     - 149.1
+     - 131.0
+     - 148.7
    * - 5
-     - 2.821
-     - 0.713
-     - 3.332
-     - 0.780
-     - 0.4001
-     - 0.3904
-     - 128.0
-     - 146.2
+     - 2.749
+     - 0.701
+     - 3.219
+     - 0.761
+     - 0.3999
+     - 0.3903
+     - 127.8
+     - 145.8
    * - 6
-     - 3.509
-     - 0.688
-     - 4.109
-     - 0.777
-     - 0.3783
-     - 0.3658
-     - 123.8
-     - 142.2
+     - 3.427
+     - 0.678
+     - 3.948
+     - 0.729
+     - 0.3778
+     - 0.3653
+     - 123.5
+     - 141.5
    * - 7
-     - 4.217
-     - 0.708
-     - 4.895
-     - 0.786
-     - 0.3537
-     - 0.3375
-     - 117.7
-     - 135.5
+     - 4.124
+     - 0.697
+     - 4.792
+     - 0.844
+     - 0.3528
+     - 0.3377
+     - 117.4
+     - 135.6
 
-Boost rises by 0.69 to 0.73 dB a code at ss and by 0.77 to 0.79 dB at ss_cold. From code 0 to
-code 7 the lowest pad falls by 0.14 V at ss and 0.15 V at ss_cold, and the tail margin loses about
-21 mV and 20 mV. The ladder was re-centred over the crossings, so code 0 now sits 0.5 to 0.8 dB
-below the long-run level at the paired corners and the top step at ss_cold comes within 0.02 dB
-of the 0.8 dB limit.
+Boost rises by 0.68 to 0.72 dB a code at ss. At ss_cold the first six steps are 0.73 to 0.76 dB
+and the top step is 0.844 dB (0.8446 dB as the bench prints it), over the 0.8 dB limit of
+boost_step_max. From code 0 to code 7 the lowest pad falls by 0.14 V at ss and 0.15 V at ss_cold,
+and the tail margin loses about 21 mV and 20 mV. Code 0 sits 0.55 to 0.80 dB below the long-run
+level at the paired corners. The top step at ss_cold read 0.786 dB in the sign-off run of 78f99dd
+and 0.857 dB in the CI run of 042a863, once the comparator's trim bank added about 0.05 fF to the
+pads. Coupling capacitors 1.1 times larger brought it to 0.845 dB, and the coupling runs behind
+that choice are under `Crossed corners`_.
 
 .. image:: plots/boost_ss.png
    :alt: Boost at the pads against code at ss, driver bench
 
-The boost plot is the driver bench's at ss in the sign-off run of 78f99dd (``make plots``).
+The boost plot is the driver bench's at ss in the sign-off run of 43a03ac (``make plots``).
 
 Training
 --------
@@ -1975,7 +1979,7 @@ running against the model at the corner. The eye monitor's score for each code i
 statistical eye height at 1e-12 with the worst handovers, an estimate that assumes 300 fs rms
 random jitter on every edge and 2 mV rms noise. The firmware keeps the code with the best score.
 
-.. list-table:: Training (model with the logic RTL and firmware, model bench, sign-off run of 78f99dd)
+.. list-table:: Training (model with the logic RTL and firmware, model bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1993,74 +1997,82 @@ random jitter on every edge and 2 mV rms noise. The firmware keeps the code with
      - 7
      - 7
      - 7
-     - 6
+     - 7
    * - Trained trim code
      - +0
      - +0
      - +0
      - +0
    * - Score at code 0 (mVppd at 1e-12)
-     - 74.32
-     - -2.98
-     - 56.06
-     - 99.03
+     - 73.361
+     - -4.3188
+     - 55.303
+     - 98.167
    * - Score at code 1 (mVppd at 1e-12)
-     - 96.00
-     - 14.19
-     - 71.05
-     - 121.12
+     - 93.951
+     - 11.311
+     - 68.249
+     - 120.23
    * - Score at code 2 (mVppd at 1e-12)
-     - 114.78
-     - 26.18
-     - 78.75
-     - 144.40
+     - 110.64
+     - 21.265
+     - 73.349
+     - 142.22
    * - Score at code 3 (mVppd at 1e-12)
-     - 134.69
-     - 39.32
-     - 87.72
-     - 168.45
+     - 128.57
+     - 32.468
+     - 79.688
+     - 165.03
    * - Score at code 4 (mVppd at 1e-12)
-     - 156.77
-     - 55.42
-     - 101.27
-     - 194.59
+     - 149.18
+     - 47.127
+     - 90.928
+     - 190.01
    * - Score at code 5 (mVppd at 1e-12)
-     - 177.59
-     - 74.58
-     - 114.16
-     - 221.89
+     - 168.53
+     - 65.181
+     - 101.3
+     - 216.39
    * - Score at code 6 (mVppd at 1e-12)
-     - 184.79
-     - 87.77
-     - 118.69
-     - 231.39
+     - 176.03
+     - 77.866
+     - 104.24
+     - 226.6
    * - Score at code 7 (mVppd at 1e-12)
-     - 189.74
-     - 87.92
-     - 132.29
-     - 230.38
+     - 182.06
+     - 78.367
+     - 117.8
+     - 228.37
+   * - Score slope at the top code, code 7 less code 6 (mV)
+     - 6.0353
+     - 0.50045
+     - 13.564
+     - 1.7709
 
 Word clocks run from reset release to MISSION, with votes at 8 and the cmp_clk divider at 4, and
-include both trims and the training. The score rises with every code at tt and ss_cold, so code 7
-is trained there. At ss it is flat from code 6 to code 7 (87.77 and 87.92 mVppd), and at ff code 7
-scores 1.01 mV under code 6, so code 6 is trained at ff. The score at ss is below zero at code 0
-and reaches 87.92 mVppd at code 7, under the 100 mVppd of the stretch row eye_1e12. The trim codes
-are +0 because the model's output stage carries no mismatch, and the offset bench trims the
-transistor stage with its mismatch. The logic bench's nominal case reaches MISSION in 34,453 word
-clocks on its own plant.
+include both trims and the training. The score rises with every code at every corner, so code 7,
+the top code, is trained everywhere. At tt the best code is still the top one, with the score
+6.04 mV higher at code 7 than at code 6, so the boost range ends below the optimum there. At ss the
+score is nearly flat from code 6 to code 7 (77.866 and 78.367 mVppd), at ff it rises by 1.77 mV,
+and at ss_cold by 13.56 mV. In the sign-off run of 78f99dd the score at ff fell by 1.01 mV at
+code 7 and code 6 was trained there. The score at ss is below zero at code 0 and reaches
+78.367 mVppd at code 7, under the 100 mVppd of the stretch row eye_1e12. The trim codes are +0
+because the model's output stage carries no mismatch, and the offset bench trims the transistor
+stage with its mismatch. The logic bench's nominal case reaches MISSION in 34,453 word clocks on
+its own plant.
 
 .. image:: plots/training_ss.png
    :alt: Eye monitor score against boost code at ss, with the trained code marked (model)
 
-The training plot is the model bench's at ss in the sign-off run of 78f99dd (``make plots``).
+The training plot is the model bench's at ss in the sign-off run of 43a03ac (``make plots``).
 
 Eyes and bathtub
 ----------------
 
 The lane bench compares the transistor lane's output at the modulator with the bits sent, and
-measures the eye over the settled bits (schematic, sign-off run of 78f99dd).
+measures the eye over the settled bits (schematic, sign-off run of 43a03ac).
 
-.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, sign-off run of 78f99dd)
+.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 20 12 22 22 24
 
@@ -2071,22 +2083,22 @@ measures the eye over the settled bits (schematic, sign-off run of 78f99dd).
      - Bits compared, errors
    * - tt
      - 7
-     - 271.04
-     - 0.875
+     - 271.23
+     - 0.850
      - 146, 0
    * - ss
      - 7
-     - 209.01
-     - 0.775
+     - 206.12
+     - 0.750
      - 146, 0
    * - ss_cold
      - 7
-     - 284.14
-     - 0.825
+     - 285.30
+     - 0.800
      - 146, 0
    * - ff
-     - 6
-     - 291.81
+     - 7
+     - 285.64
      - 0.900
      - 146, 0
 
@@ -2099,14 +2111,15 @@ measures the eye over the settled bits (schematic, sign-off run of 78f99dd).
 .. image:: plots/eye_tt.png
    :alt: Eye of the transistor lane at tt, boost code 7 (schematic, lane bench)
 
-The eye and bathtub plots come from the lane and model benches in the sign-off run of 78f99dd (``make plots``), as does the routed logic's picture below.
+The eye and bathtub plots come from the lane and model benches in the sign-off run of 43a03ac
+(``make plots``), as does the routed logic's picture below.
 
 Each run of the transistor lane compares 146 settled bits, one PRBS7 period and 19 bits more. A run
 this short proves no low error rate, and ngspice adds no device noise in a transient, so the error
 count says only that these bits arrived. The low error rate is estimated on the model instead. Its
 statistical eye at the trained code, with the worst handovers, 300 fs rms random jitter on every
-edge and 2 mV rms noise assumed, opens 87.917 mVppd at 1e-12 at ss (eye_1e12, model bench), under
-the stretch row's 100 mVppd, and 132.28 mVppd at ss_cold. This is an estimate from the model and
+edge and 2 mV rms noise assumed, opens 78.37 mVppd at 1e-12 at ss (eye_1e12, model bench), under
+the stretch row's 100 mVppd, and 117.79 mVppd at ss_cold. This is an estimate from the model and
 its assumed jitter and noise, not a measured error rate. The bathtub at ss shows the model's error
 ratio against the sampling phase.
 
@@ -2121,7 +2134,7 @@ ustro_logic goes through the kit's stock OpenROAD flow by one script (``flow/run
 SystemVerilog through read_slang. The routed block is timed at the slow (SS, 0.63 V, 100 °C) and fast
 (FF, 0.77 V, 0 °C) Liberty corners of the library together, with extracted parasitics and 5%
 derates on cell and net delays, early and late. The figures below are from the flow bench of the
-sign-off run of commit 78f99dd (routed logic).
+sign-off run of commit 43a03ac (routed logic).
 
 .. list-table::
    :header-rows: 1
@@ -2156,7 +2169,7 @@ sign-off run of commit 78f99dd (routed logic).
      - 1040 µW, 1580 µW
    * - CPU time of the flow bench
      -
-     - 26.0 CPU minutes (1557.5 s)
+     - 31.0 CPU minutes (1862.7 s)
 
 The power is OpenSTA's estimate with its default switching activity, not a simulated activity. The
 block holds 447 flops (every one with an asynchronous reset, so each is the kit's DFFASRHQNx1 with
@@ -2202,13 +2215,214 @@ klayout module, the cells' own M1 left out). No GDS is kept in the repository.
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``,
-which runs the driver, clock, tree and offset benches at seven crossings of the specification's
-ranges, was not run on this design, so no clock, tree or offset figure is given for the crossings.
-The sign-off run of 78f99dd judges the boost rows of the driver bench at three crossings where the
-paired corners would hide a miss, all with resistors and capacitors 15% low (schematic).
+The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``
+runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges.
+It was run on commit a42d3d0, whose circuits are those of 43a03ac, and the table below is the one
+that the target generated (schematic, make crossings on a42d3d0). The passives column gives rscale
+and cscale together.
 
-.. list-table:: Boost at three crossings (schematic, driver bench, sign-off run of 78f99dd)
+.. list-table:: Crossings (schematic, make crossings on a42d3d0)
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - Passives (scale)
+     - Clock: spacing error, matched (ps)
+     - Clock: spacing error, with offsets (ps)
+     - Tree: margin before (ps)
+     - Tree: margin after (ps)
+     - Driver: boost at code 0 (dB)
+     - Driver: boost at code 7 (dB)
+     - Driver: largest step (dB)
+     - Driver: smallest step (dB)
+     - Driver: tail margin at code 7 (mV)
+     - Driver: lowest pad at code 7 (V)
+     - Offset: after trim, worst draw (mV)
+     - Offset: before trim (mV)
+     - Offset: largest comparator code
+     - Offset: trim tail margin (mV)
+     - Offset: lowest trimmed pad (V)
+   * - 1
+     - ff
+     - 0.665
+     - 80
+     - 0.85
+     - 0.003
+     - 3.34
+     - 56.7
+     - 50.6
+     - -0.247
+     - 5.01
+     - 0.775
+     - 0.709
+     - 184.6
+     - 0.380
+     - 6.60
+     - 35.5
+     - 16
+     - 166.7
+     - 0.366
+   * - 2
+     - ff
+     - 0.665
+     - 80
+     - 1.15
+     - 0.002
+     - 3.24
+     - 55.0
+     - 52.1
+     - -0.699
+     - 5.25
+     - 0.912
+     - 0.817
+     - 162.2
+     - 0.344
+     - 7.97
+     - 31.6
+     - 16
+     - 142.2
+     - 0.330
+   * - 3
+     - ss
+     - 0.735
+     - -20
+     - 1.15
+     - 0.002
+     - 2.79
+     - 49.5
+     - 57.4
+     - -0.590
+     - 4.78
+     - 0.822
+     - 0.740
+     - 193.1
+     - 0.394
+     - 7.12
+     - 41.6
+     - 15
+     - 170.1
+     - 0.380
+   * - 4
+     - ss
+     - 0.665
+     - -20
+     - 0.85
+     - 0.001
+     - 3.48
+     - 45.8
+     - 60.6
+     - -0.027
+     - 5.35
+     - 0.794
+     - 0.737
+     - 151.5
+     - 0.375
+     - 4.10
+     - 43.6
+     - 18
+     - 129.5
+     - 0.360
+   * - 5
+     - ff
+     - 0.735
+     - -20
+     - 1.15
+     - 0.006
+     - 2.59
+     - 60.1
+     - 47.0
+     - -0.843
+     - 5.43
+     - 1.102
+     - 0.773
+     - 239.1
+     - 0.393
+     - 9.66
+     - 42.2
+     - 15
+     - 218.5
+     - 0.372
+   * - 6
+     - ss
+     - 0.665
+     - 80
+     - 0.85
+     - 0.001
+     - 4.40
+     - 43.3
+     - 61.7
+     - -0.580
+     - 4.04
+     - 0.669
+     - 0.644
+     - 133.8
+     - 0.394
+     - 6.08
+     - 41.3
+     - 16
+     - 116.4
+     - 0.376
+   * - 7
+     - tt
+     - 0.665
+     - 80
+     - 1.15
+     - 0.001
+     - 3.44
+     - 49.1
+     - 57.4
+     - -0.728
+     - 4.71
+     - 0.795
+     - 0.752
+     - 142.8
+     - 0.347
+     - 6.82
+     - 32.4
+     - 16
+     - 121.0
+     - 0.332
+   * - 8
+     - ss
+     - 0.735
+     - 80
+     - 0.85
+     - 0.002
+     - 3.69
+     - 49.0
+     - 57.4
+     - -0.526
+     - 4.02
+     - 0.658
+     - 0.632
+     - 192.5
+     - 0.451
+     - 5.24
+     - 39.2
+     - 15
+     - 174.2
+     - 0.433
+
+In 18 of the 32 runs signoff sim exited 1 (every clock run, seven offset runs and the driver runs
+at crossings 2, 3 and 5). It does so for a missed row of the specification as well as for a failed
+run, and every figure above was printed, so no run stopped short.
+
+Three groups of figures miss. The largest boost step is over 0.8 dB at crossings 2, 3 and 5, which
+are ff at 0.665 V and 80 °C (0.912 dB), ff at 0.735 V and -20 °C (1.102 dB) and ss at 0.735 V and
+-20 °C (0.822 dB), all with slow passives. The offset after trim is over 5 mV at every crossing but
+crossing 4, by the most at crossing 5 (9.66 mV), and the handover spacing with offsets is over
+1.5 ps at every crossing (2.59 to 4.40 ps). The specification states boost at the slow corner, so
+the ff and tt boost figures are printed design figures, and the ss ones are judged as rows by the
+sign-off run (next table). The step at crossing 3 is the row boost_step_max_high_supply, which is
+listed in signoff/pending.
+
+The sign-off run of 43a03ac judges the four boost rows of the driver bench at five crossings where
+the paired corners would hide a miss (schematic). They are the fast_passives rows (first two
+lines), the ff_hot rows, the high_supply rows and the high_supply_fast_passives rows.
+
+.. list-table:: Boost at five crossings (schematic, driver bench, sign-off run of 43a03ac)
    :header-rows: 1
    :widths: 28 12 12 14 12 12
 
@@ -2219,27 +2433,131 @@ paired corners would hide a miss, all with resistors and capacitors 15% low (sch
      - Tail margin at code 7 (mV)
      - Lowest pad at code 7 (V)
    * - ss, 0.665 V, 80 °C, 0.85
-     - -0.569, 4.006
-     - 0.6659
-     - 0.6397
-     - 134.0
-     - 0.3949
+     - -0.5801, 4.038
+     - 0.6695
+     - 0.644
+     - 133.8
+     - 0.3944
    * - ss, 0.665 V, -20 °C, 0.85
-     - -0.01811, 5.337
-     - 0.7883
-     - 0.7336
-     - 151.9
-     - 0.3756
+     - -0.02704, 5.351
+     - 0.7941
+     - 0.7369
+     - 151.5
+     - 0.375
    * - ff, 0.665 V, 80 °C, 0.85
-     - -0.2361, 4.983
-     - 0.7695
-     - 0.7028
-     - 185.0
-     - 0.3806
+     - -0.2468, 5.013
+     - 0.7749
+     - 0.7088
+     - 184.6
+     - 0.3801
+   * - ss, 0.735 V, -20 °C, 1.15
+     - -0.59, 4.779
+     - **0.8217**
+     - 0.7395
+     - 193.1
+     - 0.3936
+   * - ss, 0.735 V, 80 °C, 0.85
+     - -0.5265, 4.021
+     - 0.658
+     - 0.6322
+     - 192.5
+     - 0.4513
 
-Every figure meets its row (code 0 at most 0 dB, code 7 at least 4 dB, steps from 0.05 to 0.8 dB).
-The margins are thin, though. Code 7 at ss and 80 °C clears 4 dB by 0.006 dB, code 0 at -20 °C
-sits 0.018 dB under 0 dB, and the largest step there is 0.012 dB under 0.8 dB.
+Nineteen of the twenty figures meet their rows (code 0 at most 0 dB, code 7 at least 4 dB, steps
+from 0.05 to 0.8 dB). The largest step at ss_cold with 0.735 V misses with 0.8217 dB. The other
+margins are thin. Code 7 at ss and 80 °C with fast passives clears 4 dB by 0.038 dB at 0.665 V and
+by 0.021 dB at 0.735 V, code 0 at -20 °C with fast passives sits 0.027 dB under 0 dB, and the
+largest step there is 0.006 dB under 0.8 dB.
+
+Coupling capacitor of the boost slices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Driver bench design runs outside CI took the cells of commit 1ce1580 (Cc at 0.524 fF a fin) and
+scaled every slice's coupling capacitor by 0.9, 1.0 and 1.1 (schematic). The 1.0 figures at
+crossings 1 to 7 are from make crossings on 1ce1580, and the others from the design runs. Each
+cell gives the figure at the scales 0.9, 1.0 and 1.1 in that order, and the paired corners carry
+their own passives (ss and ss_cold 1.15, ff 0.85).
+
+.. list-table:: Boost against the coupling capacitor's scale (schematic, driver bench, cells of 1ce1580)
+   :header-rows: 1
+   :widths: 14 26 20 20 20
+
+   * - Point
+     - Process, supply, temperature, passives
+     - Boost at code 0 (dB)
+     - Boost at code 7 (dB)
+     - Largest step (dB)
+   * - ss
+     - ss, 0.665 V, 80 °C, 1.15
+     - -0.763, -0.780, -0.797
+     - 4.291, 4.217, 4.124
+     - 0.734, 0.726, 0.715
+   * - ss_cold
+     - ss, 0.665 V, -20 °C, 1.15
+     - -0.515, -0.534, -0.552
+     - 5.053, 4.931, 4.792
+     - 0.867, 0.857, 0.845
+   * - tt
+     - tt, 0.70 V, 25 °C, 1.0
+     - -0.352, -0.368, -0.383
+     - 5.248, 5.227, 5.185
+     - 0.813, 0.811, 0.806
+   * - ff
+     - ff, 0.735 V, -20 °C, 0.85
+     - -0.072, -0.088, -0.102
+     - 5.604, 5.635, 5.646
+     - 0.831, 0.836, 0.838
+   * - crossing 1
+     - ff, 0.665 V, 80 °C, 0.85
+     - -0.223, -0.236, -0.247
+     - 4.936, 4.983, 5.013
+     - 0.761, 0.769, 0.775
+   * - crossing 2
+     - ff, 0.665 V, 80 °C, 1.15
+     - -0.654, -0.676, -0.699
+     - 5.454, 5.365, 5.254
+     - 0.930, 0.923, 0.912
+   * - crossing 3
+     - ss, 0.735 V, -20 °C, 1.15
+     - -0.551, -0.571, -0.590
+     - 5.020, 4.908, 4.779
+     - 0.835, 0.829, 0.822
+   * - crossing 4
+     - ss, 0.665 V, -20 °C, 0.85
+     - -0.007, -0.018, -0.027
+     - 5.296, 5.333, 5.351
+     - 0.779, 0.788, 0.794
+   * - crossing 5
+     - ff, 0.735 V, -20 °C, 1.15
+     - -0.795, -0.819, -0.842
+     - 5.707, 5.579, 5.433
+     - 1.112, 1.109, 1.102
+   * - crossing 6
+     - ss, 0.665 V, 80 °C, 0.85
+     - -0.555, -0.569, -0.580
+     - 3.959, 4.007, 4.038
+     - 0.660, 0.666, 0.669
+   * - crossing 7
+     - tt, 0.665 V, 80 °C, 1.15
+     - -0.689, -0.709, -0.728
+     - 4.888, 4.807, 4.706
+     - 0.810, 0.804, 0.795
+   * - crossing 8
+     - ss, 0.735 V, 80 °C, 0.85
+     - -0.502, -0.515, -0.526
+     - 3.942, 3.989, 4.021
+     - 0.642, 0.651, 0.658
+
+A 10% change of Cc moves code 0 by 0.009 to 0.024 dB and the largest step by at most 0.012 dB,
+and code 7 by up to 0.15 dB. With fast passives a larger Cc raises code 7, and with slow passives
+it lowers it, because the longer time constant overlaps the next 1010 edge, so Cc is no lever on
+the spread between them. The design took 1.1, which lifts code 7 at crossing 8 over 4 dB
+(4.021 dB) and trims the cold steps with slow passives, while the step at ss_cold and at crossing 3
+still misses (0.845 and 0.822 dB). At tt and ff the step also exceeds 0.8 dB (0.806 and 0.838 dB
+at 1.1), and those are printed figures, since boost is stated at the slow corner. The slices' step
+spreads by about a fifth from hot to cold and with the passives, which is more than the window
+that the step and code-7 rows leave. The design review puts that window near ±3% of slice gain
+(DR23).
 
 Open items
 ----------
@@ -2256,43 +2574,51 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Handover spacing with pair offsets (handover_spacing_mismatch, at most 1.5 ps)
      - Open, in signoff/pending. 2.950 ps at tt, 3.768 ps at ss, 3.226 ps at ss_cold and 2.636 ps
        at ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux
-       selects (clock bench, schematic, sign-off run of 78f99dd). A calibration that trims each
-       select buffer is the planned mend.
+       selects (clock bench, schematic, sign-off run of 43a03ac), and 2.59 to 4.40 ps at the eight
+       crossings (make crossings on a42d3d0). A calibration that trims each select buffer is the
+       planned mend.
    * - Offset after trim (offset_after_trim, at most 5 mV)
      - Open, in signoff/pending. 7.100 mV at tt, 5.934 mV at ss, 6.583 mV at ss_cold and 6.989 mV
-       at ff in the worst-sign draws (offset runs of 964c950). Every seeded draw ends at or under
-       1.73 mV. The trim in mission (REFINE) is the mend and is not built.
+       at ff in the worst-sign draws (sign-off run of 43a03ac), and 4.10 to 9.66 mV at the eight
+       crossings (make crossings on a42d3d0). Every seeded draw ends at or under 1.73 mV. The trim
+       in mission (REFINE) is the mend and is not built.
    * - Lowest trimmed pad (trim_pad_low, at least 0.33 V)
-     - Open, in signoff/pending. 0.3236 V at ss_cold in the worst-sign draws at their trimmed
-       codes of 44 to 57 (offset run of 964c950 at ss_cold). REFINE also moves these codes.
+     - Open, in signoff/pending. 0.3234 V at ss_cold in the worst-sign draws at their trimmed
+       codes of 44 to 57 (sign-off run of 43a03ac). REFINE also moves these codes.
    * - Fault chopper_cross_on_padp
      - Open, in signoff/pending. The fault check cannot judge it while offset_after_trim fails
-       without the fault.
+       without the fault (4 of 5 faults caught in the sign-off run of 43a03ac).
    * - Top boost step at ss_cold (boost_step_max, at most 0.8 dB)
-     - Open, in signoff/pending. 0.786 dB in the sign-off run of 78f99dd but 0.857 dB in the CI run
-       of 042a863, whose only change to the driver bench is the comparator's trim bank on the pads
-       (about 0.05 fF). The ladder meets the boost rows at the five points by hundredths of a dB.
-   * - Offset rows in the sign-off run
-     - The sign-off run of 78f99dd ran the comparator before its trim was widened. Its offset
-       bench ran out of comparator trim at tt and ff and stopped at ss_cold, so it printed no value
-       for offset_after_trim, trim_tail_margin and trim_pad_low. The offset figures in this
-       datasheet are from the offset runs of 964c950, and no sign-off run of 964c950 or later has
-       been made.
+     - Open, in signoff/pending. 0.845 dB at ss_cold, codes 6 to 7 (sign-off run of 43a03ac). It
+       read 0.786 dB in the sign-off run of 78f99dd, 0.857 dB in the CI run of 042a863 once the
+       comparator's trim bank added about 0.05 fF to the pads, and 0.845 dB with the coupling
+       capacitors 1.1 times larger. The step spreads by about a fifth from hot to cold and with
+       the passives, and code 7 must still reach 4 dB hot with fast passives (4.021 dB at ss,
+       0.735 V, 80 °C), so a top slice small enough for this step takes that point under 4 dB. A
+       slice bias that follows temperature and the passives is the mend and is not built.
+   * - Top boost step at ss_cold and 0.735 V (boost_step_max_high_supply, at most 0.8 dB)
+     - Open, in signoff/pending. 0.8217 dB, codes 6 to 7 (driver bench, schematic, sign-off run of
+       43a03ac). It has the same cause and the same mend as boost_step_max.
+   * - Best boost code at tt is still the top code
+     - Training keeps code 7 at every corner, and at tt the score still rises by 6.04 mV from code
+       6 to code 7 (model, sign-off run of 43a03ac), so the boost range ends below the best code
+       there. The slope at the top code is 0.50 mV at ss, 13.56 mV at ss_cold and 1.77 mV at ff.
    * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
-     - Printed, missed at ss with 87.917 mVppd (model, sign-off run of 78f99dd).
+     - Printed, missed at ss with 78.37 mVppd (model, sign-off run of 43a03ac).
    * - Doubled wire loads (eye_height_wire2 and boost_high_wire2, stretch)
-     - Printed, missed at ss and ss_cold. Code 7 gives 2.68 and 3.784 dB, the model trains code 0,
-       and the transistor lane makes 53 and 50 errors in 146 bits (sign-off run of 78f99dd).
+     - Printed, missed at ss and ss_cold. Code 7 gives 2.598 and 3.709 dB, the model trains code
+       0, and the transistor lane makes 53 and 50 errors in 146 bits (sign-off run of 43a03ac).
    * - Crossed corners
-     - ``make crossings`` was not run on this design. The boost rows at three crossings are met
-       (see `Crossed corners`_).
+     - ``make crossings`` on a42d3d0 misses the largest boost step at crossings 2, 3 and 5, the
+       offset after trim at every crossing but 4 and the handover spacing with offsets at every
+       crossing (see `Crossed corners`_). The ff and tt steps are printed figures. The ss step at
+       crossing 3 is the row boost_step_max_high_supply, above.
    * - Continuous and stepped trim at tt
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
    * - Bench cost
-     - The offset bench took 452.8 to 529.1 CPU seconds a corner (offset runs of 964c950) and the
-       flow bench 1557.5 CPU seconds (sign-off run of 78f99dd), against about 5 minutes each
-       planned.
+     - The offset bench took 561.8 to 606.2 CPU seconds a corner and the flow bench 1862.7 CPU
+       seconds (sign-off run of 43a03ac), against about 5 minutes each planned.
    * - IBIS-AMI view
      - Follows later.
 
@@ -2300,23 +2626,27 @@ Release state
 -------------
 
 No release run (``signoff run signoff/ustro.toml --release``) was made of this design, so it is
-not signed off. The last whole sign-off run, on commit 78f99dd without ``--release``, ended
+not signed off. The last whole sign-off run, on commit 43a03ac without ``--release``, ended
 SIGNOFF FAIL (exit 1):
 
 - The lock check passed, 2 of 2.
-- The specification check passed 38 of 42 items in 1794 s. handover_spacing_mismatch failed at
-  3.768 ps against 1.5 ps at ss. offset_after_trim, trim_tail_margin and trim_pad_low gave no
-  value, because the offset bench at ss_cold exited when ngspice could not find an operating
-  point, and the stretch row offset_before_trim was not measured for the same reason.
-- The fault check passed 4 of 5 items in 796 s. chopper_cross_on_padp failed because
-  offset_after_trim fails without the fault too, so the fault can catch nothing.
+- The specification check passed 45 of 50 items in 1578 s and failed. handover_spacing_mismatch
+  (3.768 ps at ss), offset_after_trim (7.1 mV at tt), trim_pad_low (0.3234 V at ss_cold) and
+  boost_step_max (0.8446 dB at ss_cold) missed and stood open on the pending list.
+  boost_step_max_high_supply missed with 0.8217 dB at ss_cold with vdd 0.735 V, and the pending
+  list of that commit did not name it, so the check failed.
+- The fault check passed 4 of 5 items in 816 s and stayed open. logic_swap_not_inverted,
+  boost_slice_crossed, predrv_load_slip and flow_derate_left_out were caught, by logic_failures
+  (14 cases), boost_step_min (-0.8374 dB at ss_cold), model_eye_height (33.291 mV at ss) and
+  flow_derate (0%). chopper_cross_on_padp failed because offset_after_trim fails without the fault
+  too, so the fault can catch nothing, and it stood open on the pending list.
+- The verdict line read ``SIGNOFF FAIL ustro (not signed off): 1 passed; failed: spec; open:
+  faults``.
 
-The comparator's wider trim came after that run (commit 964c950). Its offset runs meet
-trim_tail_margin but miss offset_after_trim at every corner and trim_pad_low at ss_cold.
 signoff/pending now lists handover_spacing_mismatch, offset_after_trim, trim_pad_low, the fault
-chopper_cross_on_padp and boost_step_max (0.857 dB at ss_cold in the CI run of 042a863), each with
-its figures. Without ``--release`` a failure that stands on the
-pending list leaves the verdict at SIGNOFF OPEN, and a release run allows no open item.
+chopper_cross_on_padp, boost_step_max and boost_step_max_high_supply. Each row gives its figures
+from the sign-off run of 43a03ac, and the fault gives its reason. Without ``--release`` a failure that stands on the pending list
+leaves the verdict at SIGNOFF OPEN, and a release run allows no open item.
 
 Views and sources
 -----------------

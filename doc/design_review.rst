@@ -172,7 +172,7 @@ the part.
      - ``drain`` bench (benches/drain.sp): an AC run of a 100-fin NMOS drain prints its junction,
        overlap and contact parts, and a project row fails when the junction part is missing.
        ``driver`` bench: the pad-node capacitance from an AC run of the output stage. Every row of
-       the whole sign-off run of commit 78f99dd runs with the parasitics in.
+       the whole sign-off run of commit 43a03ac runs with the parasitics in.
    * - DR15
      - The worst-sign draws end with balanced residuals under 0.85 mV, but their mission offsets are
        3.8 to 4.6 mV at the locked corners (4.61 mV at tt against the 5 mV row) and 5.3 to 7.9 mV
@@ -223,11 +223,13 @@ the part.
      - The ladder is re-centred over the crossings with DR14's loads in place, with a smaller or
        tracking base slice and a longer coupling time constant or larger top slices.
      - ``driver`` bench project rows boost_low, boost_high, boost_step_max and boost_step_min at
-       three crossings through ``at`` overrides: ss with resistors and capacitors 15% low, ss_cold
-       with both 15% low, and ff at 0.665 V and 80 °C with both 15% low. The ``model`` bench prints
-       the slope of the training score at the top code. Both are in the sign-off run of commit
-       78f99dd. ``make crossings`` runs each block's shortest bench at all seven crossings. It was
-       not run on this design.
+       five crossings through ``at`` overrides: ss with resistors and capacitors 15% low, ss_cold
+       with both 15% low, ff at 0.665 V and 80 °C with both 15% low, ss_cold at 0.735 V, and ss at
+       0.735 V with both 15% low. The ``model`` bench prints the slope of the training score at the
+       top code. Both are in the sign-off run of 43a03ac. ``make crossings`` runs each block's
+       shortest bench at eight crossings, and its run on a42d3d0 is tabled in the datasheet. The
+       top step at ss_cold and at ss_cold with 0.735 V still misses 0.8 dB and stands in
+       signoff/pending, and training still picks code 7 at every corner.
    * - DR19
      - The lane bench splits power by supply pin, and the boost slices sink their tail current from
        the pads, whose pull-ups sit in the driver and the modulator. At ss the table books 0.05 µW
@@ -236,7 +238,7 @@ the part.
      - Each block is booked by the current that its tails sink.
      - ``lane`` bench power by block: each CML block is booked by the current its tails sink,
        through a sense source on its vss pin, at the trained code in the sign-off run of commit
-       78f99dd. A design run of the lane bench at tt with ``--boost-code 0`` on commit 31033e3,
+       43a03ac. A design run of the lane bench at tt with ``--boost-code 0`` on commit 31033e3,
        before the ladder was re-centred, booked 68 µW to boost against 3849 µW at code 7, which is
        the slices' 5.40 mA times vdd.
    * - DR20
@@ -286,4 +288,4 @@ the part.
      - The budget row gives the whole sum, the pads carry fewer drain fins, and the base slice is
        sized for the figure that the AC run prints.
      - ``driver`` bench: an AC run of the output stage at ss prints each pad's capacitance, in the
-       sign-off run of commit 78f99dd.
+       sign-off run of commit 43a03ac.

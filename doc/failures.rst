@@ -147,6 +147,40 @@ Top boost step at ss_cold moved by the comparator's trim bank
    as its margin. A top slice of 166 fins instead of 172 took code 7 at ss with fast passives to
    3.991 dB in a design run. The row stands in signoff/pending with both figures.
 
+Boost rows missed at the other crossings
+   ``make crossings`` on 1ce1580 ran the driver bench at seven crossings of the specification's
+   ranges (schematic). The largest step passed 0.8 dB at four of them: 1.109 dB at ff, 0.735 V,
+   -20 °C with resistors and capacitors 15% high, 0.923 dB at ff, 0.665 V, 80 °C with them high,
+   0.829 dB at ss, 0.735 V, -20 °C with them high and 0.804 dB at tt, 0.665 V, 80 °C with them
+   high. A project row run on top of one crossing showed one more point: at ss, 0.735 V, 80 °C with
+   the passives 15% low code 7 gave 3.989 dB against 4 dB, which is now crossing 8. Of these, the
+   specification states boost at the slow corner, so the misses with slow transistors (0.829 dB
+   and 3.989 dB) are misses of its rows, and those at ff and tt are printed beside them.
+
+   The spread is the ladder's own. The step at ff, 0.735 V, -20 °C with slow passives is 1.7 times
+   the step at ss, 0.735 V, 80 °C with fast passives. Code 7 must reach 4 dB at the second, so its
+   seven steps average at least 0.64 dB there, while at the slow-transistor point with the largest
+   steps (ss, -20 °C, slow passives) they average 0.78 dB and the top one is 0.83 dB, because the
+   top slices are sized for the headroom they lose when hot. Design review DR23 puts the slice-gain
+   window left by these rows at about ±3%, and the slow-transistor points alone use all of it.
+
+   Design runs of the driver bench on the cells of 1ce1580 with every slice's coupling capacitor
+   at 0.9 and 1.1 times 0.524 fF a fin, at the eight crossings and the four locked corners
+   (schematic), moved each figure by a few hundredths of a dB, and in opposite directions with
+   fast and slow passives: a larger Cc adds coupling but lengthens the slices' time constant,
+   which a 1010 at slow passives loses. At 1.1 times, code 7 went from 3.989 to 4.021 dB at
+   crossing 8 and from 4.007 to 4.038 dB at ss with fast passives, the top step at ss_cold from
+   0.857 to 0.845 dB and at crossing 3 from 0.829 to 0.822 dB, code 7 at ss from 4.217 to 4.124 dB
+   and the largest step at ss_cold with fast passives from 0.788 to 0.794 dB. The coupling
+   capacitors are now 1.1 times larger. The top step at ss_cold and at crossing 3 still misses,
+   and a top slice small enough to meet them takes code 7 under 4 dB at crossing 8 (entry above).
+   A slice bias that follows temperature and the passives is the mend, and is not built.
+
+   ``make crossings`` on a42d3d0, with the larger coupling capacitors, gives a largest step of
+   1.102, 0.912 and 0.822 dB at crossings 5, 2 and 3 and 0.795 dB at crossing 7, and 4.02 dB at
+   code 7 at crossing 8. Crossing 3 and crossing 8 are rows now (boost_*_high_supply and
+   boost_*_high_supply_fast_passives), and the step at crossing 3 stands in signoff/pending.
+
 Operating points stalled with the junctions in
    At ff and ss_cold some operating points of the output stage (the offset bench's points and the
    driver bench's full-scale trim run) stopped with "trouble with node iref". A shunt of 1e12 Ω on
@@ -381,6 +415,23 @@ Figures moved by the junctions and contacts
    - The 1e-12 eye estimate at ss from above 200 to 87.9 mVppd (printed, a stretch row), because the
      worst handovers grew with the eye's loss of height.
 
+Figures moved by the larger coupling capacitors
+   Between the sign-off runs of 78f99dd and 43a03ac the lane changed in three places: the
+   comparator's trim bank (about 0.05 fF on each pad), the base slice's enable coupling (about 1 fF
+   on its common source) and the slices' coupling capacitors, 1.1 times larger with the same
+   resistors, so their time constant went from 75 to 82 ps. These moved by more than a tenth:
+
+   - The 1e-12 eye estimate at ss from 87.9 to 78.4 mVppd (model, printed, a stretch row). Code 7
+     at ss fell from 4.217 to 4.124 dB and the model eye with the worst handovers from 154.2 to
+     150.0 mVppd, and the tails of the statistical eye lose more than its centre.
+   - Model agreement from 2.40 to 3.24% at tt, from 13.30 to 15.58% at ss_cold and from 3.36 to
+     2.27% at ff. The longer time constant leaves each slice steered for longer after an edge, and
+     the model carries each edge with the run before it only (see Model eye a quarter under the
+     transistor lane), so its error grows where the slices are strongest. The row holds at every
+     corner.
+   - Training now picks code 7 at ff as well (score slope at the top code 1.77 mV, against -1.01 mV
+     before), so it picks the top code at every corner.
+
 Lane model
 ----------
 
@@ -496,6 +547,14 @@ Offset after trim over 5 mV at crossed corners
    and kept 32.8 mV, as with doubled wire loads (entry below). The split of the worst-sign misses
    between the comparator's residual and the driver pair that the trim can't see was not measured.
    These cases are listed with the crossed corners in the datasheet and are not mended.
+
+   With the junctions and contacts in and the comparator's wider trim, ``make crossings`` on
+   a42d3d0 left 4.10 to 9.66 mV after trim in the worst-sign draws at the eight crossings, met only
+   at ss, 0.665 V, -20 °C with passives 15% low. The worst is 9.66 mV at ff, 0.735 V, -20 °C with
+   them 15% high. The comparator's own trim ended at codes 15 to 18 of 31 with no trim_fail, so the
+   misses are the output stage's mission term, as at the locked corners (entry Comparator trim out
+   of range with the parasitics in). The lowest trimmed pad fell to 0.330 V at ff, 0.665 V, 80 °C
+   with slow passives, where no row holds it.
 
 Continuous and stepped trims one decision apart
    In ``make cosim`` at tt (first worst-sign draw) the continuous co-simulation and the stepped

@@ -24,14 +24,11 @@ trained code before it enters mission mode.
 ## Results
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
-corner, the power by block, the offset draws, the boost per code, the training, the eyes and the
-routed logic. Every device now carries its junction areas and a per-fin contact estimate, and its
-figures come from the whole sign-off run of commit 78f99dd and from the runs that each section
-names. The table below gives the worst figure of each row over the corners where it is judged. The
-offset rows come from `signoff sim` runs of the offset bench at each corner on commit 964c950,
-whose comparator has the wider trim that came after that sign-off run (a rerun at tt on 042a863
-gave the same figure). Rows marked printed are stretch
-rows, which gate nothing.
+corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
+routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
+estimate, and the figures come from the whole sign-off run of commit 43a03ac and from the runs that
+each section names. The table below gives the worst figure of each row over the corners where it
+is judged. Rows marked printed are stretch rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|
@@ -39,34 +36,42 @@ rows, which gate nothing.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 209.01 mVppd (ss) | yes | schematic |
-| eye_width | at least 0.6 UI | 0.775 UI (ss) | yes | schematic |
-| energy | at most 1.6 pJ/bit | 1.0253 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | 13.30% (ss_cold) | yes | model against schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.68 mVppd (ss)** | printed, missed | schematic |
-| model_eye_height | at least 140 mVppd | 154.21 mVppd (ss) | yes | model |
+| eye_height | at least 140 mVppd | 206.12 mVppd (ss) | yes | schematic |
+| eye_width | at least 0.6 UI | 0.750 UI (ss) | yes | schematic |
+| energy | at most 1.6 pJ/bit | 1.0252 pJ/bit (tt) | yes | schematic |
+| model_agreement | at most 20% | 15.58% (ss_cold) | yes | model against schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.79 mVppd (ss)** | printed, missed | schematic |
+| model_eye_height | at least 140 mVppd | 149.95 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | **87.92 mVppd (ss)** | printed, missed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **78.37 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.5352 dB (ss_cold) | yes | schematic |
-| boost_high | at least 4 dB | 4.217 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7858 dB (ss_cold); **0.857 dB in the CI run of 042a863** | **no, open** | schematic |
-| boost_step_min | at least 0.05 dB | 0.6877 dB (ss) | yes | schematic |
-| boost_high_wire2 | at least 4 dB, wire = 2 | **2.680 dB (ss)** | printed, missed | schematic |
-| boost_low_fast_passives | at most 0 dB | -0.0181 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_high_fast_passives | at least 4 dB | 4.006 dB (ss, passives 15% low) | yes | schematic |
-| boost_step_max_fast_passives | at most 0.8 dB | 0.7883 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_step_min_fast_passives | at least 0.05 dB | 0.6397 dB (ss, passives 15% low) | yes | schematic |
-| boost_low_ff_hot | at most 0 dB | -0.2361 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
-| boost_high_ff_hot | at least 4 dB | 4.983 dB (same) | yes | schematic |
-| boost_step_max_ff_hot | at most 0.8 dB | 0.7695 dB (same) | yes | schematic |
-| boost_step_min_ff_hot | at least 0.05 dB | 0.7028 dB (same) | yes | schematic |
+| boost_low | at most 0 dB | -0.5525 dB (ss_cold) | yes | schematic |
+| boost_high | at least 4 dB | 4.124 dB (ss) | yes | schematic |
+| boost_step_max | at most 0.8 dB | **0.8446 dB (ss_cold)** | **no, open** | schematic |
+| boost_step_min | at least 0.05 dB | 0.6774 dB (ss) | yes | schematic |
+| boost_high_wire2 | at least 4 dB, wire = 2 | **2.598 dB (ss)** | printed, missed | schematic |
+| boost_low_fast_passives | at most 0 dB | -0.0270 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_high_fast_passives | at least 4 dB | 4.038 dB (ss, passives 15% low) | yes | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7941 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_min_fast_passives | at least 0.05 dB | 0.6440 dB (ss, passives 15% low) | yes | schematic |
+| boost_low_ff_hot | at most 0 dB | -0.2468 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
+| boost_high_ff_hot | at least 4 dB | 5.013 dB (same) | yes | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | 0.7749 dB (same) | yes | schematic |
+| boost_step_min_ff_hot | at least 0.05 dB | 0.7088 dB (same) | yes | schematic |
+| boost_low_high_supply | at most 0 dB | -0.590 dB (ss_cold at 0.735 V) | yes | schematic |
+| boost_high_high_supply | at least 4 dB | 4.779 dB (same) | yes | schematic |
+| boost_step_max_high_supply | at most 0.8 dB | **0.8217 dB (same)** | **no, open** | schematic |
+| boost_step_min_high_supply | at least 0.05 dB | 0.7395 dB (same) | yes | schematic |
+| boost_low_high_supply_fast_passives | at most 0 dB | -0.5265 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
+| boost_high_high_supply_fast_passives | at least 4 dB | 4.021 dB (same) | yes | schematic |
+| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.658 dB (same) | yes | schematic |
+| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.6322 dB (same) | yes | schematic |
 | offset_after_trim | at most 5 mV | **7.100 mV (tt)** | **no, open** | schematic and RTL |
 | offset_before_trim | no limit | 46.91 mV (ff) | printed | schematic |
-| trim_tail_margin | at least 80 mV | 94.20 mV (ss) | yes | schematic and RTL |
-| trim_pad_low | at least 0.33 V | **0.3236 V (ss_cold)** | **no, open** | schematic and RTL |
+| trim_tail_margin | at least 80 mV | 93.95 mV (ss) | yes | schematic and RTL |
+| trim_pad_low | at least 0.33 V | **0.3234 V (ss_cold)** | **no, open** | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
 | handover_spacing | at most 1.5 ps | 0.005 ps (ff) | yes | schematic |
