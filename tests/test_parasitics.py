@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from ustro import characterise
+from ustro import characterise, supply_split
 
 ROOT = Path(__file__).resolve().parents[1]
 # every deck that holds devices (pad.sp holds only the pad's capacitance)
@@ -37,23 +37,10 @@ def fins_of(line, key):
 
 
 def subcircuits(text):
-    """Lines of each .subckt and of the top level, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    blocks, name = {"(top)": []}, "(top)"
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name = words[1]
-            blocks[name] = []
-        elif words and words[0].lower() == ".ends":
-            name = "(top)"
-        elif name and words and not words[0].startswith("*"):
-            blocks[name].append(line)
+    """Element lines of each subcircuit and of the top level, read by the supply split's reader."""
+    blocks = {"(top)": []}
+    for scope, words in supply_split.statements(text):
+        blocks.setdefault(scope or "(top)", []).append(" ".join(words))
     return blocks
 
 

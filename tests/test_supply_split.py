@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ustro import spice, waveform
+from ustro import spice, supply_split, waveform
 from ustro.supply_split import Block, SupplySplitError, block_powers, check_total, sense_vector, split
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,3 +189,8 @@ def test_sum_off_the_total_raises_with_both_numbers():
         check_total(powers, 2000e-6)
     with pytest.raises(SupplySplitError):
         check_total({"driver": -700e-6, "mux": 300e-6}, 1000e-6)
+
+
+def test_statements_join_continuations_and_name_their_subcircuit():
+    text = "* title\n.subckt cell a b\n+ w=1\nR1 a\n* note\n+ b 10 $ trailing\n.ends cell\nV1 a 0 1\n"
+    assert supply_split.statements(text) == [("cell", ["R1", "a", "b", "10"]), (None, ["V1", "a", "0", "1"])]

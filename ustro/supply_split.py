@@ -149,6 +149,13 @@ def check_total(powers, total, tolerance=0.01):
     return whole
 
 
+def statements(text):
+    """Each element statement of a netlist as its words, continuation lines joined, with the
+    subcircuit that holds it (None at the top level)."""
+    lines = text.splitlines()
+    return [(statement.scope, [token[3] for token in _tokens(lines, statement)]) for statement in _statements(lines)]
+
+
 def _code(line):
     """A line without its trailing ; or $ comment."""
     return re.split(r";|\s\$", line, maxsplit=1)[0]
