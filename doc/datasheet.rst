@@ -2603,6 +2603,15 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - Training keeps code 7 at every corner, and at tt the score still rises by 6.04 mV from code
        6 to code 7 (model, sign-off run of 43a03ac), so the boost range ends below the best code
        there. The slope at the top code is 0.50 mV at ss, 13.56 mV at ss_cold and 1.77 mV at ff.
+   * - Long-run level in the driver bench
+     - Open, in signoff/pending (driver_long_run_settling). The bench reads the long-run level at
+       the last three bits of 12-bit runs, where with slow passives the pads are still settling
+       after an edge. Decks with 40-bit runs read by the same measurement (schematic, cells of
+       43a03ac, outside CI) give code 7 at 4.675 dB at ss and 5.529 dB at ss_cold, and a largest
+       step of 0.937 dB at ss_cold, 0.927 dB at ss_cold with 0.735 V and 0.802 dB at ss_cold with
+       the passives 15% low, so the boost figures with slow passives in this datasheet understate
+       code 7 by about half a decibel and the cold steps by about 0.1 dB. The design failures give
+       the settling and the mend.
    * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
      - Printed, missed at ss with 78.37 mVppd (model, sign-off run of 43a03ac).
    * - Doubled wire loads (eye_height_wire2 and boost_high_wire2, stretch)

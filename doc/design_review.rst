@@ -229,7 +229,9 @@ the part.
        top code. Both are in the sign-off run of 43a03ac. ``make crossings`` runs each block's
        shortest bench at eight crossings, and its run on a42d3d0 is tabled in the datasheet. The
        top step at ss_cold and at ss_cold with 0.735 V still misses 0.8 dB and stands in
-       signoff/pending, and training still picks code 7 at every corner.
+       signoff/pending, and training still picks code 7 at every corner. With slow passives the
+       bench reads its long-run level before it has settled (signoff/pending), so the re-centring
+       is open until the bench runs longer runs.
    * - DR19
      - The lane bench splits power by supply pin, and the boost slices sink their tail current from
        the pads, whose pull-ups sit in the driver and the modulator. At ss the table books 0.05 µW

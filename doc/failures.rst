@@ -206,6 +206,39 @@ Output-stage benches without the lane's route loads (bench)
    wire = 1 (0.010 to 0.013 dB at wire = 2) and the pad node gained 1.1 fF. The offset bench at
    tt still trims to 4.614 mV.
 
+Long-run level read before it settled (bench, open)
+   The driver bench takes the long-run amplitude at the last three bits of each 12-bit run. The run
+   of ones starts from the operating point, but the run of zeros follows an edge, and after it the
+   pads settle with a tail of about 150 ps at ss_cold, twice the slices' 82 ps of Rb and Cc at
+   nominal passives (the slices' gates also carry their own gate and contact load, and the
+   passives are 15% high there, but the tail's cause was not isolated). A deck of the same output stage with 40-bit runs at ss_cold, code 7 (schematic,
+   cells of 43a03ac) read the zeros at -190.6 mV nine bits after the edge, -162.6 mV at fifteen bits,
+   -156.9 mV at twenty-one and -155.3 mV at thirty-six, against +154.6 mV for the ones. The
+   bench's long-run amplitude is therefore too large with slow passives, and its boost too small,
+   by more at the higher codes.
+
+   The same decks with 40-bit runs, read by the bench's own measurement (which with 12-bit runs
+   gives the sign-off run's figures exactly), give code 7 at 4.675 dB at ss (4.124 dB with 12-bit
+   runs) and 5.529 dB at ss_cold (4.792 dB), and a largest step of 0.787 dB at ss (0.715), 0.937 dB
+   at ss_cold (0.845), 0.927 dB at ss_cold with 0.735 V (0.822) and 0.802 dB at ss_cold with the
+   passives 15% low (0.794). With fast passives and hot the figures move by at most 0.05 dB, and
+   code 0 by at most 0.03 dB. So the boost rows that the bench meets with slow passives rest on an
+   unsettled long run, code 7 has about half a decibel more than printed there, and the cold steps
+   miss by more than printed. The bench needs runs of about 32 bits and a printed proof that the
+   last bits have settled, and the ladder then needs re-centring against the settled figures. This
+   was found in the review reading after the last sign-off run, and it is listed in signoff/pending.
+
+Crossings table read the wrong run folders (bench)
+   ``make crossings`` named a crossing's own run folder from its overrides as written
+   (temp_80), while signoff names it from the number it read (temp_80.0), so the table failed at
+   the first crossing with a temperature override. The folder name now takes each override as a
+   number, and its test expects signoff's form. The run folders were then read as they stood.
+
+Contact sum missing at the base slice's enable (cells)
+   A test that rebuilds each contact block from its device lines found that the base slice's
+   enable device, whose gate sits on vdd, had no drain-to-gate coupling (about 1 fF on its common
+   source). It is in now, and the test guards every cell's sums.
+
 Clocking and 4:1
 ----------------
 

@@ -89,7 +89,9 @@ is judged. Rows marked printed are stretch rows, which gate nothing.
 
 The logic rows have no corners, and the flow rows are timed at the kit's own slow and fast Liberty
 corners, as their names say. The open rows and the fault that can't be judged while the offset row
-is missed are listed, with their figures and reasons, in [signoff/pending](signoff/pending). With
+is missed are listed, with their figures and reasons, in [signoff/pending](signoff/pending). The driver
+bench's boost figures with slow passives come from a long run that has not settled (code 7 reads
+about half a decibel low and the cold steps about 0.1 dB low), which stands there too. With
 every wire load and contact estimate doubled the lane's eye closes at ss and ss_cold, which the
 design failures record as open.
 
