@@ -24,6 +24,12 @@ def read_cap(log):
     raise MeasureError("pad capacitance missing from the log")
 
 
+def report_settling(label, moves):
+    """Print how far the pads, the supply current and the 1010 moved near the end of each part."""
+    print(f"settling, {label}: " + ", ".join(f"{name} {move:.3%}" for name, move in moves.items()))
+    stage.require_settled(moves, label)
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -40,6 +46,7 @@ def main():
         text = stage.pattern_deck(header, netlist, vdd, code, 0, data_file.name, with_ac=code == 0)
         log, _ = spice.run(text, folder, f"code{code}")
         results[code] = stage.measure(stage.load(data_file))
+        report_settling(f"code {code}", results[code]["settling"])
         if code == 0:
             figures["pad_node_cap_schematic_ff"] = read_cap(log) * 1e15
 
@@ -48,6 +55,7 @@ def main():
     text = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, data_file.name)
     spice.run(text, folder, "trim")
     trimmed = stage.measure(stage.load(data_file))
+    report_settling("full-scale trim", trimmed["settling"])
 
     boosts = [results[code]["boost"] for code in CODES]
     step_min, step_max = boost.step_range(boosts)
@@ -66,8 +74,13 @@ def main():
     figures["gate_1010_code7_schematic_mv"] = results[7]["gate"] * 1e3
     figures["long_run_schematic_mv"] = results[0]["long"] * 1e3
     figures["pad_low_trim_code7_schematic_v"] = trimmed["pad_low"]
+    figures["settling_move_max_pct"] = 100 * max(max(result["settling"].values())
+                                                 for result in [*results.values(), trimmed])
 
     print("note: tail margin is Vds less the model's vdssat of the driver tail at the 1010 bit centres")
+    print(f"note: settling moves are the last {stage.LONG_RUN_CENTRES} bits of each run ({stage.LEAD_RUN} ones from the"
+          f" operating point, {stage.LONG_RUN} zeros after an edge) against the {stage.LONG_RUN_CENTRES} before them,"
+          f" and the second half of the counted 1010 against the first; the bench fails over {stage.SETTLED:.2%}")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

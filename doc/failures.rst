@@ -206,27 +206,79 @@ Output-stage benches without the lane's route loads (bench)
    wire = 1 (0.010 to 0.013 dB at wire = 2) and the pad node gained 1.1 fF. The offset bench at
    tt still trims to 4.614 mV.
 
-Long-run level read before it settled (bench, open)
-   The driver bench takes the long-run amplitude at the last three bits of each 12-bit run. The run
-   of ones starts from the operating point, but the run of zeros follows an edge, and after it the
-   pads settle with a tail of about 150 ps at ss_cold, twice the slices' 82 ps of Rb and Cc at
-   nominal passives (the slices' gates also carry their own gate and contact load, and the
-   passives are 15% high there, but the tail's cause was not isolated). A deck of the same output stage with 40-bit runs at ss_cold, code 7 (schematic,
-   cells of 43a03ac) read the zeros at -190.6 mV nine bits after the edge, -162.6 mV at fifteen bits,
-   -156.9 mV at twenty-one and -155.3 mV at thirty-six, against +154.6 mV for the ones. The
-   bench's long-run amplitude is therefore too large with slow passives, and its boost too small,
-   by more at the higher codes.
+Long runs and the 1010 read before they settled (bench)
+   The driver bench took the long-run amplitude at the last three bits of each 12-bit run and
+   counted the 1010 from its seventh bit. After the falling edge the pads settle with a tail of
+   about 150 ps at ss_cold (code 7: -190.6 mV nine bits after the edge against -155.3 mV settled,
+   decks with 40-bit runs on the cells of 43a03ac, schematic). The 1010 settles far more slowly.
+   When it starts, the tail kicks pull the driver's tail gate (a 6-fin diode holding 200 fF) down
+   by up to 8 mV and the bias line by about 2 mV, and they recover with a time constant near 1.5
+   ns at ss_cold and 1.9 ns with doubled wire loads. At ss_cold the 1010 amplitude at code 0 rose
+   from 153 to 174 mV over 200 bits.
 
-   The same decks with 40-bit runs, read by the bench's own measurement (which with 12-bit runs
-   gives the sign-off run's figures exactly), give code 7 at 4.675 dB at ss (4.124 dB with 12-bit
-   runs) and 5.529 dB at ss_cold (4.792 dB), and a largest step of 0.787 dB at ss (0.715), 0.937 dB
-   at ss_cold (0.845), 0.927 dB at ss_cold with 0.735 V (0.822) and 0.802 dB at ss_cold with the
-   passives 15% low (0.794). With fast passives and hot the figures move by at most 0.05 dB, and
-   code 0 by at most 0.03 dB. So the boost rows that the bench meets with slow passives rest on an
-   unsettled long run, code 7 has about half a decibel more than printed there, and the cold steps
-   miss by more than printed. The bench needs runs of about 32 bits and a printed proof that the
-   last bits have settled, and the ladder then needs re-centring against the settled figures. This
-   was found in the review reading after the last sign-off run, and it is listed in signoff/pending.
+   The bench now opens on 16 ones from the operating point, runs 40 zeros after the edge and 242
+   bits of 1010, and counts 32 of them, ahead of the last two (no edge follows those, so the pads
+   miss the next edge's feedthrough, which first read as a 0.22% move between the halves). For
+   every run it prints the moves of the pad levels (as a share of the long-run amplitude) and of
+   the supply current over the last three bits of each run, and of the 1010 amplitude between the
+   halves of the counted toggles, and it fails over 0.25%. The first runs showed the full-scale
+   trim run at ss_cold still moving by 0.22% over its ones, because its operating point had fallen
+   back to a transient op. The bench's decks now allow 1000 Newton iterations, which converge it
+   with the lowest pad unchanged to 0.1 mV. A driver run now takes about 9 CPU minutes. Settled, the cells of 7d365ee gave code 0 at -0.05 dB and code 7 at 5.69 dB at ss_cold,
+   with a largest step of 0.902 dB, and code 0 at +0.37 dB at ss_cold with the passives 15% low
+   and +0.115 dB at ff, 0.665 V, 80 °C with them low (design runs of the driver deck with 200
+   toggles, schematic). The boost rows were then re-centred (next entry).
+
+   In mission the driver's tail current still follows the transition density with that time
+   constant, by about 1% between a long run and a 1010. Four times the local reference current
+   cut the 1010's move over 24 bits from 0.54% to 0.13% at ss_cold, but the operating point at
+   code 7 then failed on node iref, and it was not taken.
+
+Boost range against temperature and the passives (cells)
+   With settled readings, code 7 on a constant slice current spans 4.17 dB at ss with the passives
+   15% low to 5.69 dB at ss_cold, and the span from code 0 to code 7 at ss_cold with 0.735 V is
+   1.27 times the span at ss with fast passives. Seven steps of at most 0.8 dB can't cover both.
+   Design runs of the driver deck (codes 0 and 7, 200 toggles, schematic) put the slice tails on
+   a local bias, a 20-fin diode fed from vdd through a resistor, with part of its current
+   mirrored from vbn:
+
+   ========================================  ==============  ==============  ==========
+   slice bias                                 code 7 ss_cold  code 7 ss fast  span ratio
+   ========================================  ==============  ==============  ==========
+   constant (vbn)                             5.69 dB         4.17 dB         1.27
+   half from 3.3 kΩ, half from 10 fins on vbn 4.85 dB         3.95 dB         1.22
+   a quarter from 6.6 kΩ, 15 fins on vbn      4.89 dB         3.89 dB         1.26
+   Widlar source (40 fins over 550 Ω) and 10  5.39 dB         4.12 dB         1.29
+   fins on vbn
+   all from 1.65 kΩ                           4.66 dB         4.03 dB         1.20
+   ========================================  ==============  ==============  ==========
+
+   The span ratio is that of ss_cold with 0.735 V over ss with fast passives. The resistor alone
+   was taken (1.57 kΩ). Its current rises about a tenth from -20 to 80 °C as the diode's Vgs
+   falls, which is less than planned, because at 10 µA a fin the diode sits near its zero
+   temperature coefficient. It rises about a quarter with the resistors 15% low.
+
+   On that bias the old weights gave a 0.833 dB top step at ss_cold, and equal 8% weights (89 to
+   141 fins) a 0.810 dB first step at ss_cold with 0.735 V and 0.897 dB at ff, 0.665 V, 80 °C with
+   fast passives. The weights now grow 10% a slice, from 83 to 156 fins.
+
+   With the bench (signoff sim on these cells, schematic) the locked rows hold: code 0 at -0.455
+   and -0.141 dB, code 7 at 4.175 and 4.779 dB, and steps of 0.651 to 0.672 and 0.678 to 0.729 dB
+   at ss and ss_cold. At ss_cold with 0.735 V code 7 is 5.251 dB and the largest step 0.781 dB, at
+   ss with fast passives code 7 is 4.078 dB, and at ss with 0.735 V and fast passives 4.282 dB.
+   Three points still miss. Code 0 is +0.342 dB at ss_cold with the passives 15% low, and at ff,
+   0.665 V, 80 °C with them low it is +0.139 dB with a first step of 0.835 dB (driver deck of the
+   bench, design run). Code 0 rises about 0.5 dB from slow to fast passives when cold, because the
+   driver alone nearly reaches the full 1010 there. The always-on base slice gives about 0.35 dB of
+   that. With half its tail code 0 at ss_cold with fast passives came to +0.17 dB, and halving or
+   thirding its Rb moved it by 0.03 and 0.06 dB (design runs). Without it, code 7 at ss with fast
+   passives falls under 4 dB unless the seven slices grow, which the cold steps can't take. A bias
+   whose current falls when the resistors are fast, or a base slice that follows the pad pole,
+   would be the next thing to try. These rows stand in signoff/pending.
+
+   With doubled wire loads code 7 at ss is 2.85 dB (the stretch row boost_high_wire2, 2.60 dB in
+   the sign-off run of 43a03ac), because the pre-driver's 1010 at the driver's gates falls to 392
+   mV there. At ss_cold it is 4.078 dB.
 
 Crossings table read the wrong run folders (bench)
    ``make crossings`` named a crossing's own run folder from its overrides as written
@@ -369,6 +421,15 @@ Model steps taken before the supply settled with doubled wire loads
    The lane model's step deck checks that the supply current moves by under 1% over a clock period
    before its first step. With doubled wire loads at ss it moved by 1.16%, and the model stage
    stopped. The deck now waits six clock periods instead of three.
+
+Model steps read before the pads settled
+   The step deck ran 20-UI runs and took the high level over the 2 UI before the fall. At code 7 at
+   ss_cold the pads still fell by 1.6% over those 2 UI and stood about 3% above their settled level
+   (sign-off run of 43a03ac, step deck of the model bench, schematic), so each rising transition
+   ended its record short of the level it settles to. The runs are 48 UI now, and the reader fails
+   when the low or the high level moves by more than 0.25% over the last 2 UI before its edge. The
+   model bench prints the largest move (0.15% at ss_cold, 0.08% at ss_cold with doubled wire loads),
+   and the model stage takes about 70 CPU seconds more.
 
 Eye closed with doubled wire loads
    With every wire load and contact estimate doubled, the lane's eye closes at tt (-314 mVppd) and at

@@ -16,7 +16,7 @@ Xpre inp inn bal prep pren vbn vdd vss predrv_cml
 + dv_in1p={dv_pre_in1p} dv_in1n={dv_pre_in1n} dv_in2p={dv_pre_in2p} dv_in2n={dv_pre_in2n}
 Xdrv prep pren bal padp padn vbn vdd vss driver_cml
 + dv_swp={dv_drv_swp} dv_swn={dv_drv_swn}
-Xboost prep pren b0 b1 b2 b3 b4 b5 b6 padp padn vbn vdd vss boost_cc
+Xboost prep pren b0 b1 b2 b3 b4 b5 b6 padp padn vdd vss boost_cc
 + dv_pbase={dv_boost_pbase} dv_nbase={dv_boost_nbase} dv_p0={dv_boost_p0} dv_n0={dv_boost_n0} dv_p1={dv_boost_p1} dv_n1={dv_boost_n1}
 + dv_p2={dv_boost_p2} dv_n2={dv_boost_n2} dv_p3={dv_boost_p3} dv_n3={dv_boost_n3} dv_p4={dv_boost_p4} dv_n4={dv_boost_n4}
 + dv_p5={dv_boost_p5} dv_n5={dv_boost_n5} dv_p6={dv_boost_p6} dv_n6={dv_boost_n6}

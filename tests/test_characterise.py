@@ -107,9 +107,10 @@ def test_missing_operating_point_fails():
 
 # steps
 
-def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, flip_pulses=False):
+def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, flip_pulses=False, tail=0.0):
     """Ideal pads 15 ps after every edge of the deck's pattern. Edges that end a short run get
-    extra volts more swing for 100 ps, and flip_pulses turns the short pulses upside down."""
+    extra volts more swing for 100 ps, flip_pulses turns the short pulses upside down, and tail
+    volts decaying over 300 ps ride on the high level after the rise."""
     time = np.arange(0.0, ch.STOP + 1e-12, 1e-12)
     bits = ch.step_bits()
     if flip_pulses:
@@ -118,6 +119,9 @@ def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, fl
         bits[start:] = 1 - bits[start:]
     slot = np.clip(np.floor((time - ch.PHASE_HALF_RISE - 15e-12) / ch.UI).astype(int), 0, len(bits) - 1)
     diff = -swing / 2 + swing * bits[slot]
+    rise = ch.RISE + 15e-12
+    high = (time >= rise) & (time < ch.FALL + 15e-12)
+    diff[high] += tail * np.exp(-(time[high] - rise) / 300e-12)
     for run, edge in zip(ch.SHORT_RUNS, ch.PULSE_EDGE_SLOTS):
         at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
         diff = diff - extra * ((time >= at) & (time < at + 100e-12))
@@ -146,6 +150,31 @@ def test_steps_known_levels(tmp_path):
     assert steps.rising[3][late] == pytest.approx(0.3)
     assert steps.falling[3][late] == pytest.approx(-0.3)
     assert np.all(np.abs(steps.rising[3][steps.tau < 10e-12]) < 1e-12)
+
+
+def test_level_moves_read_a_known_tail_on_the_high_level(tmp_path):
+    write_steps(tmp_path)
+    assert ch.read_steps(step_log(), tmp_path).level_moves.max() < 1e-9
+    tail, tau, rise = 0.1, 300e-12, ch.RISE + 15e-12
+    write_steps(tmp_path, tail=tail)
+    time = np.arange(0.0, ch.STOP + 1e-12, 1e-12)
+    wave = {name: values for name, values in zip(("time", "v(padp)", "v(padn)"),
+                                                 np.loadtxt(tmp_path / "step0.txt", skiprows=1).T)}
+    moves = ch.level_moves(wave["time"], wave["v(padp)"] - wave["v(padn)"])
+
+    def mean(first, last):
+        return 0.15 + tail * tau * (np.exp(-(first - rise) / tau) - np.exp(-(last - rise) / tau)) / (last - first)
+    last = mean(ch.FALL - 2 * ch.UI, ch.FALL - ch.LEAD)
+    before = mean(ch.FALL - 4 * ch.UI, ch.FALL - 2 * ch.UI - ch.LEAD)
+    assert moves[0] < 1e-9
+    assert moves[1] == pytest.approx((before - last) / last, rel=0.05)
+    assert time[-1] >= ch.STOP
+
+
+def test_unsettled_high_level_fails(tmp_path):
+    write_steps(tmp_path, tail=20.0)
+    with pytest.raises(ch.CharacteriseError, match="not settled"):
+        ch.read_steps(step_log(), tmp_path)
 
 
 def test_unsettled_supply_fails(tmp_path):

@@ -119,3 +119,113 @@ def test_toggle_mean_needs_the_whole_toggle_part():
     short = time < stage.bit_start(len(stage.PATTERN) - 2)
     with pytest.raises(MeasureError):
         stage.toggle_mean(time[short], value[short])
+
+
+# settling
+
+def _settling_wave(zero_tail=0.0, tau=200e-12, supply_step=0.0, toggle_gain=1.0, delay=20e-12, offset=0.0):
+    """Pads and supply for the driver pattern. After the falling edge the zeros carry a tail
+    zero_tail * exp(-t / tau) on top of -0.1 V; the supply is 20 mA, supply_step higher in the
+    last span of the ones; the second half of the counted 1010 is toggle_gain times the first;
+    offset moves both levels, as a full-scale trim does."""
+    time = np.arange(0, stage.STOP, 0.5e-12)
+    index = np.clip(((time - stage.START - delay) // stage.UI).astype(int), 0, len(stage.PATTERN) - 1)
+    bits = np.array(stage.PATTERN)[index]
+    counted = stage.TOGGLE_START + stage.SETTLE_BITS
+    second_half = index >= counted + (stage.COUNTED_END - counted) // 2
+    amplitude = np.where(second_half, 0.1 * toggle_gain, 0.1)
+    pads = np.where(bits == 1, amplitude, -amplitude)
+    edge = stage.bit_start(stage.LEAD_RUN) + delay
+    in_zeros = (time >= edge) & (index < stage.TOGGLE_START)
+    pads[in_zeros] -= zero_tail * np.exp(-(time[in_zeros] - edge) / tau)
+    pads += offset
+    supply = np.full_like(time, 0.02)
+    (_, last) = stage.run_windows()["one"]
+    supply[(time >= last[0]) & (time <= last[1])] += supply_step
+    wave = {"time": time, "v(padp)": pads / 2, "v(padn)": -pads / 2, stage.SUPPLY: supply}
+    return wave, delay
+
+
+def _exponential_mean(amplitude, tau, edge, first, last):
+    return amplitude * tau * (np.exp(-(first - edge) / tau) - np.exp(-(last - edge) / tau)) / (last - first)
+
+
+def test_settling_reads_nothing_on_settled_runs():
+    moves = stage.settling(*_settling_wave())
+    assert set(moves) == {"level_one", "supply_one", "level_zero", "supply_zero", "toggle"}
+    assert max(moves.values()) < 1e-6
+    stage.require_settled(moves, "settled")
+
+
+def test_settling_reads_a_known_tail_on_the_zeros():
+    tau, tail, delay = 400e-12, 0.05, 20e-12
+    moves = stage.settling(*_settling_wave(zero_tail=tail, tau=tau, delay=delay))
+    edge = stage.bit_start(stage.LEAD_RUN) + delay
+    before, last = stage.run_windows()["zero"]
+    level_before = -0.1 - _exponential_mean(tail, tau, edge, *before)
+    level_last = -0.1 - _exponential_mean(tail, tau, edge, *last)
+    expected = abs(level_last - level_before) / ((0.1 - level_last) / 2)
+    assert moves["level_zero"] == pytest.approx(expected, rel=0.02)
+    assert moves["level_one"] < 1e-6
+    with pytest.raises(MeasureError, match="level_zero"):
+        stage.require_settled(moves, "code 7")
+
+
+def test_settling_takes_level_moves_against_the_swing_not_the_level():
+    tau, tail = 300e-12, 0.05
+    plain = stage.settling(*_settling_wave(zero_tail=tail, tau=tau))
+    trimmed = stage.settling(*_settling_wave(zero_tail=tail, tau=tau, offset=0.099))
+    assert trimmed["level_zero"] == pytest.approx(plain["level_zero"], rel=1e-6)
+    assert trimmed["level_one"] < 1e-6
+    wave, delay = _settling_wave()
+    wave["v(padp)"], wave["v(padn)"] = wave["v(padn)"], wave["v(padp)"]
+    with pytest.raises(MeasureError, match="right way"):
+        stage.settling(wave, delay)
+
+
+def test_settling_keeps_the_ones_and_the_zeros_apart():
+    moves = stage.settling(*_settling_wave(supply_step=0.1e-3))
+    assert moves["supply_one"] == pytest.approx(0.1 / 20.1, rel=0.02)
+    assert moves["supply_zero"] < 1e-6
+
+
+def test_settling_reads_the_1010_halves_in_either_order():
+    rising = stage.settling(*_settling_wave(toggle_gain=1.01))["toggle"]
+    falling = stage.settling(*_settling_wave(toggle_gain=0.99))["toggle"]
+    assert rising == pytest.approx(0.01 / 1.01, rel=0.02)
+    assert falling == pytest.approx(0.01 / 0.99, rel=0.02)
+
+
+def test_bits_after_the_counted_1010_are_left_out():
+    wave, delay = _settling_wave()
+    last = np.clip(((wave["time"] - stage.START - delay) // stage.UI).astype(int), 0, None) >= stage.COUNTED_END
+    wave["v(padp)"][last] *= 0.9
+    wave["v(padn)"][last] *= 0.9
+    assert stage.settling(wave, delay)["toggle"] < 1e-6
+    assert stage.COUNTED_END < len(stage.PATTERN)
+
+
+def test_settling_limit():
+    stage.require_settled({"toggle": stage.SETTLED * 0.9}, "under")
+    with pytest.raises(MeasureError, match="toggle"):
+        stage.require_settled({"toggle": stage.SETTLED * 1.1, "level_one": 0.0}, "over")
+    with pytest.raises(MeasureError):
+        stage.require_settled({"toggle": float("nan")}, "garbled")
+
+
+def test_settling_needs_the_whole_record():
+    wave, delay = _settling_wave()
+    short = wave["time"] < stage.bit_start(stage.LEAD_RUN - 1)
+    with pytest.raises(MeasureError):
+        stage.settling({name: values[short] for name, values in wave.items()}, delay)
+    del wave[stage.SUPPLY]
+    with pytest.raises(KeyError):
+        stage.settling(wave, delay)
+
+
+def test_runs_are_long_enough_for_their_spans():
+    for before, last in stage.run_windows().values():
+        assert before[1] == pytest.approx(last[0])
+        assert before[0] > stage.START + stage.UI
+    assert stage.LONG_RUN > 4 * stage.LONG_RUN_CENTRES
+    assert stage.SETTLE_BITS < stage.TOGGLE_BITS

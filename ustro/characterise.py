@@ -28,7 +28,9 @@ PHASE_HALF_RISE = 10e-12
 # Six clock periods before the first step: with doubled wire loads three left the supply current
 # still moving by 1.2% a period at ss.
 RISE_PERIOD = 6
-RUN_PERIODS = 5
+# At code 7 with slow passives the pads still fell by 3% of their level from 20 UI after the rise
+# to the settled level (ss_cold), so the runs are 48 UI long.
+RUN_PERIODS = 12
 RISE = RISE_PERIOD * PERIOD + PHASE_HALF_RISE
 FALL = RISE + RUN_PERIODS * PERIOD
 RECORD = RUN_PERIODS * PERIOD - 3 * UI
@@ -63,6 +65,8 @@ def step_bits():
 SUPPLY_WINDOWS = (UI / 2 + PERIOD * (RISE_PERIOD - 3), UI / 2 + PERIOD * (RISE_PERIOD - 2),
                   UI / 2 + PERIOD * (RISE_PERIOD - 1))
 SUPPLY_SETTLED = 0.01
+# largest relative move of the pad level between the last 2 UI before an edge and the 2 UI before
+LEVEL_SETTLED = 0.0025
 
 # lanes change 80 ps ahead of the middle of their own select window, well clear of it
 LANE_CHANGE = -50e-12
@@ -97,6 +101,8 @@ class Steps:
     tau_after: np.ndarray = None
     rising_after: np.ndarray = None
     falling_after: np.ndarray = None
+    # relative move of the low and the high level over the last 2 UI before their edges, per code
+    level_moves: np.ndarray = None
 
 
 @dataclass
@@ -352,7 +358,7 @@ def read_steps(log, folder):
 
     tau = np.arange(-LEAD, RECORD, 0.25e-12)
     tau_after = np.arange(-LEAD, AFTER_RECORD, 0.25e-12)
-    rising, falling, low, high, rising_after, falling_after = [], [], [], [], [], []
+    rising, falling, low, high, rising_after, falling_after, moves = [], [], [], [], [], [], []
     for code in CODES:
         wave = waveform.read_wrdata(folder / f"step{code}.txt")
         for name in ("v(padp)", "v(padn)"):
@@ -361,6 +367,10 @@ def read_steps(log, folder):
         if wave["time"][-1] < STOP * 0.999:
             raise CharacteriseError(f"step{code}.txt stops at {wave['time'][-1] * 1e12:.1f} ps")
         diff = wave["v(padp)"] - wave["v(padn)"]
+        moves.append(level_moves(wave["time"], diff))
+        if max(moves[-1]) > LEVEL_SETTLED:
+            raise CharacteriseError(f"step{code}.txt: the pads have not settled before an edge (moves"
+                                    f" {moves[-1][0]:.2%} and {moves[-1][1]:.2%} over the last {2 * UI * 1e12:.0f} ps)")
         r, f, v0, v1 = transitions(wave["time"], diff, tau)
         up, down = after_short_runs(wave["time"], diff, tau, r, f, tau_after)
         rising.append(r)
@@ -371,7 +381,20 @@ def read_steps(log, folder):
         falling_after.append(down)
     return Steps(tau, np.array(rising), np.array(falling), np.array(low), np.array(high),
                  conductance, capacitance, supply, SHORT_RUNS, tau_after, np.array(rising_after),
-                 np.array(falling_after))
+                 np.array(falling_after), np.array(moves))
+
+
+def level_moves(time, diff):
+    """Relative move of the low level before the rise and of the high level before the fall, over
+    the last 2 UI against the 2 UI before."""
+    moves = []
+    for edge in (RISE, FALL):
+        last = _level(time, diff, edge - 2 * UI, edge - LEAD)
+        before = _level(time, diff, edge - 4 * UI, edge - 2 * UI - LEAD)
+        if last == 0:
+            raise CharacteriseError("a pad level of zero before an edge")
+        moves.append(abs(last - before) / abs(last))
+    return moves
 
 
 def transitions(time, diff, tau):

@@ -14,12 +14,22 @@ SOURCE_SWING = 0.25
 # long runs, then 1010 at the bit centres
 UI = 40e-12
 EDGE = 12e-12
-LONG_RUN = 12
-TOGGLE_BITS = 20
-SETTLE_BITS = 6
+# The pattern opens on ones from the operating point, which needs a few bits to shed what the
+# simulator's tolerance left in it (up to 0.2% of the swing with a full-scale trim). With
+# slow passives the pads still move by a fifth of their level nine bits after an edge (ss_cold,
+# code 7). Once the 1010 starts, the tail kicks pull the driver's tail gate and the bias line
+# down, and they recover with a time constant near 1.9 ns (47 bits at ss_cold with doubled wire
+# loads), so the 1010 amplitude rises by a fifth before it is counted. The last two bits are not
+# counted either, because no edge follows them and the pads miss the next edge's feedthrough.
+LEAD_RUN = 16
+LONG_RUN = 40
+TOGGLE_BITS = 242
+SETTLE_BITS = 208
+TAIL_BITS = 2
 LONG_RUN_CENTRES = 3
-PATTERN = [1] * LONG_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2)
-TOGGLE_START = 2 * LONG_RUN
+PATTERN = [1] * LEAD_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2)
+TOGGLE_START = LEAD_RUN + LONG_RUN
+COUNTED_END = len(PATTERN) - TAIL_BITS
 START = 2 * UI
 STOP = START + len(PATTERN) * UI + 4 * UI
 CAP_FREQ = 1e9
@@ -32,8 +42,12 @@ STAGE_PATH = Path(__file__).resolve().parents[1] / "lane" / "tx_stage.sp"
 STAGE = "xstage"
 DRIVER = f"{STAGE}.xdrv"
 COMPARATOR = f"{STAGE}.xcmp"
+SUPPLY = "i(vdd)"
 SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)",
-         f"@n.{DRIVER}.ntail[vdssat]"]
+         f"@n.{DRIVER}.ntail[vdssat]", SUPPLY]
+# largest relative move between the last bits of a run (or the two halves of the counted 1010)
+# and the bits before them, 0.02 dB; at reltol 1e-3 the levels themselves are good to about 0.1%
+SETTLED = 0.0025
 
 # delvtrand hooks of each cell, and the prefix that makes them parameters of tx_stage
 # (dv_swp of driver_cml is dv_drv_swp)
@@ -135,18 +149,30 @@ def bit_start(index, start=START):
 
 
 def toggle_edges(start=START):
-    return [bit_start(n, start) for n in range(TOGGLE_START + SETTLE_BITS, len(PATTERN))]
+    return [bit_start(n, start) for n in range(TOGGLE_START + SETTLE_BITS, COUNTED_END)]
 
 
 def toggle_centres(delay, start=START):
-    indices = np.arange(TOGGLE_START + SETTLE_BITS, len(PATTERN))
+    indices = np.arange(TOGGLE_START + SETTLE_BITS, COUNTED_END)
     return bit_start(indices, start) + delay + UI / 2, np.array(PATTERN)[indices]
 
 
 def long_run_centres(delay, start=START):
-    ends = [LONG_RUN, 2 * LONG_RUN]
+    ends = [LEAD_RUN, LEAD_RUN + LONG_RUN]
     indices = np.concatenate([np.arange(end - LONG_RUN_CENTRES, end) for end in ends])
     return bit_start(indices, start) + delay + UI / 2, np.array(PATTERN)[indices]
+
+
+def run_windows(start=START):
+    """For each run, spans of LONG_RUN_CENTRES bits that end where the source starts its next
+    edge, and the span before that. The supply and the pads (through the driver's overlap) move
+    as soon as the source does, so the spans stop there rather than at a pad crossing."""
+    windows = {}
+    span = LONG_RUN_CENTRES * UI
+    for name, end in (("one", LEAD_RUN), ("zero", LEAD_RUN + LONG_RUN)):
+        last = bit_start(end, start) - EDGE / 2
+        windows[name] = ((last - 2 * span, last - span), (last - span, last))
+    return windows
 
 
 def pattern_sources(vdd, start=START):
@@ -191,6 +217,9 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
         *comparator_idle(),
         *pattern_sources(vdd),
         *probe,
+        "* with a full-scale trim at ss_cold the default 100 Newton iterations fell back to a",
+        "* transient op, which leaves the bias to settle during the first run",
+        ".options itl1=1000",
         "",
         ".control",
         f"save {saved}",
@@ -219,11 +248,56 @@ def load(data_file):
 
 def toggle_mean(time, value, start=START):
     """Time average of value over the 1010 part of the pattern, after its settling bits."""
-    first, last = bit_start(TOGGLE_START + SETTLE_BITS, start), bit_start(len(PATTERN), start)
+    first, last = bit_start(TOGGLE_START + SETTLE_BITS, start), bit_start(COUNTED_END, start)
     inside = (time >= first) & (time <= last)
     if inside.sum() < 2 or time[0] > first or time[-1] < last:
         raise MeasureError("the waveform does not cover the toggles")
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def window_mean(time, value, first, last):
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2 or time[0] > first or time[-1] < last:
+        raise MeasureError(f"the waveform does not cover {first * 1e12:.0f} to {last * 1e12:.0f} ps")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def relative_move(before, after):
+    if not (np.isfinite(before) and np.isfinite(after)) or after == 0:
+        raise MeasureError("settling of a zero or non-finite level")
+    return abs(after - before) / abs(after)
+
+
+def settling(wave, delay):
+    """Relative moves that show the stage settled: each long run's pad level over its last bits
+    against the bits before, as a share of the long-run amplitude (a full-scale trim can hold one
+    level near zero), each run's supply current likewise as a share of itself, and the 1010
+    amplitude of the second half of the counted toggles against the first."""
+    time = wave["time"]
+    pads = wave["v(padp)"] - wave["v(padn)"]
+    supply = wave[SUPPLY]
+    windows = run_windows()
+    levels = {name: [window_mean(time, pads, *span) for span in spans] for name, spans in windows.items()}
+    amplitude = (levels["one"][1] - levels["zero"][1]) / 2
+    if not amplitude > 0:
+        raise MeasureError("the long runs do not swing the pads the right way")
+    moves = {}
+    for name, spans in windows.items():
+        before, last = levels[name]
+        moves[f"level_{name}"] = abs(last - before) / amplitude
+        moves[f"supply_{name}"] = relative_move(*(window_mean(time, supply, *span) for span in spans))
+    centres, bits = toggle_centres(delay)
+    half = len(centres) // 2
+    moves["toggle"] = relative_move(boost.amplitude_at(time, pads, centres[:half], bits[:half]),
+                                    boost.amplitude_at(time, pads, centres[half:], bits[half:]))
+    return moves
+
+
+def require_settled(moves, label):
+    unsettled = {name: move for name, move in moves.items() if not move <= SETTLED}
+    if unsettled:
+        listed = ", ".join(f"{name} {move:.2%}" for name, move in unsettled.items())
+        raise MeasureError(f"{label}: not settled ({listed} against {SETTLED:.2%})")
 
 
 def measure(wave):
@@ -250,4 +324,5 @@ def measure(wave):
         margin=boost.tail_margin(time, wave[f"v({DRIVER}.tail)"], wave[f"@n.{DRIVER}.ntail[vdssat]"], centres),
         gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
         long=long_amplitude,
+        settling=settling(wave, delay),
     )

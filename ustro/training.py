@@ -159,6 +159,7 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
     figures["handover_spacing_error_worst_schematic_ps"] = round(characterise.spacing_error(worst_handovers), 3)
     for index, value in enumerate(worst):
         figures[f"handover{index}_error_worst_schematic_ps"] = float(value * 1e12)
+    figures["step_level_move_max_pct"] = float(measured.steps.level_moves.max() * 100)
     figures["characterisation_cpu_seconds"] = spice_seconds
     figures["model_stage_cpu_seconds"] = _cpu() - started
 
