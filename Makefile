@@ -48,11 +48,11 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 10 CPU minutes (model stage about 5, transistor lane about 5); the figures print when both end"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 9 CPU minutes (model stage about 4, transistor lane about 5); the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset: deps harness stepper
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 5 CPU minutes, driver about 9 a run with the wire and crossing rows run beside it, clock 1, tree 2, offset 14 on four threads)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 4 CPU minutes, driver about 9 a run with the wire and crossing rows run beside it, clock 1, tree 2, offset 17 on four threads)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness
@@ -77,13 +77,13 @@ cosim: deps stepper
 
 # reach past the stated trace at ss: the model sweep, and one transistor lane at 7 dB loaded
 reach: deps harness
-	@echo "reach bench at ss: one signoff sim starts now, about 5 CPU minutes (model stage about 4.5, line sweep under 10 s)"
+	@echo "reach bench at ss: one signoff sim starts now, about 4 CPU minutes (model stage about 3.5, line sweep under 10 s)"
 	signoff sim $(REACH_CONFIG) reach --corner ss
 	grep -E "^(eye_height_loss|loaded_loss_7db|reach_|note: reach)" build/signoff/reach.sim.reach/spec/reach/ss/command.log
 	cp build/signoff/reach.sim.reach/spec/reach/ss/reach.png doc/plots/reach_ss.png
 
 reach-lane: deps harness
-	@echo "reach lane at ss, trace stretched to 7 dB with pads and modulator: one signoff sim starts now, about 10 CPU minutes (model stage about 4.5, transistor lane about 5.5)"
+	@echo "reach lane at ss, trace stretched to 7 dB with pads and modulator: one signoff sim starts now, about 9 CPU minutes (model stage about 3.5, transistor lane about 5.5)"
 	signoff sim $(REACH_CONFIG) reach_lane --corner ss
 	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
 
@@ -94,7 +94,7 @@ WIRE_CORNERS := tt ss ss_cold
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
 
 wire: deps harness stepper
-	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 215 CPU minutes; make -j8 wire runs eight at a time"
+	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 220 CPU minutes; make -j8 wire runs eight at a time"
 	rm -rf build/wire
 	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(WIRE_RUNS)))
 	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md
@@ -117,7 +117,7 @@ CROSSING_BENCHES := offset driver tree clock
 CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7 8,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
 
 crossings: deps harness stepper
-	@echo "crossed corners: 32 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8) start now, about 210 CPU minutes (a run of driver about 9, clock 1, tree 2, offset 14 on four threads); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 32 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8) start now, about 230 CPU minutes (a run of driver about 9, clock 1, tree 2, offset 17 on four threads); make -j8 crossings runs eight at a time"
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
 	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \

@@ -226,12 +226,15 @@ the part.
        five crossings through ``at`` overrides: ss with resistors and capacitors 15% low, ss_cold
        with both 15% low, ff at 0.665 V and 80 °C with both 15% low, ss_cold at 0.735 V, and ss at
        0.735 V with both 15% low. The ``model`` bench prints the slope of the training score at the
-       top code. Both are in the sign-off run of 43a03ac. ``make crossings`` runs each block's
-       shortest bench at eight crossings, and its run on a42d3d0 is tabled in the datasheet. The
-       top step at ss_cold and at ss_cold with 0.735 V still misses 0.8 dB and stands in
-       signoff/pending, and training still picks code 7 at every corner. With slow passives the
-       bench reads its long-run level before it has settled (signoff/pending), so the re-centring
-       is open until the bench runs longer runs.
+       top code. ``make crossings`` runs each block's shortest bench at eight crossings, and its run
+       on a42d3d0 (before the changes below) is tabled in the datasheet. The driver bench now reads
+       settled runs and prints its settling, the slice tails sit on their own resistor-fed bias, and
+       the ladder grows 10% a slice. In the sign-off run of 63b431e the locked rows hold at ss and
+       ss_cold (largest step 0.754 dB), and so do the rows at ss_cold with 0.735 V (0.781 dB) and at
+       ss with fast passives (code 7 at 4.078 dB). Code 0 at ss_cold with fast passives (+0.342 dB)
+       and at ff, 0.665 V, 80 °C with them (+0.139 dB, first step 0.835 dB) still miss and stand in
+       signoff/pending. Training picks code 6 at ff and code 7 elsewhere, and the score still rises
+       at the top code at tt (6.5 mV, lane and model reruns).
    * - DR19
      - The lane bench splits power by supply pin, and the boost slices sink their tail current from
        the pads, whose pull-ups sit in the driver and the modulator. At ss the table books 0.05 µW

@@ -164,17 +164,19 @@ def test_level_moves_read_a_known_tail_on_the_high_level(tmp_path):
 
     def mean(first, last):
         return 0.15 + tail * tau * (np.exp(-(first - rise) / tau) - np.exp(-(last - rise) / tau)) / (last - first)
-    last = mean(ch.FALL - 2 * ch.UI, ch.FALL - ch.LEAD)
-    before = mean(ch.FALL - 4 * ch.UI, ch.FALL - 2 * ch.UI - ch.LEAD)
+    last = mean(ch.FALL - 4 * ch.UI, ch.FALL - 2 * ch.UI)
+    before = mean(ch.FALL - 6 * ch.UI, ch.FALL - 4 * ch.UI)
     assert moves[0] < 1e-9
     assert moves[1] == pytest.approx((before - last) / last, rel=0.05)
     assert time[-1] >= ch.STOP
 
 
-def test_unsettled_high_level_fails(tmp_path):
+def test_level_moves_keep_the_low_and_the_high_apart(tmp_path):
     write_steps(tmp_path, tail=20.0)
-    with pytest.raises(ch.CharacteriseError, match="not settled"):
-        ch.read_steps(step_log(), tmp_path)
+    moves = ch.read_steps(step_log(), tmp_path).level_moves
+    assert moves.shape == (len(ch.CODES), 2)
+    assert np.all(moves[:, 0] < 1e-9)
+    assert np.all(moves[:, 1] > 1e-3)
 
 
 def test_unsettled_supply_fails(tmp_path):

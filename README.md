@@ -26,8 +26,10 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate, and the figures come from the whole sign-off run of commit 43a03ac and from the runs that
-each section names. The table below gives the worst figure of each row over the corners where it
+estimate. The figures come from the sign-off run of commit 63b431e, except the lane and model
+benches, which were run again at every corner with `signoff sim` once the lane model's step deck
+went back to 20-UI runs (the run of 63b431e held its level check, since removed, and stopped the
+model stage at ss), and from the runs that each section names. The table below gives the worst figure of each row over the corners where it
 is judged. Rows marked printed are stretch rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
@@ -36,42 +38,42 @@ is judged. Rows marked printed are stretch rows, which gate nothing.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 206.12 mVppd (ss) | yes | schematic |
+| eye_height | at least 140 mVppd | 197.46 mVppd (ss) | yes | schematic |
 | eye_width | at least 0.6 UI | 0.750 UI (ss) | yes | schematic |
 | energy | at most 1.6 pJ/bit | 1.0252 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | 15.58% (ss_cold) | yes | model against schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.79 mVppd (ss)** | printed, missed | schematic |
-| model_eye_height | at least 140 mVppd | 149.95 mVppd (ss) | yes | model |
+| model_agreement | at most 20% | **22.25% (ss_cold)** | **no, open** | model against schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.89 mVppd (ss)** | printed, missed | schematic |
+| model_eye_height | at least 140 mVppd | 140.26 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | **78.37 mVppd (ss)** | printed, missed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **75.16 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.5525 dB (ss_cold) | yes | schematic |
-| boost_high | at least 4 dB | 4.124 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | **0.8446 dB (ss_cold)** | **no, open** | schematic |
-| boost_step_min | at least 0.05 dB | 0.6774 dB (ss) | yes | schematic |
-| boost_high_wire2 | at least 4 dB, wire = 2 | **2.598 dB (ss)** | printed, missed | schematic |
-| boost_low_fast_passives | at most 0 dB | -0.0270 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_high_fast_passives | at least 4 dB | 4.038 dB (ss, passives 15% low) | yes | schematic |
-| boost_step_max_fast_passives | at most 0.8 dB | 0.7941 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_step_min_fast_passives | at least 0.05 dB | 0.6440 dB (ss, passives 15% low) | yes | schematic |
-| boost_low_ff_hot | at most 0 dB | -0.2468 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
-| boost_high_ff_hot | at least 4 dB | 5.013 dB (same) | yes | schematic |
-| boost_step_max_ff_hot | at most 0.8 dB | 0.7749 dB (same) | yes | schematic |
-| boost_step_min_ff_hot | at least 0.05 dB | 0.7088 dB (same) | yes | schematic |
-| boost_low_high_supply | at most 0 dB | -0.590 dB (ss_cold at 0.735 V) | yes | schematic |
-| boost_high_high_supply | at least 4 dB | 4.779 dB (same) | yes | schematic |
-| boost_step_max_high_supply | at most 0.8 dB | **0.8217 dB (same)** | **no, open** | schematic |
-| boost_step_min_high_supply | at least 0.05 dB | 0.7395 dB (same) | yes | schematic |
-| boost_low_high_supply_fast_passives | at most 0 dB | -0.5265 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
-| boost_high_high_supply_fast_passives | at least 4 dB | 4.021 dB (same) | yes | schematic |
-| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.658 dB (same) | yes | schematic |
-| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.6322 dB (same) | yes | schematic |
-| offset_after_trim | at most 5 mV | **7.100 mV (tt)** | **no, open** | schematic and RTL |
-| offset_before_trim | no limit | 46.91 mV (ff) | printed | schematic |
-| trim_tail_margin | at least 80 mV | 93.95 mV (ss) | yes | schematic and RTL |
-| trim_pad_low | at least 0.33 V | **0.3234 V (ss_cold)** | **no, open** | schematic and RTL |
+| boost_low | at most 0 dB | -0.1408 dB (ss_cold) | yes | schematic |
+| boost_high | at least 4 dB | 4.175 dB (ss) | yes | schematic |
+| boost_step_max | at most 0.8 dB | 0.7536 dB (ss_cold) | yes | schematic |
+| boost_step_min | at least 0.05 dB | 0.6509 dB (ss) | yes | schematic |
+| boost_high_wire2 | at least 4 dB, wire = 2 | **2.850 dB (ss)** | printed, missed | schematic |
+| boost_low_fast_passives | at most 0 dB | **+0.3425 dB (ss_cold, passives 15% low)** | **no, open** | schematic |
+| boost_high_fast_passives | at least 4 dB | 4.078 dB (ss, passives 15% low) | yes | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7781 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_min_fast_passives | at least 0.05 dB | 0.5845 dB (ss, passives 15% low) | yes | schematic |
+| boost_low_ff_hot | at most 0 dB | **+0.1394 dB (ff, 0.665 V, 80 °C, passives 15% low)** | **no, open** | schematic |
+| boost_high_ff_hot | at least 4 dB | 5.377 dB (same) | yes | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | **0.8354 dB (same)** | **no, open** | schematic |
+| boost_step_min_ff_hot | at least 0.05 dB | 0.6384 dB (same) | yes | schematic |
+| boost_low_high_supply | at most 0 dB | -0.1021 dB (ss_cold at 0.735 V) | yes | schematic |
+| boost_high_high_supply | at least 4 dB | 5.299 dB (same) | yes | schematic |
+| boost_step_max_high_supply | at most 0.8 dB | 0.7810 dB (same) | yes | schematic |
+| boost_step_min_high_supply | at least 0.05 dB | 0.7573 dB (same) | yes | schematic |
+| boost_low_high_supply_fast_passives | at most 0 dB | -0.2281 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
+| boost_high_high_supply_fast_passives | at least 4 dB | 4.282 dB (same) | yes | schematic |
+| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.7029 dB (same) | yes | schematic |
+| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5519 dB (same) | yes | schematic |
+| offset_after_trim | at most 5 mV | **8.570 mV (ff)** | **no, open** | schematic and RTL |
+| offset_before_trim | no limit | 46.11 mV (ff) | printed | schematic |
+| trim_tail_margin | at least 80 mV | 93.44 mV (ss) | yes | schematic and RTL |
+| trim_pad_low | at least 0.33 V | 0.3492 V (ss_cold) | yes | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
 | handover_spacing | at most 1.5 ps | 0.005 ps (ff) | yes | schematic |
@@ -90,8 +92,8 @@ is judged. Rows marked printed are stretch rows, which gate nothing.
 The logic rows have no corners, and the flow rows are timed at the kit's own slow and fast Liberty
 corners, as their names say. The open rows and the fault that can't be judged while the offset row
 is missed are listed, with their figures and reasons, in [signoff/pending](signoff/pending). The driver
-bench's boost figures with slow passives come from a long run that has not settled (code 7 reads
-about half a decibel low and the cold steps about 0.1 dB low), which stands there too. With
+bench reads every boost figure from settled runs and prints its settling, so its boost figures
+are not comparable with those of earlier runs, which read 12-bit runs and an unsettled 1010. With
 every wire load and contact estimate doubled the lane's eye closes at ss and ss_cold, which the
 design failures record as open.
 
@@ -118,19 +120,19 @@ make test     # builds the logic harness, then the unit tests of the measurement
 
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
 the lane bench at tt twice side by side, with the estimated wire loads and with them doubled, each
-about 10 CPU minutes (the model stage about 5, the transistor lane about 5), so it takes about
-11 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
+about 9 CPU minutes (the model stage about 4, the transistor lane about 5), so it takes about
+10 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
 test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
 `make driver CORNER=ss`, `make offset CORNER=ss_cold` or `make clock CORNER=ff`, and `make logic`
 runs the logic bench. Longer runs that CI does not make are targets of their own, each printing its
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
-5 CPU minutes), `make reach` (the model's channel sweep at ss, about 5), `make reach-lane` (the
-transistor lane at ss on a trace stretched to 7 dB, about 10), `make -j8 wire` (every margin at
-wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 215 CPU minutes in all,
+5 CPU minutes), `make reach` (the model's channel sweep at ss, about 4), `make reach-lane` (the
+transistor lane at ss on a trace stretched to 7 dB, about 9), `make -j8 wire` (every margin at
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 220 CPU minutes in all,
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's eight crossed corners, 32 runs of about 210 CPU minutes in all
+and offset benches at the datasheet's eight crossed corners, 32 runs of about 230 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing.
