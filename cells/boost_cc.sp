@@ -11,8 +11,8 @@
 * 0.8 dB steps can span. The tails therefore sit on their own bias, a diode fed by a resistor from
 * vdd. Its current rises about a tenth from cold to hot as the diode's Vgs falls, and with the
 * resistors' 15% it also rises when the passives are fast, which is where the 1010 is already
-* strongest. Settled over 200 bits, code 7 then spans 4.08 dB (hot, fast passives) to 5.25 dB
-* (cold, 0.735 V) at ss, and the steps are 0.58 to 0.78 dB there.
+* strongest. With settled runs, code 7 then spans 4.08 dB (hot, fast passives) to 5.30 dB (cold,
+* 0.735 V) with slow transistors, and the steps are 0.55 to 0.78 dB there.
 * The weights grow about 10% a slice, with the top slice larger because it loses headroom first
 * when hot, so the steps are flat at ss_cold and fall slowly with the code when hot.
 

@@ -279,6 +279,16 @@ Boost range against temperature and the passives (cells)
    the sign-off run of 43a03ac), because the pre-driver's 1010 at the driver's gates falls to 392
    mV there. At ss_cold it is 4.078 dB.
 
+Review reading of the settled bench (bench)
+   A reading of the change against the netlists and waveforms behind its figures found the
+   output stage's toggle mean written twice, once for the edge timing and once for the settling
+   spans. The toggle mean now takes the settling spans' window mean, with the same record check.
+   The slice cell's comment had quoted design-run figures for the spread of code 7 (5.25 dB at
+   ss_cold with 0.735 V) where the sign-off run of 63b431e prints 5.299 dB, and it quotes the run
+   now. The slices' bias comes from vdd through a resistor, so supply ripple reaches the slices'
+   current (about 3% for 10 mV). The benches drive an ideal supply, so no figure shows this,
+   and it was not simulated.
+
 Figures moved by the slices' own bias
    Against the sign-off run of 43a03ac, the sign-off run of 63b431e (driver, offset) and the lane
    and model reruns on the same cells (schematic and model) moved these figures by more than a

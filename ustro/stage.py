@@ -248,11 +248,7 @@ def load(data_file):
 
 def toggle_mean(time, value, start=START):
     """Time average of value over the 1010 part of the pattern, after its settling bits."""
-    first, last = bit_start(TOGGLE_START + SETTLE_BITS, start), bit_start(COUNTED_END, start)
-    inside = (time >= first) & (time <= last)
-    if inside.sum() < 2 or time[0] > first or time[-1] < last:
-        raise MeasureError("the waveform does not cover the toggles")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return window_mean(time, value, bit_start(TOGGLE_START + SETTLE_BITS, start), bit_start(COUNTED_END, start))
 
 
 def window_mean(time, value, first, last):
