@@ -51,6 +51,8 @@ STAGE_BLOCKS = [
 SPLITS = (("tx_lane", LANE_BLOCKS, ("Xout",), "xlane"),
           ("tx_output", OUTPUT_BLOCKS, ("Xstage",), "xlane.xout"),
           ("tx_stage", STAGE_BLOCKS, (), "xlane.xout.xstage"))
+# the tree's lanes where the 4:1 takes them, true then complement
+MUX_INPUTS = [f"v(xlane.l{k}{side})" for k in range(measure.LANES) for side in ("", "b")]
 SENSES = [(block.name, supply_split.sense_vector(path, block)) for _, blocks, _, path in SPLITS for block in blocks]
 
 
@@ -170,6 +172,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "",
         *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) i(vsense_termination)",
                                                "v(xlane.xout.vbn) v(clk1g56)",
+                                               *MUX_INPUTS,
                                                *[vector for _, vector in SENSES],
                                                 *[f"i(vsrc_{phase})" for phase in spice.PHASES]])),
     ]
@@ -241,10 +244,19 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     if t[-1] < stop - STEP:
         raise SystemExit(f"lane: the transient stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     diff = wave["v(modp)"] - wave["v(modn)"]
+    missing = [vector for vector in MUX_INPUTS if vector not in wave]
+    if missing:
+        raise SystemExit(f"lane: the run wrote no {', '.join(missing)}, so the mux inputs can't be compared")
+    lanes = [wave[f"v(xlane.l{k})"] - wave[f"v(xlane.l{k}b)"] for k in range(measure.LANES)]
 
     # compare and eye
     alignment = measure.align(t, diff, bits, UI, 0.0, STARTUP_BITS, 110)
     opening = measure.eye(t, diff, bits, UI, 0.0, alignment)
+
+    # Slot 0 of the mux inputs is sel_0's window, from the ck0 to the ck90 rising edge, so each
+    # lane is taken at the centre of its own window.
+    window_start = spice.phase_delay(0) + spice.PHASE_EDGE / 2
+    mux_inputs = measure.align_lanes(t, lanes, bits, UI, window_start, STARTUP_BITS, 110)
     settled = (alignment.first_slot * UI, (alignment.first_slot + alignment.compared) * UI)
     supply = -(wave["i(vvdd)"] + wave["i(vvddd)"])
     energy = measure.energy_per_bit(t, supply, c["vdd"], *settled, UI)
@@ -298,6 +310,12 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     print(f"supply_drift_schematic_pct = {current_drift * 100:.3f}")
     print(f"prbs_errors_schematic = {alignment.errors}")
     print(f"prbs_bits_schematic = {alignment.compared}")
+    print(f"mux_input_errors_schematic = {mux_inputs.errors}")
+    print(f"mux_input_bits_schematic = {mux_inputs.compared}")
+    for k, errors in enumerate(mux_inputs.lane_errors):
+        print(f"mux_input_lane{k}_errors_schematic = {errors}")
+    print(f"mux_input_latency_schematic_ui = {mux_inputs.latency_ui}")
+    print(f"mux_input_opening_schematic_mv = {mux_inputs.opening_v * 1e3:.1f}")
     print(f"eye_height_schematic_mv = {opening.height_v * 1e3:.2f}")
     print(f"eye_width_schematic_ui = {opening.width_ui:.3f}")
     print(f"energy_schematic_pj_per_bit = {energy * 1e12:.4f}")

@@ -11,6 +11,8 @@ PHASE_STEP = 1e-12
 # points, so a slot may poke out of the waveform by this share of a UI.
 SLACK_UI = 1e-6
 
+LANES = 4
+
 
 @dataclass
 class Alignment:
@@ -117,6 +119,99 @@ def align(time, diff, sent, ui, start, skip, max_latency):
         errors=errors,
         compared=int(high - low),
         first_slot=int(low),
+    )
+
+
+@dataclass
+class LaneAlignment:
+    latency_ui: int
+    bits: np.ndarray
+    errors: int
+    compared: int
+    first_slot: int
+    lane_errors: tuple
+    opening_v: float
+
+
+def align_lanes(time, lanes, sent, ui, start, skip, max_latency):
+    """Interleave the quarter-rate lanes in 4:1 order and find the latency that best matches sent.
+
+    Slot j spans [start + j*ui, start + (j+1)*ui), the window in which the 4:1
+    passes lane j mod 4, and takes that lane's differential at the window centre.
+    Slot j is taken to carry sent[j - latency]. Only settled slots (j >= skip)
+    fully inside the waveform are compared. The opening is the lowest one minus
+    the highest zero at the centres compared.
+    """
+    if len(lanes) != LANES:
+        raise ValueError(f"the 4:1 takes {LANES} lanes, got {len(lanes)}")
+    waveforms = [_waveform(time, lane) for lane in lanes]
+    time = waveforms[0][0]
+    if not all(np.isfinite(value).all() for _, value in waveforms):
+        raise ValueError("a lane waveform holds a non-finite value")
+    sent = _bits(sent)
+    if ui <= 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    if skip < 0 or max_latency < 0:
+        raise ValueError("skip and max_latency must not be negative")
+
+    # window centres of the settled slots, each on its own lane
+    slack = SLACK_UI * ui
+    lowest, count = _slot_range(time, start, ui)
+    first = max(skip, lowest)
+    if first >= count:
+        raise ValueError(
+            f"no settled slot to compare: slots {lowest}..{count - 1}, skip {skip}")
+    slots = np.arange(first, count)
+    centres = start + (slots + 0.5) * ui
+    values = np.empty(len(slots))
+    for index, (_, value) in enumerate(waveforms):
+        mine = slots % LANES == index
+        values[mine] = _sample_near(time, value, centres[mine], slack)
+    decisions = values > 0
+
+    # score every latency
+    latencies = max_latency + 1
+    overlap = np.zeros(latencies, dtype=int)
+    magnitude = np.full(latencies, -1.0)
+    positive = np.zeros(latencies, dtype=bool)
+    for latency in range(latencies):
+        low, high = _compared_range(first, count, latency, len(sent))
+        if low >= high:
+            continue
+        expected = sent[low - latency:high - latency].astype(bool)
+        score = 2 * np.count_nonzero(decisions[low - first:high - first] == expected) - (high - low)
+        overlap[latency] = high - low
+        magnitude[latency] = abs(score) / (high - low)
+        positive[latency] = score >= 0
+    if overlap.max() == 0:
+        raise ValueError(f"no latency up to {max_latency} overlaps the sent bits")
+
+    # as in align: latencies keeping under half the largest overlap are left out, then the
+    # best agreement wins, upright ahead of inverted, the shortest latency on a tie
+    magnitude[overlap < overlap.max() / 2] = -1.0
+    best = magnitude == magnitude.max()
+    best &= positive == positive[best].max()
+    latency = int(np.flatnonzero(best)[0])
+
+    # errors at the chosen latency, in all and by lane
+    low, high = _compared_range(first, count, latency, len(sent))
+    rows = slice(low - first, high - first)
+    bits = decisions[rows].astype(np.uint8)
+    expected = sent[low - latency:high - latency]
+    wrong = bits != expected
+    lane_of = slots[rows] % LANES
+    ones = expected.astype(bool)
+    if ones.all() or not ones.any():
+        raise ValueError("the compared bits need both ones and zeros")
+    opening = values[rows][ones].min() - values[rows][~ones].max()
+    return LaneAlignment(
+        latency_ui=latency,
+        bits=bits,
+        errors=int(np.count_nonzero(wrong)),
+        compared=int(high - low),
+        first_slot=int(low),
+        lane_errors=tuple(int(np.count_nonzero(wrong & (lane_of == index))) for index in range(LANES)),
+        opening_v=float(opening),
     )
 
 
