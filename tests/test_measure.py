@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ustro.measure import Alignment, align, drift, energy_per_bit, eye, mean_over, sample
+from ustro.measure import Alignment, align, align_lanes, drift, energy_per_bit, eye, mean_over, sample
 from ustro.prbs import prbs7
 
 UI = 40e-12
@@ -325,3 +325,221 @@ def test_drift_keeps_its_sign_in_both_orders():
 def test_drift_of_a_bad_mean_raises(first, last):
     with pytest.raises(ValueError):
         drift(first, last)
+
+
+# mux inputs
+
+RAIL = 0.7
+SLOTS = 226
+WINDOW_START = 10e-12
+# whole groups of four, past the end of the waveform
+LANE_SENT = prbs7(228)
+LANE_LATENCY = 53
+# slots 80 to 224: the last whole slot ends 10 ps before the waveform does
+LANE_COMPARED = 145
+
+
+def lane_stream(latency=LANE_LATENCY):
+    """Bits at the mux inputs: start-up junk, then LANE_SENT[k] in slot k + latency."""
+    junk = np.random.default_rng(11).integers(0, 2, latency)
+    return np.concatenate((junk, LANE_SENT))[:len(LANE_SENT)]
+
+
+def quarter_rate(levels, hold=4, edge=15e-12, step=1e-12, late=(0.0, 0.0, 0.0, 0.0)):
+    """Four differential lanes, lane k carrying levels[k], levels[k + 4], ... Each bit changes
+    80 ps ahead of its own 4:1 window, or late[k] after that, and is held for hold slots."""
+    time = np.arange(0.0, SLOTS * UI + step / 2, step)
+    lanes = []
+    for k in range(4):
+        own = np.asarray(levels[k::4], dtype=float)
+        changes = WINDOW_START + (k - 2) * UI + late[k] + np.arange(len(own) + 1) * hold * UI
+        knots = np.empty(2 * len(own))
+        knots[0::2] = changes[:-1] + edge / 2
+        knots[1::2] = changes[1:] - edge / 2
+        lanes.append(np.interp(time, knots, np.repeat(own, 2)))
+    return time, lanes
+
+
+def levels_of(stream):
+    return RAIL * (2.0 * stream - 1)
+
+
+def lanes_align(time, lanes, sent=LANE_SENT, ui=UI):
+    return align_lanes(time, lanes, sent, ui, WINDOW_START, SKIP, 110)
+
+
+def errors_by_lane(received, latency=LANE_LATENCY):
+    """What a received stream gets wrong in the compared slots, by lane."""
+    slots = np.arange(SKIP, SKIP + LANE_COMPARED)
+    wrong = received[slots] != LANE_SENT[slots - latency]
+    return tuple(int(np.count_nonzero(wrong[slots % 4 == k])) for k in range(4))
+
+
+def test_lanes_known_answer():
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    got = lanes_align(time, lanes)
+    assert got.latency_ui == LANE_LATENCY
+    assert got.errors == 0
+    assert got.compared == LANE_COMPARED
+    assert got.first_slot == SKIP
+    assert got.lane_errors == (0, 0, 0, 0)
+    assert np.array_equal(got.bits, LANE_SENT[SKIP - LANE_LATENCY:SKIP - LANE_LATENCY + LANE_COMPARED])
+    assert got.opening_v == pytest.approx(2 * RAIL, abs=1e-9)
+
+
+@pytest.mark.parametrize("latency", [0, 1, 4, 38, 79])
+def test_lanes_over_the_latency_range(latency):
+    time, lanes = quarter_rate(levels_of(lane_stream(latency)))
+    got = lanes_align(time, lanes)
+    assert (got.latency_ui, got.errors, got.compared) == (latency, 0, LANE_COMPARED)
+
+
+def test_a_whole_stream_one_slot_late_moves_the_latency_not_the_errors():
+    stream = lane_stream()
+    late = np.concatenate(([1], stream[:-1]))
+    time, lanes = quarter_rate(levels_of(late))
+    got = lanes_align(time, lanes)
+    assert (got.latency_ui, got.errors) == (LANE_LATENCY + 1, 0)
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (0, 3)])
+def test_swapped_lanes_show_as_errors_in_those_lanes(first, second):
+    stream = lane_stream()
+    received = stream.copy()
+    received[first::4], received[second::4] = stream[second::4], stream[first::4]
+    time, lanes = quarter_rate(levels_of(received))
+    got = lanes_align(time, lanes)
+    expected = errors_by_lane(received)
+    assert got.latency_ui == LANE_LATENCY
+    assert got.lane_errors == expected
+    assert got.errors == sum(expected) > 20
+    assert [count > 0 for count in got.lane_errors] == [k in (first, second) for k in range(4)]
+
+
+def test_one_lane_a_bit_late_shows_as_errors_in_that_lane():
+    stream = lane_stream()
+    received = stream.copy()
+    received[6::4] = stream[2:-4:4]
+    time, lanes = quarter_rate(levels_of(received))
+    got = lanes_align(time, lanes)
+    assert got.latency_ui == LANE_LATENCY
+    assert got.lane_errors == errors_by_lane(received)
+    assert got.lane_errors[0] == got.lane_errors[1] == got.lane_errors[3] == 0
+    assert got.lane_errors[2] > 10
+
+
+@pytest.mark.parametrize("late, wrong", [(85e-12, False), (115e-12, True), (-45e-12, False), (-65e-12, True)])
+def test_a_lane_changing_inside_its_window_shows_as_errors(late, wrong):
+    stream = lane_stream()
+    time, lanes = quarter_rate(levels_of(stream), late=(0.0, late, 0.0, 0.0))
+    got = lanes_align(time, lanes)
+    assert got.latency_ui == LANE_LATENCY
+    assert (got.lane_errors[1] > 10) == wrong
+    assert got.lane_errors[0] == got.lane_errors[2] == got.lane_errors[3] == 0
+
+
+def test_a_slip_partway_shows_as_errors_after_it():
+    stream = lane_stream()
+    received = stream.copy()
+    received[150:] = stream[149:-1]
+    time, lanes = quarter_rate(levels_of(received))
+    got = lanes_align(time, lanes)
+    assert got.latency_ui == LANE_LATENCY
+    assert got.errors == sum(errors_by_lane(received)) > 20
+    wrong = np.flatnonzero(got.bits != LANE_SENT[SKIP - LANE_LATENCY:SKIP - LANE_LATENCY + LANE_COMPARED])
+    assert wrong.min() + SKIP >= 150
+
+
+def test_lanes_at_half_rate_show_as_errors():
+    stream = lane_stream()
+    received = stream.copy()
+    for k in range(4):
+        received[k + 4::8] = stream[k:-4:8][:len(received[k + 4::8])]
+    time, lanes = quarter_rate(levels_of(received))
+    got = lanes_align(time, lanes)
+    assert got.errors > 20
+    assert min(got.lane_errors) > 0
+
+
+def test_twice_the_unit_interval_shows_as_errors():
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    got = align_lanes(time, lanes, LANE_SENT, 2 * UI, WINDOW_START, SKIP // 2, 110)
+    assert got.errors > 20
+
+
+def test_a_negated_lane_gets_every_bit_of_it_wrong():
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    lanes[1] = -lanes[1]
+    got = lanes_align(time, lanes)
+    assert got.latency_ui == LANE_LATENCY
+    assert got.lane_errors[1] == np.count_nonzero(np.arange(SKIP, SKIP + LANE_COMPARED) % 4 == 1)
+    assert got.lane_errors[0] == got.lane_errors[2] == got.lane_errors[3] == 0
+
+
+def test_negated_lanes_give_all_errors():
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    got = lanes_align(time, [-lane for lane in lanes])
+    assert got.latency_ui == LANE_LATENCY
+    assert got.errors == got.compared == LANE_COMPARED
+
+
+def weakened(stream, slot_levels):
+    levels = levels_of(stream)
+    for slot, level in slot_levels.items():
+        assert (level > 0) == bool(stream[slot])
+        levels[slot] = level
+    return levels
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_opening_takes_the_weakest_one_in_either_lane_order(order):
+    stream = lane_stream()
+    ones = [slot for slot in range(100, 140) if stream[slot]]
+    first = next(slot for slot in ones if slot % 4 == 1)
+    second = next(slot for slot in ones if slot % 4 == 2)
+    weak = {first: 0.2, second: 0.45} if order == 0 else {first: 0.45, second: 0.2}
+    time, lanes = quarter_rate(weakened(stream, weak))
+    got = lanes_align(time, lanes)
+    assert got.errors == 0
+    assert got.opening_v == pytest.approx(0.2 + RAIL, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_opening_takes_the_highest_zero_in_either_lane_order(order):
+    stream = lane_stream()
+    zeros = [slot for slot in range(100, 140) if not stream[slot]]
+    first = next(slot for slot in zeros if slot % 4 == 0)
+    second = next(slot for slot in zeros if slot % 4 == 3)
+    high = {first: -0.1, second: -0.5} if order == 0 else {first: -0.5, second: -0.1}
+    time, lanes = quarter_rate(weakened(stream, high))
+    got = lanes_align(time, lanes)
+    assert got.errors == 0
+    assert got.opening_v == pytest.approx(RAIL + 0.1, abs=1e-9)
+
+
+def test_lanes_cut_short_compare_fewer_bits():
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    keep = time <= 200 * UI
+    got = lanes_align(time[keep], [lane[keep] for lane in lanes])
+    assert (got.errors, got.compared) == (0, 119)
+
+
+@pytest.mark.parametrize("damage", ["three lanes", "five lanes", "short lane", "nan", "no settled slot", "bad bits"])
+def test_missing_or_garbled_lanes_raise(damage):
+    time, lanes = quarter_rate(levels_of(lane_stream()))
+    sent, skip = LANE_SENT, SKIP
+    if damage == "three lanes":
+        lanes = lanes[:3]
+    elif damage == "five lanes":
+        lanes = lanes + [lanes[0]]
+    elif damage == "short lane":
+        lanes[2] = lanes[2][:-1]
+    elif damage == "nan":
+        lanes[3] = lanes[3].copy()
+        lanes[3][5000] = np.nan
+    elif damage == "no settled slot":
+        skip = SLOTS
+    else:
+        sent = LANE_SENT * 2
+    with pytest.raises(ValueError):
+        align_lanes(time, lanes, sent, UI, WINDOW_START, skip, 110)
