@@ -110,14 +110,15 @@ build/wire/%/figures.log:
 	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
 	test -s $@
 
-# each block's shortest bench at the eight crossings of the specification's ranges, one copy of
-# the tree a run as for wire. ustro.crossings holds the crossings and gives each run's options.
-# A run also runs the at variants of its bench's rows on top, so only the crossing's own folder is read.
-CROSSING_BENCHES := offset driver tree clock
-CROSSING_RUNS := $(foreach crossing,1 2 3 4 5 6 7 8,$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(crossing)))
+# each block's shortest bench at the eight crossings of the specification's ranges, and the whole
+# lane at crossing 4, one copy of the tree a run as for wire. ustro.crossings holds the crossings
+# and the runs, and gives each run's options. A run also runs the at variants of its bench's rows on
+# top, so only the crossing's own folder is read.
+CROSSING_RUNS = $(shell $(PYTHON) -m ustro.crossings --runs)
 
 crossings: deps harness stepper
-	@echo "crossed corners: 32 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8) start now, about 230 CPU minutes (a run of driver about 9, clock 1, tree 2, offset 17 on four threads); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 265 CPU minutes (a run of driver about 9, clock 1, tree 2, offset 17 on four threads, lane about 34 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
+	@runs="$(CROSSING_RUNS)"; test -n "$$runs" || { echo "crossings: ustro.crossings --runs listed no run"; exit 1; }
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
 	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \

@@ -1,6 +1,11 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from ustro import crossings
+
+CASES = Path(__file__).parent / "cases" / "crossings"
 
 
 def value(number, column):
@@ -10,6 +15,8 @@ def value(number, column):
 def write_runs(folder, skip=None, garble=None, status=0):
     for number in crossings.CROSSINGS:
         for bench in crossings.BENCHES:
+            if number not in crossings.crossings_of(bench):
+                continue
             run = folder / crossings.run_name(bench, number)
             lines = ["ick                 =  -2.9e-03 from=1p", "trim_state = settled"]
             for column, (source, name, *_) in enumerate(crossings.COLUMNS):
@@ -41,8 +48,11 @@ def test_each_figure_lands_in_its_own_row_and_column(tmp_path):
     assert [row[0] for row in rows] == ["1", "2", "3", "4", "5", "6", "7", "8"]
     for number, row in zip(crossings.CROSSINGS, rows):
         assert len(row) == len(heading)
-        for column, (_, _, _, digits) in enumerate(crossings.COLUMNS):
-            assert row[5 + column] == f"{value(number, column):.{digits}f}"
+        for column, (bench, _, _, digits) in enumerate(crossings.COLUMNS):
+            if number in crossings.crossings_of(bench):
+                assert row[5 + column] == f"{value(number, column):.{digits}f}"
+            else:
+                assert row[5 + column] == crossings.NOT_RUN
     assert rows[5][:8] == ["6", "ss", "0.665", "80", "0.85", "600.000", "601.00", "602.0"]
     assert rows[3][:5] == ["4", "ss", "0.665", "-20", "0.85"]
     first = dict(zip(heading, rows[0]))
@@ -135,3 +145,73 @@ def test_the_own_folder_names_the_overrides_in_order():
     assert crossings.folder_name(6, corners) == "ss_cscale_0.85_rscale_0.85"
     assert crossings.folder_name(1, corners) == "ff_temp_80.0_vdd_0.665"
     assert crossings.folder_name(3, corners) == "ss_cold_vdd_0.735"
+
+
+def test_the_lane_runs_at_crossing_4_alone():
+    runs = crossings.runs()
+    assert len(runs) == 4 * len(crossings.CROSSINGS) + 1
+    assert [run for run in runs if run.startswith("lane")] == ["lane-4"]
+    assert runs.index("lane-4") == runs.index("offset-4") + 1
+    assert crossings.conditions(4)[0] == ("ss", 0.665, -20, 0.85)
+    assert crossings.conditions(4)[1] == ["--corner", "ss_cold", "--at", "rscale=0.85", "--at", "cscale=0.85"]
+    assert crossings.folder_name(4) == "ss_cold_cscale_0.85_rscale_0.85"
+
+
+def test_runs_are_listed_for_make(capsys):
+    crossings.main(["crossings", "--runs"])
+    assert capsys.readouterr().out.split() == crossings.runs()
+
+
+def test_a_settled_lane_fills_its_columns_at_crossing_4_alone(tmp_path):
+    write_runs(tmp_path)
+    text, failed = crossings.table(tmp_path)
+    assert failed == []
+    heading, *rows = rows_of(text)
+    lane = [5 + column for column, (source, *_) in enumerate(crossings.COLUMNS) if source == "lane"]
+    assert [heading[column] for column in lane] == [
+        "Lane: errors at the pads", "Lane: bits at the pads", "Lane: errors at the mux inputs",
+        "Lane: bits at the mux inputs", "Lane: eye height (mV)"]
+    for number, row in zip(crossings.CROSSINGS, rows):
+        got = [row[column] for column in lane]
+        if number == 4:
+            assert got == [f"{value(4, column - 5):.{crossings.COLUMNS[column - 5][3]}f}" for column in lane]
+        else:
+            assert got == [crossings.NOT_RUN] * len(lane)
+    assert rows[3][lane[0]] == "415"
+    assert rows[3][lane[-1]] == "419.0"
+
+
+def test_a_lane_without_an_operating_point_fails_the_table(tmp_path):
+    write_runs(tmp_path)
+    shutil.rmtree(tmp_path / "lane-4")
+    shutil.copytree(CASES / "lane_no_operating_point", tmp_path / "lane-4")
+    with pytest.raises(crossings.TableError,
+                       match="lane-4: prbs_errors_schematic was not printed, and signoff sim exited 1"):
+        crossings.table(tmp_path)
+    with pytest.raises(SystemExit, match="crossings table: lane-4"):
+        crossings.main(["crossings", str(tmp_path)])
+
+
+def test_a_lane_run_that_did_not_end_fails_the_table(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "lane-4" / "status").unlink()
+    (tmp_path / "lane-4" / "figures.log").write_text("")
+    with pytest.raises(crossings.TableError, match="lane-4: no exit status"):
+        crossings.table(tmp_path)
+
+
+def test_a_lane_that_printed_a_garbled_count_fails_the_table(tmp_path):
+    write_runs(tmp_path, garble=("lane", 4, "mux_input_errors_schematic"))
+    with pytest.raises(crossings.TableError, match="lane-4.*mux_input_errors_schematic = 4.7.1 is not a number"):
+        crossings.table(tmp_path)
+
+
+def test_a_lane_with_errors_prints_them_and_names_the_run(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "lane-4" / "figures.log"
+    log.write_text(log.read_text().replace("prbs_errors_schematic = 415", "prbs_errors_schematic = 53"))
+    (tmp_path / "lane-4" / "status").write_text("1\n")
+    text, failed = crossings.table(tmp_path)
+    assert failed == ["lane-4 (exit 1)"]
+    heading, *rows = rows_of(text)
+    assert dict(zip(heading, rows[3]))["Lane: errors at the pads"] == "53"

@@ -1,4 +1,4 @@
-"""Each block's shortest bench at the eight crossed corners, from the runs of `make crossings`."""
+"""Each block's shortest bench at the eight crossed corners, and the whole lane at one, from the runs of `make crossings`."""
 
 import math
 import sys
@@ -23,7 +23,11 @@ CROSSINGS = {
     # the highest supply with slow transistors, hot, and fast passives: the least boost at code 7
     8: ("ss", 0.735, 80, 0.85),
 }
-BENCHES = ("clock", "tree", "driver", "offset")
+BENCHES = ("clock", "tree", "driver", "offset", "lane")
+# The whole lane runs only where its operating point is most at risk: slow transistors at the
+# lowest supply, cold, with fast passives.
+ONLY_AT = {"lane": (4,)}
+NOT_RUN = "not run"
 
 # bench, figure, heading, digits
 COLUMNS = [
@@ -42,7 +46,21 @@ COLUMNS = [
     ("offset", "cmp_code_max", "Offset: largest comparator code", 0),
     ("offset", "trim_tail_margin_schematic_mv", "Offset: trim tail margin (mV)", 1),
     ("offset", "trim_pad_low_schematic_v", "Offset: lowest trimmed pad (V)", 3),
+    ("lane", "prbs_errors_schematic", "Lane: errors at the pads", 0),
+    ("lane", "prbs_bits_schematic", "Lane: bits at the pads", 0),
+    ("lane", "mux_input_errors_schematic", "Lane: errors at the mux inputs", 0),
+    ("lane", "mux_input_bits_schematic", "Lane: bits at the mux inputs", 0),
+    ("lane", "eye_height_schematic_mv", "Lane: eye height (mV)", 1),
 ]
+
+
+def crossings_of(bench):
+    return ONLY_AT.get(bench, tuple(CROSSINGS))
+
+
+def runs():
+    """Every run of make crossings, by crossing, as bench-number."""
+    return [run_name(bench, number) for number in CROSSINGS for bench in BENCHES if number in crossings_of(bench)]
 
 
 def locked_corners(path=LIMITS):
@@ -91,6 +109,8 @@ def table(folder):
     figures, failed = {}, []
     for number in CROSSINGS:
         for bench in BENCHES:
+            if number not in crossings_of(bench):
+                continue
             run = folder / run_name(bench, number)
             if not run.is_dir():
                 raise TableError(f"{run.name}: no run folder at {run}")
@@ -112,7 +132,8 @@ def table(folder):
     for number in CROSSINGS:
         (process, vdd, temp, passives), _ = conditions(number, corners)
         cells = [str(number), process, f"{vdd:.3f}", f"{temp:g}", f"{passives:.2f}"]
-        cells += [f"{figures[bench, number][name]:.{digits}f}" for bench, name, _, digits in COLUMNS]
+        cells += [f"{figures[bench, number][name]:.{digits}f}" if (bench, number) in figures else NOT_RUN
+                  for bench, name, _, digits in COLUMNS]
         rows.append(cells)
     for cells in rows:
         lines.append(f"   * - {cells[0]}")
@@ -125,6 +146,9 @@ def table(folder):
 
 
 def main(argv):
+    if argv[1:] == ["--runs"]:
+        print(" ".join(runs()))
+        return
     if len(argv) == 3 and argv[1] in ("--options", "--folder"):
         try:
             number = int(argv[2])
@@ -133,7 +157,7 @@ def main(argv):
             sys.exit(f"crossings: no crossing {argv[2]}; there are {', '.join(map(str, CROSSINGS))}")
         return
     if len(argv) != 2:
-        sys.exit("usage: python3 -m ustro.crossings FOLDER | --options NUMBER | --folder NUMBER")
+        sys.exit("usage: python3 -m ustro.crossings FOLDER | --runs | --options NUMBER | --folder NUMBER")
     try:
         text, failed = table(argv[1])
     except TableError as error:
