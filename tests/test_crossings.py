@@ -181,6 +181,17 @@ def test_a_settled_lane_fills_its_columns_at_crossing_4_alone(tmp_path):
     assert rows[3][lane[-1]] == "419.0"
 
 
+def test_a_whole_lane_log_fills_the_lane_columns(tmp_path):
+    write_runs(tmp_path)
+    shutil.rmtree(tmp_path / "lane-4")
+    shutil.copytree(CASES / "lane_ran", tmp_path / "lane-4")
+    text, failed = crossings.table(tmp_path)
+    assert failed == []
+    heading, *rows = rows_of(text)
+    row = dict(zip(heading, rows[3]))
+    assert [row[name] for name in heading if name.startswith("Lane:")] == ["0", "146", "0", "145", "197.5"]
+
+
 def test_a_lane_without_an_operating_point_fails_the_table(tmp_path):
     write_runs(tmp_path)
     shutil.rmtree(tmp_path / "lane-4")
