@@ -203,6 +203,14 @@ def rising_edges(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def mux_input_lanes(wave):
+    """Each lane's differential at the 4:1 inputs, lane 0 first."""
+    missing = [vector for vector in MUX_INPUTS if vector not in wave]
+    if missing:
+        raise SystemExit(f"lane: the run wrote no {', '.join(missing)}, so the mux inputs can't be compared")
+    return [wave[f"v(xlane.l{k})"] - wave[f"v(xlane.l{k}b)"] for k in range(measure.LANES)]
+
+
 def model_stage(c):
     stage = training.model_stage(c["folder"] / "model", c["header"], c["netlist"], c["name"], c["vdd"],
                                  trace_length=c["trace_length"])
@@ -244,10 +252,7 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     if t[-1] < stop - STEP:
         raise SystemExit(f"lane: the transient stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     diff = wave["v(modp)"] - wave["v(modn)"]
-    missing = [vector for vector in MUX_INPUTS if vector not in wave]
-    if missing:
-        raise SystemExit(f"lane: the run wrote no {', '.join(missing)}, so the mux inputs can't be compared")
-    lanes = [wave[f"v(xlane.l{k})"] - wave[f"v(xlane.l{k}b)"] for k in range(measure.LANES)]
+    lanes = mux_input_lanes(wave)
 
     # compare and eye
     alignment = measure.align(t, diff, bits, UI, 0.0, STARTUP_BITS, 110)
@@ -257,6 +262,7 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     # lane is taken at the centre of its own window.
     window_start = spice.phase_delay(0) + spice.PHASE_EDGE / 2
     mux_inputs = measure.align_lanes(t, lanes, bits, UI, window_start, STARTUP_BITS, 110)
+
     settled = (alignment.first_slot * UI, (alignment.first_slot + alignment.compared) * UI)
     supply = -(wave["i(vvdd)"] + wave["i(vvddd)"])
     energy = measure.energy_per_bit(t, supply, c["vdd"], *settled, UI)
