@@ -21,8 +21,9 @@ ICARUS = ROOT / "benches" / "logic"
 NOISE_CASE = "noisy_votes8"
 NOISE_SEEDS = range(1, 17)
 CALIBRATION_CASE = "pad_out_of_range"
+TRAINING_FAILURE_CASE = "shut_eye"
 TRAINING_CASE = "nominal"
-NAMED = {"fw_result": harness.FW_RESULTS, "state": harness.STATES}
+NAMED = {"fw_result": harness.FW_RESULTS, "state": harness.STATES, "cause": harness.CAUSES}
 
 
 class BenchError(RuntimeError):
@@ -191,6 +192,7 @@ def main():
     print(f"failures = {sum(not result for result in passed.values())}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"calibration_failure_flagged = {int(passed.get(CALIBRATION_CASE, False))}")
+    print(f"training_failure_flagged = {int(passed.get(TRAINING_FAILURE_CASE, False))}")
     if training < 0:
         print(f"note: the {TRAINING_CASE} case did not reach MISSION, so there is no training time")
     else:

@@ -95,7 +95,7 @@ static int wait_state(struct ustro_fw_report *report, uint32_t state, int expire
 /* The monitor's done is a level that may still hold the previous answer for a
    few clocks after the start pulse, so we wait to see it low before taking a
    high as the new answer. */
-static int measure(struct ustro_fw_report *report, uint32_t *score)
+static int measure(struct ustro_fw_report *report, int32_t *score)
 {
     struct wait wait;
     uint32_t monitor;
@@ -125,7 +125,7 @@ static int measure(struct ustro_fw_report *report, uint32_t *score)
 static int train(struct ustro_fw_report *report)
 {
     uint32_t code;
-    uint32_t score;
+    int32_t score;
     uint32_t best = 0;
     int result;
 
@@ -135,6 +135,7 @@ static int train(struct ustro_fw_report *report)
         if (result != USTRO_FW_OK)
             return result;
         report->scores[code] = score;
+        report->codes_scored = code + 1;
 
         /* strictly greater, so the lower code wins a tie */
         if (code == 0 || score > report->scores[best])
@@ -142,6 +143,7 @@ static int train(struct ustro_fw_report *report)
     }
 
     report->boost = best;
+    report->best_score = report->scores[best];
     reg_write(USTRO_BOOST, best);
     return USTRO_FW_OK;
 }
@@ -155,8 +157,10 @@ int ustro_bringup(struct ustro_fw_report *report)
     report->polls = 0;
     report->status = 0;
     report->boost = 0;
+    report->codes_scored = 0;
     for (code = 0; code < USTRO_BOOST_CODES; code++)
         report->scores[code] = 0;
+    report->best_score = 0;
     report->trim_at_train = 0;
     report->trim_final = 0;
     report->last_count = 0;
@@ -179,6 +183,16 @@ int ustro_bringup(struct ustro_fw_report *report)
     result = train(report);
     if (result != USTRO_FW_OK)
         goto done;
+
+    /* A best score of zero or less means no code opens the eye. The best
+       code stays in BOOST for diagnosis, and the sequencer goes to FAIL. */
+    if (report->best_score <= 0) {
+        reg_write(USTRO_CTRL, reg_read(USTRO_CTRL) | USTRO_CTRL_TRAIN_FAIL);
+        result = wait_state(report, USTRO_STATE_FAIL, USTRO_FW_FAIL_WAIT);
+        if (result == USTRO_FW_OK)
+            result = USTRO_FW_NO_EYE;
+        goto done;
+    }
 
     /* retrim and mission */
     report->stage = USTRO_FW_STAGE_MISSION;

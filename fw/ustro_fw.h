@@ -19,6 +19,8 @@ void reg_write(uint32_t addr, uint32_t value);
 #define USTRO_FW_TRAIN_WAIT      3
 #define USTRO_FW_MONITOR_SILENT  4
 #define USTRO_FW_MISSION_WAIT    5
+#define USTRO_FW_NO_EYE          6
+#define USTRO_FW_FAIL_WAIT       7
 
 /* Every wait gives up after this many word clocks or polls, whichever comes
    first. The clock bounds sit above the logic's own time-outs (TIMEOUT_TRIM and
@@ -41,7 +43,9 @@ struct ustro_fw_report {
     uint32_t polls;
     uint32_t status;
     uint32_t boost;
-    uint32_t scores[8];
+    uint32_t codes_scored;
+    int32_t scores[8];
+    int32_t best_score;
     uint32_t trim_at_train;
     uint32_t trim_final;
     uint32_t last_count;

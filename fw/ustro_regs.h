@@ -2,6 +2,8 @@
 #ifndef USTRO_REGS_H
 #define USTRO_REGS_H
 
+#include <stdint.h>
+
 #define USTRO_CTRL            0x00u
 #define USTRO_STATUS          0x04u
 #define USTRO_BOOST           0x08u
@@ -20,6 +22,7 @@
 #define USTRO_CTRL_DATA_HOST      (1u << 1)
 #define USTRO_CTRL_TRAIN_DONE     (1u << 2)
 #define USTRO_CTRL_TRIM_OVERRIDE  (1u << 3)
+#define USTRO_CTRL_TRAIN_FAIL     (1u << 4)
 
 /* STATUS */
 #define USTRO_STATUS_STATE(v)      ((v) & 0x7u)
@@ -41,6 +44,7 @@
 #define USTRO_CAUSE_TRAIN_TIMEOUT   3u
 #define USTRO_CAUSE_RETRIM_TIMEOUT  4u
 #define USTRO_CAUSE_RETRIM_RANGE    5u
+#define USTRO_CAUSE_TRAIN_NO_EYE    6u
 
 /* BOOST */
 #define USTRO_BOOST_CODES  8u
@@ -58,9 +62,9 @@
 /* TIMEOUT_* */
 #define USTRO_TIMEOUT_MASK  0xFFFFFFu
 
-/* MONITOR */
+/* MONITOR, the score is two's complement in 0.1 mV and a shut eye reads zero or less */
 #define USTRO_MONITOR_START      (1u << 0)
 #define USTRO_MONITOR_DONE       (1u << 0)
-#define USTRO_MONITOR_SCORE(v)   (((v) >> 16) & 0xFFFFu)
+#define USTRO_MONITOR_SCORE(v)   ((int32_t)((((v) >> 16) & 0xFFFFu) ^ 0x8000u) - 0x8000)
 
 #endif

@@ -14,6 +14,7 @@ module regs (
   output logic        data_host,
   output logic        train_done,
   output logic        trim_override,
+  output logic        train_fail,
   output logic [6:0]  boost,
   output logic [7:0]  override_code,
   output logic [7:0]  votes,
@@ -34,7 +35,7 @@ module regs (
   input  logic [7:0]  trip_high,
   input  logic [5:0]  cmp_code,
   input  logic        mon_done,
-  input  logic [15:0] mon_score
+  input  logic [15:0] mon_score   // two's complement, 0.1 mV
 );
 
   localparam logic [7:0] CTRL           = 8'h00;
@@ -56,7 +57,7 @@ module regs (
 
   always_comb
     case (bus_addr)
-      CTRL:           read_value = {28'd0, trim_override, train_done, data_host, start};
+      CTRL:           read_value = {27'd0, train_fail, trim_override, train_done, data_host, start};
       STATUS:         read_value = {21'd0, trim_busy, train_seen, trim_fail, 1'b0, cause, 1'b0, state};
       BOOST:          read_value = {29'd0, boost_code};
       TRIM_RESULT:    read_value = {2'b00, cmp_code, trip_high, trip_low, final_code};
@@ -78,6 +79,7 @@ module regs (
       data_host      <= 1'b0;
       train_done     <= 1'b0;
       trim_override  <= 1'b0;
+      train_fail     <= 1'b0;
       boost_code     <= '0;
       boost          <= '0;
       override_code  <= '0;
@@ -97,7 +99,7 @@ module regs (
 
       if (bus_write)
         case (bus_addr)
-          CTRL:           {trim_override, train_done, data_host, start} <= bus_wdata[3:0];
+          CTRL:           {train_fail, trim_override, train_done, data_host, start} <= bus_wdata[4:0];
           BOOST:          boost_code <= bus_wdata[2:0];
           TRIM_OVERRIDE:  override_code <= bus_wdata[7:0];
           TRIM_CONFIG:    {divider, votes} <= bus_wdata[15:0];

@@ -1,12 +1,14 @@
 // Start-up sequencer. It waits for 16 word clocks and the start bit, trims with bal high,
 // waits for the firmware to finish training, trims again at the trained boost code and then
 // stays in MISSION. TRIM, TRAIN and RETRIM each end in FAIL with a cause code when they outlast
-// their time-out, and a trim that ends at a range end does the same.
+// their time-out, and a trim that ends at a range end does the same. TRAIN also ends in FAIL
+// when the firmware reports that no boost code opens the eye.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic        train_done,
+  input  logic        train_fail,
   input  logic        trim_done,
   input  logic        trim_fail,
   input  logic [23:0] timeout_trim,
@@ -32,6 +34,7 @@ module seq (
   localparam logic [2:0] TRAIN_TIMEOUT  = 3'd3;
   localparam logic [2:0] RETRIM_TIMEOUT = 3'd4;
   localparam logic [2:0] RETRIM_RANGE   = 3'd5;
+  localparam logic [2:0] TRAIN_NO_EYE   = 3'd6;
 
   logic [4:0]  settle;
   logic [23:0] elapsed;
@@ -92,7 +95,10 @@ module seq (
           end
 
         TRAIN:
-          if (train_done) begin
+          if (train_fail) begin
+            state <= FAIL;
+            cause <= TRAIN_NO_EYE;
+          end else if (train_done) begin
             state      <= RETRIM;
             elapsed    <= '0;
             trim_start <= 1'b1;

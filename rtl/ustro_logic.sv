@@ -27,7 +27,7 @@ module ustro_logic (
   // eye monitor
   output logic        mon_start,
   input  logic        mon_done,
-  input  logic [15:0] mon_score
+  input  logic [15:0] mon_score   // two's complement, 0.1 mV
 );
 
   logic        rst_word_n;
@@ -37,6 +37,7 @@ module ustro_logic (
   logic        data_host;
   logic        train_done;
   logic        trim_override;
+  logic        train_fail;
   logic [7:0]  override_code;
   logic [7:0]  votes;
   logic [7:0]  divider;
@@ -88,6 +89,7 @@ module ustro_logic (
     .data_host      (data_host),
     .train_done     (train_done),
     .trim_override  (trim_override),
+    .train_fail     (train_fail),
     .boost          (boost),
     .override_code  (override_code),
     .votes          (votes),
@@ -115,6 +117,7 @@ module ustro_logic (
     .rst_n          (rst_word_n),
     .start          (start),
     .train_done     (train_done),
+    .train_fail     (train_fail),
     .trim_done      (trim_done),
     .trim_fail      (trim_fail),
     .timeout_trim   (timeout_trim),

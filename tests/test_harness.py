@@ -80,6 +80,8 @@ def test_names_agree_with_firmware_headers():
         assert defines[key] == value
     for name, value in harness.STATES.items():
         assert defines["USTRO_STATE_" + name.upper()] == value
+    for name, value in harness.CAUSES.items():
+        assert defines["USTRO_CAUSE_" + name.upper()] == value
 
 
 # the binary
@@ -128,6 +130,50 @@ def test_known_trim_and_boost(tmp_path, sign, scores, boost):
     assert figures["residual_mv"] == pytest.approx(0.4 * sign)
     assert figures["boost_code"] == boost
     assert 30000 < figures["word_clocks_to_mission"] < 50000
+
+
+def plant(scores):
+    return {"lsb_mv": 1.0, "offset_mv": 37.4, "cmp_offset_mv": 0.5, "cmp_step_mv": 2.2, "scores_mv": scores}
+
+
+# A shut eye at every code, rising or falling, and zero counted as shut
+@pytest.mark.parametrize("scores, boost, best", [
+    ([-212.6, -205.1, -197.4, -190.2, -182.8, -176.0, -169.5, -163.6], 7, -163.6),
+    ([-163.6, -169.5, -176.0, -182.8, -190.2, -197.4, -205.1, -212.6], 0, -163.6),
+    ([0.0] * 8, 0, 0.0),
+])
+def test_shut_eye_fails_training(tmp_path, scores, boost, best):
+    figures = harness.run(plant(scores), tmp_path)
+    assert figures["fw_result"] == harness.FW_RESULTS["no_eye"]
+    assert figures["state"] == harness.STATES["fail"]
+    assert figures["cause"] == harness.CAUSES["train_no_eye"]
+    assert figures["train_done"] == 0
+    assert figures["fw_codes_scored"] == 8
+    assert figures["fw_boost"] == boost
+    assert figures["fw_best_score_mv"] == pytest.approx(best)
+    assert figures["word_clocks_to_mission"] == -1
+
+
+# One open code among shut ones, in both orders. The shut codes sit just below
+# zero, where an unsigned reading of the score would rank them highest.
+@pytest.mark.parametrize("scores, boost", [
+    ([-41.3, -22.8, -9.6, -0.1, 0.1, -1.2, -18.5, -40.0], 4),
+    ([-40.0, -18.5, -1.2, 0.1, -0.1, -9.6, -22.8, -41.3], 3),
+])
+def test_one_open_code_is_trained(tmp_path, scores, boost):
+    figures = harness.run(plant(scores), tmp_path)
+    assert figures["fw_result"] == harness.FW_RESULTS["ok"]
+    assert figures["state"] == harness.STATES["mission"]
+    assert figures["cause"] == harness.CAUSES["none"]
+    assert figures["boost_code"] == boost
+    assert figures["fw_best_score_mv"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("score", [-3276.9, 3276.8, "nan"])
+def test_score_beyond_the_register_fails(tmp_path, score):
+    scores = [100.0] * 7 + [score]
+    with pytest.raises(harness.HarnessError, match="exited 2"):
+        harness.run(plant(scores), tmp_path)
 
 
 def test_stream_checks_and_dac():

@@ -9,11 +9,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "harness" / "ustro_harness"
 
 # fw/ustro_fw.h and fw/ustro_regs.h
-FW_RESULTS = {"ok": 0, "dead_clock": 1, "fail_state": 2, "train_wait": 3, "monitor_silent": 4, "mission_wait": 5}
+FW_RESULTS = {"ok": 0, "dead_clock": 1, "fail_state": 2, "train_wait": 3, "monitor_silent": 4, "mission_wait": 5,
+              "no_eye": 6, "fail_wait": 7}
 STATES = {"wait_clocks": 0, "trim": 1, "train": 2, "retrim": 3, "mission": 4, "fail": 7}
+CAUSES = {"none": 0, "trim_timeout": 1, "trim_range": 2, "train_timeout": 3, "retrim_timeout": 4, "retrim_range": 5,
+          "train_no_eye": 6}
 
 RESULTS = (
-    "fw_result", "fw_stage", "fw_polls", "fw_boost", "fw_clocks_at_mission", "first_trim_code",
+    "fw_result", "fw_stage", "fw_polls", "fw_boost", "fw_clocks_at_mission", "fw_codes_scored", "fw_best_score_mv",
+    "first_trim_code",
     "state", "cause", "trim_fail", "train_done", "trip_low", "trip_high", "cmp_code", "result_code",
     "boost_code", "trim_code", "null_code", "residual_mv", "residual_lsb", "null_residual_mv", "excess_lsb",
     "retrim_shift", "word_clocks_to_mission", "word_clocks", "bus_cycles", "clock_stopped",

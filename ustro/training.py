@@ -33,6 +33,7 @@ PLANT_DEFAULTS = {
     "clock_parity": 0,
 }
 MISSION = 4
+TRAIN_NO_EYE = 6
 
 
 class TrainingError(RuntimeError):
@@ -77,8 +78,8 @@ def plant_parameters(characterisation, scores_mv):
         "lsb_mv": round(float(characterisation.lsb_mv), 4),
         "offset_mv": round(float(offsets[0]), 4),
         "boost_offset_mv": [round(float(value - offsets[0]), 4) for value in offsets],
-        # the monitor reads a shut eye as zero
-        "scores_mv": [round(max(float(value), 0.0), 1) for value in scores_mv],
+        # signed, a shut eye scores zero or less
+        "scores_mv": [round(float(value), 1) for value in scores_mv],
     })
     return params
 
@@ -116,6 +117,9 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         if key not in result:
             raise TrainingError(f"harness gave no {key}")
     if int(result["state"]) != MISSION:
+        if result.get("cause") == TRAIN_NO_EYE:
+            raise TrainingError(f"training ended in FAIL with cause TRAIN_NO_EYE, no boost code opens the eye "
+                                f"(best score {result.get('fw_best_score_mv', '?')} mV)")
         raise TrainingError(f"training ended in state {result['state']} "
                             f"(cause {result.get('cause', '?')}), not MISSION")
     code = int(result["boost_code"])

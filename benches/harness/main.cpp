@@ -337,6 +337,8 @@ int run(const Case &c, VerilatedContext *context)
     print_int("fw_polls", report.polls);
     print_int("fw_boost", report.boost);
     print_int("fw_clocks_at_mission", result == USTRO_FW_OK ? static_cast<long>(report.clocks_at_mission) : -1);
+    print_int("fw_codes_scored", report.codes_scored);
+    print_real("fw_best_score_mv", report.codes_scored == USTRO_BOOST_CODES ? report.best_score / 10.0 : NAN);
     bool trained = report.stage >= USTRO_FW_STAGE_MONITOR;
     print_field("first_trim_code", trained ? code8(USTRO_TRIM_FINAL(report.trim_at_train)) : NAN);
     print_field("state", field(USTRO_STATUS_STATE(status)));

@@ -152,8 +152,8 @@ Case read_case(const std::string &path)
     if (c.noise_mv < 0)
         throw CaseError{"noise_mv must not be negative"};
     for (double score : c.scores_mv)
-        if (score < 0 || score * 10 > 65535)
-            throw CaseError{"scores_mv must lie in 0..6553.5 mV"};
+        if (std::round(score * 10) < -32768 || std::round(score * 10) > 32767)
+            throw CaseError{"scores_mv must lie in -3276.8..3276.7 mV"};
     return c;
 }
 
@@ -268,7 +268,7 @@ void Plant::monitor_edge(bool start, int boost_code)
         ++monitor_code_changes;
     if (--remaining_ == 0 && c_.monitor_answers) {
         double score = code_ >= 0 ? c_.scores_mv[code_] : 0.0;
-        score_ = static_cast<uint16_t>(std::lround(score * 10));
+        score_ = static_cast<int16_t>(std::lround(score * 10));
         done_ = true;
     }
 }

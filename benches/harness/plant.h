@@ -66,7 +66,8 @@ public:
     // eye monitor, called on every clkword rising edge
     void monitor_edge(bool start, int boost_code);
     bool mon_done() const { return done_; }
-    uint16_t mon_score() const { return score_; }
+    // two's complement in 0.1 mV, as the monitor's port carries it
+    uint16_t mon_score() const { return static_cast<uint16_t>(score_); }
 
     long decisions = 0;
     long bal_low_decisions = 0;
@@ -83,7 +84,7 @@ private:
     long remaining_ = 0;
     int code_ = -1;
     bool done_ = false;
-    uint16_t score_ = 0;
+    int16_t score_ = 0;
 };
 
 std::vector<int> prbs7(int count, int state = 0x7F);

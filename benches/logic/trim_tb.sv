@@ -78,7 +78,7 @@ module trim_tb;
 
   task automatic run_case(input string name, input real pad, input real comparator,
                           input int votes, input int divider, input bit range_fail,
-                          input int flips = 0);
+                          input int flips = 0, input bit no_eye = 1'b0);
     logic [31:0] status;
     logic [31:0] result;
     int          code;
@@ -126,6 +126,19 @@ module trim_tb;
     expect_equal({name, "_within_one_lsb"}, int'(pad - code <= 1.0 && pad - code >= -1.0), 1);
     expect_equal({name, "_applied_code"}, signed_code({trim_sign, trim_mag}), code);
 
+    // no open eye at any code: FAIL with its own cause, no RETRIM
+    if (no_eye) begin
+      rises = 0;
+      bus_write_word(8'h00, 32'h11);
+      wait_state_left(3'd2, status);
+      expect_equal({name, "_fail_state"}, int'(status[2:0]), 7);
+      expect_equal({name, "_fail_cause"}, int'(status[6:4]), 6);
+      expect_equal({name, "_train_done"}, int'(status[9]), 0);
+      expect_equal({name, "_cmp_clk_rises_after"}, rises, 0);
+      expect_equal({name, "_bal_in_fail"}, int'(bal), 0);
+      return;
+    end
+
     // train_done, then RETRIM at the same offsets
     rises = 0;
     bus_write_word(8'h00, 32'h5);
@@ -147,6 +160,7 @@ module trim_tb;
     run_case("opposite_votes8_div4", 30.0, -10.0, 8, 4, 1'b0);
     run_case("flipped_votes8_div4", 30.0, 10.0, 8, 4, 1'b0, 5);
     run_case("range_140", 140.0, 10.0, 8, 4, 1'b1);
+    run_case("no_eye_votes1_div2", 30.0, 10.0, 1, 2, 1'b0, 0, 1'b1);
     $display("trim_failures = %0d", failures);
     if (failures != 0) begin
       $display("trim_tb = fail");
