@@ -84,6 +84,25 @@ def plant_parameters(characterisation, scores_mv):
     return params
 
 
+def outcome(result, codes):
+    """The boost code that the lane runs at, and whether training found no open eye.
+
+    A shut eye is the one FAIL that the benches go on from: the firmware leaves its best code in
+    BOOST, so the transistor lane still shows the tree and the pads at that code.
+    """
+    for key in ("state", "boost_code", "trim_code", "word_clocks_to_mission"):
+        if key not in result:
+            raise TrainingError(f"harness gave no {key}")
+    no_eye = int(result["state"]) != MISSION and int(result.get("cause", -1)) == TRAIN_NO_EYE
+    if int(result["state"]) != MISSION and not no_eye:
+        raise TrainingError(f"training ended in state {result['state']} "
+                            f"(cause {result.get('cause', '?')}), not MISSION")
+    code = int(result["boost_code"])
+    if code not in range(codes):
+        raise TrainingError(f"harness trained boost code {code}")
+    return code, no_eye
+
+
 def _cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -113,18 +132,7 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
     # training on the plant
     plant = plant_parameters(measured, scores)
     result = harness_run(plant, folder / "harness")
-    for key in ("state", "boost_code", "trim_code", "word_clocks_to_mission"):
-        if key not in result:
-            raise TrainingError(f"harness gave no {key}")
-    if int(result["state"]) != MISSION:
-        if result.get("cause") == TRAIN_NO_EYE:
-            raise TrainingError(f"training ended in FAIL with cause TRAIN_NO_EYE, no boost code opens the eye "
-                                f"(best score {result.get('fw_best_score_mv', '?')} mV)")
-        raise TrainingError(f"training ended in state {result['state']} "
-                            f"(cause {result.get('cause', '?')}), not MISSION")
-    code = int(result["boost_code"])
-    if code not in range(len(scores)):
-        raise TrainingError(f"harness trained boost code {code}")
+    code, no_eye = outcome(result, len(scores))
 
     # own rows at the trained code
     bits = prbs.prbs7(STARTUP_BITS + OWN_EYE_PERIODS * PRBS_PERIOD)
@@ -139,7 +147,7 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
                   f"{model.JITTER_S * 1e15:.0f} fs, {model.NOISE_V * 1e3:g} mV rms (model estimate)")
 
     figures = {
-        "train_word_clocks_model": int(result["word_clocks_to_mission"]),
+        "training_no_eye_model": int(no_eye),
         "boost_code_trained": code,
         "trim_code_trained": int(result["trim_code"]),
         "eye_height_model_mv": own_eye.height_v * 1e3,
@@ -148,6 +156,8 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         "eye_bits_model": alignment.compared,
         "prbs_errors_model": alignment.errors,
     }
+    if not no_eye:
+        figures["train_word_clocks_model"] = int(result["word_clocks_to_mission"])
     for index, score in enumerate(scores):
         figures[f"score_code{index}_model_mv"] = float(score)
     # a score still rising at the top code says the ladder stops short of the best boost
@@ -178,4 +188,8 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         f"supply current before the steps at vdd {vdd:g} V: "
         + ", ".join(f"{early:.2f}/{late:.2f} mA" for early, late in measured.steps.supply_ma),
     ]
+    if no_eye:
+        notes.append(f"training ended in FAIL with cause TRAIN_NO_EYE, no boost code opens the eye (best score "
+                     f"{result.get('fw_best_score_mv', '?')} mV), so the lane never reaches MISSION and the figures "
+                     f"at a code are taken at the firmware's best code {code}")
     return Stage(figures, notes, lane_model, measured, matched, worst, plant)
