@@ -1,18 +1,25 @@
-tree16to4 and the div2 chain with PRBS7 words, lanes checked against the 4:1 windows
+tree16to4 and the div2 chain with PRBS7 words from kit flops, lanes into the 4:1 mux
 * signoff supplies the models, temperature and corner parameters.
 
 .include cells/parasitics.inc
 .include cells/div2.sp
 .include cells/ser2.sp
 .include cells/retime.sp
+.include cells/ckbuf_cmos.sp
+.include cells/ckbuf_cml.sp
+.include cells/mux4_cml.sp
+.include cells/bias.sp
 .include lane/tree16to4.sp
 
 * supplies, split to book power
-* The supplies ramp up under uic because the operating point of the latch loops does not
-* converge at ss_cold and ff. rstb holds the dividers until the ramp is long over.
+* The CML supply is steady from the start, so the bias begins at its operating point. The CMOS
+* supplies ramp up from zero, because the tree's latch loops have no operating point at ss_cold
+* and ff. rstb holds the dividers until the ramp is long over.
+Vcml vdd 0 {vdd}
 Vtree vddt 0 PWL(0 0 50p {vdd})
 Vdiv vddd 0 PWL(0 0 50p {vdd})
 Vsrc vdds 0 PWL(0 0 50p {vdd})
+Iref vdd iref 50u
 
 * quadrature phases, 50 % rising at 10, 50, 90 and 130 ps
 Vck0 ck0s 0 PULSE(0 {vdd} 0p 20p 20p 60p 160p)
@@ -33,8 +40,8 @@ Vrstb rstbs 0 PWL(0 0 400p 0 420p {vdd})
 Rrstb rstbs rstb {100*rscale}
 Cw_rstb rstb 0 {0.15f*wire}
 
-* divider chain, the first stage on ck0
-Xdiv1 ck0 rstb clk3g125 clk3g125b reset1 vddd 0 div2
+* divider chain, the first stage on the tree's local ck0
+Xdiv1 lck0 rstb clk3g125 clk3g125b reset1 vddd 0 div2
 Xdiv2 clk3g125 reset1 clk1g56 clk1g56b reset2 vddd 0 div2
 Xdiv3 clk1g56 reset2 clkword clkwordb reset3 vddd 0 div2
 Cw_clk3g125 clk3g125 0 {1f*wire}
@@ -46,136 +53,107 @@ Cw_clkwordb clkwordb 0 {0.15f*wire}
 Cw_reset1 reset1 0 {0.15f*wire}
 Cw_reset2 reset2 0 {0.15f*wire}
 Cw_reset3 reset3 0 {0.15f*wire}
-* clock pins of the logic's flops
+* clock pins of the logic's flops besides the sixteen below
 Clogic clk1g56 0 {3f*cscale}
 Cword clkword 0 {3f*cscale}
 
-* data words, launched about 30 ps after each clk1g56 rise at tt
-* Each PWL drives an inverter, so the source carries the complement of the bit.
-Vd0 dn0 0 PWL(0 {vdd})
-Vd1 dn1 0 PWL(0 {vdd} 2990p {vdd} 3010p 0 3630p 0 3650p {vdd})
-Vd2 dn2 0 PWL(0 {vdd} 1710p {vdd} 1730p 0)
-Vd3 dn3 0 PWL(0 {vdd} 2990p {vdd} 3010p 0 3630p 0 3650p {vdd})
-Vd4 dn4 0 PWL(0 {vdd} 1710p {vdd} 1730p 0 3630p 0 3650p {vdd})
-Vd5 dn5 0 PWL(0 {vdd} 2350p {vdd} 2370p 0)
-Vd6 dn6 0 PWL(0 {vdd} 1070p {vdd} 1090p 0 1710p 0 1730p {vdd})
-Vd7 dn7 0 PWL(0 {vdd} 2990p {vdd} 3010p 0 3630p 0 3650p {vdd})
-Vd8 dn8 0 PWL(0 {vdd} 1710p {vdd} 1730p 0 2990p 0 3010p {vdd} 3630p {vdd} 3650p 0)
-Vd9 dn9 0 PWL(0 {vdd} 1710p {vdd} 1730p 0 2990p 0 3010p {vdd} 3630p {vdd} 3650p 0)
-Vd10 dn10 0 PWL(0 {vdd} 1710p {vdd} 1730p 0 2990p 0 3010p {vdd})
-Vd11 dn11 0 PWL(0 {vdd} 1710p {vdd} 1730p 0 2350p 0 2370p {vdd} 3630p {vdd} 3650p 0)
-Vd12 dn12 0 PWL(0 {vdd} 1070p {vdd} 1090p 0 1710p 0 1730p {vdd} 2350p {vdd} 2370p 0)
-Vd13 dn13 0 PWL(0 {vdd} 1070p {vdd} 1090p 0 1710p 0 1730p {vdd} 2990p {vdd} 3010p 0 3630p 0 3650p {vdd})
-Vd14 dn14 0 PWL(0 {vdd} 1710p {vdd} 1730p 0)
-Vd15 dn15 0 PWL(0 {vdd})
-Nd0p d0 dn0 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd0n d0 dn0 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+* logic output register
+* Kit flops on clk1g56 launch the words as the logic does. signoff supplies the kit's extracted
+* DFFHQNx1, whose pins run vss, vdd, clk, d, qn. Word w is set on D 320 ps after the
+* nominal clk1g56 rise at tt (1100 + 640 w ps), half a word period from every corner's edge.
+* The flops give QN, so each source carries the complement of the bit. It ramps up with the
+* supplies, so that every CMOS node starts from zero.
+Vdin0 din0 0 PWL(0 0 50p {vdd} 3980p {vdd} 3995p 0)
+Xflop0 0 vdds clk1g56 din0 d0 DFFHQNx1_ASAP7_75t_L
 Cw_d0 d0 0 {0.15f*wire}
-Nd1p d1 dn1 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd1n d1 dn1 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin1 din1 0 PWL(0 0 50p {vdd} 2700p {vdd} 2715p 0 3340p 0 3355p {vdd} 3980p {vdd} 3995p 0 4620p 0 4635p {vdd})
+Xflop1 0 vdds clk1g56 din1 d1 DFFHQNx1_ASAP7_75t_L
 Cw_d1 d1 0 {0.15f*wire}
-Nd2p d2 dn2 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd2n d2 dn2 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin2 din2 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 3980p 0 3995p {vdd})
+Xflop2 0 vdds clk1g56 din2 d2 DFFHQNx1_ASAP7_75t_L
 Cw_d2 d2 0 {0.15f*wire}
-Nd3p d3 dn3 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd3n d3 dn3 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin3 din3 0 PWL(0 0 50p {vdd} 2700p {vdd} 2715p 0 3340p 0 3355p {vdd} 3980p {vdd} 3995p 0)
+Xflop3 0 vdds clk1g56 din3 d3 DFFHQNx1_ASAP7_75t_L
 Cw_d3 d3 0 {0.15f*wire}
-Nd4p d4 dn4 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd4n d4 dn4 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin4 din4 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 3340p 0 3355p {vdd} 3980p {vdd} 3995p 0 4620p 0 4635p {vdd})
+Xflop4 0 vdds clk1g56 din4 d4 DFFHQNx1_ASAP7_75t_L
 Cw_d4 d4 0 {0.15f*wire}
-Nd5p d5 dn5 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd5n d5 dn5 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin5 din5 0 PWL(0 0 50p {vdd} 2060p {vdd} 2075p 0)
+Xflop5 0 vdds clk1g56 din5 d5 DFFHQNx1_ASAP7_75t_L
 Cw_d5 d5 0 {0.15f*wire}
-Nd6p d6 dn6 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd6n d6 dn6 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin6 din6 0 PWL(0 0 50p 0 1420p 0 1435p {vdd} 3980p {vdd} 3995p 0)
+Xflop6 0 vdds clk1g56 din6 d6 DFFHQNx1_ASAP7_75t_L
 Cw_d6 d6 0 {0.15f*wire}
-Nd7p d7 dn7 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd7n d7 dn7 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin7 din7 0 PWL(0 0 50p {vdd} 2700p {vdd} 2715p 0 3340p 0 3355p {vdd} 4620p {vdd} 4635p 0)
+Xflop7 0 vdds clk1g56 din7 d7 DFFHQNx1_ASAP7_75t_L
 Cw_d7 d7 0 {0.15f*wire}
-Nd8p d8 dn8 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd8n d8 dn8 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin8 din8 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 2700p 0 2715p {vdd} 3340p {vdd} 3355p 0 4620p 0 4635p {vdd})
+Xflop8 0 vdds clk1g56 din8 d8 DFFHQNx1_ASAP7_75t_L
 Cw_d8 d8 0 {0.15f*wire}
-Nd9p d9 dn9 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd9n d9 dn9 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin9 din9 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 2700p 0 2715p {vdd} 3340p {vdd} 3355p 0)
+Xflop9 0 vdds clk1g56 din9 d9 DFFHQNx1_ASAP7_75t_L
 Cw_d9 d9 0 {0.15f*wire}
-Nd10p d10 dn10 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd10n d10 dn10 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin10 din10 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 2700p 0 2715p {vdd} 4620p {vdd} 4635p 0)
+Xflop10 0 vdds clk1g56 din10 d10 DFFHQNx1_ASAP7_75t_L
 Cw_d10 d10 0 {0.15f*wire}
-Nd11p d11 dn11 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd11n d11 dn11 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin11 din11 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0 2060p 0 2075p {vdd} 3340p {vdd} 3355p 0 3980p 0 3995p {vdd} 4620p {vdd} 4635p 0)
+Xflop11 0 vdds clk1g56 din11 d11 DFFHQNx1_ASAP7_75t_L
 Cw_d11 d11 0 {0.15f*wire}
-Nd12p d12 dn12 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd12n d12 dn12 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin12 din12 0 PWL(0 0 50p 0 1420p 0 1435p {vdd} 2060p {vdd} 2075p 0 3980p 0 3995p {vdd})
+Xflop12 0 vdds clk1g56 din12 d12 DFFHQNx1_ASAP7_75t_L
 Cw_d12 d12 0 {0.15f*wire}
-Nd13p d13 dn13 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd13n d13 dn13 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin13 din13 0 PWL(0 0 50p 0 1420p 0 1435p {vdd} 2700p {vdd} 2715p 0 3340p 0 3355p {vdd} 3980p {vdd} 3995p 0 4620p 0 4635p {vdd})
+Xflop13 0 vdds clk1g56 din13 d13 DFFHQNx1_ASAP7_75t_L
 Cw_d13 d13 0 {0.15f*wire}
-Nd14p d14 dn14 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd14n d14 dn14 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin14 din14 0 PWL(0 0 50p {vdd} 1420p {vdd} 1435p 0)
+Xflop14 0 vdds clk1g56 din14 d14 DFFHQNx1_ASAP7_75t_L
 Cw_d14 d14 0 {0.15f*wire}
-Nd15p d15 dn15 vdds vdds pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nd15n d15 dn15 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Vdin15 din15 0 PWL(0 0 50p {vdd} 4620p {vdd} 4635p 0)
+Xflop15 0 vdds clk1g56 din15 d15 DFFHQNx1_ASAP7_75t_L
 Cw_d15 d15 0 {0.15f*wire}
-
-* contacts and local interconnect of the data drivers
-Cc_d0 d0 0 {4*contact_ground*wire}
-Ccd_d0 d0 dn0 {4*contact_gate*wire}
-Cc_d1 d1 0 {4*contact_ground*wire}
-Ccd_d1 d1 dn1 {4*contact_gate*wire}
-Cc_d2 d2 0 {4*contact_ground*wire}
-Ccd_d2 d2 dn2 {4*contact_gate*wire}
-Cc_d3 d3 0 {4*contact_ground*wire}
-Ccd_d3 d3 dn3 {4*contact_gate*wire}
-Cc_d4 d4 0 {4*contact_ground*wire}
-Ccd_d4 d4 dn4 {4*contact_gate*wire}
-Cc_d5 d5 0 {4*contact_ground*wire}
-Ccd_d5 d5 dn5 {4*contact_gate*wire}
-Cc_d6 d6 0 {4*contact_ground*wire}
-Ccd_d6 d6 dn6 {4*contact_gate*wire}
-Cc_d7 d7 0 {4*contact_ground*wire}
-Ccd_d7 d7 dn7 {4*contact_gate*wire}
-Cc_d8 d8 0 {4*contact_ground*wire}
-Ccd_d8 d8 dn8 {4*contact_gate*wire}
-Cc_d9 d9 0 {4*contact_ground*wire}
-Ccd_d9 d9 dn9 {4*contact_gate*wire}
-Cc_d10 d10 0 {4*contact_ground*wire}
-Ccd_d10 d10 dn10 {4*contact_gate*wire}
-Cc_d11 d11 0 {4*contact_ground*wire}
-Ccd_d11 d11 dn11 {4*contact_gate*wire}
-Cc_d12 d12 0 {4*contact_ground*wire}
-Ccd_d12 d12 dn12 {4*contact_gate*wire}
-Cc_d13 d13 0 {4*contact_ground*wire}
-Ccd_d13 d13 dn13 {4*contact_gate*wire}
-Cc_d14 d14 0 {4*contact_ground*wire}
-Ccd_d14 d14 dn14 {4*contact_gate*wire}
-Cc_d15 d15 0 {4*contact_ground*wire}
-Ccd_d15 d15 dn15 {4*contact_gate*wire}
 
 * tree
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g56 clk3g125 ck0 ck90 ck180 ck270
-+ l0 l0b l1 l1b l2 l2b l3 l3b vddt 0 tree16to4
++ l0 l0b l1 l1b l2 l2b l3 l3b lck0 vddt 0 tree16to4
 
-* mux4_cml data-switch gates and route
-Cg_l0 l0 0 {4f*cscale}
+* next stage: bias, select buffers and the 4:1 mux, as in the lane
+Xbias iref vbn vdd 0 bias
+Xsel0 ck180 ck90 s0 s0b vbn vdd 0 ckbuf_cml
+Xsel1 ck270 ck180 s1 s1b vbn vdd 0 ckbuf_cml
+Xsel2 ck0 ck270 s2 s2b vbn vdd 0 ckbuf_cml
+Xsel3 ck90 ck0 s3 s3b vbn vdd 0 ckbuf_cml
+Xmux l0 l0b l1 l1b l2 l2b l3 l3b s0 s1 s2 s3 muxp muxn vbn vdd 0 mux4_cml
+Cw_vbn vbn 0 {0.15f*wire}
+Cw_s0 s0 0 {0.15f*wire}
+Cw_s1 s1 0 {0.15f*wire}
+Cw_s2 s2 0 {0.15f*wire}
+Cw_s3 s3 0 {0.15f*wire}
+Cw_muxp muxp 0 {0.15f*wire}
+Cw_muxn muxn 0 {0.15f*wire}
+
+* route from the tree to the mux
 Cw_l0 l0 0 {0.5f*wire}
-Cg_l0b l0b 0 {4f*cscale}
 Cw_l0b l0b 0 {0.5f*wire}
-Cg_l1 l1 0 {4f*cscale}
 Cw_l1 l1 0 {0.5f*wire}
-Cg_l1b l1b 0 {4f*cscale}
 Cw_l1b l1b 0 {0.5f*wire}
-Cg_l2 l2 0 {4f*cscale}
 Cw_l2 l2 0 {0.5f*wire}
-Cg_l2b l2b 0 {4f*cscale}
 Cw_l2b l2b 0 {0.5f*wire}
-Cg_l3 l3 0 {4f*cscale}
 Cw_l3 l3 0 {0.5f*wire}
-Cg_l3b l3b 0 {4f*cscale}
 Cw_l3b l3b 0 {0.5f*wire}
 
+* saved nets, which keep the measures below quick
+.save v(vddt) v(vbn) v(rstb) v(reset1) v(reset2) v(lck0) v(clk3g125) v(clk1g56) v(clkword)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+.save v(xtree.first0) v(xtree.second0) v(xtree.first1) v(xtree.second1) v(xtree.first2) v(xtree.second2)
+.save v(xtree.first3) v(xtree.second3) v(xtree.lane0) v(xtree.lane1) v(xtree.lane2) v(xtree.lane3)
+.save v(xtree.align0) v(xtree.align1) v(xtree.align2) v(xtree.align3) v(xtree.hold2) v(xtree.hold3)
+.save v(xtree.clk84) v(xtree.lck90) v(xtree.lck180) v(xtree.lck270)
+.save v(l0) v(l0b) v(l1) v(l1b) v(l2) v(l2b) v(l3) v(l3b) v(s0) v(s1) v(s2) v(s3)
+.save i(vcml) i(vtree) i(vdiv)
+
 * The stack nodes of the off latches float at ff and stall the solver, so every node gets 1 Tohm.
-.options rshunt=1e12
-.tran 1p 5050p uic
+.options rshunt=1e12 klu
+.tran 1p 5210p
 
 .control
 run
@@ -195,22 +173,187 @@ let dl2 = v(l2) - v(l2b)
 let dl3 = v(l3) - v(l3b)
 
 * divider release
+* rstb is taken on the lck0 rise near 490 ps, and each stage toggles first on the second rise of
+* its clock after its reset input, so clk3g125 rises first after the lck0 rise near 650 ps,
+* clk1g56 after the second clk3g125 rise and clkword after the second clk1g56 rise. A first
+* rise more than one period of its clock after that edge is a release that slipped.
+foreach name lck0_rise clk3g125_second clk1g56_second
+  let $name = 1e30
+end
 meas tran clk3g125_rise when v(clk3g125)=half rise=1
 meas tran clk1g56_rise when v(clk1g56)=half rise=1
 meas tran clkword_rise when v(clkword)=half rise=1
-foreach name supply clk3g125_rise clk1g56_rise clkword_rise
+meas tran lck0_rise when v(lck0)=half rise=1 from=600p
+meas tran clk3g125_second when v(clk3g125)=half rise=2
+meas tran clk1g56_second when v(clk1g56)=half rise=2
+foreach name supply clk3g125_rise clk1g56_rise clkword_rise lck0_rise clk3g125_second clk1g56_second
   if $name ge 1e30
     echo "Error: $name found nothing"
     quit
   end
 end
-let div1_delay_ps = (clk3g125_rise - 490e-12 - 160e-12)*1e12
-let div2_delay_ps = (clk1g56_rise - 970e-12)*1e12 - div1_delay_ps
+let div1_delay = clk3g125_rise - lck0_rise
+let div2_delay = clk1g56_rise - clk3g125_second
+let div3_delay = clkword_rise - clk1g56_second
+let slips = 0
+if div1_delay lt 0 or div1_delay gt 160e-12
+  let slips = slips + 1
+end
+if div2_delay lt 0 or div2_delay gt 320e-12
+  let slips = slips + 1
+end
+if div3_delay lt 0 or div3_delay gt 640e-12
+  let slips = slips + 1
+end
+let div1_delay_ps = div1_delay*1e12
+let div2_delay_ps = div2_delay*1e12
+let div3_delay_ps = div3_delay*1e12
 let clkword_after_rstb_ps = (clkword_rise - 410e-12)*1e12
 
+* release margins
+* div1 takes rstb on a running lck0, so it has a rise on both sides. div2 and div3 take their
+* reset while their clock is still held low, and their hold is counted from one clock period
+* before the rise that takes it, where a running clock would have had its edge.
+let release_rstb = 1e30
+let release_reset1 = 1e30
+let release_reset2 = 1e30
+let take1 = 1e30
+let take2 = 1e30
+let take3 = 1e30
+let before1 = 1e30
+meas tran release_rstb when v(rstb)=half rise=1
+meas tran release_reset1 when v(reset1)=half rise=1
+meas tran release_reset2 when v(reset2)=half rise=1
+meas tran take1 when v(lck0)=half rise=1 from=$&release_rstb
+meas tran before1 when v(lck0)=half rise=last to=$&release_rstb
+meas tran take2 when v(clk3g125)=half rise=1 from=$&release_reset1
+meas tran take3 when v(clk1g56)=half rise=1 from=$&release_reset2
+foreach name release_rstb release_reset1 release_reset2 take1 take2 take3 before1
+  if $name ge 1e30
+    echo "Error: $name found nothing"
+    quit
+  end
+end
+let release1_setup_ps = (take1 - release_rstb)*1e12
+let release1_hold_ps = (release_rstb - before1)*1e12
+let release2_setup_ps = (take2 - release_reset1)*1e12
+let release2_hold_ps = (release_reset1 - take2 + 320e-12)*1e12
+let release3_setup_ps = (take3 - release_reset2)*1e12
+let release3_hold_ps = (release_reset2 - take3 + 640e-12)*1e12
+
+* hand-off margins
+* Every crossing of a data net between two sampling edges at its cell's clock pin is timed
+* against both: setup to the later edge, hold from the earlier. The span starts as word 0 enters
+* the tree. A net may hold its level over the five words, but a group that never crosses is an error.
+set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.hold2 xtree.hold3 clk3g125 )
+set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck90 xtree.lck180 xtree.lck90 xtree.lck90 xtree.lck270 lck0 lck0 )
+set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise )
+* groups: 1 16:8 inputs, 2 8:4 inputs, 3 rank one, 4 output and hold flops, 5 lanes 2 and 3
+* from the hold flops, 6 the clk84 flop
+compose handoff_group values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 4 4 4 4 5 5 6
+let group_setup = vector(6)*0 + 1
+let group_hold = vector(6)*0 + 1
+let group_count = vector(6)*0
+let nhandoffs = length(handoff_group)
+let h = 0
+while h lt nhandoffs
+  let position = h + 1
+  set data = $handoff_data[$&position]
+  set clock = $handoff_clock[$&position]
+  set edge = $handoff_edge[$&position]
+  let g = handoff_group[h] - 1
+  let crossings = 0
+  let previous = 1e30
+  let final = 1e30
+  meas tran previous when v($clock)=half $edge=1 from=1300p
+  meas tran final when v($clock)=half $edge=last from=1300p
+  if previous ge 1e30 or final ge 1e30
+    echo "Error: $clock has no $edge edge after 1300 ps"
+    quit
+  end
+  let n = 1
+  while previous lt final
+    let n = n + 1
+    let next = 1e30
+    meas tran next when v($clock)=half $edge=$&n from=1300p
+    if next ge 1e30
+      echo "Error: $clock has no $edge edge $&n after 1300 ps"
+      quit
+    end
+    let low = 1e30
+    let high = 1e30
+    meas tran low min v($data) from=$&previous to=$&next
+    meas tran high max v($data) from=$&previous to=$&next
+    if low ge 1e30 or high ge 1e30
+      echo "Error: $data has no level between $clock edges"
+      quit
+    end
+    if low lt half and high gt half
+      let first = 1e30
+      let last = 1e30
+      meas tran first when v($data)=half cross=1 from=$&previous to=$&next
+      meas tran last when v($data)=half cross=last from=$&previous to=$&next
+      if first ge 1e30 or last ge 1e30
+        echo "Error: $data crossing between $clock edges found nothing"
+        quit
+      end
+      let crossings = crossings + 1
+      let candidate = next - last
+      if candidate lt group_setup[g]
+        let group_setup[g] = candidate
+      end
+      let candidate = first - previous
+      if candidate lt group_hold[g]
+        let group_hold[g] = candidate
+      end
+    end
+    let previous = next
+  end
+  let group_count[g] = group_count[g] + crossings
+  let h = h + 1
+end
+if vecmin(group_count) eq 0
+  echo "Error: a group of hand-offs has no crossing"
+  quit
+end
+let ser168_setup_ps = group_setup[0]*1e12
+let ser168_hold_ps = group_hold[0]*1e12
+let ser84_setup_ps = group_setup[1]*1e12
+let ser84_hold_ps = group_hold[1]*1e12
+let rank1_setup_ps = group_setup[2]*1e12
+let rank1_hold_ps = group_hold[2]*1e12
+let rank2_setup_ps = group_setup[3]*1e12
+let rank2_hold_ps = group_hold[3]*1e12
+let rank3_setup_ps = group_setup[4]*1e12
+let rank3_hold_ps = group_hold[4]*1e12
+let clk84_setup_ps = group_setup[5]*1e12
+let clk84_hold_ps = group_hold[5]*1e12
+let handoff_crossings = group_count[0] + group_count[1] + group_count[2] + group_count[3] + group_count[4] + group_count[5]
+
+* 4:1 windows from the select buffers in the bench
+* Lane k is passed from the handover of s(k-1) to s(k) until that of s(k) to s(k+1). The selects
+* repeat every 160 ps, so one handover of each pair gives the window of every bit: bit i (d[i mod 16]
+* of word i/16) is passed from 1930 + 40 i + tb ps, with the select delay tb measured for each pair.
+let ds0 = v(s0) - v(s1)
+let ds1 = v(s1) - v(s2)
+let ds2 = v(s2) - v(s3)
+let ds3 = v(s3) - v(s0)
+let select_delay = vector(4)
+foreach k 0 1 2 3
+  let handover = 1e30
+  let nominal = 1970e-12 + 40e-12*$k
+  let from = nominal - 20e-12
+  meas tran handover when ds$k=0 fall=1 from=$&from
+  if handover ge 1e30
+    echo "Error: handover from s$k found nothing"
+    quit
+  end
+  let select_delay[$k] = handover - nominal
+end
+let select_delay_min_ps = vecmin(select_delay)*1e12
+let select_delay_max_ps = vecmax(select_delay)*1e12
+
 * lane bits at the window centres, and the level across each window with 15 ps either side
-* Bit i of the stream (d[i mod 16] of word i/16) owns the window from 1770 + 40 i + tb ps,
-* with the clock buffer delay tb anywhere from 8 to 20 ps. Centres are taken at tb = 14 ps.
 let errors = 0
 let level = 1
 let before = 1
@@ -222,7 +365,13 @@ foreach k 0 1 2 3
   let m = 0
   while m lt nbits/4
     let i = 4*m + $k
-    let centre = 1804e-12 + 40e-12*i
+    let previous_lane = $k - 1
+    if previous_lane lt 0
+      let previous_lane = 3
+    end
+    let window_start = 1930e-12 + 40e-12*i + select_delay[previous_lane]
+    let window_end = 1970e-12 + 40e-12*i + select_delay[$k]
+    let centre = (window_start + window_end)/2
     let sample = 1e30
     let low = 1e30
     meas tran sample find dl$k at=$&centre
@@ -233,8 +382,8 @@ foreach k 0 1 2 3
     if abs(sample) lt 0.5*supply
       let errors = errors + 1
     end
-    let from = 1763e-12 + 40e-12*i
-    let to = 1845e-12 + 40e-12*i
+    let from = window_start - 15e-12
+    let to = window_end + 15e-12
     if bits[i] gt 0
       meas tran low min dl$k from=$&from to=$&to
     else
@@ -253,30 +402,44 @@ foreach k 0 1 2 3
     end
     if m gt 0
       if bits[i] ne bits[i-4]
-        let start = centre - 160e-12
+        let search = centre - 160e-12
         let edge = 1e30
         let edge_true = 1e30
         let edge_comp = 1e30
-        meas tran edge when dl$k=0 from=$&start to=$&centre
-        meas tran edge_true when v(l$k)=half from=$&start to=$&centre
-        meas tran edge_comp when v(l{$k}b)=half from=$&start to=$&centre
-        foreach name edge edge_true edge_comp
-          if $name ge 1e30
-            echo "Error: $name found no crossing before lane $k bit $&i"
-            quit
+        let lane_low = 1e30
+        let lane_high = 1e30
+        meas tran lane_low min dl$k from=$&search to=$&centre
+        meas tran lane_high max dl$k from=$&search to=$&centre
+        if lane_low ge 1e30 or lane_high ge 1e30
+          echo "Error: lane $k has no level before bit $&i"
+          quit
+        end
+        if lane_low lt 0 and lane_high gt 0
+          meas tran edge when dl$k=0 from=$&search to=$&centre
+          meas tran edge_true when v(l$k)=half from=$&search to=$&centre
+          meas tran edge_comp when v(l{$k}b)=half from=$&search to=$&centre
+          foreach name edge edge_true edge_comp
+            if $name ge 1e30
+              echo "Error: $name found no crossing before lane $k bit $&i"
+              quit
+            end
           end
-        end
-        let candidate = 1778e-12 + 40e-12*i - edge
-        if candidate lt lane_before
-          let lane_before = candidate
-        end
-        let candidate = edge - 1670e-12 - 40e-12*i
-        if candidate lt lane_after
-          let lane_after = candidate
-        end
-        let candidate = abs(edge_true - edge_comp)
-        if candidate gt skew
-          let skew = candidate
+          let candidate = window_start - edge
+          if candidate lt lane_before
+            let lane_before = candidate
+          end
+          let candidate = edge - window_end + 160e-12
+          if candidate lt lane_after
+            let lane_after = candidate
+          end
+          let candidate = abs(edge_true - edge_comp)
+          if candidate gt skew
+            let skew = candidate
+          end
+        else
+          * a lost bit is counted above, and its window has no transition to time
+          let lane_before = 0
+          let lane_after = 0
         end
       end
     end
@@ -296,176 +459,29 @@ foreach k 0 1 2 3
   end
 end
 
-* retime ranks: ck0 for all lanes, then ck180, ck270, ck180, ck180, then ck0 and ck90 for lanes 2 and 3
-compose second_edge values 1690e-12 1730e-12 1690e-12 1690e-12
-compose third_edge values 0 0 1770e-12 1810e-12
-let r1_setup = 1
-let r1_hold = 1
-let r2_setup = 1
-let r2_hold = 1
-foreach k 0 1 2 3
-  let m = 1
-  while m lt nbits/4
-    let i = 4*m + $k
-    if bits[i] ne bits[i-4]
-      let previous = 1450e-12 + 160e-12*m
-      let next = 1610e-12 + 160e-12*m
-      let edge = 1e30
-      meas tran edge when v(xtree.lane$k)=half from=$&previous to=$&next
-      if edge ge 1e30
-        echo "Error: rank 1 of lane $k has no crossing before bit $&i"
-        quit
-      end
-      let candidate = next - edge
-      if candidate lt r1_setup
-        let r1_setup = candidate
-      end
-      let candidate = edge - previous
-      if candidate lt r1_hold
-        let r1_hold = candidate
-      end
-      let previous = second_edge[$k] + 160e-12*(m-1)
-      let next = second_edge[$k] + 160e-12*m
-      let edge = 1e30
-      meas tran edge when v(xtree.align$k)=half from=$&previous to=$&next
-      if edge ge 1e30
-        echo "Error: rank 2 of lane $k has no crossing before bit $&i"
-        quit
-      end
-      let candidate = next - edge
-      if candidate lt r2_setup
-        let r2_setup = candidate
-      end
-      let candidate = edge - previous
-      if candidate lt r2_hold
-        let r2_hold = candidate
-      end
-    end
-    let m = m + 1
+* bias and supply settled: vbn and the CML current over the first and the last checked word
+foreach name vbn_first vbn_last cml_first cml_last
+  let $name = 1e30
+end
+meas tran vbn_first avg v(vbn) from=1930p to=2570p
+meas tran vbn_last avg v(vbn) from=4490p to=5130p
+meas tran cml_first avg i(vcml) from=1930p to=2570p
+meas tran cml_last avg i(vcml) from=4490p to=5130p
+foreach name vbn_first vbn_last cml_first cml_last
+  if $name ge 1e30
+    echo "Error: $name found nothing"
+    quit
   end
 end
-foreach k 2 3
-  let m = 1
-  while m lt nbits/4
-    let i = 4*m + $k
-    if bits[i] ne bits[i-4]
-      let previous = third_edge[$k] + 160e-12*(m-1)
-      let next = third_edge[$k] + 160e-12*m
-      let edge = 1e30
-      meas tran edge when v(xtree.hold$k)=half from=$&previous to=$&next
-      if edge ge 1e30
-        echo "Error: rank 3 of lane $k has no crossing before bit $&i"
-        quit
-      end
-      let candidate = next - edge
-      if candidate lt r2_setup
-        let r2_setup = candidate
-      end
-      let candidate = edge - previous
-      if candidate lt r2_hold
-        let r2_hold = candidate
-      end
-    end
-    let m = m + 1
-  end
+let vbn_drift_pct = 100*abs(vbn_last - vbn_first)/vbn_first
+let cml_drift_pct = 100*abs(cml_last - cml_first)/abs(cml_first)
+if vbn_drift_pct gt 1 or cml_drift_pct gt 1
+  echo "Error: bias or CML current still moving over the checked words"
+  quit
 end
+let vbn_mv = vbn_last*1e3
 
-* 8:4 inputs against the falling edges of clk3g125
-let s84_setup = 1
-let s84_hold = 1
-foreach k 0 1 2 3
-  let v = 1
-  while v lt 2*5
-    let word = floor(v/2)
-    let odd = v - 2*word
-    let previous_odd = 1 - odd
-    let previous_word = floor((v-1)/2)
-    let first = 16*word + $k + 8*odd
-    let first_before = 16*previous_word + $k + 8*previous_odd
-    let sample_fall = 1e30
-    let previous_fall = 1e30
-    let fall = v + 3
-    meas tran sample_fall when v(clk3g125)=half fall=$&fall
-    let fall = v + 2
-    meas tran previous_fall when v(clk3g125)=half fall=$&fall
-    foreach name sample_fall previous_fall
-      if $name ge 1e30
-        echo "Error: $name of clk3g125 found nothing for lane $k"
-        quit
-      end
-    end
-    if bits[first] ne bits[first_before]
-      let edge = 1e30
-      meas tran edge when v(xtree.first$k)=half from=$&previous_fall to=$&sample_fall
-      if edge ge 1e30
-        echo "Error: first$k has no crossing before bit $&first"
-        quit
-      end
-      let candidate = sample_fall - edge
-      if candidate lt s84_setup
-        let s84_setup = candidate
-      end
-      let candidate = edge - previous_fall
-      if candidate lt s84_hold
-        let s84_hold = candidate
-      end
-    end
-    if bits[first+4] ne bits[first_before+4]
-      let edge = 1e30
-      meas tran edge when v(xtree.second$k)=half from=$&previous_fall to=$&sample_fall
-      if edge ge 1e30
-        echo "Error: second$k has no crossing before bit $&first"
-        quit
-      end
-      let candidate = sample_fall - edge
-      if candidate lt s84_setup
-        let s84_setup = candidate
-      end
-      let candidate = edge - previous_fall
-      if candidate lt s84_hold
-        let s84_hold = candidate
-      end
-    end
-    let v = v + 1
-  end
-end
-
-* 16:8 inputs against the falling edges of clk1g56
-let s168_setup = 1
-let s168_hold = 1
-foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let word = 1
-  while word lt 5
-    let i = 16*word + $j
-    if bits[i] ne bits[i-16]
-      let sample_fall = 1e30
-      let previous_fall = 1e30
-      let edge = 1e30
-      let fall = word + 1
-      meas tran sample_fall when v(clk1g56)=half fall=$&fall
-      let fall = word
-      meas tran previous_fall when v(clk1g56)=half fall=$&fall
-      meas tran edge when v(d$j)=half from=$&previous_fall to=$&sample_fall
-      foreach name sample_fall previous_fall edge
-        if $name ge 1e30
-          echo "Error: $name found nothing for d$j bit $&i"
-          quit
-        end
-      end
-      let candidate = sample_fall - edge
-      if candidate lt s168_setup
-        let s168_setup = candidate
-      end
-      let candidate = edge - previous_fall
-      if candidate lt s168_hold
-        let s168_hold = candidate
-      end
-    end
-    let word = word + 1
-  end
-end
-
-* power over the last four words
+* power over four words
 let tree_current = 1e30
 let div_current = 1e30
 meas tran tree_current avg i(vtree) from=2000p to=4560p
@@ -479,34 +495,53 @@ end
 let tree_power_mw = -tree_current*supply*1e3
 let div_power_mw = -div_current*supply*1e3
 
+* what went wrong, where bits were lost
+if errors gt 0
+  if slips gt 0
+    echo "tree: lost bits with a divider release that slipped"
+  else
+    echo "tree: lost bits with every release in place, so a hand-off lost its setup or hold"
+  end
+end
+
 let before_ps = before*1e12
 let after_ps = after*1e12
 let skew_ps = skew*1e12
-let r1_setup_ps = r1_setup*1e12
-let r1_hold_ps = r1_hold*1e12
-let r2_setup_ps = r2_setup*1e12
-let r2_hold_ps = r2_hold*1e12
-let s84_setup_ps = s84_setup*1e12
-let s84_hold_ps = s84_hold*1e12
-let s168_setup_ps = s168_setup*1e12
-let s168_hold_ps = s168_hold*1e12
 echo tree_bits_checked = $&nbits
 echo tree_bit_errors = $&errors
+echo tree_release_slips = $&slips
 echo tree_window_level_min_v = $&level
 echo tree_before_window_ps = $&before_ps
 echo tree_after_window_ps = $&after_ps
 echo tree_q_qb_skew_ps = $&skew_ps
-echo tree_rank1_setup_ps = $&r1_setup_ps
-echo tree_rank1_hold_ps = $&r1_hold_ps
-echo tree_rank2_setup_ps = $&r2_setup_ps
-echo tree_rank2_hold_ps = $&r2_hold_ps
-echo tree_ser84_setup_ps = $&s84_setup_ps
-echo tree_ser84_hold_ps = $&s84_hold_ps
-echo tree_ser168_setup_ps = $&s168_setup_ps
-echo tree_ser168_hold_ps = $&s168_hold_ps
+echo tree_select_delay_min_ps = $&select_delay_min_ps
+echo tree_select_delay_max_ps = $&select_delay_max_ps
+echo tree_handoff_crossings = $&handoff_crossings
+echo tree_ser168_setup_ps = $&ser168_setup_ps
+echo tree_ser168_hold_ps = $&ser168_hold_ps
+echo tree_ser84_setup_ps = $&ser84_setup_ps
+echo tree_ser84_hold_ps = $&ser84_hold_ps
+echo tree_rank1_setup_ps = $&rank1_setup_ps
+echo tree_rank1_hold_ps = $&rank1_hold_ps
+echo tree_rank2_setup_ps = $&rank2_setup_ps
+echo tree_rank2_hold_ps = $&rank2_hold_ps
+echo tree_rank3_setup_ps = $&rank3_setup_ps
+echo tree_rank3_hold_ps = $&rank3_hold_ps
+echo tree_clk84_setup_ps = $&clk84_setup_ps
+echo tree_clk84_hold_ps = $&clk84_hold_ps
+echo tree_release1_setup_ps = $&release1_setup_ps
+echo tree_release1_hold_ps = $&release1_hold_ps
+echo tree_release2_setup_ps = $&release2_setup_ps
+echo tree_release2_hold_ps = $&release2_hold_ps
+echo tree_release3_setup_ps = $&release3_setup_ps
+echo tree_release3_hold_ps = $&release3_hold_ps
 echo tree_div1_delay_ps = $&div1_delay_ps
 echo tree_div2_delay_ps = $&div2_delay_ps
+echo tree_div3_delay_ps = $&div3_delay_ps
 echo tree_clkword_after_rstb_ps = $&clkword_after_rstb_ps
+echo tree_vbn_mv = $&vbn_mv
+echo tree_vbn_drift_pct = $&vbn_drift_pct
+echo tree_cml_drift_pct = $&cml_drift_pct
 echo tree_power_mw = $&tree_power_mw
 echo tree_div_power_mw = $&div_power_mw
 .endc

@@ -1,9 +1,23 @@
 * tree16to4: 16:4 serialiser tree with lane retiming
-* The 16:8 stage samples d on the falling edge of clk1g56 and the 8:4 stage on the falling
-* edge of clk3g125. Rank one then takes all four lanes on ck0, away from the 8:4 edges, and
-* each lane is handed to the phase that centres it on its own 4:1 window.
+* The 16:8 stage samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, clk3g125
+* taken again on ck0, so it samples a whole clk3g125 cycle after the 16:8 launch and its own edges
+* sit one flop delay after ck0. Rank one then takes all four lanes on ck270, and each lane is
+* handed to the phase that centres it on its own 4:1 window.
 .subckt tree16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ clk1g56 clk3g125 ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b vdd vss
++ clk1g56 clk3g125 ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b lck0 vdd vss
+
+* local phases
+* One buffer a phase, so the four phase inputs carry the same load. lck0 also clocks the first
+* divider outside.
+Xbuf0 ck0 lck0 vdd vss ckbuf_cmos
+Xbuf90 ck90 lck90 vdd vss ckbuf_cmos
+Xbuf180 ck180 lck180 vdd vss ckbuf_cmos
+Xbuf270 ck270 lck270 vdd vss ckbuf_cmos
+
+* 8:4 clock
+* clk3g125 changes one divider delay after lck0 and is taken on the next lck0 edge. The 8:4
+* samples on the falling edge of clk84, 320 ps after the clk3g125 rise that moved the 16:8 stage.
+Xclk84 clk3g125 lck0 clk84 clk84b vdd vss retime
 
 * 16:8 on clk1g56, bit k then bit k+8
 Xfirst0 d0 d8 clk1g56 first0 vdd vss ser2
@@ -15,30 +29,39 @@ Xsecond2 d6 d14 clk1g56 second2 vdd vss ser2
 Xfirst3 d3 d11 clk1g56 first3 vdd vss ser2
 Xsecond3 d7 d15 clk1g56 second3 vdd vss ser2
 
-* 8:4 on clk3g125, lane k carries bits k, k+4, k+8, k+12
-Xlane0 first0 second0 clk3g125 lane0 vdd vss ser2
-Xlane1 first1 second1 clk3g125 lane1 vdd vss ser2
-Xlane2 first2 second2 clk3g125 lane2 vdd vss ser2
-Xlane3 first3 second3 clk3g125 lane3 vdd vss ser2
+* 8:4 on clk84, lane k carries bits k, k+4, k+8, k+12
+Xlane0 first0 second0 clk84 lane0 vdd vss ser2
+Xlane1 first1 second1 clk84 lane1 vdd vss ser2
+Xlane2 first2 second2 clk84 lane2 vdd vss ser2
+Xlane3 first3 second3 clk84 lane3 vdd vss ser2
 
-* rank one on ck0
-Xalign0 lane0 ck0 align0 alignb0 vdd vss retime
-Xalign1 lane1 ck0 align1 alignb1 vdd vss retime
-Xalign2 lane2 ck0 align2 alignb2 vdd vss retime
-Xalign3 lane3 ck0 align3 alignb3 vdd vss retime
+* rank one on lck270
+* The 8:4 lanes change one flop and one latch delay after lck0, and lck270 comes 120 ps later.
+Xalign0 lane0 lck270 align0 alignb0 vdd vss retime
+Xalign1 lane1 lck270 align1 alignb1 vdd vss retime
+Xalign2 lane2 lck270 align2 alignb2 vdd vss retime
+Xalign3 lane3 lck270 align3 alignb3 vdd vss retime
 
 * lane outputs
-* Lane k leaves on the rising edge of ck(k+2), half a period ahead of its window. Lanes 2 and 3
-* pass through an extra flop on ck180 first, because their edges come 160 and 200 ps after
+* Lane k leaves on the rising edge of lck(k+1), 120 ps ahead of its window, so that the local
+* buffer's and the flop's delays leave it near the middle of the gap between its windows. Lanes 2
+* and 3 pass through an extra flop on lck90 first, because their edges come 160 and 200 ps after
 * rank one and would otherwise take the next group of four bits.
-Xout0 align0 ck180 l0 l0b vdd vss retime
-Xout1 align1 ck270 l1 l1b vdd vss retime
-Xhold2 align2 ck180 hold2 holdb2 vdd vss retime
-Xhold3 align3 ck180 hold3 holdb3 vdd vss retime
-Xout2 hold2 ck0 l2 l2b vdd vss retime
-Xout3 hold3 ck90 l3 l3b vdd vss retime
+Xout0 align0 lck90 l0 l0b vdd vss retime
+Xout1 align1 lck180 l1 l1b vdd vss retime
+Xhold2 align2 lck90 hold2 holdb2 vdd vss retime
+Xhold3 align3 lck90 hold3 holdb3 vdd vss retime
+Xout2 hold2 lck270 l2 l2b vdd vss retime
+Xout3 hold3 lck0 l3 l3b vdd vss retime
 
 * wire load
+* The local phases and clk84 each reach several clock pins, so they get a phase net's route.
+Cw_lck0 lck0 vss {1f*wire}
+Cw_lck90 lck90 vss {1f*wire}
+Cw_lck180 lck180 vss {1f*wire}
+Cw_lck270 lck270 vss {1f*wire}
+Cw_clk84 clk84 vss {1f*wire}
+Cw_clk84b clk84b vss {0.15f*wire}
 Cw_first0 first0 vss {0.15f*wire}
 Cw_second0 second0 vss {0.15f*wire}
 Cw_first1 first1 vss {0.15f*wire}

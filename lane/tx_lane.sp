@@ -7,13 +7,14 @@
 + cmp_trim_sign c0 c1 c2 c3 c4 cmp_out padp padn
 
 * dividers, released stage by stage
-Xdiv1 ck0 rstb clk3g125 clk3g125b rst1 vddd vss div2
+* The first takes ck0 through the tree's local buffer (lck0).
+Xdiv1 lck0 rstb clk3g125 clk3g125b rst1 vddd vss div2
 Xdiv2 clk3g125 rst1 clk1g56 clk1g56b rst2 vddd vss div2
 Xdiv3 clk1g56 rst2 clkword clkwordb rst3 vddd vss div2
 
 * 16:4 tree
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g56 clk3g125 ck0 ck90 ck180 ck270
-+ l0 l0b l1 l1b l2 l2b l3 l3b vddd vss tree16to4
++ l0 l0b l1 l1b l2 l2b l3 l3b lck0 vddd vss tree16to4
 
 * bias, select buffers, 4:1 mux and output stage
 Xout vdd vss iref ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b
