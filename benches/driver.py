@@ -76,11 +76,18 @@ def main():
     figures["pad_low_trim_code7_schematic_v"] = trimmed["pad_low"]
     figures["settling_move_max_pct"] = 100 * max(max(result["settling"].values())
                                                  for result in [*results.values(), trimmed])
+    runs = {f"code {code}": results[code] for code in CODES}
+    runs["full-scale trim"] = trimmed
+    worst_run, worst_move = stage.worst_burst_move(runs)
+    figures["burst_level_move_schematic_pct"] = 100 * worst_move
 
     print("note: tail margin is Vds less the model's vdssat of the driver tail at the 1010 bit centres")
     print(f"note: settling moves are the last {stage.LONG_RUN_CENTRES} bits of each run ({stage.LEAD_RUN} ones from the"
           f" operating point, {stage.LONG_RUN} zeros after an edge) against the {stage.LONG_RUN_CENTRES} before them,"
           f" and the second half of the counted 1010 against the first; the bench fails over {stage.SETTLED:.2%}")
+    print(f"note: burst level move is the zero level {stage.AFTER_SKIP} bits after the 1010 against the zero level"
+          f" {stage.AFTER_SKIP} bits after a single falling edge, as a share of the long-run amplitude;"
+          f" largest in the {worst_run} run")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

@@ -172,7 +172,7 @@ def test_level_moves_read_a_known_tail_on_the_high_level(tmp_path):
 
 
 def test_level_moves_keep_the_low_and_the_high_apart(tmp_path):
-    write_steps(tmp_path, tail=20.0)
+    write_steps(tmp_path, tail=1.0)
     moves = ch.read_steps(step_log(), tmp_path).level_moves
     assert moves.shape == (len(ch.CODES), 2)
     assert np.all(moves[:, 0] < 1e-9)

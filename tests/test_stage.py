@@ -116,7 +116,7 @@ def test_edges_are_found_when_an_offset_keeps_the_difference_off_zero():
 
 def test_toggle_mean_needs_the_whole_toggle_part():
     time, value = _toggle_wave(0.0)
-    short = time < stage.bit_start(len(stage.PATTERN) - 2)
+    short = time < stage.bit_start(stage.COUNTED_END - 2)
     with pytest.raises(MeasureError):
         stage.toggle_mean(time[short], value[short])
 
@@ -229,3 +229,96 @@ def test_runs_are_long_enough_for_their_spans():
         assert before[0] > stage.START + stage.UI
     assert stage.LONG_RUN > 4 * stage.LONG_RUN_CENTRES
     assert stage.SETTLE_BITS < stage.TOGGLE_BITS
+
+
+# level after a 1010 burst
+
+def _burst_wave(burst_tail=0.0, edge_tail=0.0, tau=300e-12, delay=20e-12, offset=0.0):
+    """Pads for the driver pattern at +-0.1 V. The zeros after the lead run's falling edge carry
+    edge_tail * exp(-t / tau), and the zeros after the 1010's last falling edge burst_tail times
+    the same."""
+    time = np.arange(0, stage.STOP, 0.5e-12)
+    index = np.clip(((time - stage.START - delay) // stage.UI).astype(int), 0, len(stage.PATTERN) - 1)
+    pads = np.where(np.array(stage.PATTERN)[index] == 1, 0.1, -0.1)
+    for bit, tail, last in ((stage.LEAD_RUN, edge_tail, stage.TOGGLE_START), (stage.BURST_END - 1, burst_tail, None)):
+        edge = stage.bit_start(bit) + delay
+        inside = (time >= edge) & (index < (last or len(stage.PATTERN) + 1))
+        pads[inside] += tail * np.exp(-(time[inside] - edge) / tau)
+    pads += offset
+    return {"time": time, "v(padp)": pads / 2, "v(padn)": -pads / 2}
+
+
+def _tail_mean(tail, tau, span, edge_bit, delay=20e-12):
+    edge = stage.bit_start(edge_bit) + delay
+    return _exponential_mean(tail, tau, edge, *span)
+
+
+def test_burst_move_reads_a_known_tail_after_the_burst():
+    tau = 300e-12
+    after_burst, _ = stage.burst_windows()
+    expected = _tail_mean(0.02, tau, after_burst, stage.BURST_END - 1) / 0.1
+    move = stage.burst_move(_burst_wave(burst_tail=0.02, tau=tau))
+    assert move == pytest.approx(expected, rel=0.02)
+    assert stage.burst_move(_burst_wave(burst_tail=0.04, tau=tau)) == pytest.approx(2 * expected, rel=0.02)
+
+
+def test_burst_move_takes_out_the_step_response_of_a_single_edge():
+    assert stage.burst_move(_burst_wave()) < 1e-9
+    assert stage.burst_move(_burst_wave(burst_tail=0.05, edge_tail=0.05, tau=400e-12)) < 1e-4
+
+
+def test_burst_move_reads_either_sign_and_either_edge():
+    tau = 400e-12
+    above = stage.burst_move(_burst_wave(burst_tail=0.01, tau=tau))
+    below = stage.burst_move(_burst_wave(burst_tail=-0.01, tau=tau))
+    on_edge = stage.burst_move(_burst_wave(edge_tail=0.01, tau=tau))
+    assert above > 1e-4
+    assert below == pytest.approx(above, rel=1e-6)
+    assert on_edge == pytest.approx(above, rel=0.02)
+
+
+def test_burst_move_is_a_share_of_the_swing_not_of_the_level():
+    tau = 400e-12
+    plain = stage.burst_move(_burst_wave(burst_tail=0.01, tau=tau))
+    assert stage.burst_move(_burst_wave(burst_tail=0.01, tau=tau, offset=0.095)) == pytest.approx(plain, rel=1e-6)
+    wave = _burst_wave()
+    wave["v(padp)"], wave["v(padn)"] = wave["v(padn)"], wave["v(padp)"]
+    with pytest.raises(MeasureError, match="right way"):
+        stage.burst_move(wave)
+
+
+def test_burst_move_needs_the_run_after_the_burst():
+    wave = _burst_wave(burst_tail=0.01)
+    short = wave["time"] < stage.burst_windows()[0][1] - stage.UI
+    with pytest.raises(MeasureError):
+        stage.burst_move({name: values[short] for name, values in wave.items()})
+    del wave["v(padn)"]
+    with pytest.raises(KeyError):
+        stage.burst_move(wave)
+
+
+def test_burst_windows_sit_in_zeros_past_the_counted_1010():
+    after_burst, after_edge = stage.burst_windows()
+    for span, first_zero, end in ((after_burst, stage.BURST_END - 1, len(stage.PATTERN)),
+                                  (after_edge, stage.LEAD_RUN, stage.TOGGLE_START)):
+        first, last = (int(round((instant - stage.START) / stage.UI)) for instant in span)
+        assert first - first_zero == stage.AFTER_SKIP
+        assert last <= end and not any(stage.PATTERN[first_zero:last])
+    assert stage.PATTERN[stage.BURST_END - 2] == 1
+    assert stage.bit_start(stage.COUNTED_END) < after_burst[0]
+
+
+def test_worst_burst_move_in_either_order():
+    low, high = {"burst_move": 0.0004}, {"burst_move": 0.0011}
+    assert stage.worst_burst_move({"code 0": low, "code 7": high}) == ("code 7", 0.0011)
+    assert stage.worst_burst_move({"code 7": high, "code 0": low}) == ("code 7", 0.0011)
+    assert stage.worst_burst_move({"code 0": high, "code 7": low}) == ("code 0", 0.0011)
+
+
+def test_worst_burst_move_fails_on_a_missing_or_garbled_move():
+    with pytest.raises(MeasureError):
+        stage.worst_burst_move({})
+    with pytest.raises(MeasureError, match="code 3"):
+        stage.worst_burst_move({"code 0": {"burst_move": 0.001}, "code 3": {"burst_move": float("nan")}})
+    with pytest.raises(KeyError):
+        stage.worst_burst_move({"code 0": {"boost": 1.0}})

@@ -28,10 +28,9 @@ PHASE_HALF_RISE = 10e-12
 # Six clock periods before the first step: with doubled wire loads three left the supply current
 # still moving by 1.2% a period at ss.
 RISE_PERIOD = 6
-# At code 7 with slow passives the pads still move by up to 2.7% over 2 UI near the end of a 20 UI
-# run (ss_cold). Runs of 48 UI settle them but took the model eye at ss under its row, so the runs stay
-# at 20 UI and the move is printed, not held to a limit (see the design failures).
-RUN_PERIODS = 5
+# 48 UI runs. At code 7 with slow passives the boost slices' own tail still moves the pads by
+# about 1% of the swing 20 UI after an edge (ss_cold).
+RUN_PERIODS = 12
 RISE = RISE_PERIOD * PERIOD + PHASE_HALF_RISE
 FALL = RISE + RUN_PERIODS * PERIOD
 RECORD = RUN_PERIODS * PERIOD - 3 * UI

@@ -27,9 +27,14 @@ TOGGLE_BITS = 242
 SETTLE_BITS = 208
 TAIL_BITS = 2
 LONG_RUN_CENTRES = 3
-PATTERN = [1] * LEAD_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2)
+# zeros after the 1010, whose level AFTER_SKIP bits after the burst's last edge is held against
+# the level as far after the single edge that ends the lead run
+AFTER_RUN = 28
+AFTER_SKIP = 24
+PATTERN = [1] * LEAD_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2) + [0] * AFTER_RUN
 TOGGLE_START = LEAD_RUN + LONG_RUN
-COUNTED_END = len(PATTERN) - TAIL_BITS
+BURST_END = TOGGLE_START + TOGGLE_BITS
+COUNTED_END = BURST_END - TAIL_BITS
 START = 2 * UI
 STOP = START + len(PATTERN) * UI + 4 * UI
 CAP_FREQ = 1e9
@@ -264,6 +269,43 @@ def relative_move(before, after):
     return abs(after - before) / abs(after)
 
 
+def burst_windows(start=START):
+    """Spans of LONG_RUN_CENTRES bits, AFTER_SKIP bits after the 1010's last falling edge and the
+    same distance after the falling edge that ends the lead run of ones."""
+    span = LONG_RUN_CENTRES * UI
+    after_burst = bit_start(BURST_END - 1 + AFTER_SKIP, start)
+    after_edge = bit_start(LEAD_RUN + AFTER_SKIP, start)
+    return (after_burst, after_burst + span), (after_edge, after_edge + span)
+
+
+def burst_move(wave):
+    """Relative move of the pads' zero level after the 1010 against the zero level the same
+    number of bits after a single edge, as a share of the long-run amplitude. Both follow a falling
+    edge, so the step response itself cancels and what is left is the bias that the burst's edges
+    pulled away, still recovering."""
+    time = wave["time"]
+    pads = wave["v(padp)"] - wave["v(padn)"]
+    windows = run_windows()
+    one, zero = (window_mean(time, pads, *windows[name][1]) for name in ("one", "zero"))
+    amplitude = (one - zero) / 2
+    if not amplitude > 0:
+        raise MeasureError("the long runs do not swing the pads the right way")
+    after_burst, after_edge = (window_mean(time, pads, *span) for span in burst_windows())
+    return abs(after_burst - after_edge) / amplitude
+
+
+def worst_burst_move(results):
+    """Largest burst move over the runs of a bench, with the run it came from."""
+    if not results:
+        raise MeasureError("no runs to take the burst move from")
+    moves = {label: result["burst_move"] for label, result in results.items()}
+    bad = [label for label, move in moves.items() if not np.isfinite(move) or move < 0]
+    if bad:
+        raise MeasureError(f"no burst move for {', '.join(map(str, bad))}")
+    label = max(moves, key=moves.get)
+    return label, moves[label]
+
+
 def settling(wave, delay):
     """Relative moves that show the stage settled: each long run's pad level over its last bits
     against the bits before, as a share of the long-run amplitude (a full-scale trim can hold one
@@ -321,4 +363,5 @@ def measure(wave):
         gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
         long=long_amplitude,
         settling=settling(wave, delay),
+        burst_move=burst_move(wave),
     )
