@@ -18,9 +18,11 @@ EDGE = 12e-12
 # simulator's tolerance left in it (up to 0.2% of the swing with a full-scale trim). With
 # slow passives the pads still move by a fifth of their level nine bits after an edge (ss_cold,
 # code 7). Once the 1010 starts, the tail kicks pull the driver's tail gate and the bias line
-# down, and they recover with a time constant near 1.9 ns (47 bits at ss_cold with doubled wire
-# loads), so the 1010 amplitude rises by a fifth before it is counted. The last two bits are not
-# counted either, because no edge follows them and the pads miss the next edge's feedthrough.
+# down. With the 4 kohm tail-gate diode and the 50 uA line they recovered with a time constant near
+# 1.9 ns (47 bits at ss_cold with doubled wire loads) and the 1010 amplitude rose by a fifth
+# before it was counted. Both now recover within a few bits, and the long settling span stays so
+# that the boost windows are those of the earlier runs. The last two bits are not counted either,
+# because no edge follows them and the pads miss the next edge's feedthrough.
 LEAD_RUN = 16
 LONG_RUN = 40
 TOGGLE_BITS = 242
@@ -29,8 +31,8 @@ TAIL_BITS = 2
 LONG_RUN_CENTRES = 3
 # zeros after the 1010, whose level AFTER_SKIP bits after the burst's last edge is held against
 # the level as far after the single edge that ends the lead run
-AFTER_RUN = 28
-AFTER_SKIP = 24
+AFTER_RUN = 36
+AFTER_SKIP = 32
 PATTERN = [1] * LEAD_RUN + [0] * LONG_RUN + [1, 0] * (TOGGLE_BITS // 2) + [0] * AFTER_RUN
 TOGGLE_START = LEAD_RUN + LONG_RUN
 BURST_END = TOGGLE_START + TOGGLE_BITS
