@@ -37,12 +37,13 @@ RECORD = RUN_PERIODS * PERIOD - 3 * UI
 LEAD = 10e-12
 
 # Edges after short runs. The boost slices still carry the kick of the previous edge, so an
-# edge one to four UI after an opposite edge is not the plain step. Each pulse below starts
-# from a settled low level after the plain fall, and its falling edge (the one measured) enters
-# lane 0 like the plain steps. The deck holds no mismatch and the two polarities mirror each
-# other within 0.5 mV, so the rising edge after a run of zeros is taken as the mirror image.
-SHORT_RUNS = (1, 2, 3, 4)
-PULSE_SLOTS = 3 * LANES
+# edge up to seven UI after an opposite edge (every run of PRBS7) is not the plain step. Each
+# pulse below starts from a settled low level after the plain fall, and its falling edge (the
+# one measured) enters lane 0 like the plain steps. The deck holds no mismatch and the two
+# polarities mirror each other within 0.5 mV, so the rising edge after a run of zeros is taken as
+# the mirror image.
+SHORT_RUNS = (1, 2, 3, 4, 5, 6, 7)
+PULSE_SLOTS = 4 * LANES
 FIRST_PULSE_SLOT = (RISE_PERIOD + 2 * RUN_PERIODS) * LANES
 AFTER_RECORD = (PULSE_SLOTS - max(SHORT_RUNS)) * UI - LEAD
 
