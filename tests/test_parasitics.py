@@ -17,7 +17,7 @@ from ustro import characterise, supply_split
 ROOT = Path(__file__).resolve().parents[1]
 # every deck that holds devices (pad.sp holds only the pad's capacitance)
 DECKS = sorted(set((ROOT / "cells").glob("*.sp")) - {ROOT / "cells" / "pad.sp"})
-DECKS += [ROOT / "benches" / "clock.sp", ROOT / "benches" / "tree.sp"]
+DECKS += [ROOT / "benches" / "tree.sp"]
 RAILS = {"vdd", "vss", "vdds", "vddd", "0"}
 DEVICE = re.compile(r"^[NM]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+[np]mos_lvt\s", re.IGNORECASE)
 CONTACT = re.compile(r"^(Ccd?)_\S*\s+(\S+)\s+(\S+)\s+\{(.*)\}\s*$")
