@@ -79,6 +79,18 @@ def test_clock_deck_takes_the_corner_from_the_header():
     assert "Vdd vdd 0 {vdd}" in deck
 
 
+
+def test_clock_bench_reads_as_the_model_clock_deck():
+    deck = ch.clock_deck(ch.CLOCK_TEMPLATE.read_text(), "/h.sp", "/n.sp")
+    lines = deck.replace("\n+", " ").splitlines()
+    assert [line for line in lines if line.lower().startswith(".include")] == [
+        ".include /h.sp", ".include /n.sp", f".include {ch.PARASITICS}"]
+    # the netlist holds the leaf cells alone, so every instance must name one
+    cells = {path.stem for path in (ch.ROOT / "cells").glob("*.sp")}
+    used = {[word for word in line.split() if "=" not in word][-1] for line in lines if line.lower().startswith("x")}
+    assert {"ckbuf_cml", "ckbuf_cmos", "retime", "mux4_cml", "predrv_cml"} <= used <= cells
+
+
 # operating points
 
 def op_log(offsets, down, up):
