@@ -19,7 +19,9 @@ Vdd vdd 0 {vdd}
 Vddck vddck 0 {vdd}
 Vddmux vddmux 0 {vdd}
 Vddpre vddpre 0 {vdd}
-Vddd vddd 0 {vdd}
+* The flops' and phase buffers' supply ramps up after the operating point, because the
+* dynamic flops' floating slave nodes keep it from converging at ss_cold.
+Vddd vddd 0 PWL(0 0 100p {vdd})
 Iref vdd iref 50u
 Xbias iref vbn vdd 0 bias
 Cw_vbn vbn 0 {0.15f*wire}
