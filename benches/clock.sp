@@ -258,7 +258,8 @@ while case < 10
   let phase1 = (p1 - 1810p)*1e12
   let phase2 = (p2 - 1850p)*1e12
   let phase3 = (p3 - 1890p)*1e12
-  let phase_skew = max(max(phase0, phase1), max(phase2, phase3)) - min(min(phase0, phase1), min(phase2, phase3))
+  let phase_spread = max(max(phase0, phase1), max(phase2, phase3)) - min(min(phase0, phase1), min(phase2, phase3))
+  let phase_skew = floor(1000*phase_spread + 0.5)/1000
 
   * settling: bias and the summed supply current, last period against the one before
   let vbn_move = abs(vbnlast - vbnprev)/vbnlast*100
