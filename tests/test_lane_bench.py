@@ -31,7 +31,8 @@ def test_mux_inputs_are_the_tree_outputs_inside_the_lane():
     output = re.search(r"(?m)^Xout .*tx_output$", text).group(0).split()
     nets = [re.fullmatch(r"v\(xlane\.(\w+)\)", vector).group(1) for vector in bench.MUX_INPUTS]
     assert nets == ["l0", "l0b", "l1", "l1b", "l2", "l2b", "l3", "l3b"]
-    assert tree[-11:-3] == nets
+    lanes = tree.index("ck270") + 1
+    assert tree[lanes:lanes + 8] == nets
     assert output[8:16] == nets
 
 
