@@ -1,8 +1,8 @@
 * tree16to4: 16:4 serialiser tree with lane retiming
 * The 16:8 stage samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, clk3g125
-* taken again on ck0, so it samples a whole clk3g125 cycle after the 16:8 launch and its own edges
-* sit one flop delay after ck0. Rank one then takes all four lanes on ck270, and each lane is
-* handed to the phase that centres it on its own 4:1 window.
+* taken again on ck270, so it samples a whole clk3g125 cycle after the 16:8 launch and its own
+* edges sit one flop delay after ck270. Rank one then takes all four lanes on the next ck270, and
+* each lane is handed to the phase that centres it on its own 4:1 window.
 .subckt tree16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + clk1g56 clk3g125 ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b lck0 vdd vss
 
@@ -15,9 +15,11 @@ Xbuf180 ck180 lck180 vdd vss ckbuf_cmos
 Xbuf270 ck270 lck270 vdd vss ckbuf_cmos
 
 * 8:4 clock
-* clk3g125 changes one divider delay after lck0 and is taken on the next lck0 edge. The 8:4
-* samples on the falling edge of clk84, 320 ps after the clk3g125 rise that moved the 16:8 stage.
-Xclk84 clk3g125 lck0 clk84 clk84b vdd vss retime
+* clk3g125 changes one divider delay after lck0 and is taken on lck270, 120 ps later. The 8:4
+* samples on the falling edge of clk84, one clk3g125 cycle less 40 ps after the clk3g125 rise
+* that moved the 16:8 stage.
+Xclk84 clk3g125 lck270 clk84 clk84b vdd vss retime
+
 
 * 16:8 on clk1g56, bit k then bit k+8
 Xfirst0 d0 d8 clk1g56 first0 vdd vss ser2
@@ -36,7 +38,7 @@ Xlane2 first2 second2 clk84 lane2 vdd vss ser2
 Xlane3 first3 second3 clk84 lane3 vdd vss ser2
 
 * rank one on lck270
-* The 8:4 lanes change one flop and one latch delay after lck0, and lck270 comes 120 ps later.
+* The 8:4 lanes change one flop and one latch delay after lck270 and are taken on the next one.
 Xalign0 lane0 lck270 align0 alignb0 vdd vss retime
 Xalign1 lane1 lck270 align1 alignb1 vdd vss retime
 Xalign2 lane2 lck270 align2 alignb2 vdd vss retime
@@ -44,15 +46,19 @@ Xalign3 lane3 lck270 align3 alignb3 vdd vss retime
 
 * lane outputs
 * Lane k leaves on the rising edge of lck(k+1), 120 ps ahead of its window, so that the local
-* buffer's and the flop's delays leave it near the middle of the gap between its windows. Lanes 2
-* and 3 pass through an extra flop on lck90 first, because their edges come 160 and 200 ps after
-* rank one and would otherwise take the next group of four bits.
-Xout0 align0 lck90 l0 l0b vdd vss retime
-Xout1 align1 lck180 l1 l1b vdd vss retime
-Xhold2 align2 lck90 hold2 holdb2 vdd vss retime
-Xhold3 align3 lck90 hold3 holdb3 vdd vss retime
-Xout2 hold2 lck270 l2 l2b vdd vss retime
-Xout3 hold3 lck0 l3 l3b vdd vss retime
+* buffer's and the flop's delays leave it near the middle of the gap between its windows. At ss
+* with doubled wire loads a flop's clock-to-q reaches about 75 ps, so no hand-off below is on a
+* phase 80 ps after its launch: each is 120 ps or a whole period. Each lane therefore takes two
+* ranks after rank one (three for lane 3), and leaves one period later than the fewest would give.
+Xmid0 align0 lck180 mid0 midb0 vdd vss retime
+Xout0 mid0 lck90 l0 l0b vdd vss retime
+Xmid1 align1 lck180 mid1 midb1 vdd vss retime
+Xout1 mid1 lck180 l1 l1b vdd vss retime
+Xmid2 align2 lck270 mid2 midb2 vdd vss retime
+Xout2 mid2 lck270 l2 l2b vdd vss retime
+Xmid3 align3 lck180 mid3 midb3 vdd vss retime
+Xlate3 mid3 lck90 late3 lateb3 vdd vss retime
+Xout3 late3 lck0 l3 l3b vdd vss retime
 
 * wire load
 * The local phases and clk84 each reach several clock pins, so they get a phase net's route.
@@ -82,10 +88,16 @@ Cw_align2 align2 vss {0.15f*wire}
 Cw_alignb2 alignb2 vss {0.15f*wire}
 Cw_align3 align3 vss {0.15f*wire}
 Cw_alignb3 alignb3 vss {0.15f*wire}
-Cw_hold2 hold2 vss {0.15f*wire}
-Cw_holdb2 holdb2 vss {0.15f*wire}
-Cw_hold3 hold3 vss {0.15f*wire}
-Cw_holdb3 holdb3 vss {0.15f*wire}
+Cw_mid0 mid0 vss {0.15f*wire}
+Cw_midb0 midb0 vss {0.15f*wire}
+Cw_mid1 mid1 vss {0.15f*wire}
+Cw_midb1 midb1 vss {0.15f*wire}
+Cw_mid2 mid2 vss {0.15f*wire}
+Cw_midb2 midb2 vss {0.15f*wire}
+Cw_mid3 mid3 vss {0.15f*wire}
+Cw_midb3 midb3 vss {0.15f*wire}
+Cw_late3 late3 vss {0.15f*wire}
+Cw_lateb3 lateb3 vss {0.15f*wire}
 Cw_l0 l0 vss {0.15f*wire}
 Cw_l0b l0b vss {0.15f*wire}
 Cw_l1 l1 vss {0.15f*wire}
