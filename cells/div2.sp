@@ -18,14 +18,15 @@ Nsm_p rstb ck syncmaster vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin
 Nss_p1 ss_pu syncmaster vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
 Nss_p2 syncslaveb ckb ss_pu vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
 Nss_pr syncslaveb rstb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Nss_n3 syncslaveb ck ss_pd1 vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
-Nss_n2 ss_pd1 syncmaster ss_pd2 vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={0.5*fin_area} psej={0.5*fin_perimeter} pdej={0.5*fin_perimeter}
-Nss_n1 ss_pd2 rstb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Nss_n3 syncslaveb ck ss_pd1 vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
+Nss_n2 ss_pd1 syncmaster ss_pd2 vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nss_n1 ss_pd2 rstb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
 
 * reset out
-* 1 fin: two gates in this cell and the next stage's rstb
-Nrsto_p rsto syncslaveb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Nrsto_n rsto syncslaveb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+* 3 fins, with a 2-fin slave stack: at 1 fin the release reached the master only after the
+* next ck rise at ss with wire = 2, and the first toggle slipped one cycle
+Nrsto_p rsto syncslaveb vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
+Nrsto_n rsto syncslaveb vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
 
 * divider master, clocked NAND of qb and rsto open while ck low
 * rsto low holds master high, so the slave stays low for the rest of the release cycle
@@ -62,24 +63,24 @@ Nq_n q qb vss vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} p
 
 * contacts and local interconnect
 Cc_ckb ckb vss {(4*contact_ground+8*gate_ground)*wire}
-Cc_syncmaster syncmaster vss {(2*contact_ground+2*gate_ground)*wire}
-Cc_rstb rstb vss {(2*contact_ground+2*gate_ground)*wire}
-Cc_syncslaveb syncslaveb vss {(3*contact_ground+7*gate_ground)*wire}
-Cc_rsto rsto vss {(2*contact_ground+3*gate_ground)*wire}
+Cc_syncmaster syncmaster vss {(2*contact_ground+3*gate_ground)*wire}
+Cc_rstb rstb vss {(2*contact_ground+3*gate_ground)*wire}
+Cc_syncslaveb syncslaveb vss {(4*contact_ground+11*gate_ground)*wire}
+Cc_rsto rsto vss {(6*contact_ground+3*gate_ground)*wire}
 Cc_master master vss {(5*contact_ground+6*gate_ground)*wire}
 Cc_slave slave vss {(7*contact_ground+10*gate_ground)*wire}
 Cc_qb qb vss {(10*contact_ground+36*gate_ground)*wire}
 Cc_q q vss {32*contact_ground*wire}
-Cc_ck ck vss {10*gate_ground*wire}
+Cc_ck ck vss {11*gate_ground*wire}
 Ccd_ckb_p ckb ck {2*contact_gate*wire}
 Ccd_ckb_n ckb ck {2*contact_gate*wire}
 Ccd_sm_n rstb ckb {1*contact_gate*wire}
 Ccd_sm_p rstb ck {1*contact_gate*wire}
 Ccd_ss_p2 syncslaveb ckb {1*contact_gate*wire}
 Ccd_ss_pr syncslaveb rstb {1*contact_gate*wire}
-Ccd_ss_n3 syncslaveb ck {1*contact_gate*wire}
-Ccd_rsto_p rsto syncslaveb {1*contact_gate*wire}
-Ccd_rsto_n rsto syncslaveb {1*contact_gate*wire}
+Ccd_ss_n3 syncslaveb ck {2*contact_gate*wire}
+Ccd_rsto_p rsto syncslaveb {3*contact_gate*wire}
+Ccd_rsto_n rsto syncslaveb {3*contact_gate*wire}
 Ccd_m_p2 master ck {2*contact_gate*wire}
 Ccd_m_n3 master ckb {2*contact_gate*wire}
 Ccd_m_pr master rsto {1*contact_gate*wire}
