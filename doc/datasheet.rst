@@ -352,7 +352,7 @@ Logic (ustro_logic)
    * - mon_score
      - input
      - 16
-     - eye monitor score in 0.1 mV
+     - eye monitor score, two's complement in 0.1 mV
 
 The eye monitor is outside the IP. In the product its score is the one that the module's optical
 receiver returns.
@@ -377,7 +377,7 @@ trim_sign = 1. TRIM_CONFIG is taken at the start of each trim and holds for the 
      - CTRL
      - RW
      - [0] start (0), [1] data source, 0 PRBS7 and 1 HOST_WORD (0), [2] train_done (0), [3]
-       trim_override (0)
+       trim_override (0), [4] train_fail, set by the firmware when no boost code opens the eye (0)
    * - 0x04
      - STATUS
      - RO
@@ -419,7 +419,8 @@ trim_sign = 1. TRIM_CONFIG is taken at the start of each trim and holds for the 
    * - 0x28
      - MONITOR
      - RW
-     - write [0] = 1 starts the eye monitor, read [0] done and [31:16] score in 0.1 mV
+     - write [0] = 1 starts the eye monitor, read [0] done and [31:16] score, two's complement in
+       0.1 mV (a shut eye reads zero or less)
    * - 0x2C
      - HOST_WORD
      - RW
@@ -457,6 +458,10 @@ trim_sign = 1. TRIM_CONFIG is taken at the start of each trim and holds for the 
      - 7
      - RETRIM search at a range end
      - 5
+   * -
+     -
+     - TRAIN with no open eye (train_fail)
+     - 6
 
 Operating conditions
 --------------------
@@ -572,7 +577,9 @@ TRIM
 TRAIN
    bal goes low and the sequencer waits for train_done. The firmware writes each boost code from 0
    to 7, starts the eye monitor, waits for it to integrate 4096 words and reads the score. It keeps
-   the best code (the lower one on a tie), writes it to BOOST and sets train_done.
+   the best code (the lower one on a tie) and writes it to BOOST. When that score is above zero it
+   sets train_done. Otherwise no code opens the eye, so it sets train_fail, and the sequencer goes
+   to FAIL with cause 6 and leaves the best code in BOOST for diagnosis.
 
 RETRIM
    bal goes high again and the three searches repeat at the trained code, because the boost
@@ -610,6 +617,10 @@ these codes:
      - the eye monitor never answers
    * - 5
      - MISSION never comes
+   * - 6
+     - no boost code opens the eye, and the sequencer reports FAIL
+   * - 7
+     - FAIL never comes after train_fail
 
 Electrical characteristics
 --------------------------

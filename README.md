@@ -211,12 +211,14 @@ eye height at 1e-12 for the boost code that BOOST holds.
 
 The firmware (fw/) reaches the IP only through reg_read and reg_write. It sets start, waits for
 TRAIN, writes each boost code from 0 to 7, starts the monitor, waits for it to integrate 4096 words,
-reads the score, keeps the best code (the lower one on a tie), writes it, sets train_done and waits
-for MISSION. Every wait gives up after 8192 polls or 8192 word clocks. A poll reads its register and
+reads the signed score, keeps the best code (the lower one on a tie) and writes it. When the best
+score is above zero it sets train_done and waits for MISSION. When no code opens the eye it sets
+train_fail instead, and the sequencer ends in FAIL with cause 6 (TRAIN_NO_EYE). Every wait gives up after 8192 polls or 8192 word clocks. A poll reads its register and
 then CLKWORD_COUNT twice, and a value counts only when the clock ran through the poll, because a bus
 whose clock has stopped keeps returning its last word. It returns 0 on success, 1 for a dead
 clkword, 2 when the sequencer reports FAIL, 3 when TRAIN never comes, 4 for a monitor that never
-answers and 5 when MISSION never comes.
+answers, 5 when MISSION never comes, 6 when no boost code opens the eye and the sequencer reports
+FAIL, and 7 when FAIL never comes after that.
 
 ## Layout of the repository
 
