@@ -355,6 +355,19 @@ Offset table read wrongly (bench)
    ngspice's ``compose`` read ``0 -0.02`` as one subtraction, so each negative offset shifted the
    later ones. Negative values are now in parentheses, and the deck checks the count of each case.
 
+Clock bench with its lane loads had no operating point (bench)
+   With the tree's own output flops and the local buffers in the clock bench, the operating point
+   failed at ss_cold because the flops' slave nodes float. A nodeset and a node shunt did not help.
+   The flops' and the buffers' supply now ramps from 0 over 100 ps, and the bench prints the bias
+   and supply settling, under 0.3% a period.
+
+Handover error grew with the pre-driver as the mux load
+   With the pre-driver's input (about 16 fF a side at 12.5 GHz at ss) in place of 6 fF, the
+   handover spacing error with worst-sign offsets went from 3.768 to 3.941 ps at ss (signoff sim of
+   the clock bench on a9c02e4), and the model eye at ss fell from 140.26 to 138.40 mVppd with the
+   old 20-UI model steps. The slower 4:1 edge is the likely cause, which was not isolated. The row
+   stays open, and the select-buffer trims are the mend.
+
 CMOS tree
 ---------
 
@@ -401,6 +414,43 @@ Tree lost bits after the junction and contact estimates
    tree_window_before is 41 ps at ss and tree_window_after 46 ps at ff, as before the fix, because
    the retime flops did not change. The dividers draw 0.058 mW at tt and 0.067 mW at ff, against
    0.046 and 0.053 mW before.
+
+Eight-four stage sampled inside the second divider's half cycle
+   The 16:8 stage launched on clk1g56, one clock-to-q of the second divider after clk3g125, and the
+   8:4 stage sampled on the falling clk3g125 edge 160 ps after its rise, so the divider, the ser2 and
+   the latch's setup shared 160 ps. With every wire load doubled the lane lost 53 of 146 bits at ss
+   and 50 at ss_cold in the sign-off run of 708b1ce, and the lane bench's new comparison at the mux
+   inputs put 48 of them in the tree at ss (signoff sim of the lane bench on ed5eaf2). The 8:4 stage
+   now runs on clk84, clk3g125 taken again by a retime flop on the local ck270, so it samples
+   280 ps after the clk3g125 rise that moves the 16:8 stage (DR24).
+
+Local clock buffers made the lanes late against their windows
+   The local buffer's delay (17 ps at tt, 27 ps at ss with wire = 2) adds to every lane's launch.
+   With the old phases (lane k out on ck(k+2)) the lanes sat 23 ps before and 89 ps after their
+   windows at tt. Lane k now leaves on ck(k+1), 120 ps ahead of its window, and the tree bench takes
+   the 4:1 windows from its own select buffers' handovers.
+
+Hand-offs 80 ps apart ran out of time with doubled wire loads
+   With rank one on ck270 and the output or hold flops on ck90, a retime flop's clock-to-q of about
+   75 ps at ss_cold with wire = 2 left 0.2 ps of setup. Every hand-off after rank one is now 120 ps
+   or a whole period, with one more rank in each lane (13 retime flops in the lanes, 4 UI more
+   latency).
+
+First divider's release slipped a cycle
+   At ss with wire = 2 the first clk3g125 rise came 224 ps after the local ck0 edge that it should
+   follow, so every clock and the whole lane came 160 ps late. The 1-fin reset output and the 1-fin
+   synchroniser stack of div2 were too slow to open the master before the next rise. They went to
+   3 and 2 fins, and the tree bench's slip count reads 0 there.
+
+Tree bench on kit flops (bench)
+   Kit flops with their D sources at vdd and their supply at 0 gave no operating point. Every
+   source now ramps with the supplies. signoff replaces a deck's copy of a kit cell with the kit's
+   extracted netlist, whose pins run vss vdd clk d qn, so flops written in the CDL's pin order sat at
+   0.2 to 0.3 V. The bench instantiates the extracted order and carries no copy. A meas that finds
+   nothing voids the run, so every crossing is first checked with a min and max over its interval.
+   The divider outputs follow the supply ramp and gave a false first rise, so edges are counted
+   from 450 ps. With every node saved the measures took 5 CPU minutes, so the deck saves only the
+   nets that it measures.
 
 Channel
 -------
@@ -596,6 +646,44 @@ Model stage over its CPU budget
    clock cases (about 60 CPU seconds) stay at their 0.5 ps step. In the sign-off run of 581eea1,
    with other runs sharing the machine, they took 222 to 245 and 436 to 507. This stays open.
 
+Driver tail and bias line followed the transition density
+   The driver's tail gate sat on a 6-fin diode (about 4 kohm) holding about 380 fF, and the shared
+   vbn line on a 50 uA diode behind 200 ohm holding about 1.3 pF, so they recovered with 1.5 and
+   2.6 ns. Each crossing dips the pair's common source, the tail's overlap carries the dip onto its
+   gate, and the tail current followed the pattern. The 20-UI step records ended before the levels
+   settled (2.69% over 2 UI at ss_cold), and the pads' zero level 28 bits after a 1010 burst sat
+   3.7% (code 7) and 4.2% (code 0) of the long-run amplitude away from the level after a single edge
+   at ss_cold (design runs on the cells of 708b1ce). vbn is now driven by an 80-fin diode at 16
+   times the reference inside a loop through the master, so it stays within 0.5 mV of its old
+   level at every corner with about 110 to 170 ohm, and the tail gate's diode and mirror run at 16
+   times their old current with 100 fF. The burst move reads 0.035% at ss_cold and 0.025% at ss.
+   A stiff line without the loop (a plain master, a copy and a PMOS mirror) put vbn 10.8 mV high at
+   tt and 7.5 mV low at ss, because the copy's and the mirror's drains sit 0.1 to 0.2 V from the
+   diodes they copy, so it was dropped.
+
+Settled step records made the model eye worse
+   With 48-UI step records the levels settle (0.019% over 2 UI), but the model eye at ss fell to
+   130.9 mVppd and the model agreement at ss_cold read 27.83% (signoff sim of the lane bench on
+   b39fb1d). Rebuilding the model from those records cut to 17, 25 and 33 UI changed its eye by under
+   1 mV, so the record length was not the cause. The 20-UI runs had read their levels while the pads
+   were still moving, and that held the older model eye up. Leaving out the short-run edges drops
+   it to 154.57 mV, so what the model lacked was the slices' memory of earlier edges: at ss_cold
+   code 7 a single edge overshoots the settled level by 53% of the swing 5 UI later and 26% 8 UI
+   later. The step deck now records the edge after every PRBS7 run length from one to seven UI,
+   which gives 0.96% at ss_cold (trained code 4) and 8.39% at ss (signoff sim on 22671fb). At
+   code 7 the model still reads the ss_cold eye about 20% under the lane (218 against 272 mVppd,
+   offline rebuild), because a linear sum of single-edge steps overstates the ISI of slices that
+   saturate. That part stays open.
+
+Bias line with no DC path at the Newton start
+   The whole lane at ss_cold with the passives 15% low found no operating point at wire 1 and 2.
+   The old iref, Rdist and vbn pair had no DC path to ground but a diode that is off at the Newton
+   start, so the matrix was singular at vbn. A 30 ps lane deck failed with Rdist at 170 ohm (the
+   crossing's value) and passed at 100 and 200 ohm, so the solver stalled and the bias had no second
+   state. Every node of the new bias has a device conductance from the start, and the deck runs at
+   four crossings at wire 1 and 2 with no solver option changed. The lane bench at that crossing is
+   now a run of make crossings.
+
 Logic
 -----
 
@@ -603,6 +691,13 @@ Reset test blind to some flops
    The Icarus reset test sees a flop only when its value reaches an output. In mutation runs on
    copies of the RTL, removing the asynchronous reset from the PRBS7 register, the half-word toggle
    or the word register passed it. Synthesis now fails when any flop lacks an asynchronous reset or set (``make synth``).
+
+Shut eye trained to code 0 and reported success
+   At ss with wire = 2 every model score was negative (-212.6 mV at code 0 to -163.6 mV at code 7).
+   The monitor clamped the scores at zero, and the firmware kept the lower code on a tie, so it
+   wrote code 0, the worst, set train_done, and the lane entered mission with no open eye. The score
+   is now two's complement, and when no code scores above zero the firmware sets train_fail and the
+   sequencer ends in FAIL with cause 6 (TRAIN_NO_EYE). The logic bench's case shut_eye covers it.
 
 Routed logic
 ------------
