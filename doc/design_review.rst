@@ -4,7 +4,8 @@ Design review
 This table keeps the faults found in the lane plan before design work, each worked through as a
 concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), the
 faults found when the plan was revised after the first lane (DR10 to DR13), and the findings of a
-review of the built lane (DR14 to DR19) and of the plan for calibration in mission (DR20 to DR23).
+review of the built lane (DR14 to DR19), of the plan for calibration in mission (DR20 to DR23), and
+of the lane with every wire load doubled (DR24 to DR28).
 The calibration plan was worked through case by case by a reading that had no part in writing it,
 which also gave the second case under DR16. Each row gives the failing case, its severity, the fix,
 and the test or run that covers it. Where that part is not built yet, the row says so and names
@@ -211,9 +212,13 @@ the part.
      - moderate
      - The clock pins of the tree and the dividers take their phases through local buffers, and the
        clock bench loads each phase as the lane does.
-     - Not built yet. The local clock buffers of the tree and the dividers will cover it, with the
-       ``clock`` bench loading the phases as the lane does and printing the four matched handover
-       instants.
+     - Four ckbuf_cmos cells inside tree16to4, one a phase, drive every clock pin of the tree and
+       the dividers, so each phase pin carries two ckbuf_cml inputs and one ckbuf_cmos input
+       (23.2 fF at tt, the same on all four). The ``clock`` bench puts the same buffers on its
+       phases, clocks the tree's own output flops from them and prints the four matched handover
+       instants and each phase's delay, equal to 0.001 ps at every corner (signoff sim of the
+       clock bench on a9c02e4). With the old hook-up, ck0 came 0.48 ps late and the matched error
+       read 0.41 ps in a one-case run at tt.
    * - DR18
      - At ss, 0.665 V and 80 °C with the passives 15% low, code 7 gives 3.97 dB, and at two
        crossings code 0 rises above 0 dB, because every time constant in boost_cc and the
@@ -294,3 +299,77 @@ the part.
        sized for the figure that the AC run prints.
      - ``driver`` bench: an AC run of the output stage at ss prints each pad's capacitance, in the
        sign-off run of commit 43a03ac.
+   * - DR24
+     - With every wire load and contact estimate doubled (wire = 2) the lane loses 53 of 146 bits at
+       ss and 50 at ss_cold, while it keeps every bit at tt and ff. The 16:8 stage launches on
+       clk1g56, which leaves the second divider one clock-to-q after clk3g125 (86 ps at ss, about
+       102 ps at wire = 2), and the 8:4 stage samples on the falling clk3g125 edge 160 ps after its
+       rise. Rank one has the same shape inside one ck0 period.
+     - serious
+     - No hand-off of the tree holds a divider delay inside a half cycle, and the clock pins of the
+       tree and the dividers take their phases through local buffers (DR17).
+     - TREE_COVERED
+   * - DR25
+     - At ss with wire = 2 every model score is negative (-212.6 mV at code 0 to -163.6 mV at
+       code 7). The monitor clamped them to zero and the firmware kept the lower code on a tie, so
+       it wrote code 0, the worst, set train_done, and the lane entered mission with no open eye and
+       no failure.
+     - serious
+     - The monitor's score is two's complement in 0.1 mV and the model passes it with its sign. When
+       no code scores above zero the firmware sets CTRL train_fail instead of train_done, and the
+       sequencer goes from TRAIN to FAIL with cause 6 (TRAIN_NO_EYE), leaving the best code in
+       BOOST. The lane and model benches report training_no_eye_model and still run the transistor
+       lane at that code.
+     - ``logic`` bench case shut_eye (the scores of the failing case, FAIL with cause 6 and
+       train_done low) and mixed_signs (one open code among shut ones, one at exactly zero and one
+       at -1.2 mV, which an unsigned reading would rank first, trains code 4), and the Icarus trim
+       testbench's no_eye case. In signoff sim of the lane bench at ss with wire = 2 the model
+       scores run from -219.5 to -161.0 mV and the bench prints training_no_eye_model = 1.
+   * - DR26
+     - The tree bench loaded each lane with 4 fF, where the mux's data gates with their contacts
+       are about 14 fF. The clock bench and the model's clock deck loaded the mux output with 6 fF,
+       where the pre-driver's input is about 15 fF a side, and the phase nets carried none of the
+       tree's and the dividers' pins.
+     - serious
+     - Each bench instantiates the next stage's cell, or its input stage, and the phases carry the
+       lane's loads.
+     - The ``tree`` bench loads its lanes with mux4_cml, its bias and the four ckbuf_cml on the
+       phases, and takes the 4:1 windows from their handovers. Its data come from kit flops on
+       clk1g56 through the real dividers. The ``clock`` bench and the model's clock deck load the
+       mux with predrv_cml (16.4 fF a side at 6.25 GHz at ss) and the phases with the local buffers
+       and the tree's output flops. The whole output stage behind the pre-driver moved the
+       handovers by 0.02 ps in a design run, so the bench keeps the pre-driver alone. With these
+       loads the matched spacing error stays at 0.007 ps or less and the one with worst-sign
+       offsets reads 3.94 ps at ss (3.77 ps before), which stays open.
+   * - DR27
+     - The driver's 6-fin tail-gate diode (about 4 kΩ) holds Ctgate (200 fF) and the tail's gate
+       and contacts (about 180 fF), so τ is about 1.5 ns and the tail current follows the
+       transition density. The step deck's 20-UI records ended before the levels settled (2.69%
+       over 2 UI at ss_cold), and model_agreement read 22.25% at ss_cold against 20%. The shared vbn
+       line (50 µA into about 1.3 pF, 2.6 ns) has the same form.
+     - serious
+     - vbn is driven by an 80-fin diode at 16 times the reference inside a loop through the master
+       (110 to 170 Ω, within 0.5 mV of its old level), and the tail gate's diode and mirror run at
+       16 times their old current with 100 fF. The cost is about 0.85 mW at tt.
+     - ``driver`` bench row burst_level_move (the pads' zero level 32 bits after a 1010 burst
+       against 32 bits after a single edge, at most 0.1%): 0.035% at ss_cold and 0.025% at ss
+       (driver bench on the cells of a99c0cf). The step deck runs 48-UI records and prints
+       step_level_move_max_pct, 0.019% at ss and ss_cold. With the edges after runs of one to seven
+       UI the model agreement reads 0.96% at ss_cold, 8.39% at ss and 6.33% at tt (signoff sim of the
+       lane bench on 22671fb and ed3e514). At code 7 at ss_cold the model still reads about 20%
+       under the lane, which stays open.
+   * - DR28
+     - At ss with wire = 2 the pad node goes from 325 to 401 fF, the 1010 swing at the driver gates
+       from 485 to 392 mV, and code 7 from 4.18 to 2.85 dB. The model of the output path alone then
+       scores every code below zero. The 1100-fin switch pair loads both the pre-driver (9.40 mW at
+       tt, 37% of the lane) and the pads, the slices' bias runs from vdd through a resistor, and the
+       always-on base slice lifts code 0 by about 0.35 dB.
+     - serious
+     - Once REFINE trims the mission offset, the switch pair shrinks toward the fins its boosted
+       low level needs, the pre-driver is sized to that load, the slices are mirrored from the
+       driver's own reference, and the base slice is switched off at code 0 or removed.
+     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench at wire = 1
+       and 2 and at the crossings, boost_high_wire2 at 4 dB or more at ss, the lane at wire = 2
+       error-free with 140 mVppd of eye at ss and ss_cold, and the power table at tt. The lane
+       bench now tells this from DR24: at ss with wire = 2 the pads miss while the mux inputs
+       carry every bit.
