@@ -5,6 +5,7 @@ tree16to4 and the div2 chain with PRBS7 words from kit flops, lanes into the 4:1
 .include cells/div2.sp
 .include cells/ser2.sp
 .include cells/retime.sp
+.include cells/ckflop.sp
 .include cells/ckbuf_cmos.sp
 .include cells/ckbuf_cml.sp
 .include cells/mux4_cml.sp
@@ -148,7 +149,7 @@ Cw_l3b l3b 0 {0.5f*wire}
 .save v(xtree.first3) v(xtree.second3) v(xtree.lane0) v(xtree.lane1) v(xtree.lane2) v(xtree.lane3)
 .save v(xtree.align0) v(xtree.align1) v(xtree.align2) v(xtree.align3) v(xtree.mid0) v(xtree.mid1)
 .save v(xtree.mid2) v(xtree.mid3) v(xtree.late3)
-.save v(xtree.clk84) v(xtree.lck90) v(xtree.lck180) v(xtree.lck270)
+.save v(xtree.clk84) v(xtree.lck90) v(xtree.lck180) v(xtree.lck270) v(xtree.rank1ck)
 .save v(l0) v(l0b) v(l1) v(l1b) v(l2) v(l2b) v(l3) v(l3b) v(s0) v(s1) v(s2) v(s3)
 .save i(vcml) i(vtree) i(vdiv)
 
@@ -248,7 +249,7 @@ let release3_hold_ps = (release_reset2 - take3 + 640e-12)*1e12
 * against both: setup to the later edge, hold from the earlier. The span starts as word 0 enters
 * the tree. A net may hold its level over the five words, but a group that never crosses is an error.
 set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.mid0 xtree.mid1 xtree.mid2 xtree.mid3 xtree.late3 clk3g125 )
-set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck180 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
+set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.lck180 xtree.lck180 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
 set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
 * groups: 1 16:8 inputs, 2 8:4 inputs, 3 rank one, 4 rank one to the second rank, 5 the second
 * rank to the output flops (lane 3 through its third rank), 6 the clk84 flop

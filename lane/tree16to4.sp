@@ -17,8 +17,9 @@ Xbuf270 ck270 lck270 vdd vss ckbuf_cmos
 * 8:4 clock
 * clk3g125 changes one divider delay after lck0 and is taken on lck270, 120 ps later. The 8:4
 * samples on the falling edge of clk84, one clk3g125 cycle less 40 ps after the clk3g125 rise
-* that moved the 16:8 stage.
-Xclk84 clk3g125 lck270 clk84 clk84b vdd vss retime
+* that moved the 16:8 stage. A ckflop drives the four ser2 clock pins, because a retime output
+* stage left the lanes changing up to 135 ps after lck270 at ss with doubled wire loads.
+Xclk84 clk3g125 lck270 clk84 vdd vss ckflop
 
 
 * 16:8 on clk1g56, bit k then bit k+8
@@ -37,12 +38,16 @@ Xlane1 first1 second1 clk84 lane1 vdd vss ser2
 Xlane2 first2 second2 clk84 lane2 vdd vss ser2
 Xlane3 first3 second3 clk84 lane3 vdd vss ser2
 
-* rank one on lck270
+* rank one on lck270, one buffer later
 * The 8:4 lanes change one flop and one latch delay after lck270 and are taken on the next one.
-Xalign0 lane0 lck270 align0 alignb0 vdd vss retime
-Xalign1 lane1 lck270 align1 alignb1 vdd vss retime
-Xalign2 lane2 lck270 align2 alignb2 vdd vss retime
-Xalign3 lane3 lck270 align3 alignb3 vdd vss retime
+* That launch grows more from ff to ss than the hold it leaves at ff, so rank one takes its
+* clock through a second buffer, whose delay grows with the launch (about 12 ps at ff and 24 ps
+* at ss with doubled wire loads). The second rank then has 120 ps less this delay.
+Xbufrank1 lck270 rank1ck vdd vss ckbuf_cmos
+Xalign0 lane0 rank1ck align0 alignb0 vdd vss retime
+Xalign1 lane1 rank1ck align1 alignb1 vdd vss retime
+Xalign2 lane2 rank1ck align2 alignb2 vdd vss retime
+Xalign3 lane3 rank1ck align3 alignb3 vdd vss retime
 
 * lane outputs
 * Lane k leaves on the rising edge of lck(k+1), 120 ps ahead of its window, so that the local
@@ -67,7 +72,7 @@ Cw_lck90 lck90 vss {1f*wire}
 Cw_lck180 lck180 vss {1f*wire}
 Cw_lck270 lck270 vss {1f*wire}
 Cw_clk84 clk84 vss {1f*wire}
-Cw_clk84b clk84b vss {0.15f*wire}
+Cw_rank1ck rank1ck vss {1f*wire}
 Cw_first0 first0 vss {0.15f*wire}
 Cw_second0 second0 vss {0.15f*wire}
 Cw_first1 first1 vss {0.15f*wire}
