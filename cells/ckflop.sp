@@ -1,4 +1,4 @@
-* ckflop: rising-edge flip-flop with one strong output, for a clock that fans out to many pins
+* ckflop: rising-edge flip-flop with one strong output and a short clock-to-q
 .subckt ckflop d ck q vdd vss
 .include parasitics.inc
 
@@ -23,7 +23,8 @@ Nst_n mastern ck slaveq vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_
 Nst_p mastern ckb slaveq vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
 * output
-* 24 + 20 fins: four ser2 clock pins (about 80 fins of gate) and a phase net's route
+* 24 + 20 fins: as clk84 it drives four ser2 clock pins (about 80 fins of gate) and a phase
+* net's route
 Nq_p q slaveq vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter}
 Nq_n q slaveq vss vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter}
 

@@ -41,13 +41,13 @@ Xlane3 first3 second3 clk84 lane3 vdd vss ser2
 * rank one on lck270, one buffer later
 * The 8:4 lanes change one flop and one latch delay after lck270 and are taken on the next one.
 * That launch grows more from ff to ss than the hold it leaves at ff, so rank one takes its
-* clock through a second buffer, whose delay grows with the launch (about 12 ps at ff and 24 ps
-* at ss with doubled wire loads). The second rank then has 120 ps less this delay.
+* clock through a second buffer, whose delay grows with the launch. Rank one is made of ckflops,
+* whose short clock-to-q gives most of that delay back to the second rank's 120 ps.
 Xbufrank1 lck270 rank1ck vdd vss ckbuf_cmos
-Xalign0 lane0 rank1ck align0 alignb0 vdd vss retime
-Xalign1 lane1 rank1ck align1 alignb1 vdd vss retime
-Xalign2 lane2 rank1ck align2 alignb2 vdd vss retime
-Xalign3 lane3 rank1ck align3 alignb3 vdd vss retime
+Xalign0 lane0 rank1ck align0 vdd vss ckflop
+Xalign1 lane1 rank1ck align1 vdd vss ckflop
+Xalign2 lane2 rank1ck align2 vdd vss ckflop
+Xalign3 lane3 rank1ck align3 vdd vss ckflop
 
 * lane outputs
 * Lane k leaves on the rising edge of lck(k+1), 120 ps ahead of its window, so that the local
@@ -86,13 +86,9 @@ Cw_lane1 lane1 vss {0.15f*wire}
 Cw_lane2 lane2 vss {0.15f*wire}
 Cw_lane3 lane3 vss {0.15f*wire}
 Cw_align0 align0 vss {0.15f*wire}
-Cw_alignb0 alignb0 vss {0.15f*wire}
 Cw_align1 align1 vss {0.15f*wire}
-Cw_alignb1 alignb1 vss {0.15f*wire}
 Cw_align2 align2 vss {0.15f*wire}
-Cw_alignb2 alignb2 vss {0.15f*wire}
 Cw_align3 align3 vss {0.15f*wire}
-Cw_alignb3 alignb3 vss {0.15f*wire}
 Cw_mid0 mid0 vss {0.15f*wire}
 Cw_midb0 midb0 vss {0.15f*wire}
 Cw_mid1 mid1 vss {0.15f*wire}
