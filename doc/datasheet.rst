@@ -1336,6 +1336,146 @@ the stated 150 fF pads and the 50 Ω and 100 fF modulator gives 5.55 dB from a 5
 How far the lane reaches on a longer trace is under `Reach`_, and the channel plot is
 plots/channel_loss.png.
 
+Tree hand-offs, phase loads and chopper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables above come from the run of 63b431e. Since then the tree's hand-offs were rebuilt for
+doubled wire loads (DR24), the clock bench loads its blocks with the lane's next stages (DR17,
+DR26), and the chopper got a bench of its own. The figures below come from signoff sim of the tree
+bench on commit 5048355, of the clock bench on a9c02e4 and of the chopper bench on 530d488, all
+schematic.
+
+The 16:8 stage still samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, which
+is clk3g125 taken again by a ckflop (a flop with one strong output) on the local ck270, so the 8:4
+samples 280 ps after the clk3g125 rise that moves the 16:8 stage and the second divider's delay no
+longer sits inside half a cycle. Rank one is four ckflops on the local ck270 through a second local
+buffer, a whole period after clk84's edge. Every later hand-off is 120 ps or a whole period apart,
+and lane k leaves on the local ck(k+1), 120 ps ahead of its 4:1 window. The tree bench drives the
+tree from 16 kit flops on clk1g56 through the real dividers, loads the lanes with mux4_cml, its bias
+and the four select buffers, takes the 4:1 windows from those buffers' handovers, and prints the
+separation of every data crossing from the clock edges on either side at the cell's clock pin.
+The printed setup is that separation, with the flop's own setup not taken off.
+
+.. list-table:: Tree hand-offs, setup / hold in ps (schematic, tree bench on 5048355)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Hand-off
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ss, wire = 2
+     - ss_cold, wire = 2
+   * - Bit errors of 80
+     - 0
+     - 0
+     - 0
+     - 0
+     - **10**
+     - 0
+   * - Lane against its 4:1 window, before / after
+     - 63.1 / 51.2
+     - 44.3 / 65.9
+     - 49.4 / 62.3
+     - 77.3 / 40.8
+     - not measured
+     - **14.2** / 88.6
+   * - clk3g125 into the clk84 flop
+     - 74.5 / 79.6
+     - 58.5 / 93.1
+     - 63.7 / 89.3
+     - 85.4 / 69.8
+     - 29.2 / 119.2
+     - 36.1 / 114.2
+   * - 16:8 outputs into the 8:4
+     - 179.4 / 114.7
+     - 142.6 / 142.4
+     - 155.3 / 133.4
+     - 203.9 / 95.6
+     - 73.8 / 195.9
+     - 90.1 / 183.5
+   * - 8:4 lanes into rank one
+     - 119.8 / 25.3
+     - 107.5 / 31.3
+     - 110.5 / 31.0
+     - 129.2 / 20.0
+     - 80.0 / 39.6
+     - 85.9 / 41.0
+   * - Rank one into the second rank
+     - 75.3 / 43.7
+     - 58.7 / 56.7
+     - 63.2 / 53.7
+     - 85.4 / 33.0
+     - **16.5** / 78.0
+     - 31.9 / 76.4
+   * - Second rank into the outputs
+     - 92.8 / 25.7
+     - 82.4 / 31.9
+     - 84.9 / 31.2
+     - 98.7 / 19.5
+     - 44.6 / 36.6
+     - 54.6 / 41.4
+
+The 16:8 inputs and the three divider releases keep 43.8 ps or more everywhere. At the four locked
+corners every hand-off keeps 19.5 ps or more. With every wire load doubled the tree still loses 10
+bits at ss, at the second rank, whose 16.5 ps of separation is well under a retime flop's own setup
+there (about 45 ps), and at ss_cold the lanes change 14.2 ps before their window. Those rows stand
+in signoff/pending with the attempts made. The tree with its four local buffers and the clk84
+flop draws 0.558 mW at tt.
+
+Each phase pin carries two ckbuf_cml inputs and one ckbuf_cmos input, 23.2 fF at tt (1.85 fF of it
+the local buffer), the same on all four phases. The clock bench puts the same buffers on its
+phases, clocks the tree's own output flops from them and loads the 4:1 output with predrv_cml,
+whose input is 18.0, 16.4 and 14.6 fF a side at 1, 6.25 and 12.5 GHz at ss (20.2, 18.4 and
+16.3 fF at tt, and 20.6 fF at 12.5 GHz at ss with wire = 2), from AC runs of predrv_cml alone at
+the 4:1 crossing level (design runs on a9c02e4).
+
+.. list-table:: Clock bench with the lane's loads (schematic, clock bench on a9c02e4)
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - 4:1 handovers, matched (ps within the 160 ps period)
+     - 67.64, 107.64, 147.64, 27.64
+     - 70.40, 110.40, 150.40, 30.40
+     - 70.02, 110.02, 150.02, 30.02
+     - 64.54, 104.53, 144.53, 24.53
+   * - handover_spacing, matched (ps)
+     - 0.002
+     - 0.001
+     - 0.000
+     - 0.007
+   * - handover_spacing_mismatch (ps)
+     - **3.007**
+     - **3.941**
+     - **3.336**
+     - **2.645**
+   * - Phase delay behind its source (ps, all four)
+     - 1.987
+     - 2.186
+     - 2.078
+     - 1.727
+   * - 4:1 swing each side (V)
+     - 0.224
+     - 0.196
+     - 0.222
+     - 0.217
+
+The phases' delays agree to 0.001 ps at every corner. With the pre-driver's input in place of 6 fF
+the handover error with worst-sign offsets grew by 0.01 to 0.17 ps, and it stays open. The bench
+takes 150 to 190 CPU seconds a corner, most of it the four output flops.
+
+The chopper bench drives two pads 10 mV apart through 25 Ω each and reads the comparator's input
+difference in each position, with the idle comparator as the chopper's load. It gives a gain of
+1.000 straight, -1.000 crossed and under 2e-7 with both inputs on padp at every locked corner, and
+the crossed difference settles to 1% within 97, 138, 120 and 71 ps of a swap at tt, ss, ss_cold and
+ff, against the 640 ps that the trim loop leaves before its next decision.
+
 Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
