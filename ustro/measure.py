@@ -54,21 +54,12 @@ def align(time, diff, sent, ui, start, skip, max_latency):
     waveform are compared.
     """
     time, diff = _waveform(time, diff)
-    sent = _bits(sent)
-    if ui <= 0:
-        raise ValueError(f"unit interval must be positive, got {ui}")
-    if skip < 0 or max_latency < 0:
-        raise ValueError("skip and max_latency must not be negative")
 
     # settled slots inside the waveform
+    sent, slots = _settled_slots(time, sent, ui, start, skip, max_latency)
+    first, count = int(slots[0]), int(slots[-1]) + 1
     slack = SLACK_UI * ui
-    lowest, count = _slot_range(time, start, ui)
-    first = max(skip, lowest)
-    if first >= count:
-        raise ValueError(
-            f"no settled slot to compare: slots {lowest}..{count - 1}, skip {skip}")
     phases = _phase_grid(ui, PHASE_STEP)
-    slots = np.arange(first, count)
     values = _sample_near(time, diff, start + slots[:, None] * ui + phases, slack)
     decisions = values > 0
 
@@ -148,20 +139,11 @@ def align_lanes(time, lanes, sent, ui, start, skip, max_latency):
     time = waveforms[0][0]
     if not all(np.isfinite(value).all() for _, value in waveforms):
         raise ValueError("a lane waveform holds a non-finite value")
-    sent = _bits(sent)
-    if ui <= 0:
-        raise ValueError(f"unit interval must be positive, got {ui}")
-    if skip < 0 or max_latency < 0:
-        raise ValueError("skip and max_latency must not be negative")
 
     # window centres of the settled slots, each on its own lane
+    sent, slots = _settled_slots(time, sent, ui, start, skip, max_latency)
+    first, count = int(slots[0]), int(slots[-1]) + 1
     slack = SLACK_UI * ui
-    lowest, count = _slot_range(time, start, ui)
-    first = max(skip, lowest)
-    if first >= count:
-        raise ValueError(
-            f"no settled slot to compare: slots {lowest}..{count - 1}, skip {skip}")
-    slots = np.arange(first, count)
     centres = start + (slots + 0.5) * ui
     values = np.empty(len(slots))
     for index, (_, value) in enumerate(waveforms):
@@ -317,6 +299,20 @@ def _bits(bits):
     if np.any((bits != 0) & (bits != 1)):
         raise ValueError("sent bits must be 0 or 1")
     return bits.astype(np.uint8)
+
+
+def _settled_slots(time, sent, ui, start, skip, max_latency):
+    sent = _bits(sent)
+    if ui <= 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    if skip < 0 or max_latency < 0:
+        raise ValueError("skip and max_latency must not be negative")
+    lowest, count = _slot_range(time, start, ui)
+    first = max(skip, lowest)
+    if first >= count:
+        raise ValueError(
+            f"no settled slot to compare: slots {lowest}..{count - 1}, skip {skip}")
+    return sent, np.arange(first, count)
 
 
 def _slot_range(time, start, ui):
