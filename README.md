@@ -170,7 +170,7 @@ decisions, so a polarity that disagrees anywhere shows up there as a trim that r
 The model and lane benches characterise the output path at the corner being judged, through
 ngspice on the lane's own tx_output subcircuit (the bias, the four select buffers, the 4:1 mux, the
 pre-driver, the driver, the boost slices, the trim DAC and the pads) into 50 Ω lines. For each boost code they take a rising and
-a falling step after a long run, and the falling edge that ends a pulse of 1, 2, 3 and 4 UI, because
+a falling step after a long run, and the falling edge that ends a run of 1 to 7 UI, every run length of PRBS7, because
 a boost slice is still steered by the previous edge for about two UI and the sum of two plain steps
 misses up to 77 mV at the pads at ss. The rising edge after a short run is the mirror image, since
 the deck holds no mismatch. The model carries these pad transitions to the modulator through the
@@ -193,7 +193,8 @@ the parity of the first clkword edge.
 The sequencer waits in WAIT_CLOCKS until the firmware sets start, then runs TRIM (bal high, the
 three searches of the trim loop), TRAIN (bal low, the firmware sweeps the boost codes), RETRIM (the
 searches again at the trained code) and MISSION. TRIM, TRAIN and RETRIM each end in FAIL with a
-cause code when they outlast their time-out register or when a search ends at a range end. The trim
+cause code when they outlast their time-out register or when a search ends at a range end, and
+TRAIN also ends there with cause 6 when no boost code opens the eye. The trim
 loop first nulls the comparator with cmp_short high, then searches the pad code with swap low and
 with swap high, and applies the mean of the two trip codes. A decision is the majority of `votes`
 comparator answers, each taken at least a whole cmp_clk period after its trial code was applied.
