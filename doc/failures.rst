@@ -442,6 +442,20 @@ First divider's release slipped a cycle
    synchroniser stack of div2 were too slow to open the master before the next rise. They went to
    3 and 2 fins, and the tree bench's slip count reads 0 there.
 
+Rank one short of setup with doubled wire loads
+   With clk84 from a retime flop and rank one on the same local ck270 a period later, the lanes
+   settle up to about 135 ps after clk84's edge at ss with wire = 2, which left rank one 24.7 ps of
+   separation at ss and 36.9 ps at ss_cold, under a retime flop's own setup there, and the tree lost
+   20 and 13 of 80 bits (tree bench on 91a276f). Doubling the retime flop's internal devices gained
+   a few ps at the slow corners and took the holds at ff to 14.5 ps, so it was reverted. A strong
+   single-output flop for clk84 (ckflop) alone gained about 14 ps at rank one and still lost 14
+   bits at ss. Rank one clocked through a second local buffer gives it 80 ps or more there, but the
+   buffer's delay comes out of the second rank's 120 ps: as retime flops 11 bits were lost and as
+   ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). That is
+   the committed state. ss_cold with wire = 2 loses no bit, but its lanes change 14.2 ps before
+   their window. Moving the second rank of lanes 1 to 3 onto the local ck270 and shortening the
+   8:4 clock-to-out for lane 0 are the next steps, not yet tried.
+
 Tree bench on kit flops (bench)
    Kit flops with their D sources at vdd and their supply at 0 gave no operating point. Every
    source now ramps with the supplies. signoff replaces a deck's copy of a kit cell with the kit's
