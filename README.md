@@ -26,11 +26,15 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate. The figures come from the sign-off run of commit 63b431e, except the lane and model
-benches, which were run again at every corner with `signoff sim` once the lane model's step deck
-went back to 20-UI runs (the run of 63b431e held its level check, since removed, and stopped the
-model stage at ss), and from the runs that each section names. The table below gives the worst figure of each row over the corners where it
-is judged. Rows marked printed are stretch rows, which gate nothing.
+estimate. This revision's figures come from the clean-clone CI run of commit 87a13f5 where its
+benches had ended when this page was written (lane at every corner, model at ss, driver at ss and
+ss_cold, offset at every corner), from signoff sim runs of the same cells (lane at ss and ss_cold
+with wire = 2, tree, clock and chopper at every corner, with wire = 2 where the rows ask for it), from signoff sim of the flow on
+the RTL of 67a3090, and from driver benches run with signoff's corner headers at the crossings
+(commit 49ed110). The datasheet names the run behind each of its tables, and its older sections
+still give the figures of the sign-off run of 63b431e. The table below gives the worst figure of
+each row over the corners where it is judged. Rows marked printed are stretch rows, which gate
+nothing.
 
 | Row | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|
@@ -38,29 +42,32 @@ is judged. Rows marked printed are stretch rows, which gate nothing.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 197.46 mVppd (ss) | yes | schematic |
+| eye_height | at least 140 mVppd | 197.08 mVppd (ss) | yes | schematic |
 | eye_width | at least 0.6 UI | 0.750 UI (ss) | yes | schematic |
-| energy | at most 1.6 pJ/bit | 1.0252 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | **22.25% (ss_cold)** | **no, open** | model against schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-341.89 mVppd (ss)** | printed, missed | schematic |
-| model_eye_height | at least 140 mVppd | 140.26 mVppd (ss) | yes | model |
+| energy | at most 1.6 pJ/bit | 1.0706 pJ/bit (tt) | yes | schematic |
+| model_agreement | at most 20% | 8.68% (ss) | yes | model against schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-253.16 mVppd (ss)** | printed, missed | schematic |
+| mux_input_errors_wire2 | at most 0 errors, wire = 2 | **15 errors (ss)**, 0 at ss_cold | **no, open** | schematic |
+| mux_input_bits_wire2 | at least 127 bits, wire = 2 | 145 bits (ss and ss_cold) | yes | schematic |
+| model_eye_height | at least 140 mVppd | 143.11 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | **75.16 mVppd (ss)** | printed, missed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **72.89 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.1408 dB (ss_cold) | yes | schematic |
-| boost_high | at least 4 dB | 4.175 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7536 dB (ss_cold) | yes | schematic |
-| boost_step_min | at least 0.05 dB | 0.6509 dB (ss) | yes | schematic |
+| boost_low | at most 0 dB | -0.0701 dB (ss_cold) | yes | schematic |
+| boost_high | at least 4 dB | 4.211 dB (ss) | yes | schematic |
+| boost_step_max | at most 0.8 dB | 0.7545 dB (ss_cold) | yes | schematic |
+| boost_step_min | at least 0.05 dB | 0.6517 dB (ss) | yes | schematic |
+| burst_level_move | at most 0.1% | 0.0351% (ss_cold) | yes | schematic |
 | boost_high_wire2 | at least 4 dB, wire = 2 | **2.850 dB (ss)** | printed, missed | schematic |
-| boost_low_fast_passives | at most 0 dB | **+0.3425 dB (ss_cold, passives 15% low)** | **no, open** | schematic |
+| boost_low_fast_passives | at most 0 dB | **+0.3992 dB (ss_cold, passives 15% low)** | **no, open** | schematic |
 | boost_high_fast_passives | at least 4 dB | 4.078 dB (ss, passives 15% low) | yes | schematic |
-| boost_step_max_fast_passives | at most 0.8 dB | 0.7781 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7725 dB (ss_cold, passives 15% low) | yes | schematic |
 | boost_step_min_fast_passives | at least 0.05 dB | 0.5845 dB (ss, passives 15% low) | yes | schematic |
-| boost_low_ff_hot | at most 0 dB | **+0.1394 dB (ff, 0.665 V, 80 °C, passives 15% low)** | **no, open** | schematic |
+| boost_low_ff_hot | at most 0 dB | **+0.1871 dB (ff, 0.665 V, 80 °C, passives 15% low)** | **no, open** | schematic |
 | boost_high_ff_hot | at least 4 dB | 5.377 dB (same) | yes | schematic |
-| boost_step_max_ff_hot | at most 0.8 dB | **0.8354 dB (same)** | **no, open** | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | **0.8285 dB (same)** | **no, open** | schematic |
 | boost_step_min_ff_hot | at least 0.05 dB | 0.6384 dB (same) | yes | schematic |
 | boost_low_high_supply | at most 0 dB | -0.1021 dB (ss_cold at 0.735 V) | yes | schematic |
 | boost_high_high_supply | at least 4 dB | 5.299 dB (same) | yes | schematic |
@@ -70,32 +77,38 @@ is judged. Rows marked printed are stretch rows, which gate nothing.
 | boost_high_high_supply_fast_passives | at least 4 dB | 4.282 dB (same) | yes | schematic |
 | boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.7029 dB (same) | yes | schematic |
 | boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5519 dB (same) | yes | schematic |
-| offset_after_trim | at most 5 mV | **8.570 mV (ff)** | **no, open** | schematic and RTL |
-| offset_before_trim | no limit | 46.11 mV (ff) | printed | schematic |
-| trim_tail_margin | at least 80 mV | 93.44 mV (ss) | yes | schematic and RTL |
-| trim_pad_low | at least 0.33 V | 0.3492 V (ss_cold) | yes | schematic and RTL |
+| offset_after_trim | at most 5 mV | **8.843 mV (ff)** | **no, open** | schematic and RTL |
+| offset_before_trim | no limit | 45.93 mV (ff) | printed | schematic |
+| trim_tail_margin | at least 80 mV | 94.15 mV (ss) | yes | schematic and RTL |
+| trim_pad_low | at least 0.33 V | 0.3472 V (ss_cold) | yes | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
-| handover_spacing | at most 1.5 ps | 0.005 ps (ff) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **3.768 ps (ss)** | **no, open** | schematic |
+| handover_spacing | at most 1.5 ps | 0.007 ps (ff) | yes | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **3.941 ps (ss)** | **no, open** | schematic |
+| chopper_straight_gain, chopper_crossed_gain, chopper_shorted_gain_high/low | at least 0.98, at most -0.98, within ±0.02 | 1.000, -1.000, under 2e-7 (every corner) | yes | schematic |
+| chopper_swap_settle | at most 640 ps | 137.6 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
-| tree_window_before | at least 15 ps | 40.83 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 45.79 ps (ff) | yes | schematic |
-| setup_slack_slow | at least 0 ns | 0.0644 ns | yes | routed logic |
-| hold_slack_slow | at least 0 ns | 0.0238 ns | yes | routed logic |
-| setup_slack_fast | at least 0 ns | 0.1482 ns | yes | routed logic |
-| hold_slack_fast | at least 0 ns | 0.0123 ns | yes | routed logic |
+| tree_window_before | at least 15 ps | 44.3 ps (ss) | yes | schematic |
+| tree_window_after | at least 15 ps | 40.8 ps (ff) | yes | schematic |
+| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 19.5 ps (second rank into the outputs, hold at ff) | yes | schematic |
+| the same with wire = 2 (tree_*_wire2) | at least 15 ps | 16.5 ps (rank one into the second rank, setup at ss) | yes | schematic |
+| tree_errors_wire2 | at most 0 bits, wire = 2 | **10 bits (ss)**, 0 at ss_cold | **no, open** | schematic |
+| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | **14.2 ps before (ss_cold), none read at ss** | **no, open** | schematic |
+| setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
+| hold_slack_slow | at least 0 ns | 0.0244 ns | yes | routed logic |
+| setup_slack_fast | at least 0 ns | 0.149 ns | yes | routed logic |
+| hold_slack_fast | at least 0 ns | 0.0096 ns | yes | routed logic |
 | route_violations | at most 0 violations | 0 violations | yes | routed logic |
 | flow_derate | at least 5% | 5.00% | yes | routed logic |
 
 The logic rows have no corners, and the flow rows are timed at the kit's own slow and fast Liberty
-corners, as their names say. The open rows and the fault that can't be judged while the offset row
-is missed are listed, with their figures and reasons, in [signoff/pending](signoff/pending). The driver
-bench reads every boost figure from settled runs and prints its settling, so its boost figures
-are not comparable with those of earlier runs, which read 12-bit runs and an unsettled 1010. With
-every wire load and contact estimate doubled the lane's eye closes at ss and ss_cold, which the
-design failures record as open.
+corners, as their names say. The open rows are listed, with their figures, reasons and attempts, in
+[signoff/pending](signoff/pending). With every wire load and contact estimate doubled, the tree
+still loses bits at ss at its second rank, and the output path's own eye is shut at ss and
+ss_cold, so training there ends in FAIL with cause 6 (no open eye) and the benches judge the lane
+at the firmware's best code. The lane bench tells the two apart by comparing the bits at the mux
+inputs with those at the pads.
 
 ## Sign-off
 
@@ -106,6 +119,26 @@ only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the ro
 run (`signoff run signoff/ustro.toml --release`, commit 6ff9f92) was made before the devices had
 junctions and ended SIGNOFF FAIL, because a release allows no open item. No release run was made
 of this design.
+
+### CPU time
+
+The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
+87a13f5 where it had ended, and from the signoff sim runs named above for the rest:
+
+| Bench | CPU minutes at one corner | Runs in the sign-off run |
+|---|---|---|
+| lane | about 18 (model stage 11 to 13, transistor lane 5) | 6 (four corners, ss and ss_cold again with wire = 2) |
+| model | about 11 | 4 |
+| offset | about 20 on four threads | 4 |
+| driver | about 9 a condition | 4 at ss and ss_cold, and the crossing and wire = 2 rows on top |
+| tree | about 5 | 6 (four corners, ss and ss_cold again with wire = 2) |
+| clock | about 3 | 4 |
+| chopper, drain | under 1 | 4 each |
+| logic | about 1 | 1 |
+| flow | about 35 on four threads | 1 |
+
+The sign-off run on 8 cores therefore takes longer than the 50 minutes aimed at, because the lane
+model's step deck now records every PRBS7 run length and the clock deck carries the lane's loads.
 
 ## Running it
 
