@@ -1476,6 +1476,22 @@ difference in each position, with the idle comparator as the chopper's load. It 
 the crossed difference settles to 1% within 97, 138, 120 and 71 ps of a swap at tt, ss, ss_cold and
 ff, against the 640 ps that the trim loop leaves before its next decision.
 
+Bias line and driver tail
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vbn is driven by an 80-fin diode that carries 16 times the 50 µA reference through a PMOS mirror
+from a 6-fin copy, and the 5-fin master's gate sits on vbn inside the same loop, so vbn settles
+where the master carries exactly iref. It stays within 0.5 mV of the old level at every corner
+(396.5 mV at tt, 424.9 mV at ss) with about 110 to 170 Ω, where the old line had about 2 kΩ and
+1.3 pF. The driver's tail-gate diode and its mirror run at 16 times their old current with 100 fF,
+so the tail no longer follows the transition density. The two cost about 0.85 mW at tt, and the
+lane's energy at tt reads 1.0706 pJ/bit (CI run of 87a13f5, schematic). The driver bench's row
+burst_level_move, the pads' zero level 32 bits after a 1010 burst against 32 bits after a single
+edge, reads 0.0254% at ss and 0.0351% at ss_cold (limit 0.1%), and the lane model's step deck,
+whose records now run 48 UI and take the edge after every PRBS7 run length from 1 to 7 UI, reads a
+level move of 0.019% over its last 2 UI. The model then agrees with the lane within 3.06%, 8.68%,
+0.25% and 2.39% at tt, ss, ss_cold and ff (CI run of 87a13f5).
+
 Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
