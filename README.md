@@ -84,7 +84,7 @@ nothing.
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
 | handover_spacing | at most 1.5 ps | 0.007 ps (ff) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **3.941 ps (ss)** | **no, open** | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **3.944 ps (ss)** | **no, open** | schematic |
 | chopper_straight_gain, chopper_crossed_gain, chopper_shorted_gain_high/low | at least 0.98, at most -0.98, within ±0.02 | 1.000, -1.000, under 2e-7 (every corner) | yes | schematic |
 | chopper_swap_settle | at most 640 ps | 137.6 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
