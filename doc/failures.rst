@@ -782,6 +782,15 @@ Worst-sign draws with the wrong signs (bench)
    the mission offset with the driver pair at both signs, because the trim can't see that pair
    (its tail is off while bal is high) and the code holds for either.
 
+Attempts on the offset after trim
+   The row offset_after_trim stands open after these recorded attempts, each under its own note
+   here: the driver's own tail mirror and 1100-fin switches that keep the driver pair's term near
+   1 mV (Trimmed mission offset above the row at ss), the comparator's wider trim with a switched
+   copy of the bank's drain nodes (largest code 16 to 18 of 31, no trim_fail), and the slices'
+   own bias and then the stiff bias line, after which the CI run of 87a13f5 reads 6.58, 5.35,
+   5.34 and 8.84 mV at tt, ss, ss_cold and ff. What is left is the output stage's mission term,
+   which the balanced trim can't see, and the trim in mission (REFINE) is the mend.
+
 Offset after trim over 5 mV at crossed corners
    The offset bench was run once, outside CI, at seven crossings of the specification's ranges. The
    worst-sign draws ended at 6.04 mV (ff, 0.665 V, 80 °C, passives 15% high), 6.82 mV (ff, 0.735 V,
