@@ -987,15 +987,18 @@ comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, again t
 loads doubled, and at five crossings of the specification's ranges (see `Crossed corners`_).
 
 Each run starts from the operating point with 16 ones, then holds 40 zeros after the edge and
-ends with 242 bits of 1010. The long-run amplitude is read over the last three bits of each run.
-Of the 1010, the first 208 bits settle the bias and the driver's tail gate, 32 bits are counted,
-and the last two are left out, because no edge follows them. For every run the bench prints how
+ends with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits
+of each run. Of the 1010, the first 48 bits settle the bias and the driver's tail gate, 32 bits
+are counted, and the last two are left out, because no edge follows them. Before the stiff bias
+line the 1010 needed 208 bits to settle; with it the counted halves moved by under 0.001% at
+every corner, so the settling span was cut to 48 bits, which halves the run. For every run the bench prints how
 far the pad levels (as a share of the long-run amplitude) and the supply current moved over the
 last three bits of each run against the three before, and how far the 1010 amplitude moved
 between the halves of the counted toggles. It fails when any move exceeds 0.25%, and it prints the
 largest as settling_move_max_pct. Its decks allow 1000 Newton iterations, because with a
-full-scale trim at ss_cold the default fell back to a transient operating point. A run takes about
-9 CPU minutes.
+full-scale trim at ss_cold the default fell back to a transient operating point. Its transients
+take steps of at most 2 ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design
+runs at ss on the cells of 6ba3194, the shorter pattern). A run takes about 3.5 CPU minutes.
 
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.

@@ -251,3 +251,75 @@ def test_record_cut_short_fails(tmp_path):
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(ch.CharacteriseError, match="stops at"):
         ch.read_steps(step_log(), tmp_path)
+
+
+# shared results
+
+def _corner_files(folder, vdd="0.7"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.param vdd={vdd}\n.param rscale=1 cscale=1 wire=1\n")
+    cells = folder / "cells.spice"
+    cells.write_text("* cells\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return header, cells
+
+
+def _decks(header, cells):
+    return [ch.operating_point_deck(header, cells), ch.step_deck(header, cells)]
+
+
+def test_deck_key_follows_contents_not_paths(tmp_path):
+    one = _corner_files(tmp_path / "model")
+    two = _corner_files(tmp_path / "lane")
+    assert ch.deck_key(_decks(*one), tmp_path / "model") == ch.deck_key(_decks(*two), tmp_path / "lane")
+
+    other = _corner_files(tmp_path / "ss", vdd="0.665")
+    assert ch.deck_key(_decks(*other), tmp_path / "ss") != ch.deck_key(_decks(*one), tmp_path / "model")
+
+
+def test_deck_key_follows_nested_includes(tmp_path):
+    header, cells = _corner_files(tmp_path / "a")
+    (tmp_path / "a" / "inner.inc").write_text("R1 a b 1k\n")
+    header.write_text(header.read_text() + ".include inner.inc\n")
+    before = ch.deck_key(_decks(header, cells), tmp_path / "a")
+    (tmp_path / "a" / "inner.inc").write_text("R1 a b 2k\n")
+    assert ch.deck_key(_decks(header, cells), tmp_path / "a") != before
+
+
+def test_deck_key_with_a_missing_include_fails(tmp_path):
+    header, cells = _corner_files(tmp_path / "a")
+    with pytest.raises(ch.CharacteriseError, match="not found"):
+        ch.deck_key([f".include {tmp_path / 'gone.spice'}\n"], tmp_path / "a")
+
+
+def test_second_folder_reads_the_stored_result(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(folder, decks):
+        runs.append(folder)
+        for name in decks:
+            (folder / f"{name}.log").write_text(f"{name} log\n")
+        return ch.Characterisation(None, np.zeros(8), 1.0, 1.0, 1.0, None, 42.0)
+
+    monkeypatch.setattr(ch, "_run", fake_run)
+    store = tmp_path / "store"
+    first = ch.characterise(tmp_path / "model", *_corner_files(tmp_path / "model"), store=store)
+    second = ch.characterise(tmp_path / "lane", *_corner_files(tmp_path / "lane"), store=store)
+    assert runs == [tmp_path / "model"]
+    assert not first.reused and first.cpu_seconds == 42.0
+    assert second.reused and second.cpu_seconds == 0.0
+    assert (tmp_path / "lane" / "model_steps_high.log").read_text() == "model_steps_high log\n"
+
+    third = ch.characterise(tmp_path / "ss", *_corner_files(tmp_path / "ss", vdd="0.665"), store=store)
+    assert not third.reused and len(runs) == 2
+
+
+def test_step_decks_cover_every_code_once(tmp_path):
+    header, cells = _corner_files(tmp_path / "a")
+    covered = []
+    for codes in ch.STEP_DECKS.values():
+        deck = ch.step_deck(header, cells, codes)
+        assert f"let code = {codes[0]}" in deck and f"while code < {codes[-1] + 1}" in deck
+        covered += list(codes)
+    assert covered == list(ch.CODES)

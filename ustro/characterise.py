@@ -1,7 +1,12 @@
 """ngspice characterisation of the output path and the clock handovers for the lane model."""
 
+import fcntl
+import hashlib
+import os
+import pickle
 import re
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +15,7 @@ from ustro import spice, stage, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
+STORE = ROOT / "build" / "characterisations"
 OUTPUT_PATH = ROOT / "lane" / "tx_output.sp"
 PARASITICS = ROOT / "cells" / "parasitics.inc"
 # the offset sense as in mission: chopper straight, comparator clock low
@@ -18,6 +24,8 @@ IDLE_SENSE = ("swap", "cmp_short", "cmp_clk", "cmp_trim_sign", "c0", "c1", "c2",
 UI = 40e-12
 PERIOD = 4 * UI
 CODES = range(8)
+# the step decks, by the boost codes each one runs
+STEP_DECKS = {"model_steps_low": range(0, 4), "model_steps_high": range(4, 8)}
 LANES = 4
 
 # A data step enters the mux on the handover into lane 0 (handover 3, from lane 3). The
@@ -215,8 +223,8 @@ def output_path(title, header, netlist):
     return lines
 
 
-def step_deck(header, netlist):
-    """Every boost code in turn: pad admittance, then a rising and a falling data step after long runs."""
+def step_deck(header, netlist, codes=CODES):
+    """Each boost code in turn: pad admittance, then a rising and a falling data step after long runs."""
     early, middle, late = (f"{t * 1e12:.0f}p" for t in SUPPLY_WINDOWS)
     lines = [
         *output_path("* lane model: output path steps into 50 ohm lines, boost codes 0 to 7", header, netlist),
@@ -228,8 +236,8 @@ def step_deck(header, netlist):
         "* KLU takes a quarter off the run, since the step pattern is long",
         "option klu",
         "save v(padp) v(padn) i(vdd)",
-        "let code = 0",
-        f"while code < {len(CODES)}",
+        f"let code = {codes[0]}",
+        f"while code < {codes[-1] + 1}",
         "  alterparam boost_code = $&code",
         "  reset",
         "",
@@ -522,25 +530,93 @@ class Characterisation:
     lsb_up_mv: float
     handovers: Handovers
     cpu_seconds: float
+    reused: bool = False
 
 
-def characterise(folder, header, netlist, clock_template=CLOCK_TEMPLATE):
+def characterise(folder, header, netlist, clock_template=CLOCK_TEMPLATE, store=STORE):
+    """The three decks at one corner. The model and lane benches at the same corner run the same
+    decks, so the first to take a deck set's lock runs it and leaves the result in store, and the
+    other waits for it and reads it there (reused is then True and cpu_seconds zero)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.init_file(folder)
-    cpu = 0.0
+    decks = {"model_op": operating_point_deck(header, netlist),
+             **{name: step_deck(header, netlist, codes) for name, codes in STEP_DECKS.items()},
+             "model_clock": clock_deck(Path(clock_template).read_text(), header, netlist)}
+    if store is None:
+        return _run(folder, decks)
 
-    log, seconds = spice.run(operating_point_deck(header, netlist), folder, "model_op")
-    cpu += seconds
-    offsets, lsb, down, up = read_operating_points(log)
+    key = deck_key(decks.values(), folder)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    saved = store / f"{key}.pickle"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            found = pickle.loads(saved.read_bytes())
+            for name, log in found["logs"].items():
+                (folder / f"{name}.log").write_text(log)
+            (folder / "reused.txt").write_text(f"characterisation {key} from {found['folder']}\n")
+            return replace(found["result"], cpu_seconds=0.0, reused=True)
+        result = _run(folder, decks)
+        logs = {name: (folder / f"{name}.log").read_text() for name in decks}
+        partial = saved.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps({"result": result, "logs": logs, "folder": str(folder)}))
+        partial.rename(saved)
+    return result
 
-    log, seconds = spice.run(step_deck(header, netlist), folder, "model_steps")
-    cpu += seconds
-    steps = read_steps(log, folder)
 
-    template = Path(clock_template).read_text()
-    log, seconds = spice.run(clock_deck(template, header, netlist), folder, "model_clock")
-    cpu += seconds
-    handovers = read_handovers(log)
+def _run(folder, decks):
+    # The step decks and the clock deck are independent, so they run side by side, one ngspice
+    # thread each, which takes the model stage from about 11 to about 4 minutes on free cores.
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(spice.run, deck, folder, name) for name, deck in decks.items()}
+        results = {name: run.result() for name, run in runs.items()}
+    cpu = sum(seconds for _, seconds in results.values())
 
+    offsets, lsb, down, up = read_operating_points(results["model_op"][0])
+    steps = read_steps("".join(results[name][0] for name in STEP_DECKS), folder)
+    handovers = read_handovers(results["model_clock"][0])
     return Characterisation(steps, offsets, lsb, down, up, handovers, cpu)
+
+
+# shared results
+
+INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(?P<path>\"[^\"]+\"|'[^']+'|\S+)")
+# what else shapes a result: the parsing code here and the simulator's own start-up file
+KEY_SOURCES = (Path(__file__), Path(waveform.__file__), Path(stage.__file__), Path(spice.__file__))
+
+
+def deck_key(decks, folder):
+    """SHA-256 of the decks with every included file's text in place of its path, followed down
+    through nested includes, so two run folders with the same cells and corner share a key."""
+    digest = hashlib.sha256()
+    for source in KEY_SOURCES:
+        digest.update(source.read_bytes())
+    init = Path(folder, ".spiceinit")
+    digest.update(init.read_bytes() if init.exists() else os.environ.get("SPICE_USERINIT_DIR", "").encode())
+    for deck in decks:
+        _digest_text(digest, deck, Path(folder), set())
+    return digest.hexdigest()[:32]
+
+
+def _digest_text(digest, text, base, seen):
+    position = 0
+    for found in INCLUDE.finditer(text):
+        digest.update(text[position:found.start()].encode())
+        position = found.end()
+        name = found.group("path").strip("'\"")
+        path = Path(name) if Path(name).is_absolute() else base / name
+        if not path.is_file():
+            raise CharacteriseError(f"included file {name} not found from {base}")
+        path = path.resolve()
+        digest.update(f"<{path.name}>".encode())
+        if path in seen:
+            continue
+        seen.add(path)
+        # model cards are large and hold no includes
+        if path.stat().st_size > 2_000_000:
+            digest.update(hashlib.sha256(path.read_bytes()).digest())
+        else:
+            _digest_text(digest, path.read_text(errors="replace"), path.parent, seen)
+    digest.update(text[position:].encode())

@@ -20,13 +20,14 @@ EDGE = 12e-12
 # code 7). Once the 1010 starts, the tail kicks pull the driver's tail gate and the bias line
 # down. With the 4 kohm tail-gate diode and the 50 uA line they recovered with a time constant near
 # 1.9 ns (47 bits at ss_cold with doubled wire loads) and the 1010 amplitude rose by a fifth
-# before it was counted. Both now recover within a few bits, and the long settling span stays so
-# that the boost windows are those of the earlier runs. The last two bits are not counted either,
-# because no edge follows them and the pads miss the next edge's feedthrough.
+# before it was counted, so 208 bits were let pass. Both now recover within a few bits (the
+# second half of the counted 1010 moved by under 0.001% against the first at every corner), so
+# 48 bits are let pass and 32 counted. The last two bits are not counted either, because no edge
+# follows them and the pads miss the next edge's feedthrough.
 LEAD_RUN = 16
 LONG_RUN = 40
-TOGGLE_BITS = 242
-SETTLE_BITS = 208
+TOGGLE_BITS = 82
+SETTLE_BITS = 48
 TAIL_BITS = 2
 LONG_RUN_CENTRES = 3
 # zeros after the 1010, whose level AFTER_SKIP bits after the burst's last edge is held against
@@ -40,6 +41,9 @@ COUNTED_END = BURST_END - TAIL_BITS
 START = 2 * UI
 STOP = START + len(PATTERN) * UI + 4 * UI
 CAP_FREQ = 1e9
+# Levels are read at bit centres. At ss a 2 ps ceiling moved every boost by 0.001 dB or less and
+# the burst move by 0.0001% against 1 ps, at 60% of the CPU.
+MAX_STEP = 2e-12
 # resistance on every node of the output stage's decks (ohm); with the drain junctions in, some
 # operating points at ff and ss_cold stall on the bias diode without it
 SHUNT = 1e12
@@ -209,7 +213,7 @@ def comparator_idle():
 
 
 def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mismatch=None, title="",
-                 with_ac=False, max_step=1e-12, shunt=SHUNT):
+                 with_ac=False, max_step=MAX_STEP, shunt=SHUNT):
     """The 1010-after-long-runs transient of the driver bench, and with_ac the pad node's
     capacitance at CAP_FREQ from a current probe."""
     saved = " ".join(SAVED)
