@@ -153,19 +153,19 @@ make test     # builds the logic harness, then the unit tests of the measurement
 
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
 the lane bench at tt twice side by side, with the estimated wire loads and with them doubled, each
-about 16 CPU minutes (the model stage about 11, the transistor lane about 5), so it takes about
-17 minutes on two cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
+about 15 CPU minutes (the model stage about 10 on three threads, the transistor lane about 5), so
+it takes about 10 minutes on six free cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
 test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
 `make driver CORNER=ss`, `make offset CORNER=ss_cold`, `make clock CORNER=ff` or
 `make chopper CORNER=ss_cold`, and `make logic` runs the logic bench. Longer runs that CI does not make are targets of their own, each printing its
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
-5 CPU minutes), `make reach` (the model's channel sweep at ss, about 11), `make reach-lane` (the
-transistor lane at ss on a trace stretched to 7 dB, about 17), `make -j8 wire` (every margin at
-wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 330 CPU minutes in all,
+5 CPU minutes), `make reach` (the model's channel sweep at ss, about 10), `make reach-lane` (the
+transistor lane at ss on a trace stretched to 7 dB, about 16), `make -j8 wire` (every margin at
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 230 CPU minutes in all,
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 300 CPU minutes in all
+and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 200 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing.
