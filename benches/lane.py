@@ -53,6 +53,7 @@ SPLITS = (("tx_lane", LANE_BLOCKS, ("Xout",), "xlane"),
           ("tx_stage", STAGE_BLOCKS, (), "xlane.xout.xstage"))
 # the tree's lanes where the 4:1 takes them, true then complement
 MUX_INPUTS = [f"v(xlane.l{k}{side})" for k in range(measure.LANES) for side in ("", "b")]
+SELECTS = [f"v(xlane.xout.s{k})" for k in range(measure.LANES)]
 SENSES = [(block.name, supply_split.sense_vector(path, block)) for _, blocks, _, path in SPLITS for block in blocks]
 
 
@@ -172,7 +173,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
         "",
         *transient(stop, "wave.txt", " ".join(["v(modp) v(modn) i(vvdd) i(vvddd) i(vsense_termination)",
                                                "v(xlane.xout.vbn) v(clk1g56)",
-                                               *MUX_INPUTS,
+                                               *MUX_INPUTS, *SELECTS,
                                                *[vector for _, vector in SENSES],
                                                 *[f"i(vsrc_{phase})" for phase in spice.PHASES]])),
     ]
@@ -259,12 +260,17 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     alignment = measure.align(t, diff, bits, UI, 0.0, STARTUP_BITS, 110)
     opening = measure.eye(t, diff, bits, UI, 0.0, alignment)
 
-    # Slot 0 of the mux inputs is sel_0's window, from the ck0 to the ck90 rising edge, so each
-    # lane is taken at the centre of its own window.
-    window_start = spice.phase_delay(0) + spice.PHASE_EDGE / 2
-    mux_inputs = measure.align_lanes(t, lanes, bits, UI, window_start, STARTUP_BITS, 110)
-
     settled = (alignment.first_slot * UI, (alignment.first_slot + alignment.compared) * UI)
+
+    # Slot 0 of the mux inputs is sel_0's window, from the ck0 to the ck90 rising edge, each one
+    # late by the select buffers' delay, so each lane is taken at the centre of its own window.
+    nominal = [spice.phase_delay((k + 1) % measure.LANES) + spice.PHASE_EDGE / 2 for k in range(measure.LANES)]
+    missing = [name for name in SELECTS if name not in wave]
+    if missing:
+        raise SystemExit(f"lane: the run wrote no {', '.join(missing)}, so the 4:1 windows can't be placed")
+    delays = measure.handover_delays(t, [wave[name] for name in SELECTS], nominal, spice.PHASE_PERIOD, *settled)
+    window_start = spice.phase_delay(0) + spice.PHASE_EDGE / 2 + float(np.mean(delays))
+    mux_inputs = measure.align_lanes(t, lanes, bits, UI, window_start, STARTUP_BITS, 110)
     supply = -(wave["i(vvdd)"] + wave["i(vvddd)"])
     energy = measure.energy_per_bit(t, supply, c["vdd"], *settled, UI)
 
@@ -322,6 +328,8 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     for k, errors in enumerate(mux_inputs.lane_errors):
         print(f"mux_input_lane{k}_errors_schematic = {errors}")
     print(f"mux_input_latency_schematic_ui = {mux_inputs.latency_ui}")
+    for k, delay in enumerate(delays):
+        print(f"handover{k}_delay_schematic_ps = {delay * 1e12:.2f}")
     print(f"mux_input_opening_schematic_mv = {mux_inputs.opening_v * 1e3:.1f}")
     print(f"eye_height_schematic_mv = {opening.height_v * 1e3:.2f}")
     print(f"eye_width_schematic_ui = {opening.width_ui:.3f}")

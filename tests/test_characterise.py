@@ -71,7 +71,7 @@ def test_garbled_handover_line_fails():
 
 def test_clock_deck_takes_the_corner_from_the_header():
     template = ("* clock deck\n.param vdd=0.7 rscale=1 cscale=1 wire=1\n.param dv_s0=0 dv_s1=0\n"
-                ".include ../cells/bias.sp\nVdd vdd 0 {vdd}\n.end\n")
+                ".include ../cells/bias.sp\nVdd vdd 0 {vdd}\n.control\nwhile case < 10\nend\n.endc\n.end\n")
     deck = ch.clock_deck(template, "/h.sp", "/n.sp").splitlines()
     assert deck[:4] == ["* clock deck", ".include /h.sp", ".include /n.sp", f".include {ch.PARASITICS}"]
     assert ".param dv_s0=0 dv_s1=0" in deck
@@ -269,52 +269,6 @@ def _decks(header, cells):
     return [ch.operating_point_deck(header, cells), ch.step_deck(header, cells)]
 
 
-def test_deck_key_follows_contents_not_paths(tmp_path):
-    one = _corner_files(tmp_path / "model")
-    two = _corner_files(tmp_path / "lane")
-    assert ch.deck_key(_decks(*one), tmp_path / "model") == ch.deck_key(_decks(*two), tmp_path / "lane")
-
-    other = _corner_files(tmp_path / "ss", vdd="0.665")
-    assert ch.deck_key(_decks(*other), tmp_path / "ss") != ch.deck_key(_decks(*one), tmp_path / "model")
-
-
-def test_deck_key_follows_nested_includes(tmp_path):
-    header, cells = _corner_files(tmp_path / "a")
-    (tmp_path / "a" / "inner.inc").write_text("R1 a b 1k\n")
-    header.write_text(header.read_text() + ".include inner.inc\n")
-    before = ch.deck_key(_decks(header, cells), tmp_path / "a")
-    (tmp_path / "a" / "inner.inc").write_text("R1 a b 2k\n")
-    assert ch.deck_key(_decks(header, cells), tmp_path / "a") != before
-
-
-def test_deck_key_with_a_missing_include_fails(tmp_path):
-    header, cells = _corner_files(tmp_path / "a")
-    with pytest.raises(ch.CharacteriseError, match="not found"):
-        ch.deck_key([f".include {tmp_path / 'gone.spice'}\n"], tmp_path / "a")
-
-
-def test_second_folder_reads_the_stored_result(tmp_path, monkeypatch):
-    runs = []
-
-    def fake_run(folder, decks):
-        runs.append(folder)
-        for name in decks:
-            (folder / f"{name}.log").write_text(f"{name} log\n")
-        return ch.Characterisation(None, np.zeros(8), 1.0, 1.0, 1.0, None, 42.0)
-
-    monkeypatch.setattr(ch, "_run", fake_run)
-    store = tmp_path / "store"
-    first = ch.characterise(tmp_path / "model", *_corner_files(tmp_path / "model"), store=store)
-    second = ch.characterise(tmp_path / "lane", *_corner_files(tmp_path / "lane"), store=store)
-    assert runs == [tmp_path / "model"]
-    assert not first.reused and first.cpu_seconds == 42.0
-    assert second.reused and second.cpu_seconds == 0.0
-    assert (tmp_path / "lane" / "model_steps_high.log").read_text() == "model_steps_high log\n"
-
-    third = ch.characterise(tmp_path / "ss", *_corner_files(tmp_path / "ss", vdd="0.665"), store=store)
-    assert not third.reused and len(runs) == 2
-
-
 def test_step_decks_cover_every_code_once(tmp_path):
     header, cells = _corner_files(tmp_path / "a")
     covered = []
@@ -323,3 +277,26 @@ def test_step_decks_cover_every_code_once(tmp_path):
         assert f"let code = {codes[0]}" in deck and f"while code < {codes[-1] + 1}" in deck
         covered += list(codes)
     assert covered == list(ch.CODES)
+
+
+def test_model_clock_deck_runs_the_matched_and_worst_sign_cases():
+    deck = ch.clock_deck(ch.CLOCK_TEMPLATE.read_text(), "/h.sp", "/n.sp")
+    assert "while case < 2" in deck and f"while case < {ch.CLOCK_BENCH_CASES}" not in deck
+    bench = ch.clock_deck(ch.CLOCK_TEMPLATE.read_text(), "/h.sp", "/n.sp", cases=ch.CLOCK_BENCH_CASES)
+    assert f"while case < {ch.CLOCK_BENCH_CASES}" in bench
+
+
+def test_clock_deck_without_its_case_loop_fails():
+    template = ch.CLOCK_TEMPLATE.read_text().replace(f"while case < {ch.CLOCK_BENCH_CASES}", "while case < 3")
+    with pytest.raises(ch.CharacteriseError, match="loop"):
+        ch.clock_deck(template, "/h.sp", "/n.sp")
+
+
+def test_handovers_with_the_worst_sign_case_alone():
+    log = "".join(f"{tag}mux_handover{k}_ps = {50 + k * 40 + (1 if tag else 0) * (k == 1)}\n"
+                  for tag in ("", "worst_") for k in range(4))
+    handovers = ch.read_handovers(log, seeds=0)
+    tag, values = handovers.worst()
+    assert tag == "worst_" and values[1] == 91
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_handovers(log, seeds=1)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ustro import measure
 from ustro.measure import Alignment, align, align_lanes, drift, energy_per_bit, eye, mean_over, sample
 from ustro.prbs import prbs7
 
@@ -543,3 +544,55 @@ def test_missing_or_garbled_lanes_raise(damage):
         sent = LANE_SENT * 2
     with pytest.raises(ValueError):
         align_lanes(time, lanes, sent, UI, WINDOW_START, skip, 110)
+
+
+# 4:1 handovers
+
+def _selects(delays, period=160e-12, step=0.25e-12, span=8):
+    """Four selects, each high for a quarter period from ck_k's nominal 50 % point (10 + 40 k ps),
+    its rise late by the previous handover's delay and its fall by its own, with 10 ps edges."""
+    time = np.arange(0, span * period, step)
+    selects = []
+    for k in range(4):
+        rise = 10e-12 + 40e-12 * k + delays[(k - 1) % 4]
+        fall = 10e-12 + 40e-12 * (k + 1) + delays[k]
+        level = np.zeros_like(time)
+        for n in range(-1, span + 1):
+            level += np.clip((time - rise - n * period) / 10e-12 + 0.5, 0, 1)
+            level -= np.clip((time - fall - n * period) / 10e-12 + 0.5, 0, 1)
+        selects.append(0.4 + 0.2 * level)
+    return time, selects
+
+
+NOMINAL = [10e-12 + 40e-12 * ((k + 1) % 4) for k in range(4)]
+
+
+def test_handover_delays_known_answer():
+    time, selects = _selects([18e-12, 19e-12, 20e-12, 17e-12])
+    delays = measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)
+    assert delays == pytest.approx([18e-12, 19e-12, 20e-12, 17e-12], abs=0.3e-12)
+
+
+def test_handover_delays_keep_each_pair_apart():
+    time, selects = _selects([12e-12, 3e-12, 3e-12, 3e-12])
+    delays = measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)
+    assert delays[0] == pytest.approx(12e-12, abs=0.3e-12)
+    assert max(delays[1:]) == pytest.approx(3e-12, abs=0.3e-12)
+
+
+def test_swapped_selects_fail():
+    time, selects = _selects([18e-12] * 4)
+    selects[0], selects[1] = selects[1], selects[0]
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)
+
+
+def test_handovers_without_a_whole_period_or_a_select_fail():
+    time, selects = _selects([18e-12] * 4)
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 250e-12)
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects[:3], NOMINAL, 160e-12, 160e-12, 1120e-12)
+    flat = [np.full_like(time, 0.5) for _ in range(4)]
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, flat, NOMINAL, 160e-12, 160e-12, 1120e-12)

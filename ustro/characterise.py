@@ -1,12 +1,9 @@
 """ngspice characterisation of the output path and the clock handovers for the lane model."""
 
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +12,14 @@ from ustro import spice, stage, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_TEMPLATE = ROOT / "benches" / "clock.sp"
-STORE = ROOT / "build" / "characterisations"
 OUTPUT_PATH = ROOT / "lane" / "tx_output.sp"
 PARASITICS = ROOT / "cells" / "parasitics.inc"
+# The clock bench runs the matched case, the worst-sign case and eight seeded draws. The model
+# takes the first two, because the worst-sign case bounded every draw at every corner (2.68 to
+# 3.94 ps against 2.53 to 3.48 ps in the clock bench of the CI run of 87a13f5, schematic), and the
+# seeds cost four fifths of the deck.
+CLOCK_BENCH_CASES = 10
+MODEL_CLOCK_CASES = 2
 # the offset sense as in mission: chopper straight, comparator clock low
 IDLE_SENSE = ("swap", "cmp_short", "cmp_clk", "cmp_trim_sign", "c0", "c1", "c2", "c3", "c4")
 
@@ -480,11 +482,16 @@ def _level(time, value, start, stop):
 
 # clock handovers
 
-def clock_deck(template, header, netlist):
-    """The clock bench's deck with the corner's header and netlist in place of its own includes."""
+def clock_deck(template, header, netlist, cases=MODEL_CLOCK_CASES):
+    """The clock bench's deck with the corner's header and netlist in place of its own includes,
+    running its first `cases` offset cases."""
     lines = template.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise CharacteriseError("clock deck has no title line")
+    loops = [index for index, line in enumerate(lines) if line.strip() == f"while case < {CLOCK_BENCH_CASES}"]
+    if len(loops) != 1:
+        raise CharacteriseError(f"clock deck has no single loop over its {CLOCK_BENCH_CASES} offset cases")
+    lines[loops[0]] = f"while case < {cases}"
     kept = [lines[0], f".include {header}", f".include {netlist}", f".include {PARASITICS}"]
     for line in lines[1:]:
         if line.strip().lower().startswith(".include"):
@@ -530,93 +537,35 @@ class Characterisation:
     lsb_up_mv: float
     handovers: Handovers
     cpu_seconds: float
-    reused: bool = False
 
 
-def characterise(folder, header, netlist, clock_template=CLOCK_TEMPLATE, store=STORE):
-    """The three decks at one corner. The model and lane benches at the same corner run the same
-    decks, so the first to take a deck set's lock runs it and leaves the result in store, and the
-    other waits for it and reads it there (reused is then True and cpu_seconds zero)."""
+def characterise(folder, header, netlist, clock_template=CLOCK_TEMPLATE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.init_file(folder)
     decks = {"model_op": operating_point_deck(header, netlist),
              **{name: step_deck(header, netlist, codes) for name, codes in STEP_DECKS.items()},
              "model_clock": clock_deck(Path(clock_template).read_text(), header, netlist)}
-    if store is None:
-        return _run(folder, decks)
-
-    key = deck_key(decks.values(), folder)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    saved = store / f"{key}.pickle"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if saved.exists():
-            found = pickle.loads(saved.read_bytes())
-            for name, log in found["logs"].items():
-                (folder / f"{name}.log").write_text(log)
-            (folder / "reused.txt").write_text(f"characterisation {key} from {found['folder']}\n")
-            return replace(found["result"], cpu_seconds=0.0, reused=True)
-        result = _run(folder, decks)
-        logs = {name: (folder / f"{name}.log").read_text() for name in decks}
-        partial = saved.with_suffix(".partial")
-        partial.write_bytes(pickle.dumps({"result": result, "logs": logs, "folder": str(folder)}))
-        partial.rename(saved)
-    return result
+    return _run(folder, decks)
 
 
 def _run(folder, decks):
-    # The step decks and the clock deck are independent, so they run side by side, one ngspice
-    # thread each, which takes the model stage from about 11 to about 4 minutes on free cores.
+    # The decks are independent, so they run side by side, one ngspice thread and one folder
+    # each, which takes the model stage from about 11 to about 4 minutes on free cores.
+    folders = {name: folder / name for name in decks}
+    for place in folders.values():
+        place.mkdir(exist_ok=True)
+        spice.init_file(place)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = {name: pool.submit(spice.run, deck, folder, name) for name, deck in decks.items()}
+        runs = {name: pool.submit(spice.run, deck, folders[name], name) for name, deck in decks.items()}
         results = {name: run.result() for name, run in runs.items()}
     cpu = sum(seconds for _, seconds in results.values())
 
     offsets, lsb, down, up = read_operating_points(results["model_op"][0])
+    for name, codes in STEP_DECKS.items():
+        for code in codes:
+            os.replace(folders[name] / f"step{code}.txt", folder / f"step{code}.txt")
     steps = read_steps("".join(results[name][0] for name in STEP_DECKS), folder)
-    handovers = read_handovers(results["model_clock"][0])
+    handovers = read_handovers(results["model_clock"][0], seeds=MODEL_CLOCK_CASES - 2)
     return Characterisation(steps, offsets, lsb, down, up, handovers, cpu)
 
 
-# shared results
-
-INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(?P<path>\"[^\"]+\"|'[^']+'|\S+)")
-# what else shapes a result: the parsing code here and the simulator's own start-up file
-KEY_SOURCES = (Path(__file__), Path(waveform.__file__), Path(stage.__file__), Path(spice.__file__))
-
-
-def deck_key(decks, folder):
-    """SHA-256 of the decks with every included file's text in place of its path, followed down
-    through nested includes, so two run folders with the same cells and corner share a key."""
-    digest = hashlib.sha256()
-    for source in KEY_SOURCES:
-        digest.update(source.read_bytes())
-    init = Path(folder, ".spiceinit")
-    digest.update(init.read_bytes() if init.exists() else os.environ.get("SPICE_USERINIT_DIR", "").encode())
-    for deck in decks:
-        _digest_text(digest, deck, Path(folder), set())
-    return digest.hexdigest()[:32]
-
-
-def _digest_text(digest, text, base, seen):
-    position = 0
-    for found in INCLUDE.finditer(text):
-        digest.update(text[position:found.start()].encode())
-        position = found.end()
-        name = found.group("path").strip("'\"")
-        path = Path(name) if Path(name).is_absolute() else base / name
-        if not path.is_file():
-            raise CharacteriseError(f"included file {name} not found from {base}")
-        path = path.resolve()
-        digest.update(f"<{path.name}>".encode())
-        if path in seen:
-            continue
-        seen.add(path)
-        # model cards are large and hold no includes
-        if path.stat().st_size > 2_000_000:
-            digest.update(hashlib.sha256(path.read_bytes()).digest())
-        else:
-            _digest_text(digest, path.read_text(errors="replace"), path.parent, seen)
-    digest.update(text[position:].encode())

@@ -197,6 +197,40 @@ def align_lanes(time, lanes, sent, ui, start, skip, max_latency):
     )
 
 
+def handover_delays(time, selects, nominal, period, t_start, t_stop):
+    """Delay of each 4:1 handover, from lane k to lane k+1, after its nominal instant.
+
+    The handover is the falling zero crossing of select k less select k+1. Each delay is the
+    median over the crossings in [t_start, t_stop], wrapped into one period. A span with fewer
+    crossings than whole periods, or a delay beyond an eighth of a period (a select out of its
+    place), fails.
+    """
+    if len(selects) != LANES or len(nominal) != LANES:
+        raise ValueError(f"the 4:1 has {LANES} selects and handovers")
+    time = np.asarray(time, dtype=float)
+    inside = (time >= t_start) & (time <= t_stop)
+    periods = int((t_stop - t_start) // period)
+    if periods < 1 or inside.sum() < 2:
+        raise ValueError("the span holds no whole select period")
+    delays = []
+    for k in range(LANES):
+        difference = (np.asarray(selects[k], dtype=float) - np.asarray(selects[(k + 1) % LANES], dtype=float))[inside]
+        if not np.isfinite(difference).all():
+            raise ValueError(f"select {k} holds a non-finite value")
+        t = time[inside]
+        falling = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
+        if len(falling) < periods:
+            raise ValueError(f"{len(falling)} handovers from lane {k} in {periods} select periods")
+        fraction = difference[falling] / (difference[falling] - difference[falling + 1])
+        crossings = t[falling] + fraction * (t[falling + 1] - t[falling])
+        offsets = (crossings - nominal[k] + period / 2) % period - period / 2
+        delay = float(np.median(offsets))
+        if abs(delay) > period / 8:
+            raise ValueError(f"handover from lane {k} lies {delay * 1e12:.1f} ps from its nominal instant")
+        delays.append(delay)
+    return delays
+
+
 def eye(time, diff, sent, ui, start, alignment, step=PHASE_STEP):
     """Eye opening of the compared bits over one UI around alignment.phase_s.
 

@@ -175,12 +175,11 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         figures[f"handover{index}_error_worst_schematic_ps"] = float(value * 1e12)
     figures["step_level_move_max_pct"] = float(measured.steps.level_moves.max() * 100)
     figures["characterisation_cpu_seconds"] = spice_seconds
-    figures["characterisation_reused"] = int(measured.reused)
     figures["model_stage_cpu_seconds"] = _cpu() - started
 
     notes = [
-        f"model rows use the clock case {worst_tag.rstrip('_')}, the largest mux handover spacing error "
-        f"of the mismatch cases",
+        f"model rows use the clock case {worst_tag.rstrip('_')}, the worst-sign pair offsets, which bounded the "
+        f"clock bench's eight seeded draws at every corner",
         "training scores are the statistical eye heights at 1e-12 with the worst handovers",
         f"the 1e-12 eye is an estimate assuming {model.JITTER_S * 1e15:.0f} fs rms random jitter on every edge "
         f"and {model.NOISE_V * 1e3:g} mV rms noise",
@@ -189,10 +188,6 @@ def model_stage(folder, header, netlist, corner, vdd, harness_run=None, trace_le
         f"supply current before the steps at vdd {vdd:g} V: "
         + ", ".join(f"{early:.2f}/{late:.2f} mA" for early, late in measured.steps.supply_ma),
     ]
-    if measured.reused:
-        notes.append("the characterisation decks are those that the other of the model and lane benches "
-                     "ran at this corner in this checkout, so their result was read from build/characterisations "
-                     "(see model/reused.txt), and characterisation_cpu_seconds counts none of their CPU")
     if no_eye:
         notes.append(f"training ended in FAIL with cause TRAIN_NO_EYE, no boost code opens the eye (best score "
                      f"{result.get('fw_best_score_mv', '?')} mV), so the lane never reaches MISSION and the figures "

@@ -215,13 +215,9 @@ transitions, with 300 fs rms random jitter on every edge and 2 mV rms noise. The
 the clock bench's matched and mismatched cases themselves and take the matched handovers for the
 comparison with the lane and the worst case for the model's own rows and the training scores.
 
-The two step decks (codes 0 to 3 and 4 to 7) and the clock deck run side by side, one ngspice
-thread each. The model and lane benches at one corner run exactly the same decks, so the first to
-start them keeps the result in build/characterisations under a hash of the decks with every
-included file's text (the corner header, the cells, the model cards) and of the code that reads
-them. The other bench waits for that result and reads it, says so in a note and in
-characterisation_reused = 1, and counts none of its CPU. A change to any cell or to the reading
-code gives a new hash, so a stale result is never read.
+The operating-point deck, the two step decks (codes 0 to 3 and 4 to 7) and the clock deck run side
+by side, each in its own folder with one ngspice thread, so the model stage takes about 4 minutes
+where cores are free.
 
 ## Logic
 
