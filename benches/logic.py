@@ -176,6 +176,9 @@ def main():
 
     if training is None:
         raise BenchError(f"the {TRAINING_CASE} case is missing")
+    for name in (CALIBRATION_CASE, TRAINING_FAILURE_CASE):
+        if name not in passed:
+            raise BenchError(f"the {name} case is missing")
 
     print(f"note: noise sweep over seeds {NOISE_SEEDS.start} to {NOISE_SEEDS.stop - 1} of the {NOISE_CASE} case")
     for name, result in passed.items():
@@ -191,8 +194,8 @@ def main():
     print(f"noise_votes1_seeds_without_mission = {missed[1]}")
     print(f"failures = {sum(not result for result in passed.values())}")
     print(f"reset_unknown_outputs = {unknown}")
-    print(f"calibration_failure_flagged = {int(passed.get(CALIBRATION_CASE, False))}")
-    print(f"training_failure_flagged = {int(passed.get(TRAINING_FAILURE_CASE, False))}")
+    print(f"calibration_failure_flagged = {int(passed[CALIBRATION_CASE])}")
+    print(f"training_failure_flagged = {int(passed[TRAINING_FAILURE_CASE])}")
     if training < 0:
         print(f"note: the {TRAINING_CASE} case did not reach MISSION, so there is no training time")
     else:

@@ -655,6 +655,13 @@ Lane bench
 The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It
 skips 80 start-up bits and then compares every settled bit at the modulator.
 
+It also compares the tree's four lanes where the 4:1 takes them, so that the tree is judged apart
+from the output path. Each lane is sampled at the centre of its own 4:1 window. The windows start
+on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
+as the median falling crossing of each select less the next over the compared bits and prints as
+handover0_delay_schematic_ps to handover3_delay_schematic_ps (about 18 to 20 ps at tt). The
+four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at the modulator.
+
 .. list-table:: Lane bench rows (lane and model reruns)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
