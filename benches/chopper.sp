@@ -64,18 +64,34 @@ echo "chopper_crossed_gain_schematic = $&crossed"
 echo "chopper_shorted_gain_schematic = $&shorted"
 
 * settling after the swap, to 1% of the pad difference
-tran 1p 1.2n
+tran 1p 2n
 let difference = v(inp4) - v(inn4)
 let half = v(vdd)[0]/2
 let final = 1e30
+let before = 1e30
+let supply_before = 1e30
+let supply_final = 1e30
 let edge = 1e30
-meas tran final avg difference from=1.0n to=1.2n
+meas tran final avg difference from=1.8n to=2.0n
+meas tran before avg difference from=1.6n to=1.8n
+meas tran supply_before avg i(vdd) from=1.6n to=1.8n
+meas tran supply_final avg i(vdd) from=1.8n to=2.0n
 meas tran edge when v(swap4)=$&half rise=1
-foreach name final edge
+foreach name final before supply_before supply_final edge
   if $name ge 1e30
     echo "Error: $name found nothing"
     quit
   end
+end
+
+* settled: the crossed difference and the supply current over the last two 200 ps spans
+let final_drift_pct = 100*abs(final - before)/abs(final)
+let supply_drift_pct = 100*abs(supply_final - supply_before)/abs(supply_final)
+echo "chopper_final_drift_pct = $&final_drift_pct"
+echo "chopper_supply_drift_pct = $&supply_drift_pct"
+if final_drift_pct gt 0.1 or supply_drift_pct gt 0.1
+  echo "Error: the crossed difference or the supply current is still moving at the end"
+  quit
 end
 let error_mv = abs(difference - final)*1e3
 let band_mv = abs(final)*10

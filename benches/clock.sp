@@ -112,7 +112,7 @@ compose case7 values 0.0117 0.0129 (-0.0006) (-0.0095) (-0.02) 0.0065 (-0.0012) 
 compose case8 values (-0.007) (-0.014) 0.006 (-0.0171) 0.0014 (-0.0054) (-0.0177) 0.0003 (-0.0185) (-0.0027) (-0.0172) (-0.0164) (-0.003) 0.0131 (-0.015) (-0.0111) 0.0051 0.0179 0.0031 (-0.0041) 0.0191 (-0.0181) 0.0143 (-0.0084)
 compose case9 values (-0.0109) 0.0185 (-0.0149) 0.0082 (-0.0166) (-0.0101) 0.02 (-0.0116) 0.0057 (-0.0016) (-0.0019) (-0.0002) (-0.0123) 0.0132 (-0.0164) (-0.0106) (-0.0192) (-0.0093) (-0.0037) 0.0161 (-0.0048) (-0.0155) (-0.0097) 0.0197
 
-set measures = ( hi0 lo0 hi1 lo1 hi2 lo2 hi3 lo3 x0 x1 x2 x3 y0 y1 y2 y3 f0 f1 f2 f3 r0 r1 r2 r3 p0 p1 p2 p3 ick imux ipre ickprev imuxprev ipreprev vbnlast vbnprev outhi outlo tailmin )
+set measures = ( hi0 lo0 hi1 lo1 hi2 lo2 hi3 lo3 x0 x1 x2 x3 y0 y1 y2 y3 f0 f1 f2 f3 r0 r1 r2 r3 p0 p1 p2 p3 ick imux ipre ickprev imuxprev ipreprev iphase iphaseprev vbnlast vbnprev outhi outlo tailmin )
 let seed_worst = 0
 let seed_mux_worst = 0
 let mismatch_mux_worst = 0
@@ -213,6 +213,8 @@ while case < 10
   meas tran imuxprev avg i(Vddmux) from=1600p to=1760p
   meas tran ipreprev avg i(Vddpre) from=1600p to=1760p
   meas tran vbnlast avg v(vbn) from=1760p to=1920p
+  meas tran iphase avg i(Vddd) from=1760p to=1920p
+  meas tran iphaseprev avg i(Vddd) from=1600p to=1760p
   meas tran vbnprev avg v(vbn) from=1600p to=1760p
   foreach name $measures
     if $name ge 1e30
@@ -266,6 +268,8 @@ while case < 10
   let supply_last = ick + imux + ipre
   let supply_prev = ickprev + imuxprev + ipreprev
   let supply_move = abs(supply_last - supply_prev)/abs(supply_last)*100
+  let phase_supply_move = abs(iphase - iphaseprev)/abs(iphase)*100
+  let supply_move = max(supply_move, phase_supply_move)
   let settle_worst = max(settle_worst, max(vbn_move, supply_move))
   if max(vbn_move, supply_move) > 1
     echo "Error: bias or supply still moving by more than 1% a period in case $&case"
