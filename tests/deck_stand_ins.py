@@ -1,0 +1,315 @@
+"""Deck benches' own .control blocks run on ideal stand-in sources."""
+
+import re
+import subprocess
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+VDD = 0.7
+RAMP = 2.0
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
+def bench_text(name):
+    return (BENCHES / name).read_text()
+
+
+def control_block(text):
+    lines = text.splitlines()
+    starts = [n for n, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [n for n, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError("the bench needs exactly one .control block")
+    return "\n".join(lines[starts[0]:ends[0] + 1])
+
+
+def circuit_lines(text):
+    lines = text.splitlines()
+    return lines[:[line.strip().lower() for line in lines].index(".control")]
+
+
+def tran_line(text):
+    found = [line for line in circuit_lines(text) if line.lower().startswith(".tran")]
+    if len(found) != 1:
+        raise ValueError("the bench needs exactly one .tran line above its .control block")
+    return found[0]
+
+
+def tran_stop(text):
+    stop = tran_line(text).split()[2]
+    return float(stop.lower().removesuffix("p"))
+
+
+def subckt_of(text, instance):
+    """Subcircuit name on an instance line of the bench, for a stand-in of the same name."""
+    for line in circuit_lines(text):
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            return [word for word in words if "=" not in word][-1]
+    raise ValueError(f"the bench has no instance {instance}")
+
+
+def words_of(block, name):
+    """The list of a `set name = ( ... )` line."""
+    found = re.findall(rf"^set {name} = \((.*)\)$", block, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the block has no single list {name}")
+    return found[0].split()
+
+
+def numbers_of(block, name):
+    """The values of a `compose name values ...` line."""
+    found = re.findall(rf"^compose {name} values (.*)$", block, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the block has no single vector {name}")
+    return [float(word.strip("()")) for word in found[0].split()]
+
+
+def picoseconds(block, pattern):
+    """One number of the block, written in seconds with e-12, matched by pattern's group."""
+    found = re.findall(pattern, block, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the block has no single match for {pattern}")
+    return float(found[0])
+
+
+class Stimulus:
+    """Ideal sources for a deck, with nets below an instance held in a stand-in subcircuit."""
+
+    def __init__(self):
+        self.top = []
+        self.inside = {}
+        self.count = 0
+
+    def source(self, net, value):
+        self.count += 1
+        if "." in net:
+            instance, inner = net.split(".", 1)
+            if "." in inner:
+                raise ValueError(f"{net} sits two levels down, and stand-ins go one level deep")
+            self.inside.setdefault(instance, []).append(f"V{self.count} {inner} vss {value}")
+        else:
+            self.top.append(f"V{self.count} {net} 0 {value}")
+
+    def level(self, net, volts):
+        self.source(net, f"{volts:.6g}")
+
+    def clock(self, net, period, rise, high=VDD, low=0.0):
+        """Square wave of 50 % duty whose rises cross half way at rise + n period (ps)."""
+        delay = rise - RAMP / 2
+        if delay < 0:
+            delay += period * (1 + int(-delay // period))
+        width = period / 2 - RAMP
+        self.source(net, f"PULSE({low:.6g} {high:.6g} {delay:.6g}p {RAMP:g}p {RAMP:g}p {width:.6g}p {period:.6g}p)")
+
+    def pulse(self, net, rise, fall, period, high=VDD, low=0.0):
+        """Periodic pulse crossing half way up at rise and down at fall (ps), fall after rise."""
+        delay = rise - RAMP / 2
+        delay -= period * (delay // period)
+        width = fall - rise - RAMP
+        self.source(net, f"PULSE({low:.6g} {high:.6g} {delay:.6g}p {RAMP:g}p {RAMP:g}p {width:.6g}p {period:.6g}p)")
+
+    def steps(self, net, initial, crossings, high=VDD, low=0.0):
+        """Level toggled at each crossing time (ps), each ramp centred on its crossing."""
+        levels = [low, high]
+        state = 1 if initial else 0
+        points = [(0.0, levels[state])]
+        for time in sorted(crossings):
+            points.append((time - RAMP / 2, levels[state]))
+            state = 1 - state
+            points.append((time + RAMP / 2, levels[state]))
+        text = " ".join(f"{time:.6g}p {volts:.6g}" for time, volts in points)
+        self.source(net, f"PWL({text})")
+
+    def lines(self, subckts):
+        lines = list(self.top)
+        for instance, sources in self.inside.items():
+            name = subckts[instance.lower()]
+            lines += [f".subckt {name} vss", *sources, f".ends {name}", f"{instance} 0 {name}"]
+        return lines
+
+
+def run_deck(folder, title, circuit, tran, block):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = [title, f".param vdd={VDD}", *circuit, tran, "", block, ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+
+    # The block's echo lines go to stdout and ngspice's own measure complaints to stderr.
+    return done.stdout
+
+
+def figures(log):
+    """Echoed "name = value" lines, each name once and each value a number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        found[name] = float(text)
+    return found
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if line.strip().startswith("Error:")]
+
+
+# tree bench
+
+TREE_CLOCKS = {
+    "lck0": (160, 30),
+    "xtree.lck90": (160, 70),
+    "xtree.lck180": (160, 110),
+    "xtree.lck270": (160, 150),
+    "xtree.clk84": (320, 50),
+    "xtree.rank1ck": (640, 90),
+    "clk3g125": (320, 690),
+    "clk1g56": (640, 1035),
+    "clkword": (1280, 1705),
+}
+OTHER_CLOCK = (160, 90)
+HANDOFF_START = 1300
+RELEASES = {"rstb": 410, "reset1": 560, "reset2": 800}
+SELECT_DELAYS = (12, 15, 9, 14)
+
+
+class Tree:
+    """Stand-ins for every net that the tree bench's block reads, with hand-off crossings placed."""
+
+    def __init__(self):
+        self.text = bench_text("tree.sp")
+        self.block = control_block(self.text)
+        self.stop = tran_stop(self.text)
+        self.data = words_of(self.block, "handoff_data")
+        self.clocks = words_of(self.block, "handoff_clock")
+        self.edges = words_of(self.block, "handoff_edge")
+        self.groups = [int(group) for group in numbers_of(self.block, "handoff_group")]
+        if not len(self.data) == len(self.clocks) == len(self.edges) == len(self.groups):
+            raise ValueError("the hand-off lists differ in length")
+        self.bits = [int(bit) for bit in numbers_of(self.block, "bits")]
+        self.window_start = picoseconds(self.block, r"let window_start = (\d+)e-12 \+ 40e-12\*i")
+        self.window_end = picoseconds(self.block, r"let window_end = (\d+)e-12 \+ 40e-12\*i")
+        self.nominal = picoseconds(self.block, r"let nominal = (\d+)e-12 \+ 40e-12\*\$k")
+        self.releases = dict(RELEASES)
+        self.select_delays = list(SELECT_DELAYS)
+        self.crossings = {}
+        self.lane_before = {}
+        self.lane_skew = {}
+        self.swapped_lanes = set()
+        self.vbn_end = 0.45
+
+    def clock_nets(self):
+        return set(TREE_CLOCKS) | set(self.clocks)
+
+    def clock_of(self, net):
+        return TREE_CLOCKS.get(net, OTHER_CLOCK)
+
+    def sampling_edges(self, clock, edge):
+        """Edges of a clock after the hand-off span starts, in ps."""
+        period, rise = self.clock_of(clock)
+        first = rise if edge == "rise" else rise + period / 2
+        times = []
+        time = first
+        while time < self.stop - RAMP:
+            if time > HANDOFF_START:
+                times.append(time)
+            time += period
+        return times
+
+    def members(self, group):
+        return [n for n, number in enumerate(self.groups) if number == group]
+
+    def window(self, handoff, index):
+        edges = self.sampling_edges(self.clocks[handoff], self.edges[handoff])
+        return edges[index], edges[index + 1]
+
+    def place(self, handoff, index, hold, setup):
+        """A pulse on a hand-off's data net, hold after one sampling edge and setup before the next."""
+        start, end = self.window(handoff, index)
+        self.crossings.setdefault(self.data[handoff], []).extend([start + hold, end - setup])
+
+    def cross(self, handoff, time):
+        self.crossings.setdefault(self.data[handoff], []).append(time)
+
+    def lane_edges(self, lane):
+        """Lane transitions from bit i - 4 to bit i, at window start minus the placed margin."""
+        edges = {}
+        for i in range(lane + 4, len(self.bits), 4):
+            if self.bits[i] != self.bits[i - 4]:
+                edges[i] = self.start_of(i) - self.lane_before.get(i, 40)
+        return edges
+
+    def start_of(self, i):
+        return self.window_start + 40 * i + self.select_delays[(i % 4) - 1]
+
+    def end_of(self, i):
+        return self.window_end + 40 * i + self.select_delays[i % 4]
+
+    def circuit(self):
+        stimulus = Stimulus()
+        lines = [f"Vcml vdd 0 {{vdd}}", "Rcml vdd 0 700", "Vtree vddt 0 {vdd}", "Rtree vddt 0 1400",
+                 "Vdiv vddd 0 {vdd}", "Rdiv vddd 0 2800"]
+        stimulus.source("vbn", f"PWL(0 0.45 {self.stop:g}p {self.vbn_end:g})")
+        for net, at in self.releases.items():
+            stimulus.steps(net, 0, [] if at is None else [at])
+        clocks = self.clock_nets()
+        for net in sorted(clocks):
+            stimulus.clock(net, *self.clock_of(net))
+        for net in self.data:
+            if net not in clocks:
+                stimulus.steps(net, 0, self.crossings.get(net, []))
+
+        # selects: s_k hands over to s_k+1 at nominal + 40 k + its delay
+        handover = [self.nominal + 40 * k + self.select_delays[k] for k in range(4)]
+        for k in range(4):
+            rise = handover[k - 1] - (160 if k == 0 else 0)
+            stimulus.pulse(f"s{k}", rise, handover[k], 160)
+
+        for lane in range(4):
+            edges = sorted(self.lane_edges(lane).values())
+            true, complement = f"l{lane}", f"l{lane}b"
+            if lane in self.swapped_lanes:
+                true, complement = complement, true
+            skew = self.lane_skew.get(lane, 0)
+            stimulus.steps(true, self.bits[lane], edges)
+            stimulus.steps(complement, 1 - self.bits[lane], [edge + skew for edge in edges])
+        return lines + stimulus.lines({"xtree": subckt_of(self.text, "xtree")})
+
+    def run(self, folder):
+        log = run_deck(folder, "tree bench block on ideal stand-ins", self.circuit(), tran_line(self.text), self.block)
+        return log
+
+    def group_names(self):
+        """Printed setup and hold names of each group, from the block's own lines."""
+        names = {}
+        for variable, index in re.findall(r"^let (\w+)_setup_ps = group_setup\[(\d+)\]\*1e12$", self.block, re.MULTILINE):
+            printed = {}
+            for kind in ("setup", "hold"):
+                found = re.findall(rf"^echo (\w+) = \$&{variable}_{kind}_ps$", self.block, re.MULTILINE)
+                if len(found) != 1:
+                    raise ValueError(f"the block prints {variable}_{kind}_ps {len(found)} times")
+                printed[kind] = found[0]
+            names[int(index) + 1] = printed
+        if sorted(names) != sorted(set(self.groups)):
+            raise ValueError("the printed groups differ from the hand-off groups")
+        return names
+
+    def toggling_margins(self, group):
+        """Setup and hold of a group whose data nets are stand-in clocks, from their edge times."""
+        setups, holds = [], []
+        for handoff in self.members(group):
+            period, rise = self.clock_of(self.data[handoff])
+            edges = self.sampling_edges(self.clocks[handoff], self.edges[handoff])
+            for start, end in zip(edges, edges[1:]):
+                first = rise + period / 2 * -(-(start - rise) // (period / 2))
+                if first < end:
+                    last = first + period / 2 * ((end - first) // (period / 2))
+                    setups.append(end - last)
+                    holds.append(first - start)
+        return min(setups), min(holds)
