@@ -133,7 +133,7 @@ def run_deck(folder, title, circuit, tran, block):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = [title, f".param vdd={VDD}", *circuit, tran, "", block, ".end", ""]
+    deck = [title, f".param vdd={VDD}", *circuit, *([tran] if tran else []), "", block, ".end", ""]
     (folder / "deck.sp").write_text("\n".join(deck))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -203,12 +203,13 @@ class Tree:
         self.lane_skew = {}
         self.swapped_lanes = set()
         self.vbn_end = 0.45
+        self.clock_times = dict(TREE_CLOCKS)
 
     def clock_nets(self):
-        return set(TREE_CLOCKS) | set(self.clocks)
+        return set(self.clock_times) | set(self.clocks)
 
     def clock_of(self, net):
-        return TREE_CLOCKS.get(net, OTHER_CLOCK)
+        return self.clock_times.get(net, OTHER_CLOCK)
 
     def sampling_edges(self, clock, edge):
         """Edges of a clock after the hand-off span starts, in ps."""
@@ -313,3 +314,131 @@ class Tree:
                     setups.append(end - last)
                     holds.append(first - start)
         return min(setups), min(holds)
+
+
+# chopper bench
+
+class Chopper:
+    """Straight, crossed and shorted stand-ins, and a swap whose difference settles as one exponential."""
+
+    def __init__(self):
+        self.text = bench_text("chopper.sp")
+        self.block = control_block(self.text)
+        self.positions = {1: "straight", 2: "crossed", 3: "shorted"}
+        self.swap_at = 210.0
+        self.swap_moves = True
+        self.before = 0.01
+        self.after = -0.01
+        self.tau = 20.0
+
+    def circuit(self):
+        lines = ["Vdd vdd 0 {vdd}"]
+        for pair, position in self.positions.items():
+            padp, padn = f"padp{pair}", f"padn{pair}"
+            lines += [f"Vp{pair} {padp} 0 0.555", f"Vn{pair} {padn} 0 0.545"]
+            plus, minus = {"straight": (padp, padn), "crossed": (padn, padp), "shorted": (padp, padp)}[position]
+            lines += [f"Ep{pair} inp{pair} 0 {plus} 0 1", f"En{pair} inn{pair} 0 {minus} 0 1"]
+        if self.swap_moves:
+            start = self.swap_at - 10
+            lines.append(f"Vswap swap4 0 PWL(0 0 {start:g}p 0 {start + 20:g}p {{vdd}})")
+        else:
+            lines.append("Vswap swap4 0 0")
+
+        # difference across the swap: EXP(before after delay tau second_delay tau)
+        lines += ["Vcm4 inn4 0 0.55",
+                  f"Vd4 inp4 inn4 EXP({self.before:g} {self.after:g} {self.swap_at:g}p {self.tau:g}p 100n {self.tau:g}p)"]
+        return lines
+
+    def run(self, folder):
+        return run_deck(folder, "chopper bench block on ideal stand-ins", self.circuit(), None, self.block)
+
+
+# clock bench
+
+SELECT_RAMP = 20.0
+OUT_RAMP = 4.0
+
+
+def at(ps, term=""):
+    """A time in ps, or an expression in seconds when it carries a parameter term."""
+    if not term:
+        return f"{ps:.6g}p"
+    sign = "" if term.startswith("-") else "+"
+    return f"{{{ps * 1e-12:.6g}{sign}{term}}}"
+
+
+def difference(later, earlier):
+    """Parameter term of a width between two times that may each carry one."""
+    if later and earlier:
+        return f"{later}-{earlier}"
+    return later or (f"-{earlier}" if earlier else "")
+
+
+class Clock:
+    """Select handovers, mux output crossings and phase nets placed for the clock bench's block."""
+
+    def __init__(self):
+        self.text = bench_text("clock.sp")
+        self.block = control_block(self.text)
+        self.params = [line for line in circuit_lines(self.text) if line.lower().startswith(".param dv_")]
+        found = re.findall(r"foreach name (.*)\n\s*let value = offsets\[i\]\n\s*alterparam dv_\$name", self.block)
+        if len(found) != 1:
+            raise ValueError("the block has no single loop setting the offsets")
+        self.offset_names = found[0].split()
+        self.cases = {}
+        for number in range(10):
+            self.cases[number] = numbers_of(self.block, f"case{number}")
+        self.handovers = [50.0, 90.0, 130.0, 170.0]
+        self.handover_terms = ["", "", "", ""]
+        self.overlaps = [0.0, 0.0, 0.0, 0.0]
+        self.mux_delay = 3.0
+        self.mux_terms = ["", "", "", ""]
+        self.phase_delays = [3.0, 5.0, 4.0, 6.0]
+        self.held_select = None
+        self.vbn_end = 0.45
+
+    def couple(self, terms, index, name, gain):
+        """Move a crossing by gain (s/V) times one of the case offsets, for the worst over cases."""
+        if name not in self.offset_names:
+            raise ValueError(f"the block sets no offset {name}")
+        terms[index] = f"{gain:g}*dv_{name}"
+
+    def circuit(self):
+        lines = [*self.params, "Vdd vdd 0 {vdd}", "Vddck vddck 0 {vdd}", "Rck vddck 0 175",
+                 "Vddmux vddmux 0 {vdd}", "Rmux vddmux 0 350", "Vddpre vddpre 0 {vdd}", "Rpre vddpre 0 700",
+                 f"Vbn vbn 0 PWL(0 0.45 2100p {self.vbn_end:g})",
+                 f".subckt {subckt_of(self.text, 'xmux')} vss", "Vtail tail vss 0.2", ".ends",
+                 f"Xmux 0 {subckt_of(self.text, 'xmux')}"]
+
+        # sel_k is high from handover k-1 to handover k, each ramp one select ramp wide
+        for k in range(4):
+            if k == self.held_select:
+                lines.append(f"Vsel{k} sel{k} 0 0")
+                continue
+            previous = (k - 1) % 4
+            rise = self.handovers[previous] - self.overlaps[previous] - (160 if k == 0 else 0)
+            fall = self.handovers[k] + self.overlaps[k]
+            start_term, end_term = self.handover_terms[previous], self.handover_terms[k]
+            delay = at(rise - SELECT_RAMP / 2 + 160, start_term)
+            width = at(fall - rise - SELECT_RAMP, difference(end_term, start_term))
+            lines.append(f"Vsel{k} sel{k} 0 PULSE(0 {{vdd}} {delay} {SELECT_RAMP:g}p {SELECT_RAMP:g}p {width} 160p)")
+
+        # mux output: low from its handover 0 to 1 and from 2 to 3, against a fixed vdd/2
+        crossings = [t + self.mux_delay for t in self.handovers]
+        crossings[3] -= 160
+        high = [(3, 0), (1, 2)]
+        lines.append("Voutn outn 0 {vdd/2}")
+        nets = ["outp", "outmid", "0"]
+        for n, (start, end) in enumerate(high):
+            rise, fall = crossings[start], crossings[end]
+            start_term, end_term = self.mux_terms[start], self.mux_terms[end]
+            delay = at(rise - OUT_RAMP / 2 + 160, start_term)
+            width = at(fall - rise - OUT_RAMP, difference(end_term, start_term))
+            lines.append(f"Vout{n} {nets[n]} {nets[n + 1]} PULSE(0 {{vdd}} {delay} {OUT_RAMP:g}p {OUT_RAMP:g}p {width} 160p)")
+
+        for k, delay in enumerate(self.phase_delays):
+            lines.append(f"Vck{k} ck{90 * k} 0 PULSE(0 {{vdd}} {40 * k + delay:g}p 20p 20p 60p 160p)")
+        return lines
+
+    def run(self, folder):
+        return run_deck(folder, "clock bench block on ideal stand-ins", self.circuit(), None, self.block)

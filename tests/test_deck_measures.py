@@ -1,6 +1,8 @@
 import pytest
 
-from deck_stand_ins import Tree, errors, figures
+import math
+
+from deck_stand_ins import Chopper, Clock, Tree, errors, figures
 
 PS = 0.5
 
@@ -8,8 +10,9 @@ PS = 0.5
 MARGINS = {1: (13, 21), 2: (17, 9), 3: (11, 23), 4: (7, 19), 5: (25, 6)}
 
 
-def placed_tree(skip=(), margins=MARGINS):
+def placed_tree(skip=(), margins=MARGINS, clocks=None):
     tree = Tree()
+    tree.clock_times.update(clocks or {})
     for group, (hold, setup) in margins.items():
         if group not in skip:
             tree.place(tree.members(group)[0], 2, hold, setup)
@@ -99,6 +102,15 @@ def test_release_margins_from_placed_edges(tmp_path, releases, margins):
     assert found["tree_release_slips"] == 0
 
 
+def test_late_divider_counts_a_slip(tmp_path):
+    tree = placed_tree(clocks={"clk3g125": (320, 840), "clk1g56": (640, 1185), "clkword": (1280, 1855)})
+    found = run_figures(tree, tmp_path)
+    assert [found[f"tree_div{stage}_delay_ps"] for stage in (1, 2, 3)] == pytest.approx([170, 25, 30], abs=PS)
+    assert found["tree_release_slips"] == 1
+    group = tree.groups[tree.data.index("clk3g125")]
+    assert_group(found, tree, group, *tree.toggling_margins(group))
+
+
 @pytest.mark.parametrize("net", ["rstb", "reset1", "reset2"])
 def test_missing_release_edge_stops_the_deck(tmp_path, net):
     tree = placed_tree()
@@ -163,3 +175,122 @@ def test_supply_power_has_its_sign(tmp_path):
     assert found["tree_power_mw"] == pytest.approx(0.35, rel=1e-3)
     assert found["tree_div_power_mw"] == pytest.approx(0.175, rel=1e-3)
     assert found["tree_vbn_drift_pct"] == pytest.approx(0, abs=1e-6)
+
+
+# chopper
+
+def test_chopper_gains_of_the_three_positions(tmp_path):
+    found = figures(Chopper().run(tmp_path))
+    assert found["chopper_pad_difference_schematic_mv"] == pytest.approx(10, rel=1e-3)
+    assert found["chopper_straight_gain_schematic"] == pytest.approx(1, abs=0.01)
+    assert found["chopper_crossed_gain_schematic"] == pytest.approx(-1, abs=0.01)
+    assert found["chopper_shorted_gain_schematic"] == pytest.approx(0, abs=0.01)
+
+
+def test_chopper_swapped_stand_ins_flip_the_gains(tmp_path):
+    chopper = Chopper()
+    chopper.positions = {1: "crossed", 2: "straight", 3: "shorted"}
+    found = figures(chopper.run(tmp_path))
+    assert found["chopper_straight_gain_schematic"] == pytest.approx(-1, abs=0.01)
+    assert found["chopper_crossed_gain_schematic"] == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.parametrize("tau, before, after", [(20, 0.01, -0.01), (40, 0.01, -0.01), (20, -0.01, 0.01), (30, 0.01, -0.03)])
+def test_chopper_settle_time_of_an_exponential(tmp_path, tau, before, after):
+    chopper = Chopper()
+    chopper.tau, chopper.before, chopper.after = tau, before, after
+    found = figures(chopper.run(tmp_path))
+    settle = tau * math.log(abs(before - after) / (0.01 * abs(after)))
+    assert found["chopper_swap_settle_schematic_ps"] == pytest.approx(settle, abs=2)
+
+
+def test_chopper_swap_without_edge_stops_the_deck(tmp_path):
+    chopper = Chopper()
+    chopper.swap_moves = False
+    log = chopper.run(tmp_path)
+    assert errors(log) == ["Error: edge found nothing"]
+    assert "chopper_swap_settle_schematic_ps" not in figures(log)
+
+
+def test_chopper_difference_that_never_moves_stops_the_deck(tmp_path):
+    chopper = Chopper()
+    chopper.after = chopper.before
+    log = chopper.run(tmp_path)
+    assert errors(log) == ["Error: the crossed difference never left its settling band"]
+    assert "chopper_swap_settle_schematic_ps" not in figures(log)
+
+
+# clock
+
+def assert_handovers(found, handovers, tag=""):
+    placed = [handovers[0], handovers[1], handovers[2], handovers[3] - 160]
+    assert [found[f"{tag}handover{k}_ps"] for k in range(4)] == pytest.approx(placed, abs=0.01)
+    assert [found[f"{tag}mux_handover{k}_ps"] for k in range(4)] == pytest.approx([t + 3 for t in placed], abs=0.01)
+
+
+def test_clock_handovers_phases_and_settling(tmp_path):
+    clock = Clock()
+    found = figures(clock.run(tmp_path))
+    assert_handovers(found, clock.handovers)
+    assert found["handover_spacing_error_ps"] == pytest.approx(0, abs=0.01)
+    assert [found[f"phase{90 * k}_delay_ps"] for k in range(4)] == pytest.approx([3, 5, 4, 6], abs=0.01)
+    assert found["phase_skew_ps"] == pytest.approx(3, abs=0.01)
+    assert found["select_swing_min_v"] == pytest.approx(0.7, abs=1e-3)
+    assert found["mux_out_swing_v"] == pytest.approx(0.35, abs=1e-3)
+    assert found["ckbuf_current_ma"] == pytest.approx(1, rel=1e-3)
+    assert found["mux_current_ma"] == pytest.approx(2, rel=1e-3)
+    assert found["predrv_current_ma"] == pytest.approx(1, rel=1e-3)
+    assert found["mux_tail_min_v"] == pytest.approx(0.2, abs=1e-3)
+    assert found["settle_move_max_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shifts, worst", [((0, 7, 0, -3), 7), ((0, 3, 0, -7), 7), ((0, 14, 0, -3), 14)])
+def test_clock_spacing_error_is_the_worst_pair(tmp_path, shifts, worst):
+    clock = Clock()
+    clock.handovers = [t + shift for t, shift in zip(clock.handovers, shifts)]
+    found = figures(clock.run(tmp_path))
+    assert_handovers(found, clock.handovers)
+    assert found["handover_spacing_error_ps"] == pytest.approx(worst, abs=0.01)
+    assert found["mux_handover_spacing_error_ps"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("overlaps", [(1, 2, -0.5, 3), (3, -0.5, 2, 1)])
+def test_clock_overlaps_of_the_selects(tmp_path, overlaps):
+    clock = Clock()
+    clock.overlaps = list(overlaps)
+    found = figures(clock.run(tmp_path))
+    assert_handovers(found, clock.handovers)
+    assert found["overlap_max_ps"] == pytest.approx(6, abs=0.01)
+    assert found["overlap_min_ps"] == pytest.approx(-1, abs=0.01)
+
+
+def test_clock_worst_over_the_offset_cases(tmp_path):
+    clock = Clock()
+    clock.couple(clock.handover_terms, 0, "s0", 5e-10)
+    clock.couple(clock.mux_terms, 0, "ck1_ref", 5e-10)
+    found = figures(clock.run(tmp_path))
+    select = {case: 500 * abs(values[clock.offset_names.index("s0")]) for case, values in clock.cases.items()}
+    mux = {case: 500 * abs(values[clock.offset_names.index("ck1_ref")]) for case, values in clock.cases.items()}
+    for case in range(2, 10):
+        assert found[f"seed{case - 1}_handover_spacing_error_ps"] == pytest.approx(select[case], abs=0.01)
+    assert found["seed_handover_spacing_error_max_ps"] == pytest.approx(max(select[c] for c in range(2, 10)), abs=0.01)
+    assert found["seed_mux_handover_spacing_error_max_ps"] == pytest.approx(max(mux[c] for c in range(2, 10)), abs=0.01)
+    assert found["mismatch_mux_handover_spacing_error_max_ps"] == pytest.approx(max(mux[c] for c in range(1, 10)), abs=0.01)
+    assert max(mux[c] for c in range(2, 10)) != max(mux[c] for c in range(1, 10))
+
+
+def test_clock_select_that_never_hands_over_stops_the_deck(tmp_path):
+    clock = Clock()
+    clock.held_select = 2
+    log = clock.run(tmp_path)
+    assert errors(log)[0].endswith("found nothing in case 0")
+    assert len(errors(log)) == 1
+    assert not [name for name in figures(log) if "handover" in name]
+
+
+def test_clock_bias_still_moving_stops_the_deck(tmp_path):
+    clock = Clock()
+    clock.vbn_end = 0.6
+    log = clock.run(tmp_path)
+    assert errors(log) == ["Error: bias or supply still moving by more than 1% a period in case 0"]
+    assert not [name for name in figures(log) if "handover" in name]
