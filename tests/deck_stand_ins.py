@@ -65,8 +65,8 @@ def numbers_of(block, name):
     return [float(word.strip("()")) for word in found[0].split()]
 
 
-def picoseconds(block, pattern):
-    """One number of the block, written in seconds with e-12, matched by pattern's group."""
+def number_in(block, pattern):
+    """One number of the block matched by pattern's group, such as a time written with e-12."""
     found = re.findall(pattern, block, re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"the block has no single match for {pattern}")
@@ -76,12 +76,18 @@ def picoseconds(block, pattern):
 class Stimulus:
     """Ideal sources for a deck, with nets below an instance held in a stand-in subcircuit."""
 
-    def __init__(self):
+    def __init__(self, absent=(), held=()):
         self.top = []
         self.inside = {}
         self.count = 0
+        self.absent = set(absent)
+        self.held = set(held)
 
     def source(self, net, value):
+        if net in self.absent:
+            return
+        if net in self.held:
+            value = "0"
         self.count += 1
         if "." in net:
             instance, inner = net.split(".", 1)
@@ -91,14 +97,11 @@ class Stimulus:
         else:
             self.top.append(f"V{self.count} {net} 0 {value}")
 
-    def level(self, net, volts):
-        self.source(net, f"{volts:.6g}")
-
     def clock(self, net, period, rise, high=VDD, low=0.0):
-        """Square wave of 50 % duty whose rises cross half way at rise + n period (ps)."""
+        """Square wave of 50 % duty, low until its first rise, crossing half way at rise + n period (ps)."""
         delay = rise - RAMP / 2
         if delay < 0:
-            delay += period * (1 + int(-delay // period))
+            raise ValueError(f"{net} would rise before zero")
         width = period / 2 - RAMP
         self.source(net, f"PULSE({low:.6g} {high:.6g} {delay:.6g}p {RAMP:g}p {RAMP:g}p {width:.6g}p {period:.6g}p)")
 
@@ -115,6 +118,8 @@ class Stimulus:
         state = 1 if initial else 0
         points = [(0.0, levels[state])]
         for time in sorted(crossings):
+            if time - RAMP / 2 <= points[-1][0]:
+                raise ValueError(f"{net} crossings overlap")
             points.append((time - RAMP / 2, levels[state]))
             state = 1 - state
             points.append((time + RAMP / 2, levels[state]))
@@ -193,9 +198,9 @@ class Tree:
         if not len(self.data) == len(self.clocks) == len(self.edges) == len(self.groups):
             raise ValueError("the hand-off lists differ in length")
         self.bits = [int(bit) for bit in numbers_of(self.block, "bits")]
-        self.window_start = picoseconds(self.block, r"let window_start = (\d+)e-12 \+ 40e-12\*i")
-        self.window_end = picoseconds(self.block, r"let window_end = (\d+)e-12 \+ 40e-12\*i")
-        self.nominal = picoseconds(self.block, r"let nominal = (\d+)e-12 \+ 40e-12\*\$k")
+        self.window_start = number_in(self.block, r"let window_start = (\d+)e-12 \+ 40e-12\*i")
+        self.window_end = number_in(self.block, r"let window_end = (\d+)e-12 \+ 40e-12\*i")
+        self.nominal = number_in(self.block, r"let nominal = (\d+)e-12 \+ 40e-12\*\$k")
         self.releases = dict(RELEASES)
         self.select_delays = list(SELECT_DELAYS)
         self.crossings = {}
@@ -204,6 +209,8 @@ class Tree:
         self.swapped_lanes = set()
         self.vbn_end = 0.45
         self.clock_times = dict(TREE_CLOCKS)
+        self.absent = set()
+        self.held = set()
 
     def clock_nets(self):
         return set(self.clock_times) | set(self.clocks)
@@ -249,12 +256,9 @@ class Tree:
     def start_of(self, i):
         return self.window_start + 40 * i + self.select_delays[(i % 4) - 1]
 
-    def end_of(self, i):
-        return self.window_end + 40 * i + self.select_delays[i % 4]
-
     def circuit(self):
-        stimulus = Stimulus()
-        lines = [f"Vcml vdd 0 {{vdd}}", "Rcml vdd 0 700", "Vtree vddt 0 {vdd}", "Rtree vddt 0 1400",
+        stimulus = Stimulus(self.absent, self.held)
+        lines = ["Vcml vdd 0 {vdd}", "Rcml vdd 0 700", "Vtree vddt 0 {vdd}", "Rtree vddt 0 1400",
                  "Vdiv vddd 0 {vdd}", "Rdiv vddd 0 2800"]
         stimulus.source("vbn", f"PWL(0 0.45 {self.stop:g}p {self.vbn_end:g})")
         for net, at in self.releases.items():
@@ -283,8 +287,7 @@ class Tree:
         return lines + stimulus.lines({"xtree": subckt_of(self.text, "xtree")})
 
     def run(self, folder):
-        log = run_deck(folder, "tree bench block on ideal stand-ins", self.circuit(), tran_line(self.text), self.block)
-        return log
+        return run_deck(folder, "tree bench block on ideal stand-ins", self.circuit(), tran_line(self.text), self.block)
 
     def group_names(self):
         """Printed setup and hold names of each group, from the block's own lines."""
@@ -302,7 +305,7 @@ class Tree:
         return names
 
     def toggling_margins(self, group):
-        """Setup and hold of a group whose data nets are stand-in clocks, from their edge times."""
+        """Setup, hold and windows crossed of a group whose data nets are stand-in clocks."""
         setups, holds = [], []
         for handoff in self.members(group):
             period, rise = self.clock_of(self.data[handoff])
@@ -313,7 +316,7 @@ class Tree:
                     last = first + period / 2 * ((end - first) // (period / 2))
                     setups.append(end - last)
                     holds.append(first - start)
-        return min(setups), min(holds)
+        return min(setups), min(holds), len(setups)
 
 
 # chopper bench
@@ -330,6 +333,7 @@ class Chopper:
         self.before = 0.01
         self.after = -0.01
         self.tau = 20.0
+        self.absent = set()
 
     def circuit(self):
         lines = ["Vdd vdd 0 {vdd}"]
@@ -347,7 +351,7 @@ class Chopper:
         # difference across the swap: EXP(before after delay tau second_delay tau)
         lines += ["Vcm4 inn4 0 0.55",
                   f"Vd4 inp4 inn4 EXP({self.before:g} {self.after:g} {self.swap_at:g}p {self.tau:g}p 100n {self.tau:g}p)"]
-        return lines
+        return [line for line in lines if line.split()[1] not in self.absent]
 
     def run(self, folder):
         return run_deck(folder, "chopper bench block on ideal stand-ins", self.circuit(), None, self.block)
@@ -385,9 +389,8 @@ class Clock:
         if len(found) != 1:
             raise ValueError("the block has no single loop setting the offsets")
         self.offset_names = found[0].split()
-        self.cases = {}
-        for number in range(10):
-            self.cases[number] = numbers_of(self.block, f"case{number}")
+        count = int(number_in(self.block, r"^while case < (\d+)$"))
+        self.cases = {number: numbers_of(self.block, f"case{number}") for number in range(count)}
         self.handovers = [50.0, 90.0, 130.0, 170.0]
         self.handover_terms = ["", "", "", ""]
         self.overlaps = [0.0, 0.0, 0.0, 0.0]
@@ -395,6 +398,7 @@ class Clock:
         self.mux_terms = ["", "", "", ""]
         self.phase_delays = [3.0, 5.0, 4.0, 6.0]
         self.held_select = None
+        self.absent = set()
         self.vbn_end = 0.45
 
     def couple(self, terms, index, name, gain):
@@ -438,7 +442,7 @@ class Clock:
 
         for k, delay in enumerate(self.phase_delays):
             lines.append(f"Vck{k} ck{90 * k} 0 PULSE(0 {{vdd}} {40 * k + delay:g}p 20p 20p 60p 160p)")
-        return lines
+        return [line for line in lines if len(line.split()) < 2 or line.split()[1] not in self.absent]
 
     def run(self, folder):
         return run_deck(folder, "clock bench block on ideal stand-ins", self.circuit(), None, self.block)

@@ -1,6 +1,6 @@
-import pytest
-
 import math
+
+import pytest
 
 from deck_stand_ins import Chopper, Clock, Tree, errors, figures
 
@@ -46,8 +46,12 @@ def test_handoff_margins_are_the_placed_distances(tmp_path, scale):
     found = run_figures(tree, tmp_path)
     for group, (hold, setup) in margins.items():
         assert_group(found, tree, group, setup, hold)
+    windows = len(margins)
     for group in set(tree.groups) - set(margins):
-        assert_group(found, tree, group, *tree.toggling_margins(group))
+        setup, hold, crossed = tree.toggling_margins(group)
+        assert_group(found, tree, group, setup, hold)
+        windows += crossed
+    assert found["tree_handoff_crossings"] == windows
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -86,6 +90,25 @@ def test_group_without_crossing_stops_the_deck(tmp_path, group):
     assert not [name for name in figures(log) if name.endswith("_setup_ps") or name.endswith("_hold_ps")]
 
 
+def test_missing_handoff_net_stops_the_deck(tmp_path):
+    tree = placed_tree()
+    handoff = tree.members(3)[1]
+    tree.absent = {tree.data[handoff]}
+    log = tree.run(tmp_path)
+    assert errors(log) == [f"Error: {tree.data[handoff]} has no level between {tree.clocks[handoff]} edges"]
+    assert "tree_rank1_setup_ps" not in figures(log)
+
+
+def test_stopped_sampling_clock_stops_the_deck(tmp_path):
+    tree = placed_tree()
+    handoff = tree.members(3)[0]
+    clock = tree.clocks[handoff]
+    tree.held = {clock}
+    log = tree.run(tmp_path)
+    assert errors(log) == [f"Error: {clock} has no {tree.edges[handoff]} edge after 1300 ps"]
+    assert "tree_rank1_setup_ps" not in figures(log)
+
+
 # tree releases and dividers
 
 @pytest.mark.parametrize("releases, margins", [
@@ -108,7 +131,7 @@ def test_late_divider_counts_a_slip(tmp_path):
     assert [found[f"tree_div{stage}_delay_ps"] for stage in (1, 2, 3)] == pytest.approx([170, 25, 30], abs=PS)
     assert found["tree_release_slips"] == 1
     group = tree.groups[tree.data.index("clk3g125")]
-    assert_group(found, tree, group, *tree.toggling_margins(group))
+    assert_group(found, tree, group, *tree.toggling_margins(group)[:2])
 
 
 @pytest.mark.parametrize("net", ["rstb", "reset1", "reset2"])
@@ -162,6 +185,16 @@ def test_swapped_lane_counts_every_bit_wrong(tmp_path):
     assert found["tree_bit_errors"] == len(tree.bits[2::4])
 
 
+@pytest.mark.parametrize("net, line", [("s2", "Error: handover from s1 found nothing"),
+                                       ("l1b", "Error: sample found nothing for lane 1 bit 1")])
+def test_missing_select_or_lane_stops_the_deck(tmp_path, net, line):
+    tree = placed_tree()
+    tree.absent = {net}
+    log = tree.run(tmp_path)
+    assert errors(log) == [line]
+    assert "tree_bit_errors" not in figures(log)
+
+
 def test_bias_still_moving_stops_the_deck(tmp_path):
     tree = placed_tree()
     tree.vbn_end = 0.47
@@ -209,6 +242,24 @@ def test_chopper_swap_without_edge_stops_the_deck(tmp_path):
     chopper.swap_moves = False
     log = chopper.run(tmp_path)
     assert errors(log) == ["Error: edge found nothing"]
+    assert "chopper_swap_settle_schematic_ps" not in figures(log)
+
+
+@pytest.mark.xfail(strict=True, reason="the gains are divided out of the operating point with no check, "
+                   "so a missing net prints an empty gain and the deck runs on to the settling figure")
+def test_chopper_missing_position_net_stops_the_deck(tmp_path):
+    chopper = Chopper()
+    chopper.absent = {"inp1"}
+    log = chopper.run(tmp_path)
+    assert errors(log)
+    assert "chopper_straight_gain_schematic" not in log
+
+
+def test_chopper_missing_swap_difference_stops_the_deck(tmp_path):
+    chopper = Chopper()
+    chopper.absent = {"inp4"}
+    log = chopper.run(tmp_path)
+    assert errors(log) == ["Error: final found nothing"]
     assert "chopper_swap_settle_schematic_ps" not in figures(log)
 
 
@@ -285,6 +336,14 @@ def test_clock_select_that_never_hands_over_stops_the_deck(tmp_path):
     log = clock.run(tmp_path)
     assert errors(log)[0].endswith("found nothing in case 0")
     assert len(errors(log)) == 1
+    assert not [name for name in figures(log) if "handover" in name]
+
+
+def test_clock_missing_tail_stops_the_deck(tmp_path):
+    clock = Clock()
+    clock.absent = {"tail"}
+    log = clock.run(tmp_path)
+    assert errors(log) == ["Error: tailmin found nothing in case 0"]
     assert not [name for name in figures(log) if "handover" in name]
 
 
