@@ -33,6 +33,13 @@ def assert_group(found, tree, group, setup, hold):
 
 # tree hand-offs
 
+def test_handoff_lists_have_one_entry_a_handoff():
+    tree = Tree()
+    assert len(tree.data) == len(tree.clocks) == len(tree.edges) == len(tree.groups)
+    assert set(tree.edges) <= {"rise", "fall"}
+    assert len(set(tree.data)) == len(tree.data)
+
+
 def test_every_group_is_placed_or_toggles():
     tree = Tree()
     toggling = {tree.groups[n] for n, net in enumerate(tree.data) if net in tree.clock_nets()}
@@ -176,6 +183,18 @@ def test_lane_windows_report_the_worst_transition(tmp_path, lane, delays, before
     assert found["tree_q_qb_skew_ps"] == pytest.approx(3, abs=PS)
     assert found["tree_select_delay_min_ps"] == pytest.approx(9, abs=PS)
     assert found["tree_select_delay_max_ps"] == pytest.approx(15, abs=PS)
+
+
+@pytest.mark.parametrize("before", [-5, 5])
+def test_lane_transition_inside_its_window_reads_negative(tmp_path, before):
+    tree = placed_tree()
+    edges = sorted(tree.lane_edges(0))
+    tree.lane_before[edges[1]] = before
+    found = run_figures(tree, tmp_path)
+    assert found["tree_l0_before_window_ps"] == pytest.approx(before, abs=PS)
+    assert found["tree_before_window_ps"] == pytest.approx(before, abs=PS)
+    assert found["tree_window_level_min_v"] == pytest.approx(-0.7, abs=1e-3)
+    assert found["tree_bit_errors"] == 0
 
 
 def test_swapped_lane_counts_every_bit_wrong(tmp_path):
