@@ -353,8 +353,7 @@ def test_clock_select_that_never_hands_over_stops_the_deck(tmp_path):
     clock = Clock()
     clock.held_select = 2
     log = clock.run(tmp_path)
-    assert errors(log)[0].endswith("found nothing in case 0")
-    assert len(errors(log)) == 1
+    assert errors(log) == ["Error: x2 found nothing in case 0"]
     assert not [name for name in figures(log) if "handover" in name]
 
 
