@@ -53,10 +53,33 @@ Xcmp4 inp4 inn4 low low low low low low low out4 vdd 0 strongarm
 .control
 set noaskquit
 op
-let pad_difference = v(padp1) - v(padn1)
-let straight = (v(inp1) - v(inn1))/pad_difference
-let crossed = (v(inp2) - v(inn2))/(v(padp2) - v(padn2))
-let shorted = (v(inp3) - v(inn3))/(v(padp3) - v(padn3))
+
+* A failed let leaves its vector as it was, so each difference is set to 1e30 first.
+foreach name pad1 pad2 pad3 in1 in2 in3
+  let $name = 1e30
+end
+let pad1 = v(padp1) - v(padn1)
+let pad2 = v(padp2) - v(padn2)
+let pad3 = v(padp3) - v(padn3)
+let in1 = v(inp1) - v(inn1)
+let in2 = v(inp2) - v(inn2)
+let in3 = v(inp3) - v(inn3)
+foreach name pad1 pad2 pad3 in1 in2 in3
+  if abs($name) ge 1e30
+    echo "Error: $name found nothing"
+    quit
+  end
+end
+foreach name pad1 pad2 pad3
+  if abs($name) lt 1e-6
+    echo "Error: no pad difference across $name"
+    quit
+  end
+end
+let pad_difference = pad1
+let straight = in1/pad1
+let crossed = in2/pad2
+let shorted = in3/pad3
 let pad_difference_mv = pad_difference*1e3
 echo "chopper_pad_difference_schematic_mv = $&pad_difference_mv"
 echo "chopper_straight_gain_schematic = $&straight"

@@ -410,6 +410,7 @@ class Clock:
     def circuit(self):
         lines = [*self.params, "Vdd vdd 0 {vdd}", "Vddck vddck 0 {vdd}", "Rck vddck 0 175",
                  "Vddmux vddmux 0 {vdd}", "Rmux vddmux 0 350", "Vddpre vddpre 0 {vdd}", "Rpre vddpre 0 700",
+                 "Vddd vddd 0 {vdd}", "Rphase vddd 0 1400",
                  f"Vbn vbn 0 PWL(0 0.45 2100p {self.vbn_end:g})",
                  f".subckt {subckt_of(self.text, 'xmux')} vss", "Vtail tail vss 0.2", ".ends",
                  f"Xmux 0 {subckt_of(self.text, 'xmux')}"]

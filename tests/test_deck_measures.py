@@ -264,8 +264,6 @@ def test_chopper_swap_without_edge_stops_the_deck(tmp_path):
     assert "chopper_swap_settle_schematic_ps" not in figures(log)
 
 
-@pytest.mark.xfail(strict=True, reason="the gains are divided out of the operating point with no check, "
-                   "so a missing net prints an empty gain and the deck runs on to the settling figure")
 def test_chopper_missing_position_net_stops_the_deck(tmp_path):
     chopper = Chopper()
     chopper.absent = {"inp1"}
