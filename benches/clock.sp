@@ -10,7 +10,7 @@
 .include ../cells/bias.sp
 .include ../cells/ckbuf_cml.sp
 .include ../cells/ckbuf_cmos.sp
-.include ../cells/retime.sp
+.include ../cells/outflop.sp
 .include ../cells/mux4_cml.sp
 .include ../cells/predrv_cml.sp
 
@@ -64,10 +64,10 @@ Cw_lck180 lck180 0 {1f*wire}
 Cw_lck270 lck270 0 {1f*wire}
 
 * lanes held at 1 0 1 0 by the tree's output flops, each on its own phase
-Xout0 vddd lck90 l0 l0b vddd 0 retime
-Xout1 0 lck180 l1 l1b vddd 0 retime
-Xout2 vddd lck270 l2 l2b vddd 0 retime
-Xout3 0 lck0 l3 l3b vddd 0 retime
+Xout0 vddd lck90 l0 l0b vddd 0 outflop
+Xout1 0 lck180 l1 l1b vddd 0 outflop
+Xout2 vddd lck270 l2 l2b vddd 0 outflop
+Xout3 0 lck0 l3 l3b vddd 0 outflop
 Cw_l0 l0 0 {0.15f*wire}
 Cw_l0b l0b 0 {0.15f*wire}
 Cw_l1 l1 0 {0.15f*wire}

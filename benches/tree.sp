@@ -6,6 +6,7 @@ tree16to4 and the div2 chain with PRBS7 words from kit flops, lanes into the 4:1
 .include cells/ser2.sp
 .include cells/retime.sp
 .include cells/ckflop.sp
+.include cells/outflop.sp
 .include cells/ckbuf_cmos.sp
 .include cells/ckbuf_cml.sp
 .include cells/mux4_cml.sp
@@ -147,15 +148,15 @@ Cw_l3b l3b 0 {0.5f*wire}
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .save v(xtree.first0) v(xtree.second0) v(xtree.first1) v(xtree.second1) v(xtree.first2) v(xtree.second2)
 .save v(xtree.first3) v(xtree.second3) v(xtree.lane0) v(xtree.lane1) v(xtree.lane2) v(xtree.lane3)
-.save v(xtree.align0) v(xtree.align1) v(xtree.align2) v(xtree.align3) v(xtree.mid0) v(xtree.mid1)
-.save v(xtree.mid2) v(xtree.mid3) v(xtree.late3)
+.save v(xtree.align0) v(xtree.align1) v(xtree.align2) v(xtree.align3) v(xtree.step0) v(xtree.step1)
+.save v(xtree.step2) v(xtree.step3) v(xtree.mid0) v(xtree.mid1) v(xtree.mid2) v(xtree.mid3) v(xtree.late3)
 .save v(xtree.clk84) v(xtree.lck90) v(xtree.lck180) v(xtree.lck270) v(xtree.rank1ck)
 .save v(l0) v(l0b) v(l1) v(l1b) v(l2) v(l2b) v(l3) v(l3b) v(s0) v(s1) v(s2) v(s3)
 .save i(vcml) i(vtree) i(vdiv)
 
 * The stack nodes of the off latches float at ff and stall the solver, so every node gets 1 Tohm.
 .options rshunt=1e12 klu
-.tran 1p 5370p
+.tran 1p 5530p
 
 .control
 run
@@ -248,12 +249,12 @@ let release3_hold_ps = (release_reset2 - take3 + 640e-12)*1e12
 * Every crossing of a data net between two sampling edges at its cell's clock pin is timed
 * against both: setup to the later edge, hold from the earlier. The span starts as word 0 enters
 * the tree. A net may hold its level over the five words, but a group that never crosses is an error.
-set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.mid0 xtree.mid1 xtree.mid2 xtree.mid3 xtree.late3 clk3g125 )
-set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.lck180 xtree.lck180 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
-set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
-* groups: 1 16:8 inputs, 2 8:4 inputs, 3 rank one, 4 rank one to the second rank, 5 the second
-* rank to the output flops (lane 3 through its third rank), 6 the clk84 flop
-compose handoff_group values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 4 4 4 4 5 5 5 5 5 6
+set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.step0 xtree.step1 xtree.step2 xtree.step3 xtree.mid0 xtree.mid1 xtree.mid2 xtree.mid3 xtree.late3 clk3g125 )
+set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
+set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
+* groups: 1 16:8 inputs, 2 8:4 inputs, 3 rank one, 4 rank one to rank two, 5 every later hop
+* up to the output flops, 6 the clk84 flop
+compose handoff_group values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 4 4 4 4 5 5 5 5 5 5 5 5 5 6
 let group_setup = vector(6)*0 + 1
 let group_hold = vector(6)*0 + 1
 let group_count = vector(6)*0
@@ -336,7 +337,7 @@ let handoff_crossings = group_count[0] + group_count[1] + group_count[2] + group
 * 4:1 windows from the select buffers in the bench
 * Lane k is passed from the handover of s(k-1) to s(k) until that of s(k) to s(k+1). The selects
 * repeat every 160 ps, so one handover of each pair gives the window of every bit: bit i (d[i mod 16]
-* of word i/16) is passed from 2090 + 40 i + tb ps, with the select delay tb measured for each pair.
+* of word i/16) is passed from 2250 + 40 i + tb ps, with the select delay tb measured for each pair.
 let ds0 = v(s0) - v(s1)
 let ds1 = v(s1) - v(s2)
 let ds2 = v(s2) - v(s3)
@@ -344,7 +345,7 @@ let ds3 = v(s3) - v(s0)
 let select_delay = vector(4)
 foreach k 0 1 2 3
   let handover = 1e30
-  let nominal = 2130e-12 + 40e-12*$k
+  let nominal = 2290e-12 + 40e-12*$k
   let from = nominal - 20e-12
   meas tran handover when ds$k=0 fall=1 from=$&from
   if handover ge 1e30
@@ -372,8 +373,8 @@ foreach k 0 1 2 3
     if previous_lane lt 0
       let previous_lane = 3
     end
-    let window_start = 2090e-12 + 40e-12*i + select_delay[previous_lane]
-    let window_end = 2130e-12 + 40e-12*i + select_delay[$k]
+    let window_start = 2250e-12 + 40e-12*i + select_delay[previous_lane]
+    let window_end = 2290e-12 + 40e-12*i + select_delay[$k]
     let centre = (window_start + window_end)/2
     let sample = 1e30
     let low = 1e30
@@ -468,10 +469,10 @@ end
 foreach name vbn_first vbn_last cml_first cml_last
   let $name = 1e30
 end
-meas tran vbn_first avg v(vbn) from=1930p to=2570p
-meas tran vbn_last avg v(vbn) from=4490p to=5130p
-meas tran cml_first avg i(vcml) from=1930p to=2570p
-meas tran cml_last avg i(vcml) from=4490p to=5130p
+meas tran vbn_first avg v(vbn) from=2090p to=2730p
+meas tran vbn_last avg v(vbn) from=4650p to=5290p
+meas tran cml_first avg i(vcml) from=2090p to=2730p
+meas tran cml_last avg i(vcml) from=4650p to=5290p
 foreach name vbn_first vbn_last cml_first cml_last
   if $name ge 1e30
     echo "Error: $name found nothing"
@@ -490,8 +491,8 @@ let vbn_mv = vbn_last*1e3
 * power over four words
 let tree_current = 1e30
 let div_current = 1e30
-meas tran tree_current avg i(vtree) from=2000p to=4560p
-meas tran div_current avg i(vdiv) from=2000p to=4560p
+meas tran tree_current avg i(vtree) from=2160p to=4720p
+meas tran div_current avg i(vdiv) from=2160p to=4720p
 foreach name tree_current div_current
   if $name ge 1e30
     echo "Error: $name found nothing"

@@ -49,21 +49,30 @@ Xalign1 lane1 rank1ck align1 vdd vss ckflop
 Xalign2 lane2 rank1ck align2 vdd vss ckflop
 Xalign3 lane3 rank1ck align3 vdd vss ckflop
 
+* rank two on lck270
+* Rank one settles one buffer and one flop delay after lck270, too late at ss with doubled wire
+* loads for a phase 120 ps on, so every lane waits for the next lck270. That gives 160 ps less
+* that delay, and at ff it leaves the buffer and a clock-to-q as hold.
+Xstep0 align0 lck270 step0 stepb0 vdd vss retime
+Xstep1 align1 lck270 step1 stepb1 vdd vss retime
+Xstep2 align2 lck270 step2 stepb2 vdd vss retime
+Xstep3 align3 lck270 step3 stepb3 vdd vss retime
+
 * lane outputs
 * Lane k leaves on the rising edge of lck(k+1), 120 ps ahead of its window, so that the local
 * buffer's and the flop's delays leave it near the middle of the gap between its windows. At ss
 * with doubled wire loads a flop's clock-to-q reaches about 75 ps, so no hand-off below is on a
-* phase 80 ps after its launch: each is 120 ps or a whole period. Each lane therefore takes two
-* ranks after rank one (three for lane 3), and leaves one period later than the fewest would give.
-Xmid0 align0 lck180 mid0 midb0 vdd vss retime
-Xout0 mid0 lck90 l0 l0b vdd vss retime
-Xmid1 align1 lck180 mid1 midb1 vdd vss retime
-Xout1 mid1 lck180 l1 l1b vdd vss retime
-Xmid2 align2 lck270 mid2 midb2 vdd vss retime
-Xout2 mid2 lck270 l2 l2b vdd vss retime
-Xmid3 align3 lck180 mid3 midb3 vdd vss retime
+* phase 80 ps after its launch: each is 120 ps or a whole period. Rank two costs one period, so
+* every lane leaves one period later than with rank one straight into these ranks.
+Xmid0 step0 lck180 mid0 midb0 vdd vss retime
+Xout0 mid0 lck90 l0 l0b vdd vss outflop
+Xmid1 step1 lck270 mid1 midb1 vdd vss retime
+Xout1 mid1 lck180 l1 l1b vdd vss outflop
+Xmid2 step2 lck270 mid2 midb2 vdd vss retime
+Xout2 mid2 lck270 l2 l2b vdd vss outflop
+Xmid3 step3 lck180 mid3 midb3 vdd vss retime
 Xlate3 mid3 lck90 late3 lateb3 vdd vss retime
-Xout3 late3 lck0 l3 l3b vdd vss retime
+Xout3 late3 lck0 l3 l3b vdd vss outflop
 
 * wire load
 * The local phases and clk84 each reach several clock pins, so they get a phase net's route.
@@ -89,6 +98,14 @@ Cw_align0 align0 vss {0.15f*wire}
 Cw_align1 align1 vss {0.15f*wire}
 Cw_align2 align2 vss {0.15f*wire}
 Cw_align3 align3 vss {0.15f*wire}
+Cw_step0 step0 vss {0.15f*wire}
+Cw_stepb0 stepb0 vss {0.15f*wire}
+Cw_step1 step1 vss {0.15f*wire}
+Cw_stepb1 stepb1 vss {0.15f*wire}
+Cw_step2 step2 vss {0.15f*wire}
+Cw_stepb2 stepb2 vss {0.15f*wire}
+Cw_step3 step3 vss {0.15f*wire}
+Cw_stepb3 stepb3 vss {0.15f*wire}
 Cw_mid0 mid0 vss {0.15f*wire}
 Cw_midb0 midb0 vss {0.15f*wire}
 Cw_mid1 mid1 vss {0.15f*wire}

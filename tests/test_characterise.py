@@ -88,7 +88,7 @@ def test_clock_bench_reads_as_the_model_clock_deck():
     # the netlist holds the leaf cells alone, so every instance must name one
     cells = {path.stem for path in (ch.ROOT / "cells").glob("*.sp")}
     used = {[word for word in line.split() if "=" not in word][-1] for line in lines if line.lower().startswith("x")}
-    assert {"ckbuf_cml", "ckbuf_cmos", "retime", "mux4_cml", "predrv_cml"} <= used <= cells
+    assert {"ckbuf_cml", "ckbuf_cmos", "outflop", "mux4_cml", "predrv_cml"} <= used <= cells
 
 
 # operating points
