@@ -1,8 +1,9 @@
 * tree16to4: 16:4 serialiser tree with lane retiming
 * The 16:8 stage samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, clk3g125
 * taken again on ck270, so it samples a whole clk3g125 cycle after the 16:8 launch and its own
-* edges sit one flop delay after ck270. Rank one then takes all four lanes on the next ck270, and
-* each lane is handed to the phase that centres it on its own 4:1 window.
+* edges sit one flop delay after ck270. Rank one takes all four lanes one buffer after the next
+* ck270 and rank two on the ck270 after that, and each lane is then handed to the phase that
+* centres it on its own 4:1 window.
 .subckt tree16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + clk1g56 clk3g125 ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b lck0 vdd vss
 
@@ -42,7 +43,7 @@ Xlane3 first3 second3 clk84 lane3 vdd vss ser2
 * The 8:4 lanes change one flop and one latch delay after lck270 and are taken on the next one.
 * That launch grows more from ff to ss than the hold it leaves at ff, so rank one takes its
 * clock through a second buffer, whose delay grows with the launch. Rank one is made of ckflops,
-* whose short clock-to-q gives most of that delay back to the second rank's 120 ps.
+* whose short clock-to-q leaves rank two most of its 160 ps.
 Xbufrank1 lck270 rank1ck vdd vss ckbuf_cmos
 Xalign0 lane0 rank1ck align0 vdd vss ckflop
 Xalign1 lane1 rank1ck align1 vdd vss ckflop
@@ -63,7 +64,9 @@ Xstep3 align3 lck270 step3 stepb3 vdd vss retime
 * buffer's and the flop's delays leave it near the middle of the gap between its windows. At ss
 * with doubled wire loads a flop's clock-to-q reaches about 75 ps, so no hand-off below is on a
 * phase 80 ps after its launch: each is 120 ps or a whole period. Rank two costs one period, so
-* every lane leaves one period later than with rank one straight into these ranks.
+* every lane leaves one period later than with rank one straight into these ranks. The output
+* flops have a stronger slave, because a retime flop's clock-to-q left the lanes changing within
+* 15 ps of their windows at the slow corners with doubled wire loads.
 Xmid0 step0 lck180 mid0 midb0 vdd vss retime
 Xout0 mid0 lck90 l0 l0b vdd vss outflop
 Xmid1 step1 lck270 mid1 midb1 vdd vss retime
