@@ -45,10 +45,13 @@ Clocking and dividers
 16:4 tree
    tree16to4 is CMOS on vddd. It samples d[15:0] on the falling edge of clk1g56, half a cycle after
    the logic launches them. A 16:8 stage of eight ser2 latch-muxes on clk1g56 and an 8:4 stage of
-   four ser2 on clk3g125 give four lanes at 6.25 Gb/s, so lane k carries bits k, k+4, k+8 and
-   k+12. Each lane is retimed twice, first all four on ck0 and then each on the phase that centres
-   it on its 4:1 window. Lanes 2 and 3 pass through one more flop on ck180, which makes ten
-   retime flops in all.
+   four ser2 on clk84 (clk3g125 taken again on the local ck270) give four lanes at 6.25 Gb/s, so
+   lane k carries bits k, k+4, k+8 and k+12. All four lanes are retimed by rank one (four ckflops
+   on the local ck270 through a second buffer) and rank two (four retime flops on the next local
+   ck270), and each is then handed by 120 ps or a whole period to the phase that centres it on its
+   4:1 window, leaving from an outflop on the local ck(k+1). Every phase reaches the tree through
+   one local ckbuf_cmos, so the four phase inputs carry equal loads. See `Tree hand-offs, phase
+   loads and chopper`_ for the flops on each phase and their margins.
 
 4:1 mux and select buffers
    Four ckbuf_cml buffers turn pairs of adjacent phases into the selects s0 to s3. Each select is
@@ -1351,22 +1354,46 @@ Tree hand-offs, phase loads and chopper
 
 The tables above come from the run of 63b431e. Since then the tree's hand-offs were rebuilt for
 doubled wire loads (DR24), the clock bench loads its blocks with the lane's next stages (DR17,
-DR26), and the chopper got a bench of its own. The figures below come from signoff sim of the tree
-bench on commit 5048355, of the clock bench on a9c02e4 and of the chopper bench on 530d488, all
-schematic.
+DR26), and the chopper got a bench of its own. The tree figures below come from signoff sim of
+the tree bench, the clock figures from the clock bench on a9c02e4 and the chopper figures from
+the chopper bench on 530d488, all schematic.
 
 The 16:8 stage still samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, which
 is clk3g125 taken again by a ckflop (a flop with one strong output) on the local ck270, so the 8:4
 samples 280 ps after the clk3g125 rise that moves the 16:8 stage and the second divider's delay no
 longer sits inside half a cycle. Rank one is four ckflops on the local ck270 through a second local
-buffer, a whole period after clk84's edge. Every later hand-off is 120 ps or a whole period apart,
-and lane k leaves on the local ck(k+1), 120 ps ahead of its 4:1 window. The tree bench drives the
-tree from 16 kit flops on clk1g56 through the real dividers, loads the lanes with mux4_cml, its bias
-and the four select buffers, takes the 4:1 windows from those buffers' handovers, and prints the
-separation of every data crossing from the clock edges on either side at the cell's clock pin.
-The printed setup is that separation, with the flop's own setup not taken off.
+buffer, a whole period after clk84's edge, and rank two is four retime flops on the next local
+ck270. Each lane is then handed on by 120 ps or a whole period to the local phase that centres it
+on its 4:1 window, and lane k leaves on the local ck(k+1) from an outflop, a retime flop with a
+stronger master and slave stage whose clock-to-q is about 20 ps shorter at the slow corners with
+wire = 2. The flops on each phase are listed below. Rank two adds one period (4 UI) of latency, so
+the lane bench reads 56 UI from its data sources to the mux inputs and 60 UI to the pads.
 
-.. list-table:: Tree hand-offs, setup / hold in ps (schematic, tree bench on 5048355)
+.. list-table:: Tree flops on each local phase
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Clock
+     - Flops
+   * - local ck270 through the second buffer
+     - rank one, four ckflops
+   * - local ck270
+     - the clk84 ckflop, rank two (four retime), the hops of lanes 1 and 2 (two retime), the output
+       outflop of lane 2
+   * - local ck180
+     - the hops of lanes 0 and 3 (two retime), the output outflop of lane 1
+   * - local ck90
+     - the hop of lane 3 (retime), the output outflop of lane 0
+   * - local ck0
+     - the output outflop of lane 3, and the first divider
+
+The tree bench drives the tree from 16 kit flops on clk1g56 through the real dividers, loads the
+lanes with mux4_cml, its bias and the four select buffers, takes the 4:1 windows from those
+buffers' handovers, and prints the separation of every data crossing from the clock edges on
+either side at the cell's clock pin. The printed setup is that separation, with the flop's own
+setup not taken off, so the margin beyond it is an open item.
+
+.. list-table:: Tree hand-offs, setup / hold in ps (schematic, signoff sim of the tree bench on 11773af at ss and ss_cold, 3930ec5 at tt and ff, the same circuit)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -1382,57 +1409,64 @@ The printed setup is that separation, with the flop's own setup not taken off.
      - 0
      - 0
      - 0
-     - **10**
+     - 0
      - 0
    * - Lane against its 4:1 window, before / after
-     - 63.1 / 51.2
-     - 44.3 / 65.9
-     - 49.4 / 62.3
-     - 77.3 / 40.8
-     - not measured
-     - **14.2** / 88.6
+     - 75.0 / 40.0
+     - 58.2 / 52.0
+     - 63.1 / 48.5
+     - 85.2 / 31.2
+     - 27.0 / 77.5
+     - 33.9 / 71.3
    * - clk3g125 into the clk84 flop
-     - 74.5 / 79.6
-     - 58.5 / 93.1
-     - 63.7 / 89.3
-     - 85.4 / 69.8
-     - 29.2 / 119.2
-     - 36.1 / 114.2
+     - 75.9 / 78.1
+     - 60.3 / 91.2
+     - 65.2 / 87.7
+     - 86.4 / 68.7
+     - 31.6 / 116.0
+     - 38.3 / 111.5
    * - 16:8 outputs into the 8:4
-     - 179.4 / 114.7
-     - 142.6 / 142.4
-     - 155.3 / 133.4
-     - 203.9 / 95.6
-     - 73.8 / 195.9
-     - 90.1 / 183.5
+     - 181.1 / 111.7
+     - 147.3 / 138.2
+     - 158.0 / 129.7
+     - 205.0 / 93.4
+     - 79.5 / 190.1
+     - 95.6 / 177.9
    * - 8:4 lanes into rank one
-     - 119.8 / 25.3
-     - 107.5 / 31.3
-     - 110.5 / 31.0
-     - 129.2 / 20.0
-     - 80.0 / 39.6
-     - 85.9 / 41.0
-   * - Rank one into the second rank
-     - 75.3 / 43.7
-     - 58.7 / 56.7
-     - 63.2 / 53.7
-     - 85.4 / 33.0
-     - **16.5** / 78.0
-     - 31.9 / 76.4
-   * - Second rank into the outputs
-     - 92.8 / 25.7
-     - 82.4 / 31.9
-     - 84.9 / 31.2
-     - 98.7 / 19.5
-     - 44.6 / 36.6
-     - 54.6 / 41.4
+     - 119.8 / 25.5
+     - 107.2 / 31.3
+     - 110.4 / 31.1
+     - 129.2 / 20.1
+     - 80.2 / 39.2
+     - 85.9 / 40.9
+   * - Rank one into rank two
+     - 114.4 / 44.9
+     - 97.6 / 58.4
+     - 102.2 / 55.3
+     - 124.8 / 34.0
+     - 55.7 / 80.8
+     - 70.4 / 79.1
+   * - Later hops into the output flops
+     - 89.2 / 27.4
+     - 77.4 / 34.2
+     - 80.5 / 33.5
+     - 96.1 / 20.7
+     - 52.3 / 43.3
+     - 57.0 / 43.9
+   * - Tree power (mW)
+     - 0.684
+     - 0.600
+     - 0.570
+     - 0.792
+     - 0.912
+     - 0.866
 
-The 16:8 inputs and the three divider releases keep 43.8 ps or more everywhere. At the four locked
-corners every hand-off keeps 19.5 ps or more. With every wire load doubled the tree still loses 10
-bits at ss, at the second rank, whose 16.5 ps of separation is well under a retime flop's own setup
-there (about 45 ps), and at ss_cold the lanes change 14.2 ps before their window. Those rows stand
-in signoff/pending with the attempts made. The tree with its four local buffers and the clk84
-flop draws 0.558 mW at tt.
+The 16:8 inputs and the three divider releases keep 42.7 ps or more everywhere. Every hand-off
+keeps 20.1 ps or more at the four locked corners and at ss and ss_cold with every wire load
+doubled, and no bit is lost. Lane 2 leaves on the local ck270, the most loaded phase, so its
+window margin at the slow corners with wire = 2 is about 7 ps under the other lanes' (27.0 ps
+against 33.7 to 35.5 ps at ss). The tree with its five local buffers, the clk84 flop and its 17
+lane flops draws 0.684 mW at tt, 0.126 mW more than before rank two and the outflops.
 
 Each phase pin carries two ckbuf_cml inputs and one ckbuf_cmos input, 23.2 fF at tt (1.85 fF of it
 the local buffer), the same on all four phases. The clock bench puts the same buffers on its

@@ -311,16 +311,17 @@ the part.
      - The 8:4 stage runs on clk84, clk3g125 taken again by a ckflop on the local ck270, and samples
        280 ps after the clk3g125 rise that moves the 16:8 stage. Rank one is four ckflops a whole
        period after clk84's edge, every later hand-off is 120 ps or a whole period, and each phase
-       reaches the tree and the dividers through one local buffer. The ``tree`` bench launches its
-       data from kit flops on clk1g56 through the real dividers, prints the setup and hold of every
-       hand-off and divider release and the release slips, and holds each at 15 ps or more at every
-       locked corner (19.5 ps or more in signoff sim of the tree bench on 5048355). With wire = 2 the
-       16:8, 8:4, clk84, release and rank-one hand-offs hold at ss and ss_cold. ss_cold loses no bit,
-       but its lanes change 14.2 ps before their 4:1 window, and ss loses 10 of 80 bits at the second
-       rank (16.5 ps of separation, where a retime flop needs about 45 ps). The ``lane`` bench
-       compares the bits at the mux inputs as well as at the pads: 0 of 145 wrong at ss_cold and 15
-       at ss with wire = 2 (48 before), in signoff sim of the lane bench on 49ed110. The wire = 2
-       misses stand open in signoff/pending with three recorded attempts.
+       reaches the tree and the dividers through one local buffer. Rank two takes all four lanes on
+       the next local ck270, and the lanes leave from outflops, whose clock-to-q is about 20 ps
+       shorter than a retime flop's at the slow corners. The ``tree`` bench launches its data from kit
+       flops on clk1g56 through the real dividers, prints the setup and hold of every hand-off and
+       divider release and the release slips, and keeps every one at 20.1 ps or more at the four
+       locked corners and at ss and ss_cold with wire = 2, with no bit lost and the lanes at least
+       27.0 ps before and 31.2 ps after their 4:1 windows (signoff sim of the tree bench on 11773af
+       and 3930ec5). The ``lane`` bench compares the bits at the mux inputs as well as at the pads:
+       0 of 145 wrong at every corner and at ss and ss_cold with wire = 2 (signoff sim of the lane
+       bench on 3930ec5). These figures are raw separations at half the supply, so the margin beyond
+       each flop's own setup is not yet measured (an open item).
    * - DR25
      - At ss with wire = 2 every model score is negative (-212.6 mV at code 0 to -163.6 mV at
        code 7). The monitor clamped them to zero and the firmware kept the lower code on a tie, so

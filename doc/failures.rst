@@ -452,9 +452,16 @@ Rank one short of setup with doubled wire loads
    bits at ss. Rank one clocked through a second local buffer gives it 80 ps or more there, but the
    buffer's delay comes out of the second rank's 120 ps: as retime flops 11 bits were lost and as
    ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). That is
-   the committed state. ss_cold with wire = 2 loses no bit, but its lanes change 14.2 ps before
-   their window. Moving the second rank of lanes 1 to 3 onto the local ck270 and shortening the
-   8:4 clock-to-out for lane 0 are the next steps, not yet tried.
+   ss_cold with wire = 2 lost no bit, but its lanes changed 14.2 ps before their window.
+   The fix takes all four lanes from rank one to a rank two on the next local ck270, which leaves
+   160 ps less one buffer and one clock-to-q (55.7 ps of separation at ss with wire = 2), and the
+   lanes leave one period later. With retime flops at the outputs, ss with wire = 2 still lost 4 of
+   80 bits with every hand-off held, because the lanes changed only 1.3 to 8.7 ps before their
+   windows (design run of the tree bench at ss before 11773af). The outputs are now outflops, a
+   retime flop with a stronger master and slave stage, whose clock-to-q is about 20 ps shorter at
+   the slow corners with wire = 2 and 10 ps at ff. The tree keeps all 80 bits at every locked corner
+   and at ss and ss_cold with wire = 2, and its lanes change at least 27.0 ps before and 31.2 ps
+   after their windows (signoff sim of the tree bench on 11773af and 3930ec5).
 
 Tree bench on kit flops (bench)
    Kit flops with their D sources at vdd and their supply at 0 gave no operating point. Every
