@@ -662,7 +662,8 @@ It also compares the tree's four lanes where the 4:1 takes them, so that the tre
 from the output path. Each lane is sampled at the centre of its own 4:1 window. The windows start
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
 as the median falling crossing of each select less the next over the compared bits and prints as
-handover0_delay_schematic_ps to handover3_delay_schematic_ps (about 18 to 20 ps at tt). The
+handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt in signoff sim of the
+lane bench on the cells of 18f3040). The
 four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at the modulator.
 
 .. list-table:: Lane bench rows (lane and model reruns)
