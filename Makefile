@@ -27,7 +27,7 @@ channel: deps
 	$(PYTHON) -m ustro.channel
 
 test: deps harness
-	@echo "unit tests: about 10 CPU seconds"
+	@echo "unit tests: about 1 CPU minute, most of it the deck measure tests' short ngspice runs"
 	$(PYTHON) -m pytest -q
 
 # logic: lint, synthesis with every flop on an asynchronous reset, Icarus benches

@@ -148,7 +148,7 @@ read_slang, gcc, OpenROAD with the flow scripts under `$FLOW_HOME`, KLayout (its
 
 ```
 make lane     # the model stage and the whole transistor lane at tt
-make test     # builds the logic harness, then the unit tests of the measurement code, the model, the channel and the harness
+make test     # builds the logic harness, then the unit tests of the measurement code (the decks' own measures on stand-in sources too), the model, the channel and the harness
 ```
 
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
