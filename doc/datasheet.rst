@@ -649,8 +649,12 @@ The sign-off run of 63b431e missed five rows outside the lane and model benches,
 stand in signoff/pending: handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
 boost_low_ff_hot and boost_step_max_ff_hot. Its lane and model benches stopped at ss on a level
 check in the model stage, which has since been removed (see `Release state`_). The lane and model
-reruns give every lane and model row a value at every corner. Of their judged rows, only
-model_agreement misses (22.25% at ss_cold), and it stands in signoff/pending too.
+reruns gave every lane and model row a value at every corner. Of their judged rows, only
+model_agreement missed (22.25% at ss_cold), and it stood in signoff/pending then. Since the stiff
+bias line (DR27) and the 48-UI step records, model_agreement is met at every corner, with 3.06% at
+tt, 8.68% at ss, 0.25% at ss_cold and 2.39% at ff (clean-clone CI run of 87a13f5, lane bench, model
+against schematic), and it has left signoff/pending. The lane and model tables below still give
+the figures of the lane and model reruns of 63b431e.
 
 Lane bench
 ~~~~~~~~~~
@@ -666,7 +670,7 @@ handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt 
 lane bench on the cells of 18f3040). The
 four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at the modulator.
 
-.. list-table:: Lane bench rows (lane and model reruns)
+.. list-table:: Lane bench rows (lane and model reruns of 63b431e, 20-UI model runs)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -740,7 +744,7 @@ four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at th
      - 10.19
      - **22.25**
      - 1.52
-     - **missed at ss_cold**, pending
+     - **missed at ss_cold** in these runs, met since
      - model against schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
@@ -751,10 +755,14 @@ four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at th
      - printed, missed
      - schematic, lane bench
 
-At ss_cold the model's eye over the same bits is 212.76 mVppd against the lane's 273.65 mVppd,
-so model_agreement misses there by 2.25 points. It stands in signoff/pending (see `Open items`_).
+In the lane and model reruns of 63b431e the model's eye over the same bits at ss_cold was
+212.76 mVppd against the lane's 273.65 mVppd, so model_agreement missed there by 2.25 points and
+stood in signoff/pending. In the clean-clone CI run of 87a13f5 it read 3.06%, 8.68%, 0.25% and
+2.39% at tt, ss, ss_cold and ff (lane bench, model against schematic), met at every corner. At
+ss_cold the model now trains code 4, and its gap at code 7 stands as the open item model_code7_gap
+(see `Open items`_).
 
-.. list-table:: Lane bench at the trained codes (schematic, lane and model reruns)
+.. list-table:: Lane bench at the trained codes (schematic, lane and model reruns of 63b431e)
    :header-rows: 1
    :widths: 10 12 12 10 16 18 14
 
@@ -822,11 +830,12 @@ Model bench
 
 The model bench trains the boost code on the model through the harness, with the real logic and
 firmware, and then measures the model's eyes at the trained code. It first characterises the
-output path at each code with the step deck (schematic), whose runs are 20 UI long. The bench
+output path at each code with the step deck (schematic), whose runs are 48 UI long (20 UI in the
+lane and model reruns of 63b431e, which the tables below give). The bench
 prints the largest move of the low and the high level over 2 UI, 2 UI short of each edge
 (step_level_move_max_pct), and sets no limit on it.
 
-.. list-table:: Model bench rows (lane and model reruns)
+.. list-table:: Model bench rows (lane and model reruns of 63b431e, 20-UI model runs)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -863,7 +872,7 @@ prints the largest move of the low and the high level over 2 UI, 2 UI short of e
      - printed, missed at ss and ss_cold
      - model, model bench
 
-.. list-table:: Model bench at the trained code (lane and model reruns)
+.. list-table:: Model bench at the trained code (lane and model reruns of 63b431e, 20-UI model runs)
    :header-rows: 1
    :widths: 10 7 17 11 13 11 15 12
 
@@ -908,13 +917,20 @@ prints the largest move of the low and the high level over 2 UI, 2 UI short of e
      - 0.265
      - 258.1
 
-The model eye at ss clears its 140 mVppd row by 0.26 mVppd. With slow passives the pads are still
-moving when a 20-UI run ends, by up to 2.69% over 2 UI at ss_cold, so each transition's record
-ends short of its settled level. Runs of 48 UI settle the levels, but they took the model eye at
-ss to 134.8 mVppd (signoff sim of the model bench at ss on 63b431e) and model_agreement at ss_cold
-to 26.93% (first sign-off run of 63b431e), because the longer record takes in the driver's bias recovery of about 1.5 ns, which
-the linear model sums over the pattern. The runs therefore stay at 20 UI, and the move stands in
-signoff/pending as model_step_levels_unsettled.
+In the lane and model reruns of 63b431e the model eye at ss cleared its 140 mVppd row by
+0.26 mVppd. With slow passives the pads were still moving when a 20-UI run ended, by up to 2.69%
+over 2 UI at ss_cold, so each transition's record ended short of its settled level. Runs of 48 UI
+settled the levels, but with the old bias line they took the model eye at ss to 134.8 mVppd
+(signoff sim of the model bench at ss on 63b431e) and model_agreement at ss_cold to 26.93% (first
+sign-off run of 63b431e), because the longer record took in the driver's bias recovery of about
+1.5 ns, which the linear model summed over the pattern. The runs therefore stayed at 20 UI then,
+and the move stood in signoff/pending as model_step_levels_unsettled.
+
+The stiff bias line (DR27) removed that recovery, and the step deck now runs 48 UI and records the
+edge after every PRBS7 run length from 1 to 7 UI. In the clean-clone CI run of 87a13f5 the largest
+level move over the last 2 UI (step_level_move_max_pct) was 0.019% at ss and ss_cold, 0.027% at tt
+and 0.065% at ff, and the model eye at ss read 143.11 mVppd (lane and model benches, model). The
+row model_step_levels_unsettled has left the open items.
 
 The PRBS7 eye and the 1e-12 estimate use the clock case with the largest handover spacing error
 (the worst sign at every corner), which the bench takes from its own run of the clock bench's
@@ -1001,15 +1017,17 @@ Each run starts from the operating point with 16 ones, then holds 40 zeros after
 ends with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits
 of each run. Of the 1010, the first 48 bits settle the bias and the driver's tail gate, 32 bits
 are counted, and the last two are left out, because no edge follows them. Before the stiff bias
-line the 1010 needed 208 bits to settle; with it the counted halves moved by under 0.001% at
-every corner, so the settling span was cut to 48 bits, which halves the run. For every run the bench prints how
-far the pad levels (as a share of the long-run amplitude) and the supply current moved over the
+line the 1010 needed 208 bits to settle. With it, the counted halves of the 208-bit pattern moved
+by under 0.001% in every run at ss and ss_cold (clean-clone CI run of 87a13f5, driver bench,
+schematic), so the settling span was cut to 48 bits, which halves the run. For every run the bench
+prints how far the pad levels (as a share of the long-run amplitude) and the supply current moved over the
 last three bits of each run against the three before, and how far the 1010 amplitude moved
 between the halves of the counted toggles. It fails when any move exceeds 0.25%, and it prints the
 largest as settling_move_max_pct. Its decks allow 1000 Newton iterations, because with a
 full-scale trim at ss_cold the default fell back to a transient operating point. Its transients
 take steps of at most 2 ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design
-runs at ss on the cells of 6ba3194, the shorter pattern). A run takes about 3.5 CPU minutes.
+run of the driver bench at ss on the cells of 988c1ec with the shorter pattern, schematic). A run
+takes about 3.5 CPU minutes.
 
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.
@@ -1527,15 +1545,21 @@ Bias line and driver tail
 vbn is driven by an 80-fin diode that carries 16 times the 50 µA reference through a PMOS mirror
 from a 6-fin copy, and the 5-fin master's gate sits on vbn inside the same loop, so vbn settles
 where the master carries exactly iref. It stays within 0.5 mV of the old level at every corner
-(396.5 mV at tt, 424.9 mV at ss) with about 110 to 170 Ω, where the old line had about 2 kΩ and
-1.3 pF. The driver's tail-gate diode and its mirror run at 16 times their old current with 100 fF,
-so the tail no longer follows the transition density. The two cost about 0.85 mW at tt, and the
-lane's energy at tt reads 1.0706 pJ/bit (CI run of 87a13f5, schematic). The driver bench's row
-burst_level_move, the pads' zero level 32 bits after a 1010 burst against 32 bits after a single
-edge, reads 0.0254% at ss and 0.0351% at ss_cold (limit 0.1%), and the lane model's step deck,
-whose records now run 48 UI and take the edge after every PRBS7 run length from 1 to 7 UI, reads a
-level move of 0.019% over its last 2 UI. The model then agrees with the lane within 3.06%, 8.68%,
-0.25% and 2.39% at tt, ss, ss_cold and ff (CI run of 87a13f5).
+(396.5 mV at tt, 424.9 mV at ss) with about 110 to 170 Ω, the line diode's transconductance over
+the four corners, where the old line had about 2 kΩ and 1.3 pF. The driver's tail-gate diode and
+its mirror run at 16 times their old current with 100 fF, so the tail no longer follows the
+transition density. The two cost about 0.85 mW at tt, from tx_output's supply current (23.71 mA
+before, 24.92 mA after). These levels, impedances and currents come from design runs of the
+tx_output operating point with the lane bench's options on the cells of b39fb1d (schematic).
+
+The lane's energy at tt reads 1.0706 pJ/bit (clean-clone CI run of 87a13f5, lane bench,
+schematic). The driver bench's row burst_level_move, the pads' zero level 32 bits after a 1010
+burst against 32 bits after a single edge, reads 0.0254% at ss and 0.0351% at ss_cold (limit
+0.1%) in the same CI run (driver bench, schematic). The lane model's step deck, whose records now
+run 48 UI and take the edge after every PRBS7 run length from 1 to 7 UI, reads a level move of
+0.019% over its last 2 UI at ss and ss_cold (0.027% at tt and 0.065% at ff) in that run's lane
+bench (model stage). The model then agrees with the lane within 3.06%, 8.68%, 0.25% and 2.39% at
+tt, ss, ss_cold and ff (clean-clone CI run of 87a13f5, lane bench, model against schematic).
 
 Routed logic rows
 ~~~~~~~~~~~~~~~~~
@@ -3000,20 +3024,23 @@ listed in signoff/pending or listed in the design failures, with its best figure
        resistors. Weights that flatten it (equal, 8% a slice) gave 0.897 dB, and a constant slice
        current gave 0.749 dB there but 0.902 dB at ss_cold, so either moves the miss onto the
        locked rows.
-   * - Model against the lane (model_agreement, at most 20%)
-     - Open, in signoff/pending. 22.25% at ss_cold, where the model's eye over the lane's bits is
-       212.76 mVppd against the lane's 273.65 mVppd at code 7, and 3.96%, 10.19% and 1.52% at tt,
-       ss and ff (lane bench, lane and model reruns). It read 15.58% at ss_cold in the sign-off run
-       of 43a03ac, before the slices' own bias. The cause of the larger gap at ss_cold was not
-       isolated, and the model's treatment of the driver's slow bias tail is the first suspect.
+   * - The model at code 7 at ss_cold (model_code7_gap)
+     - Open, in signoff/pending. model_agreement is met at every corner, with 3.06%, 8.68%, 0.25%
+       and 2.39% at tt, ss, ss_cold and ff (clean-clone CI run of 87a13f5, lane bench), but at
+       ss_cold the model trains code 4 and reads the lane's code-7 eye about 20% low (218 against
+       272 mVppd, model rebuilt offline from the step records of 22671fb, design run). The model
+       sums single-edge steps linearly, which overstates the ISI of boost slices that saturate
+       within their 4-UI decay. Before the stiff bias line model_agreement was itself open, with
+       22.25% at ss_cold (212.76 against 273.65 mVppd at code 7) and 3.96%, 10.19% and 1.52% at tt,
+       ss and ff in the lane and model reruns of 63b431e, and 15.58% at ss_cold in the sign-off run
+       of 43a03ac, before the slices' own bias.
    * - Step levels of the lane model (model_step_levels_unsettled)
-     - Open, in signoff/pending. The step deck reads its levels and transitions on 20-UI runs, at
-       whose end the pads still move by up to 0.92% at tt, 1.97% at ss, 2.69% at ss_cold and
-       0.27% at ff over 2 UI (step_level_move_max_pct, schematic, lane and model reruns). The
-       bench prints the move and holds no limit on it. Runs of 48 UI settle the levels, but they
-       took the model eye at ss under its row and model_agreement at ss_cold further over its
-       limit (see `Model bench`_), so the model's treatment of the driver's 1.5 ns bias recovery
-       is the open part.
+     - Closed. On 20-UI runs the pads still moved by up to 0.92% at tt, 1.97% at ss, 2.69% at
+       ss_cold and 0.27% at ff over 2 UI (step_level_move_max_pct, schematic, lane and model
+       reruns of 63b431e), and 48-UI runs with the old bias line took the model eye at ss under its
+       row, so the item stood in signoff/pending. With the stiff bias line the step deck runs
+       48 UI, and the move was 0.019% at ss in the clean-clone CI run of 87a13f5, so the item has
+       left signoff/pending.
    * - Faults predrv_load_slip and boost_slice_crossed
      - No verdict. The fault check of the first sign-off run of 63b431e was cut short, because its
        boost_slice_crossed and chopper_cross_on_padp runs were stopped by hand, so it gives no
@@ -3075,12 +3102,18 @@ signoff sim on the cells of 63b431e with 20-UI model runs. Those reruns give eve
 row a value, and their figures stand in this datasheet. They are runs of single benches, so they
 give no verdict.
 
-What stands open is in signoff/pending: handover_spacing_mismatch, offset_after_trim, the fault
-chopper_cross_on_padp, boost_low_fast_passives, boost_low_ff_hot, boost_step_max_ff_hot,
-model_step_levels_unsettled and model_agreement. The handover and offset rows give their figures
-from the sign-off runs of 43a03ac and 63b431e, the boost rows from runs on the cells of 63b431e,
-model_agreement from the lane and model reruns and model_step_levels_unsettled from the sign-off
-run of 43a03ac and the first sign-off run of 63b431e, and the fault gives its reason. Without
+After those runs, what stood open in signoff/pending was handover_spacing_mismatch,
+offset_after_trim, the fault chopper_cross_on_padp, boost_low_fast_passives, boost_low_ff_hot,
+boost_step_max_ff_hot, model_step_levels_unsettled and model_agreement. The handover and offset
+rows gave their figures from the sign-off runs of 43a03ac and 63b431e, the boost rows from runs on
+the cells of 63b431e, model_agreement from the lane and model reruns and
+model_step_levels_unsettled from the sign-off run of 43a03ac and the first sign-off run of 63b431e,
+and the fault gave its reason.
+
+The clean-clone CI run of 87a13f5 later ended SIGNOFF OPEN. Its specification check passed 88 of
+97 items, its nine misses all on the pending list, and its fault check passed 5 of 5. In that run
+model_agreement was met at every corner, and model_step_levels_unsettled, model_agreement and the
+fault chopper_cross_on_padp had left signoff/pending. Without
 ``--release`` a failure that stands on the pending list leaves the verdict at SIGNOFF OPEN, and a
 release run allows no open item.
 

@@ -21,8 +21,8 @@ EDGE = 12e-12
 # down. With the 4 kohm tail-gate diode and the 50 uA line they recovered with a time constant near
 # 1.9 ns (47 bits at ss_cold with doubled wire loads) and the 1010 amplitude rose by a fifth
 # before it was counted, so 208 bits were let pass. Both now recover within a few bits (the
-# second half of the counted 1010 moved by under 0.001% against the first at every corner), so
-# 48 bits are let pass and 32 counted. The last two bits are not counted either, because no edge
+# second half of the counted 1010 moved by under 0.001% against the first at ss and ss_cold in
+# the CI run of 87a13f5), so 48 bits are let pass and 32 counted. The last two bits are not counted either, because no edge
 # follows them and the pads miss the next edge's feedthrough.
 LEAD_RUN = 16
 LONG_RUN = 40
