@@ -218,7 +218,7 @@ the part.
        phases, clocks the tree's own output flops from them and prints the four matched handover
        instants and each phase's delay, equal to 0.001 ps at every corner (signoff sim of the
        clock bench on a9c02e4). With the old hook-up, ck0 came 0.48 ps late and the matched error
-       read 0.41 ps in a one-case run at tt.
+       read 0.41 ps in a one-case design run at tt on the clock deck of d7b76bc.
    * - DR18
      - At ss, 0.665 V and 80 °C with the passives 15% low, code 7 gives 3.97 dB, and at two
        crossings code 0 rises above 0 dB, because every time constant in boost_cc and the
@@ -303,7 +303,7 @@ the part.
      - With every wire load and contact estimate doubled (wire = 2) the lane loses 53 of 146 bits at
        ss and 50 at ss_cold, while it keeps every bit at tt and ff. The 16:8 stage launches on
        clk1g56, which leaves the second divider one clock-to-q after clk3g125 (86 ps at ss, about
-       102 ps at wire = 2), and the 8:4 stage samples on the falling clk3g125 edge 160 ps after its
+       102 ps at wire = 2, design runs of the tree deck at ss, commit not recorded), and the 8:4 stage samples on the falling clk3g125 edge 160 ps after its
        rise. Rank one has the same shape inside one ck0 period.
      - serious
      - No hand-off of the tree holds a divider delay inside a half cycle, and the clock pins of the
@@ -336,8 +336,8 @@ the part.
      - ``logic`` bench case shut_eye (the scores of the failing case, FAIL with cause 6 and
        train_done low) and mixed_signs (one open code among shut ones, one at exactly zero and one
        at -1.2 mV, which an unsigned reading would rank first, trains code 4), and the Icarus trim
-       testbench's no_eye case. In signoff sim of the lane bench at ss with wire = 2 the model
-       scores run from -219.5 to -161.0 mV and the bench prints training_no_eye_model = 1.
+       testbench's no_eye case. In the clean-clone CI run of 87a13f5 the lane bench at ss with
+       wire = 2 read model scores from -219.5 to -161.0 mV and printed training_no_eye_model = 1.
    * - DR26
      - The tree bench loaded each lane with 4 fF, where the mux's data gates with their contacts
        are about 14 fF. The clock bench and the model's clock deck loaded the mux output with 6 fF,
@@ -351,9 +351,11 @@ the part.
        clk1g56 through the real dividers. The ``clock`` bench and the model's clock deck load the
        mux with predrv_cml (16.4 fF a side at 6.25 GHz at ss) and the phases with the local buffers
        and the tree's output flops. The whole output stage behind the pre-driver moved the
-       handovers by 0.02 ps in a design run, so the bench keeps the pre-driver alone. With these
-       loads the matched spacing error stays at 0.007 ps or less and the one with worst-sign
-       offsets reads 3.94 ps at ss (3.77 ps before), which stays open.
+       handovers by 0.02 ps in design runs of the clock deck at tt (matched case, commit not
+       recorded), so the bench keeps the pre-driver alone. With these loads the matched spacing
+       error stays at 0.007 ps or less and the one with worst-sign offsets reads 3.94 ps at ss
+       (signoff sim of the clock bench on a9c02e4), against 3.77 ps with 6 fF on the 4:1 output
+       (sign-off run of 63b431e). It stays open.
    * - DR27
      - The driver's 6-fin tail-gate diode (about 4 kΩ) holds Ctgate (200 fF) and the tail's gate
        and contacts (about 180 fF), so τ is about 1.5 ns and the tail current follows the
@@ -372,10 +374,11 @@ the part.
        lane bench on 22671fb and ed3e514). At code 7 at ss_cold the model still reads about 20%
        under the lane, which stays open.
    * - DR28
-     - At ss with wire = 2 the pad node goes from 325 to 401 fF, the 1010 swing at the driver gates
-       from 485 to 392 mV, and code 7 from 4.18 to 2.85 dB. The model of the output path alone then
-       scores every code below zero. The 1100-fin switch pair loads both the pre-driver (9.40 mW at
-       tt, 37% of the lane) and the pads, the slices' bias runs from vdd through a resistor, and the
+     - At ss with wire = 2 the pad node goes from 325 to 401 fF and code 7 from 4.18 to 2.85 dB
+       (driver bench of the sign-off run of 63b431e), and the 1010 swing at the driver gates from
+       485 to 392 mV (run not recorded). The model of the output path alone then scores every code
+       below zero. The 1100-fin switch pair loads both the pre-driver (9.40 mW at tt, 37% of the
+       lane, lane bench of the lane and model reruns of 63b431e) and the pads, the slices' bias runs from vdd through a resistor, and the
        always-on base slice lifts code 0 by about 0.35 dB.
      - serious
      - Once REFINE trims the mission offset, the switch pair shrinks toward the fins its boosted
