@@ -354,7 +354,7 @@ the part.
        handovers by 0.02 ps in design runs of the clock deck at tt (matched case, commit not
        recorded), so the bench keeps the pre-driver alone. With these loads the matched spacing
        error stays at 0.007 ps or less and the one with worst-sign offsets reads 3.94 ps at ss
-       (signoff sim of the clock bench on a9c02e4), against 3.77 ps with 6 fF on the 4:1 output
+       (clean-clone CI run of 87a13f5), against 3.77 ps with 6 fF on the 4:1 output
        (sign-off run of 63b431e). It stays open.
    * - DR27
      - The driver's 6-fin tail-gate diode (about 4 kΩ) holds Ctgate (200 fF) and the tail's gate

@@ -359,13 +359,15 @@ Clock bench with its lane loads had no operating point (bench)
    With the tree's own output flops and the local buffers in the clock bench, the operating point
    failed at ss_cold because the flops' slave nodes float. A nodeset and a node shunt did not help.
    The flops' and the buffers' supply now ramps from 0 over 100 ps, and the bench prints the bias
-   and supply settling, under 0.3% a period.
+   and supply settling, under 0.3% a period at every corner (clean-clone CI run of 87a13f5, clock
+   bench).
 
 Handover error grew with the pre-driver as the mux load
    With the pre-driver's input (about 16 fF a side at 12.5 GHz at ss) in place of 6 fF, the
    handover spacing error with worst-sign offsets went from 3.768 to 3.941 ps at ss (signoff sim of
    the clock bench on a9c02e4), and the model eye at ss fell from 140.26 to 138.40 mVppd with the
-   old 20-UI model steps. The slower 4:1 edge is the likely cause, which was not isolated. The row
+   old 20-UI model steps (signoff sim of the model bench at ss on ad9a21d with the clock bench of
+   708b1ce, and on a9c02e4, a commit of the clock work that the main history does not carry). The slower 4:1 edge is the likely cause, which was not isolated. The row
    stays open, and the select-buffer trims are the mend.
 
 CMOS tree
@@ -421,40 +423,45 @@ Eight-four stage sampled inside the second divider's half cycle
    the latch's setup shared 160 ps. With every wire load doubled the lane lost 53 of 146 bits at ss
    and 50 at ss_cold in the sign-off run of 708b1ce, and the lane bench's new comparison at the mux
    inputs put 48 of them in the tree at ss (signoff sim of the lane bench on ed5eaf2). The 8:4 stage
-   now runs on clk84, clk3g125 taken again by a retime flop on the local ck270, so it samples
-   280 ps after the clk3g125 rise that moves the 16:8 stage (DR24).
+   was then moved to clk84, clk3g125 taken again by a retime flop on the local ck270, so it sampled
+   280 ps after the clk3g125 rise that moves the 16:8 stage (DR24). clk84 now comes from a ckflop
+   (see the note on rank one short of setup below).
 
 Local clock buffers made the lanes late against their windows
-   The local buffer's delay (17 ps at tt, 27 ps at ss with wire = 2) adds to every lane's launch.
-   With the old phases (lane k out on ck(k+2)) the lanes sat 23 ps before and 89 ps after their
-   windows at tt. Lane k now leaves on ck(k+1), 120 ps ahead of its window, and the tree bench takes
+   The local buffer's delay (17 ps at tt, 27 ps at ss with wire = 2, design runs of ckbuf_cmos as
+   sized in be4546d) adds to every lane's launch. With the old phases (lane k out on ck(k+2)) the
+   lanes sat 23 ps before and 89 ps after their windows at tt (design run of the tree bench, commit
+   not recorded). Lane k now leaves on ck(k+1), 120 ps ahead of its window, and the tree bench takes
    the 4:1 windows from its own select buffers' handovers.
 
 Hand-offs 80 ps apart ran out of time with doubled wire loads
    With rank one on ck270 and the output or hold flops on ck90, a retime flop's clock-to-q of about
-   75 ps at ss_cold with wire = 2 left 0.2 ps of setup. Every hand-off after rank one is now 120 ps
-   or a whole period, with one more rank in each lane (13 retime flops in the lanes, 4 UI more
-   latency).
+   75 ps at ss_cold with wire = 2 left 0.2 ps of setup (design runs of the tree bench, commit not
+   recorded). Every hand-off after rank one became 120 ps or a whole period, with one more rank in
+   each lane, which then held 13 retime flops and added 4 UI of latency. The lanes now hold four
+   ckflops at rank one, retime flops at rank two and in the hops, and outflops at the outputs, with
+   clk84 from a ckflop.
 
 First divider's release slipped a cycle
    At ss with wire = 2 the first clk3g125 rise came 224 ps after the local ck0 edge that it should
-   follow, so every clock and the whole lane came 160 ps late. The 1-fin reset output and the 1-fin
+   follow (tree bench before 91a276f, commit not recorded), so every clock and the whole lane came 160 ps late. The 1-fin reset output and the 1-fin
    synchroniser stack of div2 were too slow to open the master before the next rise. They went to
    3 and 2 fins, and the tree bench's slip count reads 0 there.
 
 Rank one short of setup with doubled wire loads
    With clk84 from a retime flop and rank one on the same local ck270 a period later, the lanes
-   settle up to about 135 ps after clk84's edge at ss with wire = 2, which left rank one 24.7 ps of
+   settled up to about 135 ps after clk84's edge at ss with wire = 2, which left rank one 24.7 ps of
    separation at ss and 36.9 ps at ss_cold, under a retime flop's own setup there, and the tree lost
    20 and 13 of 80 bits (tree bench on 91a276f). Doubling the retime flop's internal devices gained
    a few ps at the slow corners and took the holds at ff to 14.5 ps, so it was reverted. A strong
    single-output flop for clk84 (ckflop) alone gained about 14 ps at rank one and still lost 14
    bits at ss. Rank one clocked through a second local buffer gives it 80 ps or more there, but the
    buffer's delay comes out of the second rank's 120 ps: as retime flops 11 bits were lost and as
-   ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). That is
+   ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). In that run
    ss_cold with wire = 2 lost no bit, but its lanes changed 14.2 ps before their window.
    The fix takes all four lanes from rank one to a rank two on the next local ck270, which leaves
-   160 ps less one buffer and one clock-to-q (55.7 ps of separation at ss with wire = 2), and the
+   160 ps less one buffer and one clock-to-q (55.7 ps of separation at ss with wire = 2, signoff
+   sim of the tree bench on 11773af), and the
    lanes leave one period later. With retime flops at the outputs, ss with wire = 2 still lost 4 of
    80 bits with every hand-off held, because the lanes changed only 1.3 to 8.7 ps before their
    windows (design run of the tree bench at ss before 11773af). The outputs are now outflops, a
@@ -677,18 +684,19 @@ Driver tail and bias line followed the transition density
    at ss_cold (design runs on the cells of 708b1ce). vbn is now driven by an 80-fin diode at 16
    times the reference inside a loop through the master, so it stays within 0.5 mV of its old
    level at every corner with about 110 to 170 ohm, and the tail gate's diode and mirror run at 16
-   times their old current with 100 fF. The burst move reads 0.035% at ss_cold and 0.025% at ss.
-   A stiff line without the loop (a plain master, a copy and a PMOS mirror) put vbn 10.8 mV high at
-   tt and 7.5 mV low at ss, because the copy's and the mirror's drains sit 0.1 to 0.2 V from the
+   times their old current with 100 fF. The burst move reads 0.035% at ss_cold and 0.025% at ss
+   (clean-clone CI run of 87a13f5, driver bench). A stiff line without the loop (a plain master, a
+   copy and a PMOS mirror) put vbn 10.8 mV high at tt and 7.5 mV low at ss (design runs of the
+   tx_output operating point, commit not recorded), because the copy's and the mirror's drains sit 0.1 to 0.2 V from the
    diodes they copy, so it was dropped.
 
 Settled step records made the model eye worse
-   With 48-UI step records the levels settle (0.019% over 2 UI), but the model eye at ss fell to
-   130.9 mVppd and the model agreement at ss_cold read 27.83% (signoff sim of the lane bench on
-   b39fb1d). Rebuilding the model from those records cut to 17, 25 and 33 UI changed its eye by under
+   With 48-UI step records the levels settled (0.019% over 2 UI), but the model eye at ss fell to
+   130.9 mVppd (signoff sim of the lane bench at ss on a99c0cf) and the model agreement at ss_cold
+   read 27.83% (signoff sim of the lane bench at ss_cold on b39fb1d). Rebuilding the model from those records cut to 17, 25 and 33 UI changed its eye by under
    1 mV, so the record length was not the cause. The 20-UI runs had read their levels while the pads
-   were still moving, and that held the older model eye up. Leaving out the short-run edges drops
-   it to 154.57 mV, so what the model lacked was the slices' memory of earlier edges: at ss_cold
+   were still moving, and that held the older model eye up. Leaving out the short-run edges dropped
+   it to 154.57 mV (model rebuilt offline from the ss_cold step records of b39fb1d, design run), so what the model lacked was the slices' memory of earlier edges: at ss_cold
    code 7 a single edge overshoots the settled level by 53% of the swing 5 UI later and 26% 8 UI
    later. The step deck now records the edge after every PRBS7 run length from one to seven UI,
    which gives 0.96% at ss_cold (trained code 4) and 8.39% at ss (signoff sim on 22671fb). At
