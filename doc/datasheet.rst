@@ -1013,21 +1013,21 @@ The driver bench runs the output stage (tx_stage, schematic) with 150 fF pads, t
 comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, again there with the wire
 loads doubled, and at five crossings of the specification's ranges (see `Crossed corners`_).
 
-Each run starts from the operating point with 16 ones, then holds 40 zeros after the edge and
-ends with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits
-of each run. Of the 1010, the first 48 bits settle the bias and the driver's tail gate, 32 bits
-are counted, and the last two are left out, because no edge follows them. Before the stiff bias
-line the 1010 needed 208 bits to settle. With it, the counted halves of the 208-bit pattern moved
-by under 0.001% in every run at ss and ss_cold (clean-clone CI run of 87a13f5, driver bench,
-schematic), so the settling span was cut to 48 bits, which halves the run. For every run the bench
-prints how far the pad levels (as a share of the long-run amplitude) and the supply current moved over the
-last three bits of each run against the three before, and how far the 1010 amplitude moved
-between the halves of the counted toggles. It fails when any move exceeds 0.25%, and it prints the
-largest as settling_move_max_pct. Its decks allow 1000 Newton iterations, because with a
-full-scale trim at ss_cold the default fell back to a transient operating point. Its transients
-take steps of at most 2 ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design
-run of the driver bench at ss on the cells of 988c1ec with the shorter pattern, schematic). A run
-takes about 3.5 CPU minutes.
+Each run starts from the operating point with 16 ones, then holds 40 zeros after the edge and ends
+with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits of each
+run. Of the 1010, the first 48 bits settle the bias and the driver's tail gate, 32 bits are counted,
+and the last two are left out, because no edge follows them. Before the stiff bias line the 1010
+needed 208 bits to settle. With it, the counted halves of the 208-bit pattern moved by under 0.001%
+in every run at ss and ss_cold (clean-clone CI run of 87a13f5, driver bench, schematic), so the
+settling span was cut to 48 bits, which halves the run. For every run the bench prints how far the
+pad levels (as a share of the long-run amplitude) and the supply current moved over the last three
+bits of each run against the three before, and how far the 1010 amplitude moved between the halves
+of the counted toggles. It fails when any move exceeds 0.25%, and it prints the largest as
+settling_move_max_pct. Its decks allow 1000 Newton iterations, because with a full-scale trim at
+ss_cold the default fell back to a transient operating point. Its transients take steps of at most 2
+ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design run of the driver bench
+at ss on the cells of 988c1ec with the shorter pattern, schematic). A run takes about 3.5 CPU
+minutes.
 
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.

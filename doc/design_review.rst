@@ -303,8 +303,9 @@ the part.
      - With every wire load and contact estimate doubled (wire = 2) the lane loses 53 of 146 bits at
        ss and 50 at ss_cold, while it keeps every bit at tt and ff. The 16:8 stage launches on
        clk1g56, which leaves the second divider one clock-to-q after clk3g125 (86 ps at ss, about
-       102 ps at wire = 2, design runs of the tree deck at ss, commit not recorded), and the 8:4 stage samples on the falling clk3g125 edge 160 ps after its
-       rise. Rank one has the same shape inside one ck0 period.
+       102 ps at wire = 2, design runs of the tree deck at ss, commit not recorded), and the 8:4
+       stage samples on the falling clk3g125 edge 160 ps after its rise. Rank one has the same shape
+       inside one ck0 period.
      - serious
      - No hand-off of the tree holds a divider delay inside a half cycle, and the clock pins of the
        tree and the dividers take their phases through local buffers (DR17).
@@ -378,8 +379,8 @@ the part.
        (driver bench of the sign-off run of 63b431e), and the 1010 swing at the driver gates from
        485 to 392 mV (run not recorded). The model of the output path alone then scores every code
        below zero. The 1100-fin switch pair loads both the pre-driver (9.40 mW at tt, 37% of the
-       lane, lane bench of the lane and model reruns of 63b431e) and the pads, the slices' bias runs from vdd through a resistor, and the
-       always-on base slice lifts code 0 by about 0.35 dB.
+       lane, lane bench of the lane and model reruns of 63b431e) and the pads, the slices' bias runs
+       from vdd through a resistor, and the always-on base slice lifts code 0 by about 0.35 dB.
      - serious
      - Once REFINE trims the mission offset, the switch pair shrinks toward the fins its boosted
        low level needs, the pre-driver is sized to that load, the slices are mirrored from the

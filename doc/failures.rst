@@ -363,12 +363,13 @@ Clock bench with its lane loads had no operating point (bench)
    bench).
 
 Handover error grew with the pre-driver as the mux load
-   With the pre-driver's input (about 16 fF a side at 12.5 GHz at ss) in place of 6 fF, the
-   handover spacing error with worst-sign offsets went from 3.768 to 3.941 ps at ss (signoff sim of
-   the clock bench on a9c02e4), and the model eye at ss fell from 140.26 to 138.40 mVppd with the
-   old 20-UI model steps (signoff sim of the model bench at ss on ad9a21d with the clock bench of
-   708b1ce, and on a9c02e4, a commit of the clock work that the main history does not carry). The slower 4:1 edge is the likely cause, which was not isolated. The row
-   stays open, and the select-buffer trims are the mend.
+   With the pre-driver's input (about 16 fF a side at 12.5 GHz at ss) in place of 6 fF, the handover
+   spacing error with worst-sign offsets went from 3.768 to 3.941 ps at ss (signoff sim of the clock
+   bench on a9c02e4), and the model eye at ss fell from 140.26 to 138.40 mVppd with the old 20-UI
+   model steps (signoff sim of the model bench at ss on ad9a21d with the clock bench of 708b1ce, and
+   on a9c02e4, a commit of the clock work that the main history does not carry). The slower 4:1 edge
+   is the likely cause, which was not isolated. The row stays open, and the select-buffer trims are
+   the mend.
 
 CMOS tree
 ---------
@@ -444,9 +445,10 @@ Hand-offs 80 ps apart ran out of time with doubled wire loads
 
 First divider's release slipped a cycle
    At ss with wire = 2 the first clk3g125 rise came 224 ps after the local ck0 edge that it should
-   follow (tree bench before 91a276f, commit not recorded), so every clock and the whole lane came 160 ps late. The 1-fin reset output and the 1-fin
-   synchroniser stack of div2 were too slow to open the master before the next rise. They went to
-   3 and 2 fins, and the tree bench's slip count reads 0 there.
+   follow (tree bench before 91a276f, commit not recorded), so every clock and the whole lane came
+   160 ps late. The 1-fin reset output and the 1-fin synchroniser stack of div2 were too slow to
+   open the master before the next rise. They went to 3 and 2 fins, and the tree bench's slip count
+   reads 0 there.
 
 Rank one short of setup with doubled wire loads
    With clk84 from a retime flop and rank one on the same local ck270 a period later, the lanes
@@ -454,21 +456,21 @@ Rank one short of setup with doubled wire loads
    separation at ss and 36.9 ps at ss_cold, under a retime flop's own setup there, and the tree lost
    20 and 13 of 80 bits (tree bench on 91a276f). Doubling the retime flop's internal devices gained
    a few ps at the slow corners and took the holds at ff to 14.5 ps, so it was reverted. A strong
-   single-output flop for clk84 (ckflop) alone gained about 14 ps at rank one and still lost 14
-   bits at ss. Rank one clocked through a second local buffer gives it 80 ps or more there, but the
+   single-output flop for clk84 (ckflop) alone gained about 14 ps at rank one and still lost 14 bits
+   at ss. Rank one clocked through a second local buffer gives it 80 ps or more there, but the
    buffer's delay comes out of the second rank's 120 ps: as retime flops 11 bits were lost and as
-   ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). In that run
-   ss_cold with wire = 2 lost no bit, but its lanes changed 14.2 ps before their window.
-   The fix takes all four lanes from rank one to a rank two on the next local ck270, which leaves
-   160 ps less one buffer and one clock-to-q (55.7 ps of separation at ss with wire = 2, signoff
-   sim of the tree bench on 11773af), and the
-   lanes leave one period later. With retime flops at the outputs, ss with wire = 2 still lost 4 of
-   80 bits with every hand-off held, because the lanes changed only 1.3 to 8.7 ps before their
-   windows (design run of the tree bench at ss before 11773af). The outputs are now outflops, a
-   retime flop with a stronger master and slave stage, whose clock-to-q is about 20 ps shorter at
-   the slow corners with wire = 2 and 10 ps at ff. The tree keeps all 80 bits at every locked corner
-   and at ss and ss_cold with wire = 2, and its lanes change at least 27.0 ps before and 31.2 ps
-   after their windows (signoff sim of the tree bench on 11773af and 3930ec5).
+   ckflops 10, now at the second rank with 16.5 ps of separation (tree bench on 5048355). In that
+   run ss_cold with wire = 2 lost no bit, but its lanes changed 14.2 ps before their window. The fix
+   takes all four lanes from rank one to a rank two on the next local ck270, which leaves 160 ps
+   less one buffer and one clock-to-q (55.7 ps of separation at ss with wire = 2, signoff sim of the
+   tree bench on 11773af), and the lanes leave one period later. With retime flops at the outputs,
+   ss with wire = 2 still lost 4 of 80 bits with every hand-off held, because the lanes changed only
+   1.3 to 8.7 ps before their windows (design run of the tree bench at ss before 11773af). The
+   outputs are now outflops, a retime flop with a stronger master and slave stage, whose clock-to-q
+   is about 20 ps shorter at the slow corners with wire = 2 and 10 ps at ff. The tree keeps all 80
+   bits at every locked corner and at ss and ss_cold with wire = 2, and its lanes change at least
+   27.0 ps before and 31.2 ps after their windows (signoff sim of the tree bench on 11773af and
+   3930ec5).
 
 Tree bench on kit flops (bench)
    Kit flops with their D sources at vdd and their supply at 0 gave no operating point. Every
@@ -676,33 +678,34 @@ Model stage over its CPU budget
 
 Driver tail and bias line followed the transition density
    The driver's tail gate sat on a 6-fin diode (about 4 kohm) holding about 380 fF, and the shared
-   vbn line on a 50 uA diode behind 200 ohm holding about 1.3 pF, so they recovered with 1.5 and
-   2.6 ns. Each crossing dips the pair's common source, the tail's overlap carries the dip onto its
+   vbn line on a 50 uA diode behind 200 ohm holding about 1.3 pF, so they recovered with 1.5 and 2.6
+   ns. Each crossing dips the pair's common source, the tail's overlap carries the dip onto its
    gate, and the tail current followed the pattern. The 20-UI step records ended before the levels
    settled (2.69% over 2 UI at ss_cold), and the pads' zero level 28 bits after a 1010 burst sat
    3.7% (code 7) and 4.2% (code 0) of the long-run amplitude away from the level after a single edge
    at ss_cold (design runs on the cells of 708b1ce). vbn is now driven by an 80-fin diode at 16
-   times the reference inside a loop through the master, so it stays within 0.5 mV of its old
-   level at every corner with about 110 to 170 ohm, and the tail gate's diode and mirror run at 16
-   times their old current with 100 fF. The burst move reads 0.035% at ss_cold and 0.025% at ss
+   times the reference inside a loop through the master, so it stays within 0.5 mV of its old level
+   at every corner with about 110 to 170 ohm, and the tail gate's diode and mirror run at 16 times
+   their old current with 100 fF. The burst move reads 0.035% at ss_cold and 0.025% at ss
    (clean-clone CI run of 87a13f5, driver bench). A stiff line without the loop (a plain master, a
    copy and a PMOS mirror) put vbn 10.8 mV high at tt and 7.5 mV low at ss (design runs of the
-   tx_output operating point, commit not recorded), because the copy's and the mirror's drains sit 0.1 to 0.2 V from the
-   diodes they copy, so it was dropped.
+   tx_output operating point, commit not recorded), because the copy's and the mirror's drains sit
+   0.1 to 0.2 V from the diodes they copy, so it was dropped.
 
 Settled step records made the model eye worse
    With 48-UI step records the levels settled (0.019% over 2 UI), but the model eye at ss fell to
    130.9 mVppd (signoff sim of the lane bench at ss on a99c0cf) and the model agreement at ss_cold
-   read 27.83% (signoff sim of the lane bench at ss_cold on b39fb1d). Rebuilding the model from those records cut to 17, 25 and 33 UI changed its eye by under
-   1 mV, so the record length was not the cause. The 20-UI runs had read their levels while the pads
-   were still moving, and that held the older model eye up. Leaving out the short-run edges dropped
-   it to 154.57 mV (model rebuilt offline from the ss_cold step records of b39fb1d, design run), so what the model lacked was the slices' memory of earlier edges: at ss_cold
-   code 7 a single edge overshoots the settled level by 53% of the swing 5 UI later and 26% 8 UI
-   later. The step deck now records the edge after every PRBS7 run length from one to seven UI,
-   which gives 0.96% at ss_cold (trained code 4) and 8.39% at ss (signoff sim on 22671fb). At
-   code 7 the model still reads the ss_cold eye about 20% under the lane (218 against 272 mVppd,
-   offline rebuild), because a linear sum of single-edge steps overstates the ISI of slices that
-   saturate. That part stays open.
+   read 27.83% (signoff sim of the lane bench at ss_cold on b39fb1d). Rebuilding the model from
+   those records cut to 17, 25 and 33 UI changed its eye by under 1 mV, so the record length was not
+   the cause. The 20-UI runs had read their levels while the pads were still moving, and that held
+   the older model eye up. Leaving out the short-run edges dropped it to 154.57 mV (model rebuilt
+   offline from the ss_cold step records of b39fb1d, design run), so what the model lacked was the
+   slices' memory of earlier edges: at ss_cold code 7 a single edge overshoots the settled level by
+   53% of the swing 5 UI later and 26% 8 UI later. The step deck now records the edge after every
+   PRBS7 run length from one to seven UI, which gives 0.96% at ss_cold (trained code 4) and 8.39% at
+   ss (signoff sim on 22671fb). At code 7 the model still reads the ss_cold eye about 20% under the
+   lane (218 against 272 mVppd, offline rebuild), because a linear sum of single-edge steps
+   overstates the ISI of slices that saturate. That part stays open.
 
 Bias line with no DC path at the Newton start
    The whole lane at ss_cold with the passives 15% low found no operating point at wire 1 and 2.

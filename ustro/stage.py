@@ -15,15 +15,15 @@ SOURCE_SWING = 0.25
 UI = 40e-12
 EDGE = 12e-12
 # The pattern opens on ones from the operating point, which needs a few bits to shed what the
-# simulator's tolerance left in it (up to 0.2% of the swing with a full-scale trim). With
-# slow passives the pads still move by a fifth of their level nine bits after an edge (ss_cold,
-# code 7). Once the 1010 starts, the tail kicks pull the driver's tail gate and the bias line
-# down. With the 4 kohm tail-gate diode and the 50 uA line they recovered with a time constant near
-# 1.9 ns (47 bits at ss_cold with doubled wire loads) and the 1010 amplitude rose by a fifth
-# before it was counted, so 208 bits were let pass. Both now recover within a few bits (the
-# second half of the counted 1010 moved by under 0.001% against the first at ss and ss_cold in
-# the CI run of 87a13f5), so 48 bits are let pass and 32 counted. The last two bits are not counted either, because no edge
-# follows them and the pads miss the next edge's feedthrough.
+# simulator's tolerance left in it (up to 0.2% of the swing with a full-scale trim). With slow
+# passives the pads still move by a fifth of their level nine bits after an edge (ss_cold, code 7).
+# Once the 1010 starts, the tail kicks pull the driver's tail gate and the bias line down. With the
+# 4 kohm tail-gate diode and the 50 uA line they recovered with a time constant near 1.9 ns (47 bits
+# at ss_cold with doubled wire loads) and the 1010 amplitude rose by a fifth before it was counted,
+# so 208 bits were let pass. Both now recover within a few bits (the second half of the counted 1010
+# moved by under 0.001% against the first at ss and ss_cold in the CI run of 87a13f5), so 48 bits
+# are let pass and 32 counted. The last two bits are not counted either, because no edge follows
+# them and the pads miss the next edge's feedthrough.
 LEAD_RUN = 16
 LONG_RUN = 40
 TOGGLE_BITS = 82
