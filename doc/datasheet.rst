@@ -163,11 +163,13 @@ Firmware
 Lane model
    The NumPy lane model is built at each corner from ngspice runs of the lane's output path
    (tx_output, from the select buffers to the pads) into 50 Ω lines. For each boost code it takes
-   the rising and falling steps after runs of 20 UI and the falling edges that end pulses of 1 to
-   4 UI, because a boost slice stays steered by the previous edge for about two UI. With slow
-   passives the pads are still moving when a 20-UI run ends. The reader prints how far the low and
-   the high level move over 2 UI, 2 UI short of each edge (step_level_move_max_pct), and sets no
-   limit on it, because longer runs pull in the driver's slow bias recovery (see `Open items`_). It
+   the rising and falling steps after runs of 48 UI and the falling edges that end pulses of 1 to
+   7 UI, every run length of PRBS7, because a boost slice still carries the kick of the previous
+   edge. The reader prints how far the low and the high level move over 2 UI, 2 UI short of each
+   edge (step_level_move_max_pct), and sets no limit on it. The move was 0.019% at ss and ss_cold
+   in the clean-clone CI run of 87a13f5 (model stage of the lane bench). Runs of 20 UI, with edges
+   after pulses of 1 to 4 UI, were used before the stiff bias line, when the pads were still
+   moving as a run ended (see `Model bench`_). It
    carries these transitions to the modulator through the output stage's Norton equivalent and the
    scikit-rf trace, and builds the PRBS7 eye and a statistical eye with 300 fs rms random jitter
    and 2 mV rms noise. In verification the statistical eye height at 1e-12 stands in for the eye
