@@ -107,8 +107,9 @@ foreach name final before supply_before supply_final edge
   end
 end
 
-* settled: the crossed difference and the supply current over the last two 200 ps spans
-let final_drift_pct = 100*abs(final - before)/abs(final)
+* settled: the crossed difference, as a share of the pad difference, and the supply current over
+* the last two 200 ps spans
+let final_drift_pct = 100*abs(final - before)/abs(v(padp4)[0] - v(padn4)[0])
 let supply_drift_pct = 100*abs(supply_final - supply_before)/abs(supply_final)
 echo "chopper_final_drift_pct = $&final_drift_pct"
 echo "chopper_supply_drift_pct = $&supply_drift_pct"
