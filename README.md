@@ -26,15 +26,11 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate. This revision's figures come from the clean-clone CI run of commit 87a13f5 where its
-benches had ended when this page was written (lane at every corner, model at ss, driver at ss and
-ss_cold, offset at every corner), from signoff sim runs of the same cells (lane at ss and ss_cold
-with wire = 2, tree, clock and chopper at every corner, with wire = 2 where the rows ask for it), from signoff sim of the flow on
-the RTL of 67a3090, and from driver benches run with signoff's corner headers at the crossings
-(commit 49ed110). The datasheet names the run behind each of its tables, and its older sections
-still give the figures of the sign-off run of 63b431e. The table below gives the worst figure of
-each row over the corners where it is judged. Rows marked printed are stretch rows, which gate
-nothing.
+estimate. This revision's figures come from the clean-clone CI run of commit e7e5f24, the cells of
+this revision (its whole sign-off run, every bench at every corner and variant its rows ask for).
+The datasheet names the run behind each of its tables, and its older sections still give the
+figures of earlier runs. The table below gives the worst figure of each row over the corners where
+it is judged. Rows marked printed are stretch rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|
@@ -42,59 +38,61 @@ nothing.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 197.08 mVppd (ss) | yes | schematic |
-| eye_width | at least 0.6 UI | 0.750 UI (ss) | yes | schematic |
-| energy | at most 1.6 pJ/bit | 1.0706 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | 8.68% (ss) | yes | model against schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-253.16 mVppd (ss)** | printed, missed | schematic |
-| mux_input_errors_wire2 | at most 0 errors, wire = 2 | **15 errors (ss)**, 0 at ss_cold | **no, open** | schematic |
+| eye_height | at least 140 mVppd | 191.73 mVppd (ss) | yes | schematic |
+| eye_width | at least 0.6 UI | 0.725 UI (ss) | yes | schematic |
+| energy | at most 1.6 pJ/bit | 1.0758 pJ/bit (tt) | yes | schematic |
+| model_agreement | at most 20% | 6.14% (ss) | yes | model against schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-35.99 mVppd (ss)**, 5.79 at ss_cold | printed, missed | schematic |
+| mux_input_errors_wire2 | at most 0 errors, wire = 2 | 0 errors (ss and ss_cold) | yes | schematic |
 | mux_input_bits_wire2 | at least 127 bits, wire = 2 | 145 bits (ss and ss_cold) | yes | schematic |
-| model_eye_height | at least 140 mVppd | 143.11 mVppd (ss) | yes | model |
+| model_eye_height | at least 140 mVppd | 143.12 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | **72.89 mVppd (ss)** | printed, missed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **72.90 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.0701 dB (ss_cold) | yes | schematic |
+| logic_training_failure | at least 1 (flag set) | 1 | yes | RTL |
+| boost_low | at most 0 dB | -0.0652 dB (ss_cold) | yes | schematic |
 | boost_high | at least 4 dB | 4.211 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7545 dB (ss_cold) | yes | schematic |
-| boost_step_min | at least 0.05 dB | 0.6517 dB (ss) | yes | schematic |
-| burst_level_move | at most 0.1% | 0.0351% (ss_cold) | yes | schematic |
-| boost_high_wire2 | at least 4 dB, wire = 2 | **2.850 dB (ss)** | printed, missed | schematic |
-| boost_low_fast_passives | at most 0 dB | **+0.3992 dB (ss_cold, passives 15% low)** | **no, open** | schematic |
-| boost_high_fast_passives | at least 4 dB | 4.078 dB (ss, passives 15% low) | yes | schematic |
-| boost_step_max_fast_passives | at most 0.8 dB | 0.7725 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_step_min_fast_passives | at least 0.05 dB | 0.5845 dB (ss, passives 15% low) | yes | schematic |
-| boost_low_ff_hot | at most 0 dB | **+0.1871 dB (ff, 0.665 V, 80 °C, passives 15% low)** | **no, open** | schematic |
-| boost_high_ff_hot | at least 4 dB | 5.377 dB (same) | yes | schematic |
-| boost_step_max_ff_hot | at most 0.8 dB | **0.8285 dB (same)** | **no, open** | schematic |
-| boost_step_min_ff_hot | at least 0.05 dB | 0.6384 dB (same) | yes | schematic |
-| boost_low_high_supply | at most 0 dB | -0.1021 dB (ss_cold at 0.735 V) | yes | schematic |
-| boost_high_high_supply | at least 4 dB | 5.299 dB (same) | yes | schematic |
-| boost_step_max_high_supply | at most 0.8 dB | 0.7810 dB (same) | yes | schematic |
-| boost_step_min_high_supply | at least 0.05 dB | 0.7573 dB (same) | yes | schematic |
-| boost_low_high_supply_fast_passives | at most 0 dB | -0.2281 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
-| boost_high_high_supply_fast_passives | at least 4 dB | 4.282 dB (same) | yes | schematic |
-| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.7029 dB (same) | yes | schematic |
-| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5519 dB (same) | yes | schematic |
+| boost_step_max | at most 0.8 dB | 0.7535 dB (ss_cold) | yes | schematic |
+| boost_step_min | at least 0.05 dB | 0.6524 dB (ss) | yes | schematic |
+| burst_level_move | at most 0.1% | 0.0350% (ss_cold) | yes | schematic |
+| boost_high_wire2 | at least 4 dB, wire = 2 | **2.877 dB (ss)** | printed, missed | schematic |
+| boost_low_fast_passives | at most 0 dB | **+0.4043 dB (ss_cold, passives 15% low)** | **no, open** | schematic |
+| boost_high_fast_passives | at least 4 dB | 4.105 dB (ss, passives 15% low) | yes | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7727 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_min_fast_passives | at least 0.05 dB | 0.5832 dB (ss, passives 15% low) | yes | schematic |
+| boost_low_ff_hot | at most 0 dB | **+0.1929 dB (ff, 0.665 V, 80 °C, passives 15% low)** | **no, open** | schematic |
+| boost_high_ff_hot | at least 4 dB | 5.410 dB (same) | yes | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | **0.8284 dB (same)** | **no, open** | schematic |
+| boost_step_min_ff_hot | at least 0.05 dB | 0.6392 dB (same) | yes | schematic |
+| boost_low_high_supply | at most 0 dB | -0.0304 dB (ss_cold at 0.735 V) | yes | schematic |
+| boost_high_high_supply | at least 4 dB | 5.341 dB (same) | yes | schematic |
+| boost_step_max_high_supply | at most 0.8 dB | 0.7785 dB (same) | yes | schematic |
+| boost_step_min_high_supply | at least 0.05 dB | 0.7467 dB (same) | yes | schematic |
+| boost_low_high_supply_fast_passives | at most 0 dB | -0.1937 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
+| boost_high_high_supply_fast_passives | at least 4 dB | 4.298 dB (same) | yes | schematic |
+| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.6983 dB (same) | yes | schematic |
+| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5481 dB (same) | yes | schematic |
 | offset_after_trim | at most 5 mV | **8.843 mV (ff)** | **no, open** | schematic and RTL |
 | offset_before_trim | no limit | 45.93 mV (ff) | printed | schematic |
 | trim_tail_margin | at least 80 mV | 94.15 mV (ss) | yes | schematic and RTL |
 | trim_pad_low | at least 0.33 V | 0.3472 V (ss_cold) | yes | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
-| handover_spacing | at most 1.5 ps | 0.007 ps (ff) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **3.944 ps (ss)** | **no, open** | schematic |
+| handover_spacing | at most 1.5 ps | 0.001 ps (tt) | yes | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **3.943 ps (ss)** | **no, open** | schematic |
 | chopper_straight_gain, chopper_crossed_gain, chopper_shorted_gain_high/low | at least 0.98, at most -0.98, within ±0.02 | 1.000, -1.000, under 2e-7 (every corner) | yes | schematic |
 | chopper_swap_settle | at most 640 ps | 137.6 ps (ss) | yes | schematic |
+| chopper_swap_settle_wire2 | at most 640 ps, wire = 2 | 217.1 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
-| tree_window_before | at least 15 ps | 44.3 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 40.8 ps (ff) | yes | schematic |
-| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 19.5 ps (second rank into the outputs, hold at ff) | yes | schematic |
-| the same with wire = 2 (tree_*_wire2) | at least 15 ps | 16.5 ps (rank one into the second rank, setup at ss) | yes | schematic |
-| tree_errors_wire2 | at most 0 bits, wire = 2 | **10 bits (ss)**, 0 at ss_cold | **no, open** | schematic |
-| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | **14.2 ps before (ss_cold), none read at ss** | **no, open** | schematic |
+| tree_window_before | at least 15 ps | 58.2 ps (ss) | yes | schematic |
+| tree_window_after | at least 15 ps | 31.2 ps (ff) | yes | schematic |
+| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 20.07 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
+| the same with wire = 2 (tree_*_wire2) | at least 15 ps | 31.6 ps (clk3g125 into the clk84 flop, setup at ss) | yes | schematic |
+| tree_errors_wire2 | at most 0 bits, wire = 2 | 0 bits (ss and ss_cold) | yes | schematic |
+| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 27.0 ps before (ss), 71.3 ps after (ss_cold) | yes | schematic |
 | setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
 | hold_slack_slow | at least 0 ns | 0.0244 ns | yes | routed logic |
 | setup_slack_fast | at least 0 ns | 0.149 ns | yes | routed logic |
@@ -104,11 +102,12 @@ nothing.
 
 The logic rows have no corners, and the flow rows are timed at the kit's own slow and fast Liberty
 corners, as their names say. The open rows are listed, with their figures, reasons and attempts, in
-[signoff/pending](signoff/pending). With every wire load and contact estimate doubled, the tree
-still loses bits at ss at its second rank, and the output path's own eye is shut at ss and
-ss_cold, so training there ends in FAIL with cause 6 (no open eye) and the benches judge the lane
-at the firmware's best code. The lane bench tells the two apart by comparing the bits at the mux
-inputs with those at the pads.
+[signoff/pending](signoff/pending). With every wire load and contact estimate doubled the tree and
+the mux inputs carry every bit at ss and ss_cold, but the output path's own eye is shut there, so
+training ends in FAIL with cause 6 (no open eye) and the benches judge the lane at the firmware's
+best code. The lane bench tells the two apart by comparing the bits at the mux inputs with those
+at the pads. The tree's setup and hold figures are raw separations at half the supply, and the
+margin beyond each flop's own setup is an open item.
 
 ## Sign-off
 
@@ -123,22 +122,24 @@ of this design.
 ### CPU time
 
 The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
-87a13f5 where it had ended, and from the signoff sim runs named above for the rest:
+e7e5f24, and for the deck benches (tree, clock, chopper) their wall time there, one ngspice thread
+each on a loaded machine:
 
 | Bench | CPU minutes at one corner | Runs in the sign-off run |
 |---|---|---|
-| lane | about 18 (model stage 11 to 13, transistor lane 5) | 6 (four corners, ss and ss_cold again with wire = 2) |
-| model | about 11 | 4 |
-| offset | about 20 on four threads | 4 |
-| driver | about 9 a condition | 4 at ss and ss_cold, and the crossing and wire = 2 rows on top |
-| tree | about 5 | 6 (four corners, ss and ss_cold again with wire = 2) |
-| clock | about 3 | 4 |
-| chopper, drain | under 1 | 4 each |
-| logic | about 1 | 1 |
-| flow | about 35 on four threads | 1 |
+| lane | about 16 (model stage about 10 on four threads side by side, transistor lane about 5.5) | 6 (four corners, ss and ss_cold again with wire = 2) |
+| model | about 9.5 on four threads side by side | 4 |
+| offset | about 15 on four threads | 4 |
+| driver | about 3.5 a condition (design run at ss; the bench prints no CPU figure) | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
+| tree | about 6.5 | 6 (four corners, ss and ss_cold again with wire = 2) |
+| clock | about 2.5 to 4 | 4 |
+| chopper, drain | under 1 | 6 and 4 |
+| logic | under 1 | 1 |
+| flow | about 32 on four threads | 1 |
 
-The sign-off run on 8 cores therefore takes longer than the 50 minutes aimed at, because the lane
-model's step deck now records every PRBS7 run length and the clock deck carries the lane's loads.
+That whole CI run took 52.9 minutes on 8 cores: 1.9 for the packages, the builds and the unit
+tests, 39.9 for the sign-off's rows and 11.2 for its faults, of which the flow with its constraints
+left without derates took the whole 11. It is over the 50 minutes aimed at.
 
 ## Running it
 
