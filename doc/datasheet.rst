@@ -167,7 +167,7 @@ Lane model
    7 UI, every run length of PRBS7, because a boost slice still carries the kick of the previous
    edge. The reader prints how far the low and the high level move over 2 UI, 2 UI short of each
    edge (step_level_move_max_pct), and sets no limit on it. The move was 0.019% at ss and ss_cold
-   in the clean-clone CI run of 87a13f5 (model stage of the lane bench). Runs of 20 UI, with edges
+   in the clean-clone CI run of e7e5f24 (model stage of the lane bench). Runs of 20 UI, with edges
    after pulses of 1 to 4 UI, were used before the stiff bias line, when the pads were still
    moving as a run ended (see `Model bench`_). It
    carries these transitions to the modulator through the output stage's Norton equivalent and the
@@ -630,14 +630,14 @@ these codes:
 Electrical characteristics
 --------------------------
 
-The figures in this section come from the first sign-off run of commit 63b431e (``signoff run``
-without ``--release`` in a clean clone, called the sign-off run of 63b431e below), read from its
-benches' logs, unless a figure names another run. The lane and model figures come instead from
-signoff sim of the lane and model benches on the cells of 63b431e with 20-UI model runs, at tt,
-ss, ss_cold and ff (the lane and model reruns). That commit puts the boost slices on their own bias
-with a new ladder and reads the driver bench on settled runs, so its driver, offset, model and
-lane figures are not comparable with those of earlier runs. The clock, tree and drain figures
-equal those of the sign-off run of 43a03ac.
+The figures in this section come from the clean-clone CI run of commit e7e5f24, read from its
+benches' logs, unless a figure names another run. That run made every bench of the sign-off at
+every corner and variant that the specification names, on the current design (only the chopper
+bench's settling check and the documents changed after it). Earlier runs are named where their
+figures are kept: the first sign-off run of 63b431e (``signoff run`` without ``--release`` in a
+clean clone, called the sign-off run of 63b431e below), signoff sim of the lane and model benches
+on the cells of 63b431e with 20-UI model runs (the lane and model reruns) and the clean-clone CI
+run of 87a13f5.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
@@ -647,16 +647,13 @@ figures are from the NumPy lane model, which the model and lane benches build at
 their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
 from the routed logic.
 
-The sign-off run of 63b431e missed five rows outside the lane and model benches, and all five
-stand in signoff/pending: handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
-boost_low_ff_hot and boost_step_max_ff_hot. Its lane and model benches stopped at ss on a level
-check in the model stage, which has since been removed (see `Release state`_). The lane and model
-reruns gave every lane and model row a value at every corner. Of their judged rows, only
-model_agreement missed (22.25% at ss_cold), and it stood in signoff/pending then. Since the stiff
-bias line (DR27) and the 48-UI step records, model_agreement is met at every corner, with 3.06% at
-tt, 8.68% at ss, 0.25% at ss_cold and 2.39% at ff (clean-clone CI run of 87a13f5, lane bench, model
-against schematic), and it has left signoff/pending. The lane and model tables below still give
-the figures of the lane and model reruns of 63b431e.
+The clean-clone CI run of e7e5f24 missed five judged rows, and all five stand in
+signoff/pending: handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
+boost_low_ff_hot and boost_step_max_ff_hot. It also missed three stretch rows, which gate nothing:
+eye_1e12 at ss, eye_height_wire2 and boost_high_wire2. Every lane and model row has a value at
+every corner. model_agreement, which missed in the lane and model reruns of 63b431e (22.25% at
+ss_cold), is met at every corner since the stiff bias line (DR27) and the 48-UI step records, with
+1.78% at tt, 6.14% at ss, 0.02% at ss_cold and 2.08% at ff (lane bench, model against schematic).
 
 Lane bench
 ~~~~~~~~~~
@@ -668,11 +665,11 @@ It also compares the tree's four lanes where the 4:1 takes them, so that the tre
 from the output path. Each lane is sampled at the centre of its own 4:1 window. The windows start
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
 as the median falling crossing of each select less the next over the compared bits and prints as
-handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt in signoff sim of the
-lane bench on the cells of 18f3040). The
+handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt in the clean-clone
+CI run of e7e5f24). The
 four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at the modulator.
 
-.. list-table:: Lane bench rows (lane and model reruns of 63b431e, 20-UI model runs)
+.. list-table:: Lane bench rows (schematic and model, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -719,22 +716,22 @@ four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at th
    * - eye_height
      - at least 140 mVppd
      -
-     - 197.46
-     - 273.65
+     - 191.73
+     - 200.21
      -
      - met
      - schematic, lane bench
    * - eye_width
      - at least 0.6 UI
      -
-     - 0.750
-     - 0.825
+     - 0.725
+     - 0.800
      -
      - met
      - schematic, lane bench
    * - energy
      - at most 1.6 pJ/bit
-     - 1.0252
+     - 1.0758
      -
      -
      -
@@ -742,29 +739,46 @@ four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at th
      - schematic, lane bench
    * - model_agreement
      - at most 20%
-     - 3.96
-     - 10.19
-     - **22.25**
-     - 1.52
-     - **missed at ss_cold** in these runs, met since
+     - 1.78
+     - 6.14
+     - 0.02
+     - 2.08
+     - met
      - model against schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
      -
-     - **-341.89**
-     - **-321.43**
+     - **-35.99**
+     - **5.79**
      -
      - printed, missed
      - schematic, lane bench
+   * - mux_input_errors_wire2
+     - at most 0 errors with wire = 2
+     -
+     - 0
+     - 0
+     -
+     - met
+     - schematic, lane bench
+   * - mux_input_bits_wire2
+     - at least 127 bits with wire = 2
+     -
+     - 145
+     - 145
+     -
+     - met
+     - schematic, lane bench
 
-In the lane and model reruns of 63b431e the model's eye over the same bits at ss_cold was
-212.76 mVppd against the lane's 273.65 mVppd, so model_agreement missed there by 2.25 points and
-stood in signoff/pending. In the clean-clone CI run of 87a13f5 it read 3.06%, 8.68%, 0.25% and
-2.39% at tt, ss, ss_cold and ff (lane bench, model against schematic), met at every corner. At
-ss_cold the model now trains code 4, and its gap at code 7 stands as the open item model_code7_gap
-(see `Open items`_).
+The model's eye over the same bits was 179.97 mVppd at ss against the lane's 191.73 mVppd and
+200.18 mVppd at ss_cold against 200.21 mVppd, so model_agreement clears its 20% with the most room
+to spare at ss_cold and the least at ss. In the lane and model reruns of 63b431e it missed at
+ss_cold (22.25%, 212.76 against 273.65 mVppd at code 7). The model now trains code 4 at ss_cold,
+and its gap at code 7 stands as the open item model_code7_gap (see `Open items`_). At ss and
+ss_cold with wire = 2 the tree's four lanes still arrive at the 4:1 inputs without an error
+(mux_input_errors_wire2, 145 bits), so the errors at the pads there come from the output path.
 
-.. list-table:: Lane bench at the trained codes (schematic, lane and model reruns of 63b431e)
+.. list-table:: Lane bench at the trained codes (schematic and model, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 10 12 12 10 16 18 14
 
@@ -777,36 +791,37 @@ ss_cold the model now trains code 4, and its gap at code 7 stands as the open it
      - CPU, model stage and lane (s)
    * - tt
      - 7, +0
-     - 1.0252
-     - 48
-     - -0.162, -0.397
-     - 261.16
-     - 248.9, 290.9
+     - 1.0758
+     - 60
+     - -0.003, 0.029
+     - 258.01
+     - 595.65, 351.7
    * - ss
      - 7, +0
-     - 0.8466
-     - 48
-     - -0.165, -0.193
-     - 177.34
-     - 246.9, 272.6
+     - 0.8922
+     - 60
+     - -0.002, 0.035
+     - 179.97
+     - 575.71, 328.9
    * - ss_cold
-     - 7, +0
-     - 0.8510
-     - 48
-     - -0.132, -0.269
-     - 212.76
-     - 269.0, 292.5
+     - 4, +0
+     - 0.8205
+     - 60
+     - -0.005, 0.021
+     - 200.18
+     - 613.69, 357.0
    * - ff
-     - 6, +0
-     - 1.1468
-     - 48
-     - -0.146, -0.494
-     - 276.37
-     - 261.4, 294.6
+     - 5, +0
+     - 1.1558
+     - 60
+     - -0.001, 0.041
+     - 279.37
+     - 605.34, 380.6
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
-model at the same corner (see `Training`_). Code 7 is trained at tt, ss and ss_cold. At ff code 6
-is trained, because the score at code 7 sits 9.21 mV below that at code 6. The CML blocks and the
+model at the same corner (see `Training`_). Code 7 is trained at tt and ss. At ss_cold code 4 is
+trained, because its score is 8.46 mV above that at code 5 and 11.44 mV above that at code 7, and
+at ff code 5 is trained, 0.82 mV above code 6 and 11.62 mV above code 7. The CML blocks and the
 bias start from their operating point, and the bench compares vbn and the supply current over the
 first compared word and the word one PRBS7 period later, which carry the same bits. It fails when
 either moves by more than 1%. Energy counts every current that the lane draws from vdd and vddd
@@ -817,15 +832,16 @@ exactly the bits that the lane compared, at the same codes and with matched hand
 model_agreement is its distance from the lane's eye. The eye heights and widths at every corner
 are under `Eyes and bathtub`_.
 
-At tt the CML supply carries 36.18 mA of the 36.57 mA that the lane draws over the first compared
-word, and the tree and the dividers on vddd carry the rest. The reruns did not print the ripple of
-vbn within a word or its settling from power-up.
+At tt the CML supply carries 37.36 mA of the 38.35 mA that the lane draws over the first compared
+word, and the tree and the dividers on vddd carry the rest. The bench prints neither the ripple of
+vbn within a word nor its settling from power-up.
 
-With doubled wire loads (wire = 2) at ss and ss_cold the lane no longer carries the data. The
-model trains code 0 there, because every score is negative, and the transistor lane then makes 53
-and 50 errors in 146 bits, with eyes of -341.89 and -321.43 mVppd. At tt and ff, where the row is
-not judged, the lane still carries the data with wire = 2 (see `Doubled wire loads`_). The row
-eye_height_wire2 is a stretch row and gates nothing, but it is listed under `Open items`_.
+With doubled wire loads (wire = 2) at ss and ss_cold the lane no longer carries the data. Every
+training score of the model is negative there, so the firmware sets train_fail and leaves the best
+code in BOOST (7 at ss, 4 at ss_cold), and the transistor lane then makes 7 and 1 errors in 146
+bits, with eyes of -35.99 and 5.79 mVppd. At tt and ff, where the row is not judged, the lane still
+carried the data with wire = 2 in the lane and model reruns of 63b431e (see `Doubled wire loads`_).
+The row eye_height_wire2 is a stretch row and gates nothing, but it is listed under `Open items`_.
 
 Model bench
 ~~~~~~~~~~~
@@ -833,11 +849,11 @@ Model bench
 The model bench trains the boost code on the model through the harness, with the real logic and
 firmware, and then measures the model's eyes at the trained code. It first characterises the
 output path at each code with the step deck (schematic), whose runs are 48 UI long (20 UI in the
-lane and model reruns of 63b431e, which the tables below give). The bench
+lane and model reruns of 63b431e). The bench
 prints the largest move of the low and the high level over 2 UI, 2 UI short of each edge
 (step_level_move_max_pct), and sets no limit on it.
 
-.. list-table:: Model bench rows (lane and model reruns of 63b431e, 20-UI model runs)
+.. list-table:: Model bench rows (model, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -852,8 +868,8 @@ prints the largest move of the low and the high level over 2 UI, 2 UI short of e
    * - model_eye_height
      - at least 140 mVppd
      -
-     - 140.26
-     - 185.81
+     - 143.12
+     - 173.29
      -
      - met
      - model, model bench
@@ -867,14 +883,14 @@ prints the largest move of the low and the high level over 2 UI, 2 UI short of e
      - model with the logic RTL and firmware, model bench
    * - eye_1e12
      - at least 100 mVppd, estimate
-     - 181.63
-     - **75.16**
-     - **96.93**
-     - 225.89
-     - printed, missed at ss and ss_cold
+     - 181.12
+     - **72.901**
+     - 103.55
+     - 227.09
+     - printed, missed at ss
      - model, model bench
 
-.. list-table:: Model bench at the trained code (lane and model reruns of 63b431e, 20-UI model runs)
+.. list-table:: Model bench at the trained code (model and schematic, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 10 7 17 11 13 11 15 12
 
@@ -888,36 +904,36 @@ prints the largest move of the low and the high level over 2 UI, 2 UI short of e
      - CPU, model stage (s)
    * - tt
      - 7
-     - 240.20
+     - 237.59
      - 0.775
-     - 6.53
-     - 1.117
-     - 0.920
-     - 264.7
+     - 5.39
+     - 1.120
+     - 0.027
+     - 598.93
    * - ss
      - 7
-     - 140.26
-     - 0.650
-     - 10.10
-     - 1.024
-     - 1.975
-     - 249.2
+     - 143.12
+     - 0.600
+     - 1.23
+     - 1.023
+     - 0.019
+     - 539.98
    * - ss_cold
-     - 7
-     - 185.81
-     - 0.675
-     - 2.65
+     - 4
+     - 173.29
+     - 0.700
+     - 1.51
      - 1.075
-     - 2.690
-     - 269.7
+     - 0.019
+     - 573.61
    * - ff
-     - 6
-     - 269.06
-     - 0.825
-     - -9.21
-     - 1.092
-     - 0.265
-     - 258.1
+     - 5
+     - 269.23
+     - 0.850
+     - -10.81
+     - 1.097
+     - 0.065
+     - 610.44
 
 In the lane and model reruns of 63b431e the model eye at ss cleared its 140 mVppd row by
 0.26 mVppd. With slow passives the pads were still moving when a 20-UI run ended, by up to 2.69%
@@ -929,17 +945,18 @@ sign-off run of 63b431e), because the longer record took in the driver's bias re
 and the move stood in signoff/pending as model_step_levels_unsettled.
 
 The stiff bias line (DR27) removed that recovery, and the step deck now runs 48 UI and records the
-edge after every PRBS7 run length from 1 to 7 UI. In the clean-clone CI run of 87a13f5 the largest
+edge after every PRBS7 run length from 1 to 7 UI. In the clean-clone CI run of e7e5f24 the largest
 level move over the last 2 UI (step_level_move_max_pct) was 0.019% at ss and ss_cold, 0.027% at tt
-and 0.065% at ff, and the model eye at ss read 143.11 mVppd (lane and model benches, model). The
-row model_step_levels_unsettled has left the open items.
+and 0.065% at ff, and the model eye at ss read 143.12 mVppd, 3.12 mVppd over its row (lane and
+model benches, model). The row model_step_levels_unsettled has left the open items.
 
 The PRBS7 eye and the 1e-12 estimate use the clock case with the largest handover spacing error
 (the worst sign at every corner), which the bench takes from its own run of the clock bench's
 mismatch cases. The 1e-12 figure is an estimate that assumes 300 fs rms random jitter on every edge
 and 2 mV rms noise. The score slope at the top code (score_slope_top_model_mv) is the score at code
-7 less that at code 6. It is positive at tt (6.53 mV), ss (10.10 mV) and ss_cold (2.65 mV), where
-the score still rises at code 7, and negative at ff (-9.21 mV), where code 6 is trained. The
+7 less that at code 6. It is positive at tt (5.39 mV) and ss (1.23 mV), where code 7 is trained,
+and at ss_cold (1.51 mV), where the score peaks at code 4, dips at codes 5 and 6 and rises a little
+at code 7, so code 4 is trained. It is negative at ff (-10.81 mV), where code 5 is trained. The
 plant's comparator offset is 0 mV here, because the comparator nulls its own offset first and the
 decision count does not depend on it. The offset bench runs the transistor comparator with its
 mismatch. The scores at each code are under `Training`_, and the bathtub is under `Eyes and
@@ -951,7 +968,7 @@ Logic bench
 The logic bench runs the RTL in Verilator and Icarus. It has no corners, so each row has one
 figure.
 
-.. list-table:: Logic bench rows (RTL, sign-off run of 63b431e)
+.. list-table:: Logic bench rows (RTL, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 26 22 12 10 30
 
@@ -975,22 +992,29 @@ figure.
      - 1
      - met
      - RTL, logic bench
+   * - logic_training_failure
+     - at least 1 (flag)
+     - 1
+     - met
+     - RTL, logic bench
 
-.. list-table:: Logic bench (RTL, sign-off run of 63b431e)
+.. list-table:: Logic bench (RTL, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 55 45
 
    * - Figure
      - Value
    * - Cases and Icarus testbenches passed
-     - 17 of 17 (nominal, worst-sign offsets adding in the swap-low and in the swap-high search, DAC
+     - 19 of 19 (nominal, worst-sign offsets adding in the swap-low and in the swap-high search, DAC
        MSB 20% low, noisy comparator at 8 votes, the offset bench's setting of 1 vote at a divider
        of 2, pad offset beyond the DAC's range, silent monitor, clkword stopping in TRIM and in
-       TRAIN, PRBS7, word order at both clock start parities, score tie, a 16-seed noise sweep, the
-       Icarus reset and trim testbenches)
+       TRAIN, PRBS7, word order at both clock start parities, score tie, scores of mixed sign, every
+       eye shut, a 16-seed noise sweep, the Icarus reset and trim testbenches)
    * - Outputs still unknown after reset (Icarus, both clocks stopped during reset)
      - 0
    * - Calibration failure flagged (FAIL with cause 2 and trim_fail set)
+     - 1
+   * - Training failure flagged (FAIL with cause 6 and train_fail set)
      - 1
    * - Word clocks to MISSION, nominal case
      - 34,453
@@ -1001,7 +1025,7 @@ figure.
    * - Seeds without MISSION at 8 and at 1 vote
      - 0 and 0
    * - CPU (s)
-     - 5.93
+     - 7.12
 
 The cases' parameters and expected results are in tests/cases/logic. Their plant answers only for
 the trim code that was applied during the whole preceding cmp_clk period, and its pad offset moves
@@ -1034,7 +1058,7 @@ minutes.
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.
 
-.. list-table:: Driver bench rows (schematic, sign-off run of 63b431e)
+.. list-table:: Driver bench rows (schematic, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1049,40 +1073,48 @@ settled, so the settled figures here are not comparable with those earlier ones.
    * - boost_low
      - at most 0 dB
      -
-     - -0.4546
-     - -0.1408
+     - -0.4053
+     - -0.06521
      -
      - met
      - schematic, driver bench
    * - boost_high
      - at least 4 dB
      -
-     - 4.175
-     - 4.804
+     - 4.211
+     - 4.85
      -
      - met
      - schematic, driver bench
    * - boost_step_max
      - at most 0.8 dB
      -
-     - 0.6722
-     - 0.7536
+     - 0.6702
+     - 0.7535
      -
      - met
      - schematic, driver bench
    * - boost_step_min
      - at least 0.05 dB
      -
-     - 0.6509
-     - 0.6778
+     - 0.6524
+     - 0.6702
+     -
+     - met
+     - schematic, driver bench
+   * - burst_level_move
+     - at most 0.1%
+     -
+     - 0.02511
+     - 0.03499
      -
      - met
      - schematic, driver bench
    * - boost_high_wire2
      - at least 4 dB with wire = 2
      -
-     - **2.85**
-     - 4.114
+     - **2.877**
+     - 4.154
      -
      - printed, missed at ss
      - schematic, driver bench
@@ -1092,11 +1124,11 @@ limits. The boost_*_fast_passives rows run at ss and ss_cold with rscale = cscal
 boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85, the
 boost_*_high_supply rows at ss_cold with vdd 0.735 V, and the boost_*_high_supply_fast_passives
 rows at ss with vdd 0.735 V and rscale = cscale = 0.85. Of these twenty figures, seventeen are met
-and three miss: boost_low_fast_passives at ss_cold (+0.3425 dB), boost_low_ff_hot (+0.1394 dB) and
-boost_step_max_ff_hot (0.8354 dB). All three stand in signoff/pending, and the figures are listed
+and three miss: boost_low_fast_passives at ss_cold (+0.4043 dB), boost_low_ff_hot (+0.1929 dB) and
+boost_step_max_ff_hot (0.8284 dB). All three stand in signoff/pending, and the figures are listed
 under `Crossed corners`_.
 
-.. list-table:: Driver bench (schematic, sign-off run of 63b431e)
+.. list-table:: Driver bench (schematic, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 46 14 14 26
 
@@ -1105,63 +1137,63 @@ under `Crossed corners`_.
      - ss_cold
      - Plan
    * - Long-run swing at the pads (mVppd)
-     - 354.0
-     - 349.2
+     - 353.2
+     - 348.5
      -
    * - Lowest pad at code 7 (V)
-     - 0.3718
-     - 0.3616
+     - 0.3716
+     - 0.3611
      - 0.33
    * - Lowest pad at code 7, trim at full scale (V)
-     - 0.3166
-     - 0.2987
+     - 0.3167
+     - 0.2986
      - 0.33, open
    * - Driver tail above saturation at code 7 (mV)
-     - 117.1
-     - 136.5
+     - 116.2
+     - 135.2
      - 80
    * - 1010 swing at the driver gates, codes 0 and 7 (mVppd)
-     - 484.9, 476.2
-     - 540.9, 529.0
+     - 485.6, 476.8
+     - 543.3, 531.4
      -
    * - Pad-node capacitance (fF)
      - 325.0
      - 321.8
      -
    * - Largest settling move (%)
-     - 0.030
-     - 0.048
+     - 0.006695
+     - 0.01036
      - at most 0.25
 
-The largest settling move in each of the nine runs of the bench is shown below. It is the zero
-level over the last bits of the 40-bit run, at code 7 or with the full-scale trim, and at ss with
-wire = 2 the 1010 at code 0 moves as much (0.032%). The 1010 amplitude moves by at most 0.010%
-between the halves of the counted toggles at wire = 1 and 0.033% at wire = 2.
+The largest settling move in each of the nine runs of the bench is shown below. At ss and ss_cold,
+with doubled loads and at 0.735 V, it is the zero level over the last bits of the 40-bit run at
+code 7. In the runs with fast passives every move is 0.002% or less. The 1010 amplitude moves by at
+most 0.004% between the halves of the counted toggles at ss and ss_cold and 0.010% with wire = 2.
 
-.. list-table:: Largest settling move of each driver run (schematic, sign-off run of 63b431e)
+.. list-table:: Largest settling move of each driver run (schematic, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 60 20
 
    * - Run
      - settling_move_max_pct (%)
    * - ss
-     - 0.0295
+     - 0.006695
    * - ss_cold
-     - 0.0479
+     - 0.01036
    * - ss, wire = 2
-     - 0.0325
+     - 0.01226
    * - ss_cold, wire = 2
-     - 0.0518
+     - 0.01795
    * - ss, passives 0.85
-     - 0.0360
+     - 0.002371
    * - ss_cold, passives 0.85
-     - 0.0372
+     - 0.001709
    * - ff, 0.665 V, 80 °C, passives 0.85
-     - 0.0464
+     - 0.001426
    * - ss_cold, 0.735 V
-     - 0.0503
+     - 0.01069
    * - ss, 0.735 V, passives 0.85
-     - 0.0451
+     - 0.001944
 
 The driver's tail has its own low-density mirror (about 3 µA a fin off a stacked reference from
 vbn), so its saturation voltage stays low at ss, and its switches are 1100 fins. Full-scale trim
@@ -1178,7 +1210,7 @@ Offset bench
 The offset bench lets the trim_loop RTL trim the output stage (schematic) through the chopper and
 the comparator, over worst-sign and seeded mismatch draws.
 
-.. list-table:: Offset bench rows (schematic with the trim_loop RTL, sign-off run of 63b431e)
+.. list-table:: Offset bench rows (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1192,33 +1224,33 @@ the comparator, over worst-sign and seeded mismatch draws.
      - Source
    * - offset_after_trim
      - at most 5 mV
-     - **6.990**
-     - **5.389**
-     - **5.367**
-     - **8.570**
+     - **6.579**
+     - **5.349**
+     - **5.343**
+     - **8.843**
      - **missed at every corner, open**
      - schematic and RTL, offset bench
    * - offset_before_trim
      - none
-     - 38.881
-     - 32.610
-     - 42.450
-     - 46.108
+     - 38.782
+     - 32.631
+     - 42.458
+     - 45.927
      - printed
      - schematic, offset bench
    * - trim_tail_margin
      - at least 80 mV
      -
-     - 93.44
-     - 112.50
+     - 94.15
+     - 112.71
      -
      - met
      - schematic and RTL, offset bench
    * - trim_pad_low
      - at least 0.33 V
      -
-     - 0.3586
-     - 0.3492
+     - 0.3572
+     - 0.3472
      -
      - met
      - schematic and RTL, offset bench
@@ -1233,9 +1265,10 @@ The clock bench runs the four select buffers and the 4:1 mux (schematic), matche
 worst-sign and eight seeded draws of 20 mV pair offsets. The tree bench runs the dividers and the
 16:4 tree (schematic) on PRBS7 words. The drain deck prints the parts of one 100-fin NMOS drain at
 half the supply, so the junction and contact estimates that every cell carries are checked
-against a floor.
+against a floor. The chopper bench reads the comparator's input difference in each chopper
+position (see `Tree hand-offs, phase loads and chopper`_).
 
-.. list-table:: Clock, tree and drain rows (schematic, sign-off run of 63b431e)
+.. list-table:: Clock, tree, drain and chopper rows (schematic, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1249,18 +1282,18 @@ against a floor.
      - Source
    * - handover_spacing
      - at most 1.5 ps
-     - 0.002
+     - 0.001
+     - 0.001
+     - 0.001
      - 0.000
-     - 0.000
-     - 0.005
      - met
      - schematic, clock bench
    * - handover_spacing_mismatch
      - at most 1.5 ps
-     - **2.950**
-     - **3.768**
-     - **3.226**
-     - **2.636**
+     - **3.017**
+     - **3.943**
+     - **3.337**
+     - **2.676**
      - **missed at every corner, open**
      - schematic, clock bench
    * - tree_errors
@@ -1281,18 +1314,18 @@ against a floor.
      - schematic, tree bench
    * - tree_window_before
      - at least 15 ps
-     - 53.29
-     - 40.83
-     - 43.57
-     - 61.55
+     - 75.01
+     - 58.221
+     - 63.115
+     - 85.236
      - met
      - schematic, tree bench
    * - tree_window_after
      - at least 15 ps
-     - 53.78
-     - 63.89
-     - 62.62
-     - 45.79
+     - 39.971
+     - 51.991
+     - 48.467
+     - 31.205
      - met
      - schematic, tree bench
    * - drain_junction
@@ -1311,13 +1344,53 @@ against a floor.
      - 3.21
      - met
      - drain deck
+   * - chopper_straight_gain
+     - at least 0.98 V/V
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - met
+     - schematic, chopper bench
+   * - chopper_crossed_gain
+     - at most -0.98 V/V
+     - -1.000
+     - -1.000
+     - -1.000
+     - -1.000
+     - met
+     - schematic, chopper bench
+   * - chopper_shorted_gain_high, chopper_shorted_gain_low
+     - within ±0.02 V/V
+     - -5.94619e-08
+     - 1.00172e-07
+     - 1.92745e-07
+     - -1.18799e-07
+     - met
+     - schematic, chopper bench
+   * - chopper_swap_settle
+     - at most 640 ps
+     - 97.4714
+     - 137.575
+     - 120.2
+     - 70.817
+     - met
+     - schematic, chopper bench
+   * - chopper_swap_settle_wire2
+     - at most 640 ps with wire = 2
+     -
+     - 217.139
+     - 190.067
+     -
+     - met
+     - schematic, chopper bench
 
-The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.768 ps against
+The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.943 ps against
 1.5 ps). It is listed in signoff/pending, and the design failures give the cause. At tt the drain
 deck gives 1.128 fF of overlap besides the junction and contact parts, 6.823 fF in all, or 68.2 aF
 a fin.
 
-.. list-table:: Clock, tree and channel
+.. list-table:: Clock and channel (schematic, clock bench, clean-clone CI run of e7e5f24, and channel model)
    :header-rows: 1
    :widths: 30 13 13 13 13 18
 
@@ -1328,29 +1401,29 @@ a fin.
      - ff
      - Source
    * - 4:1 handovers, matched (ps within the 160 ps period)
-     - 66.69, 106.68, 146.68, 26.68
-     - 69.57, 109.57, 149.57, 29.57
-     - 69.16, 109.16, 149.16, 29.16
-     - 63.51, 103.51, 143.51, 23.51
-     - schematic, clock bench, sign-off run of 63b431e
+     - 67.585, 107.585, 147.586, 27.585
+     - 70.374, 110.373, 150.374, 30.373
+     - 69.98, 109.979, 149.98, 29.979
+     - 64.453, 104.453, 144.453, 24.453
+     - schematic, clock bench, clean-clone CI run of e7e5f24
    * - Adjacent select overlap (ps)
-     - 6.06
-     - 7.30
-     - 7.79
-     - 6.72
-     - schematic, clock bench, sign-off run of 63b431e
+     - 6.202
+     - 7.324
+     - 7.854
+     - 6.994
+     - schematic, clock bench, clean-clone CI run of e7e5f24
    * - Select swing, least (V)
      - 0.448
-     - 0.447
-     - 0.463
-     - 0.450
-     - schematic, clock bench, sign-off run of 63b431e
+     - 0.445
+     - 0.462
+     - 0.451
+     - schematic, clock bench, clean-clone CI run of e7e5f24
    * - 4:1 mux swing each side, lowest tail node (V)
-     - 0.233, 0.164
-     - 0.207, 0.119
-     - 0.234, 0.114
-     - 0.224, 0.230
-     - schematic, clock bench, sign-off run of 63b431e
+     - 0.222, 0.164
+     - 0.195, 0.119
+     - 0.2205, 0.114
+     - 0.213, 0.228
+     - schematic, clock bench, clean-clone CI run of e7e5f24
    * - Trace loss at 12.5 GHz, line alone (dB)
      - 5.00
      -
@@ -1373,11 +1446,10 @@ plots/channel_loss.png.
 Tree hand-offs, phase loads and chopper
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables above come from the run of 63b431e. Since then the tree's hand-offs were rebuilt for
-doubled wire loads (DR24), the clock bench loads its blocks with the lane's next stages (DR17,
-DR26), and the chopper got a bench of its own. The tree figures below come from signoff sim of
-the tree bench, the clock figures from the clock bench on a9c02e4 and the chopper figures from
-the chopper bench on 530d488, all schematic.
+After the sign-off run of 63b431e the tree's hand-offs were rebuilt for doubled wire loads (DR24),
+the clock bench came to load its blocks with the lane's next stages (DR17, DR26), and the chopper
+got a bench of its own. The tree, clock and chopper figures below come from the clean-clone CI run
+of e7e5f24, all schematic, unless a figure names a design run.
 
 The 16:8 stage still samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, which
 is clk3g125 taken again by a ckflop (a flop with one strong output) on the local ck270, so the 8:4
@@ -1414,7 +1486,7 @@ buffers' handovers, and prints the separation of every data crossing from the cl
 either side at the cell's clock pin. The printed setup is that separation, with the flop's own
 setup not taken off, so the margin beyond it is an open item.
 
-.. list-table:: Tree hand-offs, setup / hold in ps (schematic, signoff sim of the tree bench on 11773af at ss and ss_cold, 3930ec5 at tt and ff, the same circuit)
+.. list-table:: Tree hand-offs, setup / hold in ps (schematic, tree bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -1496,7 +1568,7 @@ whose input is 18.0, 16.4 and 14.6 fF a side at 1, 6.25 and 12.5 GHz at ss (20.2
 16.3 fF at tt, and 20.6 fF at 12.5 GHz at ss with wire = 2), from AC runs of predrv_cml alone at
 the 4:1 crossing level (design runs on a9c02e4).
 
-.. list-table:: Clock bench with the lane's loads (schematic, clock bench on a9c02e4)
+.. list-table:: Clock bench with the lane's loads (schematic, clock bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 34 16 16 16 16
 
@@ -1506,40 +1578,42 @@ the 4:1 crossing level (design runs on a9c02e4).
      - ss_cold
      - ff
    * - 4:1 handovers, matched (ps within the 160 ps period)
-     - 67.64, 107.64, 147.64, 27.64
-     - 70.40, 110.40, 150.40, 30.40
-     - 70.02, 110.02, 150.02, 30.02
-     - 64.54, 104.53, 144.53, 24.53
+     - 67.585, 107.585, 147.586, 27.585
+     - 70.374, 110.373, 150.374, 30.373
+     - 69.98, 109.979, 149.98, 29.979
+     - 64.453, 104.453, 144.453, 24.453
    * - handover_spacing, matched (ps)
-     - 0.002
+     - 0.001
+     - 0.001
      - 0.001
      - 0.000
-     - 0.007
    * - handover_spacing_mismatch (ps)
-     - **3.007**
-     - **3.941**
-     - **3.336**
-     - **2.645**
+     - **3.017**
+     - **3.943**
+     - **3.337**
+     - **2.676**
    * - Phase delay behind its source (ps, all four)
-     - 1.987
-     - 2.186
-     - 2.078
-     - 1.727
+     - 1.986
+     - 2.185
+     - 2.142
+     - 1.787
    * - 4:1 swing each side (V)
-     - 0.224
-     - 0.196
      - 0.222
-     - 0.217
+     - 0.195
+     - 0.2205
+     - 0.213
 
-The phases' delays agree to 0.001 ps at every corner. With the pre-driver's input in place of 6 fF
-the handover error with worst-sign offsets grew by 0.01 to 0.17 ps, and it stays open. The bench
-takes 150 to 190 CPU seconds a corner, most of it the four output flops.
+The phases' delays agree exactly at every corner (phase_skew_ps reads 0). With the pre-driver's
+input in place of 6 fF the handover error with worst-sign offsets grew by 0.01 to 0.17 ps (clock
+bench on a9c02e4 against the sign-off run of 63b431e), and it stays open. The bench took 150 to
+190 CPU seconds a corner on a9c02e4, most of it the four output flops.
 
 The chopper bench drives two pads 10 mV apart through 25 Ω each and reads the comparator's input
 difference in each position, with the idle comparator as the chopper's load. It gives a gain of
 1.000 straight, -1.000 crossed and under 2e-7 with both inputs on padp at every locked corner, and
 the crossed difference settles to 1% within 97, 138, 120 and 71 ps of a swap at tt, ss, ss_cold and
-ff, against the 640 ps that the trim loop leaves before its next decision.
+ff, and within 217 and 190 ps at ss and ss_cold with wire = 2, against the 640 ps that the trim
+loop leaves before its next decision.
 
 Bias line and driver tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1554,33 +1628,33 @@ transition density. The two cost about 0.85 mW at tt, from tx_output's supply cu
 before, 24.92 mA after). These levels, impedances and currents come from design runs of the
 tx_output operating point with the lane bench's options on the cells of b39fb1d (schematic).
 
-The lane's energy at tt reads 1.0706 pJ/bit (clean-clone CI run of 87a13f5, lane bench,
+The lane's energy at tt reads 1.0758 pJ/bit (clean-clone CI run of e7e5f24, lane bench,
 schematic). The driver bench's row burst_level_move, the pads' zero level 32 bits after a 1010
-burst against 32 bits after a single edge, reads 0.0254% at ss and 0.0351% at ss_cold (limit
+burst against 32 bits after a single edge, reads 0.02511% at ss and 0.03499% at ss_cold (limit
 0.1%) in the same CI run (driver bench, schematic). The lane model's step deck, whose records now
 run 48 UI and take the edge after every PRBS7 run length from 1 to 7 UI, reads a level move of
 0.019% over its last 2 UI at ss and ss_cold (0.027% at tt and 0.065% at ff) in that run's lane
-bench (model stage). The model then agrees with the lane within 3.06%, 8.68%, 0.25% and 2.39% at
-tt, ss, ss_cold and ff (clean-clone CI run of 87a13f5, lane bench, model against schematic).
+bench (model stage). The model then agrees with the lane within 1.78%, 6.14%, 0.02% and 2.08% at
+tt, ss, ss_cold and ff (clean-clone CI run of e7e5f24, lane bench, model against schematic).
 
 Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
 The six rows of the flow bench (setup_slack_slow, hold_slack_slow, setup_slack_fast,
-hold_slack_fast, route_violations and flow_derate) are met in the sign-off run of 63b431e, and their
-figures are under `Routed logic`_.
+hold_slack_fast, route_violations and flow_derate) are met in the clean-clone CI run of e7e5f24, and
+their figures are under `Routed logic`_.
 
 Power by block
 --------------
 
 The lane bench books its power by block at tt over the compared bits of the transistor lane
-(schematic, lane and model reruns). Each CML block is booked from a 0 V sense source on its vss
-pin, so its line is the current that its tails sink times vdd. The tree and the dividers are booked
-on their vddd pins. The modulator's termination and the bias reference have no lines of their own.
-The current through the termination is the current that the driver, the boost slices and the DAC
-sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
+(schematic, clean-clone CI run of e7e5f24). Each CML block is booked from a 0 V sense source on its
+vss pin, so its line is the current that its tails sink times vdd. The tree and the dividers are
+booked on their vddd pins. The modulator's termination and the bias reference have no lines of their
+own. The current through the termination is the current that the driver, the boost slices and the
+DAC sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
 
-.. list-table:: Power by block at tt (schematic, lane bench, lane and model reruns)
+.. list-table:: Power by block at tt (schematic, lane bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 50 15 15
 
@@ -1590,82 +1664,84 @@ sink, so it sits inside those three lines, and the 50 µA reference sits inside 
      - Share (%)
    * - div2
      - the three dividers, vddd
-     - 55.46
-     - 0.22
+     - 51.00
+     - 0.19
    * - tree
      - the 16:4 tree, vddd
-     - 224.23
-     - 0.87
+     - 677.59
+     - 2.52
    * - select
      - the bias cell and the four select buffers, vdd
-     - 4185.58
-     - 16.33
+     - 4787.23
+     - 17.80
    * - mux
      - the 4:1 mux, vdd
-     - 1375.18
-     - 5.37
+     - 1377.35
+     - 5.12
    * - predriver
      - both pre-driver stages, vdd
-     - 9397.02
-     - 36.66
+     - 9405.73
+     - 34.97
    * - driver
      - the driver pair, its tail and the pads, vdd
-     - 4799.66
-     - 18.73
+     - 5004.86
+     - 18.61
    * - boost
      - the base slice, the seven boost slices and their bias (vbs), vdd
-     - 5593.96
-     - 21.83
+     - 5592.56
+     - 20.79
    * - trim
      - the trim DAC at code +0, vdd
-     - -0.20
+     - -0.81
      - 0.00
    * - offset_sense
      - the chopper and the comparator, cmp_clk low, vdd
-     - -0.01
+     - 0.01
      - 0.00
    * - Sum of the blocks
      -
-     - 25630.88
+     - 26895.52
      - 100.00
    * - Drawn from vdd and vddd
      -
-     - 25629.59
+     - 26896.07
      -
 
-The sum of the blocks agrees with the supply total within 1.3 µW. At 25 Gb/s the 25629.59 µW drawn
-from the supplies is 1.0252 pJ/bit, the energy row of the lane bench. The modulator's termination
-carries 5037.86 µW of it. The trim and offset_sense lines read a fraction of a microwatt below
-zero, which is zero within the bench's resolution. The pre-driver takes the largest share, because
+The sum of the blocks agrees with the supply total within 0.6 µW. At 25 Gb/s the 26896.07 µW drawn
+from the supplies is 1.0758 pJ/bit, the energy row of the lane bench. The modulator's termination
+carries 5036.36 µW of it. The trim and offset_sense lines read within a microwatt of zero, which is
+zero within the bench's resolution. The pre-driver takes the largest share, because
 its second stage runs 10 mA into 30 Ω to drive the driver gates and the slices with their junctions
 and contacts.
 
-.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, lane and model reruns)
+.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Value
    * - Charge into ck0, ck90, ck180, ck270 per 6.25 GHz cycle (fC)
-     - 18.32, 15.03, 16.31, 15.03
+     - 15.69, 15.69, 15.68, 15.68
    * - CMOS drive of the four phase inputs, vdd times that charge at 6.25 GHz (µW)
-     - 283.05
+     - 274.49
 
 The bench drives the phase inputs from ramped sources, which take back the charge stored on each
 input when it falls, so their own power is far lower than a clock driver's. The table gives what a
 CMOS clock driver would spend instead, which is vdd times the charge that enters each pin from the
-start of its rising edge to the start of its falling edge. ck0 takes the most because it also
-clocks the first divider and the tree's first retime rank. This drive is outside the lane's energy
-figure.
+start of its rising edge to the start of its falling edge. The four phases take the same charge
+within 0.01 fC, because each reaches the tree through one local ckbuf_cmos. This drive is outside
+the lane's energy figure.
 
 Doubled wire loads
 ------------------
 
 The figures of the first table in this section come from commit 95657d3 (and 581eea1 for the
 offset at ss_cold), before the devices had junctions and contact estimates, and were not run
-again on this design. The sign-off run of 63b431e repeats only the lane and driver benches at ss
-and ss_cold with wire = 2, and the lane and model reruns repeat the lane bench with wire = 2 at
-every corner. Their figures are in the second table and the paragraph after it.
+again on this design. The clean-clone CI run of e7e5f24 repeats the lane, driver, tree and chopper
+benches at ss and ss_cold with wire = 2, and the lane and model reruns of 63b431e repeated the lane
+bench with wire = 2 at every corner. Their figures are in the second table and the paragraphs after
+it, and the tree and chopper figures with wire = 2 are under `Tree hand-offs, phase loads and
+chopper`_.
 
 Nothing analog is drawn on ASAP7, so every estimated wire load doubled stands in for layout.
 ``make -j6 wire`` ran the lane, driver, clock, tree and offset benches at tt, ss and ss_cold with
@@ -1828,11 +1904,11 @@ characterised in the comparator's design runs. The comparator now has a wider tr
 (commit 964c950), whose offset bench was not run with doubled loads.
 
 The rows eye_height_wire2 and boost_high_wire2 print the lane and the driver at ss and ss_cold with
-wire = 2. The lane figures below are from the lane and model reruns and the driver figures from the
-sign-off run of 63b431e. Neither runs the offset bench with doubled loads. With the junctions and
-contacts in, doubling every wire load closes the lane's eye at the slow corners.
+wire = 2. The figures below are from the clean-clone CI run of e7e5f24, which does not run the
+offset bench with doubled loads. With the junctions and contacts in, doubling every wire load
+closes the lane's eye at ss and all but closes it at ss_cold.
 
-.. list-table:: Lane and driver at wire 1 and wire 2 (lane and model reruns, driver bench of the sign-off run of 63b431e)
+.. list-table:: Lane and driver at wire 1 and wire 2 (schematic and model, lane and driver benches, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1841,73 +1917,80 @@ contacts in, doubling every wire load closes the lane's eye at the slow corners.
      - ss_cold, wire 1 → 2
      - Source
    * - Trained boost code
-     - 7 → 0
-     - 7 → 0
+     - 7 → 7, no code opens the eye
+     - 4 → 4, no code opens the eye
      - model with the logic RTL and firmware, lane bench
    * - Lane errors and bits compared
-     - 0, 146 → 53, 146
-     - 0, 146 → 50, 146
+     - 0, 146 → 7, 146
+     - 0, 146 → 1, 146
+     - schematic, lane bench
+   * - Errors and bits at the 4:1 inputs
+     - 0, 145 → 0, 145
+     - 0, 145 → 0, 145
      - schematic, lane bench
    * - Lane eye height (mVppd)
-     - 197.46 → -341.89
-     - 273.65 → -321.43
+     - 191.73 → -35.99
+     - 200.21 → 5.79
      - schematic, lane bench
    * - Lane energy (pJ/bit)
-     - 0.8466 → 0.6878
-     - 0.8510 → 0.6930
+     - 0.8922 → 0.9021
+     - 0.8205 → 0.8278
      - schematic, lane bench
    * - Model PRBS7 eye, worst handovers (mVppd)
-     - 140.26 → -159.16
-     - 185.81 → -68.134
+     - 143.12 → -82.237
+     - 173.29 → -26.961
      - model, lane bench's model stage
    * - Handover spacing error with pair offsets (ps)
-     - 3.768 → 5.303
-     - 3.226 → 4.455
+     - 3.943 → 5.676
+     - 3.337 → 4.742
      - schematic, lane bench's clock cases
    * - CMOS drive of the phase inputs (µW)
-     - 249.84 → 401.22
-     - 250.06 → 401.68
+     - 242.21 → 387.36
+     - 242.42 → 388.20
      - schematic, lane bench
    * - Boost at code 0 (dB)
-     - -0.4546 → -1.307
-     - -0.1408 → -0.4283
+     - -0.4053 → -1.282
+     - -0.06521 → -0.3665
      - schematic, driver bench
    * - Boost at code 7 (dB)
-     - 4.175 → 2.85
-     - 4.804 → 4.114
+     - 4.211 → 2.877
+     - 4.85 → 4.154
      - schematic, driver bench
    * - Largest and smallest boost step (dB)
-     - 0.6722, 0.6509 → 0.6002, 0.5874
-     - 0.7536, 0.6778 → 0.6628, 0.6382
+     - 0.6702, 0.6524 → 0.6001, 0.5891
+     - 0.7535, 0.6702 → 0.6617, 0.6335
      - schematic, driver bench
    * - Lowest pad at code 7 (V)
-     - 0.3718 → 0.39
-     - 0.3616 → 0.3714
+     - 0.3716 → 0.39
+     - 0.3611 → 0.3712
      - schematic, driver bench
    * - Pad-node capacitance (fF)
-     - 325.0 → 401.0
-     - 321.8 → 396.0
+     - 325 → 401.1
+     - 321.8 → 396
      - schematic, driver bench
 
-Doubled loads cost 0.85 to 1.33 dB of boost a code at ss and 0.29 to 0.69 dB at ss_cold, by the
-most at code 7, and the 1010 swing at the driver gates falls from 476.2 to 380.8 mVppd at code 7
-at ss. Code 7 still reaches 4 dB at ss_cold (4.114 dB) but not at ss (2.85 dB). Every training
-score is then negative, so the firmware keeps code 0, where the lane's eye is closed. The rows are
-stretch rows and gate nothing, and they are listed under `Open items`_.
+Doubled loads cost 0.88 to 1.33 dB of boost a code at ss and 0.30 to 0.70 dB at ss_cold, by the
+most at code 7, and the 1010 swing at the driver gates falls from 476.8 to 380.4 mVppd at code 7
+at ss. Code 7 still reaches 4 dB at ss_cold (4.154 dB) but not at ss (2.877 dB). Every training
+score is then negative, so the firmware sets train_fail and leaves the best code in BOOST, where
+the lane makes 7 errors at ss and 1 at ss_cold. The tree's lanes still reach the 4:1 inputs
+without an error, so the loss is in the output path. The rows eye_height_wire2 and
+boost_high_wire2 are stretch rows and gate nothing, and they are listed under `Open items`_.
 
-At tt and ff, where neither row is judged, the lane still carries the data with wire = 2 (lane and
-model reruns, schematic). At tt code 7 is trained and the lane gives 0 errors in 146 bits with an
-eye of 159.56 mVppd and 0.700 UI, against 271.93 mVppd at wire 1. At ff code 6 is trained and
-the eye is 249.18 mVppd and 0.850 UI, against 280.64 mVppd. The model's PRBS7 eye with the worst
-handovers is 127.32 mVppd at tt and 214.67 mVppd at ff there.
+At tt and ff, where neither row is judged, the lane still carried the data with wire = 2 in the
+lane and model reruns of 63b431e (schematic), which the CI run does not repeat. At tt code 7 was
+trained and the lane gave 0 errors in 146 bits with an eye of 159.56 mVppd and 0.700 UI, against
+271.93 mVppd at wire 1. At ff code 6 was trained and the eye was 249.18 mVppd and 0.850 UI, against
+280.64 mVppd. The model's PRBS7 eye with the worst handovers was 127.32 mVppd at tt and
+214.67 mVppd at ff there.
 
 Reach
 -----
 
 The figures in this section come from commit bcc3cad, before the devices had junctions and contact
-estimates, and were not run again on this design. The lane and model reruns give a model eye of
-140.26 mVppd at ss on the stated trace, against 270 mVppd in the sweep below, so the reach on
-this design is shorter than the sweep shows.
+estimates, and were not run again on this design. The clean-clone CI run of e7e5f24 gives a model
+eye of 143.12 mVppd at ss on the stated trace, against 270 mVppd in the sweep below, so the reach
+on this design is shorter than the sweep shows.
 
 The model bench's PRBS7 eye (model, worst handovers, trained code 7) was swept over the line's own
 loss at ss by ``make reach`` on commit bcc3cad, with the pads and the modulator unchanged. It falls
@@ -1962,8 +2045,8 @@ model, trained on the same stretched channel, read 9.3% under it.
 Offset trim draws
 -----------------
 
-The figures in this section come from the offset bench in the sign-off run of 63b431e at tt, ss,
-ss_cold and ff.
+The figures in this section come from the offset bench in the clean-clone CI run of e7e5f24 at tt,
+ss, ss_cold and ff.
 
 The offset bench holds the output stage as the driver bench does (bias, pre-driver, driver, boost
 slices at code 7, trim DAC, pads, chopper and comparator, into 50 Ω lines), with delvtrand on every
@@ -1989,7 +2072,7 @@ and -20 mV, with every other device matched. The tail margin and the lowest pad 
 trimmed code with a 1010 pattern after long runs, as the driver bench does, and the rows
 trim_tail_margin and trim_pad_low take the least over the draws.
 
-.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, sign-off run of 63b431e)
+.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1999,27 +2082,27 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - ss_cold
      - ff
    * - Offset after trim, worst draw (mV)
-     - 6.990
-     - 5.389
-     - 5.367
-     - 8.570
+     - 6.579
+     - 5.349
+     - 5.343
+     - 8.843
    * - Offset before trim, worst draw (mV)
-     - 38.881
-     - 32.610
-     - 42.450
-     - 46.108
+     - 38.782
+     - 32.631
+     - 42.458
+     - 45.927
    * - Pad difference with bal high after trim, worst draw (mV)
-     - 1.249
-     - 1.443
+     - 1.260
+     - 1.452
      - 0.873
-     - 13.262
+     - 12.980
    * - Driver pair's own term (mV)
-     - 0.706
-     - 1.070
+     - 0.702
+     - 1.072
      - 1.055
-     - 0.585
+     - 0.579
    * - Largest trim code
-     - 57
+     - 56
      - 42
      - 51
      - 74
@@ -2027,7 +2110,7 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 58
      - 44
      - 52
-     - 76
+     - 75
    * - Largest comparator code
      - 16
      - 16
@@ -2039,15 +2122,15 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 0
      - 0
    * - Driver tail margin after trim, code 7, least (mV)
-     - 165.22
-     - 93.44
-     - 112.50
-     - 229.45
+     - 164.77
+     - 94.15
+     - 112.71
+     - 228.65
    * - Lowest pad after trim, code 7 (V)
-     - 0.3708
-     - 0.3586
-     - 0.3492
-     - 0.3843
+     - 0.3688
+     - 0.3572
+     - 0.3472
+     - 0.3836
    * - Word clocks a trim
      - 90
      - 90
@@ -2059,14 +2142,14 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 12
      - 12
    * - CPU (s)
-     - 1081.6
-     - 1074.1
-     - 950.2
-     - 960.0
+     - 908.6
+     - 918.4
+     - 897.9
+     - 871.9
 
 The draws at ss, from the same run:
 
-.. list-table:: Draws at ss (schematic with the trim_loop RTL, sign-off run of 63b431e)
+.. list-table:: Draws at ss (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 30 8 9 9 7 8 9 10 10
 
@@ -2080,77 +2163,77 @@ The draws at ss, from the same run:
      - Tail margin (mV)
      - Lowest pad (V)
    * - worst_padp_cmp_adds_low_msb_weak
-     - +32.61
+     - +32.63
      - +16
-     - +31, +34
+     - +32, +34
      - +33
-     - -4.998
-     - +0.18
-     - 93.5
-     - 0.359
+     - -4.970
+     - +0.21
+     - 94.2
+     - 0.357
    * - worst_padp_cmp_adds_high_msb_strong
-     - +32.61
+     - +32.63
      - -16
      - +42, +41
      - +42
-     - -5.389
-     - -0.17
-     - 93.4
-     - 0.359
+     - -5.349
+     - -0.12
+     - 94.2
+     - 0.357
    * - worst_padn_cmp_adds_low_msb_strong
-     - -32.60
+     - -32.62
      - -15
      - -44, -39
      - -42
-     - +5.388
-     - +0.17
-     - 93.7
-     - 0.359
+     - +5.349
+     - +0.12
+     - 94.4
+     - 0.357
    * - worst_padn_cmp_adds_high_msb_weak
-     - -32.60
+     - -32.62
      - +15
      - -31, -34
      - -33
-     - +4.997
-     - -0.19
-     - 93.7
-     - 0.359
+     - +4.970
+     - -0.21
+     - 94.4
+     - 0.357
    * - seed7101
      - -6.55
      - +1
      - -4, -10
      - -7
-     - +0.152
+     - +0.143
      - -0.45
-     - 111.5
-     - 0.370
+     - 110.8
+     - 0.369
    * - seed7102
      - -1.65
      - -1
      - -4, +0
      - -2
-     - +0.547
+     - +0.545
      - -0.27
-     - 111.1
+     - 110.4
      - 0.371
    * - seed7103
-     - -6.65
+     - -6.66
      - -3
      - -7, -7
      - -7
-     - +0.063
-     - -1.44
-     - 117.6
+     - +0.054
+     - -1.45
+     - 116.7
      - 0.370
    * - seed7104
      - +2.48
      - +5
      - +4, +1
      - +3
-     - -0.337
-     - +0.56
-     - 116.4
-     - 0.371
+     - -0.333
+     - +0.57
+     - 115.7
+     - 0.370
    * - seed7105
      - +0.33
      - -4
@@ -2158,48 +2241,48 @@ The draws at ss, from the same run:
      - +0
      - +0.330
      - +0.38
-     - 121.3
-     - 0.373
+     - 120.7
+     - 0.372
    * - seed7106
      - +6.63
      - -1
      - +5, +9
      - +7
-     - -0.696
-     - +0.20
-     - 124.6
+     - -0.688
+     - +0.21
+     - 124.0
      - 0.369
    * - seed7107
      - -1.38
      - -2
      - -5, +2
      - -2
-     - +0.790
+     - +0.787
      - +0.51
-     - 99.3
-     - 0.371
+     - 98.6
+     - 0.370
    * - seed7108
      - +3.92
      - -2
      - +2, +8
      - +5
-     - -0.595
-     - +0.16
-     - 117.9
+     - -0.589
+     - +0.17
+     - 117.2
      - 0.370
 
-The row offset_after_trim is missed at every corner (5.367 to 8.570 mV), always in the worst-sign
+The row offset_after_trim is missed at every corner (5.343 to 8.843 mV), always in the worst-sign
 draws. The comparator nulls itself well inside its range (largest code 18 of 31, no trim_fail),
 and the pad difference with bal high after trim stays within 1.5 mV at tt, ss and ss_cold. What
 is left in mission is the output stage's own mission term, which the balanced trim cannot see. At
-ff two worst-sign draws end with a balanced difference of 13.26 mV and a mission offset of
-1.976 mV, and the other two with 8.570 mV in mission. The seeded draws end within 1.766 mV
+ff two worst-sign draws end with a balanced difference of 12.98 mV and a mission offset of
+1.682 mV, and the other two with 8.843 mV in mission. The seeded draws end within 1.761 mV
 (seed7103 at ss_cold). No trim failed, and the largest code used (74 at ff) is 58% of the DAC's
-range. The trimmed codes of 38 to 51 at ss_cold leave the lowest pad at 0.3492 V, over the
-0.33 V of trim_pad_low, and the tail margin holds (93.44 mV least, at ss). A trim in mission
-(REFINE) is the planned mend for offset_after_trim and is not built. A corner cost 950.2 to
-1081.6 CPU seconds, with each draw taking 22 decision transients and 71.5 to 101.6 CPU seconds.
-A draw's time includes its headroom run, which now uses the driver bench's longer pattern.
+range. The trimmed codes of 38 to 51 at ss_cold leave the lowest pad at 0.3472 V, over the
+0.33 V of trim_pad_low, and the tail margin holds (94.15 mV least, at ss). A trim in mission
+(REFINE) is the planned mend for offset_after_trim and is not built. A corner cost 871.9 to
+918.4 CPU seconds, with each draw taking 22 decision transients and 65.7 to 81.8 CPU seconds.
+A draw's time includes its headroom run, which uses the driver bench's pattern.
 
 The comparator (cells/strongarm.sp) is an NMOS-input StrongARM on a 2-fin clocked tail with 5 fF
 on its integrating nodes and a NOR SR latch behind inverters, so cmp_out holds through the reset
@@ -2227,19 +2310,21 @@ half period. Both trims ended at code +27 after 90 word clocks, with the compara
 One decision of 22 went the other way. At trim code +26 in the swap-low search, within a fraction
 of a step of the comparator's trip point, the continuous run answered 0 and the stepped bench 1,
 so the swap-low trip codes read +25 and +26. The make target reports that as a disagreement and
-exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the sign-off run of 63b431e at
-tt the stepped bench trims the same draw to code +40 (trips +39 and +41, comparator at +16).
+exits 1. The run took 200 CPU seconds for 118.6 ns of transient. In the clean-clone CI run of
+e7e5f24 at tt the stepped bench trims the same draw to code +40 (trips +39 and +41, comparator at
++16).
 
 Boost per code
 --------------
 
 The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the
 long-run amplitude at the pads, with the lowest pad and the driver tail's margin over its
-saturation voltage at the 1010 bit centres (schematic, settled runs, sign-off run of 63b431e). The
+saturation voltage at the 1010 bit centres (schematic, settled runs, clean-clone CI run of
+e7e5f24). The
 table gives the paired corners ss and ss_cold, and the crossings are under `Crossed corners`_. The
 step of a code is its boost less that of the code below, from the printed boosts.
 
-.. list-table:: Boost per code (schematic, driver bench, sign-off run of 63b431e)
+.. list-table:: Boost per code (schematic, driver bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 8 12 12 12 12 11 11 11 11
 
@@ -2253,82 +2338,82 @@ step of a code is its boost less that of the code below, from the printed boosts
      - Tail margin at ss (mV)
      - Tail margin at ss_cold (mV)
    * - 0
-     - -0.4546
+     - -0.4053
      -
-     - -0.1408
+     - -0.06521
      -
-     - 0.486
-     - 0.4842
-     - 132.6
-     - 151.2
+     - 0.4856
+     - 0.4833
+     - 131.1
+     - 149.7
    * - 1
-     - 0.2032
-     - 0.658
-     - 0.5371
-     - 0.678
-     - 0.4725
-     - 0.4702
-     - 131.4
-     - 150.1
-   * - 2
-     - 0.8671
-     - 0.664
-     - 1.22
-     - 0.683
-     - 0.4582
-     - 0.4552
-     - 130
-     - 148.8
-   * - 3
-     - 1.537
-     - 0.670
-     - 1.913
-     - 0.693
-     - 0.4428
-     - 0.439
-     - 128.4
-     - 147.3
-   * - 4
-     - 2.209
-     - 0.672
-     - 2.617
-     - 0.704
-     - 0.4264
-     - 0.4216
-     - 126.4
-     - 145.4
-   * - 5
-     - 2.87
-     - 0.661
-     - 3.326
-     - 0.709
-     - 0.4093
-     - 0.4032
-     - 124
-     - 143.2
-   * - 6
-     - 3.524
+     - 0.2485
      - 0.654
-     - 4.05
-     - 0.724
-     - 0.3912
-     - 0.3833
-     - 121.1
-     - 140.4
+     - 0.605
+     - 0.670
+     - 0.4722
+     - 0.4694
+     - 129.9
+     - 148.5
+   * - 2
+     - 0.909
+     - 0.661
+     - 1.282
+     - 0.677
+     - 0.4579
+     - 0.4544
+     - 128.6
+     - 147.2
+   * - 3
+     - 1.576
+     - 0.667
+     - 1.968
+     - 0.686
+     - 0.4425
+     - 0.4383
+     - 127
+     - 145.7
+   * - 4
+     - 2.246
+     - 0.670
+     - 2.668
+     - 0.700
+     - 0.4262
+     - 0.421
+     - 125.1
+     - 143.9
+   * - 5
+     - 2.906
+     - 0.660
+     - 3.374
+     - 0.706
+     - 0.4091
+     - 0.4026
+     - 122.8
+     - 141.8
+   * - 6
+     - 3.559
+     - 0.653
+     - 4.097
+     - 0.723
+     - 0.391
+     - 0.3828
+     - 119.9
+     - 139
    * - 7
-     - 4.175
-     - 0.651
-     - 4.804
-     - 0.754
-     - 0.3718
-     - 0.3616
-     - 117.1
-     - 136.5
+     - 4.211
+     - 0.652
+     - 4.85
+     - 0.753
+     - 0.3716
+     - 0.3611
+     - 116.2
+     - 135.2
 
-Boost rises by 0.651 to 0.672 dB a code at ss. At ss_cold the steps grow with the code from
-0.678 to 0.754 dB, under the 0.8 dB of boost_step_max. From code 0 to code 7 the lowest pad falls
-by 0.114 V at ss and 0.123 V at ss_cold, and the tail margin loses 15.5 and 14.7 mV. Code 0 sits
-0.14 to 0.45 dB below the long-run level at the paired corners.
+Boost rises by 0.652 to 0.670 dB a code at ss. At ss_cold the steps grow with the code from
+0.670 to 0.753 dB, under the 0.8 dB of boost_step_max. From code 0 to code 7 the lowest pad falls
+by 0.114 V at ss and 0.122 V at ss_cold, and the tail margin loses 14.9 and 14.5 mV. Code 0 sits
+0.07 to 0.41 dB below the long-run level at the paired corners.
 
 .. image:: plots/boost_ss.png
    :alt: Boost at the pads against code at ss, driver bench
@@ -2386,7 +2471,7 @@ running against the model at the corner. The eye monitor's score for each code i
 statistical eye height at 1e-12 with the worst handovers, an estimate that assumes 300 fs rms
 random jitter on every edge and 2 mV rms noise. The firmware keeps the code with the best score.
 
-.. list-table:: Training (model with the logic RTL and firmware, model bench, lane and model reruns)
+.. list-table:: Training (model with the logic RTL and firmware, model bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -2403,65 +2488,67 @@ random jitter on every edge and 2 mV rms noise. The firmware keeps the code with
    * - Trained boost code
      - 7
      - 7
-     - 7
-     - 6
+     - 4
+     - 5
    * - Trained trim code
      - +0
      - +0
      - +0
      - +0
    * - Score at code 0 (mVppd at 1e-12)
-     - 72.793
-     - -6.7034
-     - 52.44
-     - 100.21
+     - 71.863
+     - -11.871
+     - 47.152
+     - 104.84
    * - Score at code 1 (mVppd at 1e-12)
-     - 94.589
-     - 7.047
-     - 64.099
-     - 129.89
+     - 95.953
+     - 3.8748
+     - 60.979
+     - 135.3
    * - Score at code 2 (mVppd at 1e-12)
-     - 112.06
-     - 14.696
-     - 66.579
-     - 158.48
+     - 120.86
+     - 19.313
+     - 73.808
+     - 168.42
    * - Score at code 3 (mVppd at 1e-12)
-     - 130.72
-     - 23.333
-     - 69.38
-     - 188.43
+     - 147.43
+     - 36.061
+     - 87.737
+     - 203.16
    * - Score at code 4 (mVppd at 1e-12)
-     - 151.87
-     - 34.394
-     - 74.291
-     - 214.11
+     - 164.95
+     - 54.655
+     - 103.55
+     - 220.09
    * - Score at code 5 (mVppd at 1e-12)
-     - 167.74
-     - 48.242
-     - 83.962
-     - 222.48
+     - 169.36
+     - 68.812
+     - 95.089
+     - 227.09
    * - Score at code 6 (mVppd at 1e-12)
-     - 175.11
-     - 65.065
-     - 94.28
-     - 225.92
+     - 175.74
+     - 71.671
+     - 90.596
+     - 226.27
    * - Score at code 7 (mVppd at 1e-12)
-     - 181.64
-     - 75.17
-     - 96.929
-     - 216.71
+     - 181.13
+     - 72.902
+     - 92.11
+     - 215.47
    * - Score slope at the top code, code 7 less code 6 (mV)
-     - 6.5286
-     - 10.104
-     - 2.6496
-     - -9.2084
+     - 5.3876
+     - 1.2305
+     - 1.514
+     - -10.806
 
 Word clocks run from reset release to MISSION, with votes at 8 and the cmp_clk divider at 4, and
-include both trims and the training. At tt, ss and ss_cold the best code is still the top one. The
-score rises with every code there and is 6.53, 10.10 and 2.65 mV higher at code 7 than at code 6,
-so the boost range ends below the optimum, most clearly at ss. At ff it peaks at code 6 and falls
-by 9.21 mV at code 7, so code 6 is trained there. At code 7 the score reaches 75.17 mVppd at ss
-and 96.93 mVppd at ss_cold, under the 100 mVppd of the stretch row eye_1e12. The trim codes are +0
+include both trims and the training. At tt and ss the best code is still the top one. The score
+rises with every code there and is 5.39 and 1.23 mV higher at code 7 than at code 6, so at tt the
+boost range ends below the optimum, while at ss the score has nearly levelled off. At ss_cold it
+peaks at code 4 (103.55 mVppd), 8.46 mV over code 5, so code 4 is trained there. At ff it peaks at
+code 5 (227.09 mVppd) and falls by 0.82 and 11.62 mV at codes 6 and 7, so code 5 is trained. At
+code 7 the score at ss reaches 72.90 mVppd, under the 100 mVppd of the stretch row eye_1e12, and at
+ss_cold the trained code 4 reaches 103.55 mVppd, over it. The trim codes are +0
 because the model's output stage carries no mismatch, and the offset bench trims the transistor
 stage with its mismatch. The logic bench's nominal case
 reaches MISSION in 34,453 word clocks on its own plant.
@@ -2476,9 +2563,9 @@ Eyes and bathtub
 ----------------
 
 The lane bench compares the transistor lane's output at the modulator with the bits sent, and
-measures the eye over the settled bits (schematic, lane and model reruns).
+measures the eye over the settled bits (schematic, clean-clone CI run of e7e5f24).
 
-.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, lane and model reruns)
+.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 20 12 22 22 24
 
@@ -2489,22 +2576,22 @@ measures the eye over the settled bits (schematic, lane and model reruns).
      - Bits compared, errors
    * - tt
      - 7
-     - 271.93
-     - 0.850
+     - 262.68
+     - 0.800
      - 146, 0
    * - ss
      - 7
-     - 197.46
-     - 0.750
+     - 191.73
+     - 0.725
      - 146, 0
    * - ss_cold
-     - 7
-     - 273.65
-     - 0.825
+     - 4
+     - 200.21
+     - 0.800
      - 146, 0
    * - ff
-     - 6
-     - 280.64
+     - 5
+     - 285.30
      - 0.900
      - 146, 0
 
@@ -2519,17 +2606,18 @@ measures the eye over the settled bits (schematic, lane and model reruns).
 
 The eye and bathtub plots come from the lane and model benches in the sign-off run of 43a03ac
 (``make plots``), as does the routed logic's picture below. They were not drawn again from the
-sign-off run of 63b431e or the lane and model reruns.
+sign-off run of 63b431e, the lane and model reruns or the clean-clone CI run of e7e5f24, so the
+ss_cold eye shows code 7, not the code 4 trained now.
 
 Each run of the transistor lane compares 146 settled bits, one PRBS7 period and 19 bits more. A run
 this short proves no low error rate, and ngspice adds no device noise in a transient, so the error
 count says only that these bits arrived. The low error rate is estimated on the model instead. Its
 statistical eye at the trained code, with the worst handovers, 300 fs rms random jitter on every
-edge and 2 mV rms noise assumed, opens 181.63 mVppd at 1e-12 at tt, 75.16 mVppd at ss, 96.93 mVppd
-at ss_cold and 225.89 mVppd at ff (eye_1e12, model bench, lane and model reruns), so it misses the
-stretch row's 100 mVppd at both slow corners. This is an estimate from the model and its assumed
-jitter and noise, not a measured error rate. The bathtub at ss (from the sign-off run of 43a03ac)
-shows the model's error ratio against the sampling phase.
+edge and 2 mV rms noise assumed, opens 181.12 mVppd at 1e-12 at tt, 72.901 mVppd at ss, 103.55 mVppd
+at ss_cold and 227.09 mVppd at ff (eye_1e12, model bench, clean-clone CI run of e7e5f24), so it
+misses the stretch row's 100 mVppd at ss. This is an estimate from the model and its assumed jitter
+and noise, not a measured error rate. The bathtub at ss (from the sign-off run of 43a03ac) shows the
+model's error ratio against the sampling phase.
 
 .. image:: plots/bathtub_ss.png
    :alt: Bathtub of the model's statistical eye at ss, code 7, worst handovers (model estimate)
@@ -2542,8 +2630,7 @@ ustro_logic goes through the kit's stock OpenROAD flow by one script (``flow/run
 SystemVerilog through read_slang. The routed block is timed at the slow (SS, 0.63 V, 100 °C) and fast
 (FF, 0.77 V, 0 °C) Liberty corners of the library together, with extracted parasitics and 5%
 derates on cell and net delays, early and late. The figures below are from the flow bench of the
-sign-off run of commit 63b431e (routed logic). The routed netlist is the same as in the sign-off run
-of 43a03ac.
+clean-clone CI run of commit e7e5f24 (routed logic).
 
 .. list-table::
    :header-rows: 1
@@ -2554,16 +2641,16 @@ of 43a03ac.
      - Routed logic
    * - Worst setup slack, slow corner
      - at least 0
-     - 64.4 ps
+     - 66.9 ps
    * - Worst hold slack, slow corner
      - at least 0
-     - 23.8 ps
+     - 24.4 ps
    * - Worst setup slack, fast corner
      - at least 0
-     - 148.2 ps
+     - 149.0 ps
    * - Worst hold slack, fast corner
      - at least 0
-     - 12.3 ps
+     - 9.6 ps
    * - Detailed-routing violations
      - 0
      - 0
@@ -2572,18 +2659,19 @@ of 43a03ac.
      - 5.00%
    * - Standard-cell area, utilisation
      -
-     - 465.3 µm², 48.6% of a 957 µm² core (1239 µm² die)
+     - 469.4 µm², 48.3% of a 972 µm² core (1254 µm² die)
    * - Power at the word clock, slow and fast corner
      -
-     - 1040 µW, 1580 µW
+     - 987 µW, 1490 µW
    * - CPU time of the flow bench
      -
-     - 29.5 CPU minutes (1769.9 s)
+     - 32.2 CPU minutes (1934.7 s)
 
 The power is OpenSTA's estimate with its default switching activity, not a simulated activity. The
-block holds 447 flops (every one with an asynchronous reset, so each is the kit's DFFASRHQNx1 with
-its set input tied off by one of 449 tie cells), 1850 other logic cells, 451 timing-repair buffers
-(mostly hold buffers on the host-bus inputs), 41 clock buffers and 13 clock inverters.
+finish stage's cell report counts 448 flops (every one with an asynchronous reset, so each is the
+kit's DFFASRHQNx1 with its set input tied off by one of 450 tie cells), 1909 multi-input logic
+cells, 171 buffers, 245 inverters, 448 timing-repair buffers, 35 clock buffers and 21 clock
+inverters.
 
 Both clocks come from the lane's divider chain. clkword is 781.25 MHz (1280 ps) and clk1g56
 1.5625 GHz (640 ps). clkword follows the clk1g56 rising edge by the third divider's delay, which the
@@ -2630,10 +2718,10 @@ It was run on commit a42d3d0, whose circuits are those of 43a03ac, and the table
 that the target generated (schematic, make crossings on a42d3d0). The passives column gives rscale
 and cscale together.
 
-``make crossings`` was not run on 63b431e. Its driver and offset columns come from the driver
-bench of that time, which read 12-bit runs and an unsettled 1010, and from the slice tails on vbn,
-so they are not comparable with the boost figures of the sign-off run of 63b431e. The clock and
-tree columns are unaffected by the change, because neither bench holds the output stage.
+``make crossings`` was not run on 63b431e or later. Its driver and offset columns come from the
+driver bench of that time, which read 12-bit runs and an unsettled 1010, and from the slice tails on
+vbn, so they are not comparable with the boost figures of the clean-clone CI run of e7e5f24. The
+clock and tree columns are unaffected by the change, because neither bench holds the output stage.
 
 .. list-table:: Crossings (schematic, make crossings on a42d3d0)
    :header-rows: 1
@@ -2829,15 +2917,15 @@ are ff at 0.665 V and 80 °C (0.912 dB), ff at 0.735 V and -20 °C (1.102 dB) an
 crossing 4, by the most at crossing 5 (9.66 mV), and the handover spacing with offsets is over
 1.5 ps at every crossing (2.59 to 4.40 ps). The specification states boost at the slow corner, so
 the ff and tt boost figures are printed design figures, and the ss ones are judged as rows by the
-sign-off run (next table). The step at crossing 3 is the row boost_step_max_high_supply, which the
-sign-off run of 63b431e meets with 0.781 dB on the settled bench and the local slice bias.
+sign-off (next table). The step at crossing 3 is the row boost_step_max_high_supply, which the
+clean-clone CI run of e7e5f24 meets with 0.7785 dB on the settled bench and the local slice bias.
 
-The sign-off run of 63b431e judges the four boost rows of the driver bench at five crossings where
-the paired corners would hide a miss (schematic, settled runs). They are the fast_passives rows
-(first two lines), the ff_hot rows, the high_supply rows and the high_supply_fast_passives rows.
-The ff_hot point is crossing 1 of the table above.
+The sign-off judges the four boost rows of the driver bench at five crossings where the paired
+corners would hide a miss (schematic, settled runs, clean-clone CI run of e7e5f24). They are the
+fast_passives rows (first two lines), the ff_hot rows, the high_supply rows and the
+high_supply_fast_passives rows. The ff_hot point is crossing 1 of the table above.
 
-.. list-table:: Boost at five crossings (schematic, driver bench, sign-off run of 63b431e)
+.. list-table:: Boost at five crossings (schematic, driver bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
    :widths: 28 12 12 14 12 12
 
@@ -2848,45 +2936,45 @@ The ff_hot point is crossing 1 of the table above.
      - Tail margin at code 7 (mV)
      - Lowest pad at code 7 (V)
    * - ss, 0.665 V, 80 °C, 0.85
-     - -0.3266, 4.078
-     - 0.6604
-     - 0.5845
-     - 130.5
-     - 0.3965
+     - -0.2936, 4.105
+     - 0.658
+     - 0.5832
+     - 130.1
+     - 0.3964
    * - ss, 0.665 V, -20 °C, 0.85
-     - **0.3425**, 5.429
-     - 0.7781
-     - 0.6692
-     - 147.4
-     - 0.3777
+     - **0.4043**, 5.465
+     - 0.7727
+     - 0.6686
+     - 146.6
+     - 0.3773
    * - ff, 0.665 V, 80 °C, 0.85
-     - **0.1394**, 5.377
-     - **0.8354**
-     - 0.6384
-     - 176.5
-     - 0.369
+     - **0.1929**, 5.41
+     - **0.8284**
+     - 0.6392
+     - 175.3
+     - 0.368
    * - ss, 0.735 V, -20 °C, 1.15
-     - -0.1021, 5.299
-     - 0.781
-     - 0.7573
-     - 190
-     - 0.4003
+     - -0.03043, 5.341
+     - 0.7785
+     - 0.7467
+     - 188.2
+     - 0.3993
    * - ss, 0.735 V, 80 °C, 0.85
-     - -0.2281, 4.282
-     - 0.7029
-     - 0.5519
-     - 186.1
-     - 0.4398
+     - -0.1937, 4.298
+     - 0.6983
+     - 0.5481
+     - 184.9
+     - 0.4391
 
 Seventeen of the twenty figures meet their rows (code 0 at most 0 dB, code 7 at least 4 dB, steps
-from 0.05 to 0.8 dB). Code 0 misses at ss_cold with fast passives (+0.3425 dB) and at the ff_hot
-point (+0.1394 dB), and the largest step there misses too (0.8354 dB, codes 0 to 1). Code 0 rises
+from 0.05 to 0.8 dB). Code 0 misses at ss_cold with fast passives (+0.4043 dB) and at the ff_hot
+point (+0.1929 dB), and the largest step there misses too (0.8284 dB, codes 0 to 1). Code 0 rises
 by about 0.5 dB from slow to fast passives when cold, because the driver alone nearly reaches the
 full 1010 there, and the always-on base slice gives about 0.35 dB of that. The slice current of the
 local bias rises by about a quarter with the resistors 15% low, which makes the first steps
 largest at the ff_hot point. These three rows stand in signoff/pending. The other margins are
-thin in places. Code 7 at ss and 80 °C with fast passives clears 4 dB by 0.078 dB at 0.665 V, and
-the largest steps at ss_cold with fast passives and with 0.735 V sit 0.022 and 0.019 dB under
+thin in places. Code 7 at ss and 80 °C with fast passives clears 4 dB by 0.105 dB at 0.665 V, and
+the largest steps at ss_cold with fast passives and with 0.735 V sit 0.027 and 0.022 dB under
 0.8 dB.
 
 Coupling capacitor of the boost slices
@@ -2995,40 +3083,45 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Item
      - State
    * - Handover spacing with pair offsets (handover_spacing_mismatch, at most 1.5 ps)
-     - Open, in signoff/pending. 2.950 ps at tt, 3.768 ps at ss, 3.226 ps at ss_cold and 2.636 ps
-       at ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux
-       selects (clock bench, schematic, sign-off run of 63b431e), and 2.59 to 4.40 ps at the eight
+     - Open, in signoff/pending. 3.017 ps at tt, 3.943 ps at ss, 3.337 ps at ss_cold and 2.676 ps at
+       ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux selects
+       (clock bench, schematic, clean-clone CI run of e7e5f24), and 2.59 to 4.40 ps at the eight
        crossings (make crossings on a42d3d0). A calibration that trims each select buffer is the
        planned mend.
    * - Offset after trim (offset_after_trim, at most 5 mV)
-     - Open, in signoff/pending. 6.990 mV at tt, 5.389 mV at ss, 5.367 mV at ss_cold and 8.570 mV
-       at ff in the worst-sign draws (sign-off run of 63b431e). Every seeded draw ends at or under
-       1.766 mV. The trim in mission (REFINE) is the mend and is not built.
+     - Open, in signoff/pending. 6.579 mV at tt, 5.349 mV at ss, 5.343 mV at ss_cold and 8.843 mV at
+       ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
+       seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
+       built.
    * - Fault chopper_cross_on_padp
-     - Open, in signoff/pending. The fault check cannot judge it while offset_after_trim fails
-       without the fault.
+     - Not caught in the clean-clone CI run of e7e5f24. With the fault in, the chopper bench's
+       settling check stopped every run, so chopper_crossed_gain had no value and the fault check
+       failed. The settling check now judges the crossed difference against the pad difference,
+       so a crossed position that reads nothing still gives its gain, and no CI run has been made
+       since. The fault is not on the pending list.
    * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
-     - Open, in signoff/pending. +0.3425 dB at ss_cold with the passives 15% low, and -0.3266 dB at
-       ss with them low (driver bench, schematic, sign-off run of 63b431e). Code 0 rises by about
-       0.5 dB from slow to fast passives when cold, and the always-on base slice gives about
+     - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
+       ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by
+       about 0.5 dB from slow to fast passives when cold, and the always-on base slice gives about
        0.35 dB of it. Without the base slice, code 7 at ss with fast passives falls under 4 dB
        unless the seven slices grow, which the cold steps cannot take. The design failures record
        three base-slice variants and four slice biases.
    * - Code 0 at ff, 0.665 V and 80 °C with fast passives (boost_low_ff_hot, at most 0 dB)
-     - Open, in signoff/pending. +0.1394 dB (driver bench, schematic, sign-off run of 63b431e). The
+     - Open, in signoff/pending. +0.1929 dB (driver bench, schematic, clean-clone CI run of
+       e7e5f24). The
        resistor-fed slice bias raises the slices' current by about a quarter when the resistors are
        15% low. With constant slice current the point gave +0.115 dB in design runs. It has the same
        cause as boost_low_fast_passives.
    * - Largest step at ff, 0.665 V and 80 °C with fast passives (boost_step_max_ff_hot, at most
        0.8 dB)
-     - Open, in signoff/pending. 0.8354 dB, codes 0 to 1 (driver bench, schematic, sign-off run of
-       63b431e). The first steps are largest there because the slices' current follows the fast
-       resistors. Weights that flatten it (equal, 8% a slice) gave 0.897 dB, and a constant slice
-       current gave 0.749 dB there but 0.902 dB at ss_cold, so either moves the miss onto the
+     - Open, in signoff/pending. 0.8284 dB, codes 0 to 1 (driver bench, schematic, clean-clone CI
+       run of e7e5f24). The first steps are largest there because the slices' current follows the
+       fast resistors. Weights that flatten it (equal, 8% a slice) gave 0.897 dB, and a constant
+       slice current gave 0.749 dB there but 0.902 dB at ss_cold, so either moves the miss onto the
        locked rows.
    * - The model at code 7 at ss_cold (model_code7_gap)
-     - Open, in signoff/pending. model_agreement is met at every corner, with 3.06%, 8.68%, 0.25%
-       and 2.39% at tt, ss, ss_cold and ff (clean-clone CI run of 87a13f5, lane bench), but at
+     - Open, in signoff/pending. model_agreement is met at every corner, with 1.78%, 6.14%, 0.02%
+       and 2.08% at tt, ss, ss_cold and ff (clean-clone CI run of e7e5f24, lane bench), but at
        ss_cold the model trains code 4 and reads the lane's code-7 eye about 20% low (218 against
        272 mVppd, model rebuilt offline from the step records of 22671fb, design run). The model
        sums single-edge steps linearly, which overstates the ISI of boost slices that saturate
@@ -3041,24 +3134,26 @@ listed in signoff/pending or listed in the design failures, with its best figure
        ss_cold and 0.27% at ff over 2 UI (step_level_move_max_pct, schematic, lane and model
        reruns of 63b431e), and 48-UI runs with the old bias line took the model eye at ss under its
        row, so the item stood in signoff/pending. With the stiff bias line the step deck runs
-       48 UI, and the move was 0.019% at ss in the clean-clone CI run of 87a13f5, so the item has
-       left signoff/pending.
+       48 UI, and the move was 0.019% at ss in the clean-clone CI runs of 87a13f5 and e7e5f24, so
+       the item has left signoff/pending.
    * - Faults predrv_load_slip and boost_slice_crossed
-     - No verdict. The fault check of the first sign-off run of 63b431e was cut short, because its
-       boost_slice_crossed and chopper_cross_on_padp runs were stopped by hand, so it gives no
-       verdict on them. In that run predrv_load_slip could catch nothing, because model_eye_height
-       had no value at ss without the fault. The lane and model reruns did not run the fault check.
-   * - Best boost code at tt, ss and ss_cold is still the top code
-     - Training keeps code 7 at tt, ss and ss_cold, where the score still rises by 6.53, 10.10 and
-       2.65 mV from code 6 to code 7 (model, lane and model reruns), so the boost range ends below
-       the best code there. The slope at the top code is -9.21 mV at ff, where code 6 is trained.
+     - Closed. Both are caught in the clean-clone CI run of e7e5f24, predrv_load_slip by
+       model_eye_height (34.481 mVppd at ss) and boost_slice_crossed by boost_step_min
+       (-0.773 dB at ss_cold). The fault check of the first sign-off run of 63b431e was cut short
+       and gave no verdict on them.
+   * - Best boost code at tt and ss is still the top code
+     - Training keeps code 7 at tt and ss, where the score still rises by 5.39 and 1.23 mV from
+       code 6 to code 7 (model, clean-clone CI run of e7e5f24), so the boost range ends below the
+       best code there. Code 4 is trained at ss_cold and code 5 at ff, where the slope at the
+       top code is -10.81 mV.
    * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
-     - Printed, missed at the slow corners with 75.16 mVppd at ss and 96.93 mVppd at ss_cold, and
-       181.63 and 225.89 mVppd at tt and ff (model, lane and model reruns).
+     - Printed, missed at ss with 72.901 mVppd, and 181.12, 103.55 and 227.09 mVppd at tt, ss_cold
+       and ff (model, clean-clone CI run of e7e5f24).
    * - Doubled wire loads (eye_height_wire2 and boost_high_wire2, stretch)
-     - Printed, missed. Code 7 gives 2.85 dB at ss and 4.114 dB at ss_cold (driver bench, sign-off
-       run of 63b431e). The model trains code 0, and the transistor lane makes 53 and 50 errors in
-       146 bits at ss and ss_cold (lane and model reruns).
+     - Printed, missed. Code 7 gives 2.877 dB at ss and 4.154 dB at ss_cold (driver bench). No
+       code opens the model's eye, so the firmware sets train_fail and keeps code 7 at ss and
+       code 4 at ss_cold, where the transistor lane makes 7 and 1 errors in 146 bits, with eyes of
+       -35.99 and 5.79 mVppd (lane bench, clean-clone CI run of e7e5f24).
    * - Crossed corners
      - ``make crossings`` on a42d3d0 misses the largest boost step at crossings 2, 3 and 5, the
        offset after trim at every crossing but 4 and the handover spacing with offsets at every
@@ -3068,10 +3163,10 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
    * - Bench cost
-     - The offset bench took 950.2 to 1081.6 CPU seconds a corner and the flow bench 1769.9 CPU
-       seconds (sign-off run of 63b431e), the model stage took 246.9 to 269.7 CPU seconds (lane
-       and model reruns), and a driver run takes about 9 CPU minutes, against about 5 minutes each
-       planned.
+     - The offset bench took 871.9 to 918.4 CPU seconds a corner, the flow bench 1934.7 CPU
+       seconds and the model stage 540.0 to 613.7 CPU seconds in the model and lane benches
+       (clean-clone CI run of e7e5f24), and a driver run took about 9 CPU minutes, against about
+       5 minutes each planned.
    * - IBIS-AMI view
      - Follows later.
 
@@ -3118,6 +3213,13 @@ model_agreement was met at every corner, and model_step_levels_unsettled, model_
 fault chopper_cross_on_padp had left signoff/pending. Without
 ``--release`` a failure that stands on the pending list leaves the verdict at SIGNOFF OPEN, and a
 release run allows no open item.
+
+The clean-clone CI run of e7e5f24, the current design, ended ``SIGNOFF FAIL ustro (not signed
+off): 1 passed; failed: faults; open: spec``. Its specification check passed 94 of 99 items, and
+its five misses (handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
+boost_low_ff_hot and boost_step_max_ff_hot) all stand on the pending list. Its fault check passed 4
+of 5. The fault chopper_cross_on_padp failed, because the chopper bench's settling check stopped
+every run with the fault in (see `Open items`_).
 
 Views and sources
 -----------------
