@@ -631,9 +631,9 @@ Electrical characteristics
 --------------------------
 
 The figures in this section come from the clean-clone CI run of commit e7e5f24, read from its
-benches' logs, unless a figure names another run. That run made every bench of the sign-off at
-every corner and variant that the specification names, on the current design (only the chopper
-bench's settling check and the documents changed after it). Earlier runs are named where their
+benches' logs, unless a figure names another run. That run made every bench at every corner and
+variant that the sign-off rows name, on the current design (only the chopper bench's settling
+check and the documents have changed since). Earlier runs are named where their
 figures are kept: the first sign-off run of 63b431e (``signoff run`` without ``--release`` in a
 clean clone, called the sign-off run of 63b431e below), signoff sim of the lane and model benches
 on the cells of 63b431e with 20-UI model runs (the lane and model reruns) and the clean-clone CI
@@ -641,10 +641,10 @@ run of 87a13f5.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
-rows, which the run prints and which gate nothing. The lane, driver, offset, clock and tree figures
-are from transistor-level schematics with estimated wire loads, junctions and contacts. The model
-figures are from the NumPy lane model, which the model and lane benches build at each corner from
-their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
+rows, which the run prints and which gate nothing. The lane, driver, offset, clock, tree and chopper
+figures are from transistor-level schematics with estimated wire loads, junctions and contacts. The
+model figures are from the NumPy lane model, which the model and lane benches build at each corner
+from their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
 from the routed logic.
 
 The clean-clone CI run of e7e5f24 missed five judged rows, and all five stand in
@@ -666,8 +666,8 @@ from the output path. Each lane is sampled at the centre of its own 4:1 window. 
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
 as the median falling crossing of each select less the next over the compared bits and prints as
 handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt in the clean-clone
-CI run of e7e5f24). The
-four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at the modulator.
+CI run of e7e5f24). The four lanes are then interleaved in 4:1 order and correlated with PRBS7, as
+at the modulator.
 
 .. list-table:: Lane bench rows (schematic and model, clean-clone CI run of e7e5f24)
    :header-rows: 1
@@ -847,11 +847,10 @@ Model bench
 ~~~~~~~~~~~
 
 The model bench trains the boost code on the model through the harness, with the real logic and
-firmware, and then measures the model's eyes at the trained code. It first characterises the
-output path at each code with the step deck (schematic), whose runs are 48 UI long (20 UI in the
-lane and model reruns of 63b431e). The bench
-prints the largest move of the low and the high level over 2 UI, 2 UI short of each edge
-(step_level_move_max_pct), and sets no limit on it.
+firmware, and then measures the model's eyes at the trained code. It first characterises the output
+path at each code with the step deck (schematic), whose runs are 48 UI long (20 UI in the lane and
+model reruns of 63b431e). The bench prints the largest move of the low and the high level over 2 UI,
+2 UI short of each edge (step_level_move_max_pct), and sets no limit on it.
 
 .. list-table:: Model bench rows (model, clean-clone CI run of e7e5f24)
    :header-rows: 1
@@ -3174,8 +3173,8 @@ Release state
 -------------
 
 No release run (``signoff run signoff/ustro.toml --release``) was made of this design, so it is
-not signed off. The last whole sign-off run, the first one on commit 63b431e without ``--release``
-in a clean clone, ended SIGNOFF FAIL, and the CI run exited with status 1. The model stage's level
+not signed off. The first whole sign-off run on commit 63b431e, without ``--release`` in a clean
+clone, ended SIGNOFF FAIL, and its CI run exited with status 1. The model stage's level
 check, since removed, stopped the lane and model benches at ss, and the fault check was stopped by
 hand:
 
@@ -3195,9 +3194,9 @@ hand:
   applicable: logic, liberty, arcs, reference, rebuilt, goals``.
 
 The level check was then removed, and the lane and model benches were rerun at every corner with
-signoff sim on the cells of 63b431e with 20-UI model runs. Those reruns give every lane and model
-row a value, and their figures stand in this datasheet. They are runs of single benches, so they
-give no verdict.
+signoff sim on the cells of 63b431e with 20-UI model runs. Those reruns gave every lane and model
+row a value. Their figures stand in this datasheet only where no later run repeats them (the lane
+at tt and ff with wire = 2). They are runs of single benches, so they gave no verdict.
 
 After those runs, what stood open in signoff/pending was handover_spacing_mismatch,
 offset_after_trim, the fault chopper_cross_on_padp, boost_low_fast_passives, boost_low_ff_hot,
