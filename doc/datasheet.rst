@@ -3092,6 +3092,12 @@ listed in signoff/pending or listed in the design failures, with its best figure
        ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
        seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
        built.
+   * - Margin of the tree's flops beyond their own setup (tree_flop_setup_margin)
+     - Open, in signoff/pending as the project's own item. The tree rows time each hand-off from the
+       data's crossing to the clock's at half the supply, so each figure still holds the flop's own
+       setup or hold. The least setup with every wire load doubled is 31.6 ps (clk84 flop, ss) and
+       the tree loses no bit (tree bench, schematic, clean-clone CI run of e7e5f24), but the margin
+       beyond each flop's own setup, 15 ps in the architecture's table of cells, is not measured.
    * - Fault chopper_cross_on_padp
      - Not caught in the clean-clone CI run of e7e5f24. With the fault in, the chopper bench's
        settling check stopped every run, so chopper_crossed_gain had no value and the fault check
@@ -3164,8 +3170,9 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Bench cost
      - The offset bench took 871.9 to 918.4 CPU seconds a corner, the flow bench 1934.7 CPU
        seconds and the model stage 540.0 to 613.7 CPU seconds in the model and lane benches
-       (clean-clone CI run of e7e5f24), and a driver run took about 9 CPU minutes, against about
-       5 minutes each planned.
+       (clean-clone CI run of e7e5f24), against about 5 minutes each planned. A driver run takes
+       about 3.5 CPU minutes (design run at ss on 988c1ec), where it took about 9 with the longer
+       pattern and 1 ps steps. The whole CI run took 52.9 minutes on 8 cores, over the 50 aimed at.
    * - IBIS-AMI view
      - Follows later.
 
