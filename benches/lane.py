@@ -118,9 +118,10 @@ def data_flops(bits, first_edge, vdd):
 
 
 def transient(stop, data_file, vectors):
-    # 2 ps print step with a 1 ps ceiling: within 2 mV of a 0.5 ps gear run, at a third of the CPU
-    return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p",
-            ".options maxstep=1p klu rshunt=1e12",
+    # The 2 ps print step is also the ceiling on ngspice's own step. ngspice has no maxstep option,
+    # and the 1 ps one that stood here changed no figure at ss, so the ceiling is given in .tran.
+    return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p 0 {STEP * 1e12:g}p",
+            ".options klu rshunt=1e12",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} {vectors}",
             ".endc", ".end"]

@@ -901,3 +901,11 @@ Mission operating points from a transient op (bench)
    1000 Newton iterations, a decision that still falls back is run again with the next solver
    settings, and any other deck that falls back fails the bench. No run at the four corners falls
    back now, and 1 GΩ moved the lowest pad at ss_cold by about 1 mV.
+
+A step ceiling that ngspice never read (bench)
+   The lane bench's deck asked for a 1 ps ceiling through ``.options maxstep=1p``, and its comment
+   said the lane ran at 1 ps steps within 2 mV of a 0.5 ps run. ngspice has no such option, so
+   the ceiling was the 2 ps print step all along. A run with the option at 2 ps printed exactly the
+   same figures at ss and at ss with wire = 2 (signoff sim of the lane bench on the cells of
+   e7e5f24). The ceiling is now the fourth argument of ``.tran``, at the 2 ps that every lane figure
+   so far was made with, and the comment says so.
