@@ -347,25 +347,14 @@ def test_clock_worst_over_the_offset_cases(tmp_path):
     assert max(mux[c] for c in range(2, 10)) != max(mux[c] for c in range(1, 10))
 
 
-def test_clock_select_that_never_hands_over_stops_the_deck(tmp_path):
+@pytest.mark.parametrize("field, value, error", [
+    ("held_select", 2, "Error: x2 found nothing in case 0"),
+    ("absent", {"tail"}, "Error: tailmin found nothing in case 0"),
+    ("vbn_end", 0.6, "Error: bias or supply still moving by more than 1% a period in case 0"),
+], ids=["select_never_hands_over", "missing_tail", "bias_still_moving"])
+def test_clock_fault_stops_the_deck(tmp_path, field, value, error):
     clock = Clock()
-    clock.held_select = 2
+    setattr(clock, field, value)
     log = clock.run(tmp_path)
-    assert errors(log) == ["Error: x2 found nothing in case 0"]
-    assert not [name for name in figures(log) if "handover" in name]
-
-
-def test_clock_missing_tail_stops_the_deck(tmp_path):
-    clock = Clock()
-    clock.absent = {"tail"}
-    log = clock.run(tmp_path)
-    assert errors(log) == ["Error: tailmin found nothing in case 0"]
-    assert not [name for name in figures(log) if "handover" in name]
-
-
-def test_clock_bias_still_moving_stops_the_deck(tmp_path):
-    clock = Clock()
-    clock.vbn_end = 0.6
-    log = clock.run(tmp_path)
-    assert errors(log) == ["Error: bias or supply still moving by more than 1% a period in case 0"]
+    assert errors(log) == [error]
     assert not [name for name in figures(log) if "handover" in name]
