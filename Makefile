@@ -117,7 +117,7 @@ build/wire/%/figures.log:
 CROSSING_RUNS = $(shell $(PYTHON) -m ustro.crossings --runs)
 
 crossings: deps harness stepper
-	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 200 CPU minutes (a run of driver about 3.5, clock 3, tree 5, offset 12 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 200 CPU minutes (a run of driver about 3.5, clock 3, tree 3, offset 15 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
 	@runs="$(CROSSING_RUNS)"; test -n "$$runs" || { echo "crossings: ustro.crossings --runs listed no run"; exit 1; }
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
