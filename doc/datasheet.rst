@@ -3182,8 +3182,8 @@ Release state
 No release run (``signoff run signoff/ustro.toml --release``) was made of this design, so it is
 not signed off. The first whole sign-off run on commit 63b431e, without ``--release`` in a clean
 clone, ended SIGNOFF FAIL, and its CI run exited with status 1. The model stage's level
-check, since removed, stopped the lane and model benches at ss, and the fault check was stopped by
-hand:
+check, since removed, stopped the lane and model benches at ss, and the fault check was stopped
+before it ended:
 
 - The lock check passed, 2 of 2.
 - The specification check passed 38 of 50 items in 2304 s and ended in error. Seven rows gave no
@@ -3193,7 +3193,7 @@ hand:
   offset_after_trim (8.57 mV at ff), boost_low_fast_passives (0.3425 dB at ss_cold with the
   passives 15% low), boost_low_ff_hot (0.1394 dB) and boost_step_max_ff_hot (0.8354 dB).
 - The fault check was cut short, because its boost_slice_crossed and chopper_cross_on_padp runs
-  were stopped by hand, so it gives no verdict on those faults. Of its other items,
+  were stopped before they ended, so it gives no verdict on those faults. Of its other items,
   logic_swap_not_inverted and flow_derate_left_out were caught, by logic_failures (14 cases) and
   flow_derate (0%), and predrv_load_slip failed, because model_eye_height had no value at ss
   without the fault.
