@@ -156,7 +156,7 @@ Cw_l3b l3b 0 {0.5f*wire}
 
 * The stack nodes of the off latches float at ff and stall the solver, so every node gets 1 Tohm.
 .options rshunt=1e12 klu
-* A 2 ps ceiling moved every margin by under 0.05 ps against the 1 ps print step at ss, at half the CPU.
+* A 2 ps ceiling moved every margin by 0.12 ps at most against the 1 ps print step, at half the CPU.
 .tran 1p 5530p 0 2p
 
 .control

@@ -3099,11 +3099,9 @@ listed in signoff/pending or listed in the design failures, with its best figure
        the tree loses no bit (tree bench, schematic, clean-clone CI run of e7e5f24), but the margin
        beyond each flop's own setup, 15 ps in the architecture's table of cells, is not measured.
    * - Fault chopper_cross_on_padp
-     - Not caught in the clean-clone CI run of e7e5f24. With the fault in, the chopper bench's
-       settling check stopped every run, so chopper_crossed_gain had no value and the fault check
-       failed. The settling check now judges the crossed difference against the pad difference,
-       so a crossed position that reads nothing still gives its gain, and no CI run has been made
-       since. The fault is not on the pending list.
+     - Caught by chopper_crossed_gain in the clean-clone CI run of a74b36b. In the run of e7e5f24
+       it was not caught, because the chopper bench's settling check, judged then against the
+       crossed difference itself, stopped every run with the fault in.
    * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
      - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
        ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by
@@ -3225,7 +3223,15 @@ off): 1 passed; failed: faults; open: spec``. Its specification check passed 94 
 its five misses (handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
 boost_low_ff_hot and boost_step_max_ff_hot) all stand on the pending list. Its fault check passed 4
 of 5. The fault chopper_cross_on_padp failed, because the chopper bench's settling check stopped
-every run with the fault in (see `Open items`_).
+every run with the fault in. That check now judges the crossed difference against the pad
+difference.
+
+The clean-clone CI run of a74b36b, the current design, ended ``SIGNOFF OPEN ustro (not signed
+off): 2 passed; open: spec`` and exited with status 0 after 49.5 minutes on 8 cores. Its
+specification check passed 94 of 99 items in 2215 s, with the same five misses, all on the
+pending list, and every row figure as in the run of e7e5f24 except the tree's, which moved by
+0.12 ps at most with the tree bench at 2 ps steps. Its fault check passed 5 of 5 in 671 s, and
+chopper_cross_on_padp was caught by chopper_crossed_gain.
 
 Views and sources
 -----------------

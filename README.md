@@ -26,8 +26,10 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate. This revision's figures come from the clean-clone CI run of commit e7e5f24, the cells of
-this revision (its whole sign-off run, every bench at every corner and variant its rows ask for).
+estimate. This revision's figures come from the clean-clone CI run of commit e7e5f24 (its whole
+sign-off run, every bench at every corner and variant its rows ask for). The CI run of a74b36b, with
+the tree bench at 2 ps steps and the chopper's settling judged against the pad difference, gave
+the same row figures to the printed digits except the tree's, which moved by 0.12 ps at most.
 The datasheet names the run behind each of its tables, and its older sections still give the
 figures of earlier runs. The table below gives the worst figure of each row over the corners where
 it is judged. Rows marked printed are stretch rows, which gate nothing.
@@ -122,24 +124,25 @@ of this design.
 ### CPU time
 
 The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
-e7e5f24, and for the deck benches (tree, clock, chopper) their wall time there, one ngspice thread
+a74b36b, and for the deck benches (tree, clock, chopper) their wall time there, one ngspice thread
 each on a loaded machine:
 
 | Bench | CPU minutes at one corner | Runs in the sign-off run |
 |---|---|---|
-| lane | about 16 (model stage about 10 on four threads side by side, transistor lane about 5.5) | 6 (four corners, ss and ss_cold again with wire = 2) |
-| model | about 9.5 on four threads side by side | 4 |
-| offset | about 15 on four threads | 4 |
+| lane | about 14 (model stage about 8.5 on four threads side by side, transistor lane about 5.5) | 6 (four corners, ss and ss_cold again with wire = 2) |
+| model | about 8.5 on four threads side by side | 4 |
+| offset | about 12 on four threads | 4 |
 | driver | about 3.5 a condition (design run at ss; the bench prints no CPU figure) | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
-| tree | about 6.5 | 6 (four corners, ss and ss_cold again with wire = 2) |
-| clock | about 2.5 to 4 | 4 |
+| tree | about 4.5 to 5 | 6 (four corners, ss and ss_cold again with wire = 2) |
+| clock | about 4.5 to 5 | 4 |
 | chopper, drain | under 1 | 6 and 4 |
 | logic | under 1 | 1 |
-| flow | about 32 on four threads | 1 |
+| flow | about 35 on four threads | 1 |
 
-That whole CI run took 52.9 minutes on 8 cores: 1.9 for the packages, the builds and the unit
-tests, 39.9 for the sign-off's rows and 11.2 for its faults, of which the flow with its constraints
-left without derates took the whole 11. It is over the 50 minutes aimed at.
+That whole CI run took 49.5 minutes on 8 cores: about 2 for the packages, the builds and the unit
+tests, 36.9 for the sign-off's rows and 11.2 for its faults, of which the flow with its constraints
+left without derates took the whole 11. The run before it, on e7e5f24, took 52.9 minutes, with the
+tree bench at 1 ps steps.
 
 ## Running it
 
