@@ -3098,10 +3098,6 @@ listed in signoff/pending or listed in the design failures, with its best figure
        setup or hold. The least setup with every wire load doubled is 31.6 ps (clk84 flop, ss) and
        the tree loses no bit (tree bench, schematic, clean-clone CI run of e7e5f24), but the margin
        beyond each flop's own setup, 15 ps in the architecture's table of cells, is not measured.
-   * - Fault chopper_cross_on_padp
-     - Caught by chopper_crossed_gain in the clean-clone CI run of a74b36b. In the run of e7e5f24
-       it was not caught, because the chopper bench's settling check, judged then against the
-       crossed difference itself, stopped every run with the fault in.
    * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
      - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
        ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by
