@@ -801,13 +801,28 @@ Worst-sign draws with the wrong signs (bench)
    (its tail is off while bal is high) and the code holds for either.
 
 Attempts on the offset after trim
-   The row offset_after_trim stands open after these recorded attempts, each under its own note
-   here: the driver's own tail mirror and 1100-fin switches that keep the driver pair's term near
-   1 mV (Trimmed mission offset above the row at ss), the comparator's wider trim with a switched
-   copy of the bank's drain nodes (largest code 16 to 18 of 31, no trim_fail), and the slices'
-   own bias and then the stiff bias line, after which the CI run of 87a13f5 reads 6.58, 5.35,
-   5.34 and 8.84 mV at tt, ss, ss_cold and ff. What is left is the output stage's mission term,
-   which the balanced trim can't see, and the trim in mission (REFINE) is the mend.
+   The row offset_after_trim (at most 5 mV over the worst-sign draws) was met at tt before the
+   junctions and contacts (4.614 mV, offset bench on the tx_stage subcircuit, commit not recorded)
+   and then missed. It stands open after three recorded attempts, each with its own note here:
+
+   1. The pre-driver and driver terms (Trimmed mission offset above the row at ss). First-stage
+      loads of 180 Ω, the driver's own tail mirror and 1100-fin driver switches took the worst-sign
+      mission offset at ss from 7.2 to 4.70 mV in the operating-point proxy, with the driver pair's
+      term at 1.23 mV (design runs, commit not recorded).
+   2. The comparator's own range (Comparator trim out of range with the parasitics in). The
+      switched copy of the trim bank's drain nodes and an 11-fin input pair ended every
+      comparator search by code 18 of 31 with no trim_fail. The offset after trim then read 7.10,
+      5.93, 6.58 and 6.99 mV at tt, ss, ss_cold and ff (sign-off run of 43a03ac), every draw with
+      its balanced offset nulled within 0.55 mV.
+   3. The output stage's bias (Figures moved by the slices' own bias, and DR27). The slices'
+      own bias gave 6.99, 5.39, 5.37 and 8.57 mV (sign-off run of 63b431e), and the stiff bias
+      line 6.58, 5.35, 5.34 and 8.84 mV (clean-clone CI run of 87a13f5). The clean-clone CI runs
+      of e7e5f24 and a74b36b read 6.579, 5.349, 5.343 and 8.843 mV, with every seeded draw at or
+      under 1.761 mV.
+
+   What is left is the output stage's own mission term, which the balanced trim can't see, because
+   the driver's tail is off while bal is high. The trim in mission (REFINE) is the mend and is not
+   built.
 
 Offset after trim over 5 mV at crossed corners
    The offset bench was run once, outside CI, at seven crossings of the specification's ranges. The
