@@ -76,11 +76,10 @@ foreach name pad1 pad2 pad3
     quit
   end
 end
-let pad_difference = pad1
 let straight = in1/pad1
 let crossed = in2/pad2
 let shorted = in3/pad3
-let pad_difference_mv = pad_difference*1e3
+let pad_difference_mv = pad1*1e3
 echo "chopper_pad_difference_schematic_mv = $&pad_difference_mv"
 echo "chopper_straight_gain_schematic = $&straight"
 echo "chopper_crossed_gain_schematic = $&crossed"

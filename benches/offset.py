@@ -39,9 +39,6 @@ SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("sparse", 2e-12))
 # them, and with a few fF on a node it acts over microseconds, far beyond a decision.
 SHUNT = 1e9
 
-# The headroom run reads pad levels at bit centres, where 2 ps steps agree with 1 ps within a millivolt.
-HEADROOM_STEP = 2e-12
-
 # seeded draws
 SEEDS = (7101, 7102, 7103, 7104, 7105, 7106, 7107, 7108)
 # four of the twelve draws at a time, one ngspice thread each
@@ -238,7 +235,7 @@ def run_draw(runner, name, mismatch, both_driver_signs=False):
 
     data_file = f"{name}_pattern.txt"
     text = stage.pattern_deck(runner.header, runner.netlist, runner.vdd, BOOST_CODE, final, data_file, mismatch,
-                              f", {name}", max_step=HEADROOM_STEP, shunt=SHUNT)
+                              f", {name}", shunt=SHUNT)
     trim.require_operating_point(runner.run(text, f"{name}_pattern"))
     headroom = stage.measure(stage.load(runner.folder / data_file))
 

@@ -229,7 +229,8 @@ def step_deck(header, netlist, codes=CODES):
     """Each boost code in turn: pad admittance, then a rising and a falling data step after long runs."""
     early, middle, late = (f"{t * 1e12:.0f}p" for t in SUPPLY_WINDOWS)
     lines = [
-        *output_path("* lane model: output path steps into 50 ohm lines, boost codes 0 to 7", header, netlist),
+        *output_path(f"* lane model: output path steps into 50 ohm lines, boost codes {codes[0]} to {codes[-1]}",
+                     header, netlist),
         "",
         ".control",
         "set wr_singlescale",
