@@ -924,3 +924,33 @@ A step ceiling that ngspice never read (bench)
    same figures at ss and at ss with wire = 2 (signoff sim of the lane bench on the cells of
    e7e5f24). The ceiling is now the fourth argument of ``.tran``, at the 2 ps that every lane figure
    so far was made with, and the comment says so.
+
+Mux inputs sampled at the opening of their windows (bench)
+   The lane bench took each lane at the centre of its window on the ideal phase grid and left out
+   the select buffers' delay, so it sampled near the opening of the real 4:1 window. The tree's
+   lanes settle tens of ps before that, so no count changed, but a late lane would have been read
+   as good. The bench now measures each handover's delay from the selects in the same run (7.0 ps
+   at tt, signoff sim of the lane bench on the cells of 18f3040) and samples the centre of the
+   delayed windows. The measurement has its own tests.
+
+Chopper bench with no check on its operating point (bench)
+   The deck measurement tests found that with a position's net missing the chopper deck printed an
+   empty gain and ran on. The gains are now taken from differences set to 1e30 first and checked,
+   and a pad difference under 1 µV stops the deck.
+
+Chopper settling judged against a difference that a fault takes to zero (bench)
+   The first settling check of the chopper bench judged the crossed difference's last move against
+   the difference itself. With the planted fault that puts both comparator inputs on padp, that
+   difference is zero, so every fault run stopped with an error, chopper_crossed_gain had no value,
+   and the fault check failed in the clean-clone CI run of e7e5f24. The move is now judged against
+   the pad difference, and the CI run of a74b36b caught the fault. The same bench showed the
+   supply current still moving by 9 times its value at 1 ns with wire = 2 at ss, so it now runs 2 ns
+   and takes its final spans at 1.6 to 2.0 ns.
+
+Characterisation shared between benches, tried and dropped (bench)
+   To cut CI time the model and lane benches at one corner were made to share one characterisation
+   through a store keyed on the decks' text. It gave the same figures at tt in a design run, but
+   the tool notes say that benches share no results and write no cache, so it was removed before
+   any CI run. The model stage instead runs its four decks side by side, and the model's clock
+   deck runs only the matched and worst-sign cases.
+
