@@ -944,7 +944,8 @@ Chopper settling judged against a difference that a fault takes to zero (bench)
    difference is zero, so every fault run stopped with an error, chopper_crossed_gain had no value,
    and the fault check failed in the clean-clone CI run of e7e5f24. The move is now judged against
    the pad difference, and the CI run of a74b36b caught the fault. The same bench showed the
-   supply current still moving by 9 times its value at 1 ns with wire = 2 at ss, so it now runs 2 ns
+   supply current still moving by 9 times its value at 1 ns with wire = 2 at ss (signoff sim of the
+   chopper bench on the cells of a10f61e), so it now runs 2 ns
    and takes its final spans at 1.6 to 2.0 ns.
 
 Characterisation shared between benches, tried and dropped (bench)
