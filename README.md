@@ -142,7 +142,9 @@ each on a loaded machine:
 That whole CI run took 49.5 minutes on 8 cores: about 2 for the packages, the builds and the unit
 tests, 36.9 for the sign-off's rows and 11.2 for its faults, of which the flow with its constraints
 left without derates took the whole 11. The run before it, on e7e5f24, took 52.9 minutes, with the
-tree bench at 1 ps steps.
+tree bench at 1 ps steps, and the last one, on 1442ae3 with the same benches, took 54.5 minutes
+(39.0 for the rows, 13.9 for the faults), so the whole run sits near 50 minutes and does not
+reliably finish under it.
 
 ## Running it
 
