@@ -52,7 +52,7 @@ lane: deps harness
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset chopper: deps harness stepper
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 10 CPU minutes on four threads, driver about 3.5 a run with the wire and crossing rows run beside it, clock 3, tree 3 a run with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 10 CPU minutes on four threads, driver about 3.5 a run with the wire and crossing rows run beside it, clock 2, tree 3 a run with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness
@@ -62,7 +62,7 @@ logic: harness
 FLOW_RESULT := flow/results/asap7/ustro_logic/base
 
 flow:
-	@echo "flow bench: one signoff sim starts now, the stock OpenROAD flow on ustro_logic, about 20 CPU minutes on four threads, 8 minutes of wall time"
+	@echo "flow bench: one signoff sim starts now, the stock OpenROAD flow on ustro_logic, about 33 CPU minutes on eight threads, about 10 minutes of wall time on free cores"
 	signoff sim $(CONFIG) flow
 	$(PYTHON_EXE) flow/plot_layout.py build/signoff/ustro.sim.flow/spec/flow/tt/$(FLOW_RESULT)/6_final.gds build/logic_layout.png
 

@@ -144,7 +144,9 @@ while case < 10
     set tag = seed{$&seed}_
   end
   reset
-  tran 0.5p 2100p
+  * A 1 ps step moved every figure by 0.025 ps or less against 0.5 ps at tt, ss, ss_cold and ff,
+  * at two thirds of the CPU.
+  tran 1p 2100p
 
   * A failed meas leaves its vector as it was, so every one is set to 1e30 first
   * and the run stops with an error where one still holds it.

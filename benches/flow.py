@@ -18,7 +18,7 @@ STAGE_PATH = Path("asap7") / "ustro_logic" / "base"
 
 def run_flow(work):
     log = work.parent / "flow.log"
-    print("flow: the stock OpenROAD flow starts now, about 20 CPU minutes on four threads, 8 minutes of wall time", flush=True)
+    print("flow: the stock OpenROAD flow starts now, about 33 CPU minutes on eight threads, about 10 minutes of wall time on free cores", flush=True)
     with log.open("w") as handle:
         result = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=handle,
                                 stderr=subprocess.STDOUT, env={**os.environ, "FLOW_WORK": str(work)})

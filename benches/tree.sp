@@ -157,7 +157,11 @@ Cw_l3b l3b 0 {0.5f*wire}
 * The stack nodes of the off latches float at ff and stall the solver, so every node gets 1 Tohm.
 .options rshunt=1e12 klu
 * A 2 ps ceiling moved every margin by 0.12 ps at most against the 1 ps print step, at half the CPU.
-.tran 1p 5530p 0 2p
+* A 3 ps ceiling then moved every setup, hold and window margin by 0.18 ps or less against 2 ps
+* at the four corners and at ss and ss_cold with wire = 2, with 23% fewer time points, and ran at
+* tt with wire = 2 and at the eight crossed corners too. At 4 ps the tt run stopped on a time step
+* too small at the first divider's clock.
+.tran 1p 5530p 0 3p
 
 .control
 run

@@ -955,3 +955,19 @@ Characterisation shared between benches, tried and dropped (bench)
    any CI run. The model stage instead runs its four decks side by side, and the model's clock
    deck runs only the matched and worst-sign cases.
 
+
+CI near 50 minutes (flow, bench)
+   The clean-clone CI runs of a74b36b and 1442ae3 took 49.5 and 54.5 minutes on 8 cores: 36.9 and
+   39.0 for the rows, whose benches keep every core busy, and 11.2 and 13.9 for the faults, which
+   wait on the flow fault's whole OpenROAD run. Detailed routing is most of that run. At 30%
+   utilisation and 0.45 placement density it left 763 violations after its first iteration
+   against 771 and took the same CPU, and the global router's layer adjustment at 0.5 instead of
+   the kit's 0.25 gave the same routes, so both were dropped (flow runs on the RTL of 64b39ea).
+   Eight threads instead of four cut global and detailed routing from 8.0 to 5.7 minutes of wall
+   time with the same slacks, which is what the flow fault gains once the other faults end. The
+   rows' CPU came down where a finer step bought nothing: the clock bench at 1 ps instead of
+   0.5 ps (every figure within 0.025 ps), the tree bench at a 3 ps ceiling (margins within
+   0.18 ps; at 4 ps the tt run stopped on a time step too small) and the model's step decks at
+   3 ps (the model's eye 0.2 to 1.3 mV lower, no trained code changed; the deck also ran at the
+   fourth crossed corner and with the pre-driver fault). The unit tests now run beside the
+   sign-off run instead of before it.

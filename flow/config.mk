@@ -21,9 +21,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 10
 
-# Four threads keep detailed routing near 4 minutes of wall time. Placement is not timing
-# driven, because it cost 7 CPU minutes for a block with 60 ps of setup slack or more.
-export NUM_CORES = 4
+# Eight threads: on otherwise free cores global and detailed routing took 5.7 minutes of wall
+# time against 8.0 with four (the four-thread run beside one other flow), with the same
+# violations after each iteration and the same slacks. Placement is not timing driven, because
+# it cost 7 CPU minutes for a block with 60 ps of setup slack or more.
+export NUM_CORES = 8
 export GPL_TIMING_DRIVEN = 0
 
 # floorplan

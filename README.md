@@ -176,7 +176,7 @@ under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing.
 `make flow` runs the flow bench: the kit's stock OpenROAD flow on ustro_logic (`flow/run.sh`), about
-20 CPU minutes on four threads and 8 minutes of wall time, which prints the slack at the slow and
+33 CPU minutes on eight threads and about 10 minutes of wall time on free cores, which prints the slack at the slow and
 fast Liberty corners, the routing violations and the derate, and then draws the routed layout to
 build/logic_layout.png. It exits non-zero when the flow fails, a report is missing or a line of it
 can't be read.
