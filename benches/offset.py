@@ -39,6 +39,11 @@ SETTINGS = (("klu", 4e-12), ("klu", 2e-12), ("sparse", 2e-12))
 # them, and with a few fF on a node it acts over microseconds, far beyond a decision.
 SHUNT = 1e9
 
+# The mission run at the trimmed code gives only the headroom, the tail margin and the lowest pad.
+# At 3 ps steps they moved by 0.7 mV and 0.1 mV at most against the stage deck's 2 ps at the four
+# corners (signoff sim of the offset bench on the cells of 3f9361f), with fewer time points.
+HEADROOM_STEP = 3e-12
+
 # seeded draws
 SEEDS = (7101, 7102, 7103, 7104, 7105, 7106, 7107, 7108)
 # four of the twelve draws at a time, one ngspice thread each
@@ -235,7 +240,7 @@ def run_draw(runner, name, mismatch, both_driver_signs=False):
 
     data_file = f"{name}_pattern.txt"
     text = stage.pattern_deck(runner.header, runner.netlist, runner.vdd, BOOST_CODE, final, data_file, mismatch,
-                              f", {name}", shunt=SHUNT)
+                              f", {name}", max_step=HEADROOM_STEP, shunt=SHUNT)
     trim.require_operating_point(runner.run(text, f"{name}_pattern"))
     headroom = stage.measure(stage.load(runner.folder / data_file))
 

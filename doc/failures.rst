@@ -970,4 +970,11 @@ CI near 50 minutes (flow, bench)
    0.18 ps; at 4 ps the tt run stopped on a time step too small) and the model's step decks at
    3 ps (the model's eye 0.2 to 1.3 mV lower, no trained code changed; the deck also ran at the
    fourth crossed corner and with the pre-driver fault). The unit tests now run beside the
-   sign-off run instead of before it.
+   sign-off run instead of before it. The CI run of 3f9361f with these took 50.8 minutes (37.8 for
+   the rows, 12.3 for the faults) on a machine that ran the same transistor lane deck at tt in 367
+   CPU seconds against 309 in the run of a74b36b. The offset bench's mission run, which gives only
+   the headroom, then went to 3 ps (tail margin within 0.7 mV, lowest pad within 0.1 mV), and the
+   model's statistical eye to a transform length with small prime factors instead of the next
+   power of two (scores within 0.001 mV, a third less CPU). The driver bench stays at 2 ps: at
+   3 ps its boost moved by up to 0.031 dB, as much as the thinnest boost margins (signoff sim of
+   the driver bench on the cells of 3f9361f).

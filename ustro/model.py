@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.fft
 import skrf
 
 from ustro import channel, measure
@@ -268,7 +269,10 @@ def statistical_eye(model, code, errors, noise_v=NOISE_V, jitter_s=JITTER_S, ber
     # the grid must resolve the noise, or the truncated transform rings into the tails
     step = min(VOLTAGE_STEP, noise_v / 4)
     bottom = lowest - 12 * sigma
-    points = 1 << int(np.ceil(np.log2((highest - bottom + 12 * sigma) / step)))
+    # A length with small prime factors transforms as fast as a power of two. The power of two
+    # above the range held up to 1.9 times the points, and every exponential costs a point; the
+    # training scores moved by under 0.001 mV.
+    points = scipy.fft.next_fast_len(int(np.ceil((highest - bottom + 12 * sigma) / step)), real=True)
     levels = bottom + np.arange(points) * step
     omega = 2 * np.pi * np.fft.rfftfreq(points, step)
 
