@@ -3162,11 +3162,12 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
    * - Bench cost
-     - The offset bench took 871.9 to 918.4 CPU seconds a corner, the flow bench 1934.7 CPU
-       seconds and the model stage 540.0 to 613.7 CPU seconds in the model and lane benches
-       (clean-clone CI run of e7e5f24), against about 5 minutes each planned. A driver run takes
-       about 3.5 CPU minutes (design run at ss on 988c1ec), where it took about 9 with the longer
-       pattern and 1 ps steps. The whole CI run took 52.9 minutes on 8 cores, over the 50 aimed at.
+     - The offset bench took 722.4 to 751.8 CPU seconds a corner, the flow bench 2223.6 CPU
+       seconds on eight threads and the model stage 374.3 to 428.3 CPU seconds in the model and
+       lane benches (clean-clone CI run of 2f6c8c4), against about 5 minutes each planned. A driver
+       run takes about 3.5 CPU minutes (design run at ss on 988c1ec), where it took about 9 with the
+       longer pattern and 1 ps steps. The whole CI run took 44.7 minutes on 8 cores, against the 50
+       aimed at and the 30 that the specification aims at.
    * - IBIS-AMI view
      - Follows later.
 
@@ -3222,12 +3223,20 @@ of 5. The fault chopper_cross_on_padp failed, because the chopper bench's settli
 every run with the fault in. That check now judges the crossed difference against the pad
 difference.
 
-The clean-clone CI run of a74b36b, the current design, ended ``SIGNOFF OPEN ustro (not signed
+The clean-clone CI run of a74b36b ended ``SIGNOFF OPEN ustro (not signed
 off): 2 passed; open: spec`` and exited with status 0 after 49.5 minutes on 8 cores. Its
 specification check passed 94 of 99 items in 2215 s, with the same five misses, all on the
 pending list, and every row figure as in the run of e7e5f24 except the tree's, which moved by
 0.12 ps at most with the tree bench at 2 ps steps. Its fault check passed 5 of 5 in 671 s, and
 chopper_cross_on_padp was caught by chopper_crossed_gain.
+
+The clean-clone CI run of 2f6c8c4, the current design, ended ``SIGNOFF OPEN ustro (not signed
+off): 2 passed; open: spec`` and exited with status 0 after 44.7 minutes on 8 cores. Its
+specification check passed 94 of 99 items in 1940 s, with the same five misses, all on the
+pending list. With the clock bench at 1 ps and the tree, model step and offset headroom runs at
+3 ps ceilings, the model's eye rows moved by up to 0.8 mV, the tree's margins by up to 0.26 ps
+and the trim tail margin by 0.3 mV against the run of e7e5f24, and no row changed its verdict.
+Its fault check passed 5 of 5 in 705 s.
 
 Views and sources
 -----------------

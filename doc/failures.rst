@@ -977,4 +977,5 @@ CI near 50 minutes (flow, bench)
    model's statistical eye to a transform length with small prime factors instead of the next
    power of two (scores within 0.001 mV, a third less CPU). The driver bench stays at 2 ps: at
    3 ps its boost moved by up to 0.031 dB, as much as the thinnest boost margins (signoff sim of
-   the driver bench on the cells of 3f9361f).
+   the driver bench on the cells of 3f9361f). The clean-clone CI run of 2f6c8c4 took 44.7 minutes:
+   32.3 for the rows and 11.8 for the faults, of which the flow fault still took the whole time.

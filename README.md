@@ -26,13 +26,15 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate. This revision's figures come from the clean-clone CI run of commit e7e5f24 (its whole
-sign-off run, every bench at every corner and variant its rows ask for). The CI run of a74b36b, with
-the tree bench at 2 ps steps and the chopper's settling judged against the pad difference, gave
-the same row figures to the printed digits except the tree's, which moved by 0.12 ps at most.
-The datasheet names the run behind each of its tables, and its older sections still give the
-figures of earlier runs. The table below gives the worst figure of each row over the corners where
-it is judged. Rows marked printed are stretch rows, which gate nothing.
+estimate. This revision's figures come from the clean-clone CI run of commit 2f6c8c4 (its whole
+sign-off run, every bench at every corner and variant its rows ask for). Against the CI run of
+e7e5f24 the clock, tree, model step and offset headroom runs there took longer steps (Design
+failures, CI near 50 minutes), which moved the model's eye rows by up to 0.8 mV, the model
+agreement by 0.3 points, the tree's margins by up to 0.26 ps, the clock's spacing error with
+offsets by 0.004 ps and the trim tail margin by 0.3 mV; every other row figure is the same to the
+printed digits. The datasheet names the run behind each of its tables, and its sections still
+give the figures of e7e5f24 and earlier runs. The table below gives the worst figure of each row
+over the corners where it is judged. Rows marked printed are stretch rows, which gate nothing.
 
 | Row | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|
@@ -43,13 +45,13 @@ it is judged. Rows marked printed are stretch rows, which gate nothing.
 | eye_height | at least 140 mVppd | 191.73 mVppd (ss) | yes | schematic |
 | eye_width | at least 0.6 UI | 0.725 UI (ss) | yes | schematic |
 | energy | at most 1.6 pJ/bit | 1.0758 pJ/bit (tt) | yes | schematic |
-| model_agreement | at most 20% | 6.14% (ss) | yes | model against schematic |
+| model_agreement | at most 20% | 6.44% (ss) | yes | model against schematic |
 | eye_height_wire2 | at least 140 mVppd, wire = 2 | **-35.99 mVppd (ss)**, 5.79 at ss_cold | printed, missed | schematic |
 | mux_input_errors_wire2 | at most 0 errors, wire = 2 | 0 errors (ss and ss_cold) | yes | schematic |
 | mux_input_bits_wire2 | at least 127 bits, wire = 2 | 145 bits (ss and ss_cold) | yes | schematic |
-| model_eye_height | at least 140 mVppd | 143.12 mVppd (ss) | yes | model |
+| model_eye_height | at least 140 mVppd | 142.47 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | **72.90 mVppd (ss)** | printed, missed | model |
+| eye_1e12 | at least 100 mVppd, estimate | **72.10 mVppd (ss)** | printed, missed | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
@@ -78,23 +80,23 @@ it is judged. Rows marked printed are stretch rows, which gate nothing.
 | boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5481 dB (same) | yes | schematic |
 | offset_after_trim | at most 5 mV | **8.843 mV (ff)** | **no, open** | schematic and RTL |
 | offset_before_trim | no limit | 45.93 mV (ff) | printed | schematic |
-| trim_tail_margin | at least 80 mV | 94.15 mV (ss) | yes | schematic and RTL |
+| trim_tail_margin | at least 80 mV | 93.87 mV (ss) | yes | schematic and RTL |
 | trim_pad_low | at least 0.33 V | 0.3472 V (ss_cold) | yes | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
 | handover_spacing | at most 1.5 ps | 0.001 ps (tt) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **3.943 ps (ss)** | **no, open** | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **3.947 ps (ss)** | **no, open** | schematic |
 | chopper_straight_gain, chopper_crossed_gain, chopper_shorted_gain_high/low | at least 0.98, at most -0.98, within ±0.02 | 1.000, -1.000, under 2e-7 (every corner) | yes | schematic |
 | chopper_swap_settle | at most 640 ps | 137.6 ps (ss) | yes | schematic |
 | chopper_swap_settle_wire2 | at most 640 ps, wire = 2 | 217.1 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
 | tree_window_before | at least 15 ps | 58.2 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 31.2 ps (ff) | yes | schematic |
-| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 20.07 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
+| tree_window_after | at least 15 ps | 31.4 ps (ff) | yes | schematic |
+| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 20.08 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
 | the same with wire = 2 (tree_*_wire2) | at least 15 ps | 31.6 ps (clk3g125 into the clk84 flop, setup at ss) | yes | schematic |
 | tree_errors_wire2 | at most 0 bits, wire = 2 | 0 bits (ss and ss_cold) | yes | schematic |
-| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 27.0 ps before (ss), 71.3 ps after (ss_cold) | yes | schematic |
+| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 26.9 ps before (ss), 71.3 ps after (ss_cold) | yes | schematic |
 | setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
 | hold_slack_slow | at least 0 ns | 0.0244 ns | yes | routed logic |
 | setup_slack_fast | at least 0 ns | 0.149 ns | yes | routed logic |
@@ -124,27 +126,28 @@ of this design.
 ### CPU time
 
 The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
-a74b36b, and for the deck benches (tree, clock, chopper) their wall time there, one ngspice thread
-each on a loaded machine:
+2f6c8c4, and for the deck benches (driver, tree, clock, chopper), which print no CPU figure, their
+wall time there, one ngspice thread each on a loaded machine:
 
 | Bench | CPU minutes at one corner | Runs in the sign-off run |
 |---|---|---|
-| lane | about 14 (model stage about 8.5 on four threads side by side, transistor lane about 5.5) | 6 (four corners, ss and ss_cold again with wire = 2) |
-| model | about 8.5 on four threads side by side | 4 |
+| lane | about 12.5 (model stage about 7 on four threads side by side, transistor lane 5 to 6) | 6 (four corners, ss and ss_cold again with wire = 2) |
+| model | about 6.5 on four threads side by side | 4 |
 | offset | about 12 on four threads | 4 |
-| driver | about 3.5 a condition (design run at ss; the bench prints no CPU figure) | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
-| tree | about 4.5 to 5 | 6 (four corners, ss and ss_cold again with wire = 2) |
-| clock | about 4.5 to 5 | 4 |
-| chopper, drain | under 1 | 6 and 4 |
+| driver | 4 to 8 minutes of wall time a condition | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
+| tree | 3.5 to 4.5 minutes of wall time | 6 (four corners, ss and ss_cold again with wire = 2) |
+| clock | 2.5 to 3 minutes of wall time | 4 |
+| chopper, drain | under 1 minute of wall time | 6 and 4 |
 | logic | under 1 | 1 |
-| flow | about 35 on four threads | 1 |
+| flow | about 37 on eight threads | 1 |
 
-That whole CI run took 49.5 minutes on 8 cores: about 2 for the packages, the builds and the unit
-tests, 36.9 for the sign-off's rows and 11.2 for its faults, of which the flow with its constraints
-left without derates took the whole 11. The run before it, on e7e5f24, took 52.9 minutes, with the
-tree bench at 1 ps steps, and the last one, on 1442ae3 with the same benches, took 54.5 minutes
-(39.0 for the rows, 13.9 for the faults), so the whole run sits near 50 minutes and does not
-reliably finish under it.
+That whole CI run took 44.7 minutes on 8 cores: under a minute for the packages and the builds,
+32.3 for the sign-off's rows, with the unit tests beside them (2.7 minutes there), and 11.8 for its
+faults, of which the flow with its constraints left without derates took the whole time. The run
+before it, on 3f9361f without the offset bench's 3 ps headroom run and the shorter transform of
+the statistical eye, took 50.8 minutes on a machine that ran the same transistor lane deck at tt
+in 367 CPU seconds against 330 here, and the runs on a74b36b and 1442ae3, before the step ceilings of the clock, tree and
+model decks were raised, took 49.5 and 54.5 minutes.
 
 ## Running it
 
