@@ -48,11 +48,11 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 15 CPU minutes (model stage about 10 on four threads, transistor lane about 5), about 10 minutes on eight free cores; the figures print when both end"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 12 CPU minutes (model stage about 7 on four threads, transistor lane about 5), about 8 minutes on eight free cores; the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset chopper: deps harness stepper
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 10 CPU minutes on four threads, driver about 3.5 a run with the wire and crossing rows run beside it, clock 2, tree 3 a run with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 7 CPU minutes on four threads, driver about 3.5 a run with the wire and crossing rows run beside it, clock 2, tree 3 a run with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness
@@ -77,13 +77,13 @@ cosim: deps stepper
 
 # reach past the stated trace at ss: the model sweep, and one transistor lane at 7 dB loaded
 reach: deps harness
-	@echo "reach bench at ss: one signoff sim starts now, about 10 CPU minutes (model stage about 10 on four threads, line sweep under 10 s)"
+	@echo "reach bench at ss: one signoff sim starts now, about 7 CPU minutes (model stage about 7 on four threads, line sweep under 10 s)"
 	signoff sim $(REACH_CONFIG) reach --corner ss
 	grep -E "^(eye_height_loss|loaded_loss_7db|reach_|note: reach)" build/signoff/reach.sim.reach/spec/reach/ss/command.log
 	cp build/signoff/reach.sim.reach/spec/reach/ss/reach.png doc/plots/reach_ss.png
 
 reach-lane: deps harness
-	@echo "reach lane at ss, trace stretched to 7 dB with pads and modulator: one signoff sim starts now, about 16 CPU minutes (model stage about 10 on four threads, transistor lane about 6)"
+	@echo "reach lane at ss, trace stretched to 7 dB with pads and modulator: one signoff sim starts now, about 13 CPU minutes (model stage about 7 on four threads, transistor lane about 6)"
 	signoff sim $(REACH_CONFIG) reach_lane --corner ss
 	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
 
