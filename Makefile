@@ -48,7 +48,7 @@ logic-icarus: synth
 
 # benches at one corner while designing
 lane: deps harness
-	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 12 CPU minutes (model stage about 7 on four threads, transistor lane about 5), about 8 minutes on eight free cores; the figures print when both end"
+	@echo "lane bench at $(CORNER): signoff sim starts two runs side by side now, wire loads as estimated and doubled, each about 12 CPU minutes (model stage about 7 on four threads, transistor lane about 5), about 9 minutes on eight free cores; the figures print when both end"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset chopper: deps harness stepper

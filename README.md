@@ -163,7 +163,7 @@ make test     # builds the logic harness, then the unit tests of the measurement
 `make lane` first prints what it is about to run and its expected CPU time. `signoff sim` then runs
 the lane bench at tt twice side by side, with the estimated wire loads and with them doubled, each
 about 12 CPU minutes (the model stage about 7 on four threads, the transistor lane about 5), so
-it takes about 8 minutes on eight free cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
+it takes about 9 minutes on eight free cores. It prints the bench's figures and each row's verdict when both runs end. The exit status is 0
 when every lane row at tt is met, and 1 when a row is missed, a figure is missing or a run failed.
 `make test` exits 0 when every unit test passes, and non-zero when the harness does not build or a
 test fails. Other benches run the same way at any corner, for example `make model CORNER=ss`,
