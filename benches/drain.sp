@@ -4,19 +4,15 @@
 .include ../cells/parasitics.inc
 
 * Three 100-fin devices, off, with the drain at half the supply: the bare model, the model with
-* the cells' junctions, and that with the cells' contact estimate as well. The differences give
-* the junction and the contact parts.
+* the cells' junctions, and the cells' own nfet primitive, which adds the contact estimate. The
+* differences give the junction and the contact parts.
 Vbare dbare 0 DC {vdd/2} AC 1
 Vjunction djunction 0 DC {vdd/2} AC 1
 Vcontact dcontact 0 DC {vdd/2} AC 1
 
 Nbare dbare 0 0 0 nmos_lvt l=20n nfin=100
 Njunction djunction 0 0 0 nmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter}
-Ncontact dcontact 0 0 0 nmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter}
-
-* contacts of the third device, its gate and source at ground
-Cc_dcontact dcontact 0 {100*contact_ground*wire}
-Ccd_contact dcontact 0 {100*contact_gate*wire}
+Xcontact dcontact 0 0 0 nfet nfin=100
 
 .control
 ac lin 1 1g 1g

@@ -113,7 +113,11 @@ def latch_nodes(netlist_text, cell="strongarm"):
     devices = []
     for line in body.splitlines()[1:]:
         fields = line.split()
-        if len(fields) >= 5 and fields[0][0] in "Nn":
+        if len(fields) < 5:
+            continue
+        bare = fields[0][0] in "Nn"
+        primitive = fields[0][0] in "Xx" and len(fields) >= 6 and fields[5] in ("nfet", "pfet")
+        if bare or primitive:
             devices.append((fields[1], fields[2], fields[3]))
     reset = {node for drain, gate, source in devices if gate == "clk" for node in (drain, source)}
     coupled = {(drain, gate) for drain, gate, _ in devices if drain != gate}

@@ -11,13 +11,13 @@ Rselb vdd selb {210*rscale}
 
 * phase inputs against the reference
 * 120 fins each: 17 uA a fin at full gate drive leaves the tail near 0.17 V
-Nina sel ina tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_ina} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
-Ninb sel inb tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_inb} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
-Nref selb ref tail vss nmos_lvt l=20n nfin=120 delvtrand={dv_ref} asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter}
+Xina sel ina tail vss nfet nfin=120 dvt={dv_ina}
+Xinb sel inb tail vss nfet nfin=120 dvt={dv_inb}
+Xref selb ref tail vss nfet nfin=120 dvt={dv_ref}
 
 * tail
 * 222 fins: 2.0 mA at 9 uA a unit
-Ntail tail vbn vss vss nmos_lvt l=20n nfin=222 asej={222*fin_area} adej={222*fin_area} psej={222*fin_perimeter} pdej={222*fin_perimeter}
+Xtail tail vbn vss vss nfet nfin=222
 * The tail node falls to a few mV while both phases are low. A tail
 * capacitor cut the offset-driven handover error by about a tenth, so we keep it.
 Ctail tail vss {80f*cscale}
@@ -30,19 +30,6 @@ Ctail tail vss {80f*cscale}
 Rtop vdd ref {20k*rscale}
 Rbottom ref vss {10k*rscale}
 Cref ref vss {50f*cscale}
-
-* contacts and local interconnect
-Cc_tail tail vss {582*contact_ground*wire}
-Cc_sel sel vss {240*contact_ground*wire}
-Cc_selb selb vss {120*contact_ground*wire}
-Cc_ina ina vss {120*gate_ground*wire}
-Cc_inb inb vss {120*gate_ground*wire}
-Cc_ref ref vss {120*gate_ground*wire}
-Cc_vbn vbn vss {222*gate_ground*wire}
-Ccd_ina sel ina {120*contact_gate*wire}
-Ccd_inb sel inb {120*contact_gate*wire}
-Ccd_ref selb ref {120*contact_gate*wire}
-Ccd_tail tail vbn {222*contact_gate*wire}
 
 * wire
 Cw_ina ina vss {1f*wire}

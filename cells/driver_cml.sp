@@ -10,13 +10,13 @@ Rtn padn vdd {50*rscale}
 * 1100 fins: 6.5 mA at a Vgs near 0.39 V at ss lifts the tail node, so the tail's output
 * conductance is lower. That conductance carries the pair's mismatch (and the pre-driver's)
 * into the mission offset, which the trim can't see (DR13).
-Nswp padn inp tail vss nmos_lvt l=20n nfin=1100 delvtrand={dv_swp} asej={1100*fin_area} adej={1100*fin_area} psej={1100*fin_perimeter} pdej={1100*fin_perimeter}
-Nswn padp inn tail vss nmos_lvt l=20n nfin=1100 delvtrand={dv_swn} asej={1100*fin_area} adej={1100*fin_area} psej={1100*fin_perimeter} pdej={1100*fin_perimeter}
+Xswp padn inp tail vss nfet nfin=1100 dvt={dv_swp}
+Xswn padp inn tail vss nfet nfin=1100 dvt={dv_swn}
 
 * tail
 * 2072 fins at about 3 uA a fin keep vdssat near 0.12 V at ss, 55 mV below a tail at the
 * vbn density, which is what holds 80 mV of margin at the boosted low level
-Ntail tail tgate vss vss nmos_lvt l=20n nfin=2072 asej={2072*fin_area} adej={2072*fin_area} psej={2072*fin_perimeter} pdej={2072*fin_perimeter}
+Xtail tail tgate vss vss nfet nfin=2072
 
 * local bias
 * The tail gate comes from its own diode at the tail's density. The reference and both PMOS are
@@ -25,48 +25,24 @@ Ntail tail tgate vss vss nmos_lvt l=20n nfin=2072 asej={2072*fin_area} adej={207
 * and the tail's overlap carries the dip onto its gate, so the diode runs at 16 times its first
 * current (about 300 uA, some 250 ohm). The gate then recovers within a few UI, where a 4 kohm
 * diode took 1.5 ns and let the tail current follow the transition density.
-Nref pgate rgate rsrc vss nmos_lvt l=20n nfin=4 asej={2*fin_area} adej={4*fin_area} psej={2*fin_perimeter} pdej={4*fin_perimeter}
-Nrefbot rsrc rgate vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={2*fin_area} psej={4*fin_perimeter} pdej={2*fin_perimeter}
-Npdiode pgate pgate pdtop vdd pmos_lvt l=20n nfin=8 asej={4*fin_area} adej={8*fin_area} psej={4*fin_perimeter} pdej={8*fin_perimeter}
-Npdtop pdtop pgate vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={4*fin_area} psej={8*fin_perimeter} pdej={4*fin_perimeter}
-Npmirror tgate pgate pmtop vdd pmos_lvt l=20n nfin=128 asej={64*fin_area} adej={128*fin_area} psej={64*fin_perimeter} pdej={128*fin_perimeter}
-Npmtop pmtop pgate vdd vdd pmos_lvt l=20n nfin=128 asej={128*fin_area} adej={64*fin_area} psej={128*fin_perimeter} pdej={64*fin_perimeter}
-Ndiode tgate tgate vss vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Xref pgate rgate rsrc vss nfet nfin=4 sshared=1
+Xrefbot rsrc rgate vss vss nfet nfin=4 dshared=1
+Xpdiode pgate pgate pdtop vdd pfet nfin=8 sshared=1
+Xpdtop pdtop pgate vdd vdd pfet nfin=8 dshared=1
+Xpmirror tgate pgate pmtop vdd pfet nfin=128 sshared=1
+Xpmtop pmtop pgate vdd vdd pfet nfin=128 dshared=1
+Xdiode tgate tgate vss vss nfet nfin=96
 Ctgate tgate vss {100f*cscale}
 
 * tail off while bal is high
-Npass vbn balb rgate vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Nppass vbn bal rgate vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Noff rgate bal vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Ntoff tgate bal vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Xpass vbn balb rgate vss nfet nfin=4
+Xppass vbn bal rgate vdd pfet nfin=4
+Xoff rgate bal vss vss nfet nfin=4
+Xtoff tgate bal vss vss nfet nfin=4
 
 * bal inverter
-Nbalp balb bal vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nbaln balb bal vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-
-* contacts and local interconnect
-Cc_tail tail vss {4272*contact_ground*wire}
-Cc_padn padn vss {1100*contact_ground*wire}
-Cc_padp padp vss {1100*contact_ground*wire}
-Cc_pgate pgate vss {(12*contact_ground+272*gate_ground)*wire}
-Cc_tgate tgate vss {(228*contact_ground+2168*gate_ground)*wire}
-Cc_rgate rgate vss {(12*contact_ground+8*gate_ground)*wire}
-Cc_vbn vbn vss {8*contact_ground*wire}
-Cc_balb balb vss {(4*contact_ground+4*gate_ground)*wire}
-Cc_inp inp vss {1100*gate_ground*wire}
-Cc_inn inn vss {1100*gate_ground*wire}
-Cc_bal bal vss {16*gate_ground*wire}
-Ccd_swp padn inp {1100*contact_gate*wire}
-Ccd_swn padp inn {1100*contact_gate*wire}
-Ccd_tail tail tgate {2072*contact_gate*wire}
-Ccd_ref pgate rgate {4*contact_gate*wire}
-Ccd_pmirror tgate pgate {128*contact_gate*wire}
-Ccd_pass vbn balb {4*contact_gate*wire}
-Ccd_ppass vbn bal {4*contact_gate*wire}
-Ccd_off rgate bal {4*contact_gate*wire}
-Ccd_toff tgate bal {4*contact_gate*wire}
-Ccd_balp balb bal {2*contact_gate*wire}
-Ccd_baln balb bal {2*contact_gate*wire}
+Xbalp balb bal vdd vdd pfet nfin=2
+Xbaln balb bal vss vss nfet nfin=2
 
 * wire loads
 Cw_inp inp vss {0.15f*wire}

@@ -6,60 +6,38 @@
 
 * local clock complement
 * 2 fins: eight fins of clocked gates
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Xckb_p ckb ck vdd vdd pfet nfin=2
+Xckb_n ckb ck vss vss nfet nfin=2
 
 * a latch, clocked inverter open while ck high
 * 2 fins: at the 8:4 the a input arrives late in the high phase and must reach alatchb before ck falls
-Na_p1 a_pu a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
-Na_p2 alatchb ckb a_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Na_n2 alatchb ck a_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Na_n1 a_pd a vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
+Xa_p1 a_pu a vdd vdd pfet nfin=2 dshared=1
+Xa_p2 alatchb ckb a_pu vdd pfet nfin=2 sshared=1
+Xa_n2 alatchb ck a_pd vss nfet nfin=2 sshared=1
+Xa_n1 a_pd a vss vss nfet nfin=2 dshared=1
 
 * b latch, transmission gate open while ck high
 * It does not invert, so b reaches the output through the same two inversions as a.
 * 1 fin on the b latches: one gate of load and at least 80 ps to settle
-Nb_n b ck blatch vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Nb_p b ckb blatch vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Xb_n b ck blatch vss nfet nfin=1
+Xb_p b ckb blatch vdd pfet nfin=1
 
 * b hold latch, clocked inverter open while ck low
-Nh_p1 h_pu blatch vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
-Nh_p2 bholdb ck h_pu vdd pmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
-Nh_n2 bholdb ckb h_pd vss nmos_lvt l=20n nfin=1 asej={0.5*fin_area} adej={1*fin_area} psej={0.5*fin_perimeter} pdej={1*fin_perimeter}
-Nh_n1 h_pd blatch vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={0.5*fin_area} psej={1*fin_perimeter} pdej={0.5*fin_perimeter}
+Xh_p1 h_pu blatch vdd vdd pfet nfin=1 dshared=1
+Xh_p2 bholdb ck h_pu vdd pfet nfin=1 sshared=1
+Xh_n2 bholdb ckb h_pd vss nfet nfin=1 sshared=1
+Xh_n1 h_pd blatch vss vss nfet nfin=1 dshared=1
 
 * output mux, a while ck low and b while ck high
 * 2 fins: the tristate stacks drive the next ser2 or retime input and its wire
-Nsa_p1 sa_pu alatchb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
-Nsa_p2 q ck sa_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Nsa_n2 q ckb sa_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Nsa_n1 sa_pd alatchb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
-Nsb_p1 sb_pu bholdb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
-Nsb_p2 q ckb sb_pu vdd pmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Nsb_n2 q ck sb_pd vss nmos_lvt l=20n nfin=2 asej={1*fin_area} adej={2*fin_area} psej={1*fin_perimeter} pdej={2*fin_perimeter}
-Nsb_n1 sb_pd bholdb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={1*fin_area} psej={2*fin_perimeter} pdej={1*fin_perimeter}
-
-* contacts and local interconnect
-Cc_ckb ckb vss {(4*contact_ground+8*gate_ground)*wire}
-Cc_alatchb alatchb vss {(4*contact_ground+4*gate_ground)*wire}
-Cc_blatch blatch vss {(2*contact_ground+2*gate_ground)*wire}
-Cc_b b vss {2*contact_ground*wire}
-Cc_bholdb bholdb vss {(2*contact_ground+4*gate_ground)*wire}
-Cc_q q vss {8*contact_ground*wire}
-Cc_ck ck vss {12*gate_ground*wire}
-Cc_a a vss {4*gate_ground*wire}
-Ccd_ckb_p ckb ck {2*contact_gate*wire}
-Ccd_ckb_n ckb ck {2*contact_gate*wire}
-Ccd_a_p2 alatchb ckb {2*contact_gate*wire}
-Ccd_a_n2 alatchb ck {2*contact_gate*wire}
-Ccd_b_n b ck {1*contact_gate*wire}
-Ccd_b_p b ckb {1*contact_gate*wire}
-Ccd_h_p2 bholdb ck {1*contact_gate*wire}
-Ccd_h_n2 bholdb ckb {1*contact_gate*wire}
-Ccd_sa_p2 q ck {2*contact_gate*wire}
-Ccd_sa_n2 q ckb {2*contact_gate*wire}
-Ccd_sb_p2 q ckb {2*contact_gate*wire}
-Ccd_sb_n2 q ck {2*contact_gate*wire}
+Xsa_p1 sa_pu alatchb vdd vdd pfet nfin=2 dshared=1
+Xsa_p2 q ck sa_pu vdd pfet nfin=2 sshared=1
+Xsa_n2 q ckb sa_pd vss nfet nfin=2 sshared=1
+Xsa_n1 sa_pd alatchb vss vss nfet nfin=2 dshared=1
+Xsb_p1 sb_pu bholdb vdd vdd pfet nfin=2 dshared=1
+Xsb_p2 q ckb sb_pu vdd pfet nfin=2 sshared=1
+Xsb_n2 q ck sb_pd vss nfet nfin=2 sshared=1
+Xsb_n1 sb_pd bholdb vss vss nfet nfin=2 dshared=1
 
 * wire load
 Cw_a a vss {0.15f*wire}

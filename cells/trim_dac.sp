@@ -4,59 +4,33 @@
 .include parasitics.inc
 
 * binary sources, 5 fins per LSB: 50 uA at 10 uA a fin
-Nsrc0 x0 vbn vss vss nmos_lvt l=20n nfin=5 delvtrand={dv_src0} asej={5*fin_area} adej={2.5*fin_area} psej={5*fin_perimeter} pdej={2.5*fin_perimeter}
-Nsrc1 x1 vbn vss vss nmos_lvt l=20n nfin=10 delvtrand={dv_src1} asej={10*fin_area} adej={5*fin_area} psej={10*fin_perimeter} pdej={5*fin_perimeter}
-Nsrc2 x2 vbn vss vss nmos_lvt l=20n nfin=20 delvtrand={dv_src2} asej={20*fin_area} adej={10*fin_area} psej={20*fin_perimeter} pdej={10*fin_perimeter}
-Nsrc3 x3 vbn vss vss nmos_lvt l=20n nfin=40 delvtrand={dv_src3} asej={40*fin_area} adej={20*fin_area} psej={40*fin_perimeter} pdej={20*fin_perimeter}
-Nsrc4 x4 vbn vss vss nmos_lvt l=20n nfin=80 delvtrand={dv_src4} asej={80*fin_area} adej={40*fin_area} psej={80*fin_perimeter} pdej={40*fin_perimeter}
-Nsrc5 x5 vbn vss vss nmos_lvt l=20n nfin=160 delvtrand={dv_src5} asej={160*fin_area} adej={80*fin_area} psej={160*fin_perimeter} pdej={80*fin_perimeter}
-Nsrc6 x6 vbn vss vss nmos_lvt l=20n nfin=320 delvtrand={dv_src6} asej={320*fin_area} adej={160*fin_area} psej={320*fin_perimeter} pdej={160*fin_perimeter}
+Xsrc0 x0 vbn vss vss nfet nfin=5 dvt={dv_src0} dshared=1
+Xsrc1 x1 vbn vss vss nfet nfin=10 dvt={dv_src1} dshared=1
+Xsrc2 x2 vbn vss vss nfet nfin=20 dvt={dv_src2} dshared=1
+Xsrc3 x3 vbn vss vss nfet nfin=40 dvt={dv_src3} dshared=1
+Xsrc4 x4 vbn vss vss nfet nfin=80 dvt={dv_src4} dshared=1
+Xsrc5 x5 vbn vss vss nfet nfin=160 dvt={dv_src5} dshared=1
+Xsrc6 x6 vbn vss vss nfet nfin=320 dvt={dv_src6} dshared=1
 
 * magnitude switches, as wide as their sources
-Nmag0 common m0 x0 vss nmos_lvt l=20n nfin=5 asej={2.5*fin_area} adej={5*fin_area} psej={2.5*fin_perimeter} pdej={5*fin_perimeter}
-Nmag1 common m1 x1 vss nmos_lvt l=20n nfin=10 asej={5*fin_area} adej={10*fin_area} psej={5*fin_perimeter} pdej={10*fin_perimeter}
-Nmag2 common m2 x2 vss nmos_lvt l=20n nfin=20 asej={10*fin_area} adej={20*fin_area} psej={10*fin_perimeter} pdej={20*fin_perimeter}
-Nmag3 common m3 x3 vss nmos_lvt l=20n nfin=40 asej={20*fin_area} adej={40*fin_area} psej={20*fin_perimeter} pdej={40*fin_perimeter}
-Nmag4 common m4 x4 vss nmos_lvt l=20n nfin=80 asej={40*fin_area} adej={80*fin_area} psej={40*fin_perimeter} pdej={80*fin_perimeter}
-Nmag5 common m5 x5 vss nmos_lvt l=20n nfin=160 asej={80*fin_area} adej={160*fin_area} psej={80*fin_perimeter} pdej={160*fin_perimeter}
-Nmag6 common m6 x6 vss nmos_lvt l=20n nfin=320 asej={160*fin_area} adej={320*fin_area} psej={160*fin_perimeter} pdej={320*fin_perimeter}
+Xmag0 common m0 x0 vss nfet nfin=5 sshared=1
+Xmag1 common m1 x1 vss nfet nfin=10 sshared=1
+Xmag2 common m2 x2 vss nfet nfin=20 sshared=1
+Xmag3 common m3 x3 vss nfet nfin=40 sshared=1
+Xmag4 common m4 x4 vss nfet nfin=80 sshared=1
+Xmag5 common m5 x5 vss nfet nfin=160 sshared=1
+Xmag6 common m6 x6 vss nfet nfin=320 sshared=1
 
 * sign steering
 * 200 fins: each fin is about 0.07 fF of drain on a pad. The trim has never used more than code
 * 49 (2.45 mA), which leaves about 0.15 V across. Codes near full scale lose some current here,
 * which only moves where a search ends.
-Nsignp padp sign common vss nmos_lvt l=20n nfin=200 delvtrand={dv_signp} asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter}
-Nsignn padn signb common vss nmos_lvt l=20n nfin=200 delvtrand={dv_signn} asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter}
+Xsignp padp sign common vss nfet nfin=200 dvt={dv_signp}
+Xsignn padn signb common vss nfet nfin=200 dvt={dv_signn}
 
 * sign inverter
-Nsinvp signb sign vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Nsinvn signb sign vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-
-* contacts and local interconnect
-Cc_common common vss {1035*contact_ground*wire}
-Cc_padp padp vss {200*contact_ground*wire}
-Cc_padn padn vss {200*contact_ground*wire}
-Cc_signb signb vss {(8*contact_ground+200*gate_ground)*wire}
-Cc_vbn vbn vss {635*gate_ground*wire}
-Cc_m0 m0 vss {5*gate_ground*wire}
-Cc_m1 m1 vss {10*gate_ground*wire}
-Cc_m2 m2 vss {20*gate_ground*wire}
-Cc_m3 m3 vss {40*gate_ground*wire}
-Cc_m4 m4 vss {80*gate_ground*wire}
-Cc_m5 m5 vss {160*gate_ground*wire}
-Cc_m6 m6 vss {320*gate_ground*wire}
-Cc_sign sign vss {208*gate_ground*wire}
-Ccd_mag0 common m0 {5*contact_gate*wire}
-Ccd_mag1 common m1 {10*contact_gate*wire}
-Ccd_mag2 common m2 {20*contact_gate*wire}
-Ccd_mag3 common m3 {40*contact_gate*wire}
-Ccd_mag4 common m4 {80*contact_gate*wire}
-Ccd_mag5 common m5 {160*contact_gate*wire}
-Ccd_mag6 common m6 {320*contact_gate*wire}
-Ccd_signp padp sign {200*contact_gate*wire}
-Ccd_signn padn signb {200*contact_gate*wire}
-Ccd_sinvp signb sign {4*contact_gate*wire}
-Ccd_sinvn signb sign {4*contact_gate*wire}
+Xsinvp signb sign vdd vdd pfet nfin=4
+Xsinvn signb sign vss vss nfet nfin=4
 
 * wire loads
 Cw_sign sign vss {0.15f*wire}
