@@ -664,10 +664,11 @@ skips 80 start-up bits and then compares every settled bit at the modulator.
 It also compares the tree's four lanes where the 4:1 takes them, so that the tree is judged apart
 from the output path. Each lane is sampled at the centre of its own 4:1 window. The windows start
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
-as the median falling crossing of each select less the next over the compared bits and prints as
-handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each at tt in the clean-clone
-CI run of e7e5f24). The four lanes are then interleaved in 4:1 order and correlated with PRBS7, as
-at the modulator.
+as the median over the compared bits of the instants where each select falls through the next,
+counting only falls of their difference from above a quarter of the select swing to below minus a
+quarter, and prints as handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each
+at tt in the clean-clone CI run of e7e5f24). The four lanes are then interleaved in 4:1 order and
+correlated with PRBS7, as at the modulator.
 
 .. list-table:: Lane bench rows (schematic and model, clean-clone CI run of e7e5f24)
    :header-rows: 1

@@ -607,6 +607,18 @@ Power by block booked on the supply pins (bench)
    reads 3848.79 µW at code 7 and 68.27 µW at code 0 (design run), and the blocks add up to the
    supply within 0.01%.
 
+Handovers read while both selects were low (bench)
+   The lane bench took every falling zero crossing of one select less the next as a handover and
+   used their median. Each select is high for a quarter of the period, so both are low for half of
+   it, and where their low levels rang by a few tens of mV about each other the difference crossed
+   zero several times a period. At one crossing of the specification's ranges the bench stopped
+   after a complete transistor run with "handover from lane 1 lies 36.2 ps from its nominal
+   instant", and that point had no figure. A handover now counts only where the difference falls
+   from above a quarter of the select swing to below minus a quarter, and it is timed at the zero
+   crossing inside that fall. A select that never leaves one level, or a span with more than one
+   handover beyond its whole periods, fails the measure. In unit tests, selects that ring by 30 mV
+   about each other while low give the handovers of the clean waveform within 0.1 ps.
+
 Figures moved by the junctions and contacts
    Against the release run of 6ff9f92, the sign-off run of 78f99dd (schematic, every device with
    its junctions and contact estimate) moved these by more than a tenth:

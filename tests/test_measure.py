@@ -548,9 +548,10 @@ def test_missing_or_garbled_lanes_raise(damage):
 
 # 4:1 handovers
 
-def _selects(delays, period=160e-12, step=0.25e-12, span=8):
+def _selects(delays, period=160e-12, step=0.25e-12, span=8, swing=0.2, ring=0.0):
     """Four selects, each high for a quarter period from ck_k's nominal 50 % point (10 + 40 k ps),
-    its rise late by the previous handover's delay and its fall by its own, with 10 ps edges."""
+    its rise late by the previous handover's delay and its fall by its own, with 10 ps edges.
+    While low, each rings at 37 GHz with amplitude ring, adjacent selects in opposite phase."""
     time = np.arange(0, span * period, step)
     selects = []
     for k in range(4):
@@ -560,7 +561,8 @@ def _selects(delays, period=160e-12, step=0.25e-12, span=8):
         for n in range(-1, span + 1):
             level += np.clip((time - rise - n * period) / 10e-12 + 0.5, 0, 1)
             level -= np.clip((time - fall - n * period) / 10e-12 + 0.5, 0, 1)
-        selects.append(0.4 + 0.2 * level)
+        ringing = (-1) ** k * ring * np.sin(2 * np.pi * 37e9 * time) * (level == 0)
+        selects.append(0.4 + swing * level + ringing)
     return time, selects
 
 
@@ -596,3 +598,44 @@ def test_handovers_without_a_whole_period_or_a_select_fail():
     flat = [np.full_like(time, 0.5) for _ in range(4)]
     with pytest.raises(ValueError):
         measure.handover_delays(time, flat, NOMINAL, 160e-12, 160e-12, 1120e-12)
+
+
+# Adjacent selects ringing 15 mV apiece (30 mV about each other) on a 0.2 V swing, and 30 mV
+# apiece on the select buffers' 0.45 V swing.
+@pytest.mark.parametrize("swing, ring", [(0.2, 0.015), (0.45, 0.03)])
+def test_handovers_ignore_ringing_while_both_selects_are_low(swing, ring):
+    delays = [14e-12, 17e-12, 12e-12, 16e-12]
+    time, clean = _selects(delays, swing=swing)
+    _, ringing = _selects(delays, swing=swing, ring=ring)
+    expected = measure.handover_delays(time, clean, NOMINAL, 160e-12, 160e-12, 1120e-12)
+    measured = measure.handover_delays(time, ringing, NOMINAL, 160e-12, 160e-12, 1120e-12)
+    assert measured == pytest.approx(expected, abs=0.1e-12)
+    assert measured == pytest.approx(delays, abs=0.3e-12)
+
+
+def test_ringing_beyond_the_band_fails():
+    time, selects = _selects([14e-12, 17e-12, 12e-12, 16e-12], ring=0.045)
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)
+
+
+def test_handover_at_the_span_start_is_counted():
+    time, selects = _selects([18e-12] * 4)
+    start = NOMINAL[0] + 17e-12 + 160e-12
+    delays = measure.handover_delays(time, selects, NOMINAL, 160e-12, start, start + 6 * 160e-12)
+    assert delays == pytest.approx([18e-12] * 4, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("stuck", [0.4, 0.5, 0.6])
+def test_stuck_select_fails(stuck):
+    time, selects = _selects([18e-12] * 4)
+    selects[2] = np.full_like(time, stuck)
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)
+
+
+def test_non_finite_select_fails():
+    time, selects = _selects([18e-12] * 4)
+    selects[1][np.searchsorted(time, 600e-12)] = np.nan
+    with pytest.raises(ValueError):
+        measure.handover_delays(time, selects, NOMINAL, 160e-12, 160e-12, 1120e-12)

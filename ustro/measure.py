@@ -200,10 +200,12 @@ def align_lanes(time, lanes, sent, ui, start, skip, max_latency):
 def handover_delays(time, selects, nominal, period, t_start, t_stop):
     """Delay of each 4:1 handover, from lane k to lane k+1, after its nominal instant.
 
-    The handover is the falling zero crossing of select k less select k+1. Each delay is the
-    median over the crossings in [t_start, t_stop], wrapped into one period. A span with fewer
-    crossings than whole periods, or a delay beyond an eighth of a period (a select out of its
-    place), fails.
+    A handover is select k passing below select k+1 on its way from its high level to its low
+    level. It is counted only where their difference falls from above a quarter of the select
+    swing to below minus a quarter, and timed at the zero crossing inside that fall. Each delay
+    is the median over the handovers in [t_start, t_stop], wrapped into one period. A span with
+    fewer handovers than whole periods or more than one beyond them, a select that never leaves
+    one level, or a delay beyond an eighth of a period (a select out of its place) fails.
     """
     if len(selects) != LANES or len(nominal) != LANES:
         raise ValueError(f"the 4:1 has {LANES} selects and handovers")
@@ -212,23 +214,57 @@ def handover_delays(time, selects, nominal, period, t_start, t_stop):
     periods = int((t_stop - t_start) // period)
     if periods < 1 or inside.sum() < 2:
         raise ValueError("the span holds no whole select period")
+
+    # The selects are read a quarter period beyond each end of the span, so that a handover
+    # near an end keeps the whole of its fall and is still counted.
+    reach = period / 4
+    window = (time >= t_start - reach) & (time <= t_stop + reach)
+    t = time[window]
+
+    # levels of each select
+    # A select is high for a quarter of the period, so its 10th and 90th percentiles sit on its
+    # low and high levels, and ringing on the low level moves them by its amplitude at most.
+    waves = []
+    for k, select in enumerate(selects):
+        wave = np.asarray(select, dtype=float)[window]
+        if not np.isfinite(wave).all():
+            raise ValueError(f"select {k} holds a non-finite value")
+        waves.append(wave)
+    swings = np.array([np.percentile(wave, 90) - np.percentile(wave, 10) for wave in waves])
+    for k, swing in enumerate(swings):
+        if not swing > swings.max() / 2:
+            raise ValueError(f"select {k} swings {swing * 1e3:.1f} mV, so it never leaves one level")
+
     delays = []
     for k in range(LANES):
-        difference = (np.asarray(selects[k], dtype=float) - np.asarray(selects[(k + 1) % LANES], dtype=float))[inside]
-        if not np.isfinite(difference).all():
-            raise ValueError(f"select {k} holds a non-finite value")
-        t = time[inside]
-        falling = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
-        if len(falling) < periods:
-            raise ValueError(f"{len(falling)} handovers from lane {k} in {periods} select periods")
-        fraction = difference[falling] / (difference[falling] - difference[falling + 1])
-        crossings = t[falling] + fraction * (t[falling + 1] - t[falling])
+        following = (k + 1) % LANES
+        difference = waves[k] - waves[following]
+        band = (swings[k] + swings[following]) / 8
+        crossings = _handovers(t, difference, band)
+        crossings = crossings[(crossings >= t_start) & (crossings <= t_stop)]
+        if not periods <= len(crossings) <= periods + 1:
+            raise ValueError(f"{len(crossings)} handovers from lane {k} in {periods} select periods")
         offsets = (crossings - nominal[k] + period / 2) % period - period / 2
         delay = float(np.median(offsets))
         if abs(delay) > period / 8:
             raise ValueError(f"handover from lane {k} lies {delay * 1e12:.1f} ps from its nominal instant")
         delays.append(delay)
     return delays
+
+
+def _handovers(t, difference, band):
+    """Instants where difference falls from above +band to below -band, one for each such fall,
+    at its last falling zero crossing in between."""
+    state = np.where(difference > band, 1, np.where(difference < -band, -1, 0))
+    outside = np.flatnonzero(state)
+    falls = np.flatnonzero((state[outside[:-1]] == 1) & (state[outside[1:]] == -1))
+    instants = []
+    for above, below in zip(outside[falls], outside[falls + 1]):
+        segment = difference[above:below + 1]
+        last = above + np.flatnonzero((segment[:-1] > 0) & (segment[1:] <= 0))[-1]
+        fraction = difference[last] / (difference[last] - difference[last + 1])
+        instants.append(t[last] + fraction * (t[last + 1] - t[last]))
+    return np.array(instants, dtype=float)
 
 
 def eye(time, diff, sent, ui, start, alignment, step=PHASE_STEP):
