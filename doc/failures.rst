@@ -615,9 +615,11 @@ Handovers read while both selects were low (bench)
    after a complete transistor run with "handover from lane 1 lies 36.2 ps from its nominal
    instant", and that point had no figure. A handover now counts only where the difference falls
    from above a quarter of the select swing to below minus a quarter, and it is timed at the zero
-   crossing inside that fall. A select that never leaves one level, or a span with more than one
-   handover beyond its whole periods, fails the measure. In unit tests, selects that ring by 30 mV
-   about each other while low give the handovers of the clean waveform within 0.1 ps.
+   crossing inside that fall. Each select's levels are its 10th and 90th percentiles over time,
+   not over samples, because ngspice crowds its steps at the edges. A select that never leaves one
+   level, or a span with more than one handover beyond its whole periods, fails the measure. In
+   unit tests, selects that ring by 30 mV about each other while low give the handovers of the
+   clean waveform within 0.1 ps.
 
 Figures moved by the junctions and contacts
    Against the release run of 6ff9f92, the sign-off run of 78f99dd (schematic, every device with

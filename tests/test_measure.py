@@ -613,6 +613,20 @@ def test_handovers_ignore_ringing_while_both_selects_are_low(swing, ring):
     assert measured == pytest.approx(delays, abs=0.3e-12)
 
 
+def test_handovers_on_uneven_steps():
+    # Steps as ngspice takes them, 2 ps apart and 0.01 ps within 4 ps of every handover. Counted
+    # by sample, the edges would pull each select's levels together and narrow the band.
+    delays = [14e-12, 17e-12, 12e-12, 16e-12]
+    time, selects = _selects(delays, step=0.01e-12, ring=0.022)
+    keep = np.arange(len(time)) % 200 == 0
+    for k, delay in enumerate(delays):
+        phase = (time - NOMINAL[k] - delay) % 160e-12
+        keep |= np.minimum(phase, 160e-12 - phase) < 4e-12
+    measured = measure.handover_delays(time[keep], [select[keep] for select in selects], NOMINAL,
+                                       160e-12, 160e-12, 1120e-12)
+    assert measured == pytest.approx(delays, abs=0.1e-12)
+
+
 def test_ringing_beyond_the_band_fails():
     time, selects = _selects([14e-12, 17e-12, 12e-12, 16e-12], ring=0.045)
     with pytest.raises(ValueError):

@@ -224,13 +224,14 @@ def handover_delays(time, selects, nominal, period, t_start, t_stop):
     # levels of each select
     # A select is high for a quarter of the period, so its 10th and 90th percentiles sit on its
     # low and high levels, and ringing on the low level moves them by its amplitude at most.
+    # The percentiles are weighted by time, because ngspice crowds its steps at the edges.
     waves = []
     for k, select in enumerate(selects):
         wave = np.asarray(select, dtype=float)[window]
         if not np.isfinite(wave).all():
             raise ValueError(f"select {k} holds a non-finite value")
         waves.append(wave)
-    swings = np.array([np.percentile(wave, 90) - np.percentile(wave, 10) for wave in waves])
+    swings = np.array([np.subtract(*_time_percentiles(t, wave, (90, 10))) for wave in waves])
     for k, swing in enumerate(swings):
         if not swing > swings.max() / 2:
             raise ValueError(f"select {k} swings {swing * 1e3:.1f} mV, so it never leaves one level")
@@ -250,6 +251,15 @@ def handover_delays(time, selects, nominal, period, t_start, t_stop):
             raise ValueError(f"handover from lane {k} lies {delay * 1e12:.1f} ps from its nominal instant")
         delays.append(delay)
     return delays
+
+
+def _time_percentiles(time, value, percents):
+    """Percentiles of value over time, each sample weighted by half the steps on either side."""
+    steps = np.diff(time)
+    weights = np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2
+    order = np.argsort(value, kind="stable")
+    share = np.cumsum(weights[order]) - weights[order] / 2
+    return np.interp(np.asarray(percents) / 100 * weights.sum(), share, value[order])
 
 
 def _handovers(t, difference, band):
