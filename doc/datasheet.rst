@@ -3245,7 +3245,8 @@ Views and sources
 An IBIS-AMI view of the lane will follow later. The figures in this datasheet come from schematic
 simulation in ngspice with estimated wire loads and junction areas, from the NumPy lane model, from
 the channel model of the trace, and from the routed logic of the kit's stock OpenROAD flow. Every
-cell also carries a per-fin estimate of its contacts and local interconnect (cells/parasitics.inc),
-taken from the kit's extracted INVx1_ASAP7_75t_L. No analog layout is drawn on ASAP7, so no figure
+transistor is an instance of one NMOS or PMOS primitive (cells/parasitics.inc), which carries its
+own junctions and a per-fin estimate of its contacts and local interconnect taken from the kit's
+extracted INVx1_ASAP7_75t_L. No analog layout is drawn on ASAP7, so no figure
 is from an extracted layout. Each figure names the bench or run it comes from and whether it is the
 model's or the schematic's.

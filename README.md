@@ -271,7 +271,7 @@ FAIL, and 7 when FAIL never comes after that.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf subcircuit a file, with the reason for each size, and parasitics.inc, the junction geometry and per-fin contact estimate that every cell reads |
+| cells/ | one leaf subcircuit a file, with the reason for each size, and parasitics.inc, the nfet and pfet primitives of which every transistor is an instance, with their junction geometry and per-fin contact estimates |
 | lane/ | the levels above the cells: tree16to4, tx_stage (pre-driver, driver, boost slices, trim DAC, pads, chopper and comparator, the one output-stage netlist that the lane and the driver and offset benches instantiate), tx_output (bias, select buffers, 4:1 mux and tx_stage, also characterised by the lane model) and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
 | rtl/ | ustro_logic, one SystemVerilog module a file |
