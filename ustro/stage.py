@@ -54,8 +54,9 @@ STAGE = "xstage"
 DRIVER = f"{STAGE}.xdrv"
 COMPARATOR = f"{STAGE}.xcmp"
 SUPPLY = "i(vdd)"
-SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)",
-         f"@n.{DRIVER}.ntail[vdssat]", SUPPLY]
+# signoff's netlist holds the primitives at its top level, so the tail device is xtail's ndevice
+TAIL_VDSSAT = f"@n.{DRIVER}.xtail.ndevice[vdssat]"
+SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)", TAIL_VDSSAT, SUPPLY]
 # largest relative move between the last bits of a run (or the two halves of the counted 1010)
 # and the bits before them, 0.02 dB; at reltol 1e-3 the levels themselves are good to about 0.1%
 SETTLED = 0.0025
@@ -365,7 +366,7 @@ def measure(wave):
     return dict(
         boost=boost.boost_db(toggle_amplitude, long_amplitude),
         pad_low=boost.pad_low(time, padp, padn, centres),
-        margin=boost.tail_margin(time, wave[f"v({DRIVER}.tail)"], wave[f"@n.{DRIVER}.ntail[vdssat]"], centres),
+        margin=boost.tail_margin(time, wave[f"v({DRIVER}.tail)"], wave[TAIL_VDSSAT], centres),
         gate=boost.amplitude_at(time, gates, gate_centres, gate_bits),
         long=long_amplitude,
         settling=settling(wave, delay),
