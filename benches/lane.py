@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -117,11 +118,18 @@ def data_flops(bits, first_edge, vdd):
     return lines
 
 
-def transient(stop, data_file, vectors):
+# Newton, gmin and source stepping all fail at the lane's start at some corners, and then the
+# transient op too. At ff the converted cells' operating point failed so under KLU and converged in
+# dynamic gmin stepping on ngspice's own sparse solver, at about the same transient speed, so a lane
+# whose operating point fails runs once more on that solver.
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated")
+
+
+def transient(stop, data_file, vectors, solver="klu"):
     # The 2 ps print step is also the ceiling on ngspice's own step. ngspice has no maxstep option,
     # and the 1 ps one that stood here changed no figure at ss, so the ceiling is given in .tran.
     return [f".tran {STEP * 1e12:g}p {stop * 1e12:.1f}p 0 {STEP * 1e12:g}p",
-            ".options klu rshunt=1e12",
+            f".options {'klu ' if solver == 'klu' else ''}rshunt=1e12",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} {vectors}",
             ".endc", ".end"]
@@ -140,7 +148,7 @@ def split_netlists(folder):
     return copies
 
 
-def lane_deck(c, bits, edges, stop, boost_code, trim_code):
+def lane_deck(c, bits, edges, stop, boost_code, trim_code, solver="klu"):
     ports_d = " ".join(f"d{k}" for k in range(WORD))
     ports_b = " ".join(f"b{k}" for k in range(7))
     ports_m = " ".join(f"m{k}" for k in range(7))
@@ -176,7 +184,7 @@ def lane_deck(c, bits, edges, stop, boost_code, trim_code):
                                                "v(xlane.xout.vbn) v(clk1g56)",
                                                *MUX_INPUTS, *SELECTS,
                                                *[vector for _, vector in SENSES],
-                                                *[f"i(vsrc_{phase})" for phase in spice.PHASES]])),
+                                                *[f"i(vsrc_{phase})" for phase in spice.PHASES]]), solver),
     ]
     return "\n".join(lines) + "\n"
 
@@ -248,7 +256,14 @@ def transistor_lane(c, stage, simulated_bits, boost_code=None):
     stop = simulated_bits * UI
     words_needed = int(np.ceil(stop / WORD_PERIOD)) + 2
     bits = prbs.prbs7(words_needed * WORD)
-    log, seconds = spice.run(lane_deck(c, bits, edges, stop, boost_code, trim_code), folder, "lane")
+    try:
+        log, seconds = spice.run(lane_deck(c, bits, edges, stop, boost_code, trim_code), folder, "lane")
+    except spice.SimulationError as error:
+        if not OPERATING_POINT_FAILED.search(str(error)):
+            raise
+        print("note: the lane's operating point failed under KLU, so the lane runs again on ngspice's own"
+              " sparse solver; the CPU time of the failed operating point is not counted")
+        log, seconds = spice.run(lane_deck(c, bits, edges, stop, boost_code, trim_code, "sparse"), folder, "lane")
     cpu += seconds
     wave = waveform.read_wrdata(folder / "wave.txt")
     t = wave["time"]

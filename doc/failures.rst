@@ -621,6 +621,17 @@ Handovers read while both selects were low (bench)
    unit tests, selects that ring by 30 mV about each other while low give the handovers of the
    clean waveform within 0.1 ps.
 
+Lane operating point at ff after the device primitives (bench)
+   With every transistor an nfet or pfet primitive the lane bench at ff stopped before its first
+   time step: Newton, gmin and source stepping failed under KLU, and so did the transient op, at
+   node iref. The DC circuit is the one it was, since the primitives move only capacitors, and the
+   old cells' operating point at ff had got through on source stepping alone, with the same failed
+   gmin steps at every corner. ngspice's own sparse solver reached it in dynamic gmin stepping, and
+   over 2 ns of the tt lane it ran at about the speed of KLU (54 against 47 CPU s). A lane whose
+   operating point fails under KLU now runs once more on the sparse solver and says so in a note.
+   At ff the lane then carried every bit with the sign-off run's model agreement (2.16%, signoff
+   sim of the lane bench on the converted cells).
+
 Figures moved by the junctions and contacts
    Against the release run of 6ff9f92, the sign-off run of 78f99dd (schematic, every device with
    its junctions and contact estimate) moved these by more than a tenth:
