@@ -3247,6 +3247,13 @@ simulation in ngspice with estimated wire loads and junction areas, from the Num
 the channel model of the trace, and from the routed logic of the kit's stock OpenROAD flow. Every
 transistor is an instance of one NMOS or PMOS primitive (cells/parasitics.inc), which carries its
 own junctions and a per-fin estimate of its contacts and local interconnect taken from the kit's
-extracted INVx1_ASAP7_75t_L. No analog layout is drawn on ASAP7, so no figure
+extracted INVx1_ASAP7_75t_L. The cells were converted to the primitives from hand-written contact
+sums on every net, and the conversion was checked on its own against a sign-off run of b9b404a on
+the same machine: every row figure that both runs gave agreed within 0.5% (boost within 0.0001 dB,
+model agreement at tt 2.19 against 2.18%), and the tree, clock, chopper and drain rows were the
+same to every printed digit (sign-off run of f21dc8d, and signoff sim of the driver, offset, lane
+and model benches on 729fcf7 and of the lane at ff on 6098cc7, schematic). The lane at ff needed the sparse solver for its
+operating point (Design failures, Lane operating point at ff after the device primitives). No
+analog layout is drawn on ASAP7, so no figure
 is from an extracted layout. Each figure names the bench or run it comes from and whether it is the
 model's or the schematic's.

@@ -5,7 +5,8 @@ This table keeps the faults found in the lane plan before design work, each work
 concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), the
 faults found when the plan was revised after the first lane (DR10 to DR13), and the findings of a
 review of the built lane (DR14 to DR19), of the plan for calibration in mission (DR20 to DR23), and
-of the lane with every wire load doubled (DR24 to DR28).
+of the lane with every wire load doubled (DR24 to DR28), and of the retimed tree and the output
+path at doubled wire loads (DR29 to DR32).
 The calibration plan was worked through case by case by a reading that had no part in writing it,
 which also gave the second case under DR16. Each row gives the failing case, its severity, the fix,
 and the test or run that covers it. Where that part is not built yet, the row says so and names
@@ -391,3 +392,55 @@ the part.
        bench now tells this from DR24: at ss_cold with wire = 2 the mux inputs carry every bit
        while the pads lose 2 of 146 and the eye reads -82.56 mVppd (signoff sim of the lane bench on
        49ed110).
+   * - DR29
+     - In the clean-clone CI run of b9b404a at ss with wire = 2 the lane loses 7 of 146 bits with an
+       eye of -35.99 mVppd, while the mux inputs carry every bit. The driver bench at ss, code 7,
+       reads 476.8 mVppd of 1010 swing at the driver gates at wire = 1 and 380.4 at wire = 2, and
+       boost 4.211 against 2.877 dB. The first stage's 115 Ω × 1.15 load drives the 1000-fin
+       second-stage pair, whose contacts and Miller overlap add about 54 fF a side for each unit of
+       wire, so its pole goes from about 20 to 28 ps against a 40 ps unit interval.
+     - serious
+     - The first stage's load near 80 Ω with its tail raised to keep its swing, then the smaller
+       switch pair of DR28, which shrinks the second stage and unloads this node.
+     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench printing the
+       1010 share of the long-run swing at each stage's output at wire = 1 and 2, boost_high_wire2
+       at 4 dB or more at ss and ss_cold, and the lane at wire = 2 error-free with 140 mVppd of eye.
+   * - DR30
+     - The tree rows timed each hand-off from the data's crossing at half the supply to the
+       sampling clock's, so every figure still held the capture cell's own setup time. At ss with
+       wire = 2 every capture cell, fed by its driver in the tree and clocked through a ckbuf_cmos,
+       took a wrong or mid-level bit at 23 to 60 ps of that raw separation, above the 15 ps that
+       the rows held, and rank one read 80.1 ps and the clk84 flop 31.6 ps in the CI run of
+       b9b404a, each short of its 10% push-out point. tree_bits printed the length of the bench's
+       own bit vector, so it could not fail.
+     - serious
+     - Each hand-off row holds the margin beyond its capture cell's push-out point, rising and
+       falling data apart. The 8:4 lanes are buffered before rank one, rank one and the clk84 flop
+       are static flops whose master and slave regenerate, and clk84 samples a whole period after
+       clk3g125. tree_bits counts the bits that the compare loop compared.
+     - TREE_COVERAGE
+   * - DR31
+     - The slice gates rest at vdd through Rb while the low pad at code 7 at ss sits at 0.372 V, so
+       the top slice sees 74 mV of drain-source voltage against 186 mV of saturation voltage at its
+       gate kick and its current follows the pad. The boost compresses at the top codes, and the
+       model, which sums single-edge steps, misranks them: at ss_cold in the CI run of b9b404a
+       training picks code 4 and the lane runs at 200.2 mVppd, where code 7 would give about 272.
+     - serious
+     - The slice gates rest at a common mode that keeps each slice in saturation down to the
+       boosted low pad, and model agreement is judged at code 7 as well as at the trained code.
+     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench printing each
+       slice's drain-source voltage less its saturation voltage at the low pad at ss, ss_cold and
+       wire = 2, and a model agreement row at code 7. model_code7_gap stays in signoff/pending.
+   * - DR32
+     - Each select is high for a quarter of the period, so while two selects are both low their
+       levels ring about each other and s_k − s_k+1 crosses zero several times a period. At one
+       crossing of the specification's ranges the median of all falling crossings landed 36 ps from
+       the handover, and the lane bench stopped after a complete transistor run with no figure.
+     - moderate
+     - A handover is taken only where the two selects pass each other between their high and low
+       levels (time-weighted 10th and 90th percentiles), falling from above a quarter of the swing
+       to below minus a quarter, one crossing per such fall.
+     - Unit tests in tests/test_measure.py: selects that ring by ±30 mV about each other while low
+       give the clean waveform's handover within 0.1 ps (the old measure put it 31.1 ps off), and
+       so do uneven ngspice-like time steps with 22 mV of ringing on each select; a stuck select
+       fails. The lane at the crossing that stopped was not run again in this revision.
