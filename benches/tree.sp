@@ -1,16 +1,9 @@
 tree16to4 and the div2 chain with PRBS7 words from kit flops, lanes into the 4:1 mux
-* signoff supplies the models, temperature and corner parameters.
+* The tree bench's script runs it with the corner's header and the bench's cells in place of the
+* first two includes, the kit's extracted DFFHQNx1 among them.
 
-.include cells/parasitics.inc
-.include cells/div2.sp
-.include cells/ser2.sp
-.include cells/retime.sp
-.include cells/ckflop.sp
-.include cells/outflop.sp
-.include cells/ckbuf_cmos.sp
-.include cells/ckbuf_cml.sp
-.include cells/mux4_cml.sp
-.include cells/bias.sp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include lane/tree16to4.sp
 
 * supplies, split to book power
@@ -175,6 +168,7 @@ meas tran supply find v(vddt) at=100p
 let half = supply/2
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0
 let nbits = length(bits)
+let compared = 0
 let dl0 = v(l0) - v(l0b)
 let dl1 = v(l1) - v(l1b)
 let dl2 = v(l2) - v(l2b)
@@ -250,28 +244,34 @@ let release2_hold_ps = (release_reset1 - take2 + 320e-12)*1e12
 let release3_setup_ps = (take3 - release_reset2)*1e12
 let release3_hold_ps = (release_reset2 - take3 + 640e-12)*1e12
 
-* hand-off margins
+* hand-off separations
 * Every crossing of a data net between two sampling edges at its cell's clock pin is timed
-* against both: setup to the later edge, hold from the earlier. The span starts as word 0 enters
-* the tree. A net may hold its level over the five words, but a group that never crosses is an error.
+* against both: setup to the later edge, hold from the earlier. Setup counts for the direction of
+* the last crossing and hold for the level held at the earlier edge, so each is filed under the
+* data that its capture cell took, rising or falling, and under the capture pair that the bench
+* characterises for that cell. The span starts as word 0 enters the tree. A net may hold its
+* level over the five words, but a pair without a crossing of each kind is an error.
 set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.step0 xtree.step1 xtree.step2 xtree.step3 xtree.mid0 xtree.mid1 xtree.mid2 xtree.mid3 xtree.late3 clk3g125 )
 set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
 set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
-* groups: 1 16:8 inputs, 2 8:4 inputs, 3 rank one, 4 rank one to rank two, 5 every later hop
-* up to the output flops, 6 the clk84 flop
-compose handoff_group values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 4 4 4 4 5 5 5 5 5 5 5 5 5 6
-let group_setup = vector(6)*0 + 1
-let group_hold = vector(6)*0 + 1
-let group_count = vector(6)*0
-let nhandoffs = length(handoff_group)
+* pairs: the 16:8 a and b inputs, the 8:4 a and b inputs, rank one, rank two, a retime after a
+* retime, an output flop after a retime, and the clk84 flop
+set pair_names = ( ser168_a ser168_b ser84_a ser84_b rank1 rank2 rank3_retime rank3_outflop clk84 )
+compose handoff_pair values 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 4 3 4 3 4 3 4 5 5 5 5 6 6 6 6 7 7 7 7 8 8 8 7 8 9
+let npairs = 9
+foreach name setup_rise setup_fall hold_rise hold_fall
+  let pair_$name = vector(npairs)*0 + 1
+  let count_$name = vector(npairs)*0
+end
+let nhandoffs = length(handoff_pair)
+let handoff_crossings = 0
 let h = 0
 while h lt nhandoffs
   let position = h + 1
   set data = $handoff_data[$&position]
   set clock = $handoff_clock[$&position]
   set edge = $handoff_edge[$&position]
-  let g = handoff_group[h] - 1
-  let crossings = 0
+  let g = handoff_pair[h] - 1
   let previous = 1e30
   let final = 1e30
   meas tran previous when v($clock)=half $edge=1 from=1300p
@@ -300,44 +300,52 @@ while h lt nhandoffs
     if low lt half and high gt half
       let first = 1e30
       let last = 1e30
+      let held = 1e30
+      let taken = 1e30
       meas tran first when v($data)=half cross=1 from=$&previous to=$&next
       meas tran last when v($data)=half cross=last from=$&previous to=$&next
-      if first ge 1e30 or last ge 1e30
+      meas tran held find v($data) at=$&previous
+      meas tran taken find v($data) at=$&next
+      if first ge 1e30 or last ge 1e30 or held ge 1e30 or taken ge 1e30
         echo "Error: $data crossing between $clock edges found nothing"
         quit
       end
-      let crossings = crossings + 1
+      let handoff_crossings = handoff_crossings + 1
       let candidate = next - last
-      if candidate lt group_setup[g]
-        let group_setup[g] = candidate
+      if taken gt half
+        if candidate lt pair_setup_rise[g]
+          let pair_setup_rise[g] = candidate
+        end
+        let count_setup_rise[g] = count_setup_rise[g] + 1
+      else
+        if candidate lt pair_setup_fall[g]
+          let pair_setup_fall[g] = candidate
+        end
+        let count_setup_fall[g] = count_setup_fall[g] + 1
       end
       let candidate = first - previous
-      if candidate lt group_hold[g]
-        let group_hold[g] = candidate
+      if held gt half
+        if candidate lt pair_hold_rise[g]
+          let pair_hold_rise[g] = candidate
+        end
+        let count_hold_rise[g] = count_hold_rise[g] + 1
+      else
+        if candidate lt pair_hold_fall[g]
+          let pair_hold_fall[g] = candidate
+        end
+        let count_hold_fall[g] = count_hold_fall[g] + 1
       end
     end
     let previous = next
   end
-  let group_count[g] = group_count[g] + crossings
   let h = h + 1
 end
-if vecmin(group_count) eq 0
-  echo "Error: a group of hand-offs has no crossing"
-  quit
+foreach name setup_rise setup_fall hold_rise hold_fall
+  if vecmin(count_$name) eq 0
+    echo "Error: a capture pair has no $name crossing"
+    quit
+  end
 end
-let ser168_setup_ps = group_setup[0]*1e12
-let ser168_hold_ps = group_hold[0]*1e12
-let ser84_setup_ps = group_setup[1]*1e12
-let ser84_hold_ps = group_hold[1]*1e12
-let rank1_setup_ps = group_setup[2]*1e12
-let rank1_hold_ps = group_hold[2]*1e12
-let rank2_setup_ps = group_setup[3]*1e12
-let rank2_hold_ps = group_hold[3]*1e12
-let rank3_setup_ps = group_setup[4]*1e12
-let rank3_hold_ps = group_hold[4]*1e12
-let clk84_setup_ps = group_setup[5]*1e12
-let clk84_hold_ps = group_hold[5]*1e12
-let handoff_crossings = group_count[0] + group_count[1] + group_count[2] + group_count[3] + group_count[4] + group_count[5]
 
 * 4:1 windows from the select buffers in the bench
 * Lane k is passed from the handover of s(k-1) to s(k) until that of s(k) to s(k+1). The selects
@@ -405,6 +413,7 @@ foreach k 0 1 2 3
         quit
       end
     end
+    let compared = compared + 1
     let candidate = low
     if candidate lt level
       let level = candidate
@@ -519,7 +528,7 @@ end
 let before_ps = before*1e12
 let after_ps = after*1e12
 let skew_ps = skew*1e12
-echo tree_bits_checked = $&nbits
+echo tree_bits_checked = $&compared
 echo tree_bit_errors = $&errors
 echo tree_release_slips = $&slips
 echo tree_window_level_min_v = $&level
@@ -529,18 +538,17 @@ echo tree_q_qb_skew_ps = $&skew_ps
 echo tree_select_delay_min_ps = $&select_delay_min_ps
 echo tree_select_delay_max_ps = $&select_delay_max_ps
 echo tree_handoff_crossings = $&handoff_crossings
-echo tree_ser168_setup_ps = $&ser168_setup_ps
-echo tree_ser168_hold_ps = $&ser168_hold_ps
-echo tree_ser84_setup_ps = $&ser84_setup_ps
-echo tree_ser84_hold_ps = $&ser84_hold_ps
-echo tree_rank1_setup_ps = $&rank1_setup_ps
-echo tree_rank1_hold_ps = $&rank1_hold_ps
-echo tree_rank2_setup_ps = $&rank2_setup_ps
-echo tree_rank2_hold_ps = $&rank2_hold_ps
-echo tree_rank3_setup_ps = $&rank3_setup_ps
-echo tree_rank3_hold_ps = $&rank3_hold_ps
-echo tree_clk84_setup_ps = $&clk84_setup_ps
-echo tree_clk84_hold_ps = $&clk84_hold_ps
+let p = 0
+while p lt npairs
+  let position = p + 1
+  set pair = $pair_names[$&position]
+  foreach name setup_rise setup_fall hold_rise hold_fall
+    let separations = pair_$name
+    let value = separations[p]*1e12
+    echo tree_{$pair}_{$name}_raw_ps = $&value
+  end
+  let p = p + 1
+end
 echo tree_release1_setup_ps = $&release1_setup_ps
 echo tree_release1_hold_ps = $&release1_hold_ps
 echo tree_release2_setup_ps = $&release2_setup_ps

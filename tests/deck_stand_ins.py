@@ -194,8 +194,9 @@ class Tree:
         self.data = words_of(self.block, "handoff_data")
         self.clocks = words_of(self.block, "handoff_clock")
         self.edges = words_of(self.block, "handoff_edge")
-        self.groups = [int(group) for group in numbers_of(self.block, "handoff_group")]
-        if not len(self.data) == len(self.clocks) == len(self.edges) == len(self.groups):
+        self.pairs = [int(pair) for pair in numbers_of(self.block, "handoff_pair")]
+        self.pair_names = words_of(self.block, "pair_names")
+        if not len(self.data) == len(self.clocks) == len(self.edges) == len(self.pairs):
             raise ValueError("the hand-off lists differ in length")
         self.bits = [int(bit) for bit in numbers_of(self.block, "bits")]
         self.window_start = number_in(self.block, r"let window_start = (\d+)e-12 \+ 40e-12\*i")
@@ -230,8 +231,8 @@ class Tree:
             time += period
         return times
 
-    def members(self, group):
-        return [n for n, number in enumerate(self.groups) if number == group]
+    def members(self, pair):
+        return [n for n, number in enumerate(self.pairs) if number == pair]
 
     def window(self, handoff, index):
         edges = self.sampling_edges(self.clocks[handoff], self.edges[handoff])
@@ -289,34 +290,38 @@ class Tree:
     def run(self, folder):
         return run_deck(folder, "tree bench block on ideal stand-ins", self.circuit(), tran_line(self.text), self.block)
 
-    def group_names(self):
-        """Printed setup and hold names of each group, from the block's own lines."""
-        names = {}
-        for variable, index in re.findall(r"^let (\w+)_setup_ps = group_setup\[(\d+)\]\*1e12$", self.block, re.MULTILINE):
-            printed = {}
-            for kind in ("setup", "hold"):
-                found = re.findall(rf"^echo (\w+) = \$&{variable}_{kind}_ps$", self.block, re.MULTILINE)
-                if len(found) != 1:
-                    raise ValueError(f"the block prints {variable}_{kind}_ps {len(found)} times")
-                printed[kind] = found[0]
-            names[int(index) + 1] = printed
-        if sorted(names) != sorted(set(self.groups)):
-            raise ValueError("the printed groups differ from the hand-off groups")
-        return names
+    def crossings_of(self, net):
+        """Crossing times of a data net, with the level it starts from."""
+        if net in self.clock_nets():
+            period, rise = self.clock_of(net)
+            times, time = [], rise
+            while time < self.stop:
+                times += [time, time + period / 2]
+                time += period
+            return 0, times
+        return 0, sorted(self.crossings.get(net, []))
 
-    def toggling_margins(self, group):
-        """Setup, hold and windows crossed of a group whose data nets are stand-in clocks."""
-        setups, holds = [], []
-        for handoff in self.members(group):
-            period, rise = self.clock_of(self.data[handoff])
+    def expected(self):
+        """Smallest setup and hold of each pair and direction, and the windows crossed, worked out
+        as the block does: setup to the later edge filed by the level there, hold from the
+        earlier edge filed by the level held at it."""
+        found, windows = {}, 0
+        for handoff, net in enumerate(self.data):
+            initial, times = self.crossings_of(net)
             edges = self.sampling_edges(self.clocks[handoff], self.edges[handoff])
+            name = self.pair_names[self.pairs[handoff] - 1]
             for start, end in zip(edges, edges[1:]):
-                first = rise + period / 2 * -(-(start - rise) // (period / 2))
-                if first < end:
-                    last = first + period / 2 * ((end - first) // (period / 2))
-                    setups.append(end - last)
-                    holds.append(first - start)
-        return min(setups), min(holds), len(setups)
+                inside = [time for time in times if start < time < end]
+                if not inside:
+                    continue
+                windows += 1
+                held = (initial + sum(time < start for time in times)) % 2
+                taken = (initial + sum(time < end for time in times)) % 2
+                for kind, value in ((f"setup_{'rise' if taken else 'fall'}", end - inside[-1]),
+                                    (f"hold_{'rise' if held else 'fall'}", inside[0] - start)):
+                    key = f"tree_{name}_{kind}_raw_ps"
+                    found[key] = min(found.get(key, 1e12), value)
+        return found, windows
 
 
 # chopper bench

@@ -6,16 +6,25 @@ from deck_stand_ins import Chopper, Clock, Tree, errors, figures
 
 PS = 0.5
 
-# hold and setup placed in each group's third window, on its first net
-MARGINS = {1: (13, 21), 2: (17, 9), 3: (11, 23), 4: (7, 19), 5: (25, 6)}
+# each pair's first net: a low-high-low pulse in its first window, a rise in its second and a
+# high-low-high pulse in its third, as (hold, setup) of each pulse
+PULSES = {1: ((13, 21), (9, 17)), 2: ((17, 9), (12, 14)), 3: ((11, 23), (19, 8)), 4: ((7, 19), (15, 10)),
+          5: ((25, 6), (8, 27)), 6: ((14, 12), (22, 5)), 7: ((6, 24), (11, 13)), 8: ((20, 7), (5, 16))}
 
 
-def placed_tree(skip=(), margins=MARGINS, clocks=None):
+def pulse_pair(tree, handoff, low, high):
+    tree.place(handoff, 0, *low)
+    start, end = tree.window(handoff, 1)
+    tree.cross(handoff, (start + end) / 2)
+    tree.place(handoff, 2, *high)
+
+
+def placed_tree(skip=(), pulses=PULSES, clocks=None):
     tree = Tree()
     tree.clock_times.update(clocks or {})
-    for group, (hold, setup) in margins.items():
-        if group not in skip:
-            tree.place(tree.members(group)[0], 2, hold, setup)
+    for pair, (low, high) in pulses.items():
+        if pair not in skip:
+            pulse_pair(tree, tree.members(pair)[0], low, high)
     return tree
 
 
@@ -25,95 +34,107 @@ def run_figures(tree, folder):
     return figures(log)
 
 
-def assert_group(found, tree, group, setup, hold):
-    names = tree.group_names()[group]
-    assert found[names["setup"]] == pytest.approx(setup, abs=PS)
-    assert found[names["hold"]] == pytest.approx(hold, abs=PS)
+def assert_expected(found, tree):
+    expected, windows = tree.expected()
+    assert len(expected) == 4 * len(tree.pair_names)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=PS), name
+    assert found["tree_handoff_crossings"] == windows
+
+
+def raw(tree, pair, kind):
+    return f"tree_{tree.pair_names[pair - 1]}_{kind}_raw_ps"
 
 
 # tree hand-offs
 
 def test_handoff_lists_have_one_entry_a_handoff():
     tree = Tree()
-    assert len(tree.data) == len(tree.clocks) == len(tree.edges) == len(tree.groups)
+    assert len(tree.data) == len(tree.clocks) == len(tree.edges) == len(tree.pairs)
     assert set(tree.edges) <= {"rise", "fall"}
     assert len(set(tree.data)) == len(tree.data)
+    assert set(tree.pairs) == set(range(1, len(tree.pair_names) + 1))
 
 
-def test_every_group_is_placed_or_toggles():
+def test_every_pair_is_placed_or_toggles():
     tree = Tree()
-    toggling = {tree.groups[n] for n, net in enumerate(tree.data) if net in tree.clock_nets()}
-    assert set(tree.groups) == set(MARGINS) | toggling
+    toggling = {tree.pairs[n] for n, net in enumerate(tree.data) if net in tree.clock_nets()}
+    assert set(tree.pairs) == set(PULSES) | toggling
 
 
 @pytest.mark.parametrize("scale", [1, 2])
-def test_handoff_margins_are_the_placed_distances(tmp_path, scale):
-    margins = {group: (scale * hold, scale * setup) for group, (hold, setup) in MARGINS.items()}
-    tree = placed_tree(margins=margins)
+def test_raw_separations_are_the_placed_distances_by_direction(tmp_path, scale):
+    pulses = {pair: tuple(tuple(scale * value for value in pulse) for pulse in both) for pair, both in PULSES.items()}
+    tree = placed_tree(pulses=pulses)
     found = run_figures(tree, tmp_path)
-    for group, (hold, setup) in margins.items():
-        assert_group(found, tree, group, setup, hold)
-    windows = len(margins)
-    for group in set(tree.groups) - set(margins):
-        setup, hold, crossed = tree.toggling_margins(group)
-        assert_group(found, tree, group, setup, hold)
-        windows += crossed
-    assert found["tree_handoff_crossings"] == windows
+    assert_expected(found, tree)
+    for pair, ((hold_low, setup_low), (hold_high, setup_high)) in pulses.items():
+        # the low pulse is held low and taken low, the high pulse the other way round
+        assert found[raw(tree, pair, "hold_fall")] == pytest.approx(hold_low, abs=PS)
+        assert found[raw(tree, pair, "setup_fall")] == pytest.approx(setup_low, abs=PS)
+        assert found[raw(tree, pair, "hold_rise")] == pytest.approx(hold_high, abs=PS)
+        assert found[raw(tree, pair, "setup_rise")] == pytest.approx(setup_high, abs=PS)
 
 
 @pytest.mark.parametrize("side", [1, -1])
 def test_crossing_moved_across_an_edge_swaps_setup_and_hold(tmp_path, side):
-    tree = placed_tree(skip=[3])
-    handoff = tree.members(3)[0]
-    start, end = tree.window(handoff, 2)
+    tree = placed_tree(skip=[5])
+    handoff = tree.members(5)[0]
+    pulse_pair(tree, handoff, (30, 30), (30, 30))
+    start, _ = tree.window(handoff, 4)
     tree.cross(handoff, start + 10 * side)
     found = run_figures(tree, tmp_path)
-    period = end - start
-    if side > 0:
-        assert_group(found, tree, 3, period - 10, 10)
-    else:
-        assert_group(found, tree, 3, 10, period - 10)
+    assert_expected(found, tree)
+    assert found[raw(tree, 5, "hold_rise" if side > 0 else "setup_fall")] == pytest.approx(10, abs=PS)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_group_reports_its_smallest_setup_and_hold(tmp_path, order):
-    tree = placed_tree(skip=[4])
-    first, second = tree.members(4)[:2]
-    pulses = [(5, 20), (15, 8)]
+def test_pair_reports_its_smallest_setup_and_hold(tmp_path, order):
+    tree = placed_tree(skip=[7])
+    first, second = tree.members(7)[:2]
+    pulses = [((5, 20), (12, 9)), ((15, 8), (6, 18))]
     if order:
         pulses.reverse()
-    tree.place(first, 2, *pulses[0])
-    tree.place(second, 4, *pulses[1])
-    tree.place(first, 6, 12, 12)
+    pulse_pair(tree, first, *pulses[0])
+    pulse_pair(tree, second, *pulses[1])
     found = run_figures(tree, tmp_path)
-    assert_group(found, tree, 4, 8, 5)
+    assert_expected(found, tree)
+    assert [found[raw(tree, 7, kind)] for kind in ("hold_fall", "setup_fall", "hold_rise", "setup_rise")] \
+        == pytest.approx([5, 8, 6, 9], abs=PS)
 
 
-@pytest.mark.parametrize("group", [1, 3])
-def test_group_without_crossing_stops_the_deck(tmp_path, group):
-    tree = placed_tree(skip=[group])
+@pytest.mark.parametrize("pair", [1, 5])
+def test_pair_without_crossing_stops_the_deck(tmp_path, pair):
+    tree = placed_tree(skip=[pair])
     log = tree.run(tmp_path)
-    assert errors(log) == ["Error: a group of hand-offs has no crossing"]
-    assert not [name for name in figures(log) if name.endswith("_setup_ps") or name.endswith("_hold_ps")]
+    assert errors(log) == ["Error: a capture pair has no setup_rise crossing"]
+    assert not [name for name in figures(log) if name.endswith("_raw_ps")]
+
+
+def test_pair_with_one_direction_stops_the_deck(tmp_path):
+    tree = placed_tree(skip=[3])
+    tree.place(tree.members(3)[0], 0, 10, 10)
+    log = tree.run(tmp_path)
+    assert errors(log) == ["Error: a capture pair has no setup_rise crossing"]
 
 
 def test_missing_handoff_net_stops_the_deck(tmp_path):
     tree = placed_tree()
-    handoff = tree.members(3)[1]
+    handoff = tree.members(5)[1]
     tree.absent = {tree.data[handoff]}
     log = tree.run(tmp_path)
     assert errors(log) == [f"Error: {tree.data[handoff]} has no level between {tree.clocks[handoff]} edges"]
-    assert "tree_rank1_setup_ps" not in figures(log)
+    assert raw(tree, 5, "setup_rise") not in figures(log)
 
 
 def test_stopped_sampling_clock_stops_the_deck(tmp_path):
     tree = placed_tree()
-    handoff = tree.members(3)[0]
+    handoff = tree.members(5)[0]
     clock = tree.clocks[handoff]
     tree.held = {clock}
     log = tree.run(tmp_path)
     assert errors(log) == [f"Error: {clock} has no {tree.edges[handoff]} edge after 1300 ps"]
-    assert "tree_rank1_setup_ps" not in figures(log)
+    assert raw(tree, 5, "setup_rise") not in figures(log)
 
 
 # tree releases and dividers
@@ -137,8 +158,7 @@ def test_late_divider_counts_a_slip(tmp_path):
     found = run_figures(tree, tmp_path)
     assert [found[f"tree_div{stage}_delay_ps"] for stage in (1, 2, 3)] == pytest.approx([170, 25, 30], abs=PS)
     assert found["tree_release_slips"] == 1
-    group = tree.groups[tree.data.index("clk3g125")]
-    assert_group(found, tree, group, *tree.toggling_margins(group)[:2])
+    assert_expected(found, tree)
 
 
 @pytest.mark.parametrize("net", ["rstb", "reset1", "reset2"])

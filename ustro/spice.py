@@ -14,16 +14,27 @@ class SimulationError(RuntimeError):
 
 def run(deck, folder, name="run"):
     """Run one deck in batch mode and return the log text and the CPU seconds it took."""
+    return finish(start(deck, folder, name))
+
+
+def start(deck, folder, name="run"):
+    """Start one deck in batch mode, for finish to collect."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-
-    # The child's own rusage from wait4 stays right when several runs share the process.
+    log_path = folder / f"{name}.log"
     error_path = folder / f"{name}.stderr"
     with log_path.open("w") as out, error_path.open("w") as err:
         child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err)
-        _, status, usage = os.wait4(child.pid, 0)
+    return child, deck_path, log_path, error_path
+
+
+def finish(started):
+    """Wait for a started deck and return its log text and CPU seconds."""
+    child, deck_path, log_path, error_path = started
+
+    # The child's own rusage from wait4 stays right when several runs share the process.
+    _, status, usage = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text() + error_path.read_text()
     error_path.unlink()
@@ -33,7 +44,9 @@ def run(deck, folder, name="run"):
     # ASAP7 runs can abort with exit code 0, so the log decides
     errors = [line for line in ERROR.findall(log) if "warning" not in line.lower()]
     if child.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed on {deck_path} (exit {child.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log_path)}")
+        error = SimulationError(f"ngspice failed on {deck_path} (exit {child.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log_path)}")
+        error.cpu = cpu
+        raise error
     return log, cpu
 
 
