@@ -141,8 +141,10 @@ Cw_l3b l3b 0 {0.5f*wire}
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .save v(xtree.first0) v(xtree.second0) v(xtree.first1) v(xtree.second1) v(xtree.first2) v(xtree.second2)
 .save v(xtree.first3) v(xtree.second3) v(xtree.lane0) v(xtree.lane1) v(xtree.lane2) v(xtree.lane3)
+.save v(xtree.buffered0) v(xtree.buffered1) v(xtree.buffered2) v(xtree.buffered3)
 .save v(xtree.align0) v(xtree.align1) v(xtree.align2) v(xtree.align3) v(xtree.step0) v(xtree.step1)
-.save v(xtree.step2) v(xtree.step3) v(xtree.mid0) v(xtree.mid1) v(xtree.mid2) v(xtree.mid3) v(xtree.late3)
+.save v(xtree.step2) v(xtree.step3) v(xtree.stepbuf2) v(xtree.mid0) v(xtree.mid1) v(xtree.mid2) v(xtree.mid3)
+.save v(xtree.midbuf1) v(xtree.midbuf2) v(xtree.late0) v(xtree.late1) v(xtree.late2) v(xtree.late3) v(xtree.last3)
 .save v(xtree.clk84) v(xtree.lck90) v(xtree.lck180) v(xtree.lck270) v(xtree.rank1ck)
 .save v(l0) v(l0b) v(l1) v(l1b) v(l2) v(l2b) v(l3) v(l3b) v(s0) v(s1) v(s2) v(s3)
 .save i(vcml) i(vtree) i(vdiv)
@@ -154,7 +156,7 @@ Cw_l3b l3b 0 {0.5f*wire}
 * at the four corners and at ss and ss_cold with wire = 2, with 23% fewer time points, and ran at
 * tt with wire = 2 and at the eight crossed corners too. At 4 ps the tt run stopped on a time step
 * too small at the first divider's clock.
-.tran 1p 5530p 0 3p
+.tran 1p 5690p 0 3p
 
 .control
 run
@@ -251,14 +253,14 @@ let release3_hold_ps = (release_reset2 - take3 + 640e-12)*1e12
 * data that its capture cell took, rising or falling, and under the capture pair that the bench
 * characterises for that cell. The span starts as word 0 enters the tree. A net may hold its
 * level over the five words, but a pair without a crossing of each kind is an error.
-set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.lane0 xtree.lane1 xtree.lane2 xtree.lane3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.step0 xtree.step1 xtree.step2 xtree.step3 xtree.mid0 xtree.mid1 xtree.mid2 xtree.mid3 xtree.late3 clk3g125 )
-set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck180 xtree.lck270 xtree.lck90 lck0 xtree.lck270 )
-set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
-* pairs: the 16:8 a and b inputs, the 8:4 a and b inputs, rank one, rank two, a retime after a
-* retime, an output flop after a retime, and the clk84 flop
-set pair_names = ( ser168_a ser168_b ser84_a ser84_b rank1 rank2 rank3_retime rank3_outflop clk84 )
-compose handoff_pair values 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 4 3 4 3 4 3 4 5 5 5 5 6 6 6 6 7 7 7 7 8 8 8 7 8 9
-let npairs = 9
+set handoff_data = ( d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xtree.first0 xtree.second0 xtree.first1 xtree.second1 xtree.first2 xtree.second2 xtree.first3 xtree.second3 xtree.buffered0 xtree.buffered1 xtree.buffered2 xtree.buffered3 xtree.align0 xtree.align1 xtree.align2 xtree.align3 xtree.step0 xtree.mid0 xtree.late0 xtree.step1 xtree.midbuf1 xtree.late1 xtree.stepbuf2 xtree.midbuf2 xtree.late2 xtree.step3 xtree.mid3 xtree.late3 xtree.last3 clk3g125 )
+set handoff_clock = ( clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 clk1g56 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.clk84 xtree.rank1ck xtree.rank1ck xtree.rank1ck xtree.rank1ck lck0 lck0 lck0 lck0 xtree.lck270 xtree.lck180 xtree.lck90 xtree.lck270 xtree.lck270 xtree.lck180 lck0 lck0 xtree.lck270 xtree.lck270 xtree.lck180 xtree.lck90 lck0 lck0 )
+set handoff_edge = ( fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall fall rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise )
+* pairs: the 16:8 a and b inputs, the 8:4 a and b inputs, rank one, rank two, a lane flop after a
+* lane flop, one after a lane flop and a buffer, an output flop after a lane flop, and the clk84 flop
+set pair_names = ( ser168_a ser168_b ser84_a ser84_b rank1 rank2 rank3_flop rank3_buffered rank3_outflop clk84 )
+compose handoff_pair values 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 4 3 4 3 4 3 4 5 5 5 5 6 6 6 6 7 7 9 7 8 9 8 8 9 7 7 7 9 10
+let npairs = 10
 foreach name setup_rise setup_fall hold_rise hold_fall
   let pair_$name = vector(npairs)*0 + 1
   let count_$name = vector(npairs)*0
@@ -350,7 +352,7 @@ end
 * 4:1 windows from the select buffers in the bench
 * Lane k is passed from the handover of s(k-1) to s(k) until that of s(k) to s(k+1). The selects
 * repeat every 160 ps, so one handover of each pair gives the window of every bit: bit i (d[i mod 16]
-* of word i/16) is passed from 2250 + 40 i + tb ps, with the select delay tb measured for each pair.
+* of word i/16) is passed from 2410 + 40 i + tb ps, with the select delay tb measured for each pair.
 let ds0 = v(s0) - v(s1)
 let ds1 = v(s1) - v(s2)
 let ds2 = v(s2) - v(s3)
@@ -386,8 +388,8 @@ foreach k 0 1 2 3
     if previous_lane lt 0
       let previous_lane = 3
     end
-    let window_start = 2250e-12 + 40e-12*i + select_delay[previous_lane]
-    let window_end = 2290e-12 + 40e-12*i + select_delay[$k]
+    let window_start = 2410e-12 + 40e-12*i + select_delay[previous_lane]
+    let window_end = 2450e-12 + 40e-12*i + select_delay[$k]
     let centre = (window_start + window_end)/2
     let sample = 1e30
     let low = 1e30
@@ -483,10 +485,10 @@ end
 foreach name vbn_first vbn_last cml_first cml_last
   let $name = 1e30
 end
-meas tran vbn_first avg v(vbn) from=2090p to=2730p
-meas tran vbn_last avg v(vbn) from=4650p to=5290p
-meas tran cml_first avg i(vcml) from=2090p to=2730p
-meas tran cml_last avg i(vcml) from=4650p to=5290p
+meas tran vbn_first avg v(vbn) from=2250p to=2890p
+meas tran vbn_last avg v(vbn) from=4810p to=5450p
+meas tran cml_first avg i(vcml) from=2250p to=2890p
+meas tran cml_last avg i(vcml) from=4810p to=5450p
 foreach name vbn_first vbn_last cml_first cml_last
   if $name ge 1e30
     echo "Error: $name found nothing"

@@ -9,7 +9,8 @@ PS = 0.5
 # each pair's first net: a low-high-low pulse in its first window, a rise in its second and a
 # high-low-high pulse in its third, as (hold, setup) of each pulse
 PULSES = {1: ((13, 21), (9, 17)), 2: ((17, 9), (12, 14)), 3: ((11, 23), (19, 8)), 4: ((7, 19), (15, 10)),
-          5: ((25, 6), (8, 27)), 6: ((14, 12), (22, 5)), 7: ((6, 24), (11, 13)), 8: ((20, 7), (5, 16))}
+          5: ((25, 6), (8, 27)), 6: ((14, 12), (22, 5)), 7: ((6, 24), (11, 13)), 8: ((20, 7), (5, 16)),
+          9: ((10, 22), (16, 4))}
 
 
 def pulse_pair(tree, handoff, low, high):
@@ -54,6 +55,7 @@ def test_handoff_lists_have_one_entry_a_handoff():
     assert set(tree.edges) <= {"rise", "fall"}
     assert len(set(tree.data)) == len(tree.data)
     assert set(tree.pairs) == set(range(1, len(tree.pair_names) + 1))
+    assert f"let npairs = {len(tree.pair_names)}\n" in tree.block
 
 
 def test_every_pair_is_placed_or_toggles():

@@ -62,6 +62,7 @@ class Pair:
     data_route: float = 0.15
     output_route: float = 0.15
     fanout: tuple = ()
+    parameters: str = ""
 
 
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_L"
@@ -77,15 +78,17 @@ SER2_PERIOD = 320 * PS
 PAIRS = (
     Pair("ser168_a", "ser168", "ser2", "a", (KIT_FLOP,), LOCAL, (("ser2", "a"),), SER2_PERIOD, "fall", "fall"),
     Pair("ser168_b", "ser168", "ser2", "b", (KIT_FLOP,), LOCAL, (("ser2", "b"),), SER2_PERIOD, "fall", "rise"),
-    Pair("ser84_a", "ser84", "ser2", "a", ("ser2",), LOCAL, (("ckflop", "d"),), SER2_PERIOD, "fall", "fall"),
-    Pair("ser84_b", "ser84", "ser2", "b", ("ser2",), LOCAL, (("ckflop", "d"),), SER2_PERIOD, "fall", "rise"),
-    Pair("rank1", "rank1", "ckflop", "d", ("ser2",), LOCAL * 2, (("retime", "d"),), FLOP_PERIOD),
-    Pair("rank2", "rank2", "retime", "d", ("ckflop",), LOCAL, (("retime", "d"),), FLOP_PERIOD),
-    Pair("rank3_retime", "rank3", "retime", "d", ("retime",), LOCAL, (("outflop", "d"),), FLOP_PERIOD),
-    Pair("rank3_outflop", "rank3", "outflop", "d", ("retime",), LOCAL, (("mux4_cml", "l0"),), FLOP_PERIOD,
+    Pair("ser84_a", "ser84", "ser2", "a", ("ser2",), LOCAL, (("databuf", "a"),), SER2_PERIOD, "fall", "fall"),
+    Pair("ser84_b", "ser84", "ser2", "b", ("ser2",), LOCAL, (("databuf", "a"),), SER2_PERIOD, "fall", "rise"),
+    Pair("rank1", "rank1", "staticflop", "d", ("ser2", "databuf"), LOCAL * 2, (("staticflop", "d"),), FLOP_PERIOD),
+    Pair("rank2", "rank2", "staticflop", "d", ("staticflop",), LOCAL, (("staticflop", "d"),), FLOP_PERIOD),
+    Pair("rank3_flop", "rank3", "staticflop", "d", ("staticflop",), LOCAL, (("staticflop", "d"),), FLOP_PERIOD),
+    Pair("rank3_buffered", "rank3", "staticflop", "d", ("staticflop", "databuf"), LOCAL, (("staticflop", "d"),),
+         FLOP_PERIOD),
+    Pair("rank3_outflop", "rank3", "outflop", "d", ("staticflop",), LOCAL, (("mux4_cml", "l0"),), FLOP_PERIOD,
          output_route=0.65),
-    Pair("clk84", "clk84", "ckflop", "d", ("div2",), LOCAL, (("ser2", "ck"),) * 4, FLOP_PERIOD,
-         data_route=1.0, output_route=1.0, fanout=(("div2", "ck"),)),
+    Pair("clk84", "clk84", "staticflop", "d", ("div2",), LOCAL, (("ser2", "ck"),) * 4, FLOP_PERIOD,
+         data_route=1.0, output_route=1.0, fanout=(("div2", "ck"),), parameters="fins=24"),
 )
 GROUPS = ("ser168", "ser84", "rank1", "rank2", "rank3", "clk84")
 
@@ -507,7 +510,7 @@ def deck(one, plan, timing_, header, netlist, ports, data_file, step):
         other, levels = _companion(one, plan, timing_)
         nets[other] = "other"
         lines.append(levels.source("other", "other"))
-    lines.append(_instance("cap", one.cell, cell_ports, nets))
+    lines.append(" ".join(filter(None, [_instance("cap", one.cell, cell_ports, nets), one.parameters])))
     lines.append(f"Cw_q q 0 {{{one.output_route:g}f*wire}}")
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in outputs[1:]]
     lines.append("")
