@@ -21,14 +21,14 @@ Xmp_p masterp mastern vdd vdd pfet nfin=9
 Xmp_n masterp mastern vss vss nfet nfin=9
 
 * slave, open while ck high
-* 6 fins: the slave stage set most of a retime flop's clock-to-q, with 2 fins into 22 of gate
+* 6 fins: with 2 fins into 22 of output gate the slave stage set most of the clock-to-q
 Xst_n mastern ck slaveq vss nfet nfin=6
 Xst_p mastern ckb slaveq vdd pfet nfin=6
 Xsc_n masterp ck slaveqb vss nfet nfin=6
 Xsc_p masterp ckb slaveqb vdd pfet nfin=6
 
 * outputs
-* 12 + 10 fins as in the retime flop, which the lane model's inverters copy. 16 + 14 fins gained
+* 12 + 10 fins, which the lane model's inverters copy. 16 + 14 fins gained
 * 1 to 2 ps at ss_cold with doubled wire loads, because the slave stage sets the delay.
 Xq_p q slaveq vdd vdd pfet nfin=10
 Xq_n q slaveq vss vss nfet nfin=12

@@ -29,7 +29,7 @@ Xh_n2 bholdb ckb h_pd vss nfet nfin=1 sshared=1
 Xh_n1 h_pd blatch vss vss nfet nfin=1 dshared=1
 
 * output mux, a while ck low and b while ck high
-* 2 fins: the tristate stacks drive the next ser2 or retime input and its wire
+* 2 fins: the tristate stacks drive the next ser2 or buffer input and its wire
 Xsa_p1 sa_pu alatchb vdd vdd pfet nfin=2 dshared=1
 Xsa_p2 q ck sa_pu vdd pfet nfin=2 sshared=1
 Xsa_n2 q ckb sa_pd vss nfet nfin=2 sshared=1

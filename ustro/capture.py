@@ -25,9 +25,7 @@ class Ports:
 # open_level is the clock level at which a load's input is transparent, the heavier load
 CELLS = {
     "ser2": Ports("ck", ("a", "b"), ("q",), "both", "vdd"),
-    "ckflop": Ports("ck", ("d",), ("q",), "rise"),
     "staticflop": Ports("ck", ("d",), ("q",), "rise"),
-    "retime": Ports("ck", ("d",), ("q", "qb"), "rise"),
     "outflop": Ports("ck", ("d",), ("q", "qb"), "rise"),
     "div2": Ports("ck", ("rstb",), ("q", "qb", "rsto"), "rise"),
     "databuf": Ports(None, ("a",), ("y",)),

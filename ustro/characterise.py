@@ -156,7 +156,7 @@ def spacing_error(handovers):
 # output path
 
 def _lane_drive():
-    lines = ["* lanes from CMOS inverters sized like the retime output stage"]
+    lines = ["* lanes from CMOS inverters sized like the output flop's 12 + 10 fin output stage"]
     bits = step_bits()
     for k in range(LANES):
         changes = [slot for slot in range(k + LANES, len(bits), LANES) if bits[slot] != bits[slot - LANES]]
