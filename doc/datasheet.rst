@@ -1481,9 +1481,15 @@ the lane bench reads 56 UI from its data sources to the mux inputs and 60 UI to 
 
 The tree bench drives the tree from 16 kit flops on clk1g56 through the real dividers, loads the
 lanes with mux4_cml, its bias and the four select buffers, takes the 4:1 windows from those
-buffers' handovers, and prints the separation of every data crossing from the clock edges on
-either side at the cell's clock pin. The printed setup is that separation, with the flop's own
-setup not taken off, so the margin beyond it is an open item.
+buffers' handovers, and times every data crossing from the clock edges on either side at the
+cell's clock pin, the raw separations in the first table below. Beside the tree deck the bench
+characterises each capture cell of the tree at the same corner and wire load. The cell is driven
+by the cell that drives it in the tree, clocked through its local buffer from a bench phase and
+loaded by the cells it drives, and its setup or hold is slid until its clock-to-q grows by 10%,
+its push-out point, for rising and falling data apart. Each hand-off row holds the raw separation
+less that point, the worse of the two directions, since a raw separation still holds the cell's
+own setup (DR30). The divider releases stay raw separations, because div2's reset capture is not
+characterised.
 
 .. list-table:: Tree hand-offs, setup / hold in ps (schematic, tree bench, clean-clone CI run of e7e5f24)
    :header-rows: 1
@@ -1554,11 +1560,75 @@ setup not taken off, so the margin beyond it is an open item.
      - 0.866
 
 The 16:8 inputs and the three divider releases keep 42.7 ps or more everywhere. Every hand-off
-keeps 20.1 ps or more at the four locked corners and at ss and ss_cold with every wire load
-doubled, and no bit is lost. Lane 2 leaves on the local ck270, the most loaded phase, so its
+keeps 20.1 ps or more of raw separation at the four locked corners and at ss and ss_cold with
+every wire load doubled, and no bit is lost. Lane 2 leaves on the local ck270, the most loaded phase, so its
 window margin at the slow corners with wire = 2 is about 7 ps under the other lanes' (27.0 ps
 against 33.7 to 35.5 ps at ss). The tree with its five local buffers, the clk84 flop and its 17
 lane flops draws 0.684 mW at tt, 0.126 mW more than before rank two and the outflops.
+
+.. list-table:: Tree hand-off margins beyond the push-out points, setup / hold in ps (schematic, tree bench, design runs on 2405bc5)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Hand-off
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ss, wire = 2
+     - ss_cold, wire = 2
+   * - clk3g125 into the clk84 flop
+     - 65.7 / 73.1
+     - 46.1 / 84.0
+     - 52.7 / 81.4
+     - 79.0 / 65.4
+     - 10.3 / 105.1
+     - 19.0 / 101.5
+   * - Logic's flops into the 16:8
+     - 267.7 / 352.9
+     - 247.6 / 366.1
+     - 253.3 / 363.7
+     - 281.2 / 344.0
+     - 232.4 / 367.8
+     - 239.5 / 365.5
+   * - 16:8 outputs into the 8:4
+     - 165.2 / 115.9
+     - 124.4 / 142.5
+     - 138.0 / 134.8
+     - 193.7 / 96.9
+     - 46.9 / 193.3
+     - 66.7 / 182.7
+   * - 8:4 lanes into rank one
+     - 89.2 / 18.7
+     - 64.4 / 26.4
+     - 71.4 / 24.7
+     - 107.4 / 13.6
+     - -3.5 / 36.4
+     - 12.8 / 36.4
+   * - Rank one into rank two
+     - 94.3 / 40.3
+     - 70.8 / 51.7
+     - 77.7 / 48.7
+     - 109.7 / 32.4
+     - 11.1 / 71.2
+     - 30.4 / 68.7
+   * - Later hops into the output flops
+     - 66.9 / 22.2
+     - 48.3 / 26.7
+     - 53.1 / 26.1
+     - 79.3 / 18.6
+     - 8.3 / 31.2
+     - 18.0 / 32.5
+
+At ss with wire = 2 the setup push-out points of the flops, rising data first, are 86.5 and 46.2 ps
+for rank one's ckflop, 44.6 and 35.8 ps for rank two's retime flop, 46.0 and 36.6 ps for a retime
+flop after a retime flop, 46.8 and 37.3 ps for an output flop and 31.6 and 21.4 ps for the clk84
+flop. Their hold push-out points lie between -1.1 and 20.7 ps, rank one's falling hold the
+largest. Rank one's push-out point is far out because the 8:4 ser2 lanes reach it with slow edges
+and its master has no keeper. So rank one misses its 15 ps at ss and ss_cold with wire = 2 and its
+hold at ff, and rank two, the later hops and the clk84 flop miss their setup at ss with wire = 2,
+although no bit is lost. The buffered lanes into static flops and clk84 on the local ck0 are the
+planned mend for rank one and the clk84 flop.
 
 Each phase pin carries two ckbuf_cml inputs and one ckbuf_cmos input, 23.2 fF at tt (1.85 fF of it
 the local buffer), the same on all four phases. The clock bench puts the same buffers on its
@@ -3092,12 +3162,13 @@ listed in signoff/pending or listed in the design failures, with its best figure
        ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
        seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
        built.
-   * - Margin of the tree's flops beyond their own setup (tree_flop_setup_margin)
-     - Open, in signoff/pending as the project's own item. The tree rows time each hand-off from the
-       data's crossing to the clock's at half the supply, so each figure still holds the flop's own
-       setup or hold. The least setup with every wire load doubled is 31.6 ps (clk84 flop, ss) and
-       the tree loses no bit (tree bench, schematic, clean-clone CI run of e7e5f24), but the margin
-       beyond each flop's own setup, 15 ps in the architecture's table of cells, is not measured.
+   * - Tree hand-offs beyond their push-out points (tree_rank1_setup_wire2, tree_clk84_setup_wire2,
+       tree_rank2_setup_wire2, tree_rank3_setup_wire2, tree_rank1_hold, at least 15 ps)
+     - Open, in signoff/pending. -3.50 ps at ss and 12.78 ps at ss_cold for rank one's setup with
+       wire = 2, 10.26, 11.08 and 8.29 ps at ss with wire = 2 for the clk84 flop, rank two and the
+       later hops, and 13.61 ps for rank one's hold at ff (tree bench, schematic, design runs on
+       2405bc5). The buffered lanes into static flops and clk84 on the local ck0 are the planned
+       mend for rank one and the clk84 flop.
    * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
      - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
        ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by

@@ -321,8 +321,10 @@ the part.
        27.0 ps before and 31.2 ps after their 4:1 windows (signoff sim of the tree bench on 11773af
        and 3930ec5). The ``lane`` bench compares the bits at the mux inputs as well as at the pads:
        0 of 145 wrong at every corner and at ss and ss_cold with wire = 2 (signoff sim of the lane
-       bench on 3930ec5). These figures are raw separations at half the supply, so the margin beyond
-       each flop's own setup is not yet measured (an open item).
+       bench on 3930ec5). These figures are raw separations at half the supply. The tree bench now
+       holds each hand-off's margin beyond its capture cell's push-out point instead, and that
+       margin is short of 15 ps for rank one, rank two, the later hops and the clk84 flop at ss with
+       wire = 2 (tree bench on 2405bc5, open items in signoff/pending).
    * - DR25
      - At ss with wire = 2 every model score is negative (-212.6 mV at code 0 to -163.6 mV at
        code 7). The monitor clamped them to zero and the firmware kept the lower code on a tie, so

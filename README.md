@@ -93,8 +93,9 @@ over the corners where it is judged. Rows marked printed are stretch rows, which
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
 | tree_window_before | at least 15 ps | 58.2 ps (ss) | yes | schematic |
 | tree_window_after | at least 15 ps | 31.4 ps (ff) | yes | schematic |
-| tree setup and hold of every hand-off and release (tree_*_setup, tree_*_hold) | at least 15 ps | 20.08 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
-| the same with wire = 2 (tree_*_wire2) | at least 15 ps | 31.6 ps (clk3g125 into the clk84 flop, setup at ss) | yes | schematic |
+| tree hand-off margins beyond each capture cell's push-out point (tree_ser168_setup to tree_clk84_hold) | at least 15 ps | **13.61 ps (8:4 lanes into rank one, hold at ff)** | **no, open** | schematic |
+| the same with wire = 2 (tree_*_wire2) | at least 15 ps | **-3.50 ps (8:4 lanes into rank one, setup at ss)** | **no, open** | schematic |
+| tree divider releases, raw setup and hold (tree_release*_setup, tree_release*_hold, also with wire = 2) | at least 15 ps | 42.70 ps (first release, hold at ss with wire = 2) | yes | schematic |
 | tree_errors_wire2 | at most 0 bits, wire = 2 | 0 bits (ss and ss_cold) | yes | schematic |
 | tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 26.9 ps before (ss), 71.3 ps after (ss_cold) | yes | schematic |
 | setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
@@ -110,8 +111,11 @@ corners, as their names say. The open rows are listed, with their figures, reaso
 the mux inputs carry every bit at ss and ss_cold, but the output path's own eye is shut there, so
 training ends in FAIL with cause 6 (no open eye) and the benches judge the lane at the firmware's
 best code. The lane bench tells the two apart by comparing the bits at the mux inputs with those
-at the pads. The tree's setup and hold figures are raw separations at half the supply, and the
-margin beyond each flop's own setup is an open item.
+at the pads. The tree's hand-off rows hold the margin beyond each capture cell's push-out point,
+and the tree rows above come from design runs of the tree bench on 2405bc5 at the four corners and
+at ss and ss_cold with wire = 2. Rank one misses at ss and ss_cold with wire = 2 and its hold at ff,
+and rank two, the later hops and the clk84 flop miss at ss with wire = 2. The tree still carries
+every bit there, but a capture that close to its push-out point can't be told from luck.
 
 ## Sign-off
 
@@ -126,7 +130,7 @@ of this design.
 ### CPU time
 
 The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
-2f6c8c4, and for the deck benches (driver, tree, clock, chopper), which print no CPU figure, their
+2f6c8c4, and for the deck benches (driver, clock, chopper), which print no CPU figure, their
 wall time there, one ngspice thread each on a loaded machine:
 
 | Bench | CPU minutes at one corner | Runs in the sign-off run |
@@ -135,7 +139,7 @@ wall time there, one ngspice thread each on a loaded machine:
 | model | about 6.5 on four threads side by side | 4 |
 | offset | about 12 on four threads | 4 |
 | driver | 4 to 8 minutes of wall time a condition | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
-| tree | 3.5 to 4.5 minutes of wall time | 6 (four corners, ss and ss_cold again with wire = 2) |
+| tree | about 2.5 for the tree deck and 4 to 6 for the push-out points beside it, in design runs on 2405bc5 | 6 (four corners, ss and ss_cold again with wire = 2) |
 | clock | 2.5 to 3 minutes of wall time | 4 |
 | chopper, drain | under 1 minute of wall time | 6 and 4 |
 | logic | under 1 | 1 |
@@ -172,9 +176,9 @@ test fails. Other benches run the same way at any corner, for example `make mode
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
 5 CPU minutes), `make reach` (the model's channel sweep at ss, about 10), `make reach-lane` (the
 transistor lane at ss on a trace stretched to 7 dB, about 16), `make -j8 wire` (every margin at
-wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 230 CPU minutes in all,
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 255 CPU minutes in all,
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 200 CPU minutes in all
+and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 230 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing.
@@ -278,7 +282,7 @@ FAIL, and 7 when FAIL never comes after that.
 | flow/ | the OpenROAD flow script (run.sh), its config.mk and constraints.sdc, the per-corner report step and the layout plot |
 | fw/ | the training firmware in C |
 | benches/ | the lane and model bench (one script), the driver, offset, clock and tree benches, the drain deck, the logic bench, its Verilator harness and Icarus testbenches, the flow bench, the trim stepper (benches/offset), and the reach and co-simulation benches with their configurations (reach.toml, cosim.toml), which only make targets run |
-| ustro/ | the channel, the lane model and its characterisation, the output stage shared by the driver and offset benches, the trim draws and figures, the reach sweep, the wire-load table, the lane bench's supply split, the flow's report reading, the measurement code, the harness wrapper and small ngspice helpers |
+| ustro/ | the channel, the lane model and its characterisation, the output stage shared by the driver and offset benches, the trim draws and figures, the reach sweep, the wire-load table, the lane bench's supply split, the flow's report reading, the tree's capture pairs with their push-out decks and margins, the measurement code, the harness wrapper and small ngspice helpers |
 | tests/ | unit tests, the logic bench's cases (tests/cases/logic), small netlists for the co-simulation's and the supply split's tests (tests/cases/cosim, tests/cases/supply_split) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, design review, design failures and plots |
