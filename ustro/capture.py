@@ -78,7 +78,11 @@ PAIRS = (
     Pair("ser168_b", "ser168", "ser2", "b", (KIT_FLOP,), LOCAL, (("ser2", "b"),), SER2_PERIOD, "fall", "rise"),
     Pair("ser84_a", "ser84", "ser2", "a", ("ser2",), LOCAL, (("databuf", "a"),), SER2_PERIOD, "fall", "fall"),
     Pair("ser84_b", "ser84", "ser2", "b", ("ser2",), LOCAL, (("databuf", "a"),), SER2_PERIOD, "fall", "rise"),
-    Pair("rank1", "rank1", "staticflop", "d", ("ser2", "databuf"), LOCAL * 2, (("staticflop", "d"),), FLOP_PERIOD),
+    # Rank one's databuf is launched by a lane flop: from a ser2 the shortest pulse left the hold
+    # sweep short of rank one's hold push-out at ss with doubled wire loads, and the buffer sets
+    # the edge that rank one sees either way.
+    Pair("rank1", "rank1", "staticflop", "d", ("staticflop", "databuf"), LOCAL * 2, (("staticflop", "d"),),
+         FLOP_PERIOD),
     Pair("rank2", "rank2", "staticflop", "d", ("staticflop",), LOCAL, (("staticflop", "d"),), FLOP_PERIOD),
     Pair("rank3_flop", "rank3", "staticflop", "d", ("staticflop",), LOCAL, (("staticflop", "d"),), FLOP_PERIOD),
     Pair("rank3_buffered", "rank3", "staticflop", "d", ("staticflop", "databuf"), LOCAL, (("staticflop", "d"),),
@@ -380,13 +384,16 @@ def _driver(one, plan, timing_, ports):
         # ser2: even transitions leave on a falling edge from a, odd ones on the next rising edge
         # from b, both taken on that falling edge. a and b move in the middle of the low phase
         # before, while both latches are shut, so a short high phase still finds them settled.
-        clock.set(launches[0] - one.period / 2, 1)
+        # The first rising edge puts b on q from whatever state the ser2 started in, so it comes
+        # a period and a half ahead, where its transition clears the first launch even through
+        # a buffer at ss with doubled wire loads.
+        clock.set(launches[0] - 1.5 * one.period, 1)
         for index, time in enumerate(launches):
             if index % 2 == 0:
                 if index:
                     settle = (launches[index - 2] + launches[index - 1]) / 2
                 else:
-                    settle = launches[0] - 0.75 * one.period
+                    settle = launches[0] - 1.75 * one.period
                 inputs["a"].set(settle, values[index])
                 inputs["b"].set(settle, values[min(index + 1, last)])
             clock.set(time, index % 2)
