@@ -420,7 +420,16 @@ the part.
        falling data apart. The 8:4 lanes are buffered before rank one, rank one and the clk84 flop
        are static flops whose master and slave regenerate, and clk84 samples a whole period after
        clk3g125. tree_bits counts the bits that the compare loop compared.
-     - TREE_COVERAGE
+     - The ``tree`` bench characterises every capture cell beside the tree deck, driven by its own
+       driver, clocked through its local buffer and loaded by the cells it drives, and its rows
+       hold each hand-off's margin beyond the 10% push-out point, rising and falling data apart.
+       On the old flops rank one read -3.50 ps at ss with wire = 2 (tree bench on 2405bc5). With
+       the static flops, the lane buffers and clk84 on the local ck0 the least margins are 19.1 ps
+       (rank one's setup) and 21.1 ps (the clk84 flop) at ss with wire = 2, and 25.0 ps (rank
+       one's hold) at ff, with no bit lost (signoff sim of the tree bench on 5d78f5f at ss and
+       ss_cold with both wire loads, and on ff95437 at tt and ff). tree_bits counts the bits
+       that the compare loop compared. The divider releases stay raw separations (open item
+       tree_release_margin).
    * - DR31
      - The slice gates rest at vdd through Rb while the low pad at code 7 at ss sits at 0.372 V, so
        the top slice sees 74 mV of drain-source voltage against 186 mV of saturation voltage at its

@@ -374,6 +374,27 @@ Handover error grew with the pre-driver as the mux load
 CMOS tree
 ---------
 
+Tree rows that held the capture cells' own setup
+   The tree rows timed each hand-off between crossings at half the supply and held that raw
+   separation at 15 ps. Characterised beside the tree deck at ss with wire = 2, with each capture
+   cell driven by its own driver in the tree, rank one's ckflop took 86.5 ps of raw setup to push
+   its clock-to-q out by 10%, against 83.0 ps in the tree, and rank two, the later hops and the
+   clk84 flop came out 8 to 11 ps beyond their push-out points (tree bench on 2405bc5). The ser2
+   lanes reached rank one with slow edges and the flops' masters had no keeper. Rank one, rank
+   two, the hops and the clk84 flop are now static flops whose master and slave regenerate, the
+   8:4 lanes pass a buffer before rank one, and clk84 is taken on the local ck0 a whole period
+   after the edge that moves clk3g125. The rows now hold the margin beyond each push-out point.
+
+Push-out fixture counted a start-up edge as a launch (bench)
+   With the lane buffer between the 8:4 ser2 and rank one, the characterisation of rank one at ss
+   with wire = 2 stopped with "5 data transitions for 3 launches". The ser2 driver's first rising
+   edge came half a period before the first launch and put b on q from whatever state the ser2
+   had started in, and through the buffer that transition landed after the first launch. The
+   first edge now comes a period and a half ahead. The ser2 driver's shortest pulse then left the
+   hold sweep at -3.7 ps with the clock-to-q already 9.2% out, short of the hold push-out point,
+   so rank one's buffer is launched by a lane flop in the fixture. The buffer sets the edge that
+   rank one sees, and the ser2's own slow edge reaches only the buffer.
+
 Eight retime flops could not keep 15 ps margins
    The lane launch edges (ck180 to ck90) span 120 ps and left the first rank a 10 ps slot. Lanes 2
    and 3 now pass through an extra flop on ck180, so the tree has ten retime flops.
