@@ -427,7 +427,7 @@ the part.
        the static flops, the lane buffers and clk84 on the local ck0 the least margins are 19.1 ps
        (rank one's setup) and 21.1 ps (the clk84 flop) at ss with wire = 2, and 25.0 ps (rank
        one's hold) at ff, with no bit lost (signoff sim of the tree bench on 5d78f5f at ss and
-       ss_cold with both wire loads, and on ff95437 at tt and ff). tree_bits counts the bits
+       ss_cold with both wire loads, and on 5c84931 at tt and ff). tree_bits counts the bits
        that the compare loop compared. The divider releases stay raw separations (open item
        tree_release_margin).
    * - DR31
