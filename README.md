@@ -91,13 +91,13 @@ over the corners where it is judged. Rows marked printed are stretch rows, which
 | chopper_swap_settle_wire2 | at most 640 ps, wire = 2 | 217.1 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
-| tree_window_before | at least 15 ps | 58.2 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 31.4 ps (ff) | yes | schematic |
-| tree hand-off margins beyond each capture cell's push-out point (tree_ser168_setup to tree_clk84_hold) | at least 15 ps | **13.61 ps (8:4 lanes into rank one, hold at ff)** | **no, open** | schematic |
-| the same with wire = 2 (tree_*_wire2) | at least 15 ps | **-3.50 ps (8:4 lanes into rank one, setup at ss)** | **no, open** | schematic |
-| tree divider releases, raw setup and hold (tree_release*_setup, tree_release*_hold, also with wire = 2) | at least 15 ps | 42.70 ps (first release, hold at ss with wire = 2) | yes | schematic |
+| tree_window_before | at least 15 ps | 54.0 ps (ss) | yes | schematic |
+| tree_window_after | at least 15 ps | 31.6 ps (ff) | yes | schematic |
+| tree hand-off margins beyond each capture cell's push-out point (tree_ser168_setup to tree_clk84_hold) | at least 15 ps | 25.0 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
+| the same with wire = 2 (tree_*_wire2) | at least 15 ps | 19.1 ps (8:4 lanes into rank one, setup at ss) | yes | schematic |
+| tree divider releases, raw setup and hold (tree_release*_setup, tree_release*_hold, also with wire = 2) | at least 15 ps | 33.86 ps (first release, hold at ss with wire = 2) | yes | schematic |
 | tree_errors_wire2 | at most 0 bits, wire = 2 | 0 bits (ss and ss_cold) | yes | schematic |
-| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 26.9 ps before (ss), 71.3 ps after (ss_cold) | yes | schematic |
+| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 20.9 ps before (ss), 72.0 ps after (ss_cold) | yes | schematic |
 | setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
 | hold_slack_slow | at least 0 ns | 0.0244 ns | yes | routed logic |
 | setup_slack_fast | at least 0 ns | 0.149 ns | yes | routed logic |
@@ -112,10 +112,11 @@ the mux inputs carry every bit at ss and ss_cold, but the output path's own eye 
 training ends in FAIL with cause 6 (no open eye) and the benches judge the lane at the firmware's
 best code. The lane bench tells the two apart by comparing the bits at the mux inputs with those
 at the pads. The tree's hand-off rows hold the margin beyond each capture cell's push-out point,
-and the tree rows above come from design runs of the tree bench on 2405bc5 at the four corners and
-at ss and ss_cold with wire = 2. Rank one misses at ss and ss_cold with wire = 2 and its hold at ff,
-and rank two, the later hops and the clk84 flop miss at ss with wire = 2. The tree still carries
-every bit there, but a capture that close to its push-out point can't be told from luck.
+rising and falling data apart. Their figures above come from signoff sim of the tree bench on
+5d78f5f at ss and ss_cold with both wire loads and on 5c84931 at tt and ff. On the old flops rank
+one fell 3.5 ps short of its push-out point at ss with wire = 2 while the tree still carried every
+bit. The static flops, the lane buffers and clk84 on the local ck0 leave 19.1 ps or more there.
+The divider releases are still raw separations, an open item (tree_release_margin).
 
 ## Sign-off
 
