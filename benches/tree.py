@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tree bench: the 16:4 tree deck, and beside it the push-out point of every capture cell."""
 
+import concurrent.futures
 import os
 import re
 import sys
@@ -17,6 +18,9 @@ KINDS = [(side, value) for side in pushout.SIDES for value in pushout.VALUES]
 
 class BenchError(RuntimeError):
     pass
+
+
+PUSHOUT_WORKERS = 3
 
 
 def tree_deck(header, netlist):
@@ -80,9 +84,20 @@ def main():
     started = spice.start(tree_deck(header, netlist), deck_folder, "tree")
     try:
         results, pushout_cpu = {}, 0.0
+        # Pairs whose fixtures are the same cell, driver, clock and load share one characterisation,
+        # and the fixtures run PUSHOUT_WORKERS at a time, so the bench does not end the sign-off run
+        # alone on one core.
+        fixtures = {}
         for one in capture.PAIRS:
-            results[one.name] = capture.characterise(one, pushout_folder, header, netlist, vdd)
-            pushout_cpu += results[one.name].cpu
+            fixtures.setdefault(capture.fixture(one), []).append(one)
+        with concurrent.futures.ThreadPoolExecutor(PUSHOUT_WORKERS) as pool:
+            futures = {key: pool.submit(capture.characterise, ones[0], pushout_folder, header, netlist, vdd)
+                       for key, ones in fixtures.items()}
+            for key, ones in fixtures.items():
+                result = futures[key].result()
+                pushout_cpu += result.cpu
+                for one in ones:
+                    results[one.name] = result
     except BaseException:
         started[0].kill()
         started[0].wait()
@@ -99,6 +114,10 @@ def main():
           " and loaded by the cells it drives in the tree, at this corner and wire load")
     print("note: the release rows (tree_release1_setup_ps and the others) are raw separations at half the supply"
           " with no push-out point taken off, because the reset capture of div2 is not characterised")
+    for ones in fixtures.values():
+        if len(ones) > 1:
+            print(f"note: {', '.join(one.name for one in ones[1:])} shares the characterisation of {ones[0].name},"
+                  " the same cell, driver, clock and load")
     for line in notes:
         print(f"note: {line}")
     for name, value in raw.items():

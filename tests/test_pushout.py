@@ -165,3 +165,13 @@ def test_every_pair_names_cells_with_ports():
             assert cell in capture.CELLS, cell
         assert one.group in capture.GROUPS
     assert len({one.name for one in capture.PAIRS}) == len(capture.PAIRS)
+
+
+def test_pairs_share_a_fixture_only_when_everything_but_the_name_matches():
+    from dataclasses import replace
+    from ustro import capture
+    rank2 = capture.pair("rank2")
+    assert capture.fixture(rank2) == capture.fixture(capture.pair("rank3_flop"))
+    assert capture.fixture(rank2) == capture.fixture(replace(rank2, name="other", group="other"))
+    assert capture.fixture(rank2) != capture.fixture(capture.pair("rank3_buffered"))
+    assert capture.fixture(rank2) != capture.fixture(replace(rank2, parameters="fins=24"))

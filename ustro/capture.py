@@ -1,7 +1,7 @@
 """The tree's capture pairs and the vernier decks that find each capture cell's push-out point."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 
@@ -97,6 +97,11 @@ GROUPS = ("ser168", "ser84", "rank1", "rank2", "rank3", "clk84")
 
 class CaptureError(RuntimeError):
     pass
+
+
+def fixture(one):
+    """What a pair's characterisation depends on: everything but its name and group."""
+    return tuple(getattr(one, entry.name) for entry in fields(one) if entry.name not in ("name", "group"))
 
 
 def pair(name):
