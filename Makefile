@@ -88,7 +88,9 @@ reach-lane: deps harness
 	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
 
 # every margin at wire loads as estimated and doubled. Each run works in its own copy of the
-# tree, because two runs of one bench would share a sign-off folder.
+# tree, because two runs of one bench would share a sign-off folder. Only the run's own folder is
+# read, since signoff sim also runs the at variants of the bench's rows (the driver's crossings)
+# in folders beside it.
 WIRE_BENCHES := lane driver clock tree offset
 WIRE_CORNERS := tt ss ss_cold
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
@@ -107,7 +109,8 @@ build/wire/%/figures.log:
 	run=$*; bench=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; wire=$${rest##*-}; \
 	cd build/wire/$*/tree && { signoff sim $(CONFIG) $$bench --corner $$corner --at wire=$$wire > ../sim.txt 2>&1; \
 	  echo "signoff sim exit $$?" >> ../sim.txt; }; \
-	cat build/signoff/ustro.sim.$$bench/spec/$$bench/*/command.log build/signoff/ustro.sim.$$bench/spec/$$bench/*/run.log > ../figures.log 2>/dev/null || true
+	own=build/signoff/ustro.sim.$$bench/spec/$$bench/$${corner}_wire_$${wire}.0; \
+	cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null || true
 	test -s $@
 
 # each block's shortest bench at the eight crossings of the specification's ranges, and the whole

@@ -45,12 +45,13 @@ Clocking and dividers
 16:4 tree
    tree16to4 is CMOS on vddd. It samples d[15:0] on the falling edge of clk1g56, half a cycle after
    the logic launches them. A 16:8 stage of eight ser2 latch-muxes on clk1g56 and an 8:4 stage of
-   four ser2 on clk84 (clk3g125 taken again on the local ck270) give four lanes at 6.25 Gb/s, so
-   lane k carries bits k, k+4, k+8 and k+12. All four lanes are retimed by rank one (four ckflops
-   on the local ck270 through a second buffer) and rank two (four retime flops on the next local
-   ck270), and each is then handed by 120 ps or a whole period to the phase that centres it on its
-   4:1 window, leaving from an outflop on the local ck(k+1). Every phase reaches the tree through
-   one local ckbuf_cmos, so the four phase inputs carry equal loads. See `Tree hand-offs, phase
+   four ser2 on clk84 (clk3g125 taken again by a static flop on the local ck0) give four lanes at
+   6.25 Gb/s, so lane k carries bits k, k+4, k+8 and k+12. Each lane passes a buffer (databuf) and
+   is retimed by rank one (four static flops on the local ck0 through a second buffer) and rank two
+   (four static flops on the next local ck0), and each is then handed by 120 ps or a whole period to
+   the phase that centres it on its 4:1 window, leaving from an outflop on the local ck(k+1).
+   Every phase reaches the tree through one local ckbuf_cmos, so the four phase inputs carry equal
+   loads. See `Tree hand-offs, phase
    loads and chopper`_ for the flops on each phase and their margins.
 
 4:1 mux and select buffers
@@ -1448,19 +1449,27 @@ Tree hand-offs, phase loads and chopper
 
 After the sign-off run of 63b431e the tree's hand-offs were rebuilt for doubled wire loads (DR24),
 the clock bench came to load its blocks with the lane's next stages (DR17, DR26), and the chopper
-got a bench of its own. The tree, clock and chopper figures below come from the clean-clone CI run
-of e7e5f24, all schematic, unless a figure names a design run.
+got a bench of its own. The tree's flops were then rebuilt again so that each hand-off keeps its
+margin beyond the capturing cell's own push-out point (DR30). The tree figures below come from the
+clean-clone CI run of 70403c0 and the make wire and make crossings runs of bb603c6, and the clock
+and chopper figures from the clean-clone CI run of e7e5f24, all schematic, unless a figure names a
+design run.
 
 The 16:8 stage still samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, which
-is clk3g125 taken again by a ckflop (a flop with one strong output) on the local ck270, so the 8:4
-samples 280 ps after the clk3g125 rise that moves the 16:8 stage and the second divider's delay no
-longer sits inside half a cycle. Rank one is four ckflops on the local ck270 through a second local
-buffer, a whole period after clk84's edge, and rank two is four retime flops on the next local
-ck270. Each lane is then handed on by 120 ps or a whole period to the local phase that centres it
-on its 4:1 window, and lane k leaves on the local ck(k+1) from an outflop, a retime flop with a
-stronger master and slave stage whose clock-to-q is about 20 ps shorter at the slow corners with
-wire = 2. The flops on each phase are listed below. Rank two adds one period (4 UI) of latency, so
-the lane bench reads 56 UI from its data sources to the mux inputs and 60 UI to the pads.
+is clk3g125 taken again by a static flop (staticflop with 24 fins a device, since it drives the four
+ser2 clock pins) on the local ck0, a whole period after the edge that moved clk3g125, so the 8:4
+samples 320 ps after the clk3g125 rise that moves the 16:8 stage and the second divider's delay
+(89 ps at ss with wire = 2) no longer sits inside a part of a cycle. Each 8:4 lane passes a
+buffer (databuf), whose sharp edge replaces the ser2 output's 110 ps rise at ss with wire = 2.
+Rank one is four static flops on the local ck0 through a second local buffer, a whole period after
+clk84's edge, and rank two is four static flops on the next local ck0. A static flop's master and
+slave both regenerate, so a late input gives a late bit, never a mid level held for a cycle. Each
+lane is then handed on by 120 ps or a whole period to the local phase that centres it on its 4:1
+window. A whole-period hop, which holds only the launching flop's clock-to-q, passes a databuf.
+Lane k leaves on the local ck(k+1) from an outflop, a flop with matched true and complement
+outputs and a short clock-to-q, whose master inverters hold its level while the slave reads it.
+The flops on each phase are listed below. The lane bench reads 60 UI from its data sources to the mux inputs and 64 UI to the pads, one
+period more than on the first retimed tree (make wire run of bb603c6, lane bench at tt).
 
 .. list-table:: Tree flops on each local phase
    :header-rows: 1
@@ -1468,106 +1477,35 @@ the lane bench reads 56 UI from its data sources to the mux inputs and 60 UI to 
 
    * - Clock
      - Flops
-   * - local ck270 through the second buffer
-     - rank one, four ckflops
-   * - local ck270
-     - the clk84 ckflop, rank two (four retime), the hops of lanes 1 and 2 (two retime), the output
-       outflop of lane 2
-   * - local ck180
-     - the hops of lanes 0 and 3 (two retime), the output outflop of lane 1
-   * - local ck90
-     - the hop of lane 3 (retime), the output outflop of lane 0
+   * - local ck0 through the second buffer
+     - rank one, four static flops
    * - local ck0
-     - the output outflop of lane 3, and the first divider
+     - the clk84 flop, rank two (four static flops), the two whole-period hops of lane 2, the output
+       outflop of lane 3, and the first divider
+   * - local ck270
+     - the first hops of lanes 0, 1 and 3 and the second hop of lane 1 (four static flops), the
+       output outflop of lane 2
+   * - local ck180
+     - the second hops of lanes 0 and 3 (two static flops), the output outflop of lane 1
+   * - local ck90
+     - the third hop of lane 3 (a static flop), the output outflop of lane 0
 
-The tree bench drives the tree from 16 kit flops on clk1g56 through the real dividers, loads the
-lanes with mux4_cml, its bias and the four select buffers, takes the 4:1 windows from those
-buffers' handovers, and times every data crossing from the clock edges on either side at the
-cell's clock pin, the raw separations in the first table below. Beside the tree deck the bench
-characterises each capture cell of the tree at the same corner and wire load. The cell is driven
-by the cell that drives it in the tree, clocked through its local buffer from a bench phase and
-loaded by the cells it drives, and its setup or hold is slid until its clock-to-q grows by 10%,
-its push-out point, for rising and falling data apart. Each hand-off row holds the raw separation
-less that point, the worse of the two directions, since a raw separation still holds the cell's
-own setup (DR30). The divider releases stay raw separations, because div2's reset capture is not
-characterised.
+The tree bench (``python3 benches/tree.py``) drives the tree from 16 kit flops on clk1g56 through
+the real dividers, loads the lanes with mux4_cml, its bias and the four select buffers, takes the
+4:1 windows from those buffers' handovers, and times every data crossing at half the supply from
+the clock edges on either side at the cell's clock pin, the raw separations. Beside the tree deck
+the bench characterises each capture cell of the tree at the same corner and wire load. The cell
+is driven by the cell that drives it in the tree, clocked through its local buffer from a bench
+phase and loaded by the cells it drives, and its setup or hold is slid until its clock-to-q grows
+by 10%, its push-out point, for rising and falling data apart. Hand-offs whose capture cell has
+the same driver, clock path and load share one characterisation. Each hand-off row holds the raw
+separation less that point, the worse of the two directions, since a raw separation still holds
+the cell's own setup (DR30). The tree bench compares every bit that reaches the 4:1 windows
+against the bits sent, and tree_bits counts the bits so compared. The divider releases stay raw
+separations, because div2's reset capture is not characterised; that item is open in
+signoff/pending.
 
-.. list-table:: Tree hand-offs, setup / hold in ps (schematic, tree bench, clean-clone CI run of e7e5f24)
-   :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
-
-   * - Hand-off
-     - tt
-     - ss
-     - ss_cold
-     - ff
-     - ss, wire = 2
-     - ss_cold, wire = 2
-   * - Bit errors of 80
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Lane against its 4:1 window, before / after
-     - 75.0 / 40.0
-     - 58.2 / 52.0
-     - 63.1 / 48.5
-     - 85.2 / 31.2
-     - 27.0 / 77.5
-     - 33.9 / 71.3
-   * - clk3g125 into the clk84 flop
-     - 75.9 / 78.1
-     - 60.3 / 91.2
-     - 65.2 / 87.7
-     - 86.4 / 68.7
-     - 31.6 / 116.0
-     - 38.3 / 111.5
-   * - 16:8 outputs into the 8:4
-     - 181.1 / 111.7
-     - 147.3 / 138.2
-     - 158.0 / 129.7
-     - 205.0 / 93.4
-     - 79.5 / 190.1
-     - 95.6 / 177.9
-   * - 8:4 lanes into rank one
-     - 119.8 / 25.5
-     - 107.2 / 31.3
-     - 110.4 / 31.1
-     - 129.2 / 20.1
-     - 80.2 / 39.2
-     - 85.9 / 40.9
-   * - Rank one into rank two
-     - 114.4 / 44.9
-     - 97.6 / 58.4
-     - 102.2 / 55.3
-     - 124.8 / 34.0
-     - 55.7 / 80.8
-     - 70.4 / 79.1
-   * - Later hops into the output flops
-     - 89.2 / 27.4
-     - 77.4 / 34.2
-     - 80.5 / 33.5
-     - 96.1 / 20.7
-     - 52.3 / 43.3
-     - 57.0 / 43.9
-   * - Tree power (mW)
-     - 0.684
-     - 0.600
-     - 0.570
-     - 0.792
-     - 0.912
-     - 0.866
-
-The 16:8 inputs and the three divider releases keep 42.7 ps or more everywhere. Every hand-off
-keeps 20.1 ps or more of raw separation at the four locked corners and at ss and ss_cold with
-every wire load doubled, and no bit is lost. Lane 2 leaves on the local ck270, the most loaded phase, so its
-window margin at the slow corners with wire = 2 is about 7 ps under the other lanes' (27.0 ps
-against 33.7 to 35.5 ps at ss). The tree with its five local buffers, the clk84 flop and its 17
-lane flops draws 0.684 mW at tt, 0.126 mW more than before rank two and the outflops.
-
-.. list-table:: Tree hand-off margins beyond the push-out points, setup / hold in ps (schematic, tree bench, design runs on 2405bc5)
+.. list-table:: Tree hand-off margins beyond the push-out points, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, clean-clone CI run of 70403c0)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -1579,57 +1517,141 @@ lane flops draws 0.684 mW at tt, 0.126 mW more than before rank two and the outf
      - ss, wire = 2
      - ss_cold, wire = 2
    * - clk3g125 into the clk84 flop
-     - 65.7 / 73.1
-     - 46.1 / 84.0
-     - 52.7 / 81.4
-     - 79.0 / 65.4
-     - 10.3 / 105.1
-     - 19.0 / 101.5
+     - 91.0 / 50.2
+     - 67.0 / 65.7
+     - 74.2 / 62.1
+     - 107.5 / 37.8
+     - 21.1 / 89.1
+     - 31.8 / 87.8
    * - Logic's flops into the 16:8
-     - 267.7 / 352.9
-     - 247.6 / 366.1
-     - 253.3 / 363.7
-     - 281.2 / 344.0
-     - 232.4 / 367.8
-     - 239.5 / 365.5
+     - 267.3 / 353.2
+     - 247.3 / 366.1
+     - 253.0 / 363.8
+     - 281.1 / 343.9
+     - 233.4 / 366.2
+     - 240.3 / 364.3
    * - 16:8 outputs into the 8:4
-     - 165.2 / 115.9
-     - 124.4 / 142.5
-     - 138.0 / 134.8
-     - 193.7 / 96.9
-     - 46.9 / 193.3
-     - 66.7 / 182.7
+     - 194.2 / 88.5
+     - 149.6 / 119.3
+     - 164.1 / 110.5
+     - 225.0 / 66.3
+     - 67.7 / 173.9
+     - 87.4 / 162.8
    * - 8:4 lanes into rank one
-     - 89.2 / 18.7
-     - 64.4 / 26.4
-     - 71.4 / 24.7
-     - 107.4 / 13.6
-     - -3.5 / 36.4
-     - 12.8 / 36.4
+     - 96.3 / 32.6
+     - 72.0 / 43.6
+     - 79.6 / 41.3
+     - 112.3 / 24.9
+     - 19.1 / 69.4
+     - 33.0 / 64.7
    * - Rank one into rank two
-     - 94.3 / 40.3
-     - 70.8 / 51.7
-     - 77.7 / 48.7
-     - 109.7 / 32.4
-     - 11.1 / 71.2
-     - 30.4 / 68.7
+     - 102.0 / 40.2
+     - 80.5 / 53.4
+     - 86.9 / 50.9
+     - 116.9 / 31.0
+     - 40.4 / 78.4
+     - 49.6 / 76.5
    * - Later hops into the output flops
-     - 66.9 / 22.2
-     - 48.3 / 26.7
-     - 53.1 / 26.1
-     - 79.3 / 18.6
-     - 8.3 / 31.2
-     - 18.0 / 32.5
+     - 74.9 / 35.3
+     - 58.1 / 46.8
+     - 63.5 / 45.2
+     - 86.7 / 26.7
+     - 25.8 / 57.3
+     - 33.7 / 56.7
 
-At ss with wire = 2 the setup push-out points of the flops, rising data first, are 86.5 and 46.2 ps
-for rank one's ckflop, 44.6 and 35.8 ps for rank two's retime flop, 46.0 and 36.6 ps for a retime
-flop after a retime flop, 46.8 and 37.3 ps for an output flop and 31.6 and 21.4 ps for the clk84
-flop. Their hold push-out points lie between -1.1 and 20.7 ps, rank one's falling hold the
-largest. Rank one's push-out point is far out because the 8:4 ser2 lanes reach it with slow edges
-and its master has no keeper. So rank one misses its 15 ps at ss and ss_cold with wire = 2 and its
-hold at ff, and rank two, the later hops and the clk84 flop miss their setup at ss with wire = 2,
-although no bit is lost. The buffered lanes into static flops and clk84 on the local ck0 are the
-planned mend for rank one and the clk84 flop.
+Every hand-off keeps 19.1 ps or more beyond its capture cell's push-out point at the four locked
+corners and at ss and ss_cold with every wire load doubled, and no bit of the 80 compared is lost.
+The least figures are rank one's setup (19.1 ps) and the clk84 flop's setup (21.1 ps) at ss with
+wire = 2, and rank one's hold at ff (24.9 ps). The lanes change 20.9 ps or more before their 4:1
+windows and 31.6 ps or more after them. The make wire run of bb603c6 gave the same margins at tt,
+ss, ss_cold and at ss and ss_cold with wire = 2, to the 0.1 ps shown, and the raw separations that
+the margins are taken from come from that run, which has no ff column. At the eight crossings of
+the specification's ranges (make crossings on bb603c6) every hand-off keeps 24.8 ps or more
+beyond its push-out point, the least rank one's hold at crossing 5, every divider release 48.5 ps
+or more of raw separation, and no bit is lost.
+
+.. list-table:: Tree hand-offs, raw separations at half the supply, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, make wire on bb603c6)
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Hand-off
+     - tt
+     - ss
+     - ss_cold
+     - ss, wire = 2
+     - ss_cold, wire = 2
+   * - clk3g125 into the clk84 flop
+     - 109.8 / 43.0
+     - 92.5 / 57.6
+     - 98.1 / 53.8
+     - 58.4 / 83.6
+     - 67.1 / 79.3
+   * - Logic's flops into the 16:8
+     - 285.7 / 351.1
+     - 272.7 / 363.9
+     - 275.5 / 360.6
+     - 271.6 / 364.4
+     - 274.3 / 361.5
+   * - 16:8 outputs into the 8:4
+     - 209.0 / 84.1
+     - 171.3 / 114.2
+     - 183.1 / 104.9
+     - 98.4 / 169.1
+     - 114.6 / 156.9
+   * - 8:4 lanes into rank one
+     - 111.1 / 31.7
+     - 93.1 / 42.9
+     - 97.9 / 40.6
+     - 51.1 / 68.6
+     - 60.4 / 64.1
+   * - Rank one into rank two
+     - 118.2 / 36.9
+     - 103.0 / 49.9
+     - 107.0 / 46.2
+     - 73.6 / 74.8
+     - 79.8 / 70.1
+   * - Later hops into the output flops
+     - 94.5 / 31.7
+     - 85.0 / 42.9
+     - 87.5 / 39.8
+     - 64.3 / 62.6
+     - 69.3 / 60.9
+   * - Lane against its 4:1 window, before / after
+     - 71.4 / 40.4
+     - 54.0 / 52.5
+     - 59.1 / 48.9
+     - 20.9 / 78.5
+     - 28.6 / 72.0
+   * - Bit errors / bits compared
+     - 0 / 80
+     - 0 / 80
+     - 0 / 80
+     - 0 / 80
+     - 0 / 80
+   * - Tree power / dividers' power (mW)
+     - 0.731 / 0.064
+     - 0.639 / 0.056
+     - 0.622 / 0.054
+     - 0.976 / 0.080
+     - 0.958 / 0.079
+   * - Tree deck / push-out points, CPU seconds
+     - 152 / 257
+     - 146 / 248
+     - 149 / 270
+     - 146 / 255
+     - 145 / 266
+
+
+At ss with wire = 2 the setup push-out points, rising data first, 33.3 and 30.2 ps for
+rank one's static flop behind its lane buffer, 37.0 and 33.2 ps for a lane flop after a lane flop
+(rank two and the hops), 33.2 and 30.2 ps for a lane flop after a lane flop and a buffer, 50.1 and
+39.8 ps for an output flop and 48.6 and 37.4 ps for the clk84 flop. Every hold push-out point lies
+between -24.2 and 5.3 ps. On the first
+retimed tree rank one's ckflop, fed by the slow ser2 lane, pushed out at 86.5 ps and fell 3.5 ps
+short of 15 ps at ss with wire = 2, and rank two, the later hops and the clk84 flop were 8 to 11 ps
+short (tree bench, design runs on 2405bc5). The tree with its five clock buffers, seven data
+buffers and 22 flops draws 0.731 mW at tt (0.684 mW on the first retimed tree), and the
+dividers 0.064 mW.
 
 Each phase pin carries two ckbuf_cml inputs and one ckbuf_cmos input, 23.2 fF at tt (1.85 fF of it
 the local buffer), the same on all four phases. The clock bench puts the same buffers on its
@@ -1718,13 +1740,13 @@ Power by block
 --------------
 
 The lane bench books its power by block at tt over the compared bits of the transistor lane
-(schematic, clean-clone CI run of e7e5f24). Each CML block is booked from a 0 V sense source on its
+(schematic, make wire run of bb603c6 at tt with wire = 1). Each CML block is booked from a 0 V sense source on its
 vss pin, so its line is the current that its tails sink times vdd. The tree and the dividers are
 booked on their vddd pins. The modulator's termination and the bias reference have no lines of their
 own. The current through the termination is the current that the driver, the boost slices and the
 DAC sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
 
-.. list-table:: Power by block at tt (schematic, lane bench, clean-clone CI run of e7e5f24)
+.. list-table:: Power by block at tt (schematic, lane bench, make wire run of bb603c6, wire = 1)
    :header-rows: 1
    :widths: 20 50 15 15
 
@@ -1734,52 +1756,53 @@ DAC sink, so it sits inside those three lines, and the 50 µA reference sits ins
      - Share (%)
    * - div2
      - the three dividers, vddd
-     - 51.00
-     - 0.19
+     - 54.02
+     - 0.20
    * - tree
      - the 16:4 tree, vddd
-     - 677.59
-     - 2.52
+     - 735.85
+     - 2.73
    * - select
      - the bias cell and the four select buffers, vdd
-     - 4787.23
-     - 17.80
+     - 4787.34
+     - 17.76
    * - mux
      - the 4:1 mux, vdd
-     - 1377.35
-     - 5.12
+     - 1377.36
+     - 5.11
    * - predriver
      - both pre-driver stages, vdd
-     - 9405.73
-     - 34.97
+     - 9404.45
+     - 34.89
    * - driver
      - the driver pair, its tail and the pads, vdd
-     - 5004.86
-     - 18.61
+     - 5003.95
+     - 18.56
    * - boost
      - the base slice, the seven boost slices and their bias (vbs), vdd
-     - 5592.56
-     - 20.79
+     - 5593.41
+     - 20.75
    * - trim
      - the trim DAC at code +0, vdd
-     - -0.81
+     - -0.23
      - 0.00
    * - offset_sense
      - the chopper and the comparator, cmp_clk low, vdd
-     - 0.01
+     - 0.00
      - 0.00
    * - Sum of the blocks
      -
-     - 26895.52
+     - 26956.16
      - 100.00
    * - Drawn from vdd and vddd
      -
-     - 26896.07
+     - 26956.47
      -
 
-The sum of the blocks agrees with the supply total within 0.6 µW. At 25 Gb/s the 26896.07 µW drawn
-from the supplies is 1.0758 pJ/bit, the energy row of the lane bench. The modulator's termination
-carries 5036.36 µW of it. The trim and offset_sense lines read within a microwatt of zero, which is
+The sum of the blocks agrees with the supply total within 0.4 µW. At 25 Gb/s the 26956.47 µW drawn
+from the supplies is 1.0783 pJ/bit, the energy row of the lane bench (1.0758 pJ/bit in the
+clean-clone CI run of e7e5f24, before the static-flop tree, which draws 58 µW more). The
+modulator's termination carries 5036.31 µW of it. The trim and offset_sense lines read within a microwatt of zero, which is
 zero within the bench's resolution. The pre-driver takes the largest share, because
 its second stage runs 10 mA into 30 Ω to drive the driver gates and the slices with their junctions
 and contacts.
@@ -3163,13 +3186,11 @@ listed in signoff/pending or listed in the design failures, with its best figure
        ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
        seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
        built.
-   * - Tree hand-offs beyond their push-out points (tree_rank1_setup_wire2, tree_clk84_setup_wire2,
-       tree_rank2_setup_wire2, tree_rank3_setup_wire2, tree_rank1_hold, at least 15 ps)
-     - Open, in signoff/pending. -3.50 ps at ss and 12.78 ps at ss_cold for rank one's setup with
-       wire = 2, 10.26, 11.08 and 8.29 ps at ss with wire = 2 for the clk84 flop, rank two and the
-       later hops, and 13.61 ps for rank one's hold at ff (tree bench, schematic, design runs on
-       2405bc5). The buffered lanes into static flops and clk84 on the local ck0 are the planned
-       mend for rank one and the clk84 flop.
+   * - Divider releases beyond div2's own failure point (tree_release_margin)
+     - Open, in signoff/pending as the project's own item. The release rows still hold raw
+       separations at half the supply, 33.9 ps or more (first release's hold at ss with wire = 2,
+       tree bench, schematic, clean-clone CI run of 70403c0), because div2's reset capture has no
+       push-out characterisation yet.
    * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
      - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
        ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by

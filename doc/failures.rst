@@ -1025,3 +1025,23 @@ CI near 50 minutes (flow, bench)
    3 ps its boost moved by up to 0.031 dB, as much as the thinnest boost margins (signoff sim of
    the driver bench on the cells of 3f9361f). The clean-clone CI run of 2f6c8c4 took 44.7 minutes:
    32.3 for the rows and 11.8 for the faults, of which the flow fault still took the whole time.
+
+make wire read the driver's crossing runs (bench)
+   make wire on bb603c6 stopped in its table: the driver at tt with wire = 1 printed
+   pad_node_cap_schematic_ff twice (282.3 and 280.2 fF). signoff sim also runs the at variants of
+   a bench's rows, and the driver's crossing rows put five folders under the run, which the rule
+   read with a wildcard. Each wire run now reads only its own folder (corner_wire_N.0), as make
+   crossings does; the table was rebuilt from the same 30 runs.
+
+Clock bench refused at crossings with varied passives (tool)
+   make crossings on bb603c6 has no clock figures at crossings 2 and 4 to 8: signoff sim stops with
+   "the deck of bench clock never uses {cscale}". The deck's own text names rscale but no
+   capacitor, while the cells that it includes scale theirs with cscale, so the check reads too
+   little. The same refusal came on b9b404a. No stand-in capacitor goes into the deck to pass it;
+   the item is open in signoff/pending with a tool: reason.
+
+Offset bench at ss with doubled wire loads (bench)
+   make wire on bb603c6 has no offset figures at ss with wire = 2: the bench stops with "comparator
+   output changed during the reset half". A signoff sim of the offset bench on b9b404a stopped the
+   same way, so the primitive conversion did not bring it. It is open in signoff/pending; the
+   comparator's reset with doubled wire loads is not yet examined.

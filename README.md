@@ -112,8 +112,10 @@ the mux inputs carry every bit at ss and ss_cold, but the output path's own eye 
 training ends in FAIL with cause 6 (no open eye) and the benches judge the lane at the firmware's
 best code. The lane bench tells the two apart by comparing the bits at the mux inputs with those
 at the pads. The tree's hand-off rows hold the margin beyond each capture cell's push-out point,
-rising and falling data apart. Their figures above come from signoff sim of the tree bench on
-5d78f5f at ss and ss_cold with both wire loads and on 5c84931 at tt and ff. On the old flops rank
+rising and falling data apart. Their figures above come from the clean-clone CI run of 70403c0,
+and make wire on bb603c6 read the same at tt, ss and ss_cold with both wire loads. At the eight
+crossings of the specification's ranges (make crossings on bb603c6) every hand-off keeps 24.8 ps
+or more and no bit is lost. On the old flops rank
 one fell 3.5 ps short of its push-out point at ss with wire = 2 while the tree still carried every
 bit. The static flops, the lane buffers and clk84 on the local ck0 leave 19.1 ps or more there.
 The divider releases are still raw separations, an open item (tree_release_margin).
@@ -140,7 +142,7 @@ wall time there, one ngspice thread each on a loaded machine:
 | model | about 6.5 on four threads side by side | 4 |
 | offset | about 12 on four threads | 4 |
 | driver | 4 to 8 minutes of wall time a condition | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
-| tree | about 2.5 for the tree deck and 4 to 6 for the push-out points beside it, in design runs on 2405bc5 | 6 (four corners, ss and ss_cold again with wire = 2) |
+| tree | about 2.5 for the tree deck and about 4.3 for the push-out points beside it, three fixtures at a time (make wire on bb603c6) | 6 (four corners, ss and ss_cold again with wire = 2) |
 | clock | 2.5 to 3 minutes of wall time | 4 |
 | chopper, drain | under 1 minute of wall time | 6 and 4 |
 | logic | under 1 | 1 |
@@ -182,7 +184,10 @@ each in its own copy of the tree under build/wire) and `make -j8 crossings` (the
 and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 230 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
-sim exited non-zero, which it also does for a row missed at a crossing.
+sim exited non-zero, which it also does for a row missed at a crossing. Today both stop non-zero
+on open items listed in signoff/pending: make crossings because signoff sim refuses the clock
+bench at the crossings that vary the passives (crossings_clock_passives), make wire because the
+offset bench stops at ss with wire = 2 (offset_wire2_ss).
 `make flow` runs the flow bench: the kit's stock OpenROAD flow on ustro_logic (`flow/run.sh`), about
 33 CPU minutes on eight threads and about 10 minutes of wall time on free cores, which prints the slack at the slow and
 fast Liberty corners, the routing violations and the derate, and then draws the routed layout to
