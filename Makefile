@@ -131,11 +131,11 @@ build/crossings/%/figures.log:
 	mkdir -p build/crossings/$*/tree/build
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/crossings/$*/tree
 	cp -r build/.deps build/harness build/stepper build/crossings/$*/tree/build/
-	run=$*; bench=$${run%-*}; options=$$($(PYTHON) -m ustro.crossings --options $${run##*-}) || exit 1; \
+	run=$*; bench=$${run%-*}; options=$$($(PYTHON) -m ustro.crossings --options $${run##*-} $$bench) || exit 1; \
 	cd build/crossings/$*/tree || exit 1; \
 	echo "signoff sim $(CONFIG) $$bench $$options" > ../sim.txt; \
 	signoff sim $(CONFIG) $$bench $$options >> ../sim.txt 2>&1; echo $$? > ../status; \
-	own=build/signoff/ustro.sim.$$bench/spec/$$bench/$$($(PYTHON) -m ustro.crossings --folder $${run##*-}); \
+	own=build/signoff/ustro.sim.$$bench/spec/$$bench/$$($(PYTHON) -m ustro.crossings --folder $${run##*-} $$bench); \
 	if [ -d $$own ]; then cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null; \
 	else echo "no run folder $$own" >> ../sim.txt; fi; \
 	touch ../figures.log

@@ -3186,6 +3186,14 @@ listed in signoff/pending or listed in the design failures, with its best figure
        ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
        seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
        built.
+   * - Clock bench at the crossings that vary the passives (crossings_clock_passives)
+     - Open, in signoff/pending, with a tool reason: signoff sim refuses --at cscale for the clock
+       deck, whose own text names no capacitor although its cells' capacitors scale with cscale.
+       The clock runs of make crossings at crossings 2 and 4 to 8 scale only the resistors.
+   * - Offset bench at ss and ss_cold with wire = 2 (offset_wire2_slow)
+     - Open, in signoff/pending. The bench stops with "comparator output changed during the reset
+       half" (make wire on bb603c6, and at ss on b9b404a), so those two points have no offset
+       figures. The offset bench runs to its end at every locked corner with wire = 1.
    * - Divider releases beyond div2's own failure point (tree_release_margin)
      - Open, in signoff/pending as the project's own item. The release rows still hold raw
        separations at half the supply, 33.9 ps or more (first release's hold at ss with wire = 2,

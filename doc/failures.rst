@@ -1037,11 +1037,13 @@ Clock bench refused at crossings with varied passives (tool)
    make crossings on bb603c6 has no clock figures at crossings 2 and 4 to 8: signoff sim stops with
    "the deck of bench clock never uses {cscale}". The deck's own text names rscale but no
    capacitor, while the cells that it includes scale theirs with cscale, so the check reads too
-   little. The same refusal came on b9b404a. No stand-in capacitor goes into the deck to pass it;
-   the item is open in signoff/pending with a tool: reason.
+   little. The same refusal came on b9b404a. No stand-in capacitor goes into the deck to pass it.
+   The clock runs at those crossings now scale the resistors alone and leave cscale at the base
+   corner's value, as the crossings table says below it, and the item is open in signoff/pending
+   with a tool: reason.
 
-Offset bench at ss with doubled wire loads (bench)
-   make wire on bb603c6 has no offset figures at ss with wire = 2: the bench stops with "comparator
-   output changed during the reset half". A signoff sim of the offset bench on b9b404a stopped the
-   same way, so the primitive conversion did not bring it. It is open in signoff/pending; the
+Offset bench at the slow corners with doubled wire loads (bench)
+   make wire on bb603c6 has no offset figures at ss and ss_cold with wire = 2: the bench stops with
+   "comparator output changed during the reset half". A signoff sim of the offset bench at ss with
+   wire = 2 on b9b404a stopped the same way, so the primitive conversion did not bring it. It is open in signoff/pending; the
    comparator's reset with doubled wire loads is not yet examined.

@@ -226,3 +226,25 @@ def test_a_lane_with_errors_prints_them_and_names_the_run(tmp_path):
     assert failed == ["lane-4 (exit 1)"]
     heading, *rows = rows_of(text)
     assert dict(zip(heading, rows[3]))["Lane: errors at the pads"] == "53"
+
+
+def test_the_clock_keeps_its_capacitors_at_the_base_value():
+    corners = crossings.locked_corners()
+    assert crossings.conditions(6, corners, "clock")[1] == ["--corner", "ss", "--at", "rscale=0.85"]
+    assert crossings.conditions(6, corners, "tree")[1] == ["--corner", "ss", "--at", "rscale=0.85",
+                                                           "--at", "cscale=0.85"]
+    assert crossings.conditions(1, corners, "clock")[1] == crossings.conditions(1, corners)[1]
+    assert crossings.folder_name(6, corners, "clock") == "ss_rscale_0.85"
+
+
+def test_the_table_names_the_clock_runs_without_scaled_capacitors(tmp_path):
+    write_runs(tmp_path)
+    text, _ = crossings.table(tmp_path)
+    assert "The clock runs at crossings 2, 4, 5, 6, 7, 8 leave cscale at the base corner's value" in text
+
+
+def test_options_for_a_bench_on_the_command_line(capsys):
+    crossings.main(["crossings", "--options", "6", "clock"])
+    assert capsys.readouterr().out.split() == ["--corner", "ss", "--at", "rscale=0.85"]
+    with pytest.raises(SystemExit, match="no bench nokit"):
+        crossings.main(["crossings", "--options", "6", "nokit"])

@@ -28,6 +28,11 @@ BENCHES = ("clock", "tree", "driver", "offset", "lane")
 # lowest supply, cold, with fast passives.
 ONLY_AT = {"lane": (4,)}
 NOT_RUN = "not run"
+# Overrides that a bench's runs leave at the base corner's value, with the reason. signoff sim
+# refuses --at cscale for the clock deck, whose own text names no capacitor although the cells it
+# includes scale theirs with cscale (crossings_clock_passives in signoff/pending), so the clock
+# runs at the crossings with varied passives scale only the resistors.
+KEPT_AT_BASE = {"clock": ("cscale",)}
 
 # bench, figure, heading, digits
 COLUMNS = [
@@ -68,23 +73,26 @@ def locked_corners(path=LIMITS):
         return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
 
 
-def conditions(number, corners=None):
-    """Process, supply, temperature and passives of a crossing, with its signoff sim options."""
+def conditions(number, corners=None, bench=None):
+    """Process, supply, temperature and passives of a crossing, with its signoff sim options
+    (for bench, without the overrides that it keeps at the base corner's value)."""
     base, vdd, temp, passives = CROSSINGS[number]
     locked = (corners or locked_corners())[base]
     wanted = {"vdd": vdd, "temp": temp, "rscale": passives, "cscale": passives}
     given = {"vdd": locked["vdd"], "temp": locked["temp"], **locked["params"]}
     options = ["--corner", base]
     for name, value in wanted.items():
+        if name in KEPT_AT_BASE.get(bench, ()):
+            continue
         if not math.isclose(value, given[name]):
             options += ["--at", f"{name}={value:g}"]
     return (locked["process"], vdd, temp, passives), options
 
 
-def folder_name(number, corners=None):
+def folder_name(number, corners=None, bench=None):
     """The folder that signoff sim gives the crossing's own run: the base corner, then each
     override in the order of its name. Rows with their own overrides add folders beside it."""
-    options = conditions(number, corners)[1]
+    options = conditions(number, corners, bench)[1]
     overrides = sorted(tuple(option.split("=")) for option in options[3::2])
     # signoff writes each override as the number it read, so --at temp=80 names temp_80.0
     return "_".join([options[1], *(f"{name}_{float(value)}" for name, value in overrides)])
@@ -138,6 +146,13 @@ def table(folder):
     for cells in rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
+    for bench, kept in KEPT_AT_BASE.items():
+        numbers = [str(number) for number in CROSSINGS if number in crossings_of(bench)
+                   and any(option.split("=")[0] in kept for option in conditions(number, corners)[1][3::2])]
+        if numbers:
+            lines += ["", f"The {bench} runs at crossings {', '.join(numbers)} leave {', '.join(kept)} at the base "
+                      "corner's value, because signoff sim refuses it for that deck (crossings_clock_passives "
+                      "in signoff/pending)."]
     if failed:
         lines += ["", "signoff sim exited non-zero in " + ", ".join(failed) + ". It exits 1 for a missed row "
                   "of the specification as well as for a failed run, and each run's sim.txt says which. "
@@ -149,15 +164,18 @@ def main(argv):
     if argv[1:] == ["--runs"]:
         print(" ".join(runs()))
         return
-    if len(argv) == 3 and argv[1] in ("--options", "--folder"):
+    if len(argv) in (3, 4) and argv[1] in ("--options", "--folder"):
+        bench = argv[3] if len(argv) == 4 else None
+        if bench is not None and bench not in BENCHES:
+            sys.exit(f"crossings: no bench {bench}; there are {', '.join(BENCHES)}")
         try:
             number = int(argv[2])
-            print(" ".join(conditions(number)[1]) if argv[1] == "--options" else folder_name(number))
+            print(" ".join(conditions(number, bench=bench)[1]) if argv[1] == "--options" else folder_name(number, bench=bench))
         except (KeyError, ValueError):
             sys.exit(f"crossings: no crossing {argv[2]}; there are {', '.join(map(str, CROSSINGS))}")
         return
     if len(argv) != 2:
-        sys.exit("usage: python3 -m ustro.crossings FOLDER | --runs | --options NUMBER | --folder NUMBER")
+        sys.exit("usage: python3 -m ustro.crossings FOLDER | --runs | --options NUMBER [BENCH] | --folder NUMBER [BENCH]")
     try:
         text, failed = table(argv[1])
     except TableError as error:

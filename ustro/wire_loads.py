@@ -74,13 +74,21 @@ def read_figures(path, wanted=()):
 
 
 def table(folder):
-    """Markdown rows, one a margin, each corner as wire 1 then wire 2."""
+    """Markdown rows, one a margin, each corner as wire 1 then wire 2, and the misses.
+
+    A run whose log is missing or garbled, or a figure it did not print, leaves "no figure" in
+    its cell and a line in the misses, so the table is still printed and the caller fails.
+    """
     folder = Path(folder)
-    runs = {}
+    runs, misses = {}, []
     for bench in sorted({margin[0] for margin in MARGINS}):
         for corner in CORNERS:
             for wire in (1, 2):
-                runs[bench, corner, wire] = read_figures(folder / f"{bench}-{corner}-{wire}" / "figures.log")
+                try:
+                    runs[bench, corner, wire] = read_figures(folder / f"{bench}-{corner}-{wire}" / "figures.log")
+                except TableError as error:
+                    runs[bench, corner, wire] = {}
+                    misses.append(f"{bench} at {corner}, wire {wire}: {error}")
 
     lines = ["| Margin | Unit | " + " | ".join(f"{corner}, wire 1 → 2" for corner in CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
@@ -90,21 +98,24 @@ def table(folder):
             pair = []
             for wire in (1, 2):
                 figures = runs[bench, corner, wire]
-                if name not in figures:
-                    raise TableError(f"{bench} at {corner}, wire {wire}: {name} was not printed")
-                pair.append(f"{figures[name]:.{digits}f}")
+                if name in figures:
+                    pair.append(f"{figures[name]:.{digits}f}")
+                else:
+                    pair.append("no figure")
+                    misses.append(f"{bench} at {corner}, wire {wire}: {name} was not printed")
             cells.append(" → ".join(pair))
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", misses
 
 
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 -m ustro.wire_loads FOLDER")
-    try:
-        sys.stdout.write(table(argv[1]))
-    except TableError as error:
-        sys.exit(f"wire table: {error}")
+    text, misses = table(argv[1])
+    sys.stdout.write(text)
+    if misses:
+        sys.stdout.write("\nMissing figures, so this table fails:\n" + "".join(f"- {miss}\n" for miss in misses))
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -184,10 +184,12 @@ each in its own copy of the tree under build/wire) and `make -j8 crossings` (the
 and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 230 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
-sim exited non-zero, which it also does for a row missed at a crossing. Today both stop non-zero
-on open items listed in signoff/pending: make crossings because signoff sim refuses the clock
-bench at the crossings that vary the passives (crossings_clock_passives), make wire because the
-offset bench stops at ss with wire = 2 (offset_wire2_ss).
+sim exited non-zero, which it also does for a row missed at a crossing. Today make wire stops
+non-zero, because the offset bench stops at ss and ss_cold with wire = 2 (offset_wire2_slow in
+signoff/pending). At the crossings that vary the passives the clock runs scale only the
+resistors, because signoff sim refuses --at cscale for the clock deck (crossings_clock_passives),
+and the table says so. make wire still prints its table, with "no figure" where a run gave none,
+and lists the misses below it.
 `make flow` runs the flow bench: the kit's stock OpenROAD flow on ustro_logic (`flow/run.sh`), about
 33 CPU minutes on eight threads and about 10 minutes of wall time on free cores, which prints the slack at the slow and
 fast Liberty corners, the routing violations and the derate, and then draws the routed layout to
