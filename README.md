@@ -142,19 +142,18 @@ wall time there, one ngspice thread each on a loaded machine:
 | model | about 6.5 on four threads side by side | 4 |
 | offset | about 12 on four threads | 4 |
 | driver | 4 to 8 minutes of wall time a condition | 9 (ss and ss_cold, again with wire = 2, and five crossings) |
-| tree | about 2.5 for the tree deck and about 4.3 for the push-out points beside it, three fixtures at a time (make wire on bb603c6) | 6 (four corners, ss and ss_cold again with wire = 2) |
+| tree | 2.8 for the tree deck and 4.9 for the push-out points beside it, three fixtures at a time, at tt in the clean-clone CI run of 92b212e (2.5 and 4.3 in make wire on bb603c6) | 6 (four corners, ss and ss_cold again with wire = 2) |
 | clock | 2.5 to 3 minutes of wall time | 4 |
 | chopper, drain | under 1 minute of wall time | 6 and 4 |
 | logic | under 1 | 1 |
 | flow | about 37 on eight threads | 1 |
 
-That whole CI run took 44.7 minutes on 8 cores: under a minute for the packages and the builds,
-32.3 for the sign-off's rows, with the unit tests beside them (2.7 minutes there), and 11.8 for its
-faults, of which the flow with its constraints left without derates took the whole time. The run
-before it, on 3f9361f without the offset bench's 3 ps headroom run and the shorter transform of
-the statistical eye, took 50.8 minutes on a machine that ran the same transistor lane deck at tt
-in 367 CPU seconds against 330 here, and the runs on a74b36b and 1442ae3, before the step ceilings of the clock, tree and
-model decks were raised, took 49.5 and 54.5 minutes.
+The clean-clone CI run of 92b212e, with an empty HOME, took 41.2 minutes on 8 cores (exit 0,
+SIGNOFF OPEN): 31.9 minutes for the sign-off's rows, with the unit tests beside them (2.5 minutes
+there), and 9.0 for its faults. On that machine the transistor lane deck at tt took 316.7 CPU
+seconds (lane_cpu_seconds). Machines differ about threefold in speed, so compare that figure
+with the same deck's CPU seconds on another machine before comparing CI times. The CI run of 2f6c8c4 took
+44.7 minutes with the lane deck at 330 CPU seconds, and the run of 3f9361f 50.8 minutes at 367.
 
 ## Running it
 
