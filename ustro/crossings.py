@@ -32,7 +32,7 @@ NOT_RUN = "not run"
 # refuses --at cscale for the clock deck, whose own text names no capacitor although the cells it
 # includes scale theirs with cscale (crossings_clock_passives in signoff/pending), so the clock
 # runs at the crossings with varied passives scale only the resistors.
-KEPT_AT_BASE = {"clock": ("cscale",)}
+KEPT_AT_BASE = {"clock": (("cscale",), "crossings_clock_passives")}
 
 # bench, figure, heading, digits
 COLUMNS = [
@@ -82,7 +82,7 @@ def conditions(number, corners=None, bench=None):
     given = {"vdd": locked["vdd"], "temp": locked["temp"], **locked["params"]}
     options = ["--corner", base]
     for name, value in wanted.items():
-        if name in KEPT_AT_BASE.get(bench, ()):
+        if name in KEPT_AT_BASE.get(bench, ((), ""))[0]:
             continue
         if not math.isclose(value, given[name]):
             options += ["--at", f"{name}={value:g}"]
@@ -146,13 +146,12 @@ def table(folder):
     for cells in rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
-    for bench, kept in KEPT_AT_BASE.items():
+    for bench, (kept, item) in KEPT_AT_BASE.items():
         numbers = [str(number) for number in CROSSINGS if number in crossings_of(bench)
                    and any(option.split("=")[0] in kept for option in conditions(number, corners)[1][3::2])]
         if numbers:
             lines += ["", f"The {bench} runs at crossings {', '.join(numbers)} leave {', '.join(kept)} at the base "
-                      "corner's value, because signoff sim refuses it for that deck (crossings_clock_passives "
-                      "in signoff/pending)."]
+                      f"corner's value, because signoff sim refuses it for that deck ({item} in signoff/pending)."]
     if failed:
         lines += ["", "signoff sim exited non-zero in " + ", ".join(failed) + ". It exits 1 for a missed row "
                   "of the specification as well as for a failed run, and each run's sim.txt says which. "
