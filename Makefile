@@ -109,8 +109,7 @@ build/wire/%/figures.log:
 	run=$*; bench=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; wire=$${rest##*-}; \
 	cd build/wire/$*/tree && { signoff sim $(CONFIG) $$bench --corner $$corner --at wire=$$wire > ../sim.txt 2>&1; \
 	  echo "signoff sim exit $$?" >> ../sim.txt; }; \
-	own=build/signoff/ustro.sim.$$bench/spec/$$bench/$${corner}_wire_$${wire}.0; \
-	cat $$own/command.log $$own/run.log > ../figures.log 2>/dev/null || true
+	$(PYTHON) -m ustro.wire_loads --gather build/signoff/ustro.sim.$$bench/spec $$bench $$corner $$wire > ../figures.log 2>> ../sim.txt || true
 	test -s $@
 
 # each block's shortest bench at the eight crossings of the specification's ranges, and the whole

@@ -13,6 +13,7 @@
 .include ../cells/outflop.sp
 .include ../cells/mux4_cml.sp
 .include ../cells/predrv_cml.sp
+.include ../cells/driver_cml.sp
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -84,10 +85,12 @@ Xmux l0 l0b l1 l1b l2 l2b l3 l3b sel0 sel1 sel2 sel3 outp outn vbn vddmux 0 mux4
 + dv_l2={dv_l2} dv_l2b={dv_l2b} dv_l3={dv_l3} dv_l3b={dv_l3b}
 Cw_outp outp 0 {0.15f*wire}
 Cw_outn outn 0 {0.15f*wire}
-* The pre-driver's outputs carry their own drains and wire only. The lane's whole output stage
-* behind them (driver, boost at code 7, trim DAC, pads, offset sense, 50 ohm lines) moved the
-* handovers by 0.02 ps at tt, all four alike, and took three times as long.
-Xpre outp outn 0 prep pren vbn vddpre 0 predrv_cml
+* The pre-driver takes its tail current from the driver's reference, so the driver stands behind
+* it and loads its outputs with its switches. The rest of the lane's output stage (boost at code 7,
+* trim DAC, pads, offset sense, 50 ohm lines) moved the handovers by 0.02 ps at tt, all four alike,
+* and took three times as long.
+Xpre outp outn 0 prep pren pref vddpre 0 predrv_cml
+Xdrv prep pren 0 padp padn pref vbn vddpre 0 driver_cml
 
 .options reltol=1e-3
 

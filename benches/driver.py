@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ustro import boost, plots, spice, stage  # noqa: E402
+from ustro import boost, plots, spice, stage, waveform  # noqa: E402
 from ustro.boost import MeasureError  # noqa: E402
 
 CODES = range(8)
@@ -57,6 +57,16 @@ def main():
     trimmed = stage.measure(stage.load(data_file))
     report_settling("full-scale trim", trimmed["settling"])
 
+    # the pre-driver's poles around its crossing point, at the top code's load
+    pole_file = folder / "poles.txt"
+    spice.run(stage.pole_deck(header, netlist, pole_file.name), folder, "poles")
+    poles = waveform.read_wrdata(pole_file)
+    for name in ("first_mag", "second_mag"):
+        if name not in poles:
+            raise MeasureError(f"{pole_file.name}: no column {name}")
+    figures["predriver_first_pole_schematic_ps"] = stage.pole_time_constant(poles["time"], poles["first_mag"]) * 1e12
+    figures["predriver_second_pole_schematic_ps"] = stage.pole_time_constant(poles["time"], poles["second_mag"]) * 1e12
+
     boosts = [results[code]["boost"] for code in CODES]
     step_min, step_max = boost.step_range(boosts)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -72,6 +82,11 @@ def main():
         figures[f"tail_margin_code{code}_schematic_mv"] = results[code]["margin"] * 1e3
     figures["gate_1010_code0_schematic_mv"] = results[0]["gate"] * 1e3
     figures["gate_1010_code7_schematic_mv"] = results[7]["gate"] * 1e3
+    for node, share in results[7]["shares"].items():
+        figures[f"share_1010_{node}_code7_schematic_pct"] = 100 * share
+    for k, margin in enumerate(results[7]["slice_margins"]):
+        figures[f"slice{k}_low_pad_margin_code7_schematic_mv"] = margin * 1e3
+    figures["slice_low_pad_margin_min_schematic_mv"] = 1e3 * min(results[7]["slice_margins"])
     figures["long_run_schematic_mv"] = results[0]["long"] * 1e3
     figures["pad_low_trim_code7_schematic_v"] = trimmed["pad_low"]
     figures["settling_move_max_pct"] = 100 * max(max(result["settling"].values())

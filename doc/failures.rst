@@ -321,6 +321,40 @@ Contact sum missing at the base slice's enable (cells)
    enable device, whose gate sits on vdd, had no drain-to-gate coupling (about 1 fF on its common
    source). It is in now, and the test guards every cell's sums.
 
+Smaller switch pair left code 0 without a window
+   The switch pair was cut from 1100 fins toward what the tail margin needs at ss, with the
+   pre-driver sized to it and the base slice removed. Code 0 then spread over the corners, because
+   a pair at 10 µA a fin needs more gate swing to steer its whole tail, and the pre-driver's swing
+   is 15% low with fast passives: at ss with passives 15% low code 0 read -1.16 dB while ff read
+   +0.16 dB (650 fins, 35 Ω second stage), and -0.99 against +0.10 dB with a 140 Ω first stage
+   and a 600-fin second pair. Seven steps of at most 0.8 dB can't reach 4 dB from -1 dB while
+   code 0 stays at or under 0 dB at ff. With 550 fins the tail margin at ss at code 7 was 57 to
+   68 mV, under the 80 mV that the trim leaves; 750 and 850 fins on a 2072-fin tail gave 96.5 and
+   107.8 mV. More fins and a narrower tail (below) closed the spread to -0.52 at ss with fast
+   passives against +0.02 dB at ff with 1050 fins, so the pair stays near its old width (driver
+   bench design runs on variants of the cells of this revision, not kept). The pre-driver
+   therefore still drives about the old load, and the energy row (0.80 pJ/bit) is not reached; it
+   is open in signoff/pending with the figure of the CI run.
+
+Wide driver tail lifted code 0 at the fast corners
+   A 4144-fin tail, tried for a lower saturation voltage, lifted code 0 at ff from +0.13 to
+   +0.27 dB against 2072 fins (750-fin pair, same design runs). The tail node's charge after each
+   crossing flows through the switch that turns on, a little extra current just after every edge,
+   which a 1010 sees and a long run does not. The tail went back to 1200 fins at about 5 µA a fin,
+   no wider than its margin needs.
+
+Slice gate common mode from a resistor replica
+   The first replica of the low pad was a resistor from vdd carrying a copy of the slice current,
+   plus a threshold from a diode. Its drop scaled with rscale while the pad's load is half the
+   line's unscaled 50 Ω, so the slices' margin at the low pad read +73 mV at ss and -4 mV at ff
+   (code 7, driver bench design runs). The gates now rest at the pads' own common mode through a
+   10 kΩ tap less 4%, which gave margins within 21 to 76 mV at the corners run.
+
+Longer slice time constant moved the levels after a burst
+   Rb at 200 kΩ over the fins (τ about 115 ps) moved the pads' zero level after a 1010 burst by
+   0.11 to 0.18% at ss, ss_cold and ss with doubled wire loads, against 0.1% (0.03% with
+   142.8 kΩ). Rb stays at 142.8 kΩ over the fins.
+
 Clocking and 4:1
 ----------------
 
@@ -752,6 +786,28 @@ Settled step records made the model eye worse
    ss (signoff sim on 22671fb). At code 7 the model still reads the ss_cold eye about 20% under the
    lane (218 against 272 mVppd, offline rebuild), because a linear sum of single-edge steps
    overstates the ISI of slices that saturate. That part stays open.
+
+Lone-pulse edges read the top codes low with the slices in saturation
+   With the slices resting at the pads' common mode, training at ss on the model picked code 4 and
+   the lane ran at 164.35 mVppd, while code 7 gave 219.19 mVppd, and the model read code 7 25.31%
+   under the lane at ss and 29.65% under it at ss_cold (sign-off run on the cells of this revision
+   before the fix, schematic and model). Output-stage runs of a PRBS7 record at ss (design runs,
+   schematic, pads into the bench's 50 ohm lines) located the error at the pads: the model built on
+   the lone pulses read the pad eye at 296 mV where the circuit gave 384 mV at code 7, 300 against
+   355 mV at code 4 and 260 against 249 mV at code 0. The error sat on the first bit after an edge
+   (26 mV on average, none from the third bit on) and grew with the local density of edges, because
+   a lone pulse starts from a settled level and in a dense pattern the slices and the pre-driver
+   never settle. Corrections that also depend on the run before (measured on pairs of short runs)
+   took the error at code 7 only from 33 to 26 mV rms. The step deck now sends a seeded random
+   record of 128 bits after the plain fall, and one correction for each run class (1, 2, 3, and 4
+   to 7 UI) is fitted by least squares over it. Fitted on a random record, that model read the
+   PRBS7 pad eye at 393, 357 and 256 mV for codes 7, 4 and 0 (2.3%, 0.6% and 3.1% off, rms error
+   9.5, 7.0 and 6.0 mV). Corrections that also depended on the one or two runs before fitted
+   their own record to 3.7 and 1.3 mV rms but read another record's eye 9% and 20% low (fitted on
+   PRBS7, read on a random record, code 7), so they were not kept. A model rebuilt from the new step deck at ss then
+   read the lane's modulator eye at 218.6 against 219.2 mVppd at code 7 and 160.4 against
+   164.4 mVppd at code 4 (offline rebuild on the cells before the first two slices shrank, model
+   against schematic), and its scores rose with every code to code 7.
 
 Bias line with no DC path at the Newton start
    The whole lane at ss_cold with the passives 15% low found no operating point at wire 1 and 2.

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ustro import boost
 from ustro.boost import (MeasureError, amplitude, amplitude_at, boost_db, crossings, edge_delay,
                          pad_low, step_range, steps, tail_margin)
 
@@ -147,3 +148,52 @@ def test_bad_input_raises(call):
 def test_instant_outside_the_record_raises():
     with pytest.raises(ValueError):
         pad_low(TIME, FLAT, FLAT, [40e-12])
+
+
+# a boost slice's device on the low pad
+
+def _slice_record():
+    time = np.linspace(0, 100e-12, 101)
+    padp = np.where(time < 50e-12, 0.40, 0.60)
+    padn = np.where(time < 50e-12, 0.60, 0.38)
+    source = np.full_like(time, 0.20)
+    return time, padp, padn, source
+
+
+def test_low_pad_margin_takes_the_device_on_the_lower_pad():
+    time, padp, padn, source = _slice_record()
+    sat_p = np.full_like(time, 0.10)
+    sat_n = np.full_like(time, 0.15)
+    # padp low first: 0.40 - 0.20 - 0.10 = 0.10; padn low later: 0.38 - 0.20 - 0.15 = 0.03
+    assert boost.low_pad_margin(time, padp, padn, source, sat_p, sat_n, [20e-12, 80e-12]) == pytest.approx(0.03)
+    assert boost.low_pad_margin(time, padp, padn, source, sat_p, sat_n, [20e-12]) == pytest.approx(0.10)
+
+
+def test_low_pad_margin_pairs_each_pad_with_its_own_device():
+    time, padp, padn, source = _slice_record()
+    # swapping the two saturation voltages moves the answer, so a crossed pairing shows
+    sat_a = np.full_like(time, 0.10)
+    sat_b = np.full_like(time, 0.15)
+    one = boost.low_pad_margin(time, padp, padn, source, sat_a, sat_b, [20e-12])
+    other = boost.low_pad_margin(time, padp, padn, source, sat_b, sat_a, [20e-12])
+    assert one == pytest.approx(0.10)
+    assert other == pytest.approx(0.05)
+
+
+def test_low_pad_margin_reads_triode_as_negative():
+    time, padp, padn, source = _slice_record()
+    sat = np.full_like(time, 0.25)
+    assert boost.low_pad_margin(time, padp, padn, source, sat, sat, [20e-12]) == pytest.approx(-0.05)
+
+
+def test_low_pad_margin_rejects_garbled_input():
+    time, padp, padn, source = _slice_record()
+    sat = np.full_like(time, 0.1)
+    with pytest.raises(MeasureError):
+        boost.low_pad_margin(time, padp, padn, source[:-1], sat, sat, [20e-12])
+    broken = sat.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        boost.low_pad_margin(time, padp, padn, source, broken, sat, [20e-12])
+    with pytest.raises(MeasureError):
+        boost.low_pad_margin(time, padp, padn, source, sat, sat, [])

@@ -119,24 +119,32 @@ def test_missing_operating_point_fails():
 
 # steps
 
-def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=0.0, flip_pulses=False, tail=0.0):
-    """Ideal pads 15 ps after every edge of the deck's pattern. Edges that end a short run get
-    extra volts more swing for 100 ps, flip_pulses turns the short pulses upside down, and tail
-    volts decaying over 300 ps ride on the high level after the rise."""
+def write_steps(folder, swing=0.3, columns=("v(padp)", "v(padn)"), extra=(0.0, 0.0, 0.0, 0.0),
+                flip_pulses=False, tail=0.0):
+    """Pads that ramp over 4 ps from 15 ps after every edge of the deck's pattern. An edge of the random record that
+    ends a run of the k-th class of FITTED_RUNS gets extra[k] volts more swing for 100 ps,
+    flip_pulses turns the random record upside down, and tail volts decaying over 300 ps ride on
+    the high level after the rise."""
     time = np.arange(0.0, ch.STOP + 1e-12, 1e-12)
     bits = ch.step_bits()
     if flip_pulses:
-        start = (ch.RISE_PERIOD + 2 * ch.RUN_PERIODS) * ch.LANES
         bits = bits.copy()
-        bits[start:] = 1 - bits[start:]
-    slot = np.clip(np.floor((time - ch.PHASE_HALF_RISE - 15e-12) / ch.UI).astype(int), 0, len(bits) - 1)
+        bits[ch.FIRST_RANDOM_SLOT:] = 1 - bits[ch.FIRST_RANDOM_SLOT:]
+    slot = np.clip(np.floor((time - ch.PHASE_HALF_RISE - 15e-12) / ch.UI + 1e-6).astype(int), 0, len(bits) - 1)
     diff = -swing / 2 + swing * bits[slot]
     rise = ch.RISE + 15e-12
     high = (time >= rise) & (time < ch.FALL + 15e-12)
     diff[high] += tail * np.exp(-(time[high] - rise) / 300e-12)
-    for run, edge in zip(ch.SHORT_RUNS, ch.PULSE_EDGE_SLOTS):
+    edges, runs = ch.edge_runs(ch.step_bits())
+    for edge, run in zip(edges, runs):
+        group = [k for k, runs_of in enumerate(ch.FITTED_RUNS) if run in runs_of]
+        if edge < ch.FIRST_RANDOM_SLOT or not group:
+            continue
         at = edge * ch.UI + ch.PHASE_HALF_RISE + 15e-12
-        diff = diff - extra * ((time >= at) & (time < at + 100e-12))
+        sign = 1 if ch.step_bits()[edge] else -1
+        diff = diff + sign * extra[group[0]] * ((time >= at) & (time < at + 100e-12))
+    # 4 ps ramps, which the 1 ps grid holds exactly
+    diff = np.convolve(np.concatenate([np.full(3, diff[0]), diff]), np.full(4, 0.25), mode="valid")
     for code in ch.CODES:
         data = {"v(padp)": 0.5 + diff / 2, "v(padn)": 0.5 - diff / 2}
         names = ["time", *columns]
@@ -184,11 +192,12 @@ def test_level_moves_read_a_known_tail_on_the_high_level(tmp_path):
 
 
 def test_level_moves_keep_the_low_and_the_high_apart(tmp_path):
-    write_steps(tmp_path, tail=1.0)
+    # a tail small enough that the record still fits the plain rise that carries it
+    write_steps(tmp_path, tail=0.02)
     moves = ch.read_steps(step_log(), tmp_path).level_moves
     assert moves.shape == (len(ch.CODES), 2)
     assert np.all(moves[:, 0] < 1e-9)
-    assert np.all(moves[:, 1] > 1e-3)
+    assert np.all(moves[:, 1] > 1e-5)
 
 
 def test_unsettled_supply_fails(tmp_path):
@@ -217,30 +226,57 @@ def test_inverted_step_fails(tmp_path):
 
 # edges after short runs
 
-def test_pattern_holds_one_pulse_per_short_run():
+def test_random_record_holds_every_run_class_after_the_settled_fall():
     bits = ch.step_bits()
-    for run, slot in zip(ch.SHORT_RUNS, ch.PULSE_EDGE_SLOTS):
-        assert list(bits[slot - run - 1:slot + 1]) == [0] + [1] * run + [0]
-        assert slot % ch.LANES == 0
+    assert not bits[(ch.RISE_PERIOD + ch.RUN_PERIODS) * ch.LANES:ch.FIRST_RANDOM_SLOT].any()
+    assert list(bits[ch.FIRST_RANDOM_SLOT:ch.FIRST_RANDOM_SLOT + ch.RANDOM_BITS]) == list(ch.random_record())
+    edges, runs = ch.edge_runs(bits)
+    record = edges > ch.FIRST_RANDOM_SLOT
+    for group in ch.FITTED_RUNS:
+        assert np.isin(runs[record], group).sum() >= ch.CLASS_EDGES_MIN
+    # the seed fixes the record
+    assert list(ch.random_record()) == list(ch.random_record())
+
+
+def test_edge_runs_known_answer():
+    edges, runs = ch.edge_runs(np.array([0, 0, 1, 0, 0, 0, 1, 1]))
+    assert list(edges) == [2, 3, 6]
+    assert list(runs) == [2, 1, 3]
 
 
 def test_short_run_edges_known_answer(tmp_path):
-    write_steps(tmp_path, extra=0.05)
+    # each class gets its own extra swing, so a class mixed up with another or a swapped sign shows
+    extra = (0.05, 0.03, -0.02, 0.01)
+    write_steps(tmp_path, extra=extra)
     steps = ch.read_steps(step_log(), tmp_path)
     assert steps.runs == ch.SHORT_RUNS
     window = (steps.tau_after > 20e-12) & (steps.tau_after < 100e-12)
     late = steps.tau_after > 130e-12
-    for k in range(len(ch.SHORT_RUNS)):
-        # the first edge of the pulse is taken out, leaving the measured edge and its extra swing
-        assert steps.rising_after[5, k][window] == pytest.approx(0.35)
-        assert steps.falling_after[5, k][window] == pytest.approx(-0.35)
-        assert steps.rising_after[5, k][late] == pytest.approx(0.3)
-        assert steps.falling_after[5, k][late] == pytest.approx(-0.3)
+    for k, run in enumerate(ch.SHORT_RUNS):
+        want = next(e for e, group in zip(extra, ch.FITTED_RUNS) if run in group)
+        assert steps.rising_after[5, k][window] == pytest.approx(0.3 + want, abs=2e-3)
+        assert steps.falling_after[5, k][window] == pytest.approx(-0.3 - want, abs=2e-3)
+        assert steps.rising_after[5, k][late] == pytest.approx(0.3, abs=2e-3)
+        assert steps.falling_after[5, k][late] == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_plain_record_fits_no_correction(tmp_path):
+    write_steps(tmp_path)
+    steps = ch.read_steps(step_log(), tmp_path)
+    late = steps.tau_after > 20e-12
+    assert np.abs(steps.rising_after[2][:, late] - 0.3).max() < 2e-3
+
+
+def test_a_record_that_does_not_fit_fails(tmp_path):
+    # a large tail on the plain rise, which the record's edges do not carry
+    write_steps(tmp_path, tail=0.3)
+    with pytest.raises(ch.CharacteriseError, match="do not fit"):
+        ch.read_steps(step_log(), tmp_path)
 
 
 def test_upside_down_pulses_fail(tmp_path):
     write_steps(tmp_path, flip_pulses=True)
-    with pytest.raises(ch.CharacteriseError, match="pulse does not"):
+    with pytest.raises(ch.CharacteriseError, match="do not fit|does not rise"):
         ch.read_steps(step_log(), tmp_path)
 
 

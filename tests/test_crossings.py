@@ -57,8 +57,8 @@ def test_each_figure_lands_in_its_own_row_and_column(tmp_path):
     assert rows[3][:5] == ["4", "ss", "0.665", "-20", "0.85"]
     first = dict(zip(heading, rows[0]))
     assert first["Driver: boost at code 0 (dB)"] == "104.000"
-    assert first["Offset: after trim, worst draw (mV)"] == "110.00"
-    assert first["Offset: largest comparator code"] == "112"
+    assert first["Offset: after trim, worst draw (mV)"] == "112.00"
+    assert first["Offset: largest comparator code"] == "114"
 
 
 def test_a_missing_figure_fails(tmp_path):
@@ -177,8 +177,8 @@ def test_a_settled_lane_fills_its_columns_at_crossing_4_alone(tmp_path):
             assert got == [f"{value(4, column - 5):.{crossings.COLUMNS[column - 5][3]}f}" for column in lane]
         else:
             assert got == [crossings.NOT_RUN] * len(lane)
-    assert rows[3][lane[0]] == "415"
-    assert rows[3][lane[-1]] == "419.0"
+    assert rows[3][lane[0]] == "417"
+    assert rows[3][lane[-1]] == "421.0"
 
 
 def test_a_whole_lane_log_fills_the_lane_columns(tmp_path):
@@ -220,7 +220,7 @@ def test_a_lane_that_printed_a_garbled_count_fails_the_table(tmp_path):
 def test_a_lane_with_errors_prints_them_and_names_the_run(tmp_path):
     write_runs(tmp_path)
     log = tmp_path / "lane-4" / "figures.log"
-    log.write_text(log.read_text().replace("prbs_errors_schematic = 415", "prbs_errors_schematic = 53"))
+    log.write_text(log.read_text().replace("prbs_errors_schematic = 417", "prbs_errors_schematic = 53"))
     (tmp_path / "lane-4" / "status").write_text("1\n")
     text, failed = crossings.table(tmp_path)
     assert failed == ["lane-4 (exit 1)"]

@@ -322,3 +322,51 @@ def test_worst_burst_move_fails_on_a_missing_or_garbled_move():
         stage.worst_burst_move({"code 0": {"burst_move": 0.001}, "code 3": {"burst_move": float("nan")}})
     with pytest.raises(KeyError):
         stage.worst_burst_move({"code 0": {"boost": 1.0}})
+
+
+# the pre-driver's poles
+
+def _single_pole(tau, gain=2.0):
+    frequency = np.logspace(8, np.log10(2e11), 200)
+    return frequency, gain / np.abs(1 + 1j * 2 * np.pi * frequency * tau)
+
+
+def test_pole_time_constant_of_a_single_pole():
+    for tau in (8e-12, 16e-12):
+        assert stage.pole_time_constant(*_single_pole(tau)) == pytest.approx(tau, rel=0.01)
+
+
+def test_pole_time_constant_takes_the_first_fall_of_two_poles():
+    frequency, first = _single_pole(20e-12)
+    _, second = _single_pole(5e-12, gain=1.0)
+    tau = stage.pole_time_constant(frequency, first * second)
+    # two poles fall 3 dB together a little below the slower one's corner
+    assert 20e-12 < tau < 24e-12
+
+
+def test_pole_time_constant_fails_without_a_fall_or_on_garbled_input():
+    frequency = np.logspace(8, 11, 50)
+    with pytest.raises(MeasureError):
+        stage.pole_time_constant(frequency, np.ones_like(frequency))
+    frequency, magnitude = _single_pole(10e-12)
+    broken = magnitude.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        stage.pole_time_constant(frequency, broken)
+    with pytest.raises(MeasureError):
+        stage.pole_time_constant(frequency[::-1], magnitude[::-1])
+    with pytest.raises(MeasureError):
+        stage.pole_time_constant(frequency[:1], magnitude[:1])
+
+
+def test_share_1010_reads_a_known_share():
+    # long runs at 0.1, the 1010 at 0.07, so the share is 0.7
+    time = np.arange(0, stage.STOP, 0.5e-12)
+    delay = 15e-12
+    index = np.clip(((time - stage.START - delay) // stage.UI).astype(int), 0, len(stage.PATTERN) - 1)
+    in_toggle = (index >= stage.TOGGLE_START) & (index < stage.BURST_END)
+    amplitude = np.where(in_toggle, 0.07, 0.1)
+    value = np.where(np.array(stage.PATTERN)[index] == 1, amplitude, -amplitude)
+    assert stage.share_1010(time, value) == pytest.approx(0.7, rel=1e-3)
+    with pytest.raises(MeasureError):
+        stage.share_1010(time, -value)

@@ -51,3 +51,44 @@ def test_a_figure_printed_twice_must_agree(tmp_path):
     path.write_text("x = 1\nx = 2\n")
     with pytest.raises(wire_loads.TableError):
         wire_loads.read_figures(path)
+
+
+def write_point(spec, folder, value):
+    point = spec / "driver" / folder
+    point.mkdir(parents=True)
+    (point / "command.log").write_text(f"pad_node_cap_schematic_ff = {value}\n")
+    (point / "run.log").write_text("signoff sim done\n")
+
+
+def test_a_bench_with_several_points_gives_only_its_own_run(tmp_path):
+    # the driver's crossing rows and wire = 2 rows run beside the corner's own point
+    write_point(tmp_path, "ss_wire_2.0", 401.5)
+    write_point(tmp_path, "ss_wire_1.0", 325.0)
+    write_point(tmp_path, "ss_cscale_0.85_rscale_0.85_wire_2.0", 282.3)
+    write_point(tmp_path, "ss_cscale_0.85_rscale_0.85_vdd_0.735_wire_2.0", 280.2)
+    text = wire_loads.gather(tmp_path, "driver", "ss", 2)
+    assert "= 401.5" in text and "282.3" not in text and "280.2" not in text
+    assert "= 325.0" in wire_loads.gather(tmp_path, "driver", "ss", "1")
+    log = tmp_path / "figures.log"
+    log.write_text(text)
+    assert wire_loads.read_figures(log) == {"pad_node_cap_schematic_ff": 401.5}
+
+
+def test_a_point_without_its_own_folder_fails(tmp_path):
+    write_point(tmp_path, "ss_cscale_0.85_rscale_0.85_wire_2.0", 282.3)
+    with pytest.raises(wire_loads.TableError):
+        wire_loads.gather(tmp_path, "driver", "ss", 2)
+    with pytest.raises(SystemExit) as stop:
+        wire_loads.main(["wire_loads", "--gather", str(tmp_path), "driver", "ss", "2"])
+    assert "No such file" in str(stop.value.code)
+
+
+def test_several_points_read_as_one_run_fail(tmp_path):
+    # the figure that two points print differently can't be read as one run's
+    write_point(tmp_path, "ss_wire_2.0", 282.3)
+    write_point(tmp_path, "ss_cscale_0.85_rscale_0.85_wire_2.0", 280.2)
+    log = tmp_path / "figures.log"
+    other = tmp_path / "driver" / "ss_cscale_0.85_rscale_0.85_wire_2.0" / "command.log"
+    log.write_text(wire_loads.gather(tmp_path, "driver", "ss", 2) + other.read_text())
+    with pytest.raises(wire_loads.TableError):
+        wire_loads.read_figures(log)

@@ -95,6 +95,16 @@ def tail_margin(time, tail, vdssat, instants):
     return float(_sampled(time, tail - vdssat, instants).min())
 
 
+def low_pad_margin(time, padp, padn, source, vdssat_on_padp, vdssat_on_padn, instants):
+    """Smallest Vds less vdssat, at the instants, of the pair device whose drain is on the lower pad.
+    A boost slice's two devices share the source node; the one on padp has vdssat_on_padp."""
+    waves = [_record(time, value)[1] for value in (padp, padn, source, vdssat_on_padp, vdssat_on_padn)]
+    time = np.asarray(time, dtype=float)
+    at_p, at_n, at_source, sat_p, sat_n = (_sampled(time, wave, instants) for wave in waves)
+    margins = np.where(at_p < at_n, at_p - at_source - sat_p, at_n - at_source - sat_n)
+    return float(margins.min())
+
+
 def _sampled(time, value, instants):
     if np.asarray(instants).size == 0:
         raise MeasureError("no sampling instant")

@@ -46,30 +46,49 @@ FALL = RISE + RUN_PERIODS * PERIOD
 RECORD = RUN_PERIODS * PERIOD - 3 * UI
 LEAD = 10e-12
 
-# Edges after short runs. The boost slices still carry the kick of the previous edge, so an
-# edge up to seven UI after an opposite edge (every run of PRBS7) is not the plain step. Each
-# pulse below starts from a settled low level after the plain fall, and its falling edge (the
-# one measured) enters lane 0 like the plain steps. The deck holds no mismatch and the two
-# polarities mirror each other within 0.5 mV, so the rising edge after a run of zeros is taken as
-# the mirror image.
+# Edges after short runs. The boost slices and the pre-driver still carry the previous edges when
+# an edge follows within a few UI, so such an edge is not the plain step. Lone pulses from a
+# settled level, the first way of measuring it, overstate what is left of the earlier edges in a
+# dense pattern, where nothing settles between edges: at ss, code 7, a model built on them read the
+# pad eye of a PRBS7 run 23% low, and one fitted as below 3% high (4% high at code 4, 3% high at
+# code 0; driver-stage runs of a PRBS7 and a seeded random record, schematic, design runs). So the
+# deck sends a seeded random record after the plain fall, and each of its edges is taken as the
+# plain transition plus a correction that depends on the run the edge ends (1, 2 or 3 UI, or 4 to
+# 7 UI alike), fitted by least squares over the whole record. Runs of 8 UI or more take the plain
+# transition, as in the model. The two polarities mirror each other within 0.5 mV in the deck,
+# which holds no mismatch, so a falling edge takes the rising edge's correction upside down.
 SHORT_RUNS = (1, 2, 3, 4, 5, 6, 7)
-PULSE_SLOTS = 4 * LANES
-FIRST_PULSE_SLOT = (RISE_PERIOD + 2 * RUN_PERIODS) * LANES
-AFTER_RECORD = (PULSE_SLOTS - max(SHORT_RUNS)) * UI - LEAD
+FITTED_RUNS = ((1,), (2,), (3,), (4, 5, 6, 7))
+RANDOM_SEED = 7
+RANDOM_BITS = 128
+# each fitted class holds at least this many edges of the record
+CLASS_EDGES_MIN = 4
+FIRST_RANDOM_SLOT = (RISE_PERIOD + 2 * RUN_PERIODS) * LANES
+# every correction spans 8 UI from its edge, and the record ends 8 UI after its last bit
+AFTER_RECORD = 8 * UI - LEAD
+FIT_STEP = 1e-12
+STOP = (FIRST_RANDOM_SLOT + RANDOM_BITS + 8) * UI + PHASE_HALF_RISE
 
 
-# slot of the measured (falling) edge of every short pulse
-PULSE_EDGE_SLOTS = tuple(FIRST_PULSE_SLOT + PULSE_SLOTS * k for k in range(len(SHORT_RUNS)))
-STOP = (PULSE_EDGE_SLOTS[-1] + PULSE_SLOTS) * UI + PHASE_HALF_RISE
+def random_record():
+    """The seeded random bits that follow the plain fall."""
+    return np.random.default_rng(RANDOM_SEED).integers(0, 2, RANDOM_BITS)
 
 
 def step_bits():
     """Bit per UI slot of the step deck, slot n nominally handed to the mux at n UI."""
     bits = np.zeros(int(round((STOP - PHASE_HALF_RISE) / UI)), dtype=int)
     bits[RISE_PERIOD * LANES:(RISE_PERIOD + RUN_PERIODS) * LANES] = 1
-    for run, slot in zip(SHORT_RUNS, PULSE_EDGE_SLOTS):
-        bits[slot - run:slot] = 1
+    end = FIRST_RANDOM_SLOT + RANDOM_BITS
+    bits[FIRST_RANDOM_SLOT:end] = random_record()
+    bits[end:] = bits[end - 1]
     return bits
+
+
+def edge_runs(bits):
+    """Slot of every edge and the run of bits that it ends (the first edge's run from slot 0)."""
+    edges = np.flatnonzero(np.diff(bits)) + 1
+    return edges, np.diff(np.concatenate([[0], edges]))
 
 
 # supply averages over two whole clock periods ahead of the first lane change
@@ -417,40 +436,68 @@ def transitions(time, diff, tau):
 
 
 def after_short_runs(time, diff, tau, rising, falling, tau_after):
-    """Transitions of the second edge of every short pulse, rows following SHORT_RUNS.
+    """Transitions of edges that end a short run, rows following SHORT_RUNS, fitted over the record.
 
-    The pads have not settled fully between pulses, so each edge is taken against the sum of
-    every earlier edge's own transition since the plain fall (the plain step, or the short-run
-    edge found before it) rather than against a level.
+    The pads are taken as the settled high level, the plain fall and every later edge's plain
+    transition, plus one correction per class of FITTED_RUNS for each edge that ends such a run
+    (upside down for a falling edge) and a constant for what the plain fall left. The corrections
+    are solved by least squares on a 1 ps grid over the record.
     """
+    from scipy.sparse import csr_matrix
+    from scipy.sparse.linalg import lsqr
+
     bits = step_bits()
-    slots = np.flatnonzero(np.diff(bits)) + 1
+    edges, runs = edge_runs(bits)
     swing = (rising[-1] - falling[-1]) / 2
-    measured = {slot: (run, -1) for run, slot in zip(SHORT_RUNS, PULSE_EDGE_SLOTS)}
-    rows = {-1: {}}
-    fall_slot = int(round((FALL - PHASE_HALF_RISE) / UI))
     high = _level(time, diff, FALL - 2 * UI, FALL - LEAD)
-    predicted = high + np.interp(time - FALL, tau, falling, left=0.0, right=falling[-1])
-    for slot in slots[slots > fall_slot]:
+    start = FIRST_RANDOM_SLOT * UI + PHASE_HALF_RISE - 2 * UI
+    grid = np.arange(start, min(STOP, time[-1]), FIT_STEP)
+    span = int(round((AFTER_RECORD + LEAD) / FIT_STEP))
+    lead = int(round(LEAD / FIT_STEP))
+    base = high + np.interp(grid - FALL, tau, falling, left=0.0, right=falling[-1])
+    classes = {run: index for index, group in enumerate(FITTED_RUNS) for run in group}
+    counts = np.zeros(len(FITTED_RUNS), dtype=int)
+    rows, columns, signs = [], [], []
+    for slot, run in zip(edges, runs):
         edge = slot * UI + PHASE_HALF_RISE
+        if edge <= FALL + UI / 2:
+            continue
         plain = rising if bits[slot] else falling
-        transition = np.interp(time - edge, tau, plain, left=0.0, right=plain[-1])
-        if slot in measured:
-            run, sign = measured[slot]
-            # what the earlier edges leave over and above their own records is taken as a level
-            first = edge - run * UI
-            residual = _level(time, diff - predicted, first - 2 * UI, first - LEAD)
-            response = np.interp(edge + tau_after, time, diff - predicted) - residual
-            # half the swing, since a short pulse need not settle within the record
-            if not sign * response[-1] > swing / 2:
-                raise CharacteriseError(f"the edge after a {run} UI pulse does not {'rise' if sign > 0 else 'fall'}"
-                                        f" ({response[-1] * 1e3:.1f} mV at the end of its record)")
-            rows[sign][run] = response
-            record = (time >= edge + tau_after[0]) & (time <= edge + tau_after[-1])
-            transition[record] += np.interp(time[record] - edge, tau_after, response - np.interp(tau_after, tau, plain))
-        predicted = predicted + transition
-    falling_after = np.array([rows[-1][run] for run in SHORT_RUNS])
-    return -falling_after, falling_after
+        base += np.interp(grid - edge, tau, plain, left=0.0, right=plain[-1])
+        if run not in classes:
+            continue
+        counts[classes[run]] += 1
+        first = int(round((edge - start) / FIT_STEP)) - lead
+        index = np.arange(max(first, 0), min(first + span, len(grid)))
+        rows.append(index)
+        columns.append(classes[run] * span + index - first)
+        signs.append(np.full(len(index), 1.0 if bits[slot] else -1.0))
+    if np.any(counts < CLASS_EDGES_MIN):
+        raise CharacteriseError(f"the random record holds {counts.tolist()} edges for runs {FITTED_RUNS},"
+                                f" need {CLASS_EDGES_MIN} of each")
+    # one more column for the level that the plain fall left
+    rows.append(np.arange(len(grid)))
+    columns.append(np.full(len(grid), len(FITTED_RUNS) * span))
+    signs.append(np.ones(len(grid)))
+    design = csr_matrix((np.concatenate(signs), (np.concatenate(rows), np.concatenate(columns))),
+                        shape=(len(grid), len(FITTED_RUNS) * span + 1))
+    measured = np.interp(grid, time, diff)
+    solution = lsqr(design, measured - base, atol=1e-10, btol=1e-10, iter_lim=20000)[0]
+    misfit = np.sqrt(np.mean((design @ solution + base - measured) ** 2))
+    if not np.isfinite(misfit) or misfit > swing / 10:
+        raise CharacteriseError(f"the record's edges do not fit their runs ({misfit * 1e3:.1f} mV rms"
+                                f" against a swing of {2 * swing * 1e3:.1f} mV)")
+    offsets = -LEAD + np.arange(span) * FIT_STEP
+    corrections = [np.interp(tau_after, offsets, solution[index * span:(index + 1) * span])
+                   for index in range(len(FITTED_RUNS))]
+    rising_after = np.array([np.interp(tau_after, tau, rising) + corrections[classes[run]] for run in SHORT_RUNS])
+    for run, row in zip(SHORT_RUNS, rising_after):
+        # half the swing, since a short run's edge need not settle within its record
+        if not row[-1] > swing / 2:
+            raise CharacteriseError(f"the edge after a {run} UI run does not rise"
+                                    f" ({row[-1] * 1e3:.1f} mV at the end of its record)")
+    falling_after = np.array([np.interp(tau_after, tau, falling) - corrections[classes[run]] for run in SHORT_RUNS])
+    return rising_after, falling_after
 
 
 def extend_difference(tau_after, difference, tau):

@@ -46,6 +46,8 @@ COLUMNS = [
     ("driver", "boost_step_min_schematic_db", "Driver: smallest step (dB)", 3),
     ("driver", "tail_margin_code7_schematic_mv", "Driver: tail margin at code 7 (mV)", 1),
     ("driver", "pad_low_code7_schematic_v", "Driver: lowest pad at code 7 (V)", 3),
+    ("driver", "predriver_first_pole_schematic_ps", "Driver: pre-driver first pole (ps)", 1),
+    ("driver", "slice_low_pad_margin_min_schematic_mv", "Driver: slice Vds less vdssat at the low pad (mV)", 1),
     ("offset", "offset_after_schematic_mv", "Offset: after trim, worst draw (mV)", 2),
     ("offset", "offset_before_schematic_mv", "Offset: before trim (mV)", 1),
     ("offset", "cmp_code_max", "Offset: largest comparator code", 0),

@@ -56,7 +56,15 @@ COMPARATOR = f"{STAGE}.xcmp"
 SUPPLY = "i(vdd)"
 # signoff's netlist holds the primitives at its top level, so the tail device is xtail's ndevice
 TAIL_VDSSAT = f"@n.{DRIVER}.xtail.ndevice[vdssat]"
-SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)", TAIL_VDSSAT, SUPPLY]
+BOOST = f"{STAGE}.xboost"
+SLICES = 7
+# each boost slice's shared source and the saturation voltage of its device on padp (xan) and padn (xap)
+SLICE_VECTORS = [[f"v({BOOST}.xslice{k}.s)", f"@n.{BOOST}.xslice{k}.xan.ndevice[vdssat]",
+                  f"@n.{BOOST}.xslice{k}.xap.ndevice[vdssat]"] for k in range(SLICES)]
+# the pre-driver's first-stage output, between the mux-side input and the driver gates
+FIRST_STAGE = [f"v({STAGE}.xpre.mp)", f"v({STAGE}.xpre.mn)"]
+SAVED = ["v(padp)", "v(padn)", f"v({STAGE}.prep)", f"v({STAGE}.pren)", f"v({DRIVER}.tail)", TAIL_VDSSAT, SUPPLY,
+         "v(datap)", "v(datan)", *FIRST_STAGE, *(vector for vectors in SLICE_VECTORS for vector in vectors)]
 # largest relative move between the last bits of a run (or the two halves of the counted 1010)
 # and the bits before them, 0.02 dB; at reltol 1e-3 the levels themselves are good to about 0.1%
 SETTLED = 0.0025
@@ -66,7 +74,7 @@ SETTLED = 0.0025
 MISMATCH_HOOKS = {
     "predrv_cml": ["dv_in1p", "dv_in1n", "dv_in2p", "dv_in2n"],
     "driver_cml": ["dv_swp", "dv_swn"],
-    "boost_cc": ["dv_pbase", "dv_nbase"] + [f"dv_{side}{k}" for k in range(7) for side in "pn"],
+    "boost_cc": [f"dv_{side}{k}" for k in range(7) for side in "pn"],
     "trim_dac": ["dv_signp", "dv_signn"] + [f"dv_src{k}" for k in range(7)],
     "strongarm": ["dv_inp", "dv_inn", "dv_nlatp", "dv_nlatn", "dv_platp", "dv_platn", "dv_steerp", "dv_steern"],
 }
@@ -248,6 +256,66 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
     return "\n".join(lines)
 
 
+# The pre-driver's stages around their crossing point, where the second stage's gain and so the
+# Miller load on the first stage's output are largest
+POLE_FREQUENCIES = (1e8, 2e11)
+POLE_POINTS = 200
+
+
+def pole_deck(header, netlist_path, data_file, boost_code=7):
+    """Both data sources at the middle of their swing with a differential AC drive, for the
+    transfer from the mux-side input to the first stage's output and on to the driver gates."""
+    mid = "{vdd-%g}" % (SOURCE_SWING / 2)
+    vectors = "v(datap) v(datan) " + " ".join(FIRST_STAGE) + f" v({STAGE}.prep) v({STAGE}.pren)"
+    lines = [
+        f"* pre-driver poles at the crossing point, boost code {boost_code}",
+        *includes(header, netlist_path),
+        "",
+        *netlist(),
+        *controls(boost_code, 0),
+        *comparator_idle(),
+        f"Vsrcp srcp 0 {mid} AC 0.5",
+        f"Vsrcn srcn 0 {mid} AC -0.5",
+        ".options itl1=1000",
+        "",
+        ".control",
+        f"ac dec {POLE_POINTS // 3} {POLE_FREQUENCIES[0]:g} {POLE_FREQUENCIES[1]:g}",
+        "let first = (v(xstage.xpre.mp) - v(xstage.xpre.mn)) / (v(datap) - v(datan))",
+        f"let second = (v({STAGE}.prep) - v({STAGE}.pren)) / (v(xstage.xpre.mp) - v(xstage.xpre.mn))",
+        "let first_mag = mag(first)",
+        "let second_mag = mag(second)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata {data_file} first_mag second_mag",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pole_time_constant(frequency, magnitude):
+    """1/(2 pi f) at the frequency where the magnitude first falls 3 dB under its value at the
+    lowest frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise MeasureError("a pole needs a magnitude at each of at least two frequencies")
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.diff(frequency) > 0) and magnitude[0] > 0):
+        raise MeasureError("a pole needs finite magnitudes over rising frequencies")
+    target = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < target)[0]
+    if below.size == 0:
+        raise MeasureError("the magnitude never falls 3 dB within the sweep")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the magnitude is already 3 dB down at the lowest frequency")
+    fraction = (magnitude[k - 1] - target) / (magnitude[k - 1] - magnitude[k])
+    log_f = np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1]))
+    return float(1 / (2 * np.pi * np.exp(log_f)))
+
+
 def load(data_file):
     wave = waveform.read_wrdata(data_file)
     missing = [name for name in SAVED if name not in wave]
@@ -345,6 +413,27 @@ def require_settled(moves, label):
         raise MeasureError(f"{label}: not settled ({listed} against {SETTLED:.2%})")
 
 
+def share_1010(time, value):
+    """1010 amplitude at the bit centres as a share of the long-run amplitude, each taken with the
+    node's own delay from the source edges."""
+    edges = toggle_edges()
+    delay = boost.edge_delay(time, value - toggle_mean(time, value), edges, UI)
+    centres, bits = toggle_centres(delay)
+    long_centres, long_bits = long_run_centres(delay)
+    long = boost.amplitude_at(time, value, long_centres, long_bits)
+    if not long > 0:
+        raise MeasureError("the long runs do not swing the node the right way")
+    return boost.amplitude_at(time, value, centres, bits) / long
+
+
+def shares_1010(wave):
+    """The 1010 share at the mux-side input, the pre-driver's first-stage output and the driver gates."""
+    time = wave["time"]
+    nodes = {"input": ("v(datap)", "v(datan)"), "first_stage": FIRST_STAGE,
+             "gates": (f"v({STAGE}.prep)", f"v({STAGE}.pren)")}
+    return {name: share_1010(time, wave[p] - wave[n]) for name, (p, n) in nodes.items()}
+
+
 def measure(wave):
     """Boost, lowest pad, tail margin, gate swing and long-run swing of one pattern run."""
     time = wave["time"]
@@ -363,7 +452,11 @@ def measure(wave):
     long_amplitude = boost.amplitude_at(time, pads, long_centres, long_bits)
 
     gate_centres, gate_bits = toggle_centres(boost.edge_delay(time, gates, edges, UI))
+    slice_margins = [boost.low_pad_margin(time, padp, padn, *(wave[vector] for vector in vectors), centres)
+                     for vectors in SLICE_VECTORS]
     return dict(
+        shares=shares_1010(wave),
+        slice_margins=slice_margins,
         boost=boost.boost_db(toggle_amplitude, long_amplitude),
         pad_low=boost.pad_low(time, padp, padn, centres),
         margin=boost.tail_margin(time, wave[f"v({DRIVER}.tail)"], wave[TAIL_VDSSAT], centres),

@@ -34,7 +34,7 @@ def worst_draw(pad_sign, comparator_signs, comparator_sign, driver_signs, source
     others strong, so the steps at the major carry are the largest the spread allows. The driver
     pair gets driver_signs[pad_sign]; the trim can't see it, so the bench also reads the mission
     offset with it reversed."""
-    boost = {"dv_pbase": pad_sign * SPREAD, "dv_nbase": -pad_sign * SPREAD}
+    boost = {}
     for k in range(7):
         boost[f"dv_p{k}"] = pad_sign * SPREAD
         boost[f"dv_n{k}"] = -pad_sign * SPREAD

@@ -23,6 +23,9 @@ MARGINS = [
     ("driver", "tail_margin_code7_schematic_mv", "driver tail margin at code 7", "mV", 1),
     ("driver", "gate_1010_code7_schematic_mv", "driver gate 1010 swing at code 7", "mV", 0),
     ("driver", "pad_node_cap_schematic_ff", "pad node capacitance", "fF", 0),
+    ("driver", "predriver_first_pole_schematic_ps", "pre-driver first stage, time constant", "ps", 1),
+    ("driver", "share_1010_gates_code7_schematic_pct", "1010 share of the long-run swing at the driver gates", "%", 1),
+    ("driver", "slice_low_pad_margin_min_schematic_mv", "boost slice Vds less vdssat at the low pad, least", "mV", 1),
     ("tree", "tree_before_window_ps", "tree lane ahead of its 4:1 window", "ps", 1),
     ("tree", "tree_after_window_ps", "tree lane after its 4:1 window", "ps", 1),
     ("lane", "eye_height_schematic_mv", "lane eye height", "mVppd", 0),
@@ -73,6 +76,25 @@ def read_figures(path, wanted=()):
     return figures
 
 
+def own_folder(spec, bench, corner, wire):
+    """The folder of the run at the corner with the wire load, among the bench's other points.
+
+    signoff sim also runs the at variants of the bench's rows (the driver's crossings, its
+    wire = 2 rows) in folders beside it, each named by the corner and its overrides in the order
+    of their names, so only the folder of the corner with wire alone is the run's own.
+    """
+    return Path(spec) / bench / f"{corner}_wire_{float(wire)}"
+
+
+def gather(spec, bench, corner, wire):
+    """The command and run logs of the run's own folder, which must both exist."""
+    folder = own_folder(spec, bench, corner, wire)
+    try:
+        return "".join((folder / log).read_text() for log in ("command.log", "run.log"))
+    except OSError as error:
+        raise TableError(f"{bench} at {corner}, wire {wire}: {error}") from error
+
+
 def table(folder):
     """Markdown rows, one a margin, each corner as wire 1 then wire 2, and the misses.
 
@@ -109,8 +131,14 @@ def table(folder):
 
 
 def main(argv):
+    if len(argv) == 6 and argv[1] == "--gather":
+        try:
+            sys.stdout.write(gather(*argv[2:]))
+        except TableError as error:
+            sys.exit(str(error))
+        return
     if len(argv) != 2:
-        sys.exit("usage: python3 -m ustro.wire_loads FOLDER")
+        sys.exit("usage: python3 -m ustro.wire_loads FOLDER | --gather SPEC BENCH CORNER WIRE")
     text, misses = table(argv[1])
     sys.stdout.write(text)
     if misses:
