@@ -64,44 +64,45 @@ Clocking and dividers
    hands over to the next, so the clock blocks are judged on those four handovers.
 
 Pre-driver
-   predrv_cml has two stages, the first running 3.1 mA into 115 Ω loads and the second 10 mA into
-   30 Ω. The second stage drives the driver's gates and the boost amplifier's coupling capacitors,
-   about 200 fF a side with their junctions and contacts. While bal
-   is high the first stage's tail is off, the second stage splits its current evenly, and a PMOS
-   switch across its outputs closes, so the driver and the boost slices see equal inputs.
+   predrv_cml has two stages, the first running 3.1 mA into 140 Ω loads and the second 8.6 mA into
+   38 Ω. The second stage's 650-fin pair drives the driver's gates and the boost amplifier's
+   coupling capacitors with their junctions and contacts, and the first stage's load keeps the pole
+   at its output near 12 ps at ss and under 20 ps with doubled wire loads. Both tails take a local
+   line (vbp) mirrored from the driver's reference (pref), so their currents are a ratio of fins
+   to the driver's. While bal is high the first stage's tail is off, the second stage splits its
+   current evenly, and a PMOS switch across its outputs closes, so the driver and the boost slices
+   see equal inputs.
 
 Driver
    driver_cml is an NMOS CML pair with 50 Ω back-termination on each pad and a main current near
-   6.5 mA. The switches are 1100 fins, and the tail has its own low-density mirror (about 3 µA a
-   fin) fed from vbn through a stacked reference, which keeps it well above saturation at the
-   boosted low pad level. bal turns the tail off. The bias cell mirrors the 50 µA reference on
-   iref onto vbn, which sets every CML tail of the lane except the boost slices, which have a
-   bias of their own (next). The driver, the boost slices, the trim DAC
-   and the pads form one subcircuit (lane/tx_stage.sp), which tx_output and the driver and offset
-   benches instantiate.
+   6 mA. The switches are 1050 fins, and the 1200-fin tail has its own low-density mirror (about
+   5 µA a fin) fed from vbn through a stacked reference, which keeps it well above saturation at
+   the boosted low pad level. The reference's PMOS diode is the output stage's own reference
+   (pref), from which the pre-driver and the boost slices mirror their tails, and it stays on while
+   bal is high. bal turns off only the driver's own tail leg. The bias cell mirrors the 50 µA
+   reference on iref onto vbn, which sets every CML tail of the lane directly or through pref. The
+   driver, the boost slices, the trim DAC and the pads form one subcircuit (lane/tx_stage.sp),
+   which tx_output and the driver and offset benches instantiate.
 
 Boost
-   boost_cc holds seven thermometer slices and an always-on base slice, in parallel with the
-   driver on the pads. Each slice is a pair whose gates follow the pre-driver's edges through a
-   coupling capacitor (0.576 fF a fin) and return to vdd through a resistor with a time constant
-   near 82 ps, so the slice steers its tail current between the pads only around a transition.
-   The slice tails do not take vbn. They sit on a local bias (vbs), a 20-fin diode fed from vdd
-   through 1.57 kΩ (scaled by rscale) with 200 fF (scaled by cscale) on it. On a constant tail
-   current the boost at code 7 falls by about 1.5 dB from cold to hot, more than seven steps of
-   at most 0.8 dB can span. The current of the local bias rises by about a tenth from -20 to 80 °C
-   and by about a quarter with the resistors 15% low, which narrows that spread.
+   boost_cc holds seven thermometer slices in parallel with the driver on the pads. Each slice is
+   a pair whose gates follow the pre-driver's edges through a coupling capacitor (0.576 fF a fin)
+   and return to a rest level through a resistor with a time constant near 82 ps, so the slice
+   steers its tail current between the pads only around a transition. The rest level (vcm) is the
+   pads' own common mode, taken through a 10 kΩ tap from each pad and lowered by 4%, which keeps
+   the slice on the boosted low pad in saturation through its kick. The slice tails sit on a line
+   (vbs) mirrored from pref at 5 µA a fin, so the boost follows the driver's current over the
+   corners. Code 0 is the driver alone, with no standing boost.
 
-   The base slice is 38 fins. The seven slices are 83, 91, 100, 110, 120, 134 and 156 fins, so
-   they grow by about 10% a slice and the top slice by more, because it loses headroom first when
-   hot. Cc and Rb scale with each slice, which holds the time constant. At tt the tails carry
-   about these currents:
+   The slices grow by about 10% a slice, and the first two are a little smaller, because with fast
+   transistors, cold and slow passives the steps fall with the code. Cc and Rb scale with each
+   slice, which holds the time constant. At tt the tails carry about these currents:
 
    .. list-table::
       :header-rows: 1
-      :widths: 20 10 10 10 10 10 10 10 10
+      :widths: 20 10 10 10 10 10 10 10
 
       * - Slice
-        - base
         - 0
         - 1
         - 2
@@ -110,26 +111,23 @@ Boost
         - 5
         - 6
       * - Fins
-        - 38
-        - 83
-        - 91
-        - 100
-        - 110
-        - 120
-        - 134
-        - 156
+        - 65
+        - 71
+        - 79
+        - 87
+        - 96
+        - 107
+        - 123
       * - Current at tt (mA)
-        - 0.36
-        - 0.78
-        - 0.86
-        - 0.94
-        - 1.03
-        - 1.13
-        - 1.26
-        - 1.47
+        - 0.65
+        - 0.71
+        - 0.79
+        - 0.87
+        - 0.96
+        - 1.07
+        - 1.23
 
-   Every slice device carries its contact estimates, including the base slice's always-on enable
-   device (about 1 fF from drain to gate). Code n turns on b0 to b(n-1).
+   Every slice device carries its contact estimates. Code n turns on b0 to b(n-1).
 
 Trim DAC
    trim_dac is a sign-magnitude current DAC into the pads, with seven binary magnitude bits of
@@ -164,17 +162,15 @@ Firmware
 Lane model
    The NumPy lane model is built at each corner from ngspice runs of the lane's output path
    (tx_output, from the select buffers to the pads) into 50 Ω lines. For each boost code it takes
-   the rising and falling steps after runs of 48 UI and the falling edges that end pulses of 1 to
-   7 UI, every run length of PRBS7, because a boost slice still carries the kick of the previous
-   edge. The reader prints how far the low and the high level move over 2 UI, 2 UI short of each
-   edge (step_level_move_max_pct), and sets no limit on it. The move was 0.019% at ss and ss_cold
-   in the clean-clone CI run of e7e5f24 (model stage of the lane bench). Runs of 20 UI, with edges
-   after pulses of 1 to 4 UI, were used before the stiff bias line, when the pads were still
-   moving as a run ended (see `Model bench`_). It
-   carries these transitions to the modulator through the output stage's Norton equivalent and the
-   scikit-rf trace, and builds the PRBS7 eye and a statistical eye with 300 fs rms random jitter
-   and 2 mV rms noise. In verification the statistical eye height at 1e-12 stands in for the eye
-   monitor.
+   the rising and falling steps after runs of 48 UI, then a seeded random record of 128 bits. Each
+   edge of the record that ends a run of 1, 2, 3 or 4 to 7 UI is taken as the plain step plus a
+   correction for that run class, and the four corrections are fitted by least squares over the
+   record, because in a dense pattern the boost slices and the pre-driver never settle between
+   edges. The reader prints how far the low and the high level move over 2 UI, 2 UI short of each
+   edge (step_level_move_max_pct), and sets no limit on it. The model carries these transitions to
+   the modulator through the output stage's Norton equivalent and the scikit-rf trace, and builds
+   the PRBS7 eye and a statistical eye with 300 fs rms random jitter and 2 mV rms noise. In
+   verification the statistical eye height at 1e-12 stands in for the eye monitor.
 
 Ports
 -----
@@ -631,14 +627,13 @@ these codes:
 Electrical characteristics
 --------------------------
 
-The figures in this section come from the clean-clone CI run of commit e7e5f24, read from its
+The figures in this section come from the clean-clone CI run of commit bb7865e, read from its
 benches' logs, unless a figure names another run. That run made every bench at every corner and
-variant that the sign-off rows name, on the current design (only the chopper bench's settling
-check and the documents have changed since). Earlier runs are named where their
+variant that the sign-off rows name, on the current design. Earlier runs are named where their
 figures are kept: the first sign-off run of 63b431e (``signoff run`` without ``--release`` in a
 clean clone, called the sign-off run of 63b431e below), signoff sim of the lane and model benches
-on the cells of 63b431e with 20-UI model runs (the lane and model reruns) and the clean-clone CI
-run of 87a13f5.
+on the cells of 63b431e with 20-UI model runs (the lane and model reruns), the clean-clone CI runs
+of 87a13f5 and e7e5f24, and the make wire run of bb603c6.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
@@ -648,30 +643,34 @@ model figures are from the NumPy lane model, which the model and lane benches bu
 from their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
 from the routed logic.
 
-The clean-clone CI run of e7e5f24 missed five judged rows, and all five stand in
-signoff/pending: handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
-boost_low_ff_hot and boost_step_max_ff_hot. It also missed three stretch rows, which gate nothing:
-eye_1e12 at ss, eye_height_wire2 and boost_high_wire2. Every lane and model row has a value at
-every corner. model_agreement, which missed in the lane and model reruns of 63b431e (22.25% at
-ss_cold), is met at every corner since the stiff bias line (DR27) and the 48-UI step records, with
-1.78% at tt, 6.14% at ss, 0.02% at ss_cold and 2.08% at ff (lane bench, model against schematic).
+The clean-clone CI run of bb7865e passed 108 of its 112 judged rows. The four that missed stand in
+signoff/pending: handover_spacing_mismatch at every corner, prbs_errors_wire2 at ss,
+eye_height_wire2_project at ss and ss_cold, and energy_project at tt. It also missed two stretch
+rows, which gate nothing: eye_height_wire2 at ss and ss_cold and boost_high_wire2 at ss. Every lane
+and model row has a value at every corner. offset_after_trim and the three boost crossings that the
+earlier design missed (boost_low_fast_passives, boost_low_ff_hot and boost_step_max_ff_hot) are met
+and have left signoff/pending, and the stretch row eye_1e12 is now met at ss. model_agreement,
+which missed in the lane and model reruns of 63b431e (22.25% at ss_cold), is met at every corner
+with 0.71% at tt, 0.31% at ss, 0.26% at ss_cold and 3.10% at ff (lane bench, model against
+schematic).
 
 Lane bench
 ~~~~~~~~~~
 
-The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It
-skips 80 start-up bits and then compares every settled bit at the modulator.
+The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It skips
+80 start-up bits and then compares every settled bit at the modulator. The lane_code7 bench runs
+the same script with the boost held at code 7, whatever training gives.
 
 It also compares the tree's four lanes where the 4:1 takes them, so that the tree is judged apart
 from the output path. Each lane is sampled at the centre of its own 4:1 window. The windows start
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
 as the median over the compared bits of the instants where each select falls through the next,
 counting only falls of their difference from above a quarter of the select swing to below minus a
-quarter, and prints as handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.0 ps each
-at tt in the clean-clone CI run of e7e5f24). The four lanes are then interleaved in 4:1 order and
-correlated with PRBS7, as at the modulator.
+quarter, and prints as handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.04 to
+7.05 ps at tt). The four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at
+the modulator.
 
-.. list-table:: Lane bench rows (schematic and model, clean-clone CI run of e7e5f24)
+.. list-table:: Lane bench rows (schematic and model, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -718,40 +717,80 @@ correlated with PRBS7, as at the modulator.
    * - eye_height
      - at least 140 mVppd
      -
-     - 191.73
-     - 200.21
+     - 219.10
+     - 278.28
      -
      - met
      - schematic, lane bench
    * - eye_width
      - at least 0.6 UI
      -
-     - 0.725
+     - 0.750
      - 0.800
      -
      - met
      - schematic, lane bench
    * - energy
      - at most 1.6 pJ/bit
-     - 1.0758
+     - 0.9388
      -
      -
      -
      - met
      - schematic, lane bench
+   * - energy_project
+     - at most 0.80 pJ/bit
+     - **0.9388**
+     -
+     -
+     -
+     - **missed, open**
+     - schematic, lane bench
    * - model_agreement
      - at most 20%
-     - 1.78
-     - 6.14
-     - 0.02
-     - 2.08
+     - 0.71
+     - 0.31
+     - 0.26
+     - 3.10
      - met
      - model against schematic, lane bench
+   * - model_agreement_code7
+     - at most 20% at boost code 7
+     - 0.71
+     - 0.31
+     - 0.26
+     - 3.10
+     - met
+     - model against schematic, lane_code7 bench
+   * - prbs_errors_wire2
+     - at most 0 errors with wire = 2
+     -
+     - **9**
+     - 0
+     -
+     - **missed at ss, open**
+     - schematic, lane bench
+   * - prbs_bits_wire2
+     - at least 127 bits with wire = 2
+     -
+     - 146
+     - 146
+     -
+     - met
+     - schematic, lane bench
+   * - eye_height_wire2_project
+     - at least 140 mVppd with wire = 2
+     -
+     - **-56.76**
+     - **110.53**
+     -
+     - **missed, open**
+     - schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
      -
-     - **-35.99**
-     - **5.79**
+     - **-56.76**
+     - **110.53**
      -
      - printed, missed
      - schematic, lane bench
@@ -772,78 +811,87 @@ correlated with PRBS7, as at the modulator.
      - met
      - schematic, lane bench
 
-The model's eye over the same bits was 179.97 mVppd at ss against the lane's 191.73 mVppd and
-200.18 mVppd at ss_cold against 200.21 mVppd, so model_agreement clears its 20% with the most room
-to spare at ss_cold and the least at ss. In the lane and model reruns of 63b431e it missed at
-ss_cold (22.25%, 212.76 against 273.65 mVppd at code 7). The model now trains code 4 at ss_cold,
-and its gap at code 7 stands as the open item model_code7_gap (see `Open items`_). At ss and
-ss_cold with wire = 2 the tree's four lanes still arrive at the 4:1 inputs without an error
-(mux_input_errors_wire2, 145 bits), so the errors at the pads there come from the output path.
+The model's eye over the same bits was 218.43 mVppd at ss against the lane's 219.10 mVppd and
+279.01 mVppd at ss_cold against 278.28 mVppd. The widest gap is at ff (295.22 against
+304.67 mVppd). In the lane and model reruns of 63b431e model_agreement missed at ss_cold (22.25%,
+212.76 against 273.65 mVppd at code 7). The model now trains code 7 at every corner, so the
+lane_code7 bench repeats the lane bench's runs and model_agreement_code7 reads the same figures.
+That row holds the model at the top code, where the slices work hardest (see `Model bench`_). At ss
+and ss_cold with wire = 2 the tree's four lanes still arrive at the 4:1 inputs without an error
+(mux_input_errors_wire2, 145 bits, with 1090.1 and 1163.0 mV of opening), so the errors at the pads
+there come from the output path.
 
-.. list-table:: Lane bench at the trained codes (schematic and model, clean-clone CI run of e7e5f24)
+.. list-table:: Lane bench at the trained codes (schematic and model, clean-clone CI run of bb7865e)
    :header-rows: 1
-   :widths: 10 12 12 10 16 18 14
+   :widths: 10 12 12 12 14 18 14
 
    * - Corner
      - Boost, trim code
      - Energy (pJ/bit)
-     - Latency (UI)
+     - Latency to the mux inputs and the pads (UI)
      - vbn, supply drift (%)
      - Model eye over the same bits (mVppd)
      - CPU, model stage and lane (s)
    * - tt
      - 7, +0
-     - 1.0758
-     - 60
-     - -0.003, 0.029
-     - 258.01
-     - 595.65, 351.7
+     - 0.9388
+     - 60, 64
+     - 0.000, 0.017
+     - 296.16
+     - 197.98, 180.8
    * - ss
      - 7, +0
-     - 0.8922
-     - 60
-     - -0.002, 0.035
-     - 179.97
-     - 575.71, 328.9
+     - 0.7915
+     - 60, 64
+     - 0.003, 0.117
+     - 218.43
+     - 198.12, 160.1
    * - ss_cold
-     - 4, +0
-     - 0.8205
-     - 60
-     - -0.005, 0.021
-     - 200.18
-     - 613.69, 357.0
+     - 7, +0
+     - 0.7966
+     - 60, 64
+     - 0.001, 0.893
+     - 279.01
+     - 201.41, 193.8
    * - ff
-     - 5, +0
-     - 1.1558
-     - 60
-     - -0.001, 0.041
-     - 279.37
-     - 605.34, 380.6
+     - 7, +0
+     - 1.0469
+     - 60, 63
+     - 0.000, 0.006
+     - 295.22
+     - 200.31, 183.5
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
-model at the same corner (see `Training`_). Code 7 is trained at tt and ss. At ss_cold code 4 is
-trained, because its score is 8.46 mV above that at code 5 and 11.44 mV above that at code 7, and
-at ff code 5 is trained, 0.82 mV above code 6 and 11.62 mV above code 7. The CML blocks and the
-bias start from their operating point, and the bench compares vbn and the supply current over the
-first compared word and the word one PRBS7 period later, which carry the same bits. It fails when
-either moves by more than 1%. Energy counts every current that the lane draws from vdd and vddd
-over the compared bits, the modulator's termination and the bias reference included (see
-`Power by block`_). The bench's phase sources and the kit flops that stand in for the logic's
-output register are fed separately and are not counted. The model column is the model's eye over
-exactly the bits that the lane compared, at the same codes and with matched handovers, and
-model_agreement is its distance from the lane's eye. The eye heights and widths at every corner
-are under `Eyes and bathtub`_.
+model at the same corner (see `Training`_). Code 7 is trained at every corner, because the score
+rises with every code. The CML blocks and the bias start from their operating point, and the bench
+compares vbn and the supply current over the first compared word and the word one PRBS7 period
+later, which carry the same bits. It fails when either moves by more than 1%. The supply moved by
+0.893% at ss_cold, the most of the four corners. Energy counts every current that the lane draws
+from vdd and vddd over the compared bits, the modulator's termination and the bias reference
+included (see `Power by block`_). The bench's phase sources and the kit flops that stand in for the
+logic's output register are fed separately and are not counted. The model column is the model's eye
+over exactly the bits that the lane compared, at the same codes and with matched handovers, and
+model_agreement is its distance from the lane's eye. The eye heights and widths at every corner are
+under `Eyes and bathtub`_.
 
-At tt the CML supply carries 37.36 mA of the 38.35 mA that the lane draws over the first compared
+At tt the CML supply carries 32.39 mA of the 33.53 mA that the lane draws over the first compared
 word, and the tree and the dividers on vddd carry the rest. The bench prints neither the ripple of
-vbn within a word nor its settling from power-up.
+vbn within a word nor its settling from power-up. The lane's energy at tt, 0.9388 pJ/bit, meets the
+specification's 1.6 pJ/bit but not the project's own row energy_project (0.80 pJ/bit), which stays
+open in signoff/pending.
 
-With doubled wire loads (wire = 2) at ss and ss_cold the lane no longer carries the data. Every
-training score of the model is negative there, so the firmware sets train_fail and leaves the best
-code in BOOST (7 at ss, 4 at ss_cold), and the transistor lane then makes 7 and 1 errors in 146
-bits, with eyes of -35.99 and 5.79 mVppd. At tt and ff, where the row is not judged, the lane still
-carried the data with wire = 2 in the lane and model reruns of 63b431e (see `Doubled wire loads`_).
-The row eye_height_wire2 is a stretch row and gates nothing, but it is listed under `Open items`_.
+With doubled wire loads (wire = 2) at ss the lane no longer carries the data. Every training score
+of the model is negative there (-152.86 mV at code 0 to -125.25 mV at code 3), so the firmware sets
+train_fail and leaves the best code, 3, in BOOST. The transistor lane then makes 9 errors in
+146 bits, with an eye of -56.76 mVppd. At ss_cold with wire = 2 every score is negative as well
+(-63.44 mV at code 0 to -19.43 mV at code 7), so training again ends in train_fail and leaves code
+7 in BOOST, but the transistor lane carries all 146 bits with an eye of 110.53 mVppd, under the
+140 mVppd of eye_height_wire2_project. The model's eye over the same bits there is 126.38 mVppd.
+The supply moved by 0.952% over one PRBS7 period in that run, under the bench's 1%. At tt and ff,
+where these rows are not judged, the lane still carried the data with wire = 2 in the lane and
+model reruns of 63b431e (see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
+are listed in signoff/pending and under `Open items`_, and the stretch row eye_height_wire2 misses
+with the same figures.
 
 Model bench
 ~~~~~~~~~~~
@@ -851,10 +899,13 @@ Model bench
 The model bench trains the boost code on the model through the harness, with the real logic and
 firmware, and then measures the model's eyes at the trained code. It first characterises the output
 path at each code with the step deck (schematic), whose runs are 48 UI long (20 UI in the lane and
-model reruns of 63b431e). The bench prints the largest move of the low and the high level over 2 UI,
-2 UI short of each edge (step_level_move_max_pct), and sets no limit on it.
+model reruns of 63b431e). After the plain fall the deck sends a seeded random record of 128 bits.
+The edge after a run of 1, 2, 3 or 4 to 7 UI is the plain transition plus one correction for its
+run class, and the four corrections are fitted by least squares over that record. The bench prints
+the largest move of the low and the high level over 2 UI, 2 UI short of each edge
+(step_level_move_max_pct), and sets no limit on it.
 
-.. list-table:: Model bench rows (model, clean-clone CI run of e7e5f24)
+.. list-table:: Model bench rows (model, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -869,8 +920,8 @@ model reruns of 63b431e). The bench prints the largest move of the low and the h
    * - model_eye_height
      - at least 140 mVppd
      -
-     - 143.12
-     - 173.29
+     - 182.11
+     - 254.60
      -
      - met
      - model, model bench
@@ -884,14 +935,14 @@ model reruns of 63b431e). The bench prints the largest move of the low and the h
      - model with the logic RTL and firmware, model bench
    * - eye_1e12
      - at least 100 mVppd, estimate
-     - 181.12
-     - **72.901**
-     - 103.55
-     - 227.09
-     - printed, missed at ss
+     - 212.02
+     - 111.10
+     - 179.84
+     - 243.29
+     - printed, met
      - model, model bench
 
-.. list-table:: Model bench at the trained code (model and schematic, clean-clone CI run of e7e5f24)
+.. list-table:: Model bench at the trained code (model and schematic, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 10 7 17 11 13 11 15 12
 
@@ -905,36 +956,36 @@ model reruns of 63b431e). The bench prints the largest move of the low and the h
      - CPU, model stage (s)
    * - tt
      - 7
-     - 237.59
-     - 0.775
-     - 5.39
+     - 278.42
+     - 0.800
+     - 18.53
      - 1.120
-     - 0.027
-     - 598.93
+     - 0.032
+     - 191.95
    * - ss
      - 7
-     - 143.12
-     - 0.600
-     - 1.23
-     - 1.023
-     - 0.019
-     - 539.98
+     - 182.11
+     - 0.675
+     - 5.13
+     - 1.024
+     - 0.010
+     - 186.37
    * - ss_cold
-     - 4
-     - 173.29
-     - 0.700
-     - 1.51
-     - 1.075
-     - 0.019
-     - 573.61
+     - 7
+     - 254.60
+     - 0.750
+     - 12.07
+     - 1.074
+     - 0.017
+     - 192.67
    * - ff
-     - 5
-     - 269.23
+     - 7
+     - 290.85
      - 0.850
-     - -10.81
+     - 14.98
      - 1.097
-     - 0.065
-     - 610.44
+     - 0.068
+     - 193.79
 
 In the lane and model reruns of 63b431e the model eye at ss cleared its 140 mVppd row by
 0.26 mVppd. With slow passives the pads were still moving when a 20-UI run ended, by up to 2.69%
@@ -943,25 +994,32 @@ settled the levels, but with the old bias line they took the model eye at ss to 
 (signoff sim of the model bench at ss on 63b431e) and model_agreement at ss_cold to 26.93% (first
 sign-off run of 63b431e), because the longer record took in the driver's bias recovery of about
 1.5 ns, which the linear model summed over the pattern. The runs therefore stayed at 20 UI then,
-and the move stood in signoff/pending as model_step_levels_unsettled.
+and the move stood in signoff/pending as model_step_levels_unsettled. The stiff bias line (DR27)
+removed that recovery, the step deck went to 48 UI, and model_step_levels_unsettled left the open
+items. In the clean-clone CI run of bb7865e the largest level move over the last 2 UI is 0.010% at
+ss, 0.017% at ss_cold, 0.032% at tt and 0.068% at ff (model bench, schematic).
 
-The stiff bias line (DR27) removed that recovery, and the step deck now runs 48 UI and records the
-edge after every PRBS7 run length from 1 to 7 UI. In the clean-clone CI run of e7e5f24 the largest
-level move over the last 2 UI (step_level_move_max_pct) was 0.019% at ss and ss_cold, 0.027% at tt
-and 0.065% at ff, and the model eye at ss read 143.12 mVppd, 3.12 mVppd over its row (lane and
-model benches, model). The row model_step_levels_unsettled has left the open items.
+Before this revision the short-run edges were those that end lone pulses of 1 to 7 UI. With the
+slices resting at the pads' common mode (see `Slice bias`_), that model read the lane's code-7 eye
+25.31% low at ss and 29.65% low at ss_cold and trained code 4 at ss, because a lone pulse starts
+from settled levels, while in a dense pattern neither the slices nor the pre-driver settle between
+edges (see the design failures, Lone-pulse edges read the top codes low with the slices in
+saturation). With the corrections fitted over the random record the model eye at ss reads
+182.11 mVppd, 42.11 mVppd over its row, and the model agrees with the lane within 0.26 to 3.10% at
+the trained code, which is code 7 at every corner (lane and lane_code7 benches, model against
+schematic). The earlier open item on the model's code-7 gap (model_code7_gap) has left
+signoff/pending.
 
 The PRBS7 eye and the 1e-12 estimate use the clock case with the largest handover spacing error
 (the worst sign at every corner), which the bench takes from its own run of the clock bench's
 mismatch cases. The 1e-12 figure is an estimate that assumes 300 fs rms random jitter on every edge
 and 2 mV rms noise. The score slope at the top code (score_slope_top_model_mv) is the score at code
-7 less that at code 6. It is positive at tt (5.39 mV) and ss (1.23 mV), where code 7 is trained,
-and at ss_cold (1.51 mV), where the score peaks at code 4, dips at codes 5 and 6 and rises a little
-at code 7, so code 4 is trained. It is negative at ff (-10.81 mV), where code 5 is trained. The
-plant's comparator offset is 0 mV here, because the comparator nulls its own offset first and the
-decision count does not depend on it. The offset bench runs the transistor comparator with its
-mismatch. The scores at each code are under `Training`_, and the bathtub is under `Eyes and
-bathtub`_.
+7 less that at code 6. It is positive at every corner (18.53 mV at tt, 5.13 mV at ss, 12.07 mV at
+ss_cold and 14.98 mV at ff), so code 7 is trained everywhere and the boost range ends below the
+channel's optimum (listed in signoff/pending as boost_range_top_code). The plant's comparator
+offset is 0 mV here, because the comparator nulls its own offset first and the decision count does
+not depend on it. The offset bench runs the transistor comparator with its mismatch. The scores at
+each code are under `Training`_, and the bathtub is under `Eyes and bathtub`_.
 
 Logic bench
 ~~~~~~~~~~~
@@ -969,7 +1027,7 @@ Logic bench
 The logic bench runs the RTL in Verilator and Icarus. It has no corners, so each row has one
 figure.
 
-.. list-table:: Logic bench rows (RTL, clean-clone CI run of e7e5f24)
+.. list-table:: Logic bench rows (RTL, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 26 22 12 10 30
 
@@ -999,7 +1057,7 @@ figure.
      - met
      - RTL, logic bench
 
-.. list-table:: Logic bench (RTL, clean-clone CI run of e7e5f24)
+.. list-table:: Logic bench (RTL, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 55 45
 
@@ -1026,7 +1084,7 @@ figure.
    * - Seeds without MISSION at 8 and at 1 vote
      - 0 and 0
    * - CPU (s)
-     - 7.12
+     - 2.65
 
 The cases' parameters and expected results are in tests/cases/logic. Their plant answers only for
 the trim code that was applied during the whole preceding cmp_clk period, and its pad offset moves
@@ -1037,8 +1095,9 @@ Driver bench
 ~~~~~~~~~~~~
 
 The driver bench runs the output stage (tx_stage, schematic) with 150 fF pads, the chopper and the
-comparator's inputs, into 50 Ω lines to vdd. It runs at ss and ss_cold, again there with the wire
-loads doubled, and at five crossings of the specification's ranges (see `Crossed corners`_).
+comparator's inputs, into 50 Ω lines to vdd. It runs at the four corners, at ss and ss_cold again
+with the wire loads doubled, and at six crossings of the specification's ranges (see `Crossed
+corners`_).
 
 Each run starts from the operating point with 16 ones, then holds 40 zeros after the edge and ends
 with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits of each
@@ -1056,10 +1115,16 @@ ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design run o
 at ss on the cells of 988c1ec with the shorter pattern, schematic). A run takes about 3.5 CPU
 minutes.
 
+An AC deck at code 7, with both data sources at the middle of their swing, gives the time constant
+of each pre-driver stage, the first from the mux-side input to the first stage's output and the
+second from there to the driver gates. At code 7 the bench also prints the 1010's share of the
+long-run swing at the mux-side input, the first stage's output and the driver gates, and the least
+drain-source voltage less vdssat of each slice's device on the low pad at the 1010 bit centres.
+
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.
 
-.. list-table:: Driver bench rows (schematic, clean-clone CI run of e7e5f24)
+.. list-table:: Driver bench rows (schematic, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1074,136 +1139,258 @@ settled, so the settled figures here are not comparable with those earlier ones.
    * - boost_low
      - at most 0 dB
      -
-     - -0.4053
-     - -0.06521
+     - -0.634
+     - -0.4441
      -
      - met
      - schematic, driver bench
    * - boost_high
      - at least 4 dB
      -
-     - 4.211
-     - 4.85
+     - 4.313
+     - 4.916
      -
      - met
      - schematic, driver bench
    * - boost_step_max
      - at most 0.8 dB
      -
-     - 0.6702
-     - 0.7535
+     - 0.7298
+     - 0.7801
      -
      - met
      - schematic, driver bench
    * - boost_step_min
      - at least 0.05 dB
      -
-     - 0.6524
-     - 0.6702
+     - 0.6797
+     - 0.7472
      -
      - met
      - schematic, driver bench
    * - burst_level_move
      - at most 0.1%
      -
-     - 0.02511
-     - 0.03499
+     - 0.04709
+     - 0.0661
      -
+     - met
+     - schematic, driver bench
+   * - predriver_first_pole
+     - at most 20 ps
+     - 11.66
+     - 12.23
+     - 13.09
+     - 10.8
+     - met
+     - schematic, driver bench
+   * - predriver_first_pole_wire2
+     - at most 20 ps with wire = 2
+     -
+     - 18.62
+     - 19.96
+     -
+     - met
+     - schematic, driver bench
+   * - slice_saturation
+     - at least 0 mV
+     - 21.95
+     - 26.94
+     - 37.43
+     - 40.35
+     - met
+     - schematic, driver bench
+   * - slice_saturation_wire2
+     - at least 0 mV with wire = 2
+     -
+     - 64.64
+     - 64.2
+     -
+     - met
+     - schematic, driver bench
+   * - boost_low_ff_slow_passives
+     - at most 0 dB at ff, 0.735 V, -20 °C, passives 1.15
+     -
+     -
+     -
+     - -0.336
+     - met
+     - schematic, driver bench
+   * - boost_high_ff_slow_passives
+     - at least 4 dB at ff, 0.735 V, -20 °C, passives 1.15
+     -
+     -
+     -
+     - 5.051
+     - met
+     - schematic, driver bench
+   * - boost_step_max_ff_slow_passives
+     - at most 0.8 dB at ff, 0.735 V, -20 °C, passives 1.15
+     -
+     -
+     -
+     - 0.7966
+     - met
+     - schematic, driver bench
+   * - boost_step_min_ff_slow_passives
+     - at least 0.05 dB at ff, 0.735 V, -20 °C, passives 1.15
+     -
+     -
+     -
+     - 0.7325
      - met
      - schematic, driver bench
    * - boost_high_wire2
      - at least 4 dB with wire = 2
      -
-     - **2.877**
-     - 4.154
+     - **3.139**
+     - 4.285
      -
      - printed, missed at ss
      - schematic, driver bench
 
-The four boost rows are also judged at five crossings of the specification's ranges, with the same
+The four boost rows are also judged at six crossings of the specification's ranges, with the same
 limits. The boost_*_fast_passives rows run at ss and ss_cold with rscale = cscale = 0.85, the
 boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85, the
-boost_*_high_supply rows at ss_cold with vdd 0.735 V, and the boost_*_high_supply_fast_passives
-rows at ss with vdd 0.735 V and rscale = cscale = 0.85. Of these twenty figures, seventeen are met
-and three miss: boost_low_fast_passives at ss_cold (+0.4043 dB), boost_low_ff_hot (+0.1929 dB) and
-boost_step_max_ff_hot (0.8284 dB). All three stand in signoff/pending, and the figures are listed
-under `Crossed corners`_.
+boost_*_high_supply rows at ss_cold with vdd 0.735 V, the boost_*_high_supply_fast_passives rows at
+ss with vdd 0.735 V and rscale = cscale = 0.85, and the boost_*_ff_slow_passives rows (listed
+above) at ff with vdd 0.735 V, -20 °C and rscale = cscale = 1.15. All twenty-four figures are met,
+the closest to its limit being boost_step_max_ff_slow_passives (0.7966 dB). The three that missed
+on the earlier design read -0.08982 dB (boost_low_fast_passives at ss_cold), -0.1432 dB
+(boost_low_ff_hot) and 0.7164 dB (boost_step_max_ff_hot), against +0.4043, +0.1929 and 0.8284 dB in
+the clean-clone CI run of e7e5f24, and they have left signoff/pending. The other crossings' figures
+are listed under `Crossed corners`_.
 
-.. list-table:: Driver bench (schematic, clean-clone CI run of e7e5f24)
+At tt and ff, where the boost rows are not judged, code 0 reads -0.1995 and +0.02547 dB and code 7
+5.041 and 5.406 dB. With wire = 2 at ss the pad node holds 365.4 fF against 301.3 fF, code 0 falls
+to -1.258 dB and code 7 reaches 3.139 dB, under the 4 dB of the stretch row boost_high_wire2, which
+is listed in signoff/pending.
+
+.. list-table:: Driver bench (schematic, clean-clone CI run of bb7865e)
    :header-rows: 1
-   :widths: 46 14 14 26
+   :widths: 36 12 12 12 12 16
 
    * - Figure
+     - tt
      - ss
      - ss_cold
+     - ff
      - Plan
    * - Long-run swing at the pads (mVppd)
-     - 353.2
-     - 348.5
+     - 328.8
+     - 327.8
+     - 327.1
+     - 311.7
      -
    * - Lowest pad at code 7 (V)
-     - 0.3716
-     - 0.3611
+     - 0.3997
+     - 0.3797
+     - 0.3684
+     - 0.4438
      - 0.33
    * - Lowest pad at code 7, trim at full scale (V)
-     - 0.3167
-     - 0.2986
+     - 0.3174
+     - 0.3124
+     - 0.2944
+     - 0.3508
      - 0.33, open
    * - Driver tail above saturation at code 7 (mV)
-     - 116.2
-     - 135.2
+     - 177.5
+     - 112.1
+     - 125.7
+     - 250.2
      - 80
    * - 1010 swing at the driver gates, codes 0 and 7 (mVppd)
-     - 485.6, 476.8
-     - 543.3, 531.4
+     - 515.0, 502.2
+     - 478.9, 464.3
+     - 520.6, 504.0
+     - 484.7, 477.4
      -
+   * - 1010 share of the long-run swing at code 7, at the mux-side input, the first stage's output and the driver gates (%)
+     - 97.33, 87.35, 82.89
+     - 97.18, 84.13, 75.87
+     - 96.72, 84.51, 79.06
+     - 97.86, 89.56, 87.78
+     -
+   * - Pre-driver time constants, first and second stage (ps)
+     - 11.66, 11.83
+     - 12.23, 12.69
+     - 13.09, 13.73
+     - 10.8, 10.55
+     - first at most 20
+   * - Least slice Vds less vdssat on the low pad at code 7 (mV)
+     - 21.95
+     - 26.94
+     - 37.43
+     - 40.35
+     - at least 0
    * - Pad-node capacitance (fF)
-     - 325.0
-     - 321.8
+     - 279.8
+     - 301.3
+     - 301.2
+     - 258.5
      -
    * - Largest settling move (%)
-     - 0.006695
-     - 0.01036
+     - 0.004983
+     - 0.01935
+     - 0.03806
+     - 0.00664
      - at most 0.25
 
-The largest settling move in each of the nine runs of the bench is shown below. At ss and ss_cold,
-with doubled loads and at 0.735 V, it is the zero level over the last bits of the 40-bit run at
-code 7. In the runs with fast passives every move is 0.002% or less. The 1010 amplitude moves by at
-most 0.004% between the halves of the counted toggles at ss and ss_cold and 0.010% with wire = 2.
+The largest settling move in each of the twelve runs of the bench is shown below. It is the 1010
+amplitude of the full-scale trim run at tt, ss and ss_cold, and at ss and ss_cold with the wire
+loads doubled or the passives 15% low. It is the one level of the code-2 run at ff and the zero
+level of the full-scale trim run in the other four runs. Every move is 0.039% or less.
 
-.. list-table:: Largest settling move of each driver run (schematic, clean-clone CI run of e7e5f24)
+.. list-table:: Largest settling move of each driver run (schematic, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 60 20
 
    * - Run
      - settling_move_max_pct (%)
+   * - tt
+     - 0.004983
    * - ss
-     - 0.006695
+     - 0.01935
    * - ss_cold
-     - 0.01036
+     - 0.03806
+   * - ff
+     - 0.00664
    * - ss, wire = 2
-     - 0.01226
+     - 0.01719
    * - ss_cold, wire = 2
-     - 0.01795
+     - 0.03919
    * - ss, passives 0.85
-     - 0.002371
+     - 0.004304
    * - ss_cold, passives 0.85
-     - 0.001709
+     - 0.01201
    * - ff, 0.665 V, 80 °C, passives 0.85
-     - 0.001426
+     - 0.003593
    * - ss_cold, 0.735 V
-     - 0.01069
+     - 0.01151
    * - ss, 0.735 V, passives 0.85
-     - 0.001944
+     - 0.001625
+   * - ff, 0.735 V, -20 °C, passives 1.15
+     - 0.01512
 
-The driver's tail has its own low-density mirror (about 3 µA a fin off a stacked reference from
-vbn), so its saturation voltage stays low at ss, and its switches are 1100 fins. Full-scale trim
-on one pad still takes that pad below the plan's 0.33 V. The offset bench holds the lowest pad and
-the tail margin at the codes that the trim actually reaches instead (trim_tail_margin and
-trim_pad_low, next), and the design failures give the reasons. The pad-node capacitance carries
-the devices' junctions and contacts, so it reads about 125 fF more than the 199.5 fF at ss of the
-release run of commit 6ff9f92. The boost, the lowest pad and the tail margin at each code are
-under `Boost per code`_.
+The switch pair is 1050 fins on a 1200-fin tail at about 5 µA a fin. The tail's gate comes from its
+own 56-fin diode, fed from the driver's reference through a stacked PMOS mirror, and the
+reference's PMOS diode is exported as pref. The pre-driver and the boost slices mirror their tails
+from pref, so every tail of the output stage is a ratio of fins to the driver's. Full-scale trim on
+one pad still takes that pad below the plan's 0.33 V at tt, ss and ss_cold. The offset bench holds
+the lowest pad and the tail margin at the codes that the trim actually reaches instead
+(trim_tail_margin and trim_pad_low, next), and the design failures give the reasons. The pad-node
+capacitance carries the devices' junctions and contacts. At ss it reads 301.3 fF, against 325.0 fF
+with the 1100-fin pair and the base slice (clean-clone CI run of e7e5f24) and 199.5 fF before the
+junctions and contacts (release run of commit 6ff9f92).
+
+The first stage's time constant stays under the 20 ps of predriver_first_pole, with 10.8 to
+13.09 ps at the four corners and 18.62 and 19.96 ps at ss and ss_cold with wire = 2 (DR29). At ss
+the 1010 keeps 97.18% of the long-run swing at the mux-side input, 84.13% at the first stage's
+output and 75.87% at the driver gates, and 95.28%, 70.64% and 62.73% with wire = 2, so the doubled
+loads cost most in the first stage. Every slice device on the low pad stays in saturation at code
+7, by 21.95 mV (tt) to 40.35 mV (ff), and by 64.2 mV or more with wire = 2 (see `Slice bias`_). The
+boost, the lowest pad and the tail margin at each code are under `Boost per code`_.
 
 Offset bench
 ~~~~~~~~~~~~
@@ -1211,7 +1398,7 @@ Offset bench
 The offset bench lets the trim_loop RTL trim the output stage (schematic) through the chopper and
 the comparator, over worst-sign and seeded mismatch draws.
 
-.. list-table:: Offset bench rows (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
+.. list-table:: Offset bench rows (schematic with the trim_loop RTL, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1225,39 +1412,40 @@ the comparator, over worst-sign and seeded mismatch draws.
      - Source
    * - offset_after_trim
      - at most 5 mV
-     - **6.579**
-     - **5.349**
-     - **5.343**
-     - **8.843**
-     - **missed at every corner, open**
+     - 2.461
+     - 2.995
+     - 3.341
+     - 1.850
+     - met
      - schematic and RTL, offset bench
    * - offset_before_trim
      - none
-     - 38.782
-     - 32.631
-     - 42.458
-     - 45.927
+     - 41.307
+     - 35.581
+     - 41.207
+     - 46.939
      - printed
      - schematic, offset bench
    * - trim_tail_margin
      - at least 80 mV
      -
-     - 94.15
-     - 112.71
+     - 92.96
+     - 105.65
      -
      - met
      - schematic and RTL, offset bench
    * - trim_pad_low
      - at least 0.33 V
      -
-     - 0.3572
-     - 0.3472
+     - 0.3697
+     - 0.3544
      -
      - met
      - schematic and RTL, offset bench
 
-The row offset_after_trim is listed in signoff/pending. The other figures of the bench, its draws
-and the way it works are under `Offset trim draws`_.
+The row offset_after_trim, which the earlier design missed at every corner (5.343 to 8.843 mV in
+the clean-clone CI run of e7e5f24), is met at every corner and has left signoff/pending. The other
+figures of the bench, its draws and the way it works are under `Offset trim draws`_.
 
 Clock, tree and channel
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1269,7 +1457,7 @@ half the supply, so the junction and contact estimates that every cell carries a
 against a floor. The chopper bench reads the comparator's input difference in each chopper
 position (see `Tree hand-offs, phase loads and chopper`_).
 
-.. list-table:: Clock, tree, drain and chopper rows (schematic, clean-clone CI run of e7e5f24)
+.. list-table:: Clock, tree, drain and chopper rows (schematic, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1285,16 +1473,16 @@ position (see `Tree hand-offs, phase loads and chopper`_).
      - at most 1.5 ps
      - 0.001
      - 0.001
-     - 0.001
      - 0.000
+     - 0.001
      - met
      - schematic, clock bench
    * - handover_spacing_mismatch
      - at most 1.5 ps
-     - **3.017**
-     - **3.943**
-     - **3.337**
-     - **2.676**
+     - **3.043**
+     - **3.974**
+     - **3.379**
+     - **2.673**
      - **missed at every corner, open**
      - schematic, clock bench
    * - tree_errors
@@ -1315,18 +1503,18 @@ position (see `Tree hand-offs, phase loads and chopper`_).
      - schematic, tree bench
    * - tree_window_before
      - at least 15 ps
-     - 75.01
-     - 58.221
-     - 63.115
-     - 85.236
+     - 71.37
+     - 53.987
+     - 59.096
+     - 82.748
      - met
      - schematic, tree bench
    * - tree_window_after
      - at least 15 ps
-     - 39.971
-     - 51.991
-     - 48.467
-     - 31.205
+     - 40.397
+     - 52.507
+     - 48.906
+     - 31.648
      - met
      - schematic, tree bench
    * - drain_junction
@@ -1386,12 +1574,12 @@ position (see `Tree hand-offs, phase loads and chopper`_).
      - met
      - schematic, chopper bench
 
-The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.943 ps against
+The row handover_spacing_mismatch is missed at every corner, by the most at ss (3.974 ps against
 1.5 ps). It is listed in signoff/pending, and the design failures give the cause. At tt the drain
 deck gives 1.128 fF of overlap besides the junction and contact parts, 6.823 fF in all, or 68.2 aF
 a fin.
 
-.. list-table:: Clock and channel (schematic, clock bench, clean-clone CI run of e7e5f24, and channel model)
+.. list-table:: Clock and channel (schematic, clock bench, clean-clone CI run of bb7865e, and channel model)
    :header-rows: 1
    :widths: 30 13 13 13 13 18
 
@@ -1402,29 +1590,29 @@ a fin.
      - ff
      - Source
    * - 4:1 handovers, matched (ps within the 160 ps period)
-     - 67.585, 107.585, 147.586, 27.585
-     - 70.374, 110.373, 150.374, 30.373
-     - 69.98, 109.979, 149.98, 29.979
-     - 64.453, 104.453, 144.453, 24.453
-     - schematic, clock bench, clean-clone CI run of e7e5f24
+     - 67.748, 107.747, 147.748, 27.747
+     - 70.472, 110.471, 150.472, 30.471
+     - 70.119, 110.119, 150.119, 30.119
+     - 64.708, 104.707, 144.708, 24.708
+     - schematic, clock bench, clean-clone CI run of bb7865e
    * - Adjacent select overlap (ps)
-     - 6.202
-     - 7.324
-     - 7.854
-     - 6.994
-     - schematic, clock bench, clean-clone CI run of e7e5f24
+     - 6.081
+     - 7.312
+     - 7.816
+     - 6.792
+     - schematic, clock bench, clean-clone CI run of bb7865e
    * - Select swing, least (V)
-     - 0.448
+     - 0.446
      - 0.445
-     - 0.462
-     - 0.451
-     - schematic, clock bench, clean-clone CI run of e7e5f24
+     - 0.461
+     - 0.449
+     - schematic, clock bench, clean-clone CI run of bb7865e
    * - 4:1 mux swing each side, lowest tail node (V)
      - 0.222, 0.164
      - 0.195, 0.119
-     - 0.2205, 0.114
-     - 0.213, 0.228
-     - schematic, clock bench, clean-clone CI run of e7e5f24
+     - 0.220, 0.114
+     - 0.216, 0.230
+     - schematic, clock bench, clean-clone CI run of bb7865e
    * - Trace loss at 12.5 GHz, line alone (dB)
      - 5.00
      -
@@ -1450,10 +1638,10 @@ Tree hand-offs, phase loads and chopper
 After the sign-off run of 63b431e the tree's hand-offs were rebuilt for doubled wire loads (DR24),
 the clock bench came to load its blocks with the lane's next stages (DR17, DR26), and the chopper
 got a bench of its own. The tree's flops were then rebuilt again so that each hand-off keeps its
-margin beyond the capturing cell's own push-out point (DR30). The tree figures below come from the
-clean-clone CI run of 70403c0 and the make wire and make crossings runs of bb603c6, and the clock
-and chopper figures from the clean-clone CI run of e7e5f24, all schematic, unless a figure names a
-design run.
+margin beyond the capturing cell's own push-out point (DR30). The tables below and the clock and
+chopper figures come from the clean-clone CI run of bb7865e, all schematic. Its tree margins and
+raw separations are those of the clean-clone CI run of 70403c0 and the make wire run of bb603c6 to
+the 0.1 ps shown, and a tree figure in the text that names no run comes from those two runs.
 
 The 16:8 stage still samples d on the falling edge of clk1g56. The 8:4 stage runs on clk84, which
 is clk3g125 taken again by a static flop (staticflop with 24 fins a device, since it drives the four
@@ -1505,7 +1693,7 @@ against the bits sent, and tree_bits counts the bits so compared. The divider re
 separations, because div2's reset capture is not characterised; that item is open in
 signoff/pending.
 
-.. list-table:: Tree hand-off margins beyond the push-out points, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, clean-clone CI run of 70403c0)
+.. list-table:: Tree hand-off margins beyond the push-out points, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -1563,66 +1751,74 @@ Every hand-off keeps 19.1 ps or more beyond its capture cell's push-out point at
 corners and at ss and ss_cold with every wire load doubled, and no bit of the 80 compared is lost.
 The least figures are rank one's setup (19.1 ps) and the clk84 flop's setup (21.1 ps) at ss with
 wire = 2, and rank one's hold at ff (24.9 ps). The lanes change 20.9 ps or more before their 4:1
-windows and 31.6 ps or more after them. The make wire run of bb603c6 gave the same margins at tt,
-ss, ss_cold and at ss and ss_cold with wire = 2, to the 0.1 ps shown, and the raw separations that
-the margins are taken from come from that run, which has no ff column. At the eight crossings of
-the specification's ranges (make crossings on bb603c6) every hand-off keeps 24.8 ps or more
-beyond its push-out point, the least rank one's hold at crossing 5, every divider release 48.5 ps
-or more of raw separation, and no bit is lost.
+windows and 31.6 ps or more after them. The raw separations that the margins are taken from are in
+the next table. At the eight crossings of the specification's ranges (make crossings on bb603c6,
+not run again on this design) every hand-off keeps 24.8 ps or more beyond its push-out point, the
+least rank one's hold at crossing 5, every divider release 48.5 ps or more of raw separation, and
+no bit is lost.
 
-.. list-table:: Tree hand-offs, raw separations at half the supply, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, make wire on bb603c6)
+.. list-table:: Tree hand-offs, raw separations at half the supply, setup / hold in ps, the worse of rising and falling data (schematic, tree bench, clean-clone CI run of bb7865e)
    :header-rows: 1
-   :widths: 25 15 15 15 15 15
+   :widths: 22 13 13 13 13 13 13
 
    * - Hand-off
      - tt
      - ss
      - ss_cold
+     - ff
      - ss, wire = 2
      - ss_cold, wire = 2
    * - clk3g125 into the clk84 flop
      - 109.8 / 43.0
      - 92.5 / 57.6
      - 98.1 / 53.8
+     - 121.7 / 32.2
      - 58.4 / 83.6
      - 67.1 / 79.3
    * - Logic's flops into the 16:8
      - 285.7 / 351.1
      - 272.7 / 363.9
      - 275.5 / 360.6
+     - 294.8 / 342.3
      - 271.6 / 364.4
      - 274.3 / 361.5
    * - 16:8 outputs into the 8:4
      - 209.0 / 84.1
      - 171.3 / 114.2
      - 183.1 / 104.9
+     - 235.5 / 63.0
      - 98.4 / 169.1
      - 114.6 / 156.9
    * - 8:4 lanes into rank one
      - 111.1 / 31.7
      - 93.1 / 42.9
      - 97.9 / 40.6
+     - 123.5 / 24.1
      - 51.1 / 68.6
      - 60.4 / 64.1
    * - Rank one into rank two
      - 118.2 / 36.9
      - 103.0 / 49.9
      - 107.0 / 46.2
+     - 128.6 / 28.0
      - 73.6 / 74.8
      - 79.8 / 70.1
    * - Later hops into the output flops
      - 94.5 / 31.7
      - 85.0 / 42.9
      - 87.5 / 39.8
+     - 101.1 / 23.9
      - 64.3 / 62.6
      - 69.3 / 60.9
    * - Lane against its 4:1 window, before / after
      - 71.4 / 40.4
      - 54.0 / 52.5
      - 59.1 / 48.9
+     - 82.7 / 31.6
      - 20.9 / 78.5
      - 28.6 / 72.0
    * - Bit errors / bits compared
+     - 0 / 80
      - 0 / 80
      - 0 / 80
      - 0 / 80
@@ -1632,14 +1828,16 @@ or more of raw separation, and no bit is lost.
      - 0.731 / 0.064
      - 0.639 / 0.056
      - 0.622 / 0.054
+     - 0.849 / 0.073
      - 0.976 / 0.080
      - 0.958 / 0.079
    * - Tree deck / push-out points, CPU seconds
-     - 152 / 257
-     - 146 / 248
-     - 149 / 270
-     - 146 / 255
-     - 145 / 266
+     - 92 / 151
+     - 91 / 146
+     - 90 / 148
+     - 92 / 177
+     - 86 / 140
+     - 88 / 147
 
 
 At ss with wire = 2 the setup push-out points, rising data first, 33.3 and 30.2 ps for
@@ -1660,7 +1858,7 @@ whose input is 18.0, 16.4 and 14.6 fF a side at 1, 6.25 and 12.5 GHz at ss (20.2
 16.3 fF at tt, and 20.6 fF at 12.5 GHz at ss with wire = 2), from AC runs of predrv_cml alone at
 the 4:1 crossing level (design runs on a9c02e4).
 
-.. list-table:: Clock bench with the lane's loads (schematic, clock bench, clean-clone CI run of e7e5f24)
+.. list-table:: Clock bench with the lane's loads (schematic, clock bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 34 16 16 16 16
 
@@ -1670,35 +1868,37 @@ the 4:1 crossing level (design runs on a9c02e4).
      - ss_cold
      - ff
    * - 4:1 handovers, matched (ps within the 160 ps period)
-     - 67.585, 107.585, 147.586, 27.585
-     - 70.374, 110.373, 150.374, 30.373
-     - 69.98, 109.979, 149.98, 29.979
-     - 64.453, 104.453, 144.453, 24.453
+     - 67.748, 107.747, 147.748, 27.747
+     - 70.472, 110.471, 150.472, 30.471
+     - 70.119, 110.119, 150.119, 30.119
+     - 64.708, 104.707, 144.708, 24.708
    * - handover_spacing, matched (ps)
      - 0.001
      - 0.001
-     - 0.001
      - 0.000
+     - 0.001
    * - handover_spacing_mismatch (ps)
-     - **3.017**
-     - **3.943**
-     - **3.337**
-     - **2.676**
+     - **3.043**
+     - **3.974**
+     - **3.379**
+     - **2.673**
    * - Phase delay behind its source (ps, all four)
-     - 1.986
+     - 1.984
      - 2.185
      - 2.142
-     - 1.787
+     - 1.780
    * - 4:1 swing each side (V)
      - 0.222
      - 0.195
-     - 0.2205
-     - 0.213
+     - 0.220
+     - 0.216
 
 The phases' delays agree exactly at every corner (phase_skew_ps reads 0). With the pre-driver's
 input in place of 6 fF the handover error with worst-sign offsets grew by 0.01 to 0.17 ps (clock
-bench on a9c02e4 against the sign-off run of 63b431e), and it stays open. The bench took 150 to
-190 CPU seconds a corner on a9c02e4, most of it the four output flops.
+bench on a9c02e4 against the sign-off run of 63b431e). The re-sized pre-driver moved it by -0.003
+to +0.042 ps against the clean-clone CI run of e7e5f24 (3.017, 3.943, 3.337 and 2.676 ps at tt, ss,
+ss_cold and ff), and it stays open. The bench took 150 to 190 CPU seconds a corner on a9c02e4, most
+of it the four output flops.
 
 The chopper bench drives two pads 10 mV apart through 25 Ω each and reads the comparator's input
 difference in each position, with the idle comparator as the chopper's load. It gives a gain of
@@ -1718,105 +1918,143 @@ the four corners, where the old line had about 2 kΩ and 1.3 pF. The driver's ta
 its mirror run at 16 times their old current with 100 fF, so the tail no longer follows the
 transition density. The two cost about 0.85 mW at tt, from tx_output's supply current (23.71 mA
 before, 24.92 mA after). These levels, impedances and currents come from design runs of the
-tx_output operating point with the lane bench's options on the cells of b39fb1d (schematic).
+tx_output operating point with the lane bench's options on the cells of b39fb1d (schematic). In the
+clean-clone CI run of bb7865e vbn reads 396.47 mV at tt and 424.85 mV at ss over the first compared
+word (lane bench, schematic).
 
-The lane's energy at tt reads 1.0758 pJ/bit (clean-clone CI run of e7e5f24, lane bench,
-schematic). The driver bench's row burst_level_move, the pads' zero level 32 bits after a 1010
-burst against 32 bits after a single edge, reads 0.02511% at ss and 0.03499% at ss_cold (limit
-0.1%) in the same CI run (driver bench, schematic). The lane model's step deck, whose records now
-run 48 UI and take the edge after every PRBS7 run length from 1 to 7 UI, reads a level move of
-0.019% over its last 2 UI at ss and ss_cold (0.027% at tt and 0.065% at ff) in that run's lane
-bench (model stage). The model then agrees with the lane within 1.78%, 6.14%, 0.02% and 2.08% at
-tt, ss, ss_cold and ff (clean-clone CI run of e7e5f24, lane bench, model against schematic).
+The driver's tail gate now sits on its own 56-fin diode at the tail's density of about 5 µA a fin.
+The diode is fed from the driver's reference, whose PMOS diode is exported as pref. The
+pre-driver's tail line (vbp, an 88-fin stacked PMOS leg on pref into a 24-fin diode) and the boost
+slices' line (vbs, see `Slice bias`_) are mirrored from the same diode, so their currents are a
+ratio of fins to the driver's.
+
+The lane's energy at tt reads 0.9388 pJ/bit at code 7, against 1.0758 pJ/bit in the clean-clone CI
+run of e7e5f24. Of the 23.47 mW that the lane draws at tt, the pre-driver takes 7.60 mW, the select
+buffers 4.79 mW, the driver 4.76 mW and the boost slices 4.16 mW (lane bench, schematic). The
+driver bench's row burst_level_move, the pads' zero level 32 bits after a 1010 burst against
+32 bits after a single edge, reads 0.04709% at ss and 0.0661% at ss_cold (limit 0.1%, driver bench,
+schematic), against 0.02511% and 0.03499% in the clean-clone CI run of e7e5f24. The lane model's
+step deck reads a level move of 0.010% at ss, 0.017% at ss_cold, 0.032% at tt and 0.068% at ff over
+its last 2 UI (lane bench, model stage, schematic).
 
 Routed logic rows
 ~~~~~~~~~~~~~~~~~
 
 The six rows of the flow bench (setup_slack_slow, hold_slack_slow, setup_slack_fast,
-hold_slack_fast, route_violations and flow_derate) are met in the clean-clone CI run of e7e5f24, and
-their figures are under `Routed logic`_.
+hold_slack_fast, route_violations and flow_derate) are met in the clean-clone CI run of bb7865e,
+and their figures are under `Routed logic`_.
 
 Power by block
 --------------
 
 The lane bench books its power by block at tt over the compared bits of the transistor lane
-(schematic, make wire run of bb603c6 at tt with wire = 1). Each CML block is booked from a 0 V sense source on its
-vss pin, so its line is the current that its tails sink times vdd. The tree and the dividers are
-booked on their vddd pins. The modulator's termination and the bias reference have no lines of their
-own. The current through the termination is the current that the driver, the boost slices and the
-DAC sink, so it sits inside those three lines, and the 50 µA reference sits inside the select line.
+(schematic, clean-clone CI run of bb7865e, trained code 7, wire = 1). Each CML block is booked from
+a 0 V sense source on its vss pin, so its line is the current that its tails sink times vdd. The
+tree and the dividers are booked on their vddd pins. The modulator's termination and the bias
+reference have no lines of their own. The current through the termination is the current that the
+driver, the boost slices and the DAC sink, so it sits inside those three lines, and the 50 µA
+reference sits inside the select line. The last two columns give the same bench in the make wire
+run of bb603c6 at tt, the last per-block table of the earlier output stage. The clean-clone CI
+run of b9b404a drew 26.90 mW in all (1.0758 pJ/bit), and its per-block lines were not kept. It
+differs from bb603c6 only in the tree, which draws 58 µW more since the static flops.
 
-.. list-table:: Power by block at tt (schematic, lane bench, make wire run of bb603c6, wire = 1)
+.. list-table:: Power by block at tt (schematic, lane bench, code 7, clean-clone CI run of bb7865e against the make wire run of bb603c6)
    :header-rows: 1
-   :widths: 20 50 15 15
+   :widths: 16 40 12 10 12 10
 
    * - Block
      - Contents and supply
      - Power (µW)
      - Share (%)
+     - bb603c6 (µW)
+     - Change (%)
    * - div2
      - the three dividers, vddd
      - 54.02
-     - 0.20
+     - 0.23
+     - 54.02
+     - +0.0
    * - tree
      - the 16:4 tree, vddd
+     - 735.84
+     - 3.14
      - 735.85
-     - 2.73
+     - -0.0
    * - select
      - the bias cell and the four select buffers, vdd
+     - 4788.87
+     - 20.40
      - 4787.34
-     - 17.76
+     - +0.0
    * - mux
      - the 4:1 mux, vdd
+     - 1376.71
+     - 5.87
      - 1377.36
-     - 5.11
+     - -0.0
    * - predriver
-     - both pre-driver stages, vdd
+     - both pre-driver stages and their tail line, vdd
+     - 7599.44
+     - 32.38
      - 9404.45
-     - 34.89
+     - -19.2
    * - driver
-     - the driver pair, its tail and the pads, vdd
+     - the driver pair, its tail, its reference and the pads, vdd
+     - 4759.18
+     - 20.28
      - 5003.95
-     - 18.56
+     - -4.9
    * - boost
-     - the base slice, the seven boost slices and their bias (vbs), vdd
+     - the seven boost slices, their tail line (vbs) and rest level (vcm), vdd
+     - 4156.99
+     - 17.71
      - 5593.41
-     - 20.75
+     - -25.7
    * - trim
      - the trim DAC at code +0, vdd
-     - -0.23
+     - -0.20
      - 0.00
+     - -0.23
+     -
    * - offset_sense
      - the chopper and the comparator, cmp_clk low, vdd
      - 0.00
      - 0.00
+     - 0.00
+     -
    * - Sum of the blocks
      -
-     - 26956.16
+     - 23470.84
      - 100.00
+     - 26956.15
+     - -12.9
    * - Drawn from vdd and vddd
      -
-     - 26956.47
+     - 23469.25
      -
+     - 26956.47
+     - -12.9
 
-The sum of the blocks agrees with the supply total within 0.4 µW. At 25 Gb/s the 26956.47 µW drawn
-from the supplies is 1.0783 pJ/bit, the energy row of the lane bench (1.0758 pJ/bit in the
-clean-clone CI run of e7e5f24, before the static-flop tree, which draws 58 µW more). The
-modulator's termination carries 5036.31 µW of it. The trim and offset_sense lines read within a microwatt of zero, which is
-zero within the bench's resolution. The pre-driver takes the largest share, because
-its second stage runs 10 mA into 30 Ω to drive the driver gates and the slices with their junctions
-and contacts.
+The sum of the blocks agrees with the supply total within 1.6 µW. At 25 Gb/s the 23469.25 µW drawn
+from the supplies is 0.9388 pJ/bit, the energy row of the lane bench, against 0.80 pJ/bit in the
+project's row energy_project, which stays open (see `Open items`_). The modulator's termination
+carries 4209.82 µW of it (5036.31 µW in bb603c6). The trim and offset_sense lines read within a
+microwatt of zero, which is zero within the bench's resolution. The pre-driver still takes the
+largest share, because its second stage runs 8.6 mA into 38 Ω to drive the 1050-fin switch pair
+and the slices' coupling capacitors with their junctions and contacts. The pre-driver and the
+boost moved by more than a tenth, and the design failures give the cause (Power by block moved
+with the re-sized output path).
 
-.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, clean-clone CI run of e7e5f24)
+.. list-table:: Drive of the phase inputs at tt (schematic, lane bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Value
    * - Charge into ck0, ck90, ck180, ck270 per 6.25 GHz cycle (fC)
-     - 15.69, 15.69, 15.68, 15.68
+     - 15.69, 15.69, 15.69, 15.69
    * - CMOS drive of the four phase inputs, vdd times that charge at 6.25 GHz (µW)
-     - 274.49
+     - 274.50
 
 The bench drives the phase inputs from ramped sources, which take back the charge stored on each
 input when it falls, so their own power is far lower than a clock driver's. The table gives what a
@@ -2138,7 +2376,7 @@ model, trained on the same stretched channel, read 9.3% under it.
 Offset trim draws
 -----------------
 
-The figures in this section come from the offset bench in the clean-clone CI run of e7e5f24 at tt,
+The figures in this section come from the offset bench in the clean-clone CI run of bb7865e at tt,
 ss, ss_cold and ff.
 
 The offset bench holds the output stage as the driver bench does (bias, pre-driver, driver, boost
@@ -2165,7 +2403,7 @@ and -20 mV, with every other device matched. The tail margin and the lowest pad 
 trimmed code with a 1010 pattern after long runs, as the driver bench does, and the rows
 trim_tail_margin and trim_pad_low take the least over the draws.
 
-.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
+.. list-table:: Offset bench at each corner (schematic with the trim_loop RTL, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -2175,35 +2413,35 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - ss_cold
      - ff
    * - Offset after trim, worst draw (mV)
-     - 6.579
-     - 5.349
-     - 5.343
-     - 8.843
+     - 2.461
+     - 2.995
+     - 3.341
+     - 1.850
    * - Offset before trim, worst draw (mV)
-     - 38.782
-     - 32.631
-     - 42.458
-     - 45.927
+     - 41.307
+     - 35.581
+     - 41.207
+     - 46.939
    * - Pad difference with bal high after trim, worst draw (mV)
-     - 1.260
-     - 1.452
-     - 0.873
-     - 12.980
+     - 0.842
+     - 1.020
+     - 0.871
+     - 0.990
    * - Driver pair's own term (mV)
-     - 0.702
-     - 1.072
-     - 1.055
-     - 0.579
+     - 1.073
+     - 1.511
+     - 1.210
+     - 1.044
    * - Largest trim code
-     - 56
-     - 42
-     - 51
-     - 74
-   * - Largest trip code
-     - 58
      - 44
-     - 52
-     - 75
+     - 35
+     - 42
+     - 54
+   * - Largest trip code
+     - 45
+     - 37
+     - 44
+     - 54
    * - Largest comparator code
      - 16
      - 16
@@ -2215,15 +2453,15 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 0
      - 0
    * - Driver tail margin after trim, code 7, least (mV)
-     - 164.77
-     - 94.15
-     - 112.71
-     - 228.65
+     - 158.84
+     - 92.96
+     - 105.65
+     - 231.13
    * - Lowest pad after trim, code 7 (V)
-     - 0.3688
-     - 0.3572
-     - 0.3472
-     - 0.3836
+     - 0.3854
+     - 0.3697
+     - 0.3544
+     - 0.4203
    * - Word clocks a trim
      - 90
      - 90
@@ -2235,14 +2473,14 @@ trim_tail_margin and trim_pad_low take the least over the draws.
      - 12
      - 12
    * - CPU (s)
-     - 908.6
-     - 918.4
-     - 897.9
-     - 871.9
+     - 328.3
+     - 335.2
+     - 313.0
+     - 313.5
 
 The draws at ss, from the same run:
 
-.. list-table:: Draws at ss (schematic with the trim_loop RTL, clean-clone CI run of e7e5f24)
+.. list-table:: Draws at ss (schematic with the trim_loop RTL, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 30 8 9 9 7 8 9 10 10
 
@@ -2256,126 +2494,126 @@ The draws at ss, from the same run:
      - Tail margin (mV)
      - Lowest pad (V)
    * - worst_padp_cmp_adds_low_msb_weak
-     - +32.63
+     - +35.58
      - +16
-     - +32, +34
-     - +33
-     - -4.970
-     - +0.21
-     - 94.2
-     - 0.357
+     - +27, +28
+     - +28
+     - -2.995
+     - -0.22
+     - 93.0
+     - 0.370
    * - worst_padp_cmp_adds_high_msb_strong
-     - +32.63
+     - +35.58
      - -16
-     - +42, +41
-     - +42
-     - -5.349
-     - -0.12
-     - 94.2
-     - 0.357
+     - +35, +34
+     - +35
+     - -2.630
+     - +0.24
+     - 93.0
+     - 0.370
    * - worst_padn_cmp_adds_low_msb_strong
-     - -32.62
+     - -35.56
      - -15
-     - -44, -39
-     - -42
-     - +5.349
-     - +0.12
-     - 94.4
-     - 0.357
+     - -37, -32
+     - -35
+     - +2.630
+     - -0.24
+     - 93.4
+     - 0.370
    * - worst_padn_cmp_adds_high_msb_weak
-     - -32.62
+     - -35.56
      - +15
-     - -31, -34
-     - -33
-     - +4.970
-     - -0.21
-     - 94.4
-     - 0.357
+     - -26, -29
+     - -28
+     - +2.995
+     - +0.22
+     - 93.3
+     - 0.370
    * - seed7101
-     - -6.55
-     - +1
-     - -4, -10
-     - -7
-     - +0.143
-     - -0.45
-     - 110.8
-     - 0.369
-   * - seed7102
-     - -1.65
-     - -1
-     - -4, +0
-     - -2
-     - +0.545
-     - -0.27
-     - 110.4
-     - 0.371
-   * - seed7103
-     - -6.66
-     - -3
-     - -7, -7
-     - -7
-     - +0.054
-     - -1.45
-     - 116.7
-     - 0.370
-   * - seed7104
-     - +2.48
-     - +5
-     - +4, +1
-     - +3
-     - -0.333
-     - +0.57
-     - 115.7
-     - 0.370
-   * - seed7105
-     - +0.33
-     - -4
-     - +0, +0
-     - +0
-     - +0.330
-     - +0.38
-     - 120.7
-     - 0.372
-   * - seed7106
-     - +6.63
-     - -1
-     - +5, +9
+     - -3.36
      - +7
-     - -0.688
-     - +0.21
-     - 124.0
-     - 0.369
-   * - seed7107
-     - -1.38
+     - +0, -4
      - -2
-     - -5, +2
-     - -2
-     - +0.787
-     - +0.51
-     - 98.6
-     - 0.370
-   * - seed7108
-     - +3.92
-     - -2
+     - -1.257
+     - -1.02
+     - 106.8
+     - 0.378
+   * - seed7102
+     - -3.27
+     - +0
+     - -4, -2
+     - -3
+     - +0.141
+     - -0.88
+     - 105.0
+     - 0.378
+   * - seed7103
+     - -3.62
+     - +0
+     - -1, -5
+     - -3
+     - +0.189
+     - -0.37
+     - 111.6
+     - 0.379
+   * - seed7104
+     - +3.24
+     - +1
+     - +5, +1
+     - +3
+     - -0.440
+     - +0.42
+     - 110.7
+     - 0.379
+   * - seed7105
+     - +3.11
+     - +0
+     - +5, +0
+     - +3
+     - -0.292
+     - -0.13
+     - 117.2
+     - 0.380
+   * - seed7106
+     - +6.39
+     - +0
      - +2, +8
      - +5
-     - -0.589
-     - +0.17
-     - 117.2
-     - 0.370
+     - -0.023
+     - +0.09
+     - 121.0
+     - 0.380
+   * - seed7107
+     - -3.11
+     - +0
+     - +0, -4
+     - -2
+     - -0.669
+     - -0.85
+     - 96.8
+     - 0.380
+   * - seed7108
+     - +5.17
+     - -8
+     - +2, +6
+     - +4
+     - +0.474
+     - +0.94
+     - 113.0
+     - 0.380
 
-The row offset_after_trim is missed at every corner (5.343 to 8.843 mV), always in the worst-sign
-draws. The comparator nulls itself well inside its range (largest code 18 of 31, no trim_fail),
-and the pad difference with bal high after trim stays within 1.5 mV at tt, ss and ss_cold. What
-is left in mission is the output stage's own mission term, which the balanced trim cannot see. At
-ff two worst-sign draws end with a balanced difference of 12.98 mV and a mission offset of
-1.682 mV, and the other two with 8.843 mV in mission. The seeded draws end within 1.761 mV
-(seed7103 at ss_cold). No trim failed, and the largest code used (74 at ff) is 58% of the DAC's
-range. The trimmed codes of 38 to 51 at ss_cold leave the lowest pad at 0.3472 V, over the
-0.33 V of trim_pad_low, and the tail margin holds (94.15 mV least, at ss). A trim in mission
-(REFINE) is the planned mend for offset_after_trim and is not built. A corner cost 871.9 to
-918.4 CPU seconds, with each draw taking 22 decision transients and 65.7 to 81.8 CPU seconds.
-A draw's time includes its headroom run, which uses the driver bench's pattern.
+The row offset_after_trim is met at every corner (1.850 to 3.341 mV), its worst figure always in
+the worst-sign draws, where the earlier design ended at 5.343 to 8.843 mV (clean-clone CI run of
+e7e5f24). The comparator nulls itself well inside its range (largest code 18 of 31, no trim_fail),
+and the pad difference with bal high after trim stays within 1.02 mV at every corner. What is left
+in mission is the output stage's own mission term, which the balanced trim cannot see. The driver
+pair's own term is 1.044 to 1.511 mV. The seeded draws end within 1.457 mV (seed7104 at tt). No
+trim failed, and the largest code used (54 at ff) is 43% of the DAC's range. The trimmed codes of
+the worst-sign draws at ss_cold, 32 to 42 in magnitude, leave the lowest pad at 0.3544 V, over the
+0.33 V of trim_pad_low, and the tail margin holds (92.96 mV least, at ss). The trim in mission
+(REFINE), which was planned as the mend for offset_after_trim, is not built. A corner cost 313.0 to
+335.2 CPU seconds, with each draw taking 22 decision transients and 24.2 to 28.7 CPU seconds. A
+draw's time includes its headroom run, which uses the driver bench's pattern.
 
 The comparator (cells/strongarm.sp) is an NMOS-input StrongARM on a 2-fin clocked tail with 5 fF
 on its integrating nodes and a NOR SR latch behind inverters, so cmp_out holds through the reset
@@ -2410,14 +2648,13 @@ e7e5f24 at tt the stepped bench trims the same draw to code +40 (trips +39 and +
 Boost per code
 --------------
 
-The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the
-long-run amplitude at the pads, with the lowest pad and the driver tail's margin over its
-saturation voltage at the 1010 bit centres (schematic, settled runs, clean-clone CI run of
-e7e5f24). The
-table gives the paired corners ss and ss_cold, and the crossings are under `Crossed corners`_. The
-step of a code is its boost less that of the code below, from the printed boosts.
+The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the long-run
+amplitude at the pads, with the lowest pad and the driver tail's margin over its saturation voltage
+at the 1010 bit centres (schematic, settled runs, clean-clone CI run of bb7865e). The table gives
+the paired corners ss and ss_cold, and the crossings are under `Crossed corners`_. The step of a
+code is its boost less that of the code below, from the printed boosts.
 
-.. list-table:: Boost per code (schematic, driver bench, clean-clone CI run of e7e5f24)
+.. list-table:: Boost per code (schematic, driver bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 8 12 12 12 12 11 11 11 11
 
@@ -2431,130 +2668,143 @@ step of a code is its boost less that of the code below, from the printed boosts
      - Tail margin at ss (mV)
      - Tail margin at ss_cold (mV)
    * - 0
-     - -0.4053
+     - -0.634
      -
-     - -0.06521
+     - -0.4441
      -
-     - 0.4856
-     - 0.4833
-     - 131.1
-     - 149.7
+     - 0.504
+     - 0.5019
+     - 128.9
+     - 140.1
    * - 1
-     - 0.2485
-     - 0.654
-     - 0.605
-     - 0.670
-     - 0.4722
-     - 0.4694
-     - 129.9
-     - 148.5
+     - 0.09582
+     - 0.730
+     - 0.336
+     - 0.780
+     - 0.4897
+     - 0.487
+     - 127.7
+     - 139.1
    * - 2
-     - 0.909
-     - 0.661
-     - 1.282
-     - 0.677
-     - 0.4579
-     - 0.4544
-     - 128.6
-     - 147.2
+     - 0.8172
+     - 0.721
+     - 1.11
+     - 0.774
+     - 0.4744
+     - 0.4709
+     - 126.3
+     - 137.9
    * - 3
-     - 1.576
-     - 0.667
-     - 1.968
-     - 0.686
-     - 0.4425
-     - 0.4383
-     - 127
-     - 145.7
-   * - 4
-     - 2.246
-     - 0.670
-     - 2.668
-     - 0.700
-     - 0.4262
-     - 0.421
-     - 125.1
-     - 143.9
-   * - 5
-     - 2.906
-     - 0.660
-     - 3.374
-     - 0.706
-     - 0.4091
-     - 0.4026
-     - 122.8
-     - 141.8
-   * - 6
-     - 3.559
-     - 0.653
-     - 4.097
+     - 1.54
      - 0.723
-     - 0.391
-     - 0.3828
-     - 119.9
-     - 139
+     - 1.888
+     - 0.778
+     - 0.4578
+     - 0.4533
+     - 124.6
+     - 136.5
+   * - 4
+     - 2.253
+     - 0.713
+     - 2.659
+     - 0.771
+     - 0.4401
+     - 0.4343
+     - 122.6
+     - 134.8
+   * - 5
+     - 2.95
+     - 0.697
+     - 3.42
+     - 0.761
+     - 0.4213
+     - 0.4139
+     - 120
+     - 132.6
+   * - 6
+     - 3.634
+     - 0.684
+     - 4.169
+     - 0.749
+     - 0.4013
+     - 0.3921
+     - 116.7
+     - 129.8
    * - 7
-     - 4.211
-     - 0.652
-     - 4.85
-     - 0.753
-     - 0.3716
-     - 0.3611
-     - 116.2
-     - 135.2
+     - 4.313
+     - 0.679
+     - 4.916
+     - 0.747
+     - 0.3797
+     - 0.3684
+     - 112.1
+     - 125.7
 
-Boost rises by 0.652 to 0.670 dB a code at ss. At ss_cold the steps grow with the code from
-0.670 to 0.753 dB, under the 0.8 dB of boost_step_max. From code 0 to code 7 the lowest pad falls
-by 0.114 V at ss and 0.122 V at ss_cold, and the tail margin loses 14.9 and 14.5 mV. Code 0 sits
-0.07 to 0.41 dB below the long-run level at the paired corners.
+Boost rises by 0.679 to 0.730 dB a code at ss and by 0.747 to 0.780 dB at ss_cold, the largest step
+at ss_cold under the 0.8 dB of boost_step_max. At both corners the first step is the largest. From
+code 0 to code 7 the lowest pad falls by 0.124 V at ss and 0.134 V at ss_cold, and the tail margin
+loses 16.8 and 14.4 mV. Code 0 is the driver alone and sits 0.44 to 0.63 dB below the long-run
+level at the paired corners.
 
 .. image:: plots/boost_ss.png
    :alt: Boost at the pads against code at ss, driver bench
 
-The boost plot is the driver bench's at ss in the sign-off run of 43a03ac (``make plots``), so it
-shows the earlier bench and slice bias.
+The boost plot is the driver bench's at ss in the clean-clone CI run of bb7865e (``make plots``,
+schematic).
 
 Slice bias
 ~~~~~~~~~~
 
-On the constant slice current of vbn, code 7 spans 4.17 dB at ss with the passives 15% low to
-5.69 dB at ss_cold. Several local biases for the slice tails were tried in design runs of the
-driver deck (codes 0 and 7, 200 toggles, schematic, outside CI). Apart from the constant bias
-and the Widlar source, each feeds a 20-fin diode from vdd through a resistor, in some with part of
-its current mirrored from vbn. The span ratio is the boost span from code 0 to code 7 at ss_cold with vdd at 0.735 V over
-the same span at ss with the passives 15% low.
+The slice tails sit on vbs, a 40-fin diode fed by an 80-fin PMOS leg on the driver's reference
+(pref), so each slice's current is a ratio of fins to the driver's tail and follows it over the
+corners. Each slice's tail and enable switch have twice the pair's fins. The seven slices are 65,
+71, 79, 87, 96, 107 and 123 fins, about 0.65 to 1.23 mA at tt, and there is no base slice.
 
-.. list-table:: Slice bias against the corners (schematic, driver deck, design runs)
+The slice gates rest at vcm, taken from the pads through a 10 kΩ tap on each and lowered by 4% by
+120 kΩ to vss. The pads' common mode is the low pad plus half the swing and follows the driver's
+and the slices' currents, the termination and the supply, so the slice device on the low pad stays
+in saturation through its gate kick. The row slice_saturation holds the least drain-source voltage
+less vdssat of those devices at code 7, and slice_saturation_wire2 the same with wire = 2. The top
+slice has the least margin in every run. At the crossing of fast transistors at 0.735 V and -20 °C
+with the passives 15% high, every slice falls under its saturation voltage, by up to 9.718 mV,
+where no row judges the margin, while the boost rows there are met.
+
+.. list-table:: Least Vds less vdssat of a slice device on the low pad, code 7 (schematic, driver bench, clean-clone CI run of bb7865e)
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 60 20
 
-   * - Slice bias
-     - Code 7 at ss_cold (dB)
-     - Code 7 at ss with passives 15% low (dB)
-     - Span ratio
-   * - constant (vbn, the earlier bias)
-     - 5.69
-     - 4.17
-     - 1.27
-   * - half from 3.3 kΩ, half from 10 fins on vbn
-     - 4.85
-     - 3.95
-     - 1.22
-   * - a quarter from 6.6 kΩ, 15 fins on vbn
-     - 4.89
-     - 3.89
-     - 1.26
-   * - Widlar source (40 fins over 550 Ω) and 10 fins on vbn
-     - 5.39
-     - 4.12
-     - 1.29
-   * - all from 1.65 kΩ
-     - 4.66
-     - 4.03
-     - 1.20
+   * - Run
+     - Margin (mV)
+   * - tt
+     - 21.95
+   * - ss
+     - 26.94
+   * - ss_cold
+     - 37.43
+   * - ff
+     - 40.35
+   * - ss, wire = 2
+     - 64.64
+   * - ss_cold, wire = 2
+     - 64.2
+   * - ss, passives 0.85
+     - 76.18
+   * - ss_cold, passives 0.85
+     - 87.48
+   * - ff, 0.665 V, 80 °C, passives 0.85
+     - 22.44
+   * - ss_cold, 0.735 V
+     - 22.16
+   * - ss, 0.735 V, passives 0.85
+     - 64.35
+   * - ff, 0.735 V, -20 °C, passives 1.15
+     - -9.718
 
-The resistor alone was taken, because it narrows the span most. The cell has 1.57 kΩ, and the
-ladder was then sized again on that bias (see Boost under `Block diagram`_).
+The slice gates earlier rested at vdd, and the slice tails sat on a diode fed from vdd through
+1.57 kΩ. Resting at vdd left the top slice in triode at the boosted low pad, which compressed the
+top codes and misled the model's ranking of them (DR31), and the resistor's current rose with fast
+passives, which with the always-on base slice lifted code 0 over 0 dB at the crossings with fast
+passives (DR28).
 
 Training
 --------
@@ -2564,7 +2814,7 @@ running against the model at the corner. The eye monitor's score for each code i
 statistical eye height at 1e-12 with the worst handovers, an estimate that assumes 300 fs rms
 random jitter on every edge and 2 mV rms noise. The firmware keeps the code with the best score.
 
-.. list-table:: Training (model with the logic RTL and firmware, model bench, clean-clone CI run of e7e5f24)
+.. list-table:: Training (model with the logic RTL and firmware, model bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -2581,84 +2831,82 @@ random jitter on every edge and 2 mV rms noise. The firmware keeps the code with
    * - Trained boost code
      - 7
      - 7
-     - 4
-     - 5
+     - 7
+     - 7
    * - Trained trim code
      - +0
      - +0
      - +0
      - +0
    * - Score at code 0 (mVppd at 1e-12)
-     - 71.863
-     - -11.871
-     - 47.152
-     - 104.84
+     - 80.924
+     - 21.748
+     - 65.587
+     - 98.999
    * - Score at code 1 (mVppd at 1e-12)
-     - 95.953
-     - 3.8748
-     - 60.979
-     - 135.3
+     - 99.198
+     - 37.618
+     - 82.439
+     - 117.84
    * - Score at code 2 (mVppd at 1e-12)
-     - 120.86
-     - 19.313
-     - 73.808
-     - 168.42
+     - 118.76
+     - 53.787
+     - 99.392
+     - 136.14
    * - Score at code 3 (mVppd at 1e-12)
-     - 147.43
-     - 36.061
-     - 87.737
-     - 203.16
+     - 139.77
+     - 70.148
+     - 117.11
+     - 156.36
    * - Score at code 4 (mVppd at 1e-12)
-     - 164.95
-     - 54.655
-     - 103.55
-     - 220.09
+     - 160.74
+     - 86.395
+     - 134.67
+     - 178.76
    * - Score at code 5 (mVppd at 1e-12)
-     - 169.36
-     - 68.812
-     - 95.089
-     - 227.09
+     - 176.74
+     - 97.318
+     - 152.81
+     - 203.05
    * - Score at code 6 (mVppd at 1e-12)
-     - 175.74
-     - 71.671
-     - 90.596
-     - 226.27
+     - 193.49
+     - 105.97
+     - 167.77
+     - 228.32
    * - Score at code 7 (mVppd at 1e-12)
-     - 181.13
-     - 72.902
-     - 92.11
-     - 215.47
+     - 212.02
+     - 111.11
+     - 179.85
+     - 243.3
    * - Score slope at the top code, code 7 less code 6 (mV)
-     - 5.3876
-     - 1.2305
-     - 1.514
-     - -10.806
+     - 18.533
+     - 5.1313
+     - 12.073
+     - 14.977
 
 Word clocks run from reset release to MISSION, with votes at 8 and the cmp_clk divider at 4, and
-include both trims and the training. At tt and ss the best code is still the top one. The score
-rises with every code there and is 5.39 and 1.23 mV higher at code 7 than at code 6, so at tt the
-boost range ends below the optimum, while at ss the score has nearly levelled off. At ss_cold it
-peaks at code 4 (103.55 mVppd), 8.46 mV over code 5, so code 4 is trained there. At ff it peaks at
-code 5 (227.09 mVppd) and falls by 0.82 and 11.62 mV at codes 6 and 7, so code 5 is trained. At
-code 7 the score at ss reaches 72.90 mVppd, under the 100 mVppd of the stretch row eye_1e12, and at
-ss_cold the trained code 4 reaches 103.55 mVppd, over it. The trim codes are +0
-because the model's output stage carries no mismatch, and the offset bench trims the transistor
-stage with its mismatch. The logic bench's nominal case
-reaches MISSION in 34,453 word clocks on its own plant.
+include both trims and the training. The score rises with every code at every corner, so code 7 is
+trained everywhere. From code 6 to code 7 it still gains 18.53 mV at tt, 5.13 mV at ss, 12.07 mV at
+ss_cold and 14.98 mV at ff, so the boost range ends below the channel's optimum (listed in
+signoff/pending as boost_range_top_code). With the slices resting at vdd the model trained code 4
+at ss_cold and code 5 at ff (clean-clone CI run of e7e5f24). At code 7 the score at ss reaches
+111.11 mVppd, over the 100 mVppd of the stretch row eye_1e12. The trim codes are +0 because the
+model's output stage carries no mismatch, and the offset bench trims the transistor stage with its
+mismatch. The logic bench's nominal case reaches MISSION in 34,453 word clocks on its own plant.
 
 .. image:: plots/training_ss.png
    :alt: Eye monitor score against boost code at ss, with the trained code marked (model)
 
-The training plot is the model bench's at ss in the sign-off run of 43a03ac (``make plots``), so it
-shows the earlier slice bias.
+The training plot is the model bench's at ss in the clean-clone CI run of bb7865e (``make plots``,
+model).
 
 Eyes and bathtub
 ----------------
 
 The lane bench compares the transistor lane's output at the modulator with the bits sent, and
-measures the eye over the settled bits (schematic, clean-clone CI run of e7e5f24).
+measures the eye over the settled bits (schematic, clean-clone CI run of bb7865e).
 
-.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, clean-clone CI run of e7e5f24)
+.. list-table:: Eyes of the transistor lane at the trained code (schematic, lane bench, clean-clone CI run of bb7865e)
    :header-rows: 1
    :widths: 20 12 22 22 24
 
@@ -2669,22 +2917,22 @@ measures the eye over the settled bits (schematic, clean-clone CI run of e7e5f24
      - Bits compared, errors
    * - tt
      - 7
-     - 262.68
-     - 0.800
+     - 298.30
+     - 0.850
      - 146, 0
    * - ss
      - 7
-     - 191.73
-     - 0.725
+     - 219.10
+     - 0.750
      - 146, 0
    * - ss_cold
-     - 4
-     - 200.21
+     - 7
+     - 278.28
      - 0.800
      - 146, 0
    * - ff
-     - 5
-     - 285.30
+     - 7
+     - 304.67
      - 0.900
      - 146, 0
 
@@ -2697,20 +2945,20 @@ measures the eye over the settled bits (schematic, clean-clone CI run of e7e5f24
 .. image:: plots/eye_tt.png
    :alt: Eye of the transistor lane at tt, boost code 7 (schematic, lane bench)
 
-The eye and bathtub plots come from the lane and model benches in the sign-off run of 43a03ac
-(``make plots``), as does the routed logic's picture below. They were not drawn again from the
-sign-off run of 63b431e, the lane and model reruns or the clean-clone CI run of e7e5f24, so the
-ss_cold eye shows code 7, not the code 4 trained now.
+The eye and bathtub plots come from the lane and model benches in the clean-clone CI run of
+bb7865e (``make plots``), as does the routed logic's picture below. The eyes are the schematic's at
+the trained code 7, and the bathtub is the model's.
 
 Each run of the transistor lane compares 146 settled bits, one PRBS7 period and 19 bits more. A run
 this short proves no low error rate, and ngspice adds no device noise in a transient, so the error
 count says only that these bits arrived. The low error rate is estimated on the model instead. Its
 statistical eye at the trained code, with the worst handovers, 300 fs rms random jitter on every
-edge and 2 mV rms noise assumed, opens 181.12 mVppd at 1e-12 at tt, 72.901 mVppd at ss, 103.55 mVppd
-at ss_cold and 227.09 mVppd at ff (eye_1e12, model bench, clean-clone CI run of e7e5f24), so it
-misses the stretch row's 100 mVppd at ss. This is an estimate from the model and its assumed jitter
-and noise, not a measured error rate. The bathtub at ss (from the sign-off run of 43a03ac) shows the
-model's error ratio against the sampling phase.
+edge and 2 mV rms noise assumed, opens 212.02 mVppd at 1e-12 at tt, 111.10 mVppd at ss,
+179.84 mVppd at ss_cold and 243.29 mVppd at ff (eye_1e12, model bench, clean-clone CI run of
+bb7865e), so it meets the stretch row's 100 mVppd at every corner, by the least at ss, where the
+clean-clone CI run of e7e5f24 read 72.901 mVppd. This is an estimate from the model and its assumed
+jitter and noise, not a measured error rate. The bathtub at ss shows the model's error ratio
+against the sampling phase.
 
 .. image:: plots/bathtub_ss.png
    :alt: Bathtub of the model's statistical eye at ss, code 7, worst handovers (model estimate)
@@ -3176,99 +3424,82 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Item
      - State
    * - Handover spacing with pair offsets (handover_spacing_mismatch, at most 1.5 ps)
-     - Open, in signoff/pending. 3.017 ps at tt, 3.943 ps at ss, 3.337 ps at ss_cold and 2.676 ps at
+     - Open, in signoff/pending. 3.043 ps at tt, 3.974 ps at ss, 3.379 ps at ss_cold and 2.673 ps at
        ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux selects
-       (clock bench, schematic, clean-clone CI run of e7e5f24), and 2.59 to 4.40 ps at the eight
-       crossings (make crossings on a42d3d0). A calibration that trims each select buffer is the
-       planned mend.
-   * - Offset after trim (offset_after_trim, at most 5 mV)
-     - Open, in signoff/pending. 6.579 mV at tt, 5.349 mV at ss, 5.343 mV at ss_cold and 8.843 mV at
-       ff in the worst-sign draws (offset bench, schematic, clean-clone CI run of e7e5f24). Every
-       seeded draw ends at or under 1.761 mV. The trim in mission (REFINE) is the mend and is not
-       built.
+       (clock bench, schematic, clean-clone CI run of bb7865e). A calibration that trims each select
+       buffer is the planned mend.
+   * - The lane at ss with wire = 2 (prbs_errors_wire2, at most 0 errors, and eye_height_wire2_project, at least 140 mVppd)
+     - Open, in signoff/pending. At ss with wire = 2 every model score is below zero, so the firmware
+       sets train_fail and leaves code 3, and the transistor lane makes 9 errors in 146 bits with an
+       eye of -56.76 mVppd. At ss_cold with wire = 2 the lane trains code 7, carries every bit and
+       opens 110.53 mVppd, under the 140 mVppd of the row (lane bench, schematic, clean-clone CI run
+       of bb7865e). The tree's lanes reach the 4:1 inputs with no error at both points, so the loss
+       is in the output path, whose pad node holds 365 fF there against 301 fF with wire = 1. The
+       stretch row eye_height_wire2 misses with the same figures.
+   * - Top boost code with doubled wire loads (boost_high_wire2, stretch, at least 4 dB)
+     - Printed, missed at ss with 3.139 dB, met at ss_cold with 4.285 dB (driver bench, schematic,
+       clean-clone CI run of bb7865e). Code 0 is -1.258 dB at ss with wire = 2, and seven steps of
+       0.62 to 0.64 dB reach 4.4 dB from it. It stands in signoff/pending as the project's item
+       boost_high_wire2_ss.
+   * - Energy of the re-sized output path (energy_project, at most 0.80 pJ/bit)
+     - Open, in signoff/pending. 0.9388 pJ/bit at tt at code 7, against 1.0758 pJ/bit in the
+       clean-clone CI run of b9b404a (lane bench, schematic, clean-clone CI run of bb7865e; see
+       `Power by block`_). The switch pair stays at 1050 fins, because smaller pairs left code 0
+       without a window between ss with fast passives and ff or the tail margin under 80 mV (design
+       failures, Smaller switch pair left code 0 without a window), so the pre-driver still drives
+       about the old load.
+   * - Best boost code at the top of the range (boost_range_top_code)
+     - Open, in signoff/pending as the project's own item. Training keeps code 7 at every corner,
+       and the score still rises from code 6 to code 7 by 18.53 mV at tt (model, clean-clone CI run
+       of bb7865e), so the boost range ends below the best code. Code 0 at 0 dB or less at ff and
+       seven steps of at most 0.8 dB leave code 7 at 5.04 dB at tt.
    * - Clock bench at the crossings that vary the passives (crossings_clock_passives)
      - Open, in signoff/pending, with a tool reason: signoff sim refuses --at cscale for the clock
        deck, whose own text names no capacitor although its cells' capacitors scale with cscale.
        The clock runs of make crossings at crossings 2 and 4 to 8 scale only the resistors.
    * - Offset bench at ss and ss_cold with wire = 2 (offset_wire2_slow)
-     - Open, in signoff/pending. The bench stops with "comparator output changed during the reset
-       half" (make wire on bb603c6, and at ss on b9b404a), so those two points have no offset
+     - Open, in signoff/pending. The bench stopped with "comparator output changed during the reset
+       half" (make wire on bb603c6, and at ss on b9b404a), so those two points had no offset
        figures. The offset bench runs to its end at every locked corner with wire = 1.
    * - Divider releases beyond div2's own failure point (tree_release_margin)
      - Open, in signoff/pending as the project's own item. The release rows still hold raw
        separations at half the supply, 33.9 ps or more (first release's hold at ss with wire = 2,
        tree bench, schematic, clean-clone CI run of 70403c0), because div2's reset capture has no
        push-out characterisation yet.
-   * - Code 0 at ss_cold with fast passives (boost_low_fast_passives, at most 0 dB)
-     - Open, in signoff/pending. +0.4043 dB at ss_cold with the passives 15% low, and -0.2936 dB at
-       ss with them low (driver bench, schematic, clean-clone CI run of e7e5f24). Code 0 rises by
-       about 0.5 dB from slow to fast passives when cold, and the always-on base slice gives about
-       0.35 dB of it. Without the base slice, code 7 at ss with fast passives falls under 4 dB
-       unless the seven slices grow, which the cold steps cannot take. The design failures record
-       three base-slice variants and four slice biases.
-   * - Code 0 at ff, 0.665 V and 80 °C with fast passives (boost_low_ff_hot, at most 0 dB)
-     - Open, in signoff/pending. +0.1929 dB (driver bench, schematic, clean-clone CI run of
-       e7e5f24). The
-       resistor-fed slice bias raises the slices' current by about a quarter when the resistors are
-       15% low. With constant slice current the point gave +0.115 dB in design runs. It has the same
-       cause as boost_low_fast_passives.
-   * - Largest step at ff, 0.665 V and 80 °C with fast passives (boost_step_max_ff_hot, at most
-       0.8 dB)
-     - Open, in signoff/pending. 0.8284 dB, codes 0 to 1 (driver bench, schematic, clean-clone CI
-       run of e7e5f24). The first steps are largest there because the slices' current follows the
-       fast resistors. Weights that flatten it (equal, 8% a slice) gave 0.897 dB, and a constant
-       slice current gave 0.749 dB there but 0.902 dB at ss_cold, so either moves the miss onto the
-       locked rows.
-   * - The model at code 7 at ss_cold (model_code7_gap)
-     - Open, in signoff/pending. model_agreement is met at every corner, with 1.78%, 6.14%, 0.02%
-       and 2.08% at tt, ss, ss_cold and ff (clean-clone CI run of e7e5f24, lane bench), but at
-       ss_cold the model trains code 4 and reads the lane's code-7 eye about 20% low (218 against
-       272 mVppd, model rebuilt offline from the step records of 22671fb, design run). The model
-       sums single-edge steps linearly, which overstates the ISI of boost slices that saturate
-       within their 4-UI decay. Before the stiff bias line model_agreement was itself open, with
-       22.25% at ss_cold (212.76 against 273.65 mVppd at code 7) and 3.96%, 10.19% and 1.52% at tt,
-       ss and ff in the lane and model reruns of 63b431e, and 15.58% at ss_cold in the sign-off run
-       of 43a03ac, before the slices' own bias.
-   * - Step levels of the lane model (model_step_levels_unsettled)
-     - Closed. On 20-UI runs the pads still moved by up to 0.92% at tt, 1.97% at ss, 2.69% at
-       ss_cold and 0.27% at ff over 2 UI (step_level_move_max_pct, schematic, lane and model
-       reruns of 63b431e), and 48-UI runs with the old bias line took the model eye at ss under its
-       row, so the item stood in signoff/pending. With the stiff bias line the step deck runs
-       48 UI, and the move was 0.019% at ss in the clean-clone CI runs of 87a13f5 and e7e5f24, so
-       the item has left signoff/pending.
+   * - Offset after trim (offset_after_trim, at most 5 mV)
+     - Closed. 2.461 mV at tt, 2.995 mV at ss, 3.341 mV at ss_cold and 1.850 mV at ff in the
+       worst-sign draws (offset bench, schematic, clean-clone CI run of bb7865e), against 6.579,
+       5.349, 5.343 and 8.843 mV on the earlier output stage (clean-clone CI run of e7e5f24). The
+       trim in mission (REFINE) is still to be built, since the balanced trim cannot see the
+       mission term.
+   * - Boost at the crossings (boost_low_fast_passives, boost_low_ff_hot, boost_step_max_ff_hot)
+     - Closed. -0.0898 dB at ss_cold with the passives 15% low, -0.1432 dB and 0.7164 dB at ff,
+       0.665 V and 80 °C with them low (driver bench, schematic, clean-clone CI run of bb7865e),
+       against +0.4043, +0.1929 and 0.8284 dB with the always-on base slice and the resistor-fed
+       slice bias (clean-clone CI run of e7e5f24).
+   * - The model at code 7 (model_code7_gap)
+     - Closed. With edges after lone pulses the model read code 7 25 to 30% under the lane at ss and
+       ss_cold and trained lower codes. Its short-run edges are now fitted over a seeded random
+       record, and model_agreement_code7 reads 0.71, 0.31, 0.26 and 3.10% at tt, ss, ss_cold and ff
+       (lane_code7 bench, model against schematic, clean-clone CI run of bb7865e).
    * - Faults predrv_load_slip and boost_slice_crossed
-     - Closed. Both are caught in the clean-clone CI run of e7e5f24, predrv_load_slip by
-       model_eye_height (34.481 mVppd at ss) and boost_slice_crossed by boost_step_min
-       (-0.773 dB at ss_cold). The fault check of the first sign-off run of 63b431e was cut short
-       and gave no verdict on them.
-   * - Best boost code at tt and ss is still the top code
-     - Training keeps code 7 at tt and ss, where the score still rises by 5.39 and 1.23 mV from
-       code 6 to code 7 (model, clean-clone CI run of e7e5f24), so the boost range ends below the
-       best code there. Code 4 is trained at ss_cold and code 5 at ff, where the slope at the
-       top code is -10.81 mV.
+     - Closed. Both are caught in the clean-clone CI run of bb7865e, predrv_load_slip by
+       model_eye_height (37.478 mVppd at ss) and boost_slice_crossed by boost_step_min
+       (-0.8576 dB at ss_cold).
    * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
-     - Printed, missed at ss with 72.901 mVppd, and 181.12, 103.55 and 227.09 mVppd at tt, ss_cold
-       and ff (model, clean-clone CI run of e7e5f24).
-   * - Doubled wire loads (eye_height_wire2 and boost_high_wire2, stretch)
-     - Printed, missed. Code 7 gives 2.877 dB at ss and 4.154 dB at ss_cold (driver bench). No
-       code opens the model's eye, so the firmware sets train_fail and keeps code 7 at ss and
-       code 4 at ss_cold, where the transistor lane makes 7 and 1 errors in 146 bits, with eyes of
-       -35.99 and 5.79 mVppd (lane bench, clean-clone CI run of e7e5f24).
+     - Met at every corner, by the least at ss with 111.10 mVppd (model, clean-clone CI run of
+       bb7865e), where the earlier output stage read 72.901 mVppd.
    * - Crossed corners
-     - ``make crossings`` on a42d3d0 misses the largest boost step at crossings 2, 3 and 5, the
-       offset after trim at every crossing but 4 and the handover spacing with offsets at every
-       crossing (see `Crossed corners`_). It was not run on 63b431e, and its driver and offset
-       columns come from the earlier bench and slice bias.
+     - ``make crossings`` on the present design is under `Crossed corners`_.
    * - Continuous and stepped trim at tt
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
    * - Bench cost
-     - The offset bench took 722.4 to 751.8 CPU seconds a corner, the flow bench 2223.6 CPU
-       seconds on eight threads and the model stage 374.3 to 428.3 CPU seconds in the model and
-       lane benches (clean-clone CI run of 2f6c8c4), against about 5 minutes each planned. A driver
-       run takes about 3.5 CPU minutes (design run at ss on 988c1ec), where it took about 9 with the
-       longer pattern and 1 ps steps. The whole CI run took 44.7 minutes on 8 cores, against the 50
-       aimed at and the 30 that the specification aims at.
+     - The offset bench took 313.0 to 335.2 CPU seconds a corner, the flow bench 1033.1 CPU
+       seconds on eight threads and the model stage 186.4 to 193.8 CPU seconds in the model bench
+       (clean-clone CI run of bb7865e, on a machine about 1.75 times as fast as that of the CI run
+       of 92b212e, going by the transistor lane deck at tt). The whole CI run took 25.3 minutes on
+       8 cores, against the 50 aimed at and the 30 that the specification aims at.
    * - IBIS-AMI view
      - Follows later.
 
@@ -3316,7 +3547,7 @@ fault chopper_cross_on_padp had left signoff/pending. Without
 ``--release`` a failure that stands on the pending list leaves the verdict at SIGNOFF OPEN, and a
 release run allows no open item.
 
-The clean-clone CI run of e7e5f24, the current design, ended ``SIGNOFF FAIL ustro (not signed
+The clean-clone CI run of e7e5f24 ended ``SIGNOFF FAIL ustro (not signed
 off): 1 passed; failed: faults; open: spec``. Its specification check passed 94 of 99 items, and
 its five misses (handover_spacing_mismatch, offset_after_trim, boost_low_fast_passives,
 boost_low_ff_hot and boost_step_max_ff_hot) all stand on the pending list. Its fault check passed 4
@@ -3331,13 +3562,19 @@ pending list, and every row figure as in the run of e7e5f24 except the tree's, w
 0.12 ps at most with the tree bench at 2 ps steps. Its fault check passed 5 of 5 in 671 s, and
 chopper_cross_on_padp was caught by chopper_crossed_gain.
 
-The clean-clone CI run of 2f6c8c4, the current design, ended ``SIGNOFF OPEN ustro (not signed
+The clean-clone CI run of 2f6c8c4 ended ``SIGNOFF OPEN ustro (not signed
 off): 2 passed; open: spec`` and exited with status 0 after 44.7 minutes on 8 cores. Its
 specification check passed 94 of 99 items in 1940 s, with the same five misses, all on the
 pending list. With the clock bench at 1 ps and the tree, model step and offset headroom runs at
 3 ps ceilings, the model's eye rows moved by up to 0.8 mV, the tree's margins by up to 0.26 ps
 and the trim tail margin by 0.3 mV against the run of e7e5f24, and no row changed its verdict.
 Its fault check passed 5 of 5 in 705 s.
+
+The clean-clone CI run of bb7865e, the current design, ended ``SIGNOFF OPEN ustro (not signed
+off): 2 passed; open: spec`` and exited with status 0 after 25.3 minutes on 8 cores, with an empty
+HOME. Its specification check passed 108 of 112 items in 1208 s. Its four misses
+(handover_spacing_mismatch, prbs_errors_wire2, eye_height_wire2_project and energy_project) all
+stand on the pending list. Its fault check passed 5 of 5 in 293 s.
 
 Views and sources
 -----------------

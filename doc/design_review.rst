@@ -298,8 +298,12 @@ the part.
      - moderate
      - The budget row gives the whole sum, the pads carry fewer drain fins, and the base slice is
        sized for the figure that the AC run prints.
-     - ``driver`` bench: an AC run of the output stage at ss prints each pad's capacitance, in the
-       sign-off run of commit 43a03ac.
+     - ``driver`` bench: an AC run of the output stage prints the pad node's capacitance, 301.3 fF at
+       ss and 365.4 fF at ss with wire = 2, and 258.5 fF at ff, with the 1050-fin switch pair and no
+       base slice (clean-clone CI run of bb7865e, schematic). Code 0 spans -0.634 dB (ss) to
+       +0.025 dB (ff, printed) and code 7 4.048 dB (ss with passives 15% low) to 5.406 dB (ff), and
+       every step of the boost rows lies within 0.640 to 0.797 dB at ss, ss_cold and the six
+       crossings that rows hold (same run).
    * - DR24
      - With every wire load and contact estimate doubled (wire = 2) the lane loses 53 of 146 bits at
        ss and 50 at ss_cold, while it keeps every bit at tt and ff. The 16:8 stage launches on
@@ -388,12 +392,18 @@ the part.
      - Once REFINE trims the mission offset, the switch pair shrinks toward the fins its boosted
        low level needs, the pre-driver is sized to that load, the slices are mirrored from the
        driver's own reference, and the base slice is switched off at code 0 or removed.
-     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench at wire = 1
-       and 2 and at the crossings, boost_high_wire2 at 4 dB or more at ss, the lane at wire = 2
-       error-free with 140 mVppd of eye at ss and ss_cold, and the power table at tt. The lane
-       bench now tells this from DR24: at ss_cold with wire = 2 the mux inputs carry every bit
-       while the pads lose 2 of 146 and the eye reads -82.56 mVppd (signoff sim of the lane bench on
-       49ed110).
+     - Built in part. The switch pair is 1050 fins on a 1200-fin tail, the pre-driver's second
+       stage drives it from a 650-fin pair at 8.6 mA, the pre-driver's and the slices' tails are
+       mirrored from the driver's reference (pref), and the base slice is gone. At tt the lane draws
+       23.47 mW (0.9388 pJ/bit at code 7) against 26.96 mW, the pre-driver 7.60 against 9.40 mW and
+       the boost 4.16 against 5.59 mW (lane bench, clean-clone CI run of bb7865e, against the make
+       wire run of bb603c6, schematic). boost_low_fast_passives, boost_low_ff_hot and
+       boost_step_max_ff_hot are met (-0.090, -0.143 and 0.716 dB), and so are the new rows at ff
+       with slow passives (largest step 0.797 dB). Still open in signoff/pending: the energy row
+       (0.80 pJ/bit), the lane at ss with wire = 2 (9 of 146 bits wrong, eye -56.76 mVppd),
+       its eye at ss_cold with wire = 2 (110.53 mVppd against 140) and boost_high_wire2 at ss
+       (3.139 dB), because a pair of 550 to 850 fins left code 0 without a window between ss with
+       fast passives and ff (design failures, Smaller switch pair left code 0 without a window).
    * - DR29
      - In the clean-clone CI run of b9b404a at ss with wire = 2 the lane loses 7 of 146 bits with an
        eye of -35.99 mVppd, while the mux inputs carry every bit. The driver bench at ss, code 7,
@@ -404,9 +414,13 @@ the part.
      - serious
      - The first stage's load near 80 Ω with its tail raised to keep its swing, then the smaller
        switch pair of DR28, which shrinks the second stage and unloads this node.
-     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench printing the
-       1010 share of the long-run swing at each stage's output at wire = 1 and 2, boost_high_wire2
-       at 4 dB or more at ss and ss_cold, and the lane at wire = 2 error-free with 140 mVppd of eye.
+     - The first stage runs 140 Ω into the 650-fin second-stage pair. Rows predriver_first_pole and
+       predriver_first_pole_wire2 (at most 20 ps, from an AC run at the crossing point, code 7) read
+       10.8 to 13.09 ps at the four corners and 18.62 and 19.96 ps at ss and ss_cold with wire = 2.
+       The ``driver`` bench prints the 1010 share of the long-run swing at the mux-side input, the
+       first stage's output and the driver gates: 97.2, 84.1 and 75.9% at ss, and 95.3, 70.6 and
+       62.7% at ss with wire = 2 (clean-clone CI run of bb7865e, schematic). With wire = 2 the lane
+       still loses 9 of 146 bits at ss, which stays open with DR28.
    * - DR30
      - The tree rows timed each hand-off from the data's crossing at half the supply to the
        sampling clock's, so every figure still held the capture cell's own setup time. At ss with
@@ -439,9 +453,16 @@ the part.
      - serious
      - The slice gates rest at a common mode that keeps each slice in saturation down to the
        boosted low pad, and model agreement is judged at code 7 as well as at the trained code.
-     - Not built yet. The re-sized output path will cover it, with the ``driver`` bench printing each
-       slice's drain-source voltage less its saturation voltage at the low pad at ss, ss_cold and
-       wire = 2, and a model agreement row at code 7. model_code7_gap stays in signoff/pending.
+     - The slice gates rest at the pads' own common mode, taken through 10 kΩ taps, and rows
+       slice_saturation and slice_saturation_wire2 hold each slice's Vds less vdssat at the low pad
+       at code 7 at zero or more: 21.95 mV (tt) to 40.35 mV (ff), and 64.2 mV at ss_cold with
+       wire = 2. The model still read code 7 25 to 30% under the lane at ss and ss_cold with its
+       edges after lone pulses, because in a dense pattern nothing settles between edges, so its
+       short-run edges are now fitted over a seeded random record (design failures, Lone-pulse edges
+       read the top codes low with the slices in saturation). Row model_agreement_code7 (bench
+       lane_code7) reads 0.71, 0.31, 0.26 and 3.10% at tt, ss, ss_cold and ff, training picks code 7
+       at every corner, and the lane's eye at ss is 219.10 mVppd (clean-clone CI run of bb7865e,
+       model against schematic). model_code7_gap has left signoff/pending.
    * - DR32
      - Each select is high for a quarter of the period, so while two selects are both low their
        levels ring about each other and s_k − s_k+1 crosses zero several times a period. At one

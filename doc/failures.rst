@@ -355,6 +355,17 @@ Longer slice time constant moved the levels after a burst
    0.11 to 0.18% at ss, ss_cold and ss with doubled wire loads, against 0.1% (0.03% with
    142.8 kΩ). Rb stays at 142.8 kΩ over the fins.
 
+Power by block moved with the re-sized output path
+   Against the make wire run of bb603c6 at tt (the last per-block table, 26.96 mW in all) the
+   lane at tt draws 23.47 mW in the clean-clone CI run of bb7865e (lane bench, schematic, code 7
+   in both). Two blocks moved by more than a tenth. The pre-driver fell from 9.40 to 7.60 mW
+   (-19%), because its second stage runs 8.6 mA into 38 Ω instead of 10 mA into 30 Ω, now that it
+   drives a 1050-fin pair and slices of 628 fins in all instead of 1100 and 832. The boost fell from
+   5.59 to 4.16 mW (-26%), because the always-on 38-fin base slice is gone and the seven slices
+   carry 628 fins on tails at 5 µA a fin, mirrored from the driver's reference, instead of 794 fins
+   on the resistor-fed bias. The driver moved by -5%, the select buffers, the mux, the tree and the
+   dividers by under 0.1%.
+
 Clocking and 4:1
 ----------------
 
