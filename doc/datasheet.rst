@@ -887,9 +887,9 @@ train_fail and leaves the best code, 3, in BOOST. The transistor lane then makes
 (-63.44 mV at code 0 to -19.43 mV at code 7), so training again ends in train_fail and leaves code
 7 in BOOST, but the transistor lane carries all 146 bits with an eye of 110.53 mVppd, under the
 140 mVppd of eye_height_wire2_project. The model's eye over the same bits there is 126.38 mVppd.
-The supply moved by 0.952% over one PRBS7 period in that run, under the bench's 1%. At tt and ff,
-where these rows are not judged, the lane still carried the data with wire = 2 in the lane and
-model reruns of 63b431e (see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
+The supply moved by 0.952% over one PRBS7 period in that run, under the bench's 1%. At tt, where
+these rows are not judged, the lane keeps every bit with wire = 2 and opens 184.07 mVppd (make
+wire on a4c05fa, see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
 are listed in signoff/pending and under `Open items`_, and the stretch row eye_height_wire2 misses
 with the same figures.
 
@@ -2066,22 +2066,17 @@ the lane's energy figure.
 Doubled wire loads
 ------------------
 
-The figures of the first table in this section come from commit 95657d3 (and 581eea1 for the
-offset at ss_cold), before the devices had junctions and contact estimates, and were not run
-again on this design. The clean-clone CI run of e7e5f24 repeats the lane, driver, tree and chopper
-benches at ss and ss_cold with wire = 2, and the lane and model reruns of 63b431e repeated the lane
-bench with wire = 2 at every corner. Their figures are in the second table and the paragraphs after
-it, and the tree and chopper figures with wire = 2 are under `Tree hand-offs, phase loads and
-chopper`_.
-
 Nothing analog is drawn on ASAP7, so every estimated wire load doubled stands in for layout.
-``make -j6 wire`` ran the lane, driver, clock, tree and offset benches at tt, ss and ss_cold with
-the wire loads as estimated and doubled, on the design of commit 95657d3 (the offset runs at
-ss_cold again on commit 581eea1, whose decision transients retry other solver settings after a
-stall). Each cell of the next table gives the figure at wire 1, then at wire 2, all from those
-runs.
+``make -j8 wire`` ran the lane, driver, clock, tree and offset benches at tt, ss and ss_cold with
+the wire loads as estimated and doubled, on the design of commit a4c05fa, whose circuits are those
+of bb7865e. Each cell of the next table gives the figure at wire 1, then at wire 2, all from those
+runs (schematic). The target's reader stopped on the lane and tree logs, which have no run.log, so
+the figures were gathered again from the same run folders with the reader that takes either log,
+and no bench was run again. The offset bench stopped at ss and ss_cold with wire = 2 with
+"comparator output changed during the reset half", so those cells have no figure (offset_wire2_slow
+under `Open items`_).
 
-.. list-table:: Margins at wire 1 and wire 2 (schematic, make -j6 wire)
+.. list-table:: Margins at wire 1 and wire 2 (schematic, make -j8 wire on a4c05fa)
    :header-rows: 1
    :widths: 34 8 19 19 20
 
@@ -2092,14 +2087,14 @@ runs.
      - ss_cold, wire 1 → 2
    * - 4:1 mux output swing, each side
      - V
-     - 0.255 → 0.254
-     - 0.259 → 0.258
-     - 0.272 → 0.272
+     - 0.222 → 0.193
+     - 0.195 → 0.158
+     - 0.220 → 0.182
    * - 4:1 mux tail node, lowest
      - V
-     - 0.159 → 0.160
-     - 0.125 → 0.126
-     - 0.111 → 0.112
+     - 0.164 → 0.166
+     - 0.119 → 0.124
+     - 0.114 → 0.117
    * - 4:1 handover spacing error, matched
      - ps
      - 0.00 → 0.00
@@ -2107,213 +2102,153 @@ runs.
      - 0.00 → 0.00
    * - 4:1 handover spacing error, with offsets
      - ps
-     - 2.66 → 2.69
-     - 2.98 → 3.06
-     - 2.75 → 2.81
+     - 3.04 → 4.02
+     - 3.97 → 5.75
+     - 3.38 → 4.83
    * - select overlap, least
      - ps
-     - 7.5 → 7.4
-     - 8.5 → 8.4
-     - 9.4 → 9.3
+     - 6.1 → 5.5
+     - 7.3 → 7.3
+     - 7.8 → 7.7
    * - select overlap, most
      - ps
-     - 7.5 → 7.4
-     - 8.5 → 8.4
-     - 9.4 → 9.3
+     - 6.1 → 5.5
+     - 7.3 → 7.3
+     - 7.8 → 7.7
    * - boost at code 0
      - dB
-     - -0.08 → -0.09
-     - -0.23 → -0.24
-     - -0.25 → -0.26
+     - -0.20 → -0.39
+     - -0.63 → -1.26
+     - -0.44 → -0.69
    * - boost at code 1
      - dB
-     - 0.59 → 0.58
-     - 0.41 → 0.39
-     - 0.42 → 0.41
+     - 0.56 → 0.31
+     - 0.10 → -0.63
+     - 0.34 → 0.03
    * - boost at code 2
      - dB
-     - 1.27 → 1.25
-     - 1.04 → 1.03
-     - 1.09 → 1.07
+     - 1.32 → 1.01
+     - 0.82 → -0.00
+     - 1.11 → 0.74
    * - boost at code 3
      - dB
-     - 1.95 → 1.93
-     - 1.68 → 1.66
-     - 1.76 → 1.75
+     - 2.08 → 1.71
+     - 1.54 → 0.63
+     - 1.89 → 1.46
    * - boost at code 4
      - dB
-     - 2.63 → 2.62
-     - 2.31 → 2.29
-     - 2.46 → 2.44
+     - 2.84 → 2.41
+     - 2.25 → 1.27
+     - 2.66 → 2.18
    * - boost at code 5
      - dB
-     - 3.32 → 3.31
-     - 2.94 → 2.92
-     - 3.16 → 3.14
+     - 3.58 → 3.10
+     - 2.95 → 1.89
+     - 3.42 → 2.88
    * - boost at code 6
      - dB
-     - 4.01 → 3.99
-     - 3.57 → 3.55
-     - 3.88 → 3.86
+     - 4.31 → 3.78
+     - 3.63 → 2.51
+     - 4.17 → 3.58
    * - boost at code 7
      - dB
-     - 4.67 → 4.65
-     - 4.16 → 4.14
-     - 4.59 → 4.58
+     - 5.04 → 4.46
+     - 4.31 → 3.14
+     - 4.92 → 4.29
    * - lowest pad at code 7
      - V
-     - 0.407 → 0.407
-     - 0.371 → 0.371
-     - 0.363 → 0.364
+     - 0.400 → 0.408
+     - 0.380 → 0.399
+     - 0.368 → 0.380
    * - lowest pad at code 7, full trim
      - V
-     - 0.319 → 0.320
-     - 0.290 → 0.290
-     - 0.274 → 0.274
+     - 0.317 → 0.325
+     - 0.312 → 0.327
+     - 0.294 → 0.303
    * - driver tail margin at code 7
      - mV
-     - 203.7 → 203.7
-     - 130.7 → 130.8
-     - 149.3 → 149.4
+     - 177.5 → 173.2
+     - 112.1 → 103.9
+     - 125.7 → 118.3
    * - driver gate 1010 swing at code 7
      - mV
-     - 558 → 558
-     - 568 → 568
-     - 599 → 599
+     - 502 → 442
+     - 464 → 384
+     - 504 → 426
    * - pad node capacitance
      - fF
-     - 178 → 180
-     - 200 → 201
-     - 198 → 200
+     - 280 → 344
+     - 301 → 365
+     - 301 → 365
+   * - pre-driver first stage, time constant
+     - ps
+     - 11.7 → 17.6
+     - 12.2 → 18.6
+     - 13.1 → 20.0
+   * - 1010 share of the long-run swing at the driver gates
+     - %
+     - 82.9 → 72.9
+     - 75.9 → 62.7
+     - 79.1 → 66.8
+   * - boost slice Vds less vdssat at the low pad, least
+     - mV
+     - 21.9 → 43.1
+     - 26.9 → 64.6
+     - 37.4 → 64.2
    * - tree lane ahead of its 4:1 window
      - ps
-     - 65.2 → 62.3
-     - 58.0 → 54.1
-     - 59.8 → 56.1
+     - 71.4 → 47.1
+     - 54.0 → 20.9
+     - 59.1 → 28.6
    * - tree lane after its 4:1 window
      - ps
-     - 42.5 → 45.3
-     - 49.5 → 53.2
-     - 47.9 → 51.5
+     - 40.4 → 57.8
+     - 52.5 → 78.5
+     - 48.9 → 72.0
    * - lane eye height
      - mVppd
-     - 322 → 321
-     - 311 → 311
-     - 348 → 348
+     - 298 → 184
+     - 219 → -57
+     - 278 → 111
    * - lane eye width
      - UI
-     - 0.875 → 0.875
-     - 0.850 → 0.875
-     - 0.875 → 0.850
+     - 0.850 → 0.700
+     - 0.750 → 0.000
+     - 0.800 → 0.550
    * - lane energy
      - pJ/bit
-     - 0.725 → 0.727
-     - 0.637 → 0.638
-     - 0.641 → 0.642
+     - 0.939 → 0.953
+     - 0.791 → 0.715
+     - 0.797 → 0.804
    * - offset after trim, worst draw
      - mV
-     - 4.61 → 4.61
-     - 4.03 → 4.03
-     - 3.91 → 35.00
+     - 2.46 → 2.46
+     - 3.00 → no figure
+     - 3.34 → no figure
    * - driver tail margin after trim, worst draw
      - mV
-     - 184.5 → 184.4
-     - 108.4 → 108.5
-     - 129.2 → 129.2
+     - 158.8 → 151.5
+     - 93.0 → no figure
+     - 105.7 → no figure
 
+At wire 1 the figures agree with the clean-clone CI run of bb7865e to the printed digits. Doubling
+the loads costs the boost 0.19 to 0.63 dB a code at ss_cold and tt and 0.63 to 1.17 dB at ss, by
+the most at code 7, and the pad node gains 64 fF. At ss the pre-driver's first stage slows from 12.2 to
+18.6 ps and the 1010 reaches the driver gates at 62.7% of the long-run swing, against 75.9%
+with wire 1. The 4:1 mux output swing falls from 0.195 to 0.158 V a side at ss, where it held at
+0.259 V with both loads before the junctions (make wire on 95657d3), and the tree's lanes arrive
+20.9 ps ahead of their windows there against 54.0 ps. The slices stay in saturation, with more
+margin than at wire 1, because the low pad sits higher with the smaller swing (0.399 against
+0.380 V at ss, code 7).
 
-The 4:1 mux barely moves. Its swing and tail node hold within a millivolt, and the handover error
-with pair offsets grows by 0.03 to 0.08 ps. The output stage holds too (boost drops by 0.01 to
-0.02 dB a code, and the pad node gains 1 to 2 fF), the tree's windows shift by 3 to 4 ps toward the
-later side, and the eye and the energy stay within a few tenths of a percent. The offset is the
-exception. At ss_cold with doubled wire loads the comparator's own trim runs out in the two
-worst-sign draws with padp above padn, one with each comparator sign (code 31, trim_fail set), so
-those draws keep their 35 mV before-trim offset. The comparator's trim bank acts through small
-drain nodes that the doubled loads slow, and at wire 1 the same draws already need code 27 of 31.
-A variant with magnitude and steering switches twice as wide (range ±88 mV or more at code 31) was
-characterised in the comparator's design runs. The comparator now has a wider trim of its own
-(commit 964c950), whose offset bench was not run with doubled loads.
-
-The rows eye_height_wire2 and boost_high_wire2 print the lane and the driver at ss and ss_cold with
-wire = 2. The figures below are from the clean-clone CI run of e7e5f24, which does not run the
-offset bench with doubled loads. With the junctions and contacts in, doubling every wire load
-closes the lane's eye at ss and all but closes it at ss_cold.
-
-.. list-table:: Lane and driver at wire 1 and wire 2 (schematic and model, lane and driver benches, clean-clone CI run of e7e5f24)
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - ss, wire 1 → 2
-     - ss_cold, wire 1 → 2
-     - Source
-   * - Trained boost code
-     - 7 → 7, no code opens the eye
-     - 4 → 4, no code opens the eye
-     - model with the logic RTL and firmware, lane bench
-   * - Lane errors and bits compared
-     - 0, 146 → 7, 146
-     - 0, 146 → 1, 146
-     - schematic, lane bench
-   * - Errors and bits at the 4:1 inputs
-     - 0, 145 → 0, 145
-     - 0, 145 → 0, 145
-     - schematic, lane bench
-   * - Lane eye height (mVppd)
-     - 191.73 → -35.99
-     - 200.21 → 5.79
-     - schematic, lane bench
-   * - Lane energy (pJ/bit)
-     - 0.8922 → 0.9021
-     - 0.8205 → 0.8278
-     - schematic, lane bench
-   * - Model PRBS7 eye, worst handovers (mVppd)
-     - 143.12 → -82.237
-     - 173.29 → -26.961
-     - model, lane bench's model stage
-   * - Handover spacing error with pair offsets (ps)
-     - 3.943 → 5.676
-     - 3.337 → 4.742
-     - schematic, lane bench's clock cases
-   * - CMOS drive of the phase inputs (µW)
-     - 242.21 → 387.36
-     - 242.42 → 388.20
-     - schematic, lane bench
-   * - Boost at code 0 (dB)
-     - -0.4053 → -1.282
-     - -0.06521 → -0.3665
-     - schematic, driver bench
-   * - Boost at code 7 (dB)
-     - 4.211 → 2.877
-     - 4.85 → 4.154
-     - schematic, driver bench
-   * - Largest and smallest boost step (dB)
-     - 0.6702, 0.6524 → 0.6001, 0.5891
-     - 0.7535, 0.6702 → 0.6617, 0.6335
-     - schematic, driver bench
-   * - Lowest pad at code 7 (V)
-     - 0.3716 → 0.39
-     - 0.3611 → 0.3712
-     - schematic, driver bench
-   * - Pad-node capacitance (fF)
-     - 325 → 401.1
-     - 321.8 → 396
-     - schematic, driver bench
-
-Doubled loads cost 0.88 to 1.33 dB of boost a code at ss and 0.30 to 0.70 dB at ss_cold, by the
-most at code 7, and the 1010 swing at the driver gates falls from 476.8 to 380.4 mVppd at code 7
-at ss. Code 7 still reaches 4 dB at ss_cold (4.154 dB) but not at ss (2.877 dB). Every training
-score is then negative, so the firmware sets train_fail and leaves the best code in BOOST, where
-the lane makes 7 errors at ss and 1 at ss_cold. The tree's lanes still reach the 4:1 inputs
-without an error, so the loss is in the output path. The rows eye_height_wire2 and
-boost_high_wire2 are stretch rows and gate nothing, and they are listed under `Open items`_.
-
-At tt and ff, where neither row is judged, the lane still carried the data with wire = 2 in the
-lane and model reruns of 63b431e (schematic), which the CI run does not repeat. At tt code 7 was
-trained and the lane gave 0 errors in 146 bits with an eye of 159.56 mVppd and 0.700 UI, against
-271.93 mVppd at wire 1. At ff code 6 was trained and the eye was 249.18 mVppd and 0.850 UI, against
-280.64 mVppd. The model's PRBS7 eye with the worst handovers was 127.32 mVppd at tt and
-214.67 mVppd at ff there.
+The lane keeps every bit at tt and ss_cold with wire = 2, with eyes of 184 and 111 mVppd. At ss
+every model score is below zero (-152.9 to -125.3 mV), so the firmware sets train_fail, leaves
+code 3 in BOOST, and the lane makes 9 errors in 146 bits with an eye of -56.76 mVppd (lane bench,
+clean-clone CI run of bb7865e). The tree's four lanes still reach the 4:1 inputs without an error
+at ss and ss_cold, with 1090.1 and 1163.0 mV of opening, so the loss is in the output path. The
+project's rows prbs_errors_wire2 and eye_height_wire2_project and the stretch rows eye_height_wire2
+and boost_high_wire2 at ss stand under `Open items`_, and the design failures record three
+variants of the pre-driver and the switch pair that did not open the eye there.
 
 Reach
 -----

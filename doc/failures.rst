@@ -355,6 +355,24 @@ Longer slice time constant moved the levels after a burst
    0.11 to 0.18% at ss, ss_cold and ss with doubled wire loads, against 0.1% (0.03% with
    142.8 kΩ). Rb stays at 142.8 kΩ over the fins.
 
+Lane at ss with doubled wire loads still shut (open)
+   On the re-sized output path the lane at ss with wire = 2 trains code 3 with every model score
+   below zero (-152.9 to -125.3 mV) and loses 9 of 146 bits with an eye of -56.76 mVppd, and the
+   lane at ss_cold with wire = 2 opens 110.53 mVppd (clean-clone CI run of bb7865e, schematic).
+   Three variants were run at ss with wire = 2 (signoff sim of the lane bench with wire = 2 and of
+   the driver bench at ss on copies of a4c05fa, schematic). A stronger pre-driver (first stage
+   120 Ω on a 405-fin tail, second stage 30 Ω with an 800-fin pair on a 1210-fin tail, the same
+   swings) lifted the 1010 share at the driver gates from 62.7 to 65.2% and code 7 from 3.139 to
+   3.238 dB, and the lane read 9 errors and -52.75 mVppd. A switch pair of 850 fins took the pad
+   node from 365 to 346 fF and code 7 to 3.335 dB, with 7 errors and -44.41 mVppd, and it left the
+   tail margin at ss at 94.8 mV. Both together gave 3.393 dB, 7 errors and -42.16 mVppd. In every
+   variant the model's scores stayed below zero (-151.4 to -125.6 mV). make wire on a4c05fa shows
+   where more is lost: the 4:1 mux output swing falls from 0.195 to 0.158 V a side at ss with
+   wire = 2 (0.259 and 0.258 V before the junctions, make wire on 95657d3), and the tree's lanes
+   arrive 20.9 ps ahead of their windows there against 54.0 ps with wire = 1, so the mux output
+   and the pre-driver's input are the next place to look. The rows prbs_errors_wire2 and
+   eye_height_wire2_project stay in signoff/pending.
+
 Power by block moved with the re-sized output path
    Against the make wire run of bb603c6 at tt (the last per-block table, 26.96 mW in all) the
    lane at tt draws 23.47 mW in the clean-clone CI run of bb7865e (lane bench, schematic, code 7

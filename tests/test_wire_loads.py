@@ -80,7 +80,7 @@ def test_a_point_without_its_own_folder_fails(tmp_path):
         wire_loads.gather(tmp_path, "driver", "ss", 2)
     with pytest.raises(SystemExit) as stop:
         wire_loads.main(["wire_loads", "--gather", str(tmp_path), "driver", "ss", "2"])
-    assert "No such file" in str(stop.value.code)
+    assert "no command.log or run.log" in str(stop.value.code)
 
 
 def test_several_points_read_as_one_run_fail(tmp_path):
@@ -92,3 +92,14 @@ def test_several_points_read_as_one_run_fail(tmp_path):
     log.write_text(wire_loads.gather(tmp_path, "driver", "ss", 2) + other.read_text())
     with pytest.raises(wire_loads.TableError):
         wire_loads.read_figures(log)
+
+
+def test_a_script_bench_has_no_run_log_and_a_deck_bench_no_command_log(tmp_path):
+    script = tmp_path / "lane" / "ss_wire_2.0"
+    script.mkdir(parents=True)
+    (script / "command.log").write_text("eye_height_schematic_mv = -56.76\n")
+    deck = tmp_path / "clock" / "ss_wire_2.0"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("mux_out_swing_v = 0.41\n")
+    assert wire_loads.gather(tmp_path, "lane", "ss", 2) == "eye_height_schematic_mv = -56.76\n"
+    assert wire_loads.gather(tmp_path, "clock", "ss", 2) == "mux_out_swing_v = 0.41\n"

@@ -87,12 +87,16 @@ def own_folder(spec, bench, corner, wire):
 
 
 def gather(spec, bench, corner, wire):
-    """The command and run logs of the run's own folder, which must both exist."""
+    """The command log and the deck's run log of the run's own folder.
+
+    A script bench writes its figures to command.log and a deck bench to run.log, so either may be
+    missing, but not both.
+    """
     folder = own_folder(spec, bench, corner, wire)
-    try:
-        return "".join((folder / log).read_text() for log in ("command.log", "run.log"))
-    except OSError as error:
-        raise TableError(f"{bench} at {corner}, wire {wire}: {error}") from error
+    logs = [folder / log for log in ("command.log", "run.log") if (folder / log).is_file()]
+    if not logs:
+        raise TableError(f"{bench} at {corner}, wire {wire}: no command.log or run.log in {folder}")
+    return "".join(log.read_text() for log in logs)
 
 
 def table(folder):
