@@ -2989,17 +2989,14 @@ Crossed corners
 ---------------
 
 The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``
-runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges.
-It was run on commit a42d3d0, whose circuits are those of 43a03ac, and the table below is the one
-that the target generated (schematic, make crossings on a42d3d0). The passives column gives rscale
-and cscale together.
+runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges,
+and the whole lane at the fourth. It was run on commit a4c05fa, whose circuits are those of
+bb7865e, and the table below is the one that the target generated (schematic, make -j8 crossings on
+a4c05fa). The passives column gives rscale and cscale together. The clock runs at crossings 2 and 4
+to 8 leave cscale at the base corner's value, because signoff sim refuses it for that deck
+(crossings_clock_passives under `Open items`_).
 
-``make crossings`` was not run on 63b431e or later. Its driver and offset columns come from the
-driver bench of that time, which read 12-bit runs and an unsettled 1010, and from the slice tails on
-vbn, so they are not comparable with the boost figures of the clean-clone CI run of e7e5f24. The
-clock and tree columns are unaffected by the change, because neither bench holds the output stage.
-
-.. list-table:: Crossings (schematic, make crossings on a42d3d0)
+.. list-table::
    :header-rows: 1
 
    * - Crossing
@@ -3017,241 +3014,322 @@ clock and tree columns are unaffected by the change, because neither bench holds
      - Driver: smallest step (dB)
      - Driver: tail margin at code 7 (mV)
      - Driver: lowest pad at code 7 (V)
+     - Driver: pre-driver first pole (ps)
+     - Driver: slice Vds less vdssat at the low pad (mV)
      - Offset: after trim, worst draw (mV)
      - Offset: before trim (mV)
      - Offset: largest comparator code
      - Offset: trim tail margin (mV)
      - Offset: lowest trimmed pad (V)
+     - Lane: errors at the pads
+     - Lane: bits at the pads
+     - Lane: errors at the mux inputs
+     - Lane: bits at the mux inputs
+     - Lane: eye height (mV)
    * - 1
      - ff
      - 0.665
      - 80
      - 0.85
-     - 0.003
-     - 3.34
-     - 56.7
-     - 50.6
-     - -0.247
-     - 5.01
-     - 0.775
-     - 0.709
-     - 184.6
-     - 0.380
-     - 6.60
-     - 35.5
-     - 16
-     - 166.7
-     - 0.366
+     - 0.002
+     - 3.46
+     - 75.6
+     - 37.4
+     - -0.143
+     - 4.78
+     - 0.716
+     - 0.686
+     - 173.2
+     - 0.391
+     - 9.9
+     - 22.4
+     - 2.58
+     - 39.2
+     - 17
+     - 157.9
+     - 0.383
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 2
      - ff
      - 0.665
      - 80
      - 1.15
-     - 0.002
-     - 3.24
-     - 55.0
-     - 52.1
-     - -0.699
-     - 5.25
-     - 0.912
-     - 0.817
-     - 162.2
-     - 0.344
-     - 7.97
-     - 31.6
+     - 0.001
+     - 3.43
+     - 76.6
+     - 36.6
+     - -0.483
+     - 4.61
+     - 0.763
+     - 0.693
+     - 150.2
+     - 0.351
+     - 13.5
+     - -22.4
+     - 2.61
+     - 43.2
      - 16
-     - 142.2
-     - 0.330
+     - 132.4
+     - 0.337
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 3
      - ss
      - 0.735
      - -20
      - 1.15
-     - 0.002
-     - 2.79
-     - 49.5
-     - 57.4
-     - -0.590
-     - 4.78
-     - 0.822
-     - 0.740
-     - 193.1
-     - 0.394
-     - 7.12
-     - 41.6
-     - 15
-     - 170.1
-     - 0.380
+     - 0.001
+     - 2.89
+     - 66.6
+     - 43.8
+     - -0.362
+     - 5.03
+     - 0.784
+     - 0.751
+     - 178.2
+     - 0.412
+     - 13.2
+     - 22.2
+     - 2.58
+     - 42.9
+     - 16
+     - 157.1
+     - 0.395
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 4
      - ss
      - 0.665
      - -20
      - 0.85
      - 0.001
-     - 3.48
-     - 45.8
-     - 60.6
-     - -0.027
-     - 5.35
-     - 0.794
-     - 0.737
-     - 151.5
-     - 0.375
-     - 4.10
-     - 43.6
+     - 3.58
+     - 58.9
+     - 49.5
+     - -0.090
+     - 5.00
+     - 0.739
+     - 0.719
+     - 139.2
+     - 0.410
+     - 9.3
+     - 87.5
+     - 2.81
+     - 36.8
      - 18
-     - 129.5
-     - 0.360
+     - 121.2
+     - 0.400
+     - 0
+     - 146
+     - 0
+     - 145
+     - 237.2
    * - 5
      - ff
      - 0.735
      - -20
      - 1.15
-     - 0.006
-     - 2.59
-     - 60.1
-     - 47.0
-     - -0.843
-     - 5.43
-     - 1.102
-     - 0.773
-     - 239.1
-     - 0.393
-     - 9.66
-     - 42.2
-     - 15
-     - 218.5
-     - 0.372
+     - 0.000
+     - 2.69
+     - 83.7
+     - 30.6
+     - -0.336
+     - 5.05
+     - 0.797
+     - 0.733
+     - 227.3
+     - 0.403
+     - 15.3
+     - -9.7
+     - 2.36
+     - 53.5
+     - 16
+     - 205.5
+     - 0.376
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 6
      - ss
      - 0.665
      - 80
      - 0.85
      - 0.001
-     - 4.40
-     - 43.3
-     - 61.7
-     - -0.580
-     - 4.04
-     - 0.669
-     - 0.644
-     - 133.8
-     - 0.394
-     - 6.08
-     - 41.3
-     - 16
-     - 116.4
-     - 0.376
+     - 4.63
+     - 53.9
+     - 53.4
+     - -0.508
+     - 4.05
+     - 0.665
+     - 0.640
+     - 126.9
+     - 0.424
+     - 8.8
+     - 76.2
+     - 7.78
+     - 37.6
+     - 17
+     - 110.9
+     - 0.410
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 7
      - tt
      - 0.665
      - 80
      - 1.15
      - 0.001
-     - 3.44
-     - 49.1
-     - 57.4
-     - -0.728
-     - 4.71
-     - 0.795
-     - 0.752
-     - 142.8
-     - 0.347
-     - 6.82
-     - 32.4
+     - 3.61
+     - 66.2
+     - 43.9
+     - -0.525
+     - 4.53
+     - 0.754
+     - 0.686
+     - 132.8
+     - 0.361
+     - 12.9
+     - -2.6
+     - 2.50
+     - 39.2
      - 16
-     - 121.0
-     - 0.332
+     - 114.7
+     - 0.353
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - 8
      - ss
      - 0.735
      - 80
      - 0.85
-     - 0.002
-     - 3.69
-     - 49.0
-     - 57.4
-     - -0.526
-     - 4.02
-     - 0.658
-     - 0.632
-     - 192.5
-     - 0.451
-     - 5.24
-     - 39.2
+     - 0.001
+     - 3.85
+     - 60.8
+     - 48.2
+     - -0.379
+     - 4.22
+     - 0.668
+     - 0.648
+     - 177.8
+     - 0.468
+     - 8.8
+     - 64.3
+     - 7.10
+     - 37.4
      - 15
-     - 174.2
-     - 0.433
+     - 161.4
+     - 0.455
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
-In 18 of the 32 runs signoff sim exited 1 (every clock run, seven offset runs and the driver runs
-at crossings 2, 3 and 5). It does so for a missed row of the specification as well as for a failed
-run, and every figure above was printed, so no run stopped short.
+In 15 of the 33 runs signoff sim exited 1 (every clock run, the driver runs at crossings 2, 3, 5
+and 7, the offset runs at crossings 6 and 8 and the lane at crossing 4). It does so for a missed
+row of the specification as well as for a failed run, and every figure above was printed, so no
+run stopped short. A run also judges the rows whose own overrides it crosses, so the driver runs
+judged the wire = 2 rows at their crossings too.
 
-Three groups of figures miss. The largest boost step is over 0.8 dB at crossings 2, 3 and 5, which
-are ff at 0.665 V and 80 °C (0.912 dB), ff at 0.735 V and -20 °C (1.102 dB) and ss at 0.735 V and
--20 °C (0.822 dB), all with slow passives. The offset after trim is over 5 mV at every crossing but
-crossing 4, by the most at crossing 5 (9.66 mV), and the handover spacing with offsets is over
-1.5 ps at every crossing (2.59 to 4.40 ps). The specification states boost at the slow corner, so
-the ff and tt boost figures are printed design figures, and the ss ones are judged as rows by the
-sign-off (next table). The step at crossing 3 is the row boost_step_max_high_supply, which the
-clean-clone CI run of e7e5f24 meets with 0.7785 dB on the settled bench and the local slice bias.
+Every boost figure in the table meets the limits of the boost rows (code 0 at most 0 dB, code 7 at
+least 4 dB, steps from 0.05 to 0.8 dB), with the least room at crossing 5 (largest step 0.797 dB)
+and crossing 6 (code 7 at 4.05 dB). The lane at crossing 4 carries every bit at the pads and at the
+mux inputs with an eye of 237.2 mVppd, and draws 0.8248 pJ/bit. The tree keeps 30.6 ps or more on
+either side of its windows. These misses stand:
 
-The sign-off judges the four boost rows of the driver bench at five crossings where the paired
-corners would hide a miss (schematic, settled runs, clean-clone CI run of e7e5f24). They are the
-fast_passives rows (first two lines), the ff_hot rows, the high_supply rows and the
-high_supply_fast_passives rows. The ff_hot point is crossing 1 of the table above.
+- The offset after trim is 7.78 mV at crossing 6 and 7.10 mV at crossing 8, ss at 80 °C with fast
+  passives, against 5 mV (2.36 to 2.81 mV at the other six). The balanced trim cannot see the
+  output stage's mission term, which is largest there, and the trim in mission (REFINE) is the
+  planned mend.
+- The handover spacing with offsets is 2.69 to 4.63 ps, over 1.5 ps at every crossing, as at the
+  locked corners.
+- With slow passives and fast or typical transistors (crossings 2, 5 and 7) the slice on the low
+  pad leaves saturation at code 7, by 22.4, 9.7 and 2.6 mV. The termination is 15% high there, so
+  the low pad falls further than the rest level follows. No row judges the slices at these
+  crossings, and their boost rows are met, but the slices' linearity there is open
+  (slice_saturation_slow_passives in signoff/pending).
+- With wire = 2 the pre-driver's first pole reads 20.26, 20.15 and 22.87 ps at crossings 2, 3 and 5,
+  and code 7 reads 3.729 dB at crossing 7, printed against the limits of the wire = 2 rows, which
+  are judged only at ss and ss_cold.
 
-.. list-table:: Boost at five crossings (schematic, driver bench, clean-clone CI run of e7e5f24)
+The sign-off judges the four boost rows of the driver bench at six crossings where the paired
+corners would hide a miss (schematic, settled runs, clean-clone CI run of bb7865e). They are the
+fast_passives rows (first two lines), the ff_hot rows (crossing 1), the high_supply rows, the
+high_supply_fast_passives rows (crossing 8) and the ff_slow_passives rows (crossing 5). make
+crossings on b9b404a had found a largest step of 1.027 dB with fast transistors and the passives
+15% high, which no row held then.
+
+.. list-table:: Boost at six crossings (schematic, driver bench, clean-clone CI run of bb7865e)
    :header-rows: 1
-   :widths: 28 12 12 14 12 12
+   :widths: 30 12 12 14 12 14
 
-   * - Process, supply, temperature, passives
-     - Boost at codes 0 and 7 (dB)
+   * - Point (rows)
+     - Code 0 (dB)
+     - Code 7 (dB)
      - Largest step (dB)
      - Smallest step (dB)
-     - Tail margin at code 7 (mV)
-     - Lowest pad at code 7 (V)
-   * - ss, 0.665 V, 80 °C, 0.85
-     - -0.2936, 4.105
-     - 0.658
-     - 0.5832
-     - 130.1
-     - 0.3964
-   * - ss, 0.665 V, -20 °C, 0.85
-     - **0.4043**, 5.465
-     - 0.7727
-     - 0.6686
-     - 146.6
-     - 0.3773
-   * - ff, 0.665 V, 80 °C, 0.85
-     - **0.1929**, 5.41
-     - **0.8284**
-     - 0.6392
-     - 175.3
-     - 0.368
-   * - ss, 0.735 V, -20 °C, 1.15
-     - -0.03043, 5.341
-     - 0.7785
-     - 0.7467
-     - 188.2
-     - 0.3993
-   * - ss, 0.735 V, 80 °C, 0.85
-     - -0.1937, 4.298
-     - 0.6983
-     - 0.5481
-     - 184.9
-     - 0.4391
+     - Slice Vds less vdssat (mV)
+   * - ss, 80 °C, passives 0.85 (fast_passives)
+     - -0.5076
+     - 4.048
+     - 0.6646
+     - 0.6398
+     - 76.18
+   * - ss_cold, -20 °C, passives 0.85 (fast_passives)
+     - -0.08982
+     - 4.995
+     - 0.7394
+     - 0.7187
+     - 87.48
+   * - ff, 0.665 V, 80 °C, passives 0.85 (ff_hot)
+     - -0.1432
+     - 4.782
+     - 0.7164
+     - 0.6863
+     - 22.44
+   * - ss_cold at 0.735 V (high_supply)
+     - -0.3617
+     - 5.03
+     - 0.7837
+     - 0.7507
+     - 22.16
+   * - ss, 0.735 V, 80 °C, passives 0.85 (high_supply_fast_passives)
+     - -0.3787
+     - 4.224
+     - 0.6683
+     - 0.6477
+     - 64.35
+   * - ff, 0.735 V, -20 °C, passives 1.15 (ff_slow_passives)
+     - -0.336
+     - 5.051
+     - 0.7966
+     - 0.7325
+     - -9.718
 
-Seventeen of the twenty figures meet their rows (code 0 at most 0 dB, code 7 at least 4 dB, steps
-from 0.05 to 0.8 dB). Code 0 misses at ss_cold with fast passives (+0.4043 dB) and at the ff_hot
-point (+0.1929 dB), and the largest step there misses too (0.8284 dB, codes 0 to 1). Code 0 rises
-by about 0.5 dB from slow to fast passives when cold, because the driver alone nearly reaches the
-full 1010 there, and the always-on base slice gives about 0.35 dB of that. The slice current of the
-local bias rises by about a quarter with the resistors 15% low, which makes the first steps
-largest at the ff_hot point. These three rows stand in signoff/pending. The other margins are
-thin in places. Code 7 at ss and 80 °C with fast passives clears 4 dB by 0.105 dB at 0.665 V, and
-the largest steps at ss_cold with fast passives and with 0.735 V sit 0.027 and 0.022 dB under
-0.8 dB.
+All twenty-four figures meet their rows. The always-on base slice and the resistor-fed slice bias
+held code 0 at +0.4043 dB at ss_cold with fast passives and +0.1929 dB at the ff_hot point, with a
+largest step of 0.8284 dB there (clean-clone CI run of e7e5f24). With code 0 as the driver alone and
+the slices mirrored from the driver's reference those read -0.0898 dB, -0.1432 dB and 0.7164 dB.
+The least room is the largest step at the ff_slow_passives point (0.7966 dB) and code 7 at ss with
+fast passives (4.048 dB).
 
 Coupling capacitor of the boost slices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3425,7 +3503,14 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - Met at every corner, by the least at ss with 111.10 mVppd (model, clean-clone CI run of
        bb7865e), where the earlier output stage read 72.901 mVppd.
    * - Crossed corners
-     - ``make crossings`` on the present design is under `Crossed corners`_.
+     - ``make crossings`` on a4c05fa misses the offset after trim at crossings 6 and 8 (7.78 and
+       7.10 mV, ss at 80 °C with fast passives) and the handover spacing with offsets at every
+       crossing (2.69 to 4.63 ps). Every boost figure there meets the boost rows' limits, and the
+       lane at crossing 4 carries every bit (see `Crossed corners`_).
+   * - Slices at the crossings with slow passives (slice_saturation_slow_passives)
+     - Open, in signoff/pending as the project's own item. The slice on the low pad leaves
+       saturation at code 7 by 22.4, 9.7 and 2.6 mV at crossings 2, 5 and 7 (driver bench,
+       schematic, make crossings on a4c05fa), where no row judges it.
    * - Continuous and stepped trim at tt
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
