@@ -2247,8 +2247,9 @@ code 3 in BOOST, and the lane makes 9 errors in 146 bits with an eye of -56.76 m
 clean-clone CI run of bb7865e). The tree's four lanes still reach the 4:1 inputs without an error
 at ss and ss_cold, with 1090.1 and 1163.0 mV of opening, so the loss is in the output path. The
 project's rows prbs_errors_wire2 and eye_height_wire2_project and the stretch rows eye_height_wire2
-and boost_high_wire2 at ss stand under `Open items`_, and the design failures record three
-variants of the pre-driver and the switch pair that did not open the eye there.
+and boost_high_wire2 at ss stand under `Open items`_. The design failures record five variants
+of the pre-driver, the switch pair and the 4:1 mux that did not open the eye there. The best, a
+4:1 mux with 90 Ω loads at 2.8 mA, left 4 errors and an eye of -24.14 mVppd.
 
 Reach
 -----

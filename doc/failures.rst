@@ -359,8 +359,8 @@ Lane at ss with doubled wire loads still shut (open)
    On the re-sized output path the lane at ss with wire = 2 trains code 3 with every model score
    below zero (-152.9 to -125.3 mV) and loses 9 of 146 bits with an eye of -56.76 mVppd, and the
    lane at ss_cold with wire = 2 opens 110.53 mVppd (clean-clone CI run of bb7865e, schematic).
-   Three variants were run at ss with wire = 2 (signoff sim of the lane bench with wire = 2 and of
-   the driver bench at ss on copies of a4c05fa, schematic). A stronger pre-driver (first stage
+   Three output-stage variants were run at ss with wire = 2 (signoff sim of the lane bench with
+   wire = 2 and of the driver bench at ss on copies of a4c05fa, schematic). A stronger pre-driver (first stage
    120 Ω on a 405-fin tail, second stage 30 Ω with an 800-fin pair on a 1210-fin tail, the same
    swings) lifted the 1010 share at the driver gates from 62.7 to 65.2% and code 7 from 3.139 to
    3.238 dB, and the lane read 9 errors and -52.75 mVppd. A switch pair of 850 fins took the pad
@@ -369,9 +369,14 @@ Lane at ss with doubled wire loads still shut (open)
    variant the model's scores stayed below zero (-151.4 to -125.6 mV). make wire on a4c05fa shows
    where more is lost: the 4:1 mux output swing falls from 0.195 to 0.158 V a side at ss with
    wire = 2 (0.259 and 0.258 V before the junctions, make wire on 95657d3), and the tree's lanes
-   arrive 20.9 ps ahead of their windows there against 54.0 ps with wire = 1, so the mux output
-   and the pre-driver's input are the next place to look. The rows prbs_errors_wire2 and
-   eye_height_wire2_project stay in signoff/pending.
+   arrive 20.9 ps ahead of their windows there against 54.0 ps with wire = 1. A faster 4:1 mux
+   (loads of 90 Ω on a 308-fin tail, 2.8 mA, the same 0.25 V swing, on a copy of bb1372b) took the
+   model's scores at ss with wire = 2 up by about 30 mV (-95.0 mV at code 3) and the lane to 4
+   errors with an eye of -24.14 mVppd, the best of the five variants. The same mux with the
+   pre-driver's first-stage pair cut from 172 to 120 fins gave 5 errors and -32.13 mVppd. The eye
+   there closes in time as much as in height, because the slow mux output turns its ISI into
+   edge-timing spread that the limiting stages after it pass on and no boost code removes. The
+   rows prbs_errors_wire2 and eye_height_wire2_project stay in signoff/pending.
 
 Power by block moved with the re-sized output path
    Against the make wire run of bb603c6 at tt (the last per-block table, 26.96 mW in all) the
