@@ -99,8 +99,8 @@ wire: deps harness stepper
 	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 255 CPU minutes; make -j8 wire runs eight at a time"
 	rm -rf build/wire
 	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(WIRE_RUNS)))
-	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md
-	cat build/wire/table.md
+	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md; status=$$?; \
+	  cat build/wire/table.md; exit $$status
 
 build/wire/%/figures.log:
 	mkdir -p build/wire/$*/tree/build
