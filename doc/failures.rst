@@ -310,6 +310,15 @@ Figures moved by the slices' own bias
    The lane's eye at ss moved from 206.12 to 197.46 mVppd and the energy at tt stayed at 1.0252
    pJ/bit.
 
+make wire stopped without its table (bench)
+   The first make -j8 wire on a4c05fa stopped after its runs with no table. Its reader wanted both
+   a command.log and a deck's run.log in each run's own folder, and the lane and tree benches write
+   only the first, so every gather failed. When the reader was fixed to take either, the table
+   step still ended the recipe on the offset bench's missing figures at ss and ss_cold with
+   wire = 2 before the table was printed. The reader now takes whichever log the bench wrote and
+   fails only when neither is there, and the recipe prints the table before it exits with the
+   table's status, as make crossings does.
+
 Crossings table read the wrong run folders (bench)
    ``make crossings`` named a crossing's own run folder from its overrides as written
    (temp_80), while signoff names it from the number it read (temp_80.0), so the table failed at
@@ -377,6 +386,13 @@ Lane at ss with doubled wire loads still shut (open)
    there closes in time as much as in height, because the slow mux output turns its ISI into
    edge-timing spread that the limiting stages after it pass on and no boost code removes. The
    rows prbs_errors_wire2 and eye_height_wire2_project stay in signoff/pending.
+
+Slice saturation read at the bit centres only (open)
+   slice_saturation takes each slice's Vds less vdssat at the 1010 bit centres, where the low pad
+   is settled. The gate kick peaks just after the edge, while the pad is still moving, and the
+   driver bench does not sample there, so the rows bound the slices at the centres only. At three
+   crossings with slow passives even the centres fall below saturation (make crossings on
+   a4c05fa).
 
 Power by block moved with the re-sized output path
    Against the make wire run of bb603c6 at tt (the last per-block table, 26.96 mW in all) the
@@ -842,6 +858,14 @@ Lone-pulse edges read the top codes low with the slices in saturation
    read the lane's modulator eye at 218.6 against 219.2 mVppd at code 7 and 160.4 against
    164.4 mVppd at code 4 (offline rebuild on the cells before the first two slices shrank, model
    against schematic), and its scores rose with every code to code 7.
+
+Fitted edge corrections end short of zero (open)
+   The least-squares corrections of the short-run edges span 8 UI, and the fit takes them as zero
+   beyond that. At ss, code 7, they still read 1 to 7 mV there against peaks of 56 to 94 mV (step
+   deck of the design runs before the first two slices shrank), and the model carries each one on
+   past its record with the exponential tail that it gives the measured records. The model's eye
+   agrees with the lane within 3.1% at every corner with this, so it stays, but a longer fit window
+   or a model that stops the correction where the fit did would make the two consistent.
 
 Bias line with no DC path at the Newton start
    The whole lane at ss_cold with the passives 15% low found no operating point at wire 1 and 2.

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.sparse import csr_matrix
+from scipy.sparse.linalg import lsqr
 
 from ustro import spice, stage, waveform
 
@@ -443,9 +445,6 @@ def after_short_runs(time, diff, tau, rising, falling, tau_after):
     (upside down for a falling edge) and a constant for what the plain fall left. The corrections
     are solved by least squares on a 1 ps grid over the record.
     """
-    from scipy.sparse import csr_matrix
-    from scipy.sparse.linalg import lsqr
-
     bits = step_bits()
     edges, runs = edge_runs(bits)
     swing = (rising[-1] - falling[-1]) / 2
