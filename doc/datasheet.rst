@@ -2072,7 +2072,8 @@ the wire loads as estimated and doubled, on the design of commit a4c05fa, whose 
 of bb7865e. Each cell of the next table gives the figure at wire 1, then at wire 2, all from those
 runs (schematic). The target's reader stopped on the lane and tree logs, which have no run.log, so
 the figures were gathered again from the same run folders with the reader that takes either log,
-and no bench was run again. The offset bench stopped at ss and ss_cold with wire = 2 with
+and no bench was run again. make -j8 wire on c83bac4, with the reader fixed and the table printed
+before the target exits, gave the same table. The offset bench stopped at ss and ss_cold with wire = 2 with
 "comparator output changed during the reset half", so those cells have no figure (offset_wire2_slow
 under `Open items`_).
 
@@ -2993,7 +2994,8 @@ The locked corners pair slow transistors with slow passives and fast with fast. 
 runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges,
 and the whole lane at the fourth. It was run on commit a4c05fa, whose circuits are those of
 bb7865e, and the table below is the one that the target generated (schematic, make -j8 crossings on
-a4c05fa). The passives column gives rscale and cscale together. The clock runs at crossings 2 and 4
+a4c05fa). make -j8 crossings on 38f2a1f, whose circuits and benches are the same, gave the same
+table. The passives column gives rscale and cscale together. The clock runs at crossings 2 and 4
 to 8 leave cscale at the base corner's value, because signoff sim refuses it for that deck
 (crossings_clock_passives under `Open items`_).
 

@@ -157,8 +157,9 @@ there), and 4.9 for its faults. On that machine the transistor lane deck at tt t
 seconds (lane_cpu_seconds). Machines differ about threefold in speed, so compare that figure with
 the same deck's CPU seconds on another machine before comparing CI times. The clean-clone CI run
 of 6e385a0, which changed only make wire's log reader and the documents, took 27.9 minutes (exit 0,
-SIGNOFF OPEN, every row figure as in bb7865e) with the lane deck at tt at 194.6 CPU seconds. The
-clean-clone CI run of 92b212e took 41.2 minutes with the lane deck at 316.7 CPU seconds, that of 2f6c8c4 44.7
+SIGNOFF OPEN, every row figure as in bb7865e) with the lane deck at tt at 194.6 CPU seconds. That of 38f2a1f took 65.9 minutes (exit 0,
+SIGNOFF OPEN, the same four open misses) because make crossings and make wire shared the machine
+with it, so its time says nothing of CI alone. The clean-clone CI run of 92b212e took 41.2 minutes with the lane deck at 316.7 CPU seconds, that of 2f6c8c4 44.7
 minutes at 330, and that of 3f9361f 50.8 minutes at 367.
 
 ## Running it
