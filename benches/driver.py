@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Output stage bench: boost per code, pad levels and tail margin at the bit centres."""
+"""Output stage bench: boost per code, pad levels and tail margin at the bit centres, with the
+output stage driven through the lane's own select buffers and 4:1 mux."""
 
 import os
 import sys
@@ -15,6 +16,7 @@ from ustro.boost import MeasureError  # noqa: E402
 
 CODES = range(8)
 FULL_SCALE_TRIM = 127
+PROBES = stage.THROUGH_MUX
 
 
 def read_cap(log):
@@ -43,21 +45,24 @@ def main():
 
     for code in CODES:
         data_file = folder / f"code{code}.txt"
-        text = stage.pattern_deck(header, netlist, vdd, code, 0, data_file.name, with_ac=code == 0)
+        text = stage.pattern_deck(header, netlist, vdd, code, 0, data_file.name, with_ac=code == 0,
+                                  through_mux=True)
         log, _ = spice.run(text, folder, f"code{code}")
-        results[code] = stage.measure(stage.load(data_file))
+        results[code] = stage.measure(stage.load(data_file, PROBES), PROBES)
         report_settling(f"code {code}", results[code]["settling"])
         if code == 0:
             figures["pad_node_cap_schematic_ff"] = read_cap(log) * 1e15
 
     # worst trim: full scale, sinking from padp
     data_file = folder / "trim.txt"
-    text = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, data_file.name)
+    text = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, data_file.name, through_mux=True)
     spice.run(text, folder, "trim")
-    trimmed = stage.measure(stage.load(data_file))
+    trimmed = stage.measure(stage.load(data_file, PROBES), PROBES)
     report_settling("full-scale trim", trimmed["settling"])
 
-    # the pre-driver's poles around its crossing point, at the top code's load
+    # The pre-driver's poles around its crossing point, at the top code's load. The AC deck drives
+    # the pre-driver from the mux-like source, because the mux's own crossing point needs its
+    # clocks running; the poles are ratios of pre-driver nodes, so the source impedance drops out.
     pole_file = folder / "poles.txt"
     spice.run(stage.pole_deck(header, netlist, pole_file.name), folder, "poles")
     poles = waveform.read_wrdata(pole_file)

@@ -5,7 +5,9 @@
 .include parasitics.inc
 
 * loads
-* 125 ohm: 0.25 V each side at 2 mA
+* 125 ohm: 0.34 V each side at 2.7 mA (0.28 V at ss, where the tail gives 2.0 mA). The pre-driver
+* is not limiting at the 1010's amplitude, so the mux swing sets the boost: at 0.24 V code 7 read
+* 3.82 dB at ss, under the 4 dB it must reach.
 Routp vdd outp {125*rscale}
 Routn vdd outn {125*rscale}
 
@@ -33,8 +35,9 @@ Xs2 mid2 s2 tail vss nfet nfin=200 dvt={dv_s2}
 Xs3 mid3 s3 tail vss nfet nfin=200 dvt={dv_s3}
 
 * tail
-* 222 fins: 2.0 mA at 9 uA a unit
-Xtail tail vbn vss vss nfet nfin=222
+* 300 fins: 2.7 mA at 9 uA a unit. At ss the stack leaves the tail node near 0.09 V, so more fins
+* add little current there and slow the handovers with pair offsets.
+Xtail tail vbn vss vss nfet nfin=300
 
 * wire
 Cw_l0 l0 vss {0.15f*wire}

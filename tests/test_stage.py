@@ -370,3 +370,87 @@ def test_share_1010_reads_a_known_share():
     assert stage.share_1010(time, value) == pytest.approx(0.7, rel=1e-3)
     with pytest.raises(MeasureError):
         stage.share_1010(time, -value)
+
+
+# the deck through the mux
+
+def test_path_delay_reads_a_delay_longer_than_a_ui():
+    for delay in (15e-12, 55e-12, 95e-12):
+        time, value = _toggle_wave(0.0, delay=delay)
+        assert stage.path_delay(time, value) == pytest.approx(delay, abs=0.6e-12)
+
+
+def test_path_delay_does_not_take_inverted_data_for_a_later_edge():
+    time, value = _toggle_wave(0.0, delay=30e-12)
+    inverted = stage.path_delay(time, -value)
+    assert inverted == pytest.approx(30e-12, abs=0.6e-12)
+    # the 1010 read on inverted data then comes out negative, which the boost refuses
+    centres, bits = stage.toggle_centres(inverted)
+    assert boost.amplitude_at(time, -value, centres, bits) < 0
+
+
+def test_path_delay_fails_without_a_lone_edge_after_the_lead_run():
+    time, value = _toggle_wave(0.0)
+    with pytest.raises(MeasureError):
+        stage.path_delay(time, np.abs(value))
+    short = time < stage.bit_start(stage.LEAD_RUN)
+    with pytest.raises(MeasureError):
+        stage.path_delay(time[short], value[short])
+
+
+def _pwl_level(line, instant):
+    """Level of a PWL source line at an instant, from its points."""
+    text = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in text[0::2]]
+    return float(np.interp(instant, times, [float(word) for word in text[1::2]]))
+
+
+def test_lane_sources_carry_each_lane_its_own_bits():
+    vdd = 0.7
+    sources = {line.split()[0]: line for line in stage.lane_sources(vdd) if line.startswith("Vsrc")}
+    assert sorted(sources) == [f"Vsrc_lane{lane}" for lane in range(stage.LANES)]
+    for n in range(len(stage.PATTERN)):
+        lane = n % stage.LANES
+        # the flop takes the bit one phase period after the lane's change, 120 ps ahead of its window
+        taken = stage.bit_start(n) - 120e-12
+        assert _pwl_level(sources[f"Vsrc_lane{lane}"], taken) == pytest.approx(stage.PATTERN[n] * vdd)
+
+
+def test_mux_netlist_clocks_each_lane_flop_one_phase_after_its_own():
+    lines = stage.mux_netlist()
+    flops = {line.split()[0]: line.split() for line in lines if line.startswith("Xflop")}
+    for lane, phase in enumerate(("ck90", "ck180", "ck270", "ck0")):
+        words = flops[f"Xflop{lane}"]
+        assert words[2] == f"l{phase}" and words[3:5] == [f"l{lane}", f"l{lane}b"] and words[-1] == "outflop"
+    buffers = {line.split()[1]: line.split()[2] for line in lines if line.startswith("Xbuf")}
+    assert buffers == {phase: f"l{phase}" for phase in ("ck0", "ck90", "ck180", "ck270")}
+
+
+def test_probes_through_the_mux_reach_into_tx_output():
+    header, body = subcircuit(stage.OUTPUT_PATH.read_text(), "tx_output")
+    instances = {line.split()[0].lower(): line.split() for line in body if line.startswith("X")}
+    prefix, inner = stage.THROUGH_MUX.stage.split(".")
+    assert prefix == "xout" and instances[inner][-1] == "tx_stage"
+    assert instances[inner][1:3] == [name[len("v(xout."):-1] for name in stage.THROUGH_MUX.data]
+    assert instances["xmux"][-1] == "mux4_cml"
+
+
+def test_deck_through_the_mux_takes_no_mismatch():
+    with pytest.raises(stage.StageError):
+        stage.pattern_deck("h", "n", 0.7, 0, 0, "d.txt", {"driver_cml": {"dv_swp": 0.02}}, through_mux=True)
+    text = stage.pattern_deck("h", "n", 0.7, 7, 0, "d.txt", through_mux=True)
+    assert "tx_output" in text and "Rsp srcp" not in text
+    assert f"save {' '.join(stage.THROUGH_MUX.saved)}" in text
+
+
+def test_lead_bits_move_the_long_run_reading_ahead_of_the_next_edge():
+    # a kick on the last bits of each run, as a lane change feeds through the mux, is left out
+    time, value = _toggle_wave(0.0, delay=20e-12)
+    index = np.clip(((time - stage.START - 20e-12) // stage.UI).astype(int), 0, len(stage.PATTERN) - 1)
+    kicked = value.copy()
+    for end in (stage.LEAD_RUN, stage.LEAD_RUN + stage.LONG_RUN):
+        kicked[(index >= end - 2) & (index < end)] *= 0.9
+    lead = stage.THROUGH_MUX.lead_bits
+    assert stage.share_1010(time, kicked, lead) == pytest.approx(1.0, rel=1e-3)
+    assert stage.share_1010(time, kicked) > 1.05
+    assert stage.share_1010(time, kicked, lead) == pytest.approx(stage.share_1010(time, value, lead), rel=1e-6)
