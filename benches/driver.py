@@ -4,6 +4,7 @@ output stage driven through the lane's own select buffers and 4:1 mux."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,30 +42,34 @@ def main():
     spice.init_file(folder)
 
     figures = {}
+
+    # Every code, the full-scale trim (sinking from padp) and the pre-driver's poles at the top
+    # code's load. The pole deck drives the pre-driver from the mux-like source, because the mux's
+    # own crossing point needs its clocks running; the poles are ratios of pre-driver nodes, so
+    # the source impedance drops out.
+    decks = {f"code{code}": stage.pattern_deck(header, netlist, vdd, code, 0, "data.txt", with_ac=code == 0,
+                                               through_mux=True) for code in CODES}
+    decks["trim"] = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, "data.txt", through_mux=True)
+    decks["poles"] = stage.pole_deck(header, netlist, "poles.txt")
+
+    # The decks are independent, so they run side by side, one ngspice thread and one folder each.
+    folders = {name: folder / name for name in decks}
+    for place in folders.values():
+        place.mkdir(exist_ok=True)
+        spice.init_file(place)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(spice.run, deck, folders[name], name) for name, deck in decks.items()}
+        logs = {name: run.result()[0] for name, run in runs.items()}
+
     results = {}
-
     for code in CODES:
-        data_file = folder / f"code{code}.txt"
-        text = stage.pattern_deck(header, netlist, vdd, code, 0, data_file.name, with_ac=code == 0,
-                                  through_mux=True)
-        log, _ = spice.run(text, folder, f"code{code}")
-        results[code] = stage.measure(stage.load(data_file, PROBES), PROBES)
+        results[code] = stage.measure(stage.load(folders[f"code{code}"] / "data.txt", PROBES), PROBES)
         report_settling(f"code {code}", results[code]["settling"])
-        if code == 0:
-            figures["pad_node_cap_schematic_ff"] = read_cap(log) * 1e15
-
-    # worst trim: full scale, sinking from padp
-    data_file = folder / "trim.txt"
-    text = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, data_file.name, through_mux=True)
-    spice.run(text, folder, "trim")
-    trimmed = stage.measure(stage.load(data_file, PROBES), PROBES)
+    figures["pad_node_cap_schematic_ff"] = read_cap(logs["code0"]) * 1e15
+    trimmed = stage.measure(stage.load(folders["trim"] / "data.txt", PROBES), PROBES)
     report_settling("full-scale trim", trimmed["settling"])
 
-    # The pre-driver's poles around its crossing point, at the top code's load. The AC deck drives
-    # the pre-driver from the mux-like source, because the mux's own crossing point needs its
-    # clocks running; the poles are ratios of pre-driver nodes, so the source impedance drops out.
-    pole_file = folder / "poles.txt"
-    spice.run(stage.pole_deck(header, netlist, pole_file.name), folder, "poles")
+    pole_file = folders["poles"] / "poles.txt"
     poles = waveform.read_wrdata(pole_file)
     for name in ("first_mag", "second_mag"):
         if name not in poles:
