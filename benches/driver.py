@@ -18,6 +18,7 @@ from ustro.boost import MeasureError  # noqa: E402
 CODES = range(8)
 FULL_SCALE_TRIM = 127
 PROBES = stage.THROUGH_MUX
+DECK_WORKERS = 3
 
 
 def read_cap(log):
@@ -43,21 +44,23 @@ def main():
 
     figures = {}
 
-    # Every code, the full-scale trim (sinking from padp) and the pre-driver's poles at the top
-    # code's load. The pole deck drives the pre-driver from the mux-like source, because the mux's
+    # Every code, the full-scale trim (sinking from padp), the pre-driver's poles at the top code's
+    # load and the pad node's capacitance. The pole deck drives the pre-driver from the mux-like source, because the mux's
     # own crossing point needs its clocks running; the poles are ratios of pre-driver nodes, so
     # the source impedance drops out.
-    decks = {f"code{code}": stage.pattern_deck(header, netlist, vdd, code, 0, "data.txt", with_ac=code == 0,
-                                               through_mux=True) for code in CODES}
+    decks = {f"code{code}": stage.pattern_deck(header, netlist, vdd, code, 0, "data.txt", through_mux=True)
+             for code in CODES}
     decks["trim"] = stage.pattern_deck(header, netlist, vdd, 7, FULL_SCALE_TRIM, "data.txt", through_mux=True)
     decks["poles"] = stage.pole_deck(header, netlist, "poles.txt")
+    decks["cap"] = stage.cap_deck(header, netlist)
 
-    # The decks are independent, so they run side by side, one ngspice thread and one folder each.
+    # The decks are independent, so they run three at a time, one ngspice thread and one folder
+    # each. All eleven at once left make crossings' other benches past their time-outs.
     folders = {name: folder / name for name in decks}
     for place in folders.values():
         place.mkdir(exist_ok=True)
         spice.init_file(place)
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
         runs = {name: pool.submit(spice.run, deck, folders[name], name) for name, deck in decks.items()}
         logs = {name: run.result()[0] for name, run in runs.items()}
 
@@ -65,7 +68,7 @@ def main():
     for code in CODES:
         results[code] = stage.measure(stage.load(folders[f"code{code}"] / "data.txt", PROBES), PROBES)
         report_settling(f"code {code}", results[code]["settling"])
-    figures["pad_node_cap_schematic_ff"] = read_cap(logs["code0"]) * 1e15
+    figures["pad_node_cap_schematic_ff"] = read_cap(logs["cap"]) * 1e15
     trimmed = stage.measure(stage.load(folders["trim"] / "data.txt", PROBES), PROBES)
     report_settling("full-scale trim", trimmed["settling"])
 

@@ -19,7 +19,9 @@ from ustro.supply_split import Block  # noqa: E402
 UI = 40e-12
 WORD = 16
 WORD_PERIOD = WORD * UI
-STARTUP_BITS = 80
+# At ss_cold with wire = 2 the boost slices' current still rose by 1.06% over one PRBS7 period
+# from bit 80 (their gate common mode settles slowly), and by 0.70% from bit 112.
+STARTUP_BITS = 112
 PRBS_PERIOD = 127
 SETTLED_DRIFT = 0.01
 RESET_RELEASE = 410e-12

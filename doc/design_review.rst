@@ -5,8 +5,8 @@ This table keeps the faults found in the lane plan before design work, each work
 concrete failing case (DR1 to DR9), the cases of a second reading of the plan (R1 to R3), the
 faults found when the plan was revised after the first lane (DR10 to DR13), and the findings of a
 review of the built lane (DR14 to DR19), of the plan for calibration in mission (DR20 to DR23), and
-of the lane with every wire load doubled (DR24 to DR28), and of the retimed tree and the output
-path at doubled wire loads (DR29 to DR32).
+of the lane with every wire load doubled (DR24 to DR28), of the retimed tree and the output
+path at doubled wire loads (DR29 to DR32), and of the boost through the 4:1 mux (DR33).
 The calibration plan was worked through case by case by a reading that had no part in writing it,
 which also gave the second case under DR16. Each row gives the failing case, its severity, the fix,
 and the test or run that covers it. Where that part is not built yet, the row says so and names
@@ -476,3 +476,9 @@ the part.
        give the clean waveform's handover within 0.1 ps (the old measure put it 31.1 ps off), and
        so do uneven ngspice-like time steps with 22 mV of ringing on each select; a stuck select
        fails. The lane at the crossing that stopped was not run again in this revision.
+   * - DR33
+     - The driver bench fed tx_stage from an ideal source. Through mux4_cml code 7 reads 3.82 dB at
+       ss.
+     - moderate
+     - The bench drives tx_output from output flops. The mux tail has 300 fins.
+     - Boost rows, driver bench, schematic.

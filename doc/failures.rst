@@ -405,6 +405,56 @@ Power by block moved with the re-sized output path
    on the resistor-fed bias. The driver moved by -5%, the select buffers, the mux, the tree and the
    dividers by under 0.1%.
 
+Boost read on an ideal source instead of the 4:1 mux
+   The driver bench fed tx_stage from an ideal 0.25 V source through 125 Ω with 12 ps edges,
+   whose 1010 kept 97.18% of its long-run swing at the pre-driver input at ss. Driven by mux4_cml
+   through its select buffers, the 1010 there keeps 75.7%, and code 7 read 3.822 dB at ss against
+   4 dB (code 0 -0.843 dB), where the ideal source gave 4.313 dB. No row read the boost through the
+   mux, so no bench saw it. The driver bench now drives tx_output as tx_lane wires it, from output
+   flops on the local phases (design runs of the new bench's pattern decks at ss, codes 0 and 7, on
+   the cells of a6fa99d, schematic).
+
+Lead run too short through the mux
+   Through the mux the operating point has every select high, because the phases start low, and
+   at code 7 at ss the pads moved by 0.26% between the last two spans of the 16-bit lead run
+   against the bench's 0.25% (signoff sim of the driver bench at ss on 5cb767e's parent). A lane's
+   change also kicks the mux output through the off branch up to 220 ps ahead of its window. The
+   lead run is now 32 bits, and levels and the supply are read over one clock period ending six
+   bits ahead of the next edge. A supply ramp on the flops, as in the clock bench, left the pads
+   at code 7 moving by 0.86 to 1.0% at ss and ss_cold, so the flops' supply is steady from the
+   operating point.
+
+Code 7 at ss through the mux
+   The pre-driver is not limiting at the 1010's amplitude, so the 1010 that reaches the driver
+   gates follows the mux's 1010 amplitude more than its share: the faster muxes lowered the swing
+   and the boost. Variants at ss, code 7 (design runs of the driver bench's pattern decks through
+   the mux, codes 0 and 7, on variants of the cells of a6fa99d, schematic), against 3.822 dB:
+   mux loads of 90 Ω on a 308-fin tail 3.600 dB, 100 Ω on 278 fins 3.697 dB, select buffers at
+   170 Ω on a 274-fin tail 3.753 dB, select-buffer input devices of 80 fins 3.624 dB, select
+   switches of 150 fins 3.719 dB, a pre-driver first stage of 120 Ω on 405 fins 3.760 dB, a
+   second-stage tail of 1055 fins 3.994 dB, mux loads of 150 Ω 3.996 dB, 115 Ω on 266 fins
+   3.868 dB, 266 fins 3.968 dB, 300 fins 4.033 dB, 340 fins 4.081 dB, and 140 Ω on 300 fins
+   4.115 dB. Second-stage loads of 42 Ω gave 4.032 dB but add Miller load to the first stage,
+   whose pole is 19.96 ps against 20 at ss_cold with wire = 2, so they were left out. A larger mux
+   current moves the handovers more with pair offsets: handover_spacing_mismatch at ss read
+   4.318 ps with 300 fins, 4.568 ps with 140 Ω on 300 fins, 4.258 ps with 150 Ω, 4.348 ps with
+   140 Ω on 260 fins, and 4.09, 4.168 and 4.283 ps with data switches of 130 fins on 280, 300 and
+   330-fin tails (3.917 and 4.019 dB on 280 and 330 fins, the first two read with the supply ramp
+   above, not settled, and 3.993 dB on 300), against 3.974 ps (signoff sim of the clock bench at
+   ss on each variant). The tail went to 300 fins with the data switches as they were. The
+   330-fin tail with 130-fin data switches read about the same boost with 0.035 ps less handover
+   error, but its tail node fell to 73 mV at ss against 85 mV.
+
+Boost with fast passives through the mux (open)
+   At ss with the resistors and capacitors 15% low, code 7 reads 2.020 dB through the mux
+   (code 0 -2.062 dB) where the ideal source gave 4.048 dB. Every CML load is 15% lower while its
+   tail holds its current, so every swing is 15% smaller, and the 1010 at the driver gates falls
+   from 425 to 264 mVppd at code 0. The mux tail of 300 fins gave 2.202 dB, second-stage loads of
+   42 Ω 2.312 dB and a second-stage tail of 1055 fins 2.196 dB (the same design runs at ss with
+   rscale = cscale = 0.85). A mend needs tail currents that follow the load resistors, so that
+   the swings hold over the passives' spread, which the bias does not do today. The
+   boost_high_*fast_passives rows stand in signoff/pending.
+
 Clocking and 4:1
 ----------------
 

@@ -306,6 +306,8 @@ def test_burst_windows_sit_in_zeros_past_the_counted_1010():
         assert last <= end and not any(stage.PATTERN[first_zero:last])
     assert stage.PATTERN[stage.BURST_END - 2] == 1
     assert stage.bit_start(stage.COUNTED_END) < after_burst[0]
+    # through the mux the lanes move for the 1010's first edge lead_bits ahead of it
+    assert after_edge[1] <= stage.bit_start(stage.TOGGLE_START - stage.THROUGH_MUX.lead_bits)
 
 
 def test_worst_burst_move_in_either_order():

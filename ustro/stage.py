@@ -30,7 +30,8 @@ EDGE = 12e-12
 # are let pass and 32 counted. The last two bits are not counted either, because no edge follows
 # them and the pads miss the next edge's feedthrough.
 LEAD_RUN = 32
-LONG_RUN = 40
+# the zeros reach AFTER_SKIP bits and a span past the edge before the lanes move for the next one
+LONG_RUN = 44
 TOGGLE_BITS = 82
 SETTLE_BITS = 48
 TAIL_BITS = 2
@@ -334,17 +335,14 @@ def comparator_idle():
 
 
 def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mismatch=None, title="",
-                 with_ac=False, max_step=MAX_STEP, shunt=SHUNT, through_mux=False):
-    """The 1010-after-long-runs transient of the driver bench, and with_ac the pad node's
-    capacitance at CAP_FREQ from a current probe. through_mux drives tx_stage through tx_output
+                 max_step=MAX_STEP, shunt=SHUNT, through_mux=False):
+    """The 1010-after-long-runs transient of the driver bench. through_mux drives tx_stage through tx_output
     from the lane flops, which hold no mismatch hooks; otherwise the mux-like source drives it."""
     if through_mux and mismatch:
         raise StageError("the deck through the mux takes no mismatch draw")
     probes = THROUGH_MUX if through_mux else STAND_IN
     saved = " ".join(probes.saved)
     path = mux_netlist(shunt) + lane_sources(vdd) if through_mux else netlist(mismatch, shunt) + pattern_sources(vdd)
-    probe = ["Iprobe 0 padp DC 0 AC 1"] if with_ac else []
-    ac = [f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}", "let cpad = imag(1/v(padp))/(2*pi*frequency)", "print cpad"]
     lines = [
         f"* output stage pattern{title}, boost code {boost_code}, trim code {trim_code:+d}",
         *includes(header, netlist_path, through_mux),
@@ -352,7 +350,6 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
         *path,
         *controls(boost_code, trim_code),
         *comparator_idle(),
-        *probe,
         "* with a full-scale trim at ss_cold the default 100 Newton iterations fell back to a",
         "* transient op, which leaves the bias to settle during the first run",
         ".options itl1=1000",
@@ -364,12 +361,36 @@ def pattern_deck(header, netlist_path, vdd, boost_code, trim_code, data_file, mi
         "set wr_vecnames",
         "option numdgt=7",
         f"wrdata {data_file} {saved}",
-        *(ac if with_ac else []),
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def cap_deck(header, netlist_path, boost_code=0):
+    """The pad node's capacitance at CAP_FREQ from a current probe, with the data source held at a
+    one. The mux-like source stands in, because an operating point with the lane flops' floating
+    slave nodes failed at ss_cold at 0.735 V, and the pad node does not see the source."""
+    return "\n".join([
+        f"* pad node capacitance, boost code {boost_code}",
+        *includes(header, netlist_path),
+        "",
+        *netlist(),
+        *controls(boost_code, 0),
+        *comparator_idle(),
+        *static_sources(1),
+        "Iprobe 0 padp DC 0 AC 1",
+        ".options itl1=1000",
+        "",
+        ".control",
+        f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
+        "let cpad = imag(1/v(padp))/(2*pi*frequency)",
+        "print cpad",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 # The pre-driver's stages around their crossing point, where the second stage's gain and so the
