@@ -52,7 +52,7 @@ lane: deps harness
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model driver clock tree offset chopper: deps harness stepper
-	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 7 CPU minutes on four threads, driver about 3.5 a run with the wire and crossing rows run beside it, clock 2, tree about 7 a run, its deck and the push-out points of its capture cells side by side in about 5 minutes of wall time, with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
+	@echo "$@ bench at $(CORNER): one signoff sim starts now (model about 7 CPU minutes on four threads, driver about 11 a run, its decks three at a time, with the wire and crossing rows run beside it, clock 2, tree about 7 a run, its deck and the push-out points of its capture cells side by side in about 5 minutes of wall time, with the wire = 2 rows run beside it at ss and ss_cold, offset 15 on four threads, chopper under 1)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: harness
@@ -87,6 +87,8 @@ reach-lane: deps harness
 	signoff sim $(REACH_CONFIG) reach_lane --corner ss
 	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
 
+# The lane runs go first, on their own, because beside the driver runs, each of which runs its
+# crossing and wire variants side by side, a lane ran past its 40-minute time-out.
 # every margin at wire loads as estimated and doubled. Each run works in its own copy of the
 # tree, because two runs of one bench would share a sign-off folder. Only the run's own folder is
 # read, since signoff sim also runs the at variants of the bench's rows (the driver's crossings)
@@ -96,9 +98,10 @@ WIRE_CORNERS := tt ss ss_cold
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
 
 wire: deps harness stepper
-	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 255 CPU minutes; make -j8 wire runs eight at a time"
+	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 310 CPU minutes; make -j8 wire runs eight at a time"
 	rm -rf build/wire
-	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(WIRE_RUNS)))
+	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter lane-%,$(WIRE_RUNS))))
+	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter-out lane-%,$(WIRE_RUNS))))
 	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md; status=$$?; \
 	  cat build/wire/table.md; exit $$status
 
@@ -119,10 +122,11 @@ build/wire/%/figures.log:
 CROSSING_RUNS = $(shell $(PYTHON) -m ustro.crossings --runs)
 
 crossings: deps harness stepper
-	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 230 CPU minutes (a run of driver about 3.5, clock 3, tree 7 in two processes, offset 15 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 295 CPU minutes (a run of driver about 11, clock 3, tree 7 in two processes, offset 15 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
 	@runs="$(CROSSING_RUNS)"; test -n "$$runs" || { echo "crossings: ustro.crossings --runs listed no run"; exit 1; }
 	rm -rf build/crossings
-	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(CROSSING_RUNS)))
+	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter lane-%,$(CROSSING_RUNS))))
+	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter-out lane-%,$(CROSSING_RUNS))))
 	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \
 	  cat build/crossings/table.rst; exit $$status
 

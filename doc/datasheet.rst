@@ -1094,32 +1094,43 @@ fails a case.
 Driver bench
 ~~~~~~~~~~~~
 
-The driver bench runs the output stage (tx_stage, schematic) with 150 fF pads, the chopper and the
-comparator's inputs, into 50 Ω lines to vdd. It runs at the four corners, at ss and ss_cold again
-with the wire loads doubled, and at six crossings of the specification's ranges (see `Crossed
+The driver bench runs the output path as tx_lane wires it (tx_output, schematic): the bias, the
+four select buffers, the 4:1 mux and the output stage with 150 fF pads, the chopper and the
+comparator's inputs, into 50 Ω lines to vdd. Each lane of the mux comes from an output flop
+clocked through a local phase buffer as in tree16to4 (l0 on ck90, l1 on ck180, l2 on ck270, l3 on
+ck0) and fed through a data buffer, and the four phases come from the benches' own sources, 20 ps
+edges through 100 Ω. The flops and phase buffers run on their own supply, so the bench's supply
+current is the CML supply alone. The bench runs at the four corners, at ss and ss_cold again with
+the wire loads doubled, and at six crossings of the specification's ranges (see `Crossed
 corners`_).
 
-Each run starts from the operating point with 16 ones, then holds 40 zeros after the edge and ends
-with 82 bits of 1010 and 36 zeros. The long-run amplitude is read over the last three bits of each
-run. Of the 1010, the first 48 bits settle the bias and the driver's tail gate, 32 bits are counted,
-and the last two are left out, because no edge follows them. Before the stiff bias line the 1010
-needed 208 bits to settle. With it, the counted halves of the 208-bit pattern moved by under 0.001%
-in every run at ss and ss_cold (clean-clone CI run of 87a13f5, driver bench, schematic), so the
-settling span was cut to 48 bits, which halves the run. For every run the bench prints how far the
-pad levels (as a share of the long-run amplitude) and the supply current moved over the last three
-bits of each run against the three before, and how far the 1010 amplitude moved between the halves
-of the counted toggles. It fails when any move exceeds 0.25%, and it prints the largest as
-settling_move_max_pct. Its decks allow 1000 Newton iterations, because with a full-scale trim at
-ss_cold the default fell back to a transient operating point. Its transients take steps of at most 2
-ps, which at ss moved every boost by 0.001 dB or less against 1 ps (design run of the driver bench
-at ss on the cells of 988c1ec with the shorter pattern, schematic). A run takes about 3.5 CPU
-minutes.
+Each run starts from the operating point with 32 ones, then holds 44 zeros after the edge and ends
+with 82 bits of 1010 and 36 zeros. Bit n of the pattern enters the mux on the handover into lane
+n mod 4, so during the 1010 every lane holds its level and only the selects move. The long-run
+amplitude is read over four bits of each run, one of each lane, ending six bits ahead of the next
+edge, because a lane changes up to 220 ps ahead of its window and the off branch's gate kicks the
+mux output then. The delay from the pattern to each node is taken from the lone edge after the
+lead run, so a path longer than a UI is read right. Of the 1010, the first 48 bits settle the bias
+and the driver's tail gate, 32 bits are counted, and the last two are left out, because no edge
+follows them. For every run the bench prints how far the pad levels (as a share of the long-run
+amplitude) and the supply current moved over those four bits against the four before, and how far
+the 1010 amplitude moved between the halves of the counted toggles. It fails when any move exceeds
+0.25%, and it prints the largest as settling_move_max_pct. Its decks allow 1000 Newton iterations,
+because with a full-scale trim at ss_cold the default fell back to a transient operating point. Its
+transients take steps of at most 2 ps. The eleven decks of a run (eight codes, the full-scale
+trim, the pre-driver's poles and the pad capacitance) run three at a time, about 11 CPU minutes a
+run.
 
-An AC deck at code 7, with both data sources at the middle of their swing, gives the time constant
-of each pre-driver stage, the first from the mux-side input to the first stage's output and the
-second from there to the driver gates. At code 7 the bench also prints the 1010's share of the
-long-run swing at the mux-side input, the first stage's output and the driver gates, and the least
-drain-source voltage less vdssat of each slice's device on the low pad at the 1010 bit centres.
+An AC deck at code 7 gives the time constant of each pre-driver stage, the first from the
+mux-side input to the first stage's output and the second from there to the driver gates. It
+drives the pre-driver from a 0.25 V source through 125 Ω with both sides at the middle of their
+swing, because the mux's own crossing point needs its clocks running. The poles are ratios of
+pre-driver nodes, so the source drops out. The pad node's capacitance comes from an AC probe on
+padp on the same kind of deck with the data held at a one, because an operating point with the
+flops' floating slave nodes failed at ss_cold at 0.735 V. At code 7 the bench also prints the
+1010's share of the long-run swing at the mux output, the first stage's output and the driver
+gates, and the least drain-source voltage less vdssat of each slice's device on the low pad at the
+1010 bit centres.
 
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.

@@ -455,6 +455,27 @@ Boost with fast passives through the mux (open)
    the swings hold over the passives' spread, which the bias does not do today. The
    boost_high_*fast_passives rows stand in signoff/pending.
 
+Level after a 1010 burst through the mux (open)
+   Through the mux the pads' zero level 32 bits after a 1010 burst differs from the level as far
+   after a single edge by 0.34% of the long-run amplitude at ss_cold and 0.10% at ss, in the run
+   with a full-scale trim at code 7, against burst_level_move's 0.1% (0.066% with the ideal
+   source). The slices' gate common mode vcm differs by 10.8 mV between the two spans at ss_cold:
+   the slices' coupling capacitors hang on vcm through Rb, so with the 10 kΩ taps it recovers over
+   several nanoseconds from what the burst moved, and the mux's partial 1010 moves it further than
+   the ideal source did. With the mux tail of 222 fins the figure was 0.461% at ss_cold, with
+   300 fins 0.341%, and with taps of 2.5 kΩ (Rlow 30 kΩ) 0.052% at ss_cold and 0.099% at ss, but
+   that variant's operating point failed at ss_cold at code 0 (design runs of the driver bench's
+   decks through the mux, schematic). A first reading also took the single edge's span up to
+   bit 68 while the lanes moved for the edge at bit 72, so the long run of zeros is now 44 bits.
+   The row stands in signoff/pending.
+
+Lane supply still moving at ss_cold with doubled wire loads
+   With the 300-fin mux tail the lane at ss_cold with wire = 2 drew 1.06% more supply current one
+   PRBS7 period after its first compared word, against the bench's 1% (0.95% before), and gave no
+   figure. The boost slices' current rose from 4.56 to 5.21 mA over the run, as vcm settles (see
+   above). The lane bench now compares from bit 112 instead of 80, which reads 0.70% there and
+   0.67% at ss_cold (signoff sim of the lane bench at ss_cold on 3b1cb37 with the later start).
+
 Clocking and 4:1
 ----------------
 

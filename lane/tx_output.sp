@@ -1,7 +1,7 @@
 * tx_output: bias, select buffers, 4:1 mux, output stage and offset sense of one lane
 * The lane model characterises this same subcircuit, so the lane and the model share one netlist
-* of the output path. The output stage itself is tx_stage, which the driver and offset benches
-* load on its own.
+* of the output path. The driver bench loads it too, and the offset bench loads tx_stage on its
+* own.
 .subckt tx_output vdd vss iref ck0 ck90 ck180 ck270 l0 l0b l1 l1b l2 l2b l3 l3b
 + b0 b1 b2 b3 b4 b5 b6 trim_sign m0 m1 m2 m3 m4 m5 m6 bal swap cmp_short cmp_clk
 + cmp_trim_sign c0 c1 c2 c3 c4 cmp_out padp padn

@@ -144,7 +144,7 @@ wall time in earlier runs, one ngspice thread each on a loaded machine:
 | lane_code7 | about 6 (the same at boost code 7) | 4 |
 | model | about 3.2 on four threads side by side | 4 |
 | offset | 5.2 to 5.6 on four threads | 4 |
-| driver | 4 to 8 minutes of wall time a condition in earlier runs | 12 (four corners, ss and ss_cold again with wire = 2, and six crossings) |
+| driver | about 11 (eleven decks of about one CPU minute each at ss, three at a time, design runs) | 12 (four corners, ss and ss_cold again with wire = 2, and six crossings) |
 | tree | 1.5 for the tree deck and 2.5 for the push-out points beside it, three fixtures at a time, at tt | 6 (four corners, ss and ss_cold again with wire = 2) |
 | clock | 2.5 to 3 minutes of wall time in earlier runs | 4 |
 | chopper, drain | under 1 minute of wall time | 6 and 4 |
@@ -185,9 +185,9 @@ test fails. Other benches run the same way at any corner, for example `make mode
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
 5 CPU minutes), `make reach` (the model's channel sweep at ss, about 10), `make reach-lane` (the
 transistor lane at ss on a trace stretched to 7 dB, about 16), `make -j8 wire` (every margin at
-wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 255 CPU minutes in all,
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 310 CPU minutes in all,
 each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 230 CPU minutes in all
+and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 295 CPU minutes in all
 under build/crossings, tabled in build/crossings/table.rst). Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
 sim exited non-zero, which it also does for a row missed at a crossing. Today make wire stops
@@ -290,7 +290,7 @@ FAIL, and 7 when FAIL never comes after that.
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf subcircuit a file, with the reason for each size, and parasitics.inc, the nfet and pfet primitives of which every transistor is an instance, with their junction geometry and per-fin contact estimates |
-| lane/ | the levels above the cells: tree16to4, tx_stage (pre-driver, driver, boost slices, trim DAC, pads, chopper and comparator, the one output-stage netlist that the lane and the driver and offset benches instantiate), tx_output (bias, select buffers, 4:1 mux and tx_stage, also characterised by the lane model) and tx_lane |
+| lane/ | the levels above the cells: tree16to4, tx_stage (pre-driver, driver, boost slices, trim DAC, pads, chopper and comparator, the one output-stage netlist that the lane and every output-stage bench instantiate), tx_output (bias, select buffers, 4:1 mux and tx_stage, which the driver bench and the lane model load too) and tx_lane |
 | channel/ | the generated trace netlist (do not edit, `make channel` writes it) |
 | rtl/ | ustro_logic, one SystemVerilog module a file |
 | flow/ | the OpenROAD flow script (run.sh), its config.mk and constraints.sdc, the per-corner report step and the layout plot |
