@@ -2598,11 +2598,11 @@ Boost per code
 
 The driver bench measures the boost at each code as the ratio of the 1010 amplitude to the long-run
 amplitude at the pads, with the lowest pad and the driver tail's margin over its saturation voltage
-at the 1010 bit centres (schematic, settled runs, clean-clone CI run of bb7865e). The table gives
+at the 1010 bit centres (schematic, settled runs, clean-clone CI run of 79acf50). The table gives
 the paired corners ss and ss_cold, and the crossings are under `Crossed corners`_. The step of a
 code is its boost less that of the code below, from the printed boosts.
 
-.. list-table:: Boost per code (schematic, driver bench, clean-clone CI run of bb7865e)
+.. list-table:: Boost per code (schematic, driver bench, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 8 12 12 12 12 11 11 11 11
 
@@ -2616,88 +2616,90 @@ code is its boost less that of the code below, from the printed boosts.
      - Tail margin at ss (mV)
      - Tail margin at ss_cold (mV)
    * - 0
-     - -0.634
+     - -0.7087
      -
-     - -0.4441
+     - -0.2798
      -
-     - 0.504
-     - 0.5019
-     - 128.9
-     - 140.1
+     - 0.506
+     - 0.5005
+     - 118.6
+     - 140.4
    * - 1
-     - 0.09582
-     - 0.730
-     - 0.336
-     - 0.780
-     - 0.4897
-     - 0.487
-     - 127.7
-     - 139.1
+     - -0.01667
+     - 0.692
+     - 0.4886
+     - 0.768
+     - 0.4922
+     - 0.4855
+     - 117.8
+     - 139.4
    * - 2
-     - 0.8172
-     - 0.721
-     - 1.11
-     - 0.774
-     - 0.4744
-     - 0.4709
-     - 126.3
-     - 137.9
+     - 0.6701
+     - 0.687
+     - 1.251
+     - 0.762
+     - 0.4773
+     - 0.4694
+     - 116.8
+     - 138.3
    * - 3
-     - 1.54
-     - 0.723
-     - 1.888
-     - 0.778
-     - 0.4578
-     - 0.4533
-     - 124.6
-     - 136.5
+     - 1.361
+     - 0.691
+     - 2.018
+     - 0.767
+     - 0.4611
+     - 0.4517
+     - 115.6
+     - 136.9
    * - 4
-     - 2.253
-     - 0.713
-     - 2.659
-     - 0.771
-     - 0.4401
-     - 0.4343
-     - 122.6
-     - 134.8
-   * - 5
-     - 2.95
-     - 0.697
-     - 3.42
+     - 2.043
+     - 0.682
+     - 2.779
      - 0.761
-     - 0.4213
-     - 0.4139
-     - 120
-     - 132.6
+     - 0.4438
+     - 0.4327
+     - 114.1
+     - 135.1
+   * - 5
+     - 2.715
+     - 0.672
+     - 3.519
+     - 0.740
+     - 0.4254
+     - 0.4125
+     - 112.2
+     - 133
    * - 6
-     - 3.634
-     - 0.684
-     - 4.169
-     - 0.749
-     - 0.4013
-     - 0.3921
-     - 116.7
-     - 129.8
+     - 3.375
+     - 0.660
+     - 4.23
+     - 0.711
+     - 0.4059
+     - 0.3913
+     - 109.7
+     - 130.2
    * - 7
-     - 4.313
-     - 0.679
-     - 4.916
-     - 0.747
-     - 0.3797
-     - 0.3684
-     - 112.1
-     - 125.7
+     - 4.034
+     - 0.659
+     - 4.969
+     - 0.739
+     - 0.3847
+     - 0.3677
+     - 106.2
+     - 126.1
 
-Boost rises by 0.679 to 0.730 dB a code at ss and by 0.747 to 0.780 dB at ss_cold, the largest step
+
+Boost rises by 0.659 to 0.692 dB a code at ss and by 0.711 to 0.768 dB at ss_cold, the largest step
 at ss_cold under the 0.8 dB of boost_step_max. At both corners the first step is the largest. From
-code 0 to code 7 the lowest pad falls by 0.124 V at ss and 0.134 V at ss_cold, and the tail margin
-loses 16.8 and 14.4 mV. Code 0 is the driver alone and sits 0.44 to 0.63 dB below the long-run
-level at the paired corners.
+code 0 to code 7 the lowest pad falls by 0.121 V at ss and 0.133 V at ss_cold, and the tail margin
+loses 12.4 and 14.3 mV. Code 0 is the driver alone behind the 4:1 mux and sits 0.28 to 0.71 dB below
+the long-run level at the paired corners, because the mux and the pre-driver pass only part of the
+1010.
 
 .. image:: plots/boost_ss.png
    :alt: Boost at the pads against code at ss, driver bench
 
-The boost plot is the driver bench's at ss in the clean-clone CI run of bb7865e (``make plots``,
+The boost plot is the driver bench's at ss in the clean-clone CI run of 79acf50 (``make plots``,
 schematic).
 
 Slice bias
@@ -3003,12 +3005,12 @@ Crossed corners
 
 The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``
 runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges,
-and the whole lane at the fourth. It was run on commit a4c05fa, whose circuits are those of
-bb7865e, and the table below is the one that the target generated (schematic, make -j8 crossings on
-a4c05fa). make -j8 crossings on 38f2a1f, whose circuits and benches are the same, gave the same
-table. The passives column gives rscale and cscale together. The clock runs at crossings 2 and 4
-to 8 leave cscale at the base corner's value, because signoff sim refuses it for that deck
-(crossings_clock_passives under `Open items`_).
+and the whole lane at the fourth. The table below is the one that the target generated on commit
+511163b, whose circuits and benches are those of this revision (schematic, make -j8 crossings). In
+that run the lane at crossing 4 passed its 40-minute time-out beside the driver runs, so it was run
+again on its own, and the target now runs its lane runs first. The passives column gives rscale and
+cscale together. The clock runs at crossings 2 and 4 to 8 leave cscale at the base corner's value,
+because signoff sim refuses it for that deck (crossings_clock_passives under `Open items`_).
 
 .. list-table::
    :header-rows: 1
@@ -3046,17 +3048,17 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 80
      - 0.85
      - 0.002
-     - 3.46
-     - 75.6
-     - 37.4
-     - -0.143
-     - 4.78
-     - 0.716
-     - 0.686
-     - 173.2
-     - 0.391
+     - 3.74
+     - 75.2
+     - 37.5
+     - -0.069
+     - 4.75
+     - 0.702
+     - 0.672
+     - 172.7
+     - 0.392
      - 9.9
-     - 22.4
+     - 23.1
      - 2.58
      - 39.2
      - 17
@@ -3072,18 +3074,18 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 0.665
      - 80
      - 1.15
-     - 0.001
-     - 3.43
-     - 76.6
-     - 36.6
-     - -0.483
-     - 4.61
-     - 0.763
-     - 0.693
-     - 150.2
-     - 0.351
+     - 0.002
+     - 3.60
+     - 76.2
+     - 36.7
+     - -0.354
+     - 4.67
+     - 0.753
+     - 0.684
+     - 149.9
+     - 0.349
      - 13.5
-     - -22.4
+     - -26.0
      - 2.61
      - 43.2
      - 16
@@ -3100,17 +3102,17 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - -20
      - 1.15
      - 0.001
-     - 2.89
-     - 66.6
-     - 43.8
-     - -0.362
-     - 5.03
-     - 0.784
-     - 0.751
-     - 178.2
-     - 0.412
+     - 3.07
+     - 65.9
+     - 43.9
+     - -0.223
+     - 5.07
+     - 0.774
+     - 0.732
+     - 178.9
+     - 0.411
      - 13.2
-     - 22.2
+     - 37.7
      - 2.58
      - 42.9
      - 16
@@ -3127,17 +3129,17 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - -20
      - 0.85
      - 0.001
-     - 3.58
-     - 58.9
-     - 49.5
-     - -0.090
-     - 5.00
-     - 0.739
-     - 0.719
-     - 139.2
-     - 0.410
+     - 3.87
+     - 58.5
+     - 49.3
+     - -0.039
+     - 4.85
+     - 0.715
+     - 0.688
+     - 136.7
+     - 0.412
      - 9.3
-     - 87.5
+     - 95.6
      - 2.81
      - 36.8
      - 18
@@ -3147,24 +3149,24 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 146
      - 0
      - 145
-     - 237.2
+     - 244.7
    * - 5
      - ff
      - 0.735
      - -20
      - 1.15
-     - 0.000
-     - 2.69
+     - 0.001
+     - 2.72
      - 83.7
-     - 30.6
-     - -0.336
-     - 5.05
-     - 0.797
-     - 0.733
-     - 227.3
-     - 0.403
+     - 30.8
+     - -0.265
+     - 5.09
+     - 0.793
+     - 0.727
+     - 227.4
+     - 0.402
      - 15.3
-     - -9.7
+     - -12.9
      - 2.36
      - 53.5
      - 16
@@ -3181,17 +3183,17 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 80
      - 0.85
      - 0.001
-     - 4.63
-     - 53.9
-     - 53.4
-     - -0.508
-     - 4.05
-     - 0.665
-     - 0.640
-     - 126.9
-     - 0.424
+     - 5.22
+     - 53.6
+     - 53.3
+     - -1.898
+     - 2.20
+     - 0.617
+     - 0.563
+     - 116.2
+     - 0.447
      - 8.8
-     - 76.2
+     - 113.0
      - 7.78
      - 37.6
      - 17
@@ -3207,18 +3209,18 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 0.665
      - 80
      - 1.15
-     - 0.001
-     - 3.61
-     - 66.2
-     - 43.9
-     - -0.525
-     - 4.53
-     - 0.754
-     - 0.686
-     - 132.8
-     - 0.361
+     - 0.002
+     - 3.93
+     - 65.7
+     - 44.0
+     - -0.404
+     - 4.56
+     - 0.740
+     - 0.674
+     - 131.2
+     - 0.360
      - 12.9
-     - -2.6
+     - -3.2
      - 2.50
      - 39.2
      - 16
@@ -3235,17 +3237,17 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - 80
      - 0.85
      - 0.001
-     - 3.85
-     - 60.8
+     - 4.38
+     - 60.5
      - 48.2
-     - -0.379
-     - 4.22
-     - 0.668
-     - 0.648
-     - 177.8
-     - 0.468
+     - -1.095
+     - 3.13
+     - 0.631
+     - 0.578
+     - 168.6
+     - 0.483
      - 8.8
-     - 64.3
+     - 91.2
      - 7.10
      - 37.4
      - 15
@@ -3257,32 +3259,37 @@ to 8 leave cscale at the base corner's value, because signoff sim refuses it for
      - not run
      - not run
 
-In 15 of the 33 runs signoff sim exited 1 (every clock run, the driver runs at crossings 2, 3, 5
-and 7, the offset runs at crossings 6 and 8 and the lane at crossing 4). It does so for a missed
-row of the specification as well as for a failed run, and every figure above was printed, so no
-run stopped short. A run also judges the rows whose own overrides it crosses, so the driver runs
+In 18 of the 33 runs signoff sim exited 1 (every clock run, the driver runs at crossings 2 to 8,
+the offset runs at crossings 6 and 8 and the lane at crossing 4). It does so for a missed row of
+the specification as well as for a failed run, and every figure above was printed, so no run
+stopped short. A run also judges the rows whose own overrides it crosses, so the driver runs
 judged the wire = 2 rows at their crossings too.
 
-Every boost figure in the table meets the limits of the boost rows (code 0 at most 0 dB, code 7 at
-least 4 dB, steps from 0.05 to 0.8 dB), with the least room at crossing 5 (largest step 0.797 dB)
-and crossing 6 (code 7 at 4.05 dB). The lane at crossing 4 carries every bit at the pads and at the
-mux inputs with an eye of 237.2 mVppd, and draws 0.8248 pJ/bit. The tree keeps 30.6 ps or more on
-either side of its windows. These misses stand:
+The driver bench reads the boost through the 4:1 mux. Code 0 stays at or under 0 dB and every step
+between 0.05 and 0.8 dB at all eight crossings, with the least room at crossing 5 (largest step
+0.793 dB) and crossing 4 (code 0 at -0.039 dB). The lane at crossing 4 carries every bit at the
+pads and at the mux inputs with an eye of 244.7 mVppd, and draws 0.8375 pJ/bit. The tree keeps
+30.8 ps or more on either side of its windows. These misses stand:
 
+- With the passives 15% low at ss (crossings 6 and 8) code 7 reaches only 2.20 and 3.13 dB, against
+  4 dB. Every CML swing is 15% smaller there, and the rows boost_high_fast_passives and
+  boost_high_high_supply_fast_passives stand in signoff/pending.
 - The offset after trim is 7.78 mV at crossing 6 and 7.10 mV at crossing 8, ss at 80 °C with fast
   passives, against 5 mV (2.36 to 2.81 mV at the other six). The balanced trim cannot see the
   output stage's mission term, which is largest there, and the trim in mission (REFINE) is the
   planned mend.
-- The handover spacing with offsets is 2.69 to 4.63 ps, over 1.5 ps at every crossing, as at the
+- The handover spacing with offsets is 2.72 to 5.22 ps, over 1.5 ps at every crossing, as at the
   locked corners.
 - With slow passives and fast or typical transistors (crossings 2, 5 and 7) the slice on the low
-  pad leaves saturation at code 7, by 22.4, 9.7 and 2.6 mV. The termination is 15% high there, so
+  pad leaves saturation at code 7, by 26.0, 12.9 and 3.2 mV. The termination is 15% high there, so
   the low pad falls further than the rest level follows. No row judges the slices at these
-  crossings, and their boost rows are met, but the slices' linearity there is open
-  (slice_saturation_slow_passives in signoff/pending).
+  crossings (slice_saturation_slow_passives in signoff/pending).
+- The level after a 1010 burst moves by 0.70% at crossing 3, 0.47% at crossing 5 and 0.23% at
+  crossing 4, printed against burst_level_move, which is judged at ss and ss_cold and stands in
+  signoff/pending.
 - With wire = 2 the pre-driver's first pole reads 20.26, 20.15 and 22.87 ps at crossings 2, 3 and 5,
-  and code 7 reads 3.729 dB at crossing 7, printed against the limits of the wire = 2 rows, which
-  are judged only at ss and ss_cold.
+  and code 7 reads -1.34 to 3.86 dB at the crossings, printed against the limits of the wire = 2
+  rows, which are judged only at ss and ss_cold.
 
 The sign-off judges the four boost rows of the driver bench at six crossings where the paired
 corners would hide a miss (schematic, settled runs, clean-clone CI run of bb7865e). They are the
