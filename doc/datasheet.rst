@@ -658,7 +658,7 @@ Lane bench
 ~~~~~~~~~~
 
 The lane bench runs the whole transistor lane (schematic) on PRBS7 at the trained codes. It skips
-80 start-up bits and then compares every settled bit at the modulator. The lane_code7 bench runs
+112 start-up bits and then compares every settled bit at the modulator. The lane_code7 bench runs
 the same script with the boost held at code 7, whatever training gives.
 
 It also compares the tree's four lanes where the 4:1 takes them, so that the tree is judged apart
@@ -666,11 +666,10 @@ from the output path. Each lane is sampled at the centre of its own 4:1 window. 
 on the ideal phase grid, late by the select buffers' delay, which the bench reads in the same run
 as the median over the compared bits of the instants where each select falls through the next,
 counting only falls of their difference from above a quarter of the select swing to below minus a
-quarter, and prints as handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.04 to
-7.05 ps at tt). The four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at
+quarter, and prints as handover0_delay_schematic_ps to handover3_delay_schematic_ps (7.23 ps at tt). The four lanes are then interleaved in 4:1 order and correlated with PRBS7, as at
 the modulator.
 
-.. list-table:: Lane bench rows (schematic and model, clean-clone CI run of bb7865e)
+.. list-table:: Lane bench rows (schematic and model, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -717,22 +716,22 @@ the modulator.
    * - eye_height
      - at least 140 mVppd
      -
-     - 219.10
-     - 278.28
+     - 226.57
+     - 282.20
      -
      - met
      - schematic, lane bench
    * - eye_width
      - at least 0.6 UI
      -
-     - 0.750
-     - 0.800
+     - 0.775
+     - 0.825
      -
      - met
      - schematic, lane bench
    * - energy
      - at most 1.6 pJ/bit
-     - 0.9388
+     - 0.9539
      -
      -
      -
@@ -740,7 +739,7 @@ the modulator.
      - schematic, lane bench
    * - energy_project
      - at most 0.80 pJ/bit
-     - **0.9388**
+     - **0.9539**
      -
      -
      -
@@ -748,24 +747,24 @@ the modulator.
      - schematic, lane bench
    * - model_agreement
      - at most 20%
-     - 0.71
-     - 0.31
-     - 0.26
-     - 3.10
+     - 0.06
+     - 2.39
+     - 0.72
+     - 1.72
      - met
      - model against schematic, lane bench
    * - model_agreement_code7
      - at most 20% at boost code 7
-     - 0.71
-     - 0.31
-     - 0.26
-     - 3.10
+     - 0.06
+     - 2.39
+     - 0.72
+     - 1.72
      - met
      - model against schematic, lane_code7 bench
    * - prbs_errors_wire2
      - at most 0 errors with wire = 2
      -
-     - **9**
+     - **10**
      - 0
      -
      - **missed at ss, open**
@@ -781,16 +780,16 @@ the modulator.
    * - eye_height_wire2_project
      - at least 140 mVppd with wire = 2
      -
-     - **-56.76**
-     - **110.53**
+     - **-58.68**
+     - **122.08**
      -
      - **missed, open**
      - schematic, lane bench
    * - eye_height_wire2
      - at least 140 mVppd with wire = 2
      -
-     - **-56.76**
-     - **110.53**
+     - **-58.68**
+     - **122.08**
      -
      - printed, missed
      - schematic, lane bench
@@ -811,17 +810,15 @@ the modulator.
      - met
      - schematic, lane bench
 
-The model's eye over the same bits was 218.43 mVppd at ss against the lane's 219.10 mVppd and
-279.01 mVppd at ss_cold against 278.28 mVppd. The widest gap is at ff (295.22 against
-304.67 mVppd). In the lane and model reruns of 63b431e model_agreement missed at ss_cold (22.25%,
-212.76 against 273.65 mVppd at code 7). The model now trains code 7 at every corner, so the
-lane_code7 bench repeats the lane bench's runs and model_agreement_code7 reads the same figures.
-That row holds the model at the top code, where the slices work hardest (see `Model bench`_). At ss
-and ss_cold with wire = 2 the tree's four lanes still arrive at the 4:1 inputs without an error
-(mux_input_errors_wire2, 145 bits, with 1090.1 and 1163.0 mV of opening), so the errors at the pads
-there come from the output path.
+The model's eye over the same bits was 221.15 mVppd at ss against the lane's 226.57 mVppd and
+280.16 mVppd at ss_cold against 282.20 mVppd. The widest gap is at ss (2.39%). The model trains
+code 7 at every corner, so the lane_code7 bench repeats the lane bench's runs and
+model_agreement_code7 reads the same figures. That row holds the model at the top code, where the
+slices work hardest (see `Model bench`_). At ss and ss_cold with wire = 2 the tree's four lanes
+still arrive at the 4:1 inputs without an error (mux_input_errors_wire2, 145 bits, with 1077.9 and
+1149.4 mV of opening), so the errors at the pads there come from the output path.
 
-.. list-table:: Lane bench at the trained codes (schematic and model, clean-clone CI run of bb7865e)
+.. list-table:: Lane bench at the trained codes (schematic and model, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 10 12 12 12 14 18 14
 
@@ -834,39 +831,39 @@ there come from the output path.
      - CPU, model stage and lane (s)
    * - tt
      - 7, +0
-     - 0.9388
+     - 0.9539
      - 60, 64
-     - 0.000, 0.017
-     - 296.16
-     - 197.98, 180.8
+     - 0.000, -0.023
+     - 303.61
+     - 366.63, 359.3
    * - ss
      - 7, +0
-     - 0.7915
+     - 0.8028
      - 60, 64
-     - 0.003, 0.117
-     - 218.43
-     - 198.12, 160.1
+     - 0.001, 0.068
+     - 221.15
+     - 359.82, 359.4
    * - ss_cold
      - 7, +0
-     - 0.7966
+     - 0.8087
      - 60, 64
-     - 0.001, 0.893
-     - 279.01
-     - 201.41, 193.8
+     - 0.000, 0.670
+     - 280.16
+     - 369.93, 374.3
    * - ff
      - 7, +0
-     - 1.0469
+     - 1.0670
      - 60, 63
-     - 0.000, 0.006
-     - 295.22
-     - 200.31, 183.5
+     - -0.000, -0.034
+     - 301.15
+     - 364.36, 380.9
 
 The boost and trim codes are the ones that the logic and the firmware chose in the harness on the
 model at the same corner (see `Training`_). Code 7 is trained at every corner, because the score
 rises with every code. The CML blocks and the bias start from their operating point, and the bench
 compares vbn and the supply current over the first compared word and the word one PRBS7 period
 later, which carry the same bits. It fails when either moves by more than 1%. The supply moved by
-0.893% at ss_cold, the most of the four corners. Energy counts every current that the lane draws
+0.670% at ss_cold, the most of the four corners. Energy counts every current that the lane draws
 from vdd and vddd over the compared bits, the modulator's termination and the bias reference
 included (see `Power by block`_). The bench's phase sources and the kit flops that stand in for the
 logic's output register are fed separately and are not counted. The model column is the model's eye
@@ -874,20 +871,20 @@ over exactly the bits that the lane compared, at the same codes and with matched
 model_agreement is its distance from the lane's eye. The eye heights and widths at every corner are
 under `Eyes and bathtub`_.
 
-At tt the CML supply carries 32.39 mA of the 33.53 mA that the lane draws over the first compared
+At tt the CML supply carries 32.97 mA of the 34.17 mA that the lane draws over the first compared
 word, and the tree and the dividers on vddd carry the rest. The bench prints neither the ripple of
-vbn within a word nor its settling from power-up. The lane's energy at tt, 0.9388 pJ/bit, meets the
+vbn within a word nor its settling from power-up. The lane's energy at tt, 0.9539 pJ/bit, meets the
 specification's 1.6 pJ/bit but not the project's own row energy_project (0.80 pJ/bit), which stays
 open in signoff/pending.
 
 With doubled wire loads (wire = 2) at ss the lane no longer carries the data. Every training score
-of the model is negative there (-152.86 mV at code 0 to -125.25 mV at code 3), so the firmware sets
-train_fail and leaves the best code, 3, in BOOST. The transistor lane then makes 9 errors in
-146 bits, with an eye of -56.76 mVppd. At ss_cold with wire = 2 every score is negative as well
-(-63.44 mV at code 0 to -19.43 mV at code 7), so training again ends in train_fail and leaves code
-7 in BOOST, but the transistor lane carries all 146 bits with an eye of 110.53 mVppd, under the
-140 mVppd of eye_height_wire2_project. The model's eye over the same bits there is 126.38 mVppd.
-The supply moved by 0.952% over one PRBS7 period in that run, under the bench's 1%. At tt, where
+of the model is negative there (-164.88 mV at code 0 to -137.41 mV at code 3), so the firmware sets
+train_fail and leaves the best code, 3, in BOOST. The transistor lane then makes 10 errors in
+146 bits, with an eye of -58.68 mVppd. At ss_cold with wire = 2 every score is negative as well
+(-58.70 mV at code 0 to -10.30 mV at code 7), so training again ends in train_fail and leaves code
+7 in BOOST, but the transistor lane carries all 146 bits with an eye of 122.08 mVppd, under the
+140 mVppd of eye_height_wire2_project. The model's eye over the same bits there is 132.72 mVppd.
+The supply moved by 0.699% over one PRBS7 period in that run, under the bench's 1%. At tt, where
 these rows are not judged, the lane keeps every bit with wire = 2 and opens 184.07 mVppd (make
 wire on a4c05fa, see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
 are listed in signoff/pending and under `Open items`_, and the stretch row eye_height_wire2 misses
@@ -1135,7 +1132,7 @@ gates, and the least drain-source voltage less vdssat of each slice's device on 
 Every boost figure of the runs before 63b431e was read on 12-bit runs and on a 1010 that had not
 settled, so the settled figures here are not comparable with those earlier ones.
 
-.. list-table:: Driver bench rows (schematic, clean-clone CI run of bb7865e)
+.. list-table:: Driver bench rows (schematic, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 20 18 8 8 8 8 10 20
 
@@ -1150,42 +1147,42 @@ settled, so the settled figures here are not comparable with those earlier ones.
    * - boost_low
      - at most 0 dB
      -
-     - -0.634
-     - -0.4441
+     - -0.7087
+     - -0.2798
      -
      - met
      - schematic, driver bench
    * - boost_high
      - at least 4 dB
      -
-     - 4.313
-     - 4.916
+     - 4.034
+     - 4.969
      -
      - met
      - schematic, driver bench
    * - boost_step_max
      - at most 0.8 dB
      -
-     - 0.7298
-     - 0.7801
+     - 0.692
+     - 0.7684
      -
      - met
      - schematic, driver bench
    * - boost_step_min
      - at least 0.05 dB
      -
-     - 0.6797
-     - 0.7472
+     - 0.6587
+     - 0.7119
      -
      - met
      - schematic, driver bench
    * - burst_level_move
      - at most 0.1%
      -
-     - 0.04709
-     - 0.0661
+     - 0.09956
+     - **0.3411**
      -
-     - met
+     - **missed at ss_cold, open**
      - schematic, driver bench
    * - predriver_first_pole
      - at most 20 ps
@@ -1205,17 +1202,17 @@ settled, so the settled figures here are not comparable with those earlier ones.
      - schematic, driver bench
    * - slice_saturation
      - at least 0 mV
-     - 21.95
-     - 26.94
-     - 37.43
-     - 40.35
+     - 19.59
+     - 38.88
+     - 43.55
+     - 39.07
      - met
      - schematic, driver bench
    * - slice_saturation_wire2
      - at least 0 mV with wire = 2
      -
-     - 64.64
-     - 64.2
+     - 103.6
+     - 93.66
      -
      - met
      - schematic, driver bench
@@ -1224,7 +1221,7 @@ settled, so the settled figures here are not comparable with those earlier ones.
      -
      -
      -
-     - -0.336
+     - -0.2647
      - met
      - schematic, driver bench
    * - boost_high_ff_slow_passives
@@ -1232,7 +1229,7 @@ settled, so the settled figures here are not comparable with those earlier ones.
      -
      -
      -
-     - 5.051
+     - 5.087
      - met
      - schematic, driver bench
    * - boost_step_max_ff_slow_passives
@@ -1240,7 +1237,7 @@ settled, so the settled figures here are not comparable with those earlier ones.
      -
      -
      -
-     - 0.7966
+     - 0.7928
      - met
      - schematic, driver bench
    * - boost_step_min_ff_slow_passives
@@ -1248,16 +1245,16 @@ settled, so the settled figures here are not comparable with those earlier ones.
      -
      -
      -
-     - 0.7325
+     - 0.7267
      - met
      - schematic, driver bench
    * - boost_high_wire2
      - at least 4 dB with wire = 2
      -
-     - **3.139**
-     - 4.285
+     - **1.217**
+     - **3.856**
      -
-     - printed, missed at ss
+     - printed, missed
      - schematic, driver bench
 
 The four boost rows are also judged at six crossings of the specification's ranges, with the same
@@ -1265,19 +1262,19 @@ limits. The boost_*_fast_passives rows run at ss and ss_cold with rscale = cscal
 boost_*_ff_hot rows at ff with vdd 0.665 V, 80 °C and rscale = cscale = 0.85, the
 boost_*_high_supply rows at ss_cold with vdd 0.735 V, the boost_*_high_supply_fast_passives rows at
 ss with vdd 0.735 V and rscale = cscale = 0.85, and the boost_*_ff_slow_passives rows (listed
-above) at ff with vdd 0.735 V, -20 °C and rscale = cscale = 1.15. All twenty-four figures are met,
-the closest to its limit being boost_step_max_ff_slow_passives (0.7966 dB). The three that missed
-on the earlier design read -0.08982 dB (boost_low_fast_passives at ss_cold), -0.1432 dB
-(boost_low_ff_hot) and 0.7164 dB (boost_step_max_ff_hot), against +0.4043, +0.1929 and 0.8284 dB in
-the clean-clone CI run of e7e5f24, and they have left signoff/pending. The other crossings' figures
-are listed under `Crossed corners`_.
+above) at ff with vdd 0.735 V, -20 °C and rscale = cscale = 1.15. Twenty-two of the twenty-four
+figures are met, the closest to its limit being boost_step_max_ff_slow_passives (0.7928 dB). Code 7
+with the passives 15% low at ss reads 2.202 dB (boost_high_fast_passives) and 3.132 dB at 0.735 V
+(boost_high_high_supply_fast_passives), both open in signoff/pending, because every CML swing is
+15% smaller there. The other crossings' figures are listed under `Crossed corners`_.
 
-At tt and ff, where the boost rows are not judged, code 0 reads -0.1995 and +0.02547 dB and code 7
-5.041 and 5.406 dB. With wire = 2 at ss the pad node holds 365.4 fF against 301.3 fF, code 0 falls
-to -1.258 dB and code 7 reaches 3.139 dB, under the 4 dB of the stretch row boost_high_wire2, which
-is listed in signoff/pending.
+At tt and ff, where the boost rows are not judged, code 0 reads -0.07792 and +0.08336 dB and code 7
+5.097 and 5.439 dB. With wire = 2 the pad node holds 365.4 fF against 301.3 fF at ss, the 1010 at
+the mux output keeps 58.84% of its long-run swing, code 0 falls to -2.674 dB and code 7 reaches
+1.217 dB at ss and 3.856 dB at ss_cold, under the 4 dB of the stretch row boost_high_wire2, which is
+listed in signoff/pending.
 
-.. list-table:: Driver bench (schematic, clean-clone CI run of bb7865e)
+.. list-table:: Driver bench (schematic, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 36 12 12 12 12 16
 
@@ -1288,40 +1285,40 @@ is listed in signoff/pending.
      - ff
      - Plan
    * - Long-run swing at the pads (mVppd)
-     - 328.8
-     - 327.8
-     - 327.1
-     - 311.7
+     - 328.2
+     - 326.9
+     - 326.2
+     - 311.5
      -
    * - Lowest pad at code 7 (V)
-     - 0.3997
-     - 0.3797
-     - 0.3684
-     - 0.4438
+     - 0.3986
+     - 0.3847
+     - 0.3677
+     - 0.443
      - 0.33
    * - Lowest pad at code 7, trim at full scale (V)
-     - 0.3174
-     - 0.3124
-     - 0.2944
-     - 0.3508
+     - 0.3169
+     - 0.3158
+     - 0.2954
+     - 0.3503
      - 0.33, open
    * - Driver tail above saturation at code 7 (mV)
-     - 177.5
-     - 112.1
-     - 125.7
+     - 177.7
+     - 106.2
+     - 126.1
      - 250.2
      - 80
    * - 1010 swing at the driver gates, codes 0 and 7 (mVppd)
-     - 515.0, 502.2
-     - 478.9, 464.3
-     - 520.6, 504.0
-     - 484.7, 477.4
+     - 517.5, 504.9
+     - 448.8, 433.0
+     - 521.1, 504.6
+     - 486.9, 479.9
      -
-   * - 1010 share of the long-run swing at code 7, at the mux-side input, the first stage's output and the driver gates (%)
-     - 97.33, 87.35, 82.89
-     - 97.18, 84.13, 75.87
-     - 96.72, 84.51, 79.06
-     - 97.86, 89.56, 87.78
+   * - 1010 share of the long-run swing at code 7, at the mux output, the first stage's output and the driver gates (%)
+     - 80.13, 80.76, 82.70
+     - 71.63, 68.42, 69.31
+     - 79.03, 77.73, 78.33
+     - 86.88, 88.17, 88.15
      -
    * - Pre-driver time constants, first and second stage (ps)
      - 11.66, 11.83
@@ -1330,10 +1327,10 @@ is listed in signoff/pending.
      - 10.8, 10.55
      - first at most 20
    * - Least slice Vds less vdssat on the low pad at code 7 (mV)
-     - 21.95
-     - 26.94
-     - 37.43
-     - 40.35
+     - 19.59
+     - 38.88
+     - 43.55
+     - 39.07
      - at least 0
    * - Pad-node capacitance (fF)
      - 279.8
@@ -1342,47 +1339,45 @@ is listed in signoff/pending.
      - 258.5
      -
    * - Largest settling move (%)
-     - 0.004983
-     - 0.01935
-     - 0.03806
-     - 0.00664
+     - 0.04566
+     - 0.0511
+     - 0.0658
+     - 0.0578
      - at most 0.25
 
-The largest settling move in each of the twelve runs of the bench is shown below. It is the 1010
-amplitude of the full-scale trim run at tt, ss and ss_cold, and at ss and ss_cold with the wire
-loads doubled or the passives 15% low. It is the one level of the code-2 run at ff and the zero
-level of the full-scale trim run in the other four runs. Every move is 0.039% or less.
+Every settling move of the twelve runs of the bench is 0.123% or less, the largest at ss_cold at
+0.735 V.
 
-.. list-table:: Largest settling move of each driver run (schematic, clean-clone CI run of bb7865e)
+.. list-table:: Largest settling move of each driver run (schematic, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 60 20
 
    * - Run
      - settling_move_max_pct (%)
    * - tt
-     - 0.004983
+     - 0.04566
    * - ss
-     - 0.01935
+     - 0.0511
    * - ss_cold
-     - 0.03806
+     - 0.0658
    * - ff
-     - 0.00664
+     - 0.0578
    * - ss, wire = 2
-     - 0.01719
+     - 0.0978
    * - ss_cold, wire = 2
-     - 0.03919
+     - 0.07478
    * - ss, passives 0.85
-     - 0.004304
+     - 0.07278
    * - ss_cold, passives 0.85
-     - 0.01201
+     - 0.08599
    * - ff, 0.665 V, 80 °C, passives 0.85
-     - 0.003593
+     - 0.04155
    * - ss_cold, 0.735 V
-     - 0.01151
+     - 0.123
    * - ss, 0.735 V, passives 0.85
-     - 0.001625
+     - 0.07456
    * - ff, 0.735 V, -20 °C, passives 1.15
-     - 0.01512
+     - 0.08493
 
 The switch pair is 1050 fins on a 1200-fin tail at about 5 µA a fin. The tail's gate comes from its
 own 56-fin diode, fed from the driver's reference through a stacked PMOS mirror, and the
@@ -1397,11 +1392,13 @@ junctions and contacts (release run of commit 6ff9f92).
 
 The first stage's time constant stays under the 20 ps of predriver_first_pole, with 10.8 to
 13.09 ps at the four corners and 18.62 and 19.96 ps at ss and ss_cold with wire = 2 (DR29). At ss
-the 1010 keeps 97.18% of the long-run swing at the mux-side input, 84.13% at the first stage's
-output and 75.87% at the driver gates, and 95.28%, 70.64% and 62.73% with wire = 2, so the doubled
-loads cost most in the first stage. Every slice device on the low pad stays in saturation at code
-7, by 21.95 mV (tt) to 40.35 mV (ff), and by 64.2 mV or more with wire = 2 (see `Slice bias`_). The
-boost, the lowest pad and the tail margin at each code are under `Boost per code`_.
+the 1010 keeps 71.63% of the long-run swing at the mux output, 68.42% at the first stage's output
+and 69.31% at the driver gates, and 58.84%, 47.18% and 45.78% with wire = 2. The pre-driver does
+not limit at the 1010's amplitude, so what reaches the driver gates follows the mux's 1010
+amplitude, which the mux tail of 300 fins sets (design failures, Code 7 at ss through the mux).
+Every slice device on the low pad stays in saturation at code 7, by 19.59 mV (tt) to 43.55 mV
+(ss_cold), and by 93.66 mV or more with wire = 2 (see `Slice bias`_). The boost, the lowest pad and
+the tail margin at each code are under `Boost per code`_.
 
 Offset bench
 ~~~~~~~~~~~~
@@ -3292,13 +3289,12 @@ pads and at the mux inputs with an eye of 244.7 mVppd, and draws 0.8375 pJ/bit. 
   rows, which are judged only at ss and ss_cold.
 
 The sign-off judges the four boost rows of the driver bench at six crossings where the paired
-corners would hide a miss (schematic, settled runs, clean-clone CI run of bb7865e). They are the
-fast_passives rows (first two lines), the ff_hot rows (crossing 1), the high_supply rows, the
-high_supply_fast_passives rows (crossing 8) and the ff_slow_passives rows (crossing 5). make
-crossings on b9b404a had found a largest step of 1.027 dB with fast transistors and the passives
-15% high, which no row held then.
+corners would hide a miss (schematic, settled runs, through the 4:1 mux, clean-clone CI run of
+79acf50). They are the fast_passives rows (first two lines), the ff_hot rows (crossing 1), the
+high_supply rows, the high_supply_fast_passives rows (crossing 8) and the ff_slow_passives rows
+(crossing 5).
 
-.. list-table:: Boost at six crossings (schematic, driver bench, clean-clone CI run of bb7865e)
+.. list-table:: Boost at six crossings (schematic, driver bench, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 30 12 12 14 12 14
 
@@ -3309,48 +3305,47 @@ crossings on b9b404a had found a largest step of 1.027 dB with fast transistors 
      - Smallest step (dB)
      - Slice Vds less vdssat (mV)
    * - ss, 80 °C, passives 0.85 (fast_passives)
-     - -0.5076
-     - 4.048
-     - 0.6646
-     - 0.6398
-     - 76.18
+     - -1.898
+     - **2.202**
+     - 0.6174
+     - 0.5628
+     - 113.0
    * - ss_cold, -20 °C, passives 0.85 (fast_passives)
-     - -0.08982
-     - 4.995
-     - 0.7394
-     - 0.7187
-     - 87.48
+     - -0.03851
+     - 4.846
+     - 0.7148
+     - 0.6876
+     - 95.59
    * - ff, 0.665 V, 80 °C, passives 0.85 (ff_hot)
-     - -0.1432
-     - 4.782
-     - 0.7164
-     - 0.6863
-     - 22.44
+     - -0.0693
+     - 4.751
+     - 0.7017
+     - 0.6723
+     - 23.13
    * - ss_cold at 0.735 V (high_supply)
-     - -0.3617
-     - 5.03
-     - 0.7837
-     - 0.7507
-     - 22.16
+     - -0.2228
+     - 5.067
+     - 0.7741
+     - 0.7324
+     - 37.72
    * - ss, 0.735 V, 80 °C, passives 0.85 (high_supply_fast_passives)
-     - -0.3787
-     - 4.224
-     - 0.6683
-     - 0.6477
-     - 64.35
+     - -1.095
+     - **3.132**
+     - 0.6315
+     - 0.5782
+     - 91.21
    * - ff, 0.735 V, -20 °C, passives 1.15 (ff_slow_passives)
-     - -0.336
-     - 5.051
-     - 0.7966
-     - 0.7325
-     - -9.718
+     - -0.2647
+     - 5.087
+     - 0.7928
+     - 0.7267
+     - -12.89
 
-All twenty-four figures meet their rows. The always-on base slice and the resistor-fed slice bias
-held code 0 at +0.4043 dB at ss_cold with fast passives and +0.1929 dB at the ff_hot point, with a
-largest step of 0.8284 dB there (clean-clone CI run of e7e5f24). With code 0 as the driver alone and
-the slices mirrored from the driver's reference those read -0.0898 dB, -0.1432 dB and 0.7164 dB.
-The least room is the largest step at the ff_slow_passives point (0.7966 dB) and code 7 at ss with
-fast passives (4.048 dB).
+Twenty-two of the twenty-four figures meet their rows. With the passives 15% low at ss every CML
+swing is 15% smaller while the tails hold their currents, so the 1010 at the driver gates falls from
+448.8 to 277.0 mVppd at code 0 and code 7 reaches only 2.202 and 3.132 dB (design failures, Boost
+with fast passives through the mux). The least room among the rows met is the largest step at the
+ff_slow_passives point (0.7928 dB) and code 0 at ss_cold with fast passives (-0.03851 dB).
 
 Coupling capacitor of the boost slices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

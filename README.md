@@ -26,7 +26,7 @@ trained code before it enters mission mode.
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the specification at each
 corner, the power by block, the offset draws, the boost per code, the training, the eyes, the
 routed logic and the crossed corners. Every device carries its junction areas and a per-fin contact
-estimate. This revision's figures come from the clean-clone CI run of commit bb7865e (its whole
+estimate. This revision's figures come from the clean-clone CI run of commit 79acf50 (its whole
 sign-off run, every bench at every corner and variant its rows ask for). The datasheet names the
 run behind each of its tables. The table below gives the worst figure of each row over the corners
 where it is judged. Rows marked printed are stretch rows, which gate nothing, and rows marked
@@ -38,74 +38,74 @@ project are the project's own, beyond the specification.
 | prbs_bits_tt | at least 127 bits | 146 bits (tt) | yes | schematic |
 | prbs_corners | at most 0 errors | 0 errors (every corner) | yes | schematic |
 | prbs_bits_corners | at least 127 bits | 146 bits (every corner) | yes | schematic |
-| eye_height | at least 140 mVppd | 219.10 mVppd (ss) | yes | schematic |
-| eye_width | at least 0.6 UI | 0.750 UI (ss) | yes | schematic |
-| energy | at most 1.6 pJ/bit | 0.9388 pJ/bit (tt) | yes | schematic |
-| energy_project (project) | at most 0.80 pJ/bit | **0.9388 pJ/bit (tt)** | **no, open** | schematic |
-| model_agreement | at most 20% | 3.10% (ff) | yes | model against schematic |
-| model_agreement_code7 (project) | at most 20% at code 7 | 3.10% (ff) | yes | model against schematic |
-| prbs_errors_wire2 (project) | at most 0 errors, wire = 2 | **9 errors (ss)**, 0 at ss_cold | **no, open** | schematic |
+| eye_height | at least 140 mVppd | 226.57 mVppd (ss) | yes | schematic |
+| eye_width | at least 0.6 UI | 0.775 UI (ss) | yes | schematic |
+| energy | at most 1.6 pJ/bit | 0.9539 pJ/bit (tt) | yes | schematic |
+| energy_project (project) | at most 0.80 pJ/bit | **0.9539 pJ/bit (tt)** | **no, open** | schematic |
+| model_agreement | at most 20% | 2.39% (ss) | yes | model against schematic |
+| model_agreement_code7 (project) | at most 20% at code 7 | 2.39% (ss) | yes | model against schematic |
+| prbs_errors_wire2 (project) | at most 0 errors, wire = 2 | **10 errors (ss)**, 0 at ss_cold | **no, open** | schematic |
 | prbs_bits_wire2 (project) | at least 127 bits, wire = 2 | 146 bits (ss and ss_cold) | yes | schematic |
-| eye_height_wire2_project (project) | at least 140 mVppd, wire = 2 | **-56.76 mVppd (ss)**, **110.53 at ss_cold** | **no, open** | schematic |
-| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-56.76 mVppd (ss)**, 110.53 at ss_cold | printed, missed | schematic |
+| eye_height_wire2_project (project) | at least 140 mVppd, wire = 2 | **-58.68 mVppd (ss)**, **122.08 at ss_cold** | **no, open** | schematic |
+| eye_height_wire2 | at least 140 mVppd, wire = 2 | **-58.68 mVppd (ss)**, 122.08 at ss_cold | printed, missed | schematic |
 | mux_input_errors_wire2 | at most 0 errors, wire = 2 | 0 errors (ss and ss_cold) | yes | schematic |
 | mux_input_bits_wire2 | at least 127 bits, wire = 2 | 145 bits (ss and ss_cold) | yes | schematic |
-| model_eye_height | at least 140 mVppd | 182.11 mVppd (ss) | yes | model |
+| model_eye_height | at least 140 mVppd | 183.97 mVppd (ss) | yes | model |
 | training_time | at most 50,000 word clocks | 34,455 word clocks (every corner) | yes | model with RTL and firmware |
-| eye_1e12 | at least 100 mVppd, estimate | 111.10 mVppd (ss) | printed, met | model |
+| eye_1e12 | at least 100 mVppd, estimate | 113.23 mVppd (ss) | printed, met | model |
 | logic_failures | at most 0 cases | 0 cases | yes | RTL |
 | logic_reset_unknowns | at most 0 outputs | 0 outputs | yes | RTL |
 | logic_calibration_failure | at least 1 (flag set) | 1 | yes | RTL |
 | logic_training_failure | at least 1 (flag set) | 1 | yes | RTL |
-| boost_low | at most 0 dB | -0.4441 dB (ss_cold) | yes | schematic |
-| boost_high | at least 4 dB | 4.313 dB (ss) | yes | schematic |
-| boost_step_max | at most 0.8 dB | 0.7801 dB (ss_cold) | yes | schematic |
-| boost_step_min | at least 0.05 dB | 0.6797 dB (ss) | yes | schematic |
-| burst_level_move | at most 0.1% | 0.0661% (ss_cold) | yes | schematic |
-| boost_high_wire2 | at least 4 dB, wire = 2 | **3.139 dB (ss)**, 4.285 at ss_cold | printed, missed | schematic |
+| boost_low | at most 0 dB | -0.2798 dB (ss_cold) | yes | schematic, through the 4:1 mux |
+| boost_high | at least 4 dB | 4.034 dB (ss) | yes | schematic, through the 4:1 mux |
+| boost_step_max | at most 0.8 dB | 0.7684 dB (ss_cold) | yes | schematic |
+| boost_step_min | at least 0.05 dB | 0.6587 dB (ss) | yes | schematic |
+| burst_level_move | at most 0.1% | **0.3411% (ss_cold)**, 0.09956% at ss | **no, open** | schematic |
+| boost_high_wire2 | at least 4 dB, wire = 2 | **1.217 dB (ss)**, **3.856 at ss_cold** | printed, missed | schematic |
 | predriver_first_pole (project) | at most 20 ps | 13.09 ps (ss_cold) | yes | schematic |
 | predriver_first_pole_wire2 (project) | at most 20 ps, wire = 2 | 19.96 ps (ss_cold) | yes | schematic |
-| slice_saturation (project) | at least 0 mV | 21.95 mV (tt) | yes | schematic |
-| slice_saturation_wire2 (project) | at least 0 mV, wire = 2 | 64.20 mV (ss_cold) | yes | schematic |
-| boost_low_fast_passives | at most 0 dB | -0.0898 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_high_fast_passives | at least 4 dB | 4.048 dB (ss, passives 15% low) | yes | schematic |
-| boost_step_max_fast_passives | at most 0.8 dB | 0.7394 dB (ss_cold, passives 15% low) | yes | schematic |
-| boost_step_min_fast_passives | at least 0.05 dB | 0.6398 dB (ss, passives 15% low) | yes | schematic |
-| boost_low_ff_hot | at most 0 dB | -0.1432 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
-| boost_high_ff_hot | at least 4 dB | 4.782 dB (same) | yes | schematic |
-| boost_step_max_ff_hot | at most 0.8 dB | 0.7164 dB (same) | yes | schematic |
-| boost_step_min_ff_hot | at least 0.05 dB | 0.6863 dB (same) | yes | schematic |
-| boost_low_high_supply | at most 0 dB | -0.3617 dB (ss_cold at 0.735 V) | yes | schematic |
-| boost_high_high_supply | at least 4 dB | 5.030 dB (same) | yes | schematic |
-| boost_step_max_high_supply | at most 0.8 dB | 0.7837 dB (same) | yes | schematic |
-| boost_step_min_high_supply | at least 0.05 dB | 0.7507 dB (same) | yes | schematic |
-| boost_low_high_supply_fast_passives | at most 0 dB | -0.3787 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
-| boost_high_high_supply_fast_passives | at least 4 dB | 4.224 dB (same) | yes | schematic |
-| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.6683 dB (same) | yes | schematic |
-| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.6477 dB (same) | yes | schematic |
-| boost_low_ff_slow_passives (project) | at most 0 dB | -0.3360 dB (ff, 0.735 V, -20 °C, passives 15% high) | yes | schematic |
-| boost_high_ff_slow_passives (project) | at least 4 dB | 5.051 dB (same) | yes | schematic |
-| boost_step_max_ff_slow_passives (project) | at most 0.8 dB | 0.7966 dB (same) | yes | schematic |
-| boost_step_min_ff_slow_passives (project) | at least 0.05 dB | 0.7325 dB (same) | yes | schematic |
+| slice_saturation (project) | at least 0 mV | 19.59 mV (tt) | yes | schematic |
+| slice_saturation_wire2 (project) | at least 0 mV, wire = 2 | 93.66 mV (ss_cold) | yes | schematic |
+| boost_low_fast_passives | at most 0 dB | -0.0385 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_high_fast_passives | at least 4 dB | **2.202 dB (ss, passives 15% low)**, 4.846 at ss_cold | **no, open** | schematic |
+| boost_step_max_fast_passives | at most 0.8 dB | 0.7148 dB (ss_cold, passives 15% low) | yes | schematic |
+| boost_step_min_fast_passives | at least 0.05 dB | 0.5628 dB (ss, passives 15% low) | yes | schematic |
+| boost_low_ff_hot | at most 0 dB | -0.0693 dB (ff, 0.665 V, 80 °C, passives 15% low) | yes | schematic |
+| boost_high_ff_hot | at least 4 dB | 4.751 dB (same) | yes | schematic |
+| boost_step_max_ff_hot | at most 0.8 dB | 0.7017 dB (same) | yes | schematic |
+| boost_step_min_ff_hot | at least 0.05 dB | 0.6723 dB (same) | yes | schematic |
+| boost_low_high_supply | at most 0 dB | -0.2228 dB (ss_cold at 0.735 V) | yes | schematic |
+| boost_high_high_supply | at least 4 dB | 5.067 dB (same) | yes | schematic |
+| boost_step_max_high_supply | at most 0.8 dB | 0.7741 dB (same) | yes | schematic |
+| boost_step_min_high_supply | at least 0.05 dB | 0.7324 dB (same) | yes | schematic |
+| boost_low_high_supply_fast_passives | at most 0 dB | -1.095 dB (ss at 0.735 V, passives 15% low) | yes | schematic |
+| boost_high_high_supply_fast_passives | at least 4 dB | **3.132 dB (same)** | **no, open** | schematic |
+| boost_step_max_high_supply_fast_passives | at most 0.8 dB | 0.6315 dB (same) | yes | schematic |
+| boost_step_min_high_supply_fast_passives | at least 0.05 dB | 0.5782 dB (same) | yes | schematic |
+| boost_low_ff_slow_passives (project) | at most 0 dB | -0.2647 dB (ff, 0.735 V, -20 °C, passives 15% high) | yes | schematic |
+| boost_high_ff_slow_passives (project) | at least 4 dB | 5.087 dB (same) | yes | schematic |
+| boost_step_max_ff_slow_passives (project) | at most 0.8 dB | 0.7928 dB (same) | yes | schematic |
+| boost_step_min_ff_slow_passives (project) | at least 0.05 dB | 0.7267 dB (same) | yes | schematic |
 | offset_after_trim | at most 5 mV | 3.341 mV (ss_cold) | yes | schematic and RTL |
 | trim_tail_margin | at least 80 mV | 92.96 mV (ss) | yes | schematic and RTL |
 | trim_pad_low | at least 0.33 V | 0.3544 V (ss_cold) | yes | schematic and RTL |
 | drain_junction | at least 1 fF | 2.474 fF (ff) | yes | schematic |
 | drain_contact | at least 1 fF | 3.210 fF (every corner) | yes | schematic |
 | handover_spacing | at most 1.5 ps | 0.001 ps (tt) | yes | schematic |
-| handover_spacing_mismatch | at most 1.5 ps | **3.974 ps (ss)** | **no, open** | schematic |
+| handover_spacing_mismatch | at most 1.5 ps | **4.318 ps (ss)** | **no, open** | schematic |
 | chopper_straight_gain, chopper_crossed_gain, chopper_shorted_gain_high/low | at least 0.98, at most -0.98, within ±0.02 | 1.000, -1.000, under 2e-7 (every corner) | yes | schematic |
 | chopper_swap_settle | at most 640 ps | 137.6 ps (ss) | yes | schematic |
 | chopper_swap_settle_wire2 | at most 640 ps, wire = 2 | 217.1 ps (ss) | yes | schematic |
 | tree_errors | at most 0 bits | 0 bits (every corner) | yes | schematic |
 | tree_bits | at least 80 bits | 80 bits (every corner) | yes | schematic |
-| tree_window_before | at least 15 ps | 54.0 ps (ss) | yes | schematic |
-| tree_window_after | at least 15 ps | 31.6 ps (ff) | yes | schematic |
+| tree_window_before | at least 15 ps | 53.5 ps (ss) | yes | schematic |
+| tree_window_after | at least 15 ps | 31.7 ps (ff) | yes | schematic |
 | tree hand-off margins beyond each capture cell's push-out point (tree_ser168_setup to tree_clk84_hold) | at least 15 ps | 24.9 ps (8:4 lanes into rank one, hold at ff) | yes | schematic |
 | the same with wire = 2 (tree_*_wire2) | at least 15 ps | 19.1 ps (8:4 lanes into rank one, setup at ss) | yes | schematic |
 | tree divider releases, raw setup and hold (tree_release*_setup, tree_release*_hold, also with wire = 2) | at least 15 ps | 33.86 ps (first release, hold at ss with wire = 2) | yes | schematic |
 | tree_errors_wire2 | at most 0 bits, wire = 2 | 0 bits (ss and ss_cold) | yes | schematic |
-| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 20.9 ps before (ss), 72.0 ps after (ss_cold) | yes | schematic |
+| tree_window_before_wire2, tree_window_after_wire2 | at least 15 ps, wire = 2 | 20.4 ps before (ss), 71.5 ps after (ss_cold) | yes | schematic |
 | setup_slack_slow | at least 0 ns | 0.0669 ns | yes | routed logic |
 | hold_slack_slow | at least 0 ns | 0.0244 ns | yes | routed logic |
 | setup_slack_fast | at least 0 ns | 0.149 ns | yes | routed logic |
@@ -117,7 +117,7 @@ The logic rows have no corners, and the flow rows are timed at the kit's own slo
 corners, as their names say. The open rows are listed, with their figures, reasons and attempts, in
 [signoff/pending](signoff/pending). With every wire load and contact estimate doubled the tree and
 the mux inputs carry every bit at ss and ss_cold. The output path keeps every bit at ss_cold with
-110.53 mVppd of eye, but at ss its eye is shut, so training ends in FAIL with cause 6 (no open eye)
+122.08 mVppd of eye, but at ss its eye is shut, so training ends in FAIL with cause 6 (no open eye)
 and the lane bench judges the lane at the firmware's best code. The lane bench tells the two apart
 by comparing the bits at the mux inputs with those at the pads. The tree's hand-off rows hold the
 margin beyond each capture cell's push-out point, rising and falling data apart.
@@ -135,8 +135,8 @@ of this design.
 ### CPU time
 
 The benches' CPU time at one corner, read from their own printout in the clean-clone CI run of
-bb7865e, and for the deck benches (driver, clock, chopper), which print no CPU figure, their
-wall time in earlier runs, one ngspice thread each on a loaded machine:
+bb7865e, and for the benches that print no CPU figure (driver, clock, chopper) their time in
+design runs or their wall time in earlier runs, one ngspice thread each:
 
 | Bench | CPU minutes at one corner | Runs in the sign-off run |
 |---|---|---|
@@ -151,6 +151,11 @@ wall time in earlier runs, one ngspice thread each on a loaded machine:
 | logic | under 1 | 1 |
 | flow | about 17 on eight threads | 1 |
 
+The clean-clone CI run of 79acf50, with an empty HOME, took 68.2 minutes on 8 cores (exit 0,
+SIGNOFF OPEN): 54.8 minutes for the sign-off's rows, with the unit tests beside them, and 12.9 for
+its faults. On that machine the transistor lane deck at tt took 359.3 CPU seconds over 258 bits
+(226 before the lane bench started comparing at bit 112), and each driver run now takes about 11
+CPU minutes through the 4:1 mux against about 3.5 on the ideal source.
 The clean-clone CI run of bb7865e, with an empty HOME, took 25.3 minutes on 8 cores (exit 0,
 SIGNOFF OPEN): 20.1 minutes for the sign-off's rows, with the unit tests beside them (1.5 minutes
 there), and 4.9 for its faults. On that machine the transistor lane deck at tt took 180.8 CPU
