@@ -627,13 +627,17 @@ these codes:
 Electrical characteristics
 --------------------------
 
-The figures in this section come from the clean-clone CI run of commit bb7865e, read from its
-benches' logs, unless a figure names another run. That run made every bench at every corner and
-variant that the sign-off rows name, on the current design. Earlier runs are named where their
-figures are kept: the first sign-off run of 63b431e (``signoff run`` without ``--release`` in a
-clean clone, called the sign-off run of 63b431e below), signoff sim of the lane and model benches
-on the cells of 63b431e with 20-UI model runs (the lane and model reruns), the clean-clone CI runs
-of 87a13f5 and e7e5f24, and the make wire run of bb603c6.
+The row tables of the lane, driver and boost sections, the crossings and the plots come from the
+clean-clone CI run of commit 79acf50, the current design, read from its benches' logs. The other
+tables name the run that made them. Those that name the clean-clone CI run of bb7865e come from the
+design before the mux tail went from 222 to 300 fins and before the driver bench drove the stage
+through the 4:1 mux. They were not redrawn from the run of 79acf50. Among them the offset bench's
+figures do not depend on the mux, and the clock, tree and model figures moved with it (the clock
+bench's handover spacing with offsets from 3.974 to 4.318 ps at ss, for example). Earlier runs are
+named where their figures are kept: the first sign-off run of 63b431e (``signoff run`` without
+``--release`` in a clean clone, called the sign-off run of 63b431e below), signoff sim of the lane
+and model benches on the cells of 63b431e with 20-UI model runs (the lane and model reruns), the
+clean-clone CI runs of 87a13f5 and e7e5f24, and the make wire run of bb603c6.
 
 Each row of the specification is listed with its limit and its figure at each corner where the row
 is judged, and a blank cell is a corner where it is not judged. Rows marked printed are stretch
@@ -643,16 +647,15 @@ model figures are from the NumPy lane model, which the model and lane benches bu
 from their own ngspice runs of the output path. The logic figures are from RTL, and the flow figures
 from the routed logic.
 
-The clean-clone CI run of bb7865e passed 108 of its 112 judged rows. The four that missed stand in
+The clean-clone CI run of 79acf50 passed 105 of its 112 judged rows. The seven that missed stand in
 signoff/pending: handover_spacing_mismatch at every corner, prbs_errors_wire2 at ss,
-eye_height_wire2_project at ss and ss_cold, and energy_project at tt. It also missed two stretch
-rows, which gate nothing: eye_height_wire2 at ss and ss_cold and boost_high_wire2 at ss. Every lane
-and model row has a value at every corner. offset_after_trim and the three boost crossings that the
-earlier design missed (boost_low_fast_passives, boost_low_ff_hot and boost_step_max_ff_hot) are met
-and have left signoff/pending, and the stretch row eye_1e12 is now met at ss. model_agreement,
-which missed in the lane and model reruns of 63b431e (22.25% at ss_cold), is met at every corner
-with 0.71% at tt, 0.31% at ss, 0.26% at ss_cold and 3.10% at ff (lane bench, model against
-schematic).
+eye_height_wire2_project at ss and ss_cold, energy_project at tt, burst_level_move at ss_cold, and
+boost_high_fast_passives and boost_high_high_supply_fast_passives at ss with the passives 15% low.
+The last three read the boost and the level after a burst through the 4:1 mux, which the driver
+bench did not do before. The run also missed two stretch rows, which gate nothing: eye_height_wire2
+at ss and ss_cold and boost_high_wire2 at ss and ss_cold. Every lane and model row has a value at
+every corner, and model_agreement is 0.06% at tt, 2.39% at ss, 0.72% at ss_cold and 1.72% at ff
+(lane bench, model against schematic).
 
 Lane bench
 ~~~~~~~~~~
@@ -3453,35 +3456,43 @@ listed in signoff/pending or listed in the design failures, with its best figure
    * - Item
      - State
    * - Handover spacing with pair offsets (handover_spacing_mismatch, at most 1.5 ps)
-     - Open, in signoff/pending. 3.043 ps at tt, 3.974 ps at ss, 3.379 ps at ss_cold and 2.673 ps at
+     - Open, in signoff/pending. 3.286 ps at tt, 4.318 ps at ss, 3.473 ps at ss_cold and 2.772 ps at
        ff at the 4:1 output with worst-sign 20 mV offsets on the select buffers and the mux selects
-       (clock bench, schematic, clean-clone CI run of bb7865e). A calibration that trims each select
-       buffer is the planned mend.
+       (clock bench, schematic, clean-clone CI run of 79acf50), against 3.043 to 3.974 ps with the
+       222-fin mux tail. A calibration that trims each select buffer is the planned mend.
    * - The lane at ss with wire = 2 (prbs_errors_wire2, at most 0 errors, and eye_height_wire2_project, at least 140 mVppd)
      - Open, in signoff/pending. At ss with wire = 2 every model score is below zero, so the firmware
-       sets train_fail and leaves code 3, and the transistor lane makes 9 errors in 146 bits with an
-       eye of -56.76 mVppd. At ss_cold with wire = 2 the lane trains code 7, carries every bit and
-       opens 110.53 mVppd, under the 140 mVppd of the row (lane bench, schematic, clean-clone CI run
-       of bb7865e). The tree's lanes reach the 4:1 inputs with no error at both points, so the loss
-       is in the output path, whose pad node holds 365 fF there against 301 fF with wire = 1. The
-       stretch row eye_height_wire2 misses with the same figures.
+       sets train_fail and leaves code 3, and the transistor lane makes 10 errors in 146 bits with an
+       eye of -58.68 mVppd. At ss_cold with wire = 2 the lane trains code 7, carries every bit and
+       opens 122.08 mVppd, under the 140 mVppd of the row (lane bench, schematic, clean-clone CI run
+       of 79acf50). The tree's lanes reach the 4:1 inputs with no error at both points, so the loss
+       is in the output path. The stretch row eye_height_wire2 misses with the same figures.
    * - Top boost code with doubled wire loads (boost_high_wire2, stretch, at least 4 dB)
-     - Printed, missed at ss with 3.139 dB, met at ss_cold with 4.285 dB (driver bench, schematic,
-       clean-clone CI run of bb7865e). Code 0 is -1.258 dB at ss with wire = 2, and seven steps of
-       0.62 to 0.64 dB reach 4.4 dB from it. It stands in signoff/pending as the project's item
-       boost_high_wire2_ss.
+     - Printed, missed at ss with 1.217 dB and at ss_cold with 3.856 dB (driver bench through the
+       4:1 mux, schematic, clean-clone CI run of 79acf50). The 1010 at the mux output keeps 58.84% of
+       its long-run swing at ss with wire = 2, and code 0 is -2.674 dB there. It stands in
+       signoff/pending as the project's item boost_high_wire2_slow.
+   * - Boost with the passives 15% low at ss (boost_high_fast_passives, boost_high_high_supply_fast_passives, at least 4 dB)
+     - Open, in signoff/pending. Code 7 reads 2.202 dB at 0.665 V and 3.132 dB at 0.735 V through
+       the 4:1 mux (driver bench, schematic, clean-clone CI run of 79acf50). Every CML swing is 15%
+       smaller there while the tails hold their currents. Four recorded variants reached at most
+       2.312 dB, and tail currents that follow the load resistors are the mend.
+   * - Level after a 1010 burst (burst_level_move, at most 0.1%)
+     - Open, in signoff/pending. 0.3411% at ss_cold and 0.09956% at ss, in the run with a
+       full-scale trim at code 7 (driver bench through the 4:1 mux, schematic, clean-clone CI run
+       of 79acf50). The slices' gate common mode recovers over nanoseconds through its 10 kΩ taps.
+       Three recorded variants did not mend it at both corners.
    * - Energy of the re-sized output path (energy_project, at most 0.80 pJ/bit)
-     - Open, in signoff/pending. 0.9388 pJ/bit at tt at code 7, against 1.0758 pJ/bit in the
-       clean-clone CI run of b9b404a (lane bench, schematic, clean-clone CI run of bb7865e; see
-       `Power by block`_). The switch pair stays at 1050 fins, because smaller pairs left code 0
-       without a window between ss with fast passives and ff or the tail margin under 80 mV (design
-       failures, Smaller switch pair left code 0 without a window), so the pre-driver still drives
-       about the old load.
+     - Open, in signoff/pending. 0.9539 pJ/bit at tt at code 7 (lane bench, schematic, clean-clone
+       CI run of 79acf50), of which the 300-fin mux tail takes 1.72 mW against 1.38 mW with 222
+       fins. The switch pair stays at 1050 fins, because smaller pairs left code 0 without a window
+       between ss with fast passives and ff or the tail margin under 80 mV (design failures, Smaller
+       switch pair left code 0 without a window), so the pre-driver still drives about the old load.
    * - Best boost code at the top of the range (boost_range_top_code)
      - Open, in signoff/pending as the project's own item. Training keeps code 7 at every corner,
-       and the score still rises from code 6 to code 7 by 18.53 mV at tt (model, clean-clone CI run
-       of bb7865e), so the boost range ends below the best code. Code 0 at 0 dB or less at ff and
-       seven steps of at most 0.8 dB leave code 7 at 5.04 dB at tt.
+       and the score still rises from code 6 to code 7 by 18.33 mV at tt (model, clean-clone CI run
+       of 79acf50), so the boost range ends below the best code. Code 0 at 0 dB or less at ff and
+       seven steps of at most 0.8 dB leave code 7 at 5.10 dB at tt.
    * - Clock bench at the crossings that vary the passives (crossings_clock_passives)
      - Open, in signoff/pending, with a tool reason: signoff sim refuses --at cscale for the clock
        deck, whose own text names no capacitor although its cells' capacitors scale with cscale.
@@ -3502,31 +3513,31 @@ listed in signoff/pending or listed in the design failures, with its best figure
        trim in mission (REFINE) is still to be built, since the balanced trim cannot see the
        mission term.
    * - Boost at the crossings (boost_low_fast_passives, boost_low_ff_hot, boost_step_max_ff_hot)
-     - Closed. -0.0898 dB at ss_cold with the passives 15% low, -0.1432 dB and 0.7164 dB at ff,
-       0.665 V and 80 °C with them low (driver bench, schematic, clean-clone CI run of bb7865e),
-       against +0.4043, +0.1929 and 0.8284 dB with the always-on base slice and the resistor-fed
-       slice bias (clean-clone CI run of e7e5f24).
+     - Closed. -0.03851 dB at ss_cold with the passives 15% low, -0.0693 dB and 0.7017 dB at ff,
+       0.665 V and 80 °C with them low (driver bench through the 4:1 mux, schematic, clean-clone CI
+       run of 79acf50), against +0.4043, +0.1929 and 0.8284 dB with the always-on base slice and the
+       resistor-fed slice bias (clean-clone CI run of e7e5f24, on an ideal source).
    * - The model at code 7 (model_code7_gap)
      - Closed. With edges after lone pulses the model read code 7 25 to 30% under the lane at ss and
        ss_cold and trained lower codes. Its short-run edges are now fitted over a seeded random
-       record, and model_agreement_code7 reads 0.71, 0.31, 0.26 and 3.10% at tt, ss, ss_cold and ff
-       (lane_code7 bench, model against schematic, clean-clone CI run of bb7865e).
+       record, and model_agreement_code7 reads 0.06, 2.39, 0.72 and 1.72% at tt, ss, ss_cold and ff
+       (lane_code7 bench, model against schematic, clean-clone CI run of 79acf50).
    * - Faults predrv_load_slip and boost_slice_crossed
      - Closed. Both are caught in the clean-clone CI run of bb7865e, predrv_load_slip by
        model_eye_height (37.478 mVppd at ss) and boost_slice_crossed by boost_step_min
        (-0.8576 dB at ss_cold).
    * - Estimated eye at 1e-12 (eye_1e12, stretch, at least 100 mVppd)
-     - Met at every corner, by the least at ss with 111.10 mVppd (model, clean-clone CI run of
-       bb7865e), where the earlier output stage read 72.901 mVppd.
+     - Met at every corner, by the least at ss with 113.23 mVppd (model, clean-clone CI run of
+       79acf50), where the earlier output stage read 72.901 mVppd.
    * - Crossed corners
-     - ``make crossings`` on a4c05fa misses the offset after trim at crossings 6 and 8 (7.78 and
-       7.10 mV, ss at 80 °C with fast passives) and the handover spacing with offsets at every
-       crossing (2.69 to 4.63 ps). Every boost figure there meets the boost rows' limits, and the
-       lane at crossing 4 carries every bit (see `Crossed corners`_).
+     - ``make crossings`` on 511163b misses the offset after trim at crossings 6 and 8 (7.78 and
+       7.10 mV, ss at 80 °C with fast passives), code 7 at the same crossings (2.20 and 3.13 dB) and
+       the handover spacing with offsets at every crossing (2.72 to 5.22 ps). The lane at crossing 4
+       carries every bit (see `Crossed corners`_).
    * - Slices at the crossings with slow passives (slice_saturation_slow_passives)
      - Open, in signoff/pending as the project's own item. The slice on the low pad leaves
-       saturation at code 7 by 22.4, 9.7 and 2.6 mV at crossings 2, 5 and 7 (driver bench,
-       schematic, make crossings on a4c05fa), where no row judges it.
+       saturation at code 7 by 26.0, 12.9 and 3.2 mV at crossings 2, 5 and 7 (driver bench through
+       the 4:1 mux, schematic, make crossings on 511163b), where no row judges it.
    * - Continuous and stepped trim at tt
      - ``make cosim`` was last run on commit bcc3cad, before the junctions and contacts, and not
        run again.
@@ -3534,8 +3545,10 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - The offset bench took 313.0 to 335.2 CPU seconds a corner, the flow bench 1033.1 CPU
        seconds on eight threads and the model stage 186.4 to 193.8 CPU seconds in the model bench
        (clean-clone CI run of bb7865e, on a machine about 1.75 times as fast as that of the CI run
-       of 92b212e, going by the transistor lane deck at tt). The whole CI run took 25.3 minutes on
-       8 cores, against the 50 aimed at and the 30 that the specification aims at.
+       of 92b212e, going by the transistor lane deck at tt). The clean-clone CI run of 79acf50 took
+       68.2 minutes on 8 cores, with the transistor lane deck at tt at 359.3 CPU seconds, against
+       the 30 that the specification aims at; each driver run through the 4:1 mux takes about 11
+       CPU minutes, three times the ideal source's.
    * - IBIS-AMI view
      - Follows later.
 
@@ -3606,11 +3619,20 @@ pending list. With the clock bench at 1 ps and the tree, model step and offset h
 and the trim tail margin by 0.3 mV against the run of e7e5f24, and no row changed its verdict.
 Its fault check passed 5 of 5 in 705 s.
 
-The clean-clone CI run of bb7865e, the current design, ended ``SIGNOFF OPEN ustro (not signed
-off): 2 passed; open: spec`` and exited with status 0 after 25.3 minutes on 8 cores, with an empty
-HOME. Its specification check passed 108 of 112 items in 1208 s. Its four misses
+The clean-clone CI run of bb7865e, with the 222-fin mux tail and the driver bench on an ideal
+source, ended ``SIGNOFF OPEN ustro (not signed off): 2 passed; open: spec`` and exited with status 0
+after 25.3 minutes on 8 cores, with an empty HOME. Its specification check passed 108 of 112 items in 1208 s. Its four misses
 (handover_spacing_mismatch, prbs_errors_wire2, eye_height_wire2_project and energy_project) all
 stand on the pending list. Its fault check passed 5 of 5 in 293 s.
+
+The clean-clone CI run of 79acf50, the current design, ended ``SIGNOFF OPEN ustro (not signed
+off): 2 passed; open: spec`` and exited with status 0 after 68.2 minutes on 8 cores, with an empty
+HOME. Its specification check passed 105 of 112 items in 3288 s. Its seven misses
+(handover_spacing_mismatch, prbs_errors_wire2, eye_height_wire2_project, energy_project,
+burst_level_move, boost_high_fast_passives and boost_high_high_supply_fast_passives) all stand on
+the pending list. Its fault check passed 5 of 5 in 775 s. The driver bench's time-out went from 30
+to 90 minutes after that run, for make wire, which runs six driver runs with their variants side
+by side.
 
 Views and sources
 -----------------

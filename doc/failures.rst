@@ -476,6 +476,15 @@ Lane supply still moving at ss_cold with doubled wire loads
    above). The lane bench now compares from bit 112 instead of 80, which reads 0.70% there and
    0.67% at ss_cold (signoff sim of the lane bench at ss_cold on 3b1cb37 with the later start).
 
+Driver runs through the mux crowded make crossings
+   Through the 4:1 mux a driver run takes about 11 CPU minutes instead of 3.5, and signoff sim runs
+   a run's variants side by side. With all eleven decks of a run at once, make crossings beside a
+   sign-off run left the clock, offset and tree runs past their time-outs. With the decks three at
+   a time, make -j8 crossings on 511163b still left the lane at crossing 4 past its 40-minute
+   time-out, so that run was repeated on its own. make wire and make crossings now run their lane
+   runs first, on their own, and the driver bench's time-out is 90 minutes, because make wire runs
+   six driver runs with their variants side by side.
+
 Clocking and 4:1
 ----------------
 
