@@ -87,8 +87,10 @@ reach-lane: deps harness
 	signoff sim $(REACH_CONFIG) reach_lane --corner ss
 	grep -E "^(line_loss|loaded_loss|prbs_|eye_|lane_boost|model_eye)" build/signoff/reach.sim.reach_lane/spec/reach_lane/ss/command.log
 
-# The lane runs go first, on their own, because beside the driver runs, each of which runs its
-# crossing and wire variants side by side, a lane ran past its 40-minute time-out.
+# The lane runs go first, on their own, because beside the driver runs a lane ran past its
+# 40-minute time-out. The driver runs then go two at a time, because each runs its crossing and
+# wire variants side by side, and six at once took the load on eight cores past a hundred, beside
+# the clock, tree and offset runs.
 # every margin at wire loads as estimated and doubled. Each run works in its own copy of the
 # tree, because two runs of one bench would share a sign-off folder. Only the run's own folder is
 # read, since signoff sim also runs the at variants of the bench's rows (the driver's crossings)
@@ -101,7 +103,8 @@ wire: deps harness stepper
 	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 310 CPU minutes; make -j8 wire runs eight at a time"
 	rm -rf build/wire
 	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter lane-%,$(WIRE_RUNS))))
-	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter-out lane-%,$(WIRE_RUNS))))
+	$(MAKE) -j2 $(addprefix build/wire/,$(addsuffix /figures.log,$(filter driver-%,$(WIRE_RUNS))))
+	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter-out lane-% driver-%,$(WIRE_RUNS))))
 	$(PYTHON) -m ustro.wire_loads build/wire > build/wire/table.md; status=$$?; \
 	  cat build/wire/table.md; exit $$status
 
@@ -126,7 +129,8 @@ crossings: deps harness stepper
 	@runs="$(CROSSING_RUNS)"; test -n "$$runs" || { echo "crossings: ustro.crossings --runs listed no run"; exit 1; }
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter lane-%,$(CROSSING_RUNS))))
-	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter-out lane-%,$(CROSSING_RUNS))))
+	$(MAKE) -j2 $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter driver-%,$(CROSSING_RUNS))))
+	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter-out lane-% driver-%,$(CROSSING_RUNS))))
 	$(PYTHON) -m ustro.crossings build/crossings > build/crossings/table.rst; status=$$?; \
 	  cat build/crossings/table.rst; exit $$status
 
