@@ -2716,39 +2716,39 @@ and the slices' currents, the termination and the supply, so the slice device on
 in saturation through its gate kick. The row slice_saturation holds the least drain-source voltage
 less vdssat of those devices at code 7, and slice_saturation_wire2 the same with wire = 2. The top
 slice has the least margin in every run. At the crossing of fast transistors at 0.735 V and -20 °C
-with the passives 15% high, every slice falls under its saturation voltage, by up to 9.718 mV,
+with the passives 15% high, every slice falls under its saturation voltage, by up to 12.89 mV,
 where no row judges the margin, while the boost rows there are met.
 
-.. list-table:: Least Vds less vdssat of a slice device on the low pad, code 7 (schematic, driver bench, clean-clone CI run of bb7865e)
+.. list-table:: Least Vds less vdssat of a slice device on the low pad, code 7 (schematic, driver bench, clean-clone CI run of 79acf50)
    :header-rows: 1
    :widths: 60 20
 
    * - Run
      - Margin (mV)
    * - tt
-     - 21.95
+     - 19.59
    * - ss
-     - 26.94
+     - 38.88
    * - ss_cold
-     - 37.43
+     - 43.55
    * - ff
-     - 40.35
+     - 39.07
    * - ss, wire = 2
-     - 64.64
+     - 103.6
    * - ss_cold, wire = 2
-     - 64.2
+     - 93.66
    * - ss, passives 0.85
-     - 76.18
+     - 113.0
    * - ss_cold, passives 0.85
-     - 87.48
+     - 95.59
    * - ff, 0.665 V, 80 °C, passives 0.85
-     - 22.44
+     - 23.13
    * - ss_cold, 0.735 V
-     - 22.16
+     - 37.72
    * - ss, 0.735 V, passives 0.85
-     - 64.35
+     - 91.21
    * - ff, 0.735 V, -20 °C, passives 1.15
-     - -9.718
+     - -12.89
 
 The slice gates earlier rested at vdd, and the slice tails sat on a diode fed from vdd through
 1.57 kΩ. Resting at vdd left the top slice in triode at the boosted low pad, which compressed the

@@ -417,12 +417,14 @@ Boost read on an ideal source instead of the 4:1 mux
 Lead run too short through the mux
    Through the mux the operating point has every select high, because the phases start low, and
    at code 7 at ss the pads moved by 0.26% between the last two spans of the 16-bit lead run
-   against the bench's 0.25% (signoff sim of the driver bench at ss on 5cb767e's parent). A lane's
-   change also kicks the mux output through the off branch up to 220 ps ahead of its window. The
-   lead run is now 32 bits, and levels and the supply are read over one clock period ending six
+   against the bench's 0.25% (signoff sim at ss of the driver bench through the mux, on the cells
+   of a6fa99d). A lane's change also kicks the mux output through the off branch up to 220 ps ahead
+   of its window. The lead run is now 32 bits, and levels and the supply are read over one clock period ending six
    bits ahead of the next edge. A supply ramp on the flops, as in the clock bench, left the pads
    at code 7 moving by 0.86 to 1.0% at ss and ss_cold, so the flops' supply is steady from the
-   operating point.
+   operating point. With the flops in the deck the AC operating point for the pad capacitance
+   failed at ss_cold at 0.735 V, so the capacitance comes from a deck of its own on the mux-like
+   source.
 
 Code 7 at ss through the mux
    The pre-driver is not limiting at the 1010's amplitude, so the 1010 that reaches the driver
