@@ -204,7 +204,7 @@ Lane (tx_lane)
      - bias reference
    * - ck0, ck90, ck180, ck270
      - input
-     - CMOS, rail to rail, 6.25 GHz
+     - CMOS, rail to rail, 6.25 GHz, 20 ps edges through 100 Ω
      - quadrature phases for the dividers, the tree's retime flops and the select buffers
    * - rstb
      - input
@@ -481,7 +481,8 @@ Operating conditions
    * - Bias reference
      - 50 µA into iref
    * - Clock inputs
-     - ck0, ck90, ck180 and ck270, quadrature at 6.25 GHz, rail to rail
+     - ck0, ck90, ck180 and ck270, quadrature at 6.25 GHz, rail to rail, each driven with 20 ps edges
+       through 100 Ω as the benches drive them; slower edges lower the boost
    * - Data rate
      - 25 Gb/s NRZ, a 40 ps unit interval
    * - Load
