@@ -100,7 +100,7 @@ WIRE_CORNERS := tt ss ss_cold
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
 
 wire: deps harness stepper
-	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 310 CPU minutes; make -j8 wire runs eight at a time"
+	@echo "wire loads: 30 signoff sim runs (lane, driver, clock, tree and offset at tt, ss and ss_cold, wire 1 and 2) start now, about 260 CPU minutes, about 35 minutes on eight cores; make -j8 wire runs eight at a time"
 	rm -rf build/wire
 	$(MAKE) $(addprefix build/wire/,$(addsuffix /figures.log,$(filter lane-%,$(WIRE_RUNS))))
 	$(MAKE) -j2 $(addprefix build/wire/,$(addsuffix /figures.log,$(filter driver-%,$(WIRE_RUNS))))

@@ -889,8 +889,8 @@ train_fail and leaves the best code, 3, in BOOST. The transistor lane then makes
 7 in BOOST, but the transistor lane carries all 146 bits with an eye of 122.08 mVppd, under the
 140 mVppd of eye_height_wire2_project. The model's eye over the same bits there is 132.72 mVppd.
 The supply moved by 0.699% over one PRBS7 period in that run, under the bench's 1%. At tt, where
-these rows are not judged, the lane keeps every bit with wire = 2 and opens 184.07 mVppd (make
-wire on a4c05fa, see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
+these rows are not judged, the lane keeps every bit with wire = 2 and opens 198.32 mVppd (make
+wire on 0c09c47, see `Doubled wire loads`_). prbs_errors_wire2 and eye_height_wire2_project
 are listed in signoff/pending and under `Open items`_, and the stretch row eye_height_wire2 misses
 with the same figures.
 
@@ -2080,16 +2080,14 @@ Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so every estimated wire load doubled stands in for layout.
 ``make -j8 wire`` ran the lane, driver, clock, tree and offset benches at tt, ss and ss_cold with
-the wire loads as estimated and doubled, on the design of commit a4c05fa, whose circuits are those
-of bb7865e. Each cell of the next table gives the figure at wire 1, then at wire 2, all from those
-runs (schematic). The target's reader stopped on the lane and tree logs, which have no run.log, so
-the figures were gathered again from the same run folders with the reader that takes either log,
-and no bench was run again. make -j8 wire on c83bac4, with the reader fixed and the table printed
-before the target exits, gave the same table. The offset bench stopped at ss and ss_cold with wire = 2 with
-"comparator output changed during the reset half", so those cells have no figure (offset_wire2_slow
-under `Open items`_).
+the wire loads as estimated and doubled, on commit 0c09c47, whose benches and circuits are those of
+the clean-clone CI run of 79acf50: the driver bench drives tx_stage through tx_output's 4:1 mux.
+The 30 runs took 258 CPU minutes, 34 minutes on 8 cores. Each cell of the next table gives the
+figure at wire 1, then at wire 2, all from those runs (schematic). The offset bench stopped at ss
+and ss_cold with wire = 2 with "comparator output changed during the reset half", so those cells
+have no figure and the target exits with a failure (offset_wire2_slow under `Open items`_).
 
-.. list-table:: Margins at wire 1 and wire 2 (schematic, make -j8 wire on a4c05fa)
+.. list-table:: Margins at wire 1 and wire 2 (schematic, make -j8 wire on 0c09c47)
    :header-rows: 1
    :widths: 34 8 19 19 20
 
@@ -2100,14 +2098,14 @@ under `Open items`_).
      - ss_cold, wire 1 → 2
    * - 4:1 mux output swing, each side
      - V
-     - 0.222 → 0.193
-     - 0.195 → 0.158
-     - 0.220 → 0.182
+     - 0.257 → 0.224
+     - 0.213 → 0.173
+     - 0.250 → 0.208
    * - 4:1 mux tail node, lowest
      - V
-     - 0.164 → 0.166
-     - 0.119 → 0.124
-     - 0.114 → 0.117
+     - 0.123 → 0.125
+     - 0.091 → 0.095
+     - 0.085 → 0.088
    * - 4:1 handover spacing error, matched
      - ps
      - 0.00 → 0.00
@@ -2115,79 +2113,79 @@ under `Open items`_).
      - 0.00 → 0.00
    * - 4:1 handover spacing error, with offsets
      - ps
-     - 3.04 → 4.02
-     - 3.97 → 5.75
-     - 3.38 → 4.83
+     - 3.29 → 4.39
+     - 4.32 → 6.26
+     - 3.47 → 5.04
    * - select overlap, least
      - ps
-     - 6.1 → 5.5
-     - 7.3 → 7.3
-     - 7.8 → 7.7
+     - 6.0 → 5.3
+     - 7.2 → 7.2
+     - 7.7 → 7.6
    * - select overlap, most
      - ps
-     - 6.1 → 5.5
-     - 7.3 → 7.3
-     - 7.8 → 7.7
+     - 6.0 → 5.3
+     - 7.2 → 7.2
+     - 7.7 → 7.6
    * - boost at code 0
      - dB
-     - -0.20 → -0.39
-     - -0.63 → -1.26
-     - -0.44 → -0.69
+     - -0.08 → -0.37
+     - -0.71 → -2.67
+     - -0.28 → -0.78
    * - boost at code 1
      - dB
-     - 0.56 → 0.31
-     - 0.10 → -0.63
-     - 0.34 → 0.03
+     - 0.68 → 0.30
+     - -0.02 → -2.13
+     - 0.49 → -0.11
    * - boost at code 2
      - dB
-     - 1.32 → 1.01
-     - 0.82 → -0.00
-     - 1.11 → 0.74
+     - 1.42 → 0.97
+     - 0.67 → -1.59
+     - 1.25 → 0.56
    * - boost at code 3
      - dB
-     - 2.08 → 1.71
-     - 1.54 → 0.63
-     - 1.89 → 1.46
+     - 2.18 → 1.65
+     - 1.36 → -1.03
+     - 2.02 → 1.24
    * - boost at code 4
      - dB
-     - 2.84 → 2.41
-     - 2.25 → 1.27
-     - 2.66 → 2.18
+     - 2.92 → 2.32
+     - 2.04 → -0.47
+     - 2.78 → 1.91
    * - boost at code 5
      - dB
-     - 3.58 → 3.10
-     - 2.95 → 1.89
-     - 3.42 → 2.88
+     - 3.66 → 2.98
+     - 2.71 → 0.09
+     - 3.52 → 2.56
    * - boost at code 6
      - dB
-     - 4.31 → 3.78
-     - 3.63 → 2.51
-     - 4.17 → 3.58
+     - 4.38 → 3.64
+     - 3.38 → 0.65
+     - 4.23 → 3.19
    * - boost at code 7
      - dB
-     - 5.04 → 4.46
-     - 4.31 → 3.14
-     - 4.92 → 4.29
+     - 5.10 → 4.29
+     - 4.03 → 1.22
+     - 4.97 → 3.86
    * - lowest pad at code 7
      - V
-     - 0.400 → 0.408
-     - 0.380 → 0.399
-     - 0.368 → 0.380
+     - 0.399 → 0.412
+     - 0.385 → 0.423
+     - 0.368 → 0.389
    * - lowest pad at code 7, full trim
      - V
-     - 0.317 → 0.325
-     - 0.312 → 0.327
-     - 0.294 → 0.303
+     - 0.317 → 0.327
+     - 0.316 → 0.346
+     - 0.295 → 0.310
    * - driver tail margin at code 7
      - mV
-     - 177.5 → 173.2
-     - 112.1 → 103.9
-     - 125.7 → 118.3
+     - 177.7 → 166.8
+     - 106.2 → 90.5
+     - 126.1 → 107.8
    * - driver gate 1010 swing at code 7
      - mV
-     - 502 → 442
-     - 464 → 384
-     - 504 → 426
+     - 505 → 420
+     - 433 → 286
+     - 505 → 389
    * - pad node capacitance
      - fF
      - 280 → 344
@@ -2200,39 +2198,39 @@ under `Open items`_).
      - 13.1 → 20.0
    * - 1010 share of the long-run swing at the driver gates
      - %
-     - 82.9 → 72.9
-     - 75.9 → 62.7
-     - 79.1 → 66.8
+     - 82.7 → 68.8
+     - 69.3 → 45.8
+     - 78.3 → 60.3
    * - boost slice Vds less vdssat at the low pad, least
      - mV
-     - 21.9 → 43.1
-     - 26.9 → 64.6
-     - 37.4 → 64.2
+     - 19.6 → 54.5
+     - 38.9 → 103.6
+     - 43.5 → 93.7
    * - tree lane ahead of its 4:1 window
      - ps
-     - 71.4 → 47.1
-     - 54.0 → 20.9
-     - 59.1 → 28.6
+     - 70.8 → 46.5
+     - 53.5 → 20.4
+     - 58.6 → 28.1
    * - tree lane after its 4:1 window
      - ps
-     - 40.4 → 57.8
-     - 52.5 → 78.5
-     - 48.9 → 72.0
+     - 40.5 → 57.4
+     - 52.3 → 78.1
+     - 48.7 → 71.5
    * - lane eye height
      - mVppd
-     - 298 → 184
-     - 219 → -57
-     - 278 → 111
+     - 304 → 198
+     - 227 → -59
+     - 282 → 122
    * - lane eye width
      - UI
-     - 0.850 → 0.700
-     - 0.750 → 0.000
-     - 0.800 → 0.550
+     - 0.875 → 0.725
+     - 0.775 → 0.000
+     - 0.825 → 0.550
    * - lane energy
      - pJ/bit
-     - 0.939 → 0.953
-     - 0.791 → 0.715
-     - 0.797 → 0.804
+     - 0.954 → 0.968
+     - 0.803 → 0.726
+     - 0.809 → 0.817
    * - offset after trim, worst draw
      - mV
      - 2.46 → 2.46
@@ -2244,25 +2242,24 @@ under `Open items`_).
      - 93.0 → no figure
      - 105.7 → no figure
 
-At wire 1 the figures agree with the clean-clone CI run of bb7865e to the printed digits. Doubling
-the loads costs the boost 0.19 to 0.63 dB a code at ss_cold and tt and 0.63 to 1.17 dB at ss, by
-the most at code 7, and the pad node gains 64 fF. At ss the pre-driver's first stage slows from 12.2 to
-18.6 ps and the 1010 reaches the driver gates at 62.7% of the long-run swing, against 75.9%
-with wire 1. The 4:1 mux output swing falls from 0.195 to 0.158 V a side at ss, where it held at
-0.259 V with both loads before the junctions (make wire on 95657d3), and the tree's lanes arrive
-20.9 ps ahead of their windows there against 54.0 ps. The slices stay in saturation, with more
-margin than at wire 1, because the low pad sits higher with the smaller swing (0.399 against
-0.380 V at ss, code 7).
+At wire 1 the boost, lane eye, energy and handover figures agree with the clean-clone CI run of
+79acf50 to the printed digits. Doubling the loads costs the boost 0.29 to 0.81 dB a code at tt and
+0.50 to 1.11 dB at ss_cold, and 1.96 to 2.81 dB at ss, by the most at code 7; the pad node gains
+64 fF. At ss the pre-driver's first stage slows from 12.2 to 18.6 ps, the 1010 reaches the driver
+gates at 45.8% of the long-run swing against 69.3% with wire 1, and the 4:1 mux output swing falls
+from 0.213 to 0.173 V a side. The tree's lanes arrive 20.4 ps ahead of their windows there,
+against 53.5 ps. The slices stay in saturation, with more margin than at wire 1, because the low
+pad sits higher with the smaller swing (0.423 against 0.385 V at ss, code 7).
 
-The lane keeps every bit at tt and ss_cold with wire = 2, with eyes of 184 and 111 mVppd. At ss
-every model score is below zero (-152.9 to -125.3 mV), so the firmware sets train_fail, leaves
-code 3 in BOOST, and the lane makes 9 errors in 146 bits with an eye of -56.76 mVppd (lane bench,
-clean-clone CI run of bb7865e). The tree's four lanes still reach the 4:1 inputs without an error
-at ss and ss_cold, with 1090.1 and 1163.0 mV of opening, so the loss is in the output path. The
-project's rows prbs_errors_wire2 and eye_height_wire2_project and the stretch rows eye_height_wire2
-and boost_high_wire2 at ss stand under `Open items`_. The design failures record five variants
-of the pre-driver, the switch pair and the 4:1 mux that did not open the eye there. The best, a
-4:1 mux with 90 Ω loads at 2.8 mA, left 4 errors and an eye of -24.14 mVppd.
+The lane keeps every bit of 146 at tt and ss_cold with wire = 2, with eyes of 198.32 and
+122.08 mVppd. At ss every model score is below zero (-164.88 to -137.41 mV), so the firmware sets
+train_fail, leaves code 3 in BOOST, and the lane makes 10 errors in 146 bits with an eye of
+-58.68 mVppd. The tree's four lanes still reach the 4:1 inputs without an error in 145 bits at ss
+and ss_cold, with 1077.9 and 1149.4 mV of opening, so the loss is in the output path. The
+project's rows prbs_errors_wire2 and eye_height_wire2_project and the stretch rows
+eye_height_wire2 and boost_high_wire2 at ss stand under `Open items`_, and the design failures
+record the variants of the pre-driver, the switch pair and the 4:1 mux that did not open the eye
+there.
 
 Reach
 -----
@@ -3632,8 +3629,8 @@ HOME. Its specification check passed 105 of 112 items in 3288 s. Its seven misse
 (handover_spacing_mismatch, prbs_errors_wire2, eye_height_wire2_project, energy_project,
 burst_level_move, boost_high_fast_passives and boost_high_high_supply_fast_passives) all stand on
 the pending list. Its fault check passed 5 of 5 in 775 s. The driver bench's time-out went from 30
-to 90 minutes after that run, for make wire, which runs six driver runs with their variants side
-by side.
+to 90 minutes after that run, for make wire and make crossings, which run their driver runs two at
+a time, each with its variants side by side.
 
 Views and sources
 -----------------

@@ -190,8 +190,8 @@ test fails. Other benches run the same way at any corner, for example `make mode
 expected CPU time before it starts: `make cosim` (one continuous co-simulated trim at tt, about
 5 CPU minutes), `make reach` (the model's channel sweep at ss, about 10), `make reach-lane` (the
 transistor lane at ss on a trace stretched to 7 dB, about 16), `make -j8 wire` (every margin at
-wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 310 CPU minutes in all,
-each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
+wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 260 CPU minutes in all,
+about 35 minutes on eight cores, each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
 and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 600 CPU minutes in all,
 about 85 minutes on eight cores, under build/crossings, tabled in build/crossings/table.rst). Both run
 their lane runs first, on their own, because beside the driver runs, each of which runs its
