@@ -125,7 +125,7 @@ build/wire/%/figures.log:
 CROSSING_RUNS = $(shell $(PYTHON) -m ustro.crossings --runs)
 
 crossings: deps harness stepper
-	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 600 CPU minutes, about 85 minutes on eight cores (a run of driver about 11 and its variants beside it, clock 3, tree 7 in two processes, offset 15 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
+	@echo "crossed corners: 33 signoff sim runs (driver, clock, tree and offset at crossings 1 to 8, the lane at crossing 4) start now, about 310 CPU minutes, about 45 minutes on eight cores (a run of driver about 11 and its variants beside it, clock 3, tree 7 in two processes, offset 15 on four threads, lane about 30 as two runs of wire 1 and 2); make -j8 crossings runs eight at a time"
 	@runs="$(CROSSING_RUNS)"; test -n "$$runs" || { echo "crossings: ustro.crossings --runs listed no run"; exit 1; }
 	rm -rf build/crossings
 	$(MAKE) $(addprefix build/crossings/,$(addsuffix /figures.log,$(filter lane-%,$(CROSSING_RUNS))))

@@ -3004,9 +3004,9 @@ Crossed corners
 The locked corners pair slow transistors with slow passives and fast with fast. ``make crossings``
 runs the driver, clock, tree and offset benches at eight crossings of the specification's ranges,
 and the whole lane at the fourth. The table below is the one that the target generated on commit
-511163b, whose circuits and benches are those of this revision (schematic, make -j8 crossings). In
-that run the lane at crossing 4 passed its 40-minute time-out beside the driver runs, so it was run
-again on its own, and the target now runs its lane runs first. The passives column gives rscale and
+8666563, whose circuits and benches are those of this revision (schematic, make -j8 crossings,
+exit 0, 44 minutes and about 310 CPU minutes on 8 cores); the run on 511163b gave the same table.
+The passives column gives rscale and
 cscale together. The clock runs at crossings 2 and 4 to 8 leave cscale at the base corner's value,
 because signoff sim refuses it for that deck (crossings_clock_passives under `Open items`_).
 

@@ -192,8 +192,8 @@ expected CPU time before it starts: `make cosim` (one continuous co-simulated tr
 transistor lane at ss on a trace stretched to 7 dB, about 16), `make -j8 wire` (every margin at
 wire loads as estimated and doubled at tt, ss and ss_cold, 30 runs of about 260 CPU minutes in all,
 about 35 minutes on eight cores, each in its own copy of the tree under build/wire) and `make -j8 crossings` (the driver, clock, tree
-and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 600 CPU minutes in all,
-about 85 minutes on eight cores, under build/crossings, tabled in build/crossings/table.rst). Both run
+and offset benches at the datasheet's eight crossed corners and the lane at the fourth, 33 runs of about 310 CPU minutes in all,
+about 45 minutes on eight cores, under build/crossings, tabled in build/crossings/table.rst). Both run
 their lane runs first, on their own, because beside the driver runs, each of which runs its
 variants side by side, a lane passed its 40-minute time-out. Each exits non-zero when a run fails or
 a figure it reports is missing. `make crossings` lists below its table the runs in which signoff
