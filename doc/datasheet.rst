@@ -3543,9 +3543,10 @@ listed in signoff/pending or listed in the design failures, with its best figure
      - The offset bench took 313.0 to 335.2 CPU seconds a corner, the flow bench 1033.1 CPU
        seconds on eight threads and the model stage 186.4 to 193.8 CPU seconds in the model bench
        (clean-clone CI run of bb7865e, on a machine about 1.75 times as fast as that of the CI run
-       of 92b212e, going by the transistor lane deck at tt). The clean-clone CI run of 79acf50 took
-       68.2 minutes on 8 cores, with the transistor lane deck at tt at 359.3 CPU seconds, against
-       the 30 that the specification aims at; each driver run through the 4:1 mux takes about 11
+       of 92b212e, going by the transistor lane deck at tt). The clean-clone CI run of 4a2f2f3 took
+       31.4 minutes on 8 cores, with the transistor lane deck at tt at 185.7 CPU seconds, against
+       the 30 that the specification aims at (that of 79acf50 took 68.2 minutes with the deck at
+       359.3 CPU seconds, on a slower or busier machine); each driver run through the 4:1 mux takes about 11
        CPU minutes, three times the ideal source's.
    * - IBIS-AMI view
      - Follows later.
@@ -3631,6 +3632,12 @@ burst_level_move, boost_high_fast_passives and boost_high_high_supply_fast_passi
 the pending list. Its fault check passed 5 of 5 in 775 s. The driver bench's time-out went from 30
 to 90 minutes after that run, for make wire and make crossings, which run their driver runs two at
 a time, each with its variants side by side.
+
+The clean-clone CI run of 4a2f2f3, whose circuits and benches are those of 79acf50 with that
+time-out, ended ``SIGNOFF OPEN ustro (not signed off): 2 passed; open: spec`` and exited with
+status 0 after 31.4 minutes on 8 cores, with an empty HOME. Its specification check passed 105 of
+112 items in 1558 s, with the same seven misses at the same figures, and its fault check passed 5
+of 5 in 312 s.
 
 Views and sources
 -----------------

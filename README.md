@@ -151,6 +151,10 @@ design runs or their wall time in earlier runs, one ngspice thread each:
 | logic | under 1 | 1 |
 | flow | about 17 on eight threads | 1 |
 
+The clean-clone CI run of 4a2f2f3, with an empty HOME, took 31.4 minutes on 8 cores (exit 0,
+SIGNOFF OPEN, the same seven open misses at the same figures as the run of 79acf50): 26.0 minutes
+for the sign-off's rows, with the unit tests beside them (1.8 minutes there), and 5.2 for its
+faults. On that machine the transistor lane deck at tt took 185.7 CPU seconds (lane_cpu_seconds).
 The clean-clone CI run of 79acf50, with an empty HOME, took 68.2 minutes on 8 cores (exit 0,
 SIGNOFF OPEN): 54.8 minutes for the sign-off's rows, with the unit tests beside them, and 12.9 for
 its faults. On that machine the transistor lane deck at tt took 359.3 CPU seconds over 258 bits
